@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all netlist bench loop model budget layout datasheet sweep test test-measure plots clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# every block bench at one corner
+bench: netlist
+	python3 tools/benches --corner $(CORNER)
+
+# whole transistor loop at tt, N = 16
+loop: netlist
+	python3 -m tenvara.loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+model budget layout datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# whole transistor loop and block benches at every corner, results kept in doc/sweep
+sweep: netlist
+	python3 tools/benches --corner tt,slow,fast,sf,fs --record doc/sweep.csv
+
+test-measure:
+	python3 -m pytest -q tests
+
+test: netlist test-measure
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+plots:
+	python3 tools/plots
+
+clean:
+	rm -rf build
