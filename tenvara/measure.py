@@ -206,6 +206,19 @@ def midway_shift(fast_edges, at):
     return float((fast[index - 1] + fast[index]) / 2 - at)
 
 
+def average(time, value, start, stop):
+    """Time average of a sampled value from start to stop, by the trapezoid rule on its own time points."""
+    time, value = _check_signal(time, value)
+    if not start < stop:
+        raise MeasureError("the averaging window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
 # lock verdict
 
 def lock_verdict(ref, fdiv, clock, n, level, load=None, cycles=64, tolerance=20e-12, max_offset=200e-12,

@@ -498,3 +498,27 @@ def test_command_line_fails_on_missing_file_and_few_cycles(tmp_path):
     path = write_wrdata(tmp_path / "short.txt", *periodic(1e-9, 0.5, 20))
     done = run("duty", path, "--vdd", VDD)
     assert done.returncode != 0 and "50 needed" in done.stderr
+
+
+# supply averages
+
+def test_average_of_a_ramp_and_a_step():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    assert measure.average(time, time * 1e9, 1e-9, 3e-9) == pytest.approx(2.0)
+    step = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    # the step rises between 1 and 2 ns, so a quarter of the first half is high
+    assert measure.average(time, step, 0.0, 2e-9) == pytest.approx(0.25)
+    assert measure.average(time, -step, 2e-9, 4e-9) == pytest.approx(-1.0)
+
+
+def test_average_of_a_pulse_train_is_its_duty():
+    time = np.linspace(0, 100e-9, 100001)
+    value = np.where(time % 1e-9 < 0.3e-9, 2.0, 0.0)
+    assert measure.average(time, value, 10e-9, 90e-9) == pytest.approx(0.6, abs=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 1e-9), (-1e-9, 1e-9), (1e-9, 5e-9)])
+def test_average_window_must_lie_inside(start, stop):
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    with pytest.raises(MeasureError):
+        measure.average(time, time, start, stop)

@@ -1,0 +1,313 @@
+"""The whole loop on transistors, started from presets that block runs at the same corner give."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import measure, spice
+
+FREF = 62.5e6
+BITS = 5
+TARGET_COUNT = 64
+TRIM_CYCLES = 256
+TRIM_LOW, TRIM_HIGH = 0.35, 0.65
+CODE_MIN, CODE_MAX = 8, 63
+
+# trim constant: code x (c_hi - c_lo) at the trimmed gain, x0.96 of the design point (code 29 at tt)
+TRIM_K = 821
+
+START = 40e-9
+PHASE_ERROR = 1e-9
+CYCLES_JUDGED = 64
+
+
+class Setup:
+    """Where a run takes its models, cells and folder from: the sign-off tool's files, or the project's own."""
+
+    def __init__(self, corner, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = f".include {spice.STDCELLS}\n" + Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+        else:
+            entry = spice.corner(corner)
+            self.header = spice.header(entry)
+            self.cells = spice.netlists()
+            self.vdd = float(entry["vdd"])
+            self.corner = corner
+
+    def run(self, name, deck):
+        return spice.run(deck, self.folder / name, self.header, self.cells)
+
+
+def bus(prefix, code, count):
+    return [(f"{prefix}{bit}", code >> bit & 1) for bit in reversed(range(count))]
+
+
+def sources(pairs):
+    return "\n".join(f"v{name} {name} 0 {{vdd * {level}}}" for name, level in pairs)
+
+
+# ring alone
+
+RING_DECK = """ring at band {band}, vctrl {vctrl:.4f} V
+.include $ROOT/spice/tenvara_analog.spice
+vsupply vdd 0 pwl(0 0 1n {{vdd}})
+vvss vss 0 0
+ven en 0 pwl(0 0 1n {{vdd}})
+xbias vdd vss en i_cp i_ring i_cs i_pcp i_amp bias
+rcp i_cp vss 10k
+rcs i_cs vss 10k
+rpcp i_pcp vss 10k
+ramp i_amp vss 10k
+vctl ctl 0 {vctrl}
+rctl ctl vctrl 1k
+{bands}
+xring vdd vss vctrl band4 band3 band2 band1 band0 i_ring ck_vco ring
+xload_wire ck_vco vss cparasitic c=30f
+xload_div dummy ck_vco vdd vss sg13g2_inv_2
+xload_pwcl dummy2 ck_vco vdd vss sg13g2_inv_2
+.tran 5p {stop}
+.control
+run
+wrdata ring.txt v(ck_vco)
+.endc
+.end
+"""
+
+
+def ring_frequency(setup, band, vctrl):
+    name = f"ring_b{band}_{vctrl:.4f}"
+    deck = RING_DECK.format(band=band, vctrl=vctrl, stop="40n", bands=sources(bus("band", band, BITS)))
+    setup.run(name, deck)
+    time, value = measure.read_signal(setup.folder / name / "ring.txt")
+    keep = time > 15e-9
+    return measure.frequency(time[keep], value[keep], setup.vdd / 2, cycles=10)
+
+
+def search_band(setup, target):
+    """Binary search on counts of 64 reference cycles, then the nearer of band k and k + 1."""
+    count = lambda frequency: math.floor(TARGET_COUNT * frequency / target)
+    code, found = 0, {}
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        found[trial] = ring_frequency(setup, trial, setup.vdd / 2)
+        if count(found[trial]) <= TARGET_COUNT:
+            code = trial
+    if code not in found:
+        found[code] = ring_frequency(setup, code, setup.vdd / 2)
+    if code < 2 ** BITS - 1:
+        found[code + 1] = ring_frequency(setup, code + 1, setup.vdd / 2)
+        if abs(found[code + 1] - target) < abs(found[code] - target):
+            code += 1
+    return code, found
+
+
+def trim(setup, band, n):
+    """Pump code from the two trim counts, as the sequencer takes it."""
+    low = ring_frequency(setup, band, TRIM_LOW * setup.vdd)
+    high = ring_frequency(setup, band, TRIM_HIGH * setup.vdd)
+    counts = [math.floor(TRIM_CYCLES * frequency / (n * FREF)) for frequency in (low, high)]
+    difference = counts[1] - counts[0]
+    if difference <= 0:
+        raise measure.MeasureError(f"band {band} does not rise with vctrl: trim counts {counts}")
+    code = min(CODE_MAX, max(CODE_MIN, round(TRIM_K / difference)))
+    return code, low, high, counts
+
+
+def lock_voltage(setup, band, target, low, middle, high):
+    """vctrl at which the band runs at the target, from a parabola through the three points, refined once."""
+    points = [(TRIM_LOW * setup.vdd, low), (setup.vdd / 2, middle), (TRIM_HIGH * setup.vdd, high)]
+    voltage = _solve(points, target)
+    points.append((voltage, ring_frequency(setup, band, voltage)))
+    points.sort(key=lambda point: abs(point[0] - voltage))
+    return _solve(sorted(points[:3]), target)
+
+
+def _solve(points, target):
+    (x0, y0), (x1, y1), (x2, y2) = points
+    # newton steps on the interpolating parabola, from the secant
+    voltage = x0 + (target - y0) * (x2 - x0) / (y2 - y0)
+    for _ in range(20):
+        value = (y0 * (voltage - x1) * (voltage - x2) / ((x0 - x1) * (x0 - x2))
+                 + y1 * (voltage - x0) * (voltage - x2) / ((x1 - x0) * (x1 - x2))
+                 + y2 * (voltage - x0) * (voltage - x1) / ((x2 - x0) * (x2 - x1)))
+        slope = (y0 * (2 * voltage - x1 - x2) / ((x0 - x1) * (x0 - x2))
+                 + y1 * (2 * voltage - x0 - x2) / ((x1 - x0) * (x1 - x2))
+                 + y2 * (2 * voltage - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+        voltage -= (value - target) / slope
+    return voltage
+
+
+# whole loop
+
+STAGES = {
+    "pfd": {"cp", "lf", "ring", "div", "pwcl"},
+    "cp": {"lf", "ring", "div", "pwcl"},
+    "lf": {"ring", "div", "pwcl"},
+    "div": {"ring", "pwcl"},
+    "ring": {"pwcl"},
+    "whole": set(),
+}
+
+LOOP_DECK = """tenvara loop, N = {n}, {stage}
+.include $ROOT/spice/div.spice
+.include $ROOT/spice/pwcl_core.spice
+.include $ROOT/spice/behavioural.spice
+{top}
+vsupply vdd 0 pwl(0 0 2n {{vdd}})
+vvss vss 0 0
+
+* reference through a driver of its own supply
+vref_supply vdd_ref 0 {{vdd}}
+vref_source ref_source 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {half:.6e} {period:.6e})
+xref_a ref_b ref_source vdd_ref 0 sg13g2_inv_2
+xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
+
+* controls
+vbias_en bias_en 0 pwl(0 0 2n {{vdd}})
+vcp_en cp_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
+vpwcl_en pwcl_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
+{controls}
+xtop vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
++ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_loop
+
+* the ASIC's clock net and the flag inputs of the logic
+cload clk_out 0 2p
+xflag_hi flag_hi_b pwcl_hi vdd_ref 0 sg13g2_inv_1
+xflag_lo flag_lo_b pwcl_lo vdd_ref 0 sg13g2_inv_1
+xfdiv_load fdiv_b fdiv vdd_ref 0 sg13g2_inv_1
+
+.ic {ic}
+.tran {step} {stop:.6e} 0 {step}
+.control
+run
+wrdata loop.txt v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) v(xtop.vctrl)
+.endc
+.end
+"""
+
+
+def assemble(models, ring):
+    """The analog top as tenvara_loop, with the named blocks replaced by their behavioural stand-ins."""
+    text = (spice.ROOT / "spice/tenvara_analog.spice").read_text()
+    text = re.sub(r"\btenvara_analog\b", "tenvara_loop", text)
+    if "cp" in models:
+        text = re.sub(r"(?m)^(xcp .*) cp$", r"\1 cp_model", text)
+    if "lf" in models:
+        text = re.sub(r"(?m)^(xlf .*) lf$", r"\1 lf_model", text)
+    fitted = "fcentre={frequency:.6e} vcentre={vctrl:.6e} kvco={kvco:.6e}".format(**ring)
+    if "ring" in models and "div" in models:
+        text = re.sub(r"(?m)^xring .*\n", "", text)
+        text = re.sub(r"(?m)^xdiv .*$", f"xringdiv vdd vss vctrl ck_vco fdiv ringdiv_model {fitted} ndiv={ring['n']}", text)
+    elif "ring" in models:
+        text = re.sub(r"(?m)^(xring .*) ring$", rf"\1 ring_model {fitted}", text)
+    if "pwcl" in models:
+        text = re.sub(r"(?m)^x(pre|pwcl|chain|div2|mon) .*\n", "", text)
+        text = text.replace(".ends tenvara_loop", "rclk_out clk_out vss 1meg\nrhi pwcl_hi vss 1meg\nrlo pwcl_lo vss 1meg\n.ends tenvara_loop")
+    return text
+
+
+def loop_deck(setup, stage, preset, delay, stop, step="20p"):
+    controls = bus("n", preset["n"], BITS) + bus("band", preset["band"], BITS) + bus("icp", preset["code"], 6)
+    controls += [("vc_sel1", 0), ("vc_sel0", 0)]
+    ic = [f"v(xtop.{node})={preset['vctrl']:.6f}" for node in ("cp_out", "vctrl", *preset["filter_nodes"])]
+    period = 1 / FREF
+    return LOOP_DECK.format(n=preset["n"], stage=stage, top=assemble(STAGES[stage], preset), delay=delay, half=period / 2 - 50e-12,
+                            period=period, start=START, rise=START + 50e-12, controls=sources(controls), ic=" ".join(ic),
+                            stop=stop, step=step)
+
+
+def preset(setup, n):
+    """Band, pump code and vctrl, found as the sequencer would find them, from ring runs at this corner."""
+    target = n * FREF
+    band, searched = search_band(setup, target)
+    code, low, high, counts = trim(setup, band, n)
+    middle = searched[band]
+    vctrl = lock_voltage(setup, band, target, low, middle, high)
+    kvco = (high - low) / ((TRIM_HIGH - TRIM_LOW) * setup.vdd)
+    return {"n": n, "band": band, "code": code, "vctrl": vctrl, "frequency": target, "kvco": kvco,
+            "trim_counts": counts, "filter_nodes": filter_nodes()}
+
+
+def filter_nodes():
+    """The loop filter's inner nodes, which start at vctrl."""
+    netlist = spice.ROOT / "build/netlist/lf.spice"
+    if not netlist.exists():
+        return []
+    text = netlist.read_text()
+    nodes = set()
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("xc") and "cap_cmim" in line:
+            nodes.update(word for word in words[1:3] if word not in ("vss", "0"))
+    return sorted(f"xlf.{node}" for node in nodes - {"cp", "vctrl"})
+
+
+def first_edges(setup, stage, values):
+    """fdiv's rising edges with the pump held off, which fix the reference's phase."""
+    setup.run(f"{stage}_edges", loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF))
+    time, vectors = measure.read_wrdata(setup.folder / f"{stage}_edges" / "loop.txt")
+    return measure.crossings(time, vectors[1], setup.vdd / 2, "rise")
+
+
+def run_stage(setup, stage, values, stop):
+    edges = first_edges(setup, stage, values)
+    later = edges[edges > START + 5e-9]
+    if not len(later):
+        raise measure.MeasureError("fdiv has no rising edge after the pump is enabled")
+    # the reference leads fdiv by the phase error at every edge before the pump starts
+    delay = (later[0] - PHASE_ERROR - 0.3e-9) % (1 / FREF)
+    setup.run(stage, loop_deck(setup, stage, values, delay=delay, stop=stop))
+    return judge(setup, stage, values, with_duty=stage == "whole")
+
+
+def judge(setup, stage, values, with_duty):
+    cache = {}
+    path = setup.folder / stage / "loop.txt"
+    ref, fdiv, clock, load, supply = (measure.read_signal(f"{path}:{index}", cache) for index in range(1, 6))
+    verdict = measure.lock_verdict(ref, fdiv, clock, values["n"], setup.vdd / 2, load=load if with_duty else None)
+    window = measure.crossings(*ref, setup.vdd / 2, "rise")[-(CYCLES_JUDGED + 1):]
+    current = measure.average(*supply, window[0], window[-1])
+    verdict["power"] = -current * setup.vdd
+    return verdict
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tenvara.loop")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
+    parser.add_argument("--n", type=int, default=int(float(os.environ.get("SIGNOFF_N", 16))))
+    parser.add_argument("--stage", choices=list(STAGES), default="whole")
+    parser.add_argument("--stop", type=float, default=3.5e-6, help="simulated time of the closed-loop run, s")
+    args = parser.parse_args(argv)
+
+    try:
+        setup = Setup(args.corner, args.out)
+        values = preset(setup, args.n)
+        print(f"band = {values['band']}")
+        print(f"icp_code = {values['code']}")
+        print(f"vctrl_preset = {values['vctrl']:.4f}")
+        print(f"kvco_mhz_per_v = {values['kvco'] / 1e6:.2f}")
+        verdict = run_stage(setup, args.stage, values, args.stop)
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"error: {error}")
+        return 1
+    print(f"phase_error_ps = {verdict['mean_offset'] * 1e12:.2f}")
+    print(f"edge_spread_ps = {verdict['worst_deviation'] * 1e12:.2f}")
+    print(f"count_errors = {verdict['count_errors']}")
+    if verdict["duty"] is not None:
+        print(f"duty_pct = {verdict['duty'] * 100:.3f}")
+    print(f"power_mw = {verdict['power'] * 1e3:.3f}")
+    print(f"locked = {int(verdict['locked'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
