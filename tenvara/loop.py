@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, spice
 
 FREF = 62.5e6
@@ -21,6 +23,8 @@ TRIM_K = 821
 
 START = 40e-9
 PHASE_ERROR = 1e-9
+TEN_CYCLES = 10
+TEN_LEAD = 50e-12
 CYCLES_JUDGED = 64
 
 
@@ -154,18 +158,17 @@ STAGES = {
     "div": {"ring", "pwcl"},
     "ring": {"pwcl"},
     "whole": set(),
+    "settle": {"ring", "div", "pwcl"},
 }
 
 LOOP_DECK = """tenvara loop, N = {n}, {stage}
-.include $ROOT/spice/div.spice
-.include $ROOT/spice/pwcl_core.spice
-.include $ROOT/spice/behavioural.spice
+{includes}
 {top}
 vsupply vdd 0 pwl(0 0 2n {{vdd}})
 vvss vss 0 0
 
 * reference through a driver of its own supply
-vref_supply vdd_ref 0 {{vdd}}
+vref_supply vdd_ref 0 pwl(0 0 2n {{vdd}})
 vref_source ref_source 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {half:.6e} {period:.6e})
 xref_a ref_b ref_source vdd_ref 0 sg13g2_inv_2
 xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
@@ -188,7 +191,7 @@ xfdiv_load fdiv_b fdiv vdd_ref 0 sg13g2_inv_1
 .tran {step} {stop:.6e} 0 {step}
 .control
 run
-wrdata loop.txt v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) v(xtop.vctrl)
+wrdata loop.txt v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) v(xtop.vctrl) {probes}
 .endc
 .end
 """
@@ -209,19 +212,32 @@ def assemble(models, ring):
     elif "ring" in models:
         text = re.sub(r"(?m)^(xring .*) ring$", rf"\1 ring_model {fitted}", text)
     if "pwcl" in models:
-        text = re.sub(r"(?m)^x(pre|pwcl|chain|div2|mon) .*\n", "", text)
+        text = re.sub(r"(?m)^x(pre|pwcl|chain|div2|mon|w_ctrl|w_ref50|w_v1|w_v2) .*\n", "", text)
         text = text.replace(".ends tenvara_loop", "rclk_out clk_out vss 1meg\nrhi pwcl_hi vss 1meg\nrlo pwcl_lo vss 1meg\n.ends tenvara_loop")
     return text
 
 
-def loop_deck(setup, stage, preset, delay, stop, step="20p"):
+def inner_nodes(models, preset):
+    return ["xlf.zero"] if "lf" in models else preset["filter_nodes"]
+
+
+def loop_deck(setup, stage, preset, delay, stop, step="20p", inner=None):
+    """The closed-loop deck. inner gives start voltages by node; by default every filter node starts at vctrl."""
     controls = bus("n", preset["n"], BITS) + bus("band", preset["band"], BITS) + bus("icp", preset["code"], 6)
     controls += [("vc_sel1", 0), ("vc_sel0", 0)]
-    ic = [f"v(xtop.{node})={preset['vctrl']:.6f}" for node in ("cp_out", "vctrl", *preset["filter_nodes"])]
+    models = STAGES[stage]
+    nodes = inner_nodes(models, preset)
+    start = dict(inner) if inner else {node: preset["vctrl"] for node in ("vctrl", *nodes)}
+    start["cp_out"] = start["vctrl"]
+    ic = [f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()]
+    includes = [".include $ROOT/spice/behavioural.spice"] * bool(models)
+    includes += [".include $ROOT/spice/div.spice"] * ("div" not in models)
+    includes += [".include $ROOT/spice/pwcl_core.spice"] * ("pwcl" not in models)
     period = 1 / FREF
-    return LOOP_DECK.format(n=preset["n"], stage=stage, top=assemble(STAGES[stage], preset), delay=delay, half=period / 2 - 50e-12,
+    return LOOP_DECK.format(n=preset["n"], stage=stage, includes="\n".join(includes), top=assemble(models, preset), delay=delay,
+                            half=period / 2 - 50e-12,
                             period=period, start=START, rise=START + 50e-12, controls=sources(controls), ic=" ".join(ic),
-                            stop=stop, step=step)
+                            stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in nodes))
 
 
 def preset(setup, n):
@@ -234,6 +250,12 @@ def preset(setup, n):
     kvco = (high - low) / ((TRIM_HIGH - TRIM_LOW) * setup.vdd)
     return {"n": n, "band": band, "code": code, "vctrl": vctrl, "frequency": target, "kvco": kvco,
             "trim_counts": counts, "filter_nodes": filter_nodes()}
+
+
+def nominal(n, vdd):
+    """The plan's loop parameters at tt, for a behavioural ring."""
+    return {"n": n, "band": 16, "code": 29, "vctrl": vdd / 2, "frequency": n * FREF, "kvco": 320e6,
+            "trim_counts": [], "filter_nodes": filter_nodes()}
 
 
 def filter_nodes():
@@ -250,22 +272,70 @@ def filter_nodes():
     return sorted(f"xlf.{node}" for node in nodes - {"cp", "vctrl"})
 
 
-def first_edges(setup, stage, values):
-    """fdiv's rising edges with the pump held off, which fix the reference's phase."""
-    setup.run(f"{stage}_edges", loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF))
-    time, vectors = measure.read_wrdata(setup.folder / f"{stage}_edges" / "loop.txt")
-    return measure.crossings(time, vectors[1], setup.vdd / 2, "rise")
+def first_edges(setup, stage, values, inner):
+    """fdiv's rising edges and the reference driver's delay, with the pump held off."""
+    name = f"{stage}_edges"
+    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, inner=inner))
+    time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
+    driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0] - 25e-12
+    return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
 
 
-def run_stage(setup, stage, values, stop):
-    edges = first_edges(setup, stage, values)
+def reference_delay(setup, stage, values, error, inner=None):
+    """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts."""
+    edges, driver = first_edges(setup, stage, values, inner)
     later = edges[edges > START + 5e-9]
     if not len(later):
         raise measure.MeasureError("fdiv has no rising edge after the pump is enabled")
-    # the reference leads fdiv by the phase error at every edge before the pump starts
-    delay = (later[0] - PHASE_ERROR - 0.3e-9) % (1 / FREF)
+    return (later[0] - error - driver) % (1 / FREF)
+
+
+def run_stage(setup, stage, values, stop):
+    delay = reference_delay(setup, stage, values, PHASE_ERROR)
     setup.run(stage, loop_deck(setup, stage, values, delay=delay, stop=stop))
     return judge(setup, stage, values, with_duty=stage == "whole")
+
+
+def final_voltages(setup, stage, values):
+    """vctrl and the filter's inner nodes at the end of a run, for a run that starts in lock."""
+    time, vectors = measure.read_wrdata(setup.folder / stage / "loop.txt")
+    nodes = ["vctrl", *inner_nodes(STAGES[stage], values)]
+    return {node: float(vector[-1]) for node, vector in zip(nodes, vectors[5:])}
+
+
+def run_ten(setup, values, start_voltages):
+    """Ten reference cycles on transistors alone, started in lock with the reference a little ahead."""
+    stop = START + (TEN_CYCLES + 1.5) / FREF
+    delay = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
+    setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, inner=start_voltages))
+    cache = {}
+    path = setup.folder / "ten" / "loop.txt"
+    ref, fdiv, clock, load, supply, vctrl = (measure.read_signal(f"{path}:{index}", cache) for index in range(1, 7))
+    level = setup.vdd / 2
+    ref_edges = measure.crossings(*ref, level, "rise")
+    ref_edges = ref_edges[ref_edges > START]
+    if len(ref_edges) < TEN_CYCLES + 1:
+        raise measure.MeasureError(f"the ten-cycle run holds {len(ref_edges) - 1} reference cycles")
+    window = ref_edges[:TEN_CYCLES + 1]
+    clock_edges = measure.crossings(*clock, level, "rise")
+    counts = measure.cycle_counts(clock_edges, window + measure.midway_shift(clock_edges, window[0]))
+    _, offsets, nearest = measure.edge_offsets(window, measure.crossings(*fdiv, level, "rise"))
+    first, last = offsets[nearest == 0], offsets[nearest == TEN_CYCLES - 1]
+    if not len(first) or not len(last):
+        raise measure.MeasureError("fdiv has no edge near the first or the tenth reference edge")
+    start, series = measure.duty_series(*load, level)
+    within = (start >= window[0]) & (start < window[-1])
+    rise = float(np.interp(window[-1], *vctrl) - np.interp(window[0], *vctrl))
+    return {
+        "count_errors": int(np.sum(counts != values["n"])),
+        "first_offset": float(first[0]),
+        "last_offset": float(last[0]),
+        "vctrl_rise": rise,
+        # the reference leads, so fdiv must move earlier and vctrl must rise
+        "right_sign": bool(rise > 0 and abs(last[0]) < abs(first[0])),
+        "duty": float(np.mean(series[within])),
+        "power": -measure.average(*supply, window[0], window[-1]) * setup.vdd,
+    }
 
 
 def judge(setup, stage, values, with_duty):
@@ -284,21 +354,44 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--n", type=int, default=int(float(os.environ.get("SIGNOFF_N", 16))))
-    parser.add_argument("--stage", choices=list(STAGES), default="whole")
-    parser.add_argument("--stop", type=float, default=3.5e-6, help="simulated time of the closed-loop run, s")
+    parser.add_argument("--form", choices=["whole", "split", "stage"], default="whole",
+                        help="whole: one transistor run; split: fitted settling run, then ten cycles on transistors")
+    parser.add_argument("--stage", choices=list(STAGES), default="whole", help="with --form stage, the swap stage to run")
+    parser.add_argument("--nominal", action="store_true",
+                        help="preset from the plan's loop parameters, for stages whose ring is behavioural")
+    parser.add_argument("--stop", type=float, default=3.2e-6, help="simulated time of a settling run, s")
     args = parser.parse_args(argv)
+    if args.nominal and (args.form != "stage" or "ring" not in STAGES[args.stage]):
+        parser.error("--nominal serves only stages with a behavioural ring")
 
     try:
         setup = Setup(args.corner, args.out)
-        values = preset(setup, args.n)
+        values = nominal(args.n, setup.vdd) if args.nominal else preset(setup, args.n)
         print(f"band = {values['band']}")
         print(f"icp_code = {values['code']}")
         print(f"vctrl_preset = {values['vctrl']:.4f}")
         print(f"kvco_mhz_per_v = {values['kvco'] / 1e6:.2f}")
-        verdict = run_stage(setup, args.stage, values, args.stop)
+        if args.form == "split":
+            settle = run_stage(setup, "settle", values, args.stop)
+            ten = run_ten(setup, values, final_voltages(setup, "settle", values))
+        else:
+            verdict = run_stage(setup, args.stage if args.form == "stage" else "whole", values, args.stop)
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"error: {error}")
         return 1
+    if args.form == "split":
+        print(f"settle_phase_error_ps = {settle['mean_offset'] * 1e12:.2f}")
+        print(f"settle_edge_spread_ps = {settle['worst_deviation'] * 1e12:.2f}")
+        print(f"settle_count_errors = {settle['count_errors']}")
+        print(f"ten_count_errors = {ten['count_errors']}")
+        print(f"ten_first_offset_ps = {ten['first_offset'] * 1e12:.2f}")
+        print(f"ten_last_offset_ps = {ten['last_offset'] * 1e12:.2f}")
+        print(f"ten_vctrl_rise_mv = {ten['vctrl_rise'] * 1e3:.3f}")
+        print(f"duty_pct = {ten['duty'] * 100:.3f}")
+        print(f"power_mw = {ten['power'] * 1e3:.3f}")
+        locked = settle["locked"] and ten["count_errors"] == 0 and ten["right_sign"] and 0.48 <= ten["duty"] <= 0.52
+        print(f"locked = {int(locked)}")
+        return 0
     print(f"phase_error_ps = {verdict['mean_offset'] * 1e12:.2f}")
     print(f"edge_spread_ps = {verdict['worst_deviation'] * 1e12:.2f}")
     print(f"count_errors = {verdict['count_errors']}")
