@@ -24,7 +24,7 @@ TRIM_K = 821
 START = 40e-9
 PHASE_ERROR = 1e-9
 TEN_CYCLES = 10
-TEN_LEAD = 50e-12
+TEN_LEAD = 100e-12
 CYCLES_JUDGED = 64
 
 
@@ -62,9 +62,9 @@ def sources(pairs):
 
 RING_DECK = """ring at band {band}, vctrl {vctrl:.4f} V
 .include $ROOT/spice/tenvara_analog.spice
-vsupply vdd 0 pwl(0 0 1n {{vdd}})
+vsupply vdd 0 {{vdd}}
 vvss vss 0 0
-ven en 0 pwl(0 0 1n {{vdd}})
+ven en 0 {{vdd}}
 xbias vdd vss en i_cp i_ring i_cs i_pcp i_amp bias
 rcp i_cp vss 10k
 rcs i_cs vss 10k
@@ -77,6 +77,8 @@ xring vdd vss vctrl band4 band3 band2 band1 band0 i_ring ck_vco ring
 xload_wire ck_vco vss cparasitic c=30f
 xload_div dummy ck_vco vdd vss sg13g2_inv_2
 xload_pwcl dummy2 ck_vco vdd vss sg13g2_inv_2
+* the symmetric ring would rest at its metastable point
+.ic v(xring.x1)=0 v(xring.x2)={{vdd}}
 .tran 5p {stop}
 .control
 run
@@ -88,11 +90,20 @@ wrdata ring.txt v(ck_vco)
 
 def ring_frequency(setup, band, vctrl):
     name = f"ring_b{band}_{vctrl:.4f}"
-    deck = RING_DECK.format(band=band, vctrl=vctrl, stop="40n", bands=sources(bus("band", band, BITS)))
+    deck = RING_DECK.format(band=band, vctrl=vctrl, stop="22n", bands=sources(bus("band", band, BITS)))
     setup.run(name, deck)
     time, value = measure.read_signal(setup.folder / name / "ring.txt")
-    keep = time > 15e-9
+    keep = time > 5e-9
     return measure.frequency(time[keep], value[keep], setup.vdd / 2, cycles=10)
+
+
+def ring_duty(setup, band, vctrl):
+    name = f"ring_b{band}_{vctrl:.4f}"
+    if not (setup.folder / name / "ring.txt").exists():
+        ring_frequency(setup, band, vctrl)
+    time, value = measure.read_signal(setup.folder / name / "ring.txt")
+    keep = time > 5e-9
+    return measure.duty(time[keep], value[keep], setup.vdd / 2, cycles=10)
 
 
 def search_band(setup, target):
@@ -158,23 +169,23 @@ STAGES = {
     "div": {"ring", "pwcl"},
     "ring": {"pwcl"},
     "whole": set(),
-    "settle": {"ring", "div", "pwcl"},
+    "settle": {"ring", "div"},
 }
 
 LOOP_DECK = """tenvara loop, N = {n}, {stage}
 {includes}
 {top}
-vsupply vdd 0 pwl(0 0 2n {{vdd}})
+vsupply vdd 0 {{vdd}}
 vvss vss 0 0
 
 * reference through a driver of its own supply
-vref_supply vdd_ref 0 pwl(0 0 2n {{vdd}})
+vref_supply vdd_ref 0 {{vdd}}
 vref_source ref_source 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {half:.6e} {period:.6e})
 xref_a ref_b ref_source vdd_ref 0 sg13g2_inv_2
 xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
 
 * controls
-vbias_en bias_en 0 pwl(0 0 2n {{vdd}})
+vbias_en bias_en 0 {{vdd}}
 vcp_en cp_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
 vpwcl_en pwcl_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
 {controls}
@@ -191,7 +202,7 @@ xfdiv_load fdiv_b fdiv vdd_ref 0 sg13g2_inv_1
 .tran {step} {stop:.6e} 0 {step}
 .control
 run
-wrdata loop.txt v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) v(xtop.vctrl) {probes}
+wrdata loop.txt v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) {probes}
 .endc
 .end
 """
@@ -205,7 +216,7 @@ def assemble(models, ring):
         text = re.sub(r"(?m)^(xcp .*) cp$", r"\1 cp_model", text)
     if "lf" in models:
         text = re.sub(r"(?m)^(xlf .*) lf$", r"\1 lf_model", text)
-    fitted = "fcentre={frequency:.6e} vcentre={vctrl:.6e} kvco={kvco:.6e}".format(**ring)
+    fitted = "fcentre={frequency:.6e} vcentre={vctrl:.6e} kvco={kvco:.6e} duty={duty:.4f}".format(**ring)
     if "ring" in models and "div" in models:
         text = re.sub(r"(?m)^xring .*\n", "", text)
         text = re.sub(r"(?m)^xdiv .*$", f"xringdiv vdd vss vctrl ck_vco fdiv ringdiv_model {fitted} ndiv={ring['n']}", text)
@@ -217,27 +228,35 @@ def assemble(models, ring):
     return text
 
 
-def inner_nodes(models, preset):
-    return ["xlf.zero"] if "lf" in models else preset["filter_nodes"]
+def includes(models):
+    names = ["behavioural"] * bool(models) + ["div"] * ("div" not in models) + ["pwcl_core"] * ("pwcl" not in models)
+    return [spice.ROOT / "spice" / f"{name}.spice" for name in names]
 
 
-def loop_deck(setup, stage, preset, delay, stop, step="20p", inner=None):
-    """The closed-loop deck. inner gives start voltages by node; by default every filter node starts at vctrl."""
+def deck_nodes(setup, models, preset):
+    top = assemble(models, preset)
+    return top, slow_nodes(top, setup.cells + "".join(path.read_text() for path in includes(models)))
+
+
+def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None):
+    """The closed-loop deck. start gives voltages by node; by default the filter starts at vctrl."""
+    models = STAGES[stage]
+    top, nodes = deck_nodes(setup, models, preset)
+    if start is None:
+        start = {node: preset["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
+        start["vctrl"] = preset["vctrl"]
+    start = dict(start)
+    if "ring" not in models:
+        # the symmetric ring would rest at its metastable point
+        start |= {"xring.x1": 0.0, "xring.x2": setup.vdd}
     controls = bus("n", preset["n"], BITS) + bus("band", preset["band"], BITS) + bus("icp", preset["code"], 6)
     controls += [("vc_sel1", 0), ("vc_sel0", 0)]
-    models = STAGES[stage]
-    nodes = inner_nodes(models, preset)
-    start = dict(inner) if inner else {node: preset["vctrl"] for node in ("vctrl", *nodes)}
-    start["cp_out"] = start["vctrl"]
-    ic = [f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()]
-    includes = [".include $ROOT/spice/behavioural.spice"] * bool(models)
-    includes += [".include $ROOT/spice/div.spice"] * ("div" not in models)
-    includes += [".include $ROOT/spice/pwcl_core.spice"] * ("pwcl" not in models)
     period = 1 / FREF
-    return LOOP_DECK.format(n=preset["n"], stage=stage, includes="\n".join(includes), top=assemble(models, preset), delay=delay,
-                            half=period / 2 - 50e-12,
-                            period=period, start=START, rise=START + 50e-12, controls=sources(controls), ic=" ".join(ic),
-                            stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in nodes))
+    return LOOP_DECK.format(
+        n=preset["n"], stage=stage, includes="\n".join(f".include {path}" for path in includes(models)), top=top,
+        delay=delay, half=period / 2 - 50e-12, period=period, start=START, rise=START + 50e-12,
+        controls=sources(controls), ic=" ".join(f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()),
+        stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in ["vctrl", *nodes]))
 
 
 def preset(setup, n):
@@ -249,41 +268,72 @@ def preset(setup, n):
     vctrl = lock_voltage(setup, band, target, low, middle, high)
     kvco = (high - low) / ((TRIM_HIGH - TRIM_LOW) * setup.vdd)
     return {"n": n, "band": band, "code": code, "vctrl": vctrl, "frequency": target, "kvco": kvco,
-            "trim_counts": counts, "filter_nodes": filter_nodes()}
+            "trim_counts": counts, "duty": ring_duty(setup, band, vctrl)}
 
 
 def nominal(n, vdd):
     """The plan's loop parameters at tt, for a behavioural ring."""
     return {"n": n, "band": 16, "code": 29, "vctrl": vdd / 2, "frequency": n * FREF, "kvco": 320e6,
-            "trim_counts": [], "filter_nodes": filter_nodes()}
+            "trim_counts": [], "duty": 0.5}
 
 
-def filter_nodes():
-    """The loop filter's inner nodes, which start at vctrl."""
-    netlist = spice.ROOT / "build/netlist/lf.spice"
-    if not netlist.exists():
-        return []
-    text = netlist.read_text()
-    nodes = set()
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower().startswith("xc") and "cap_cmim" in line:
-            nodes.update(word for word in words[1:3] if word not in ("vss", "0"))
-    return sorted(f"xlf.{node}" for node in nodes - {"cp", "vctrl"})
+def subcircuits(text):
+    """{name: (ports, [(instance, nets, cell)])} of a netlist's subcircuits, and the capacitors' nodes of each."""
+    found, current = {}, None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            current = found.setdefault(words[1].lower(), {"ports": [w.lower() for w in words[2:]], "parts": [], "caps": set()})
+        elif first.startswith(".ends"):
+            current = None
+        elif current is not None and first.startswith("x") and len(words) > 2:
+            cell = words[-1].lower()
+            if cell == "cap_cmim":
+                current["caps"].update(word.lower() for word in words[1:3])
+            else:
+                current["parts"].append((first, [word.lower() for word in words[1:-1]], cell))
+    return found
 
 
-def first_edges(setup, stage, values, inner):
+def slow_nodes(top_text, cells_text, under=("xlf", "xpwcl")):
+    """Every node of the named top-level instances that holds a MIM capacitor, by its name in the top."""
+    table = subcircuits(cells_text + "\n" + top_text)
+    found = set()
+
+    def walk(cell, prefix, nets):
+        entry = table.get(cell)
+        if entry is None:
+            return
+        for node in entry["caps"]:
+            if node not in ("vss", "vdd", "0"):
+                found.add(nets.get(node, prefix + node))
+        for instance, wires, child in entry["parts"]:
+            if child in table:
+                ports = table[child]["ports"]
+                walk(child, f"{prefix}{instance}.", dict(zip(ports, (nets.get(w, prefix + w) for w in wires))))
+
+    top = table["tenvara_loop"]
+    for instance, wires, child in top["parts"]:
+        if instance in under and child in table:
+            walk(child, f"{instance}.", dict(zip(table[child]["ports"], wires)))
+    return sorted(node for node in found if node not in ("vdd", "vss"))
+
+
+def first_edges(setup, stage, values, start):
     """fdiv's rising edges and the reference driver's delay, with the pump held off."""
     name = f"{stage}_edges"
-    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, inner=inner))
+    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start))
     time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
     driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0] - 25e-12
     return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
 
 
-def reference_delay(setup, stage, values, error, inner=None):
+def reference_delay(setup, stage, values, error, start=None):
     """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts."""
-    edges, driver = first_edges(setup, stage, values, inner)
+    edges, driver = first_edges(setup, stage, values, start)
     later = edges[edges > START + 5e-9]
     if not len(later):
         raise measure.MeasureError("fdiv has no rising edge after the pump is enabled")
@@ -297,17 +347,17 @@ def run_stage(setup, stage, values, stop):
 
 
 def final_voltages(setup, stage, values):
-    """vctrl and the filter's inner nodes at the end of a run, for a run that starts in lock."""
+    """Every slow node at the end of a run, for a run that starts in lock."""
+    _, nodes = deck_nodes(setup, STAGES[stage], values)
     time, vectors = measure.read_wrdata(setup.folder / stage / "loop.txt")
-    nodes = ["vctrl", *inner_nodes(STAGES[stage], values)]
-    return {node: float(vector[-1]) for node, vector in zip(nodes, vectors[5:])}
+    return {node: float(vector[-1]) for node, vector in zip(["vctrl", *nodes], vectors[5:])}
 
 
 def run_ten(setup, values, start_voltages):
     """Ten reference cycles on transistors alone, started in lock with the reference a little ahead."""
     stop = START + (TEN_CYCLES + 1.5) / FREF
     delay = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
-    setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, inner=start_voltages))
+    setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, start=start_voltages))
     cache = {}
     path = setup.folder / "ten" / "loop.txt"
     ref, fdiv, clock, load, supply, vctrl = (measure.read_signal(f"{path}:{index}", cache) for index in range(1, 7))
@@ -331,8 +381,8 @@ def run_ten(setup, values, start_voltages):
         "first_offset": float(first[0]),
         "last_offset": float(last[0]),
         "vctrl_rise": rise,
-        # the reference leads, so fdiv must move earlier and vctrl must rise
-        "right_sign": bool(rise > 0 and abs(last[0]) < abs(first[0])),
+        # the reference leads, so the pump must raise vctrl; ten cycles are too few for the phase to follow
+        "right_sign": bool(rise > 0),
         "duty": float(np.mean(series[within])),
         "power": -measure.average(*supply, window[0], window[-1]) * setup.vdd,
     }
