@@ -1,0 +1,133 @@
+Feedback divider
+================
+
+``div`` divides the ring's output by N = 8 to 31 and delivers fdiv to the phase detector. It follows the
+modular architecture of cascaded 2/3 cells described by Vaucher et al. in "A family of low-power truly
+modular programmable dividers in standard 0.35-um CMOS technology" (IEEE Journal of Solid-State Circuits,
+2000), with the extended range that lets the last cell drop out. The first cell (``cells/div23_tspc.sch``)
+is true single-phase clock logic, the other three (``cells/div23.sch``) are static CMOS, and
+``spice/div.spice`` connects them.
+
+Ports
+-----
+
+=====================  ======  ==============================================================
+Port                   Dir     Function
+=====================  ======  ==============================================================
+vdd, vss               inout   supply
+in                     in      ring output, full swing, up to 1.8 GHz
+n4, n3, n2, n1, n0     in      N in binary, n4 is the MSB (16 is 10000)
+out                    out     fdiv, the rising edge is the one the detector uses
+=====================  ======  ==============================================================
+
+N is 16 n4 + 8 n3 + 4 n2 + 2 n1 + n0. With n4 low the chain has three cells and divides by
+8 + 4 n2 + 2 n1 + n0, so n3 is taken as set whatever its level. Codes below 8 are refused by the register
+block and are not covered here.
+
+The cells have these ports.
+
+============  ===============================================  ===========================================
+Cell          Ports (in order)                                 Notes
+============  ===============================================  ===========================================
+div23_tspc    vdd vss in p mod_inb out                         mod_inb is the next cell's mod output,
+                                                               inverted
+div23         vdd vss in p mod_in out mod_out mod_outb         out clocks the next cell, mod_out goes to
+                                                               the previous one
+============  ===============================================  ===========================================
+
+Operation
+---------
+
+Each cell holds two flip-flops clocked by the rising edge of its input: ``q``, which is the cell's output
+and the next cell's clock, and ``m``, its mod output. On each edge
+
+* next m = mod_in and q, and
+* next q = not (q or (m and p)).
+
+So a cell divides by 2, and when its mod input is active and p is high it holds q low for one extra input
+cycle, which divides by 3 once per output period. The last active cell has its mod input tied high, and
+the mod signal ripples back through the chain once per period. With all four cells active
+N = 16 + 8 p3 + 4 p2 + 2 p1 + p0.
+
+A kit NAND gate forms the third cell's mod input as not (mod3b and n4). With n4 high it passes the last
+cell's mod output. With n4 low it holds the input high, so the third cell acts as the last one. The
+fourth cell keeps toggling but is ignored.
+
+fdiv is the second cell's mod output through a kit buffer (sg13g2_buf_2). It is high for one period of
+the second cell's clock, two or three input cycles, which is 2 ns at 1 GHz. Taking it from the second
+cell keeps two flip-flop delays between the ring edge and the fdiv edge for every N, including the
+extended range.
+
+The first cell uses two single-phase clock flip-flops with the next-state logic in their first stage: an
+AOI21 for q and a NOR of mod_inb and the inverted q for m. Two inverters buffer q to clock the second cell.
+Two paths must settle within one input period. The second cell's mod output must reach the first stage
+of the first cell, and for that the static cell provides mod_outb straight from its slave latch. The first
+cell's own m must reach its q logic, whose three-high pull-up conducts only while the clock is low.
+
+The static cells use transmission-gate master-slave flip-flops with clocked keepers, an AOI21 for q, a
+NAND2 for m (stored inverted) and an inverter that restores mod_out.
+
+Sizes
+-----
+
+==========================  ============  =====================================================
+Devices                     W (um)        Reason
+==========================  ============  =====================================================
+tspc stage one pull-up      1             three-high stack (clock, q, m or p) must rise in half
+                                          an input period at the slow corner
+tspc stage one pull-down    0.5           no clock device in series
+tspc stages two and three   1             evaluate and precharge with the same strength
+tspc q driver               1.5           drives the buffer and two stage one gates
+tspc output buffer          1 / 0.5,      light load on q, then the second cell's clock
+                            2 / 1
+static pass gates           0.5           run at half the input rate or less
+static keepers              0.3           min size, off while the pass gate drives
+static out inverter         2 / 1         clocks the next cell
+==========================  ============  =====================================================
+
+Every length is 0.13 um. Estimated wire loads are 0.3 to 1 fF on the internal nodes. The kit subcircuit
+computes the junction areas.
+
+Results
+-------
+
+``benches/div.sp`` drives ``in`` from a pulse with 40 ps edges through two kit inverters (sg13g2_inv_2,
+sg13g2_inv_4), standing in for the ring's output buffer. ``out`` carries the gate load of the detector's
+fb input and 5 fF of wire. N steps from 8 to 31 in one run, held for 3 N + 4 input cycles each. The first
+output edge after each change ends a mixed period, and the two periods after it must each hold exactly N
+input cycles. The bench prints ``n_<N>`` as the worse of the two counts and ``count_errors`` as the number
+of N that failed. ``benches/div_power.sp`` runs N = 16 at 1 GHz and averages the divider's supply over
+four output periods. The power excludes the clock input's gate load, which the ring's buffer drives.
+
+==================================  ==========  ===========  ===========  ===========  ==========
+Figure                              Bench       tt           slow         fast         Source
+==================================  ==========  ===========  ===========  ===========  ==========
+input frequency (MHz)               div         1500         1300         1800         schematic
+count_errors, N = 8 to 31           div         0            0            0            schematic
+n_8 ... n_31                        div         N +- 0.004   N +- 0.006   N +- 0.003   schematic
+power at 1 GHz, N = 16 (mW)         div_power   0.084        0.075        0.094        schematic
+fdiv high time at 1 GHz (ns)        div_power   1.97         1.95         1.98         schematic
+fdiv rise, 10 to 90 % (ps)          div_power   47           65           41           schematic
+==================================  ==========  ===========  ===========  ===========  ==========
+
+The power is a tenth of the 0.8 mW budget. The count bench runs about six minutes at tt (1512 input cycles
+at 50 steps a cycle).
+
+Outside the benches, the same circuit was run at N = 8, 15, 16 and 31 with higher input frequencies to
+find the margin. It counted right at 1.6 GHz slow, 1.9 GHz tt and 2.4 GHz fast. At 1.9 GHz slow it
+failed at N = 15 and 31, both with n0 set, where the first cell swallows a cycle.
+
+Design notes
+------------
+
+The cells counted correctly at every corner on their first run. The failures were in the count bench.
+
+==============================================  ============================================  ============================================
+Failure                                         Cause                                         Fix
+==============================================  ============================================  ============================================
+first count bench took 16 minutes at tt         every N restarted from the operating point    one run with the program changing every
+                                                and ran 6 N + 8 cycles, with a whole          3 N + 4 cycles, and the detector replaced
+                                                detector as the load                          by its fb input's gate load
+N = 16 found no fourth output edge at fast in   the first output edge after the operating     the first segment is 20 cycles longer and
+a shortened restart bench                       point can take 1.5 N input cycles             skips its first edge
+==============================================  ============================================  ============================================
