@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/schematics/pfd.py; edit the script, not this file} -300 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=ref}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/schematics/ring.py; edit the script, not this file} -600 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=vctrl}

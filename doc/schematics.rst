@@ -1,0 +1,12 @@
+Drawn schematics
+================
+
+Eight leaf cells are drawn by Python scripts in ``tools/schematics``, and for these cells the script is the
+source and the ``.sch`` file is its output: ``bias.py`` draws ``cells/bias.sch``, ``cp.py`` draws
+``cells/cp.sch``, ``lf.py`` draws ``cells/lf.sch``, ``pfd.py`` draws ``cells/pfd.sch``, ``divider.py`` draws
+both ``cells/div23_tspc.sch`` and ``cells/div23.sch``, ``mon.py`` draws ``cells/mon.sch`` and ``ring.py``
+draws ``cells/ring.sch``. All of them place devices through the shared module ``sheet.py``, and each sheet
+carries a note naming the script that drew it. Change a device, size or net in the script and run it, for
+example ``python3 tools/schematics/bias.py``, then ``make build/netlist/bias.spice``; an edit made to one of
+these sheets in xschem is lost the next time its script runs. A folder given as the only argument receives
+the sheets in place of ``cells``.
