@@ -14,9 +14,9 @@ xring vdd vss vctrl band4 band3 band2 band1 band0 i_ring ck_vco ring
 xdiv vdd vss ck_vco n4 n3 n2 n1 n0 fdiv div
 
 * duty loop
-* precharge follows the bias step, so it is the complement of pwcl_en
+* the pwcl is powered with the bias and precharged until pwcl_en, which ends the bias step
 xpre pre pwcl_en vdd vss sg13g2_inv_1
-xpwcl vdd vss ck_vco ctrl_out clk_out ref50 pwcl_en pre i_cs i_pcp i_amp v1 v2 pwcl_core
+xpwcl vdd vss ck_vco ctrl_out clk_out ref50 bias_en pre i_cs i_pcp i_amp v1 v2 pwcl_core
 xchain vdd vss ctrl_out clk_out chain
 xdiv2 vdd vss clk_out ref50 div2
 xmon vdd vss ref_clk v1 v2 pwcl_hi pwcl_lo mon
