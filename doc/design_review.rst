@@ -23,73 +23,73 @@ First review
      - duty row
      - The amplifier splits a fixed current between the pull-up and the mirrored pull-down starving
        devices, so both edges move in opposite senses.
-     - STATE_R1
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).
    * - R2
      - Overshoot taken from the start of a step reads about 100 % for any loop, because the load duty
        jumps with the input before the loop acts.
      - settling rows as measured
      - Overshoot counts only the excursion past final after the duty first crosses final.
-     - STATE_R2
+     - Done. tests/test_measure.py holds a first-order recovery whose overshoot is 0 % and an underdamped one with a known overshoot, both through tenvara.measure.step_figures.
    * - R3
      - cp1 runs at fout and cp2 at fout/2, so charge injected per edge does not cancel, and div2's own
        skew adds about 1 % per 20 ps.
      - half the duty margin
      - Current-steering pumps with a dump node that tracks the output, div2 skew within 10 ps.
-     - STATE_R3
+     - Done for the design. benches/pwcl_offset.sp drives cp1 and cp2 with exact 50 % clocks at 1 GHz (fout and fout/2), and benches/div2.sp prints the skew (the PWCL and divide-by-2 chapters give the figures).
    * - R4
      - The bandwidth window after trim is x0.75 to x1.21 of the design point, not x0.75 to x1.3.
      - bandwidth row
      - Trim constant centred at x0.96, count and rounding errors budgeted, ring local gain held within
        10 % of the secant at 0.4 and 0.6 VDD.
-     - STATE_R4
+     - Partly. The ring testbench prints the local gain at 0.4 and 0.6 VDD over the secant (1.03 and 0.95 at tt). The bandwidth rows come with the fitted model (pending: model).
    * - R5
      - A binary search that keeps the highest band counting at most 64 can leave the lock point near
        the top of the window.
      - lock, bandwidth
      - Count band k + 1 after the search and keep the nearer of the two.
-     - STATE_R5
+     - Partly. The loop testbench finds its band by the same search and keeps the nearer of k and k + 1. The logic testbench case comes with tenvara_ctrl (pending: logic).
    * - R6
      - A 3 % end-band rule rejects a ring that passes the range rows.
      - lock
      - Fail an end band only when the target lies outside its reach, taken from its trim counts
        extended to 0.3 and 0.7 VDD.
-     - STATE_R6
+     - Open. The rule is in the control logic chapter; its testbench cases come with tenvara_ctrl (pending: logic).
    * - R7
      - Trim counts of 8 to 13 ask for codes above 63, which wrap or saturate without a flag.
      - bandwidth
      - Saturate to 8 to 63 and fail calibration at 13 counts or less and 115 or more.
-     - STATE_R7
+     - Open. The rule is in the control logic chapter; its testbench cases at 10 and 120 counts come with tenvara_ctrl (pending: logic).
    * - R8
      - Sampling the fdiv count on ref_clk's rising edge reads 31 or 33 in lock, so a slow slip is not
        seen.
      - loss-of-lock function
      - Sample on the falling edge and drop lock on any window off by one.
-     - STATE_R8
+     - Open. The rule is in the control logic chapter; the slip and edge cases come with tenvara_ctrl (pending: logic).
    * - R9
      - The PWCL loop gain spreads 6 to 9 times over frequency and input duty, so one design point
        either settles too slowly at 500 MHz or overshoots at 1 GHz.
      - settling rows at sf and fs
      - Crossover set at the low case, margin and ripple checked at the high case, steps of 50, 60, 50,
        40, 50 %.
-     - STATE_R9
+     - Partly. The crossover analysis is in the PWCL chapter. benches/pwcl_step.sp steps 50, 60, 50, 40, 50 % but takes about 40 minutes a run, so the settling rows stand on the pending list until it runs in make sweep.
    * - R10
      - v2 has no feedback and starts from a rail, so the duty is still off when the lock window
        begins.
      - loop lock
      - A matched rppd from each pump output to a mid-supply tap, precharge of v1 and v2 during the
        bias step, decks started precharged.
-     - STATE_R10
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).0
    * - R11
      - A ring drawing 0.9 mW at slow cannot meet the jitter row.
      - jitter row
      - At least 1.5 mW in the ring at slow and 1 GHz, and a phase-noise target for it.
-     - STATE_R11
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).1
    * - R12
      - The whole transistor loop at every corner overruns CI's time.
      - CI time
      - Speed measured first, decks started preset, the specification's two-run form where a whole
        run exceeds 30 minutes a corner.
-     - STATE_R12
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).2
 
 Second review
 -------------
@@ -107,18 +107,18 @@ Second review
      - A band chosen at one end of the temperature and supply range may not reach the same frequency
        inside the tuning window at the other end, and nothing recalibrates.
      - lock over temperature
-     - STATE_S1_FIX
-     - STATE_S1
+     - The ring's starving current mixes a share that rises when hot (from the bias) with one that falls when hot and at low supply, so a band holds its frequency within about 2.5 % over the range.
+     - Fixed. Row ring_band_drift of the sign-off configuration runs benches/ring_drift.sp at tt: both targets, calibrated at either end, stay inside the window (met at tt).
    * - S2
      - A single current split needs about 74 mV of v1 - v2 for a 9 to 1 split, which is 2 % of duty
        at 4 V per unit, so the loop gain is near 5 where 40 is needed.
      - duty row, pwcl_ok
-     - STATE_S2_FIX
-     - STATE_S2
+     - A gain stage with a dc gain of about 29 at tt (22 at slow) drives the current split, and its integrator capacitor is the dominant pole, with the zero placed on the pump pole.
+     - Fixed. The duty rows (bench pwcl) cover it, and the loop figures are in the PWCL chapter.
    * - S3
      - A write of ndiv after calibration changes the divider at once and leaves the ring in the old
        band with no new search.
      - lock after a frequency change
      - Every accepted ndiv write clears lock and cal_done and restarts the sequence from preset, and
        the divider takes the new N only at that restart.
-     - STATE_S3
+     - Not built yet. The rule is in the control logic chapter, and the case is on the pending list (review_S3) until the logic testbench writes ndiv during the search and in lock.

@@ -34,15 +34,19 @@ time SLICE_CPU s on a loaded machine) puts the whole run at about SLICE_EST minu
 the 30 minutes at which the specification allows a split. The sign-off run therefore uses the split form
 (``--form split``) at every corner:
 
-1. The settling run, with the pump, the PFD, the filter, the bias and the PWCL on transistors and the
-   oscillator and feedback divider as one behavioural block (``ringdiv_model``). The block is fitted at the
-   same corner to the ring runs above: its frequency at the start voltage, its gain over 0.35 to 0.65 VDD,
-   and the duty of the ring's output. It runs for 3.2 us from the 1 ns phase error and is judged on
-   edges and counts over its last 64 reference cycles.
-2. Ten reference cycles on transistors alone, started in lock from every capacitor node's voltage at the
-   end of the settling run, with the reference 100 ps ahead of fdiv. It must show exactly N ring cycles in
-   each of the ten reference cycles, a rise of vctrl (the pump corrects in the right sense), and a duty at
-   the load of 48 to 52 % over the 160 load cycles. Power is taken from this run.
+1. The settling run, with the pump, the PFD, the filter and the bias on transistors and the oscillator and
+   feedback divider as one behavioural block (``ringdiv_model``). The block is fitted at the same corner
+   to the ring runs above: its frequency at the start voltage, its gain over 0.35 to 0.65 VDD, and the duty
+   of the ring's output. It runs for 3.2 us from the 1 ns phase error and is judged on edges and counts
+   over its last 64 reference cycles. The PWCL is left out of this run, because it does not act on the
+   frequency loop and would double the run's time.
+2. The PWCL preset run: the PWCL core, the chain with its 2 pF load, div2, the monitor and the bias, on
+   transistors, driven for 2 us by a clock at N fref with the ring's measured duty through a copy of the
+   ring's output buffer. Its capacitor nodes at the end are the PWCL's starting voltages.
+3. Ten reference cycles on transistors alone, started in lock from every capacitor node's voltage at the
+   end of the two runs above, with the reference 100 ps ahead of fdiv. It must show exactly N ring cycles
+   in each of the ten reference cycles, a rise of vctrl (the pump corrects in the right sense), and a
+   duty at the load of 48 to 52 % over the 160 load cycles. Power is taken from this run.
 
 The printed figures name their run (``settle_*`` and ``ten_*``). ``locked`` is 1 only when both runs pass.
 

@@ -25,6 +25,8 @@ START = 40e-9
 PHASE_ERROR = 1e-9
 TEN_CYCLES = 10
 TEN_LEAD = 100e-12
+PWCL_SETTLE = 2.0e-6
+INTEGRATOR = "xlf.c1"
 CYCLES_JUDGED = 64
 
 
@@ -169,7 +171,7 @@ STAGES = {
     "div": {"ring", "pwcl"},
     "ring": {"pwcl"},
     "whole": set(),
-    "settle": {"ring", "div"},
+    "settle": {"ring", "div", "pwcl"},
 }
 
 LOOP_DECK = """tenvara loop, N = {n}, {stage}
@@ -187,7 +189,7 @@ xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
 * controls
 vbias_en bias_en 0 {{vdd}}
 vcp_en cp_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
-vpwcl_en pwcl_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
+{pwcl_enable}
 {controls}
 xtop vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
 + icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_loop
@@ -238,7 +240,7 @@ def deck_nodes(setup, models, preset):
     return top, slow_nodes(top, setup.cells + "".join(path.read_text() for path in includes(models)))
 
 
-def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None):
+def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, precharge=True):
     """The closed-loop deck. start gives voltages by node; by default the filter starts at vctrl."""
     models = STAGES[stage]
     top, nodes = deck_nodes(setup, models, preset)
@@ -256,7 +258,10 @@ def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None):
         n=preset["n"], stage=stage, includes="\n".join(f".include {path}" for path in includes(models)), top=top,
         delay=delay, half=period / 2 - 50e-12, period=period, start=START, rise=START + 50e-12,
         controls=sources(controls), ic=" ".join(f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()),
-        stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in ["vctrl", *nodes]))
+        stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in ["vctrl", *nodes]),
+        pwcl_enable=f"vpwcl_en pwcl_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if precharge
+        # a run started from the pwcl's settled voltages must not precharge them away
+        else "vpwcl_en pwcl_en 0 {vdd}")
 
 
 def preset(setup, n):
@@ -325,7 +330,7 @@ def slow_nodes(top_text, cells_text, under=("xlf", "xpwcl")):
 def first_edges(setup, stage, values, start):
     """fdiv's rising edges and the reference driver's delay, with the pump held off."""
     name = f"{stage}_edges"
-    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start))
+    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None))
     time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
     driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0] - 25e-12
     return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
@@ -353,14 +358,68 @@ def final_voltages(setup, stage, values):
     return {node: float(vector[-1]) for node, vector in zip(["vctrl", *nodes], vectors[5:])}
 
 
+PWCL_DECK = """pwcl preset at {frequency:.4e} Hz, input duty {duty:.4f}
+.include $ROOT/spice/pwcl_core.spice
+vsupply vdd 0 {{vdd}}
+vvss vss 0 0
+vbias_en bias_en 0 {{vdd}}
+
+* ring-like clock at the ring's own duty, through a copy of its output buffer
+vsource source 0 pulse(0 {{vdd}} 0 40p 40p {high:.6e} {period:.6e})
+xsource_n buffer source vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xsource_p buffer source vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xck_n ck_vco buffer vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xck_p ck_vco buffer vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp bias
+xload_cp i_cp i_cp vss vss sg13_lv_nmos w=5u l=1u ng=5
+xload_ring i_ring i_ring vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* reference for the monitor
+vref_source ref_source 0 pulse(0 {{vdd}} 3n 50p 50p 7.95n 16n)
+xref_a ref_b ref_source vdd vss sg13g2_inv_2
+xref_b ref_clk ref_b vdd vss sg13g2_inv_4
+
+vpre pre 0 pwl(0 {{vdd}} 20n {{vdd}} 20.05n 0)
+xpwcl vdd vss ck_vco ctrl_out clk_out ref50 bias_en pre i_cs i_pcp i_amp v1 v2 pwcl_core
+xchain vdd vss ctrl_out clk_out chain
+cload clk_out 0 2p
+xdiv2 vdd vss clk_out ref50 div2
+xmon vdd vss ref_clk v1 v2 pwcl_hi pwcl_lo mon
+
+.ic v(v1)={{vdd / 2}} v(v2)={{vdd / 2}}
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.control
+run
+wrdata pwcl.txt v(clk_out) {probes}
+.endc
+.end
+"""
+
+
+def pwcl_preset(setup, values):
+    """The PWCL's slow nodes after it has settled on a clock at the ring's frequency and duty."""
+    period = 1 / values["frequency"]
+    top, nodes = deck_nodes(setup, set(), values)
+    nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
+    deck = PWCL_DECK.format(frequency=values["frequency"], duty=values["duty"], high=values["duty"] * period - 40e-12,
+                            period=period, step=period / 50, stop=PWCL_SETTLE, probes=" ".join(f"v({node})" for node in nodes))
+    setup.run("pwcl", deck)
+    time, vectors = measure.read_wrdata(setup.folder / "pwcl" / "pwcl.txt")
+    start, series = measure.duty_series(time, vectors[0], setup.vdd / 2)
+    return {node: float(vector[-1]) for node, vector in zip(nodes, vectors[1:])}, float(np.mean(series[-50:]))
+
+
 def run_ten(setup, values, start_voltages):
     """Ten reference cycles on transistors alone, started in lock with the reference a little ahead."""
     stop = START + (TEN_CYCLES + 1.5) / FREF
     delay = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
-    setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, start=start_voltages))
+    setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, start=start_voltages, precharge=False))
     cache = {}
     path = setup.folder / "ten" / "loop.txt"
     ref, fdiv, clock, load, supply, vctrl = (measure.read_signal(f"{path}:{index}", cache) for index in range(1, 7))
+    _, nodes = deck_nodes(setup, STAGES["whole"], values)
+    integral = measure.read_signal(f"{path}:{7 + nodes.index(INTEGRATOR)}", cache)
     level = setup.vdd / 2
     ref_edges = measure.crossings(*ref, level, "rise")
     ref_edges = ref_edges[ref_edges > START]
@@ -375,13 +434,14 @@ def run_ten(setup, values, start_voltages):
         raise measure.MeasureError("fdiv has no edge near the first or the tenth reference edge")
     start, series = measure.duty_series(*load, level)
     within = (start >= window[0]) & (start < window[-1])
-    rise = float(np.interp(window[-1], *vctrl) - np.interp(window[0], *vctrl))
+    # vctrl jumps by Icp R during every pump pulse, so the sign is read on the integrating capacitor
+    rise = float(np.interp(window[-1], *integral) - np.interp(window[0], *integral))
     return {
         "count_errors": int(np.sum(counts != values["n"])),
         "first_offset": float(first[0]),
         "last_offset": float(last[0]),
-        "vctrl_rise": rise,
-        # the reference leads, so the pump must raise vctrl; ten cycles are too few for the phase to follow
+        "integral_rise": rise,
+        # the reference leads, so the pump must charge the filter; ten cycles are too few for the phase to follow
         "right_sign": bool(rise > 0),
         "duty": float(np.mean(series[within])),
         "power": -measure.average(*supply, window[0], window[-1]) * setup.vdd,
@@ -423,7 +483,9 @@ def main(argv=None):
         print(f"kvco_mhz_per_v = {values['kvco'] / 1e6:.2f}")
         if args.form == "split":
             settle = run_stage(setup, "settle", values, args.stop)
-            ten = run_ten(setup, values, final_voltages(setup, "settle", values))
+            start, pwcl_duty = pwcl_preset(setup, values)
+            start |= final_voltages(setup, "settle", values)
+            ten = run_ten(setup, values, start)
         else:
             verdict = run_stage(setup, args.stage if args.form == "stage" else "whole", values, args.stop)
     except (measure.MeasureError, spice.SimulationError) as error:
@@ -433,10 +495,11 @@ def main(argv=None):
         print(f"settle_phase_error_ps = {settle['mean_offset'] * 1e12:.2f}")
         print(f"settle_edge_spread_ps = {settle['worst_deviation'] * 1e12:.2f}")
         print(f"settle_count_errors = {settle['count_errors']}")
+        print(f"pwcl_preset_duty_pct = {pwcl_duty * 100:.3f}")
         print(f"ten_count_errors = {ten['count_errors']}")
         print(f"ten_first_offset_ps = {ten['first_offset'] * 1e12:.2f}")
         print(f"ten_last_offset_ps = {ten['last_offset'] * 1e12:.2f}")
-        print(f"ten_vctrl_rise_mv = {ten['vctrl_rise'] * 1e3:.3f}")
+        print(f"ten_c1_rise_uv = {ten['integral_rise'] * 1e6:.2f}")
         print(f"duty_pct = {ten['duty'] * 100:.3f}")
         print(f"power_mw = {ten['power'] * 1e3:.3f}")
         locked = settle["locked"] and ten["count_errors"] == 0 and ten["right_sign"] and 0.48 <= ten["duty"] <= 0.52

@@ -363,7 +363,8 @@ def main(argv=None):
             sub.add_argument("--cycles", type=int, default=cycles, help="whole cycles judged at the end of the record")
         return sub
 
-    command("duty", "signal", cycles=50)
+    duty_command = command("duty", "signal", cycles=50)
+    duty_command.add_argument("--figure", default="duty_pct", help="name of the printed figure")
     command("period", "signal", cycles=50)
     offsets = command("offsets", "ref", "fdiv", cycles=64)
     offsets.add_argument("--band", type=float, default=20e-12, help="settling band of the offset, s")
@@ -386,7 +387,9 @@ def main(argv=None):
         if not math.isfinite(level) or args.vdd <= 0:
             raise MeasureError("--vdd must be a positive number")
         if args.command == "duty":
-            figures = [("duty_pct", 100 * duty(*read_signal(args.signal, cache), level, args.cycles))]
+            if not args.figure.isidentifier():
+                raise MeasureError(f"--figure {args.figure} is not a name")
+            figures = [(args.figure, 100 * duty(*read_signal(args.signal, cache), level, args.cycles))]
         elif args.command == "period":
             value = period(*read_signal(args.signal, cache), level, args.cycles)
             figures = [("period_ps", value * 1e12), ("freq_mhz", 1e-6 / value)]

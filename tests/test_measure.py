@@ -522,3 +522,10 @@ def test_average_window_must_lie_inside(start, stop):
     time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
     with pytest.raises(MeasureError):
         measure.average(time, time, start, stop)
+
+
+def test_command_line_duty_figure_name(pulses):
+    done = run("duty", f"{pulses}:1", "--vdd", VDD, "--figure", "din_pct")
+    assert done.returncode == 0
+    assert set(figures(done.stdout)) == {"din_pct"}
+    assert run("duty", f"{pulses}:1", "--vdd", VDD, "--figure", "not a name").returncode != 0

@@ -1,0 +1,45 @@
+pwcl duty at the 2 pf load, with the bias cell and the monitor
+.include $ROOT/spice/pwcl_core.spice
+.param fclk_mhz=1000 din_pct=40
+.param tper={1e-6/fclk_mhz}
+.param tsettle={1.5u+0.5u*1000/fclk_mhz}
+.param tstop={tsettle+56*tper}
+
+vdd vdd 0 {vdd}
+
+* ring-like source: 40 ps edges through a copy of the ring's output buffer
+vsrc src 0 pulse(0 {vdd} 0 40p 40p {din_pct/100*tper-40p} {tper})
+xs1n s1 src 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1
+xs1p s1 src vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xs2n in s1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xs2p in s1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* bias, with the pump and ring outputs in their consumers' diodes
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp bias
+xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
+xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
+
+* reference clock for the monitor
+vref refsrc 0 pulse(0 {vdd} 3n 50p 50p 7.95n 16n)
+xref_a ref_b refsrc vdd 0 sg13g2_inv_2
+xref_b ref_clk ref_b vdd 0 sg13g2_inv_4
+
+* enabled, precharged for the first 20 ns
+vpre pre 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+
+xcore vdd 0 in out clk_out ref50 vdd pre ib_cs ib_cp ib_amp v1 v2 pwcl_core
+xchain vdd 0 out clk_out chain
+cload clk_out 0 2p
+xdiv2 vdd 0 clk_out ref50 div2
+xmon vdd 0 ref_clk v1 v2 pwcl_hi pwcl_lo mon
+xflag_hi flag_hi_b pwcl_hi vdd 0 sg13g2_inv_1
+xflag_lo flag_lo_b pwcl_lo vdd 0 sg13g2_inv_1
+
+.ic v(v1)={vdd/2} v(v2)={vdd/2}
+.tran {tper/50} {tstop}
+
+.control
+run
+wrdata pwcl_wave.txt v(clk_out) v(in)
+.endc
+.end
