@@ -1,0 +1,62 @@
+pwcl open loop, load duty against the split input
+.include $ROOT/spice/pwcl_core.spice
+.param fclk_mhz=500 din_pct=40 dvc_mv=0
+.param tper={1e-6/fclk_mhz}
+
+vdd vdd 0 {vdd}
+vsrc src 0 pulse(0 {vdd} 0 40p 40p {din_pct/100*tper-40p} {tper})
+xs1n s1 src 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1
+xs1p s1 src vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xs2n in s1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xs2p in s1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+ics vdd ib_cs 20u
+icp vdd ib_cp 20u
+iamp vdd ib_amp 10u
+ven en 0 {vdd}
+vpre pre 0 0
+
+* the loop is opened at the split input, which is held dvc_mv above vref
+xcore vdd 0 in out clk_out ref50 en pre ib_cs ib_cp ib_amp v1 v2 pwcl_core
+vopen xcore.xamp.vc xcore.xamp.vref {dvc_mv*1e-3}
+xchain vdd 0 out clk_out chain
+cload clk_out 0 2p
+xdiv2 vdd 0 clk_out ref50 div2
+
+.save v(clk_out)
+.csparam vdd_cs={vdd}
+.csparam tper_cs={tper}
+.csparam tstop_cs={10n+25*tper}
+.tran {tper/50} {10n+25*tper}
+
+.control
+foreach step -150 -100 -75 -50 -25 0 25 50 75 100 150
+  alterparam dvc_mv = $step
+  reset
+  run
+  let half = vdd_cs / 2
+  let tp = tper_cs
+  let n = length(time)
+  let m = n - 1
+  let t0 = time[0,n-2]
+  let t1 = time[1,n-1]
+  let va = v(clk_out)[0,n-2]
+  let vb = v(clk_out)[1,n-1]
+  let up = (va lt half) * (vb ge half)
+  let dn = (va ge half) * (vb lt half)
+  let tc = t0 + (half - va) * (t1 - t0) / (vb - va + (vb eq va))
+  let late = t0 ge tstop_cs - 22 * tp
+  let ta = vecmin(tc * up * late + tstop_cs * (1 - up * late)) - tp / 4
+  let win = (t0 ge ta) * (t0 lt ta + 20 * tp)
+  let rises = mean(up * win) * m
+  let high = (mean(dn * win * tc) - mean(up * win * tc)) * m / 20
+  let duty_pct = 100 * (high / tp - floor(high / tp))
+  if abs(rises - 20) lt 0.5
+    echo "dvc_mv = $step duty_pct = $&duty_pct"
+  else
+    echo "dvc_mv = $step no clock at the load"
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,67 @@
+Divide-by-2 reference
+=====================
+
+``div2`` divides clk_out by 2 and gives cp2 its 50 % reference (ref50). It is a positive-edge true
+single-phase clock (TSPC) flip-flop whose inverted output feeds its own data input, followed by one
+inverter that isolates the dynamic node ``q`` from the wire to cp2. Because ref50 changes only on rising
+edges of clk_out, its duty is 50 % plus the difference of its fall and rise clock-to-output delays over
+twice the clock period. At 1 GHz every 10 ps of skew is 0.5 % of duty, which the PWCL copies to the load.
+
+Ports
+-----
+
+====== ========= ================================================
+Port   Direction Function
+====== ========= ================================================
+vdd    supply
+vss    supply
+in     input     clk_out at the load
+out    output    ref50, to the clk input of cp2
+====== ========= ================================================
+
+Design
+------
+
+ref50 rises when ``q`` falls, one stage after the clock edge, and falls when ``q`` rises, which needs the
+evaluate stage to discharge ``x2`` first. The two delays are balanced by sizing rather than by structure:
+the ``q`` pull-down stack is kept narrow (0.55 um) and the evaluate stack and the ``q`` pull-up are wide
+(1 um). The clock input is four gates of 0.5 to 1 um, about 4 fF on clk_out.
+
+========== ========== ======= ==========================================================
+Device     Size       Node    Reason
+========== ========== ======= ==========================================================
+M1, M2     1 um P     x1      stage one stack, charges x1 within half a period at slow
+M3         0.5 um N   x1      stage one pull-down
+M4         0.5 um P   x2      precharge
+M5, M6     1 um N     x2      evaluate stack, sets the rise delay of q
+M7         1 um P     q       q pull-up
+M8, M9     0.55 um N  q       q pull-down, matched to the two-stage rise path
+M10, M11   0.5/0.7 um out     output inverter, P/N 1.4
+========== ========== ======= ==========================================================
+
+Results
+-------
+
+``benches/div2.sp`` makes clk_out as the PWCL testbench does (ring-like source, the chain, 2 pF) at 1 GHz
+and loads ref50 with a copy of the cp2 sense inverter. Delays are from the clk_out rising crossing to the
+ref50 crossing, both at VDD/2, and the duty is taken over 16 output periods.
+
+======== ============= ============= ========== ========== ========== ==========
+Corner   Rise (ps)     Fall (ps)     Skew (ps)  Duty (%)   Bench      Source
+======== ============= ============= ========== ========== ========== ==========
+tt       129.0         130.3         -1.3       50.07      div2       schematic
+slow     186.0         186.1         -0.1       50.01      div2       schematic
+fast     92.1          92.8          -0.7       50.03      div2       schematic
+sf       128.7         131.3         -2.6       50.13      div2       schematic
+fs       129.7         128.9         0.8        49.96      div2       schematic
+======== ============= ============= ========== ========== ========== ==========
+
+The limit is 10 ps of skew at every corner.
+
+Failures
+--------
+
+The first sizing, 0.5 um throughout, had a skew of -53 ps at tt, which moved the PWCL's load duty to
+53.2 % at 1 GHz. At slow it stopped dividing at 1 GHz, because the two 0.5 um PMOS in series could not
+charge ``x1`` within half a period. Widening the stage one stack and the evaluate stack to 1 um fixed the
+division, and the 1 um pull-up with the 0.55 um pull-down brought the skew within 3 ps at every corner.
