@@ -30,7 +30,7 @@ Two forms
 ---------
 
 ``make loop`` runs the whole transistor loop for 3.2 us. A timed slice of that deck (140 ns at tt, CPU
-time SLICE_CPU s on a loaded machine) puts the whole run at about SLICE_EST minutes a corner, which is over
+time 199 s on a loaded machine) puts the whole run at about 75 minutes a corner, which is over
 the 30 minutes at which the specification allows a split. The sign-off run therefore uses the split form
 (``--form split``) at every corner:
 
@@ -58,4 +58,78 @@ chapter) and then one block at a time was swapped for its transistors (``--form 
 stage named after a block runs that block and every block before it on transistors. The stand-ins are in
 ``spice/behavioural.spice``. All runs are at tt, N = 16, 3.5 us long, from a 1 ns phase error.
 
-SWAP_TABLE
+Stages before ``ring`` used the plan's loop parameters for the behavioural ring (1 GHz at 0.6 V, 320 MHz/V,
+pump code 29). The ``ring`` stage took its presets from ring runs at tt (band 28, code 20, vctrl 0.5905 V,
+457 MHz/V). Figures are from the schematic.
+
+============ ================================ ====== ============ ============ ====== ======== =============
+Stage        On transistors                   Locked Mean offset  Edge spread  Counts Length   Wall time
+                                                     (ps)         (ps)         wrong  (us)     (min)
+============ ================================ ====== ============ ============ ====== ======== =============
+behavioural  none (benches/loop_behavioural)  yes    -0.19        0.21         0      5.0      0.2
+pfd          pfd, bias                        yes    -2.71        1.83         0      3.5      4
+cp           + cp                             yes    -16.63       2.50         0      3.5      10
+lf           + lf                             yes    -15.15       2.16         0      3.5      13
+div          + div                            yes    -23.80       7.03         0      3.5      about 75
+ring         + ring: the PLL, PWCL left out   yes    -21.26       3.36         0      3.2      55
+============ ================================ ====== ============ ============ ====== ======== =============
+
+The static offset (fdiv early) appears when the pump goes onto transistors, from -2.7 to -16.6 ps. The
+edge spread of 7 ps in the ``div`` stage, with the behavioural ring driving the transistor divider, falls to
+3.4 ps once the ring is on transistors too. Its cause was not looked into. Wall times were taken on a
+machine shared with other runs, so they are upper bounds.
+
+Speed
+-----
+
+A 100 ns transient of the ring alone at 1 GHz takes 9 to 12 s of CPU time with the bias cell. A 140 ns slice
+of the whole transistor deck at tt took 199 s of CPU time, about 1.4 s for each simulated ns, so a
+whole 3.2 us run takes about 75 minutes a corner. The whole run that ``make loop`` made at tt took 42
+minutes of simulation (plus two minutes of ring runs for the presets) on the same shared machine, still
+over the 30 minutes at which the split form serves in CI.
+
+Whole run at tt
+---------------
+
+``make loop`` (``python3 -m tenvara.loop --form whole``) at tt, N = 16, from the schematic:
+
+================================= ===============================================================
+Figure                            Value
+================================= ===============================================================
+presets                           band 28, pump code 20 (trim counts 235 and 277), vctrl 0.5905 V
+reference lead at pump start      1.26 ns (1 ns aimed at, set from a run with the pump held off)
+locked                            yes
+mean offset, last 64 cycles       -20.7 ps (fdiv early)
+worst edge deviation              4.2 ps
+ring cycles per reference cycle   16 in each of the 64
+duty at the 2 pF load             49.38 %
+power of the analog top           7.81 mW
+================================= ===============================================================
+
+The plot ``doc/plots/lock_transient.png`` (drawn by ``tools/plots`` from this run) shows the phase error,
+vctrl and the cycle-by-cycle duty at the load. The phase error crosses zero at 0.28 us, undershoots to
+-116 ps at 0.44 us, and stays within 20 ps of its final offset from 1.42 us on. The duty at the load dips
+to 42 % as the PWCL leaves precharge and stays within 1 % of its final value from 0.29 us on.
+
+Failures
+--------
+
+============================================ ============================================ ============================================
+Failure                                      Cause                                        Fix
+============================================ ============================================ ============================================
+The first pfd stage found no operating point The wire loads of the left-out PWCL stayed   The wire loads go with their blocks
+(singular matrix at v2 and ctrl_out).        on nodes that nothing else drove.
+The pfd stage stopped with "timestep too     The supply of the analog top ramped while     Every supply is at VDD from the start, and
+small" at the end of the supply ramp.        the reference driver's supply did not.       the operating point sets the bias.
+The behavioural pump stopped the run at      It divided by v(vdd), which started at 0 V.  It scales by the supply parameter.
+t = 0.
+A ring run read 470 MHz for band 28.         After a 1 ns supply ramp the bias cell takes  The ring runs start at VDD, so the
+                                             about 0.5 us to restart, and the ring ran    operating point holds the bias.
+                                             slow for the whole 40 ns.
+The PWCL in the loop drove the load duty to  pwcl_core's enable was pwcl_en, so the tap    pwcl_core is enabled with bias_en, and
+13 %.                                        divider was off while the core precharged,   precharged until pwcl_en rises, as the
+                                             and v1 and v2 started far from the tap.      start-up sequence has it.
+The ten-cycle run read the pump's sign       vctrl carries the pump current times R       The sign is read on C1, which integrates
+wrong although the phase error shrank.       during every pulse, and was sampled at the   the pump's net charge.
+                                             reference edges.
+============================================ ============================================ ============================================

@@ -203,8 +203,10 @@ load for 40 % input at 1 GHz (tt, schematic).
 Results
 -------
 
-Every figure below is from the schematic with estimated wire loads, with ideal bias currents of 20, 20
-and 10 uA in place of the bias cell and without the monitor on v1 and v2.
+Every figure below is from the schematic with estimated wire loads and with ideal bias currents of 20,
+20 and 10 uA in place of the bias cell. The monitor was added to the pwcl and pwcl_step testbenches after
+the corner runs, so the corner table and the settling figures are without it, and the monitor table shows
+the cases rerun with it.
 
 Duty at the load
 ~~~~~~~~~~~~~~~~
@@ -250,7 +252,7 @@ each step on 20-cycle windows. The limits are 3 us and 30 % of the step.
 ======== ====== ============== ============== ============ ==========
 Corner   MHz    Settling (us)  Overshoot (%)  Bench        Source
 ======== ====== ============== ============== ============ ==========
-tt       500    STEP500S       STEP500O       pwcl_step    schematic
+tt       500    0.42           2.7            pwcl_step    schematic
 tt       1000   0.24           2.1            pwcl_step    schematic
 ======== ====== ============== ============== ============ ==========
 
@@ -299,7 +301,7 @@ pwcl, 100 ns at 1 GHz                             10.8 s
 pwcl, whole testbench at 1 GHz (2.06 us)          297 to 323 s
 pwcl, whole testbench at 500 MHz (2.61 us)        258 to 285 s
 pwcl_step at 1 GHz (14.3 us)                      2396 s
-pwcl_step at 500 MHz (14.3 us)                    STEP500T
+pwcl_step at 500 MHz (14.3 us)                    1145 s
 ================================================= ============
 
 Limitations

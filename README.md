@@ -23,7 +23,34 @@ sizes and its failures are described in `doc/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (leaf cells with estimated wire loads), since no block is drawn yet, and
+names the run that made it. `signoff` is the sign-off run that CI makes (`make test`). The limits are the
+specification's binding rows.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
+| Lock, split form, every corner | locked | SPLIT_FIGURES | `signoff`, bench loop |
+| Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
+| Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
+| Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
+| Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD | `signoff`, bench ring_drift, tt |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | DUTY_FIGURES | `signoff`, bench pwcl |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | MISMATCH_FIGURES | `signoff`, bench pwcl, tt |
+| Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), POWER_SPLIT mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
+| PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
+| Loop bandwidth, peaking, lock time, jitter | | not built yet (model) | pending |
+| Reference spur | at most -32 dBc | not built yet | pending |
+
+The open rows stand in `signoff/pending` with their reasons. The block figures (pump match, PFD reset
+pulse, divider counts, monitor thresholds, bias start-up) are in each block's chapter in `doc/`.
+
+![lock transient](doc/plots/lock_transient.png)
+
+![tuning curves](doc/plots/tuning_curves.png)
+
+Both plots are drawn by `tools/plots`: the lock transient from the `make loop` run at tt, and the tuning
+curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --corner tt`).
 
 ## Use
 
