@@ -63,7 +63,6 @@ def sources(pairs):
 # ring alone
 
 RING_DECK = """ring at band {band}, vctrl {vctrl:.4f} V
-.include $ROOT/spice/tenvara_analog.spice
 vsupply vdd 0 {{vdd}}
 vvss vss 0 0
 ven en 0 {{vdd}}
@@ -92,11 +91,12 @@ wrdata ring.txt v(ck_vco)
 
 def ring_frequency(setup, band, vctrl):
     name = f"ring_b{band}_{vctrl:.4f}"
-    deck = RING_DECK.format(band=band, vctrl=vctrl, stop="22n", bands=sources(bus("band", band, BITS)))
+    # 25 ns after start-up holds ten cycles of the slowest band at the slow corner
+    deck = RING_DECK.format(band=band, vctrl=vctrl, stop="30n", bands=sources(bus("band", band, BITS)))
     setup.run(name, deck)
     time, value = measure.read_signal(setup.folder / name / "ring.txt")
     keep = time > 5e-9
-    return measure.frequency(time[keep], value[keep], setup.vdd / 2, cycles=10)
+    return measure.frequency(time[keep], value[keep], setup.vdd / 2, cycles=8)
 
 
 def ring_duty(setup, band, vctrl):
@@ -105,7 +105,7 @@ def ring_duty(setup, band, vctrl):
         ring_frequency(setup, band, vctrl)
     time, value = measure.read_signal(setup.folder / name / "ring.txt")
     keep = time > 5e-9
-    return measure.duty(time[keep], value[keep], setup.vdd / 2, cycles=10)
+    return measure.duty(time[keep], value[keep], setup.vdd / 2, cycles=8)
 
 
 def search_band(setup, target):
