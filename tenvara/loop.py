@@ -91,7 +91,7 @@ wrdata ring.txt v(ck_vco)
 
 def ring_frequency(setup, band, vctrl):
     name = f"ring_b{band}_{vctrl:.4f}"
-    # 25 ns after start-up holds ten cycles of the slowest band at the slow corner
+    # 25 ns after start-up hold eight cycles or more of every band that a search for 1 GHz tries, at every corner
     deck = RING_DECK.format(band=band, vctrl=vctrl, stop="30n", bands=sources(bus("band", band, BITS)))
     setup.run(name, deck)
     time, value = measure.read_signal(setup.folder / name / "ring.txt")
