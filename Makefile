@@ -4,6 +4,7 @@ CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+comma := ,
 
 .PHONY: all netlist bench loop model budget layout datasheet sweep test test-measure plots clean
 
@@ -17,9 +18,10 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# every block bench at one corner
+# every block bench at one corner; the 15 us step bench runs in sweep
+SHORT_BENCHES := $(filter-out benches/pwcl_step.sp,$(wildcard benches/*.sp))
 bench: netlist
-	python3 tools/benches --corner $(CORNER)
+	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
 
 # whole transistor loop at tt, N = 16
 loop: netlist
@@ -28,9 +30,15 @@ loop: netlist
 model budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
-# whole transistor loop and block benches at every corner, results kept in doc/sweep
+# whole transistor loop and every block bench at every corner; the figures, failures too, go to doc/sweep
+SWEEP_CORNERS := tt slow fast sf fs
 sweep: netlist
-	python3 tools/benches --corner tt,slow,fast,sf,fs --record doc/sweep.csv
+	@mkdir -p doc/sweep
+	status=0; for corner in $(SWEEP_CORNERS); do \
+	  python3 -m tenvara.loop --form whole --corner $$corner --out build/loop/$$corner >doc/sweep/loop-$$corner.txt 2>&1 || status=1; \
+	done; \
+	python3 tools/benches --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --record doc/sweep/benches.csv || status=1; \
+	exit $$status
 
 test-measure:
 	python3 -m pytest -q tests
