@@ -8,6 +8,7 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=in}
 C {opin.sym} -400 -540 0 0 {name=p4 lab=out}
+T {drawn by tools/schematics/text_sheet.py from sheets/div2.txt; edit the sheet, not this file} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=q}

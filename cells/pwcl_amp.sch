@@ -16,6 +16,7 @@ C {ipin.sym} -400 -440 0 0 {name=p9 lab=ib_amp}
 C {ipin.sym} -400 -420 0 0 {name=p10 lab=ib_cs}
 C {opin.sym} -400 -400 0 0 {name=p11 lab=vgp}
 C {opin.sym} -400 -380 0 0 {name=p12 lab=vgn}
+T {drawn by tools/schematics/text_sheet.py from sheets/pwcl_amp.txt; edit the sheet, not this file} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib_amp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_amp}

@@ -11,6 +11,7 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=tap}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=out}
+T {drawn by tools/schematics/text_sheet.py from sheets/pwcl_pump.txt; edit the sheet, not this file} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ckb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}

@@ -15,6 +15,7 @@ C {iopin.sym} -400 -460 0 0 {name=p8 lab=v2}
 C {opin.sym} -400 -440 0 0 {name=p9 lab=vbp}
 C {opin.sym} -400 -420 0 0 {name=p10 lab=enb}
 C {opin.sym} -400 -400 0 0 {name=p11 lab=preb}
+T {drawn by tools/schematics/text_sheet.py from sheets/pwcl_ref.txt; edit the sheet, not this file} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}

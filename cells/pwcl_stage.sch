@@ -10,6 +10,7 @@ C {ipin.sym} -400 -560 0 0 {name=p3 lab=in}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=vgp}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=vgn}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=out}
+T {drawn by tools/schematics/text_sheet.py from sheets/pwcl_stage.txt; edit the sheet, not this file} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=sp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}

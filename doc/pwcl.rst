@@ -21,7 +21,8 @@ voltage. A duty D at the pump input therefore gives
 
     v = v_tap + (Ip (1 - D) - In D) R_eff
 
-so v1 falls by about 4.25 V per unit of duty at the load, and v2 sits where a 50 % clock puts it.
+where R_eff is R in parallel with the output resistance of the sources. v1 falls by about 4.25 V per
+unit of duty at the load, and v2 sits where a 50 % clock puts it.
 
 The gain stage amplifies v2 - v1 onto the control node ``vc``. The split, a differential pair with a
 fixed 20 uA tail, compares vc with ``vref`` and divides the tail between two branches. One branch sets
@@ -87,7 +88,7 @@ Control stage (pwcl_stage)
 =========== =================== ==================================================================
 Device      Size                Reason
 =========== =================== ==================================================================
-M1, M4      8 and 2 um, 0.13    rail switches, ten times the matching switches of the references
+M1, M4      8 and 2 um at 0.13  rail switches, ten times the matching switches of the references
 M2          10 um, 20 fingers   pull-up starver, ten times the two-finger reference in pwcl_amp
 M3          3 um, 10 fingers    pull-down starver, ten times the one-finger reference
 =========== =================== ==================================================================
@@ -138,9 +139,9 @@ C2            1 pF                  holds the dump node between follower updates
 The sources never turn off. Each one is steered either to the output or to a dump node that the follower
 holds at the output voltage, so the node between a source and its switches does not move when it is
 steered, and no charge is moved from one side to the other. With the dump node at the tap instead, that
-node was charged to the tap and to the output in turn on every edge, which acted as a resistor of about
-200 kohm at 1 GHz from the output to the tap, and twice that at 500 MHz. cp1 and cp2 then had different
-gains and the loop an offset whenever their outputs left the tap.
+node was charged to the tap and to the output in turn on every edge. That acts as a resistor from the
+output to the tap whose value falls with the clock frequency, so cp1 at fout and cp2 at fout/2 had
+different gains, and the pump gain at 1 GHz was 2.6 V per unit of duty.
 
 Reference (pwcl_ref)
 ~~~~~~~~~~~~~~~~~~~~
@@ -195,10 +196,14 @@ Start-up, precharge and disable
 
 While ``pre`` is high, v1 and v2 are tied to the tap and vc to vref, so the split starts at 1:1 and the
 load duty starts at the input duty plus the chain's own skew. The testbenches hold ``pre`` high for the
-first 20 ns. While ``en`` is low, every bias diode is shorted, the pump sources and the tap divider are
-off, and the starving devices are driven fully on, so the control stage passes the clock as a plain
-inverter and the load sees the uncorrected duty. With ``enable=0`` the pwcl testbench shows 36.8 % at the
-load for 40 % input at 1 GHz (tt, schematic).
+first 20 ns with ``en`` high. Precharge needs ``en`` high, because with ``en`` low the tap divider and the
+ib_amp legs that set vref are off, so v1 and v2 would be precharged towards vss and vc to an undefined
+level.
+
+While ``en`` is low, every bias diode is shorted, the pump sources and the tap divider are off, and the
+starving devices are driven fully on, so the control stage passes the clock as a plain inverter and the
+load sees the uncorrected duty. With ``enable=0`` the pwcl testbench shows 36.8 % at the load for 40 %
+input at 1 GHz (tt, schematic).
 
 Results
 -------
@@ -242,6 +247,22 @@ fs       1000   60.22     49.97    0.05       pwcl      schematic
 
 At 1 GHz and 60 % input (tt) the kick on vc that repeats every edge is 5.9 mV peak to peak, and the
 fout/2 ripple is 0.03 mV against the 2 mV allowed.
+
+Monitor load
+~~~~~~~~~~~~
+
+The same testbench with the monitor on v1 and v2, clocked at 62.5 MHz:
+
+======== ====== ========= ======== ========== ========= ==========
+Corner   MHz    Input (%) Load (%) Ripple mV  Bench     Source
+======== ====== ========= ======== ========== ========= ==========
+tt       500    39.97     49.94    0.08       pwcl      schematic
+tt       500    59.97     50.05    0.12       pwcl      schematic
+tt       1000   39.99     50.06    0.04       pwcl      schematic
+tt       1000   59.91     50.24    0.03       pwcl      schematic
+slow     500    59.69     50.91    0.29       pwcl      schematic
+sf       1000   59.48     50.49    0.04       pwcl      schematic
+======== ====== ========= ======== ========== ========= ==========
 
 Settling
 ~~~~~~~~
@@ -297,9 +318,9 @@ ngspice's transient analysis time at tt, one thread:
 ================================================= ============
 Run                                               CPU time
 ================================================= ============
-pwcl, 100 ns at 1 GHz                             10.8 s
-pwcl, whole testbench at 1 GHz (2.06 us)          297 to 323 s
-pwcl, whole testbench at 500 MHz (2.61 us)        258 to 285 s
+pwcl, 100 ns at 1 GHz                             10.8 s, 18.0 s with the monitor
+pwcl, whole testbench at 1 GHz (2.06 us)          297 to 323 s, 388 s with the monitor
+pwcl, whole testbench at 500 MHz (2.61 us)        258 to 285 s, 337 s with the monitor
 pwcl_step at 1 GHz (14.3 us)                      2396 s
 pwcl_step at 500 MHz (14.3 us)                    1145 s
 ================================================= ============
@@ -310,9 +331,9 @@ Limitations
 - At 1 GHz the clock at the load stops if the split is driven far the wrong way: more than about 90 mV
   above vref with 40 % input, or more than about 90 mV below it with 60 % input (``benches/pwcl_open.sp``,
   tt). The loop never drives the split that way from precharge or in the steps of the settling row,
-  because those points lie 150 mV beyond the operating point on the side that lengthens the wrong phase.
-  A jump of the input from 60 % straight to 40 % at 1 GHz could reach it. Once the clock has stopped,
-  ref50 stops too and the loop may not recover, so ``pre`` must be asserted again to restart it.
+  because those points lie 140 to 150 mV beyond the operating point, away from the correction. A jump
+  of the input from 60 % straight to 40 % at 1 GHz could reach it. Once the clock has stopped, ref50
+  stops too and the loop may not recover, so ``pre`` must be asserted again to restart it.
 - The control node carries a kick of 4 to 6 mV peak to peak that repeats on every clock edge. It comes from
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
@@ -324,8 +345,7 @@ Limitations
   stage of 22.3 and a plant slope of 1.09 per V), under the 40 aimed for, and the monitor's 20 mV window
   is 1.4 % of duty there. A wider PMOS reference and source, or a cascode on M7, will remove it. It is
   not built yet.
-- The bias cell and the monitor are not in these testbenches yet. The testbenches feed the bias pins
-  from ideal current sources, and v1 and v2 carry no monitor load.
+- The bias cell is not in these testbenches. They feed the bias pins from ideal current sources.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
 - ``benches/pwcl_step.sp`` holds each step for 3.2 us and runs 14.3 us of clock, which took 40 minutes
@@ -354,7 +374,7 @@ Failures
      - The weak edge took longer than the 400 ps phase in which it must cross the threshold of the next gate, and the stage swallowed the pulse.
      - Floors of 3 and 3.5 uA, chosen between the 500 MHz range and the 1 GHz clock. The rest is listed under Limitations.
    * - The pump gain was 2.6 V per unit of duty instead of 4 V, and cp1 and cp2 differed.
-     - With the tap as the dump node, the steered node was recharged between tap and output on every edge, about 200 kohm at 1 GHz. The 390 kohm of the sources also shunts R.
+     - With the tap as the dump node, the steered node was recharged between tap and output on every edge, which acts as a resistor from the output to the tap. The 390 kohm of the sources also shunts R.
      - A follower holds each dump node at its output, and R is raised to 170 kohm.
    * - The first loop settled at 53.2 % at 1 GHz and 52.1 % at 500 MHz.
      - ref50 was not 50 %, because div2 had 53 ps of skew.

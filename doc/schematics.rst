@@ -10,3 +10,7 @@ carries a note naming the script that drew it. Change a device, size or net in t
 example ``python3 tools/schematics/bias.py``, then ``make build/netlist/bias.spice``; an edit made to one of
 these sheets in xschem is lost the next time its script runs. A folder given as the only argument receives
 the sheets in place of ``cells``.
+
+The PWCL cells (pwcl_stage, pwcl_amp, pwcl_pump, pwcl_ref), chain and div2 are described one line per
+device in ``tools/schematics/sheets/``, and ``tools/schematics/text_sheet.py`` draws each of them into
+``cells/``. The sheet is the source for those cells.
