@@ -48,7 +48,31 @@ the 30 minutes at which the specification allows a split. The sign-off run there
    in each of the ten reference cycles, a rise of vctrl (the pump corrects in the right sense), and a
    duty at the load of 48 to 52 % over the 160 load cycles. Power is taken from this run.
 
-The printed figures name their run (``settle_*`` and ``ten_*``). ``locked`` is 1 only when both runs pass.
+The printed figures name their run (``settle_*``, ``pwcl_preset_*`` and ``ten_*``). ``locked`` is 1 only
+when every run passes.
+
+Split form at tt and slow, from ``signoff sim signoff/tenvara.toml loop --corner CORNER`` (schematic):
+
+=============================== ==================== ====================
+Figure                          tt                   slow
+=============================== ==================== ====================
+band, pump code                 28, 20               31, 36
+vctrl preset                    0.589 V              0.553 V
+ring gain, secant               455 MHz/V            266 MHz/V
+settling run: mean offset       -3.5 ps              13.8 ps
+settling run: worst deviation   4.2 ps               4.7 ps
+PWCL preset run: load duty      50.25 %              49.81 %
+ten cycles: wrong counts        0                    0
+ten cycles: offset first, last  73.5 ps, 108.5 ps    93.1 ps, 118.8 ps
+ten cycles: rise on C1          +459 uV              +677 uV
+ten cycles: load duty           50.18 %              51.32 %
+power                           7.81 mW              6.65 mW
+locked                          yes                  yes
+=============================== ==================== ====================
+
+Over the ten cycles the offset grows by about 30 ps although the pump charges the filter. The transistor
+ring runs a little slower than the fitted block at the start voltage, and ten cycles are too few for the
+loop to take that up, so the sign is read on C1 and the phase itself is left to the settling run.
 
 Block-by-block swap
 -------------------

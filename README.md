@@ -30,14 +30,14 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
-| Lock, split form, every corner | locked | SPLIT_FIGURES | `signoff`, bench loop |
+| Lock, split form | locked | locked at tt (settling run -3.5 ps, 4.2 ps; ten cycles with 16 ring cycles each, 50.18 % duty) and at slow (13.8 ps, 4.7 ps; 51.32 % duty) | `signoff sim ... loop` at tt and slow; the sign-off run judges all five corners |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD | `signoff`, bench ring_drift, tt |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | DUTY_FIGURES | `signoff`, bench pwcl |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | MISMATCH_FIGURES | `signoff`, bench pwcl, tt |
-| Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), POWER_SPLIT mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %) over tt, slow, fast and sf, all 16 cases inside | `signoff`, bench pwcl (fs was still running when this table was written) | `signoff`, bench pwcl |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.63 to 50.45 % over eight samples at 500 MHz, 60 % input | `signoff sim ... pwcl --at fclk_mhz=500 --at din_pct=60`; the row's own points at 1000 MHz are judged by the sign-off run | `signoff`, bench pwcl, tt |
+| Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
 | Loop bandwidth, peaking, lock time, jitter | | not built yet (model) | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
