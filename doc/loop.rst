@@ -70,9 +70,10 @@ power                           7.81 mW              6.65 mW
 locked                          yes                  yes
 =============================== ==================== ====================
 
-Over the ten cycles the offset grows by about 30 ps although the pump charges the filter. The transistor
-ring runs a little slower than the fitted block at the start voltage, and ten cycles are too few for the
-loop to take that up, so the sign is read on C1 and the phase itself is left to the settling run.
+Over the ten cycles the offset grows by about 30 ps although the pump charges the filter. Its cause was not
+traced. A frequency difference of about 0.02 % between the fitted block and the transistor ring at the
+start voltage would account for it, and ten cycles are too few for the loop to take that up, so the sign
+is read on C1 and the phase itself is judged in the settling run.
 
 Block-by-block swap
 -------------------
