@@ -35,8 +35,8 @@ specification's binding rows.
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD | `signoff`, bench ring_drift, tt |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %) over tt, slow, fast and sf, all 16 cases inside | `signoff`, bench pwcl (fs was still running when this table was written) | `signoff`, bench pwcl |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.63 to 50.45 % over eight samples at 500 MHz, 60 % input | `signoff sim ... pwcl --at fclk_mhz=500 --at din_pct=60`; the row's own points at 1000 MHz are judged by the sign-off run | `signoff`, bench pwcl, tt |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside | `signoff`, bench pwcl | `signoff`, bench pwcl |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `signoff`, bench pwcl, tt | `signoff`, bench pwcl, tt |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
 | Loop bandwidth, peaking, lock time, jitter | | not built yet (model) | pending |
