@@ -30,7 +30,7 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
-| Lock, split form | locked | locked at tt (settling run -3.5 ps, 4.2 ps; ten cycles with 16 ring cycles each, 50.18 % duty) and at slow (13.8 ps, 4.7 ps; 51.32 % duty) | `signoff sim ... loop` at tt and slow; the sign-off run judges all five corners |
+| Lock, split form | locked | locked at tt (settling run -3.5 ps, 4.2 ps; ten cycles with 16 ring cycles each, 50.18 % duty) and at slow (13.8 ps, 4.7 ps; 51.32 % duty) | `signoff sim ... loop` at tt and slow; in the sign-off run also locked at fast, and missed at sf (no operating point in the ten-cycle deck) and fs (settling run 65.6 ps off), both listed in `signoff/pending` |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
