@@ -4,9 +4,10 @@ CELLS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench loop model budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop model budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -22,6 +23,13 @@ build/netlist/%.spice: cells/%.sch
 SHORT_BENCHES := $(filter-out benches/pwcl_step.sp,$(wildcard benches/*.sp))
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
+
+# each block's shortest testbench at the crossings of the ranges; figures, failures too, go to doc/sweep
+CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+CROSSING_DECKS := $(addprefix benches/,$(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('benches/crossings.toml','rb'))['decks']))"))
+crossings: netlist
+	@mkdir -p doc/sweep
+	python3 tools/benches --jobs $(JOBS) --corner $(CROSSINGS) --record doc/sweep/crossings.csv $(CROSSING_DECKS)
 
 # whole transistor loop at tt, N = 16
 loop: netlist

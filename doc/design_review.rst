@@ -78,18 +78,18 @@ First review
      - loop lock
      - A matched rppd from each pump output to a mid-supply tap, precharge of v1 and v2 during the
        bias step, decks started precharged.
-     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).0
+     - Done. pwcl_ref holds a matched 30 kohm rppd from each pump output to the tap and precharges v1 and v2 there while ``pre`` is high. benches/pwcl_duty.sp starts from that precharge, and the duty term of the loop testbench's ``locked`` figure judges the settled duty.
    * - R11
      - A ring drawing 0.9 mW at slow cannot meet the jitter row.
      - jitter row
      - At least 1.5 mW in the ring at slow and 1 GHz, and a phase-noise target for it.
-     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).1
+     - Open. The ring draws 2.12 mW at slow and 2.76 mW at tt (ring testbench, schematic, ring chapter). The phase noise from the impulse sensitivity function and .noise, and the jitter row, are not built yet (pending: budget, tenvara:spec:jitter).
    * - R12
      - The whole transistor loop at every corner overruns CI's time.
      - CI time
      - Speed measured first, decks started preset, the specification's two-run form where a whole
        run exceeds 30 minutes a corner.
-     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).2
+     - Partly. The loop chapter records the timed slice (about 1.4 s of CPU time per simulated ns for the whole deck) and the whole run at tt, and the sign-off run uses the split form. The time of each bench in the sign-off run is not yet recorded (pending: ci_time).
 
 Second review
 -------------
@@ -122,3 +122,87 @@ Second review
      - Every accepted ndiv write clears lock and cal_done and restarts the sequence from preset, and
        the divider takes the new N only at that restart.
      - Not built yet. The rule is in the control logic chapter, and the case is on the pending list (review_S3) until the logic testbench writes ndiv during the search and in lock.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, testbenches and chapters and by a sign-off run
+of a fresh clone. The findings below are its cases A0 to A9. A row that is open names the pending key that
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - A0
+     - The integrator state of pwcl_amp (z, behind R2) is out of reach of the precharge. After a long
+       disable z drifts towards a rail, the split is fully steered at release, the clock at the load stops,
+       and pwcl_ok can still be set because v1 - v2 is near zero with both clocks stopped.
+     - output, start-up
+     - Reset z itself during ``pre`` through a stiff leg at vref, and make pwcl_ok need a clock at the load.
+     - Open (pending: review_A0). The clock-present condition of pwcl_ok is part of tenvara_ctrl (input
+       load_div). The z reset, the start-up run from a 0 V supply and the re-enable after a long disable
+       are not built.
+   * - A1
+     - The band holds over temperature and supply, but the ring's gain falls to about 0.77 of its cold
+       value when hot, so a loop calibrated cold runs near 1.35 MHz hot, and about 2.75 MHz the other way.
+     - bandwidth after trim
+     - Make the pump current track the ring's relative gain over temperature and supply.
+     - Open (pending: review_A1). The model case that calibrates at one end and runs at the other is not
+       built.
+   * - A2
+     - The PWCL preset of the split loop runs on a copy of the ring's buffer without the top's loads, so
+       the duty term of ``locked`` reads the testbench's mismatch.
+     - duty evidence of the loop
+     - Preset the PWCL on the transistor ring at the preset vctrl with the top's loads and print the drift of
+       z, v1 and v2 in the ten-cycle run.
+     - Open (pending: review_A2).
+   * - A3
+     - The right sign in the ten-cycle run reads the pump, not the loop.
+     - lock evidence
+     - Two ten-cycle runs, reference 100 ps ahead and behind, compared with the drift that the loop gain
+       predicts.
+     - Open (pending: review_A3). The loop chapter states the untraced growth of the offset over the ten
+       cycles.
+   * - A4
+     - A vc driven far enough the wrong way stops the clock at the load at 1 GHz, with no recovery short of
+       ``pre``.
+     - output
+     - Limit the reach of the split so that no vc from rail to rail stops the clock at any corner.
+     - Open (pending: review_A4). The limit is recorded in the PWCL chapter.
+   * - A5
+     - At slow the pump sources carry 16.4 uA against 18.6 uA in the sinks, and the pump gain falls from
+       4.25 to 1.46 V per unit of duty.
+     - duty margin
+     - A cascode or wider reference devices, so that the pump gain at slow is within 25 % of tt.
+     - Open (pending: review_A5). The PWCL chapter records the figures.
+   * - A6
+     - The whole loop settles at 49.38 % at the load and the duty testbench at 50.07 % with the same
+       frequency and input.
+     - a third of the duty margin
+     - Trace the difference and mend it, or list it.
+     - Open (pending: review_A6).
+   * - A7
+     - The step testbench feeds the core from ideal current sources, judges settling in control-language
+       code and runs 40 minutes, so the settling rows stand outside the sign-off run.
+     - settling rows unjudged
+     - The bias cell, the tested step measurement, a settled start and a run just long enough to judge.
+     - Open (pending: tenvara:spec:pwcl_settle, tenvara:spec:pwcl_overshoot).
+   * - A8
+     - The leaf schematics are written by generator scripts as grids of unconnected devices with net
+       labels, so they cannot be read as circuits.
+     - design review
+     - Redraw each sheet by hand as a circuit with the sizing reasons beside the devices, compare the
+       netlists device by device, and retire the generators.
+     - Open (pending: review_A8). The generators are still in tools/schematics.
+   * - A9
+     - loop_lock misses at sf and fs, and rows R10 to R12 of this table carried R1's text.
+     - lock at every corner
+     - Trace both misses to their causes, and restore the three rows.
+     - Partly. R10 to R12 are restored above. The misses at sf and fs stay on the pending list
+       (tenvara:spec:loop_lock) with their figures, and their causes are not traced.

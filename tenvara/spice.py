@@ -1,4 +1,4 @@
-"""ngspice runs at a corner of the locked corner table, outside the sign-off tool."""
+"""ngspice runs at a corner of the locked corner table or of the crossings, outside the sign-off tool."""
 
 import os
 import re
@@ -19,11 +19,13 @@ class SimulationError(RuntimeError):
 
 
 def corner(name):
-    table = tomllib.loads((ROOT / "signoff/tenvara.limits.toml").read_text())
-    for entry in table["corner"]:
+    entries = []
+    for table in ("signoff/tenvara.limits.toml", "benches/crossings.toml"):
+        entries += tomllib.loads((ROOT / table).read_text())["corner"]
+    for entry in entries:
         if entry["name"] == name:
             return entry
-    raise SimulationError(f"no corner {name} in signoff/tenvara.limits.toml")
+    raise SimulationError(f"no corner {name} in signoff/tenvara.limits.toml or benches/crossings.toml")
 
 
 def header(entry, seed=None):

@@ -35,8 +35,8 @@ specification's binding rows.
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD | `signoff`, bench ring_drift, tt |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside | `signoff`, bench pwcl | `signoff`, bench pwcl |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `signoff`, bench pwcl, tt | `signoff`, bench pwcl, tt |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside | `signoff`, bench pwcl |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `signoff`, bench pwcl, tt |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
 | Loop bandwidth, peaking, lock time, jitter | | not built yet (model) | pending |
@@ -59,6 +59,7 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make loop` | the whole loop on transistors at tt, N = 16, from presets and a 1 ns phase error; prints lock, phase error, duty and power |
 | `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make bench CORNER=tt` | every block testbench at one corner |
+| `make crossings` | each block's shortest testbench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), recorded in `doc/sweep/crossings.csv` |
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
