@@ -23,7 +23,7 @@ First review
      - duty row
      - The amplifier splits a fixed current between the pull-up and the mirrored pull-down starving
        devices, so both edges move in opposite senses.
-     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges is open (pending: crossings).
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges was made (doc/sweep): the duty at the load holds at all four, and the ring misses its range rows at two (pending: crossings).
    * - R2
      - Overshoot taken from the start of a step reads about 100 % for any loop, because the load duty
        jumps with the input before the loop acts.
