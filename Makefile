@@ -26,10 +26,10 @@ bench: netlist
 
 # each block's shortest testbench at the crossings of the ranges; figures, failures too, go to doc/sweep
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
-CROSSING_DECKS := $(addprefix benches/,$(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('benches/crossings.toml','rb'))['decks']))"))
 crossings: netlist
 	@mkdir -p doc/sweep
-	python3 tools/benches --jobs $(JOBS) --corner $(CROSSINGS) --record doc/sweep/crossings.csv $(CROSSING_DECKS)
+	decks=$$(python3 -c "import tomllib; print(' '.join('benches/' + deck for deck in tomllib.load(open('benches/crossings.toml', 'rb'))['decks']))") && \
+	  test -n "$$decks" && python3 tools/benches --jobs $(JOBS) --corner $(CROSSINGS) --record doc/sweep/crossings.csv $$decks
 
 # whole transistor loop at tt, N = 16
 loop: netlist
