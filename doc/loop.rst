@@ -113,6 +113,11 @@ whole 3.2 us run takes about 75 minutes a corner. The whole run that ``make loop
 minutes of simulation (plus two minutes of ring runs for the presets) on the same shared machine, still
 over the 30 minutes at which the split form serves in CI.
 
+In the sign-off run of a fresh clone (``.ci/run``, tt, split form, one thread a run) the presets took
+2.5 minutes, the settling run 17 minutes, the PWCL preset run 18 minutes and the ten-cycle run with its edge
+run 8.5 minutes. The settling run and the PWCL preset run share no node, so the testbench runs them side
+by side, which takes about 17 minutes off each corner.
+
 Whole run at tt
 ---------------
 

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -482,8 +483,12 @@ def main(argv=None):
         print(f"vctrl_preset = {values['vctrl']:.4f}")
         print(f"kvco_mhz_per_v = {values['kvco'] / 1e6:.2f}")
         if args.form == "split":
-            settle = run_stage(setup, "settle", values, args.stop)
-            start, pwcl_duty = pwcl_preset(setup, values)
+            # the settling run and the PWCL preset share no node, so they run side by side
+            with ThreadPoolExecutor(2) as pool:
+                settling = pool.submit(run_stage, setup, "settle", values, args.stop)
+                presetting = pool.submit(pwcl_preset, setup, values)
+            settle = settling.result()
+            start, pwcl_duty = presetting.result()
             start |= final_voltages(setup, "settle", values)
             ten = run_ten(setup, values, start)
         else:
