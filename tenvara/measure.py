@@ -219,6 +219,16 @@ def average(time, value, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
 
 
+def window_drift(time, value, edges, cycles=50, part=8):
+    """(late - early, late) for the means of value over the first and the last part cycles of the last whole cycles."""
+    if not 0 < 2 * part <= cycles:
+        raise MeasureError(f"part must lie between 1 and half the {cycles} cycles, not {part}")
+    window = _check_edges(edges, "edges", cycles + 1)[-(cycles + 1):]
+    early = average(time, value, window[0], window[part])
+    late = average(time, value, window[-1 - part], window[-1])
+    return late - early, late
+
+
 # lock verdict
 
 def lock_verdict(ref, fdiv, clock, n, level, load=None, cycles=64, tolerance=20e-12, max_offset=200e-12,

@@ -529,3 +529,32 @@ def test_command_line_duty_figure_name(pulses):
     assert done.returncode == 0
     assert set(figures(done.stdout)) == {"din_pct"}
     assert run("duty", f"{pulses}:1", "--vdd", VDD, "--figure", "not a name").returncode != 0
+
+
+@pytest.mark.parametrize("slope", [2.0e3, -0.5e3])
+def test_window_drift_of_a_ramp(slope):
+    period = 1e-9
+    edges = np.arange(80) * period
+    time = np.linspace(0, edges[-1], 20001)
+    value = 0.6 + slope * time
+    drift, late = measure.window_drift(time, value, edges, cycles=50, part=8)
+    assert drift == pytest.approx(slope * 42 * period, rel=1e-6)
+    assert late == pytest.approx(0.6 + slope * (edges[-1] - 4 * period), rel=1e-6)
+
+
+def test_window_drift_of_a_flat_value_with_ripple_is_nil():
+    period = 2e-9
+    edges = np.arange(60) * period
+    time = np.linspace(0, edges[-1], 60001)
+    value = 0.5 + 1e-3 * np.sin(2 * np.pi * time / period)
+    drift, late = measure.window_drift(time, value, edges)
+    assert abs(drift) < 1e-9
+    assert late == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("edges, part", [(np.arange(40) * 1e-9, 8), (np.arange(80) * 1e-9, 30),
+                                         (np.arange(80) * 1e-9, 0), (np.arange(80)[::-1] * 1e-9, 8)])
+def test_window_drift_fails_on_few_or_disordered_edges(edges, part):
+    time = np.linspace(0, 80e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.window_drift(time, np.ones_like(time), edges, cycles=50, part=part)
