@@ -61,6 +61,7 @@ module tenvara_ctrl_tb;
     int     divider_count = 0;
     int     divider_n = 16;
     logic [6:0] dither = 7'h5a;
+    real    dither_ns = 0.4;
     real    dither_delay = 0.0;
 
     function automatic real ring_mhz(input logic [4:0] code, input real voltage);
@@ -131,7 +132,7 @@ module tenvara_ctrl_tb;
     // fdiv edges wander 200 ps either side of the loop's mean, from a fixed LFSR pattern
     always @(posedge fdiv_raw) begin
         dither = {dither[5:0], dither[6] ^ dither[5]};
-        dither_delay = dither[0] ? 0.4 : 0.0;
+        dither_delay = dither[0] ? dither_ns : 0.0;
     end
 
     always @(fdiv_raw)
@@ -248,6 +249,7 @@ module tenvara_ctrl_tb;
         slip_request = 1'b0;
         ring_dead = 1'b0;
         preset_tau = 150.0;
+        dither_ns = 0.4;
         v_int = 0.0;
         v_prop = 0.0;
         update_vctrl();
@@ -336,7 +338,8 @@ module tenvara_ctrl_tb;
             check(icp == icp_expected, $sformatf("icp %0d, expected %0d", icp, icp_expected));
     endtask
 
-    // a ring whose trim counts differ by exactly the given number at N = 16 on band 28
+    // a ring whose trim counts differ by exactly the given number at N = 16 on band 28; the dither is off
+    // and the presets settle fast, because either would move a count across its boundary
     task automatic trim_case(input int difference, input bit fails, input int icp_expected);
         real middle, target;
         logic [7:0] value;
@@ -345,6 +348,7 @@ module tenvara_ctrl_tb;
         start_case($sformatf("trim difference %0d", difference));
         target = 16 * REF_MHZ;
         preset_tau = 20.0;
+        dither_ns = 0.0;
         vdd = TT_VDD;
         middle = difference % 2 ? target * 256.5 / 256.0 : target;
         gain = difference / (256.0 * 0.3 * vdd * middle / target);
