@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop model budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic model budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -34,6 +34,10 @@ crossings: netlist
 # whole transistor loop at tt, N = 16
 loop: netlist
 	python3 -m tenvara.loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# tenvara_ctrl's self-checking testbench and its reset test in Icarus
+logic:
+	python3 tools/logic all --check
 
 model budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
