@@ -188,6 +188,7 @@ module tenvara_ctrl_tb;
     int    failures = 0;
     int    cases = 0;
     string case_name = "";
+    real   released_at = 0.0;
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -255,6 +256,7 @@ module tenvara_ctrl_tb;
         update_vctrl();
         cycles(4);
         rst_n = 1'b1;
+        released_at = $realtime;
         cycles(4);
     endtask
 
@@ -395,6 +397,11 @@ module tenvara_ctrl_tb;
         if ($test$plusargs("trace"))
             $display("%0t %s: state %0d band %0d count %0d icp %0d vctrl %.3f", $realtime, case_name, dut.state,
                      band, dut.count, icp, vctrl);
+
+    always @(posedge lock)
+        if ($test$plusargs("trace"))
+            $display("%0t %s: lock %.2f us from reset release, band %0d icp %0d kcount %0d vctrl %.3f V",
+                     $realtime, case_name, ($realtime - released_at) / 1000.0, band, icp, dut.kcount, vctrl);
 
     int    n_changes = 0;
     always @(n) n_changes++;
