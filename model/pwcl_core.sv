@@ -1,0 +1,80 @@
+`timescale 1ns / 1fs
+
+module pwcl_core import tenvara_model_pkg::*; (
+    input  real  vdd,
+    input  real  vss,
+    input  logic in,
+    output logic out,
+    input  logic fb,
+    input  logic ref50,
+    input  logic en,
+    input  logic pre,
+    input  real  ib_cs,
+    input  real  ib_cp,
+    input  real  ib_amp,
+    output real  v1,
+    output real  v2
+);
+
+    // the control stage inverts; once released, the loop is taken as settled, so out holds 50 % duty
+    real delay_ns;
+    real gain_v;
+
+    realtime rise = -1.0;
+    realtime fall = -1.0;
+    realtime period = 0.0;
+    realtime load_rise = -1.0;
+    realtime load_period = 0.0;
+    real     load_duty = 0.5;
+    logic    running;
+
+    assign running = en === 1'b1 && pre === 1'b0 && ib_cs > 0.0 && ib_cp > 0.0 && ib_amp > 0.0;
+
+    initial begin
+        delay_ns = value("pwcl_delay_ps") * 1.0e-3;
+        gain_v = value("pwcl_gain_v");
+        out = 1'b1;
+        v1 = 0.0;
+        v2 = 0.0;
+    end
+
+    always @(vdd, vss)
+        check_supply("pwcl_core", vdd, vss);
+
+    // the input duty is judged on every period once the loop runs
+    always @(posedge in) begin
+        if (rise >= 0.0) begin
+            period = $realtime - rise;
+            if (running && fall > rise && ((fall - rise) / period < 0.4 || (fall - rise) / period > 0.6))
+                violation($sformatf("pwcl_core: input duty %.1f %% outside 40 to 60 %%",
+                                    100.0 * (fall - rise) / period));
+        end
+        rise = $realtime;
+        out <= #(delay_ns) 1'b0;
+        if (running && period > 0.0)
+            out <= #(delay_ns + period / 2.0) 1'b1;
+    end
+
+    always @(negedge in) begin
+        fall = $realtime;
+        if (!running || period == 0.0)
+            out <= #(delay_ns) 1'b1;
+    end
+
+    // v1 falls with the duty at the load; v2 rests where a 50 % clock puts it
+    always @(posedge fb) begin
+        if (load_rise >= 0.0)
+            load_period = $realtime - load_rise;
+        load_rise = $realtime;
+    end
+
+    always @(negedge fb)
+        if (load_period > 0.0)
+            load_duty = ($realtime - load_rise) / load_period;
+
+    always @(running, load_duty, vdd, vss) begin
+        v2 = running ? 0.5 * (vdd - vss) : 0.0;
+        v1 = running ? v2 - gain_v * (load_duty - 0.5) : 0.0;
+    end
+
+endmodule
