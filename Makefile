@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic model budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic lock model budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -38,6 +38,10 @@ loop: netlist
 # tenvara_ctrl's self-checking testbench and its reset test in Icarus
 logic:
 	python3 tools/logic all --check
+
+# cold start of tenvara_ctrl with the real-number models, typical parameters, N = 8 and 16
+lock:
+	python3 -m tenvara.lock --params tests/cases/model_tt.txt --out build/lock
 
 model budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

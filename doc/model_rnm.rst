@@ -1,0 +1,155 @@
+Real-number models
+==================
+
+The analog top has a real-number SystemVerilog model in ``model/``, one file per block, with the ports of
+the transistor block in the same order. Digital pins are ``logic``. Analog nodes are ``real``, and a bias
+line or the pump output carries its current in amperes, because a node that is driven by a current and read
+as a voltage would need both. The supplies ``vdd`` and ``vss`` are ``real`` inputs of every block.
+``model/tenvara_analog.sv`` wires the blocks as ``spice/tenvara_analog.spice`` does. The models run in
+Icarus 13 with ``-g2012``.
+
+Every block reads its parameters at time 0 from a plain text file given as ``+params=FILE``, so the linear
+model bench can write the values that it fits at each corner. The typical file is
+``tests/cases/model_tt.txt``.
+
+Blocks
+------
+
+==========  =================================================  ==============================================
+Block       Model                                              Assertions
+==========  =================================================  ==============================================
+bias        every output at its nominal current one start-up    supply
+            time after en rises, zero while en is low
+pfd         tri-state detector, up and dn cleared together      supply
+            one reset delay after both are high
+cp          out = (ib / i_cp nominal) x code x (up Iu_up -      supply, code 8 to 63 and up, dn and en known
+            dn Iu_dn) while en is high, zero otherwise          while the pump is biased
+lf          R in series with C1, C2 across both, exact for a    supply, vctrl inside 0.3 to 0.7 VDD whenever
+            current held between events; a preset drives both   the pump drives the released filter, vc_sel
+            capacitors to its tap with one time constant        known
+ring        each half period scheduled from the frequency at    supply, band code known while biased
+            its start; rests low below half its bias current
+div         out high for two input cycles after every Nth       supply, N from 8 to 31, input period not
+            input edge, delayed by the divider delay            shorter than the tested one
+pwcl_core   inverting; once enabled and released, out is held   supply, input duty 40 to 60 % while running
+            at 50 % duty; v1 falls with the duty at the load
+chain       five inverters, so out is the complement of in      supply
+div2        toggles on every rising edge of in                  supply
+mon         hi and lo on the rising edge of clk when v1 - v2    supply
+            leaves the window
+==========  =================================================  ==============================================
+
+The supply must lie between 1.14 and 1.26 V. A failed assertion prints a line that begins with ``ASSERT``
+and counts in ``tenvara_model_pkg::violations``. The cold-start testbench fails when the count is not 0.
+
+The ring scheduled from its frequency produces only two events a cycle, and the filter advances every
+0.5 ns and at every change of the pump current. The pump output is treated as the node vctrl, so the
+500 ohm isolation resistor between cp and vctrl is left out. The ring holds its frequency over each half
+period, which delays a step of vctrl by at most half a cycle.
+
+Within the window each band follows the parabola through its three points. Beyond the window it is
+extended in a straight line with the slope of the nearer half, and it never falls below a fifth of its
+frequency at 0.3 VDD, so that the ring keeps running while vctrl starts from 0 V.
+
+The PWCL core holds the duty at 50 % as soon as it runs, so the model shows nothing of the duty loop's
+settling. It is there for the load clock (``ref50``, which feeds ``load_div2`` of tenvara_ctrl) and for the
+input duty assertion.
+
+Parameter file
+--------------
+
+The file holds one ``name value`` pair a line. Blank lines and lines that begin with ``#`` are skipped.
+Any other line, a value that is not a number, a name given twice or a missing name stops the run with a
+message. ``tools/model_params`` writes the typical file from the tt figures of the block chapters.
+
+==================  =======  ================================================  =======  ================================
+Name                Unit     Meaning                                           Typical  Source of the typical value
+==================  =======  ================================================  =======  ================================
+vdd                 V        supply of the testbench                           1.20     tt
+bias_startup_ns     ns       from en to the bias currents                      950      bias, startup_us
+bias_i_cp_ua        uA       i_cp                                              10       bias, port table
+bias_i_ring_ua      uA       i_ring                                            20       bias, port table
+bias_i_cs_ua        uA       i_cs                                              20       bias, port table
+bias_i_pcp_ua       uA       i_pcp                                             20       bias, port table
+bias_i_amp_ua       uA       i_amp                                             10       bias, port table
+pfd_reset_ps        ps       reset delay                                       192.2    phase detector, reset pulse
+cp_up_unit_ua       uA       up current per unit of code                       1.949    charge pump, i_up_29_ua / 29
+cp_dn_unit_ua       uA       down current per unit of code                     1.929    charge pump, i_dn_29_ua / 29
+lf_r_ohm            ohm      R                                                 7998     loop filter, filter_r_kohm
+lf_c1_pf            pF       C1                                                90       loop filter, filter_c1_pf
+lf_c2_pf            pF       C2                                                3.004    loop filter, filter_c2_pf
+lf_tap_35           VDD      tap of vc_sel = 10                                0.35     loop filter, tap_35_pct
+lf_tap_50           VDD      tap of vc_sel = 01                                0.50     loop filter, tap_50_pct
+lf_tap_65           VDD      tap of vc_sel = 11                                0.6499   loop filter, tap_65_pct
+lf_preset_ns        ns       time constant of a preset                         150      loop filter, decay of the preset
+                                                                                        error when a count begins
+f_b<k>_30           MHz      band k at 0.3 VDD, k = 0 to 31                    table    ring, see below
+f_b<k>_50           MHz      band k at 0.5 VDD                                 table    ring, see below
+f_b<k>_70           MHz      band k at 0.7 VDD                                 table    ring, see below
+ring_duty_pct       %        duty of the ring output                           46.2     ring, duty_pct
+div_fmax_mhz        MHz      highest input frequency of the divider            1500     divider, count bench input
+div_delay_ps        ps       ring edge to fdiv edge                            150      assumed
+pwcl_delay_ps       ps       control stage delay                               100      assumed
+pwcl_gain_v         V        fall of v1 per unit of duty at the load           4.25     PWCL
+chain_delay_ps      ps       buffer chain delay                                300      assumed
+div2_delay_ps       ps       clk_out to ref50                                  129      div2, rise delay
+mon_threshold_mv    mV       half width of the monitor window                  20       monitor
+==================  =======  ================================================  =======  ================================
+
+The band keys carry the names that the ring testbench prints, so its figures can be copied in at any corner.
+The typical band table is built from the ring chapter's f_min_mhz (372), f_max_mhz (1275), kvco_per_v (0.454)
+and the mean curvature of kvco_ratio_low and kvco_ratio_high, with 1 / f linear in the code as a capacitor
+bank gives. Band 28 comes to 987 MHz at 0.5 VDD and band 29 to 1037 MHz. No bench measures the divider, PWCL
+and chain delays yet. They shift clk_out against ref_clk and hardly enter the lock time.
+
+Cold start
+----------
+
+``tests/logic/tenvara_lock_tb.sv`` connects tenvara_ctrl to the model of the analog top, with a 62.5 MHz
+reference, and releases reset with every model at its initial state (filter at 0 V, bias off). For
+N other than 16 it writes ndiv four cycles after the release, during the bias step. It polls the status
+register every 64 cycles and stops with cal_fail as soon as it is set. It then waits up to 3750 reference
+cycles for the lock flag and holds for 1024 more, in which the flag must not drop. The phase error is the
+fdiv edge minus its nearest ref_clk edge. The run fails if it is outside 1 % of the reference period
+(160 ps) within the last 64 cycles, if the divider pins differ from N, or if any assertion failed.
+
+The lock time runs from reset release to the later of the lock flag and the last fdiv edge whose phase error
+lies outside 160 ps. Each run prints ``flag_us``, ``phase_us`` and ``lock_us`` with the band, pump code,
+kcount and vctrl in lock.
+
+``python3 -m tenvara.lock --params FILE --out FOLDER`` compiles the testbench with the models and the RTL
+through the logic runner, runs N = 8 and N = 16, and prints ``lock_us`` (the worse of the two) and one
+``lock_us_n<N>`` line for each. A missing or garbled file, cal_fail, no lock, a failed assertion or an
+unreadable figure ends it with exit status 1 and the reason on stderr. The linear model bench calls
+``tenvara.lock.lock_time_us(params_path, folder)``, which returns the worst time and a dict by N.
+``make lock`` runs it on the typical file into ``build/lock``.
+
+Results
+-------
+
+All figures are from the model with ``tests/cases/model_tt.txt``, run by ``make lock`` (compile and both
+runs in about 2 s).
+
+=====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
+N      Band  icp  kcount   vctrl     flag_us   phase_us    lock_us   Source   Limit
+=====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
+8      8     20   42       0.591 V   22.552    19.016      22.552    model    30 us
+16     28    20   42       0.629 V   22.552    19.288      22.552    model    30 us
+=====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
+
+The lock time is set by the fixed steps of the sequence, and the phase error has settled within 160 ps
+3.3 to 3.5 us before the flag. With a tenth of the pump current (0.2 uA per unit of code) the phase settles
+at 26.49 us at N = 16, after the flag, and sets the lock time. The tests in ``tests/test_lock.py`` use that
+case as their known answer, together with a band table at 0.3 times the typical frequencies, which ends in
+cal_fail at band 31.
+
+With the rising-edge count fault applied to a copy, the cold start still locks, at 24.09 us for both N. The
+model's fdiv has no jitter, which is the likely reason that the count sampled next to the fdiv edges still
+holds. The logic testbench, whose fdiv wanders 200 ps, catches the fault (see the control logic chapter).
+
+Not covered
+-----------
+
+The typical file is the only parameter file. Corner files come from the linear model bench, and the lock
+time at the corners is not yet run. The models have no noise, no mismatch, no pump leakage or charge
+offset, and no supply dependence beyond the assertion.
