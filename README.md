@@ -39,7 +39,8 @@ specification's binding rows.
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `signoff`, bench pwcl, tt |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
-| Loop bandwidth, peaking, lock time, jitter | | not built yet (model) | pending |
+| Lock time from reset, band search included | at most 30 us | 22.552 us at N = 8 and 16 from the typical parameters (model); no corner parameters yet | `make lock` (the real-number model chapter); pending until the model bench prints it |
+| Loop bandwidth, peaking, jitter | | not built yet (model) | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
 
 The open rows stand in `signoff/pending` with their reasons. The block figures (pump match, PFD reset
@@ -61,11 +62,12 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make bench CORNER=tt` | every block testbench at one corner |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), recorded in `doc/sweep/crossings.csv` |
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
+| `make lock` | tenvara_ctrl with the real-number models of the analog top from reset at N = 8 and 16, typical parameters; prints the lock time |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
 
-The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, xschem, Python 3.11
-with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff`
+The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13,
+Python 3.11 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff`
 judges every row of the specification from the project's benches, at five corners and with mismatch
 samples. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands on the pending list, `signoff/pending`, which CI prints.
