@@ -40,7 +40,7 @@ module bias import tenvara_model_pkg::*; (
     always @(vdd, vss)
         check_supply("bias", vdd, vss);
 
-    // the references come up one start-up time after en rises; a later fall of en cancels the start
+    // a fall of en within the start-up time cancels the start
     always @(en) begin
         starts++;
         set_currents(0.0);

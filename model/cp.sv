@@ -37,7 +37,7 @@ module cp import tenvara_model_pkg::*; (
     always @(up, dn, en, code, ib) begin
         out = 0.0;
         if (ib <= 0.0) begin
-            // unbiased, the pump is off whatever its inputs
+            // unbiased pump
         end else if (en === 1'b1) begin
             if ($isunknown(code) || code < 8)
                 violation($sformatf("cp: code %b outside 8 to 63", code));

@@ -12,7 +12,7 @@ module div import tenvara_model_pkg::*; (
     output logic out
 );
 
-    // out is the second cell's mod output, high for two input cycles after the period's last edge
+    // high for two input cycles, as the second cell's mod output
     real delay_ns;
     real fastest_ns;
 

@@ -9,7 +9,8 @@ module lf import tenvara_model_pkg::*; (
     input  logic vc_sel0
 );
 
-    // cp is the pump current in amperes; the state advances exactly for a current held between events
+    // cp is the pump current in amperes. The state is exact for a current held between events, so it is
+    // advanced before every change.
     localparam real STEP_NS = 0.5;
 
     real r;
@@ -48,7 +49,7 @@ module lf import tenvara_model_pkg::*; (
         endcase
     endfunction
 
-    // mean is the charge over C1 + C2, difference is v(cp) - v(C1)
+    // charge over C1 + C2, and v(cp) - v(C1)
     task automatic advance();
         real dt, total, settled;
         dt = ($realtime - last) * 1.0e-9;

@@ -23,7 +23,7 @@ module pfd import tenvara_model_pkg::*; (
     always @(posedge \ref ) up = 1'b1;
     always @(posedge fb) dn = 1'b1;
 
-    // both high: the reset loop clears them together one reset delay later
+    // reset after both are high
     always @(posedge up or posedge dn) begin
         if (up && dn) begin
             #(reset_ns);

@@ -16,7 +16,7 @@ module pwcl_core import tenvara_model_pkg::*; (
     output real  v2
 );
 
-    // the control stage inverts; once released, the loop is taken as settled, so out holds 50 % duty
+    // inverting, and held at 50 % duty once released, as if the duty loop had settled
     real delay_ns;
     real gain_v;
 
@@ -41,7 +41,7 @@ module pwcl_core import tenvara_model_pkg::*; (
     always @(vdd, vss)
         check_supply("pwcl_core", vdd, vss);
 
-    // the input duty is judged on every period once the loop runs
+    // input duty
     always @(posedge in) begin
         if (rise >= 0.0) begin
             period = $realtime - rise;
@@ -61,7 +61,7 @@ module pwcl_core import tenvara_model_pkg::*; (
             out <= #(delay_ns) 1'b1;
     end
 
-    // v1 falls with the duty at the load; v2 rests where a 50 % clock puts it
+    // v1 and v2 from the duty at the load
     always @(posedge fb) begin
         if (load_rise >= 0.0)
             load_period = $realtime - load_rise;

@@ -58,7 +58,7 @@ module ring import tenvara_model_pkg::*; (
         return mhz < 0.2 * low_mhz[code] ? 0.2 * low_mhz[code] : mhz;
     endfunction
 
-    // each half period is scheduled from the frequency at its start; without half its current the ring rests low
+    // each half period from the frequency at its start. Below half its bias current the ring rests low.
     initial begin
         real period;
         #0;

@@ -14,7 +14,7 @@ package tenvara_model_pkg;
         return path;
     endfunction
 
-    // every key must be present exactly once; a line that is neither blank, a comment nor a pair stops the run
+    // every key exactly once, and any line but a pair, a blank or a comment stops the run
     function automatic real value(input string name);
         string path, line, key, rest, extra;
         real number;

@@ -95,7 +95,7 @@ module tenvara_lock_tb import tenvara_model_pkg::*; ;
         if (n_lock < 8 || n_lock > 31)
             $fatal(1, "ndiv %0d outside 8 to 31", n_lock);
 
-        // cold start: supply up, reset held for four cycles
+        // cold start
         repeat (4) @(negedge ref_clk);
         rst_n = 1'b1;
         released_at = $realtime;
@@ -106,7 +106,7 @@ module tenvara_lock_tb import tenvara_model_pkg::*; ;
             reg_write(3'd1, 8'(n_lock));
         end
 
-        // lock flag within the count limit; cal_fail ends the run early
+        // lock flag within the count limit
         cycles = 0;
         while (lock !== 1'b1 && cycles < LOCK_LIMIT) begin
             @(posedge ref_clk);
@@ -126,7 +126,7 @@ module tenvara_lock_tb import tenvara_model_pkg::*; ;
                    LOCK_LIMIT, n_lock, band, icp, analog.vctrl);
         flagged_at = $realtime;
 
-        // the flag must hold, and the phase error must stay inside 1 % of the period, to the end of the run
+        // flag and phase error held to the end
         repeat (HOLD_CYCLES) begin
             @(posedge ref_clk);
             if (lock !== 1'b1)
