@@ -147,6 +147,28 @@ With the rising-edge count fault applied to a copy, the cold start still locks, 
 model's fdiv has no jitter, which is the likely reason that the count sampled next to the fdiv edges still
 holds. The logic testbench, whose fdiv wanders 200 ps, catches the fault (see the control logic chapter).
 
+Icarus
+------
+
+Icarus 13 in ``-g2012`` accepts ``input real`` and ``output real`` ports, real variables driven from
+procedural blocks, packages imported in the module header, and immediate ``assert`` with an ``else``
+statement. It refuses an assignment to a package variable from inside a module, so the assertion count is
+kept by a package function. It also refuses ``ref`` as a port name, because it is a keyword, so the detector
+model names that port with the escaped identifier ``\ref``.
+
+Design failures
+---------------
+
+==================================  ============================================  ==========================================
+Failure                             Cause                                         Fix
+==================================  ============================================  ==========================================
+N = 8 run locked at N = 16          ndiv written while the register block was     written four cycles after the release
+                                    still held by the reset synchroniser
+assertions at time 0                pump and ring inputs unknown before the       pump and ring checked only while biased
+                                    reset reached tenvara_ctrl
+assertion count did not compile     package variable assigned from a module       count kept by a package function
+==================================  ============================================  ==========================================
+
 Not covered
 -----------
 
