@@ -45,7 +45,9 @@ module bias import tenvara_model_pkg::*; (
         starts++;
         set_currents(0.0);
         if (en === 1'b1)
-            start(starts);
+            fork
+                start(starts);
+            join_none
     end
 
     task automatic start(input int attempt);
