@@ -111,7 +111,8 @@ N other than 16 it writes ndiv four cycles after the release, during the bias st
 register every 64 cycles and stops with cal_fail as soon as it is set. It then waits up to 3750 reference
 cycles for the lock flag and holds for 1024 more, in which the flag must not drop. The phase error is the
 fdiv edge minus its nearest ref_clk edge. The run fails if it is outside 1 % of the reference period
-(160 ps) within the last 64 cycles, if the divider pins differ from N, or if any assertion failed.
+(160 ps) within the last 64 cycles, if the divider pins differ from N, if pwcl_ok is low, or if any
+assertion failed.
 
 The lock time runs from reset release to the later of the lock flag and the last fdiv edge whose phase error
 lies outside 160 ps. Each run prints ``flag_us``, ``phase_us`` and ``lock_us`` with the band, pump code,

@@ -135,6 +135,9 @@ module tenvara_lock_tb import tenvara_model_pkg::*; ;
         if ($realtime - last_wide < 64 * REF_PERIOD)
             $fatal(1, "phase error %.1f ps still outside %.0f ps at the end of the run at N = %0d",
                    1.0e3 * phase_error, 1.0e3 * PHASE_LIMIT, n_lock);
+        reg_read(3'd4, status);
+        if (status[2] !== 1'b1)
+            $fatal(1, "pwcl_ok low in lock at N = %0d (status %b)", n_lock, status);
         if (n !== 5'(n_lock))
             $fatal(1, "divider pins at %0d in lock, expected %0d", n, n_lock);
         if (violations != 0)
