@@ -72,20 +72,20 @@ when the search keeps a band below 31.
 ==============  ==========================================================================  ======  ========
 Step            Action                                                                      Cycles  Time
 ==============  ==========================================================================  ======  ========
-bias            bias_en and pwcl_pre high, vc_sel = 01, cp_en low; at the end pwcl_pre      64      1.024 us
+bias            bias_en and pwcl_pre high, vc_sel = 01, cp_en low. At the end pwcl_pre      64      1.024 us
                 falls and pwcl_en rises
 preset          n takes ndiv, cp_en low, vc_sel = 01                                        32      0.512 us
-band search     five steps from band 16, MSB first; each sets one more bit, waits 8 and     360     5.76 us
+band search     five steps from band 16, MSB first. Each sets one more bit, waits 8 and     360     5.76 us
                 counts fdiv over 64, and keeps the bit when the count is 64 or less
 nearest band    band k + 1 counted over 8 + 64 and kept only when strictly nearer 64        72      1.152 us
-                than band k; skipped when k is 31
+                than band k, skipped when k is 31
 pump trim       vc_sel = 10, 19 cycles to settle and 256 counted (c_lo), then vc_sel = 11   550     8.8 us
                 and the same (c_hi)
 pump code       kcount = c_hi - c_lo, checks, then icp = round(821 / kcount) by an          13      0.208 us
-                11-step division, saturated to 8 to 63; cal_done rises
+                11-step division, saturated to 8 to 63. cal_done rises
 acquire         vc_sel = 01 with cp_en low for 32 cycles, then vc_sel = 00 with cp_en       188     3.008 us
                 high for 156
-lock flag       windows of 32 cycles; lock rises after four in a row with exactly 32        128     2.048 us
+lock flag       windows of 32 cycles. lock rises after four in a row with exactly 32        128     2.048 us
                 fdiv edges
 ==============  ==========================================================================  ======  ========
 

@@ -15,29 +15,30 @@ model bench can write the values that it fits at each corner. The typical file i
 Blocks
 ------
 
-==========  =================================================  ==============================================
-Block       Model                                              Assertions
-==========  =================================================  ==============================================
-bias        every output at its nominal current one start-up    supply
+==========  ====================================================  ============================================
+Block       Model                                                 Assertions
+==========  ====================================================  ============================================
+bias        every output at its nominal current one start-up      supply
             time after en rises, zero while en is low
-pfd         tri-state detector, up and dn cleared together      supply
+pfd         tri-state detector, up and dn cleared together        supply
             one reset delay after both are high
-cp          out = (ib / i_cp nominal) x code x (up Iu_up -      supply, code 8 to 63 and up, dn and en known
-            dn Iu_dn) while en is high, zero otherwise          while the pump is biased
-lf          R in series with C1, C2 across both, exact for a    supply, vctrl inside 0.3 to 0.7 VDD whenever
-            current held between events; a preset drives both   the pump drives the released filter, vc_sel
-            capacitors to its tap with one time constant        known
-ring        each half period scheduled from the frequency at    supply, band code known while biased
-            its start; rests low below half its bias current
-div         out high for two input cycles after every Nth       supply, N from 8 to 31, input period not
-            input edge, delayed by the divider delay            shorter than the tested one
-pwcl_core   inverting; once enabled and released, out is held   supply, input duty 40 to 60 % while running
-            at 50 % duty; v1 falls with the duty at the load
-chain       five inverters, so out is the complement of in      supply
-div2        toggles on every rising edge of in                  supply
-mon         hi and lo on the rising edge of clk when v1 - v2    supply
+cp          out = (ib / i_cp nominal) x code x (up Iu_up -        supply, code 8 to 63 and up, dn and en known
+            dn Iu_dn) while en is high, zero otherwise            while the pump is biased
+lf          R in series with C1, C2 across both, exact for a      supply, vctrl inside 0.3 to 0.7 VDD whenever
+            current held between events. A preset drives both     the pump drives the released filter, vc_sel
+            capacitors to its tap with one time constant          known
+ring        each half period scheduled from the frequency at      supply, band code known while biased
+            its start. It rests low below half its bias current.
+div         out high for two input cycles after every Nth         supply, N from 8 to 31, input period not
+            input edge, delayed by the divider delay              shorter than the tested one
+pwcl_core   inverting. Once enabled and released, out is held     supply, input duty 40 to 60 % while running
+            at 50 % duty, and v1 falls with the duty at the
+            load
+chain       five inverters, so out is the complement of in        supply
+div2        toggles on every rising edge of in                    supply
+mon         hi and lo on the rising edge of clk when v1 - v2      supply
             leaves the window
-==========  =================================================  ==============================================
+==========  ====================================================  ============================================
 
 The supply must lie between 1.14 and 1.26 V. A failed assertion prints a line that begins with ``ASSERT``
 and counts in ``tenvara_model_pkg::violations``. The cold-start testbench fails when the count is not 0.
