@@ -1,6 +1,6 @@
 ring drift of a calibrated band between the supply and temperature extremes
 
-* run at tt process only; the deck sets its own temperature and supply
+* the deck sets its own temperature and supply, and the corner gives the process
 vsup vdd 0 {vdd}
 vcore vdd vddr 0
 

@@ -126,9 +126,11 @@ N = 16 the trim counts c_hi - c_lo come to about 42 at tt, 23 at slow and 55 at 
 Drift of a calibrated band
 --------------------------
 
-The drift testbench runs at tt process. It measures every band at 0.5 VDD at both ends (-40 C at 1.26 V
-and 125 C at 1.14 V), keeps the band nearest the target at one end, and finds the vctrl that gives the
-target at each end by interpolation over 0.3 to 0.7 VDD, checked by one more run at that vctrl.
+The drift testbench runs at each process corner of the sign-off run, and sets temperature and supply
+itself. It measures every band at 0.5 VDD at both ends (-40 C at 1.26 V and 125 C at 1.14 V), keeps the
+band nearest the target at one end, and finds the vctrl that gives the target at each end by
+interpolation over 0.3 to 0.7 VDD, checked by one more run at that vctrl. The table below is the tt
+process.
 
 ================  ============  ====  =================  ================  =========
 Target            Calibrated    Band  vctrl at -40 C     vctrl at 125 C    In window
@@ -138,6 +140,35 @@ Target            Calibrated    Band  vctrl at -40 C     vctrl at 125 C    In wi
 500 MHz           -40 C 1.26 V  7     0.500 VDD          0.428 VDD         yes
 500 MHz           125 C 1.14 V  6     0.529 VDD          0.494 VDD         yes
 ================  ============  ====  =================  ================  =========
+
+The other process corners were run with ``signoff sim signoff/tenvara.toml ring_drift --corner C``
+(schematic). vctrl is given as a fraction of VDD, calibrated end first.
+
+=======  ========  ============  ====  ================  ================  =========
+Process  Target    Calibrated    Band  vctrl, cal. end   vctrl, other end  In window
+=======  ========  ============  ====  ================  ================  =========
+ss       1000 MHz  -40 C 1.26 V  31    0.506             0.499             yes
+ss       1000 MHz  125 C 1.14 V  31    0.499             0.506             yes
+ss       500 MHz   -40 C 1.26 V  16    0.493             0.370             yes
+ss       500 MHz   125 C 1.14 V  15    0.465             0.535             yes
+ff       1000 MHz  -40 C 1.26 V  23    0.494             0.514             yes
+ff       1000 MHz  125 C 1.14 V  23    0.514             0.494             yes
+ff       500 MHz   -40 C 1.26 V  0     0.374             below 0.3         no
+ff       500 MHz   125 C 1.14 V  0     below 0.3         0.374             no
+sf       1000 MHz  -40 C 1.26 V  29    0.470             0.361             yes
+sf       1000 MHz  125 C 1.14 V  28    0.500             0.533             yes
+sf       500 MHz   -40 C 1.26 V  8     0.514             0.383             yes
+sf       500 MHz   125 C 1.14 V  6     0.521             0.574             yes
+fs       1000 MHz  -40 C 1.26 V  27    0.497             0.575             yes
+fs       1000 MHz  125 C 1.14 V  27    0.575             0.497             yes
+fs       500 MHz   -40 C 1.26 V  6     0.487             0.469             yes
+fs       500 MHz   125 C 1.14 V  6     0.469             0.487             yes
+=======  ========  ============  ====  ================  ================  =========
+
+At ff process the lowest band is too fast for 500 MHz when hot at 1.14 V: band 0 would need vctrl at
+0.156 VDD, below the window. This is the same shortfall of the ring's range that the crossing run at
+fast, 125 C and 1.14 V shows, and the row ring_band_drift stays on the pending list at the fast corner
+until the lowest band is slowed. At ss process 1000 MHz needs band 31, the last band, at 0.5 VDD.
 
 Band 28 runs at 1016.6 MHz at -40 C and 1014.2 MHz at 125 C (0.5 VDD). The low bands drift up by about
 2.5 % (band 7: 500.0 and 512.5 MHz), because the fixed delay of a stage weighs less where the band
@@ -190,5 +221,4 @@ Not covered
 -----------
 
 Mismatch samples, the crossings of the corner table (slow and cold, fast and hot at 1.14 V) and the phase
-noise from the impulse sensitivity function were not run for this cell. The drift case was run at tt
-process only.
+noise from the impulse sensitivity function were not run for this cell.
