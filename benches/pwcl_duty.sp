@@ -2,7 +2,8 @@ pwcl duty at the 2 pf load, with the bias cell and the monitor
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=1000 din_pct=40
 .param tper={1e-6/fclk_mhz}
-.param tsettle={1.5u+0.5u*1000/fclk_mhz}
+.param preset=0 tpreset=0.4u
+.param tsettle={preset == 1 ? tpreset : 1.5u+0.5u*1000/fclk_mhz}
 .param tstop={tsettle+56*tper}
 
 vdd vdd 0 {vdd}
@@ -24,8 +25,14 @@ vref refsrc 0 pulse(0 {vdd} 3n 50p 50p 7.95n 16n)
 xref_a ref_b refsrc vdd 0 sg13g2_inv_2
 xref_b ref_clk ref_b vdd 0 sg13g2_inv_4
 
-* enabled, precharged for the first 20 ns
+* enabled, precharged for the first 20 ns, or started without precharge from the .ic lines of a settled
+* state that tenvara/duty.py appends
+.if (preset == 1)
+vpre pre 0 0
+.else
 vpre pre 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+.ic v(v1)={vdd/2} v(v2)={vdd/2}
+.endif
 
 xcore vdd 0 in out clk_out ref50 vdd pre ib_cs ib_cp ib_amp v1 v2 pwcl_core
 xchain vdd 0 out clk_out chain
@@ -35,11 +42,13 @@ xmon vdd 0 ref_clk v1 v2 pwcl_hi pwcl_lo mon
 xflag_hi flag_hi_b pwcl_hi vdd 0 sg13g2_inv_1
 xflag_lo flag_lo_b pwcl_lo vdd 0 sg13g2_inv_1
 
-.ic v(v1)={vdd/2} v(v2)={vdd/2}
-.tran {tper/50} {tstop}
+.tran {tper/50} {tstop} {tsettle}
 
 .control
 run
 wrdata pwcl_wave.txt v(clk_out) v(in)
+wrdata pwcl_state.txt v(v1) v(v2) v(xcore.xamp.z) v(xcore.xamp.vc)
+set filetype=binary
+write pwcl_nodes.raw
 .endc
 .end

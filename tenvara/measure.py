@@ -45,6 +45,36 @@ def read_wrdata(path):
     return time, data[:, 1::2].T
 
 
+def read_raw(path):
+    """Return (names, data) of an ngspice binary raw file of real vectors, one column of data per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no Binary: line, so not a binary raw file")
+    try:
+        lines = content[:marker].decode().splitlines()
+        fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"].split()
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+    except (KeyError, ValueError, IndexError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: header not read ({error})") from None
+    if "real" not in flags or len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} of {count} variables, flags {' '.join(flags)}; real vectors expected")
+    body = content[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return names, data
+
+
 def read_signal(spec, cache=None):
     """(time, value) of FILE or FILE:K, the K-th vector (from 1) of a wrdata file."""
     spec = str(spec)

@@ -558,3 +558,40 @@ def test_window_drift_fails_on_few_or_disordered_edges(edges, part):
     time = np.linspace(0, 80e-9, 1001)
     with pytest.raises(MeasureError):
         measure.window_drift(time, np.ones_like(time), edges, cycles=50, part=part)
+
+
+@pytest.fixture(scope="session")
+def ramp_raw(tmp_path_factory):
+    """A ramp and a step in ngspice's own binary raw format."""
+    folder = tmp_path_factory.mktemp("raw")
+    deck = folder / "raw_ramp.sp"
+    deck.write_text((ROOT / "tests/cases/raw_ramp.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "raw_ramp.raw"
+
+
+def test_raw_reader_gives_the_ramp_and_the_step(ramp_raw):
+    names, data = measure.read_raw(ramp_raw)
+    assert names[:3] == ["time", "v(ramp)", "v(step)"]
+    time = data[:, 0]
+    assert time[0] == 0 and time[-1] == pytest.approx(1e-6)
+    assert np.allclose(data[:, names.index("v(ramp)")], time / 1e-6, atol=1e-6)
+    step = data[:, names.index("v(step)")]
+    assert np.all(step[time < 0.49e-6] == pytest.approx(0, abs=1e-9))
+    assert np.all(step[time > 0.51e-6] == pytest.approx(0.25))
+
+
+def test_raw_reader_fails_on_missing_truncated_or_text_files(ramp_raw, tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_raw(tmp_path / "absent.raw")
+    content = ramp_raw.read_bytes()
+    (tmp_path / "short.raw").write_bytes(content[:-8])
+    with pytest.raises(MeasureError, match="bytes of data"):
+        measure.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_bytes(content.replace(b"Binary:\n", b"Values:\n"))
+    with pytest.raises(MeasureError, match="not a binary raw"):
+        measure.read_raw(tmp_path / "text.raw")
+    (tmp_path / "count.raw").write_bytes(content.replace(b"No. Variables: ", b"No. Variables: 1"))
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "count.raw")

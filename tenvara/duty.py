@@ -1,0 +1,224 @@
+"""Duty at the load from benches/pwcl_duty.sp, started from a settled state of the PWCL where one is known."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tenvara import measure, spice
+
+DECK = spice.ROOT / "benches/pwcl_duty.sp"
+PRESETS = spice.ROOT / "benches/pwcl_preset.json"
+CELLS = ["pwcl_stage", "pwcl_pump", "pwcl_amp", "pwcl_ref", "chain", "div2", "mon", "bias"]
+CYCLES = 50
+PART = 8
+
+# z carries the integrator; 0.05 mV over the judged cycles leaves under 0.03 % of duty to come at tt and slow
+DRIFT_MV = 0.05
+STARTS = 6
+TPRESET = 0.4e-6
+
+# a node that moves less than this over the last cycles is started at its mean, the rest from the solved point
+RIPPLE_V = 0.02
+SOURCES = {"vdd", "pre", "src", "refsrc"}
+IC_PER_LINE = 8
+
+# slowest to settle first, so that the samples can start from the nominal states at tt
+CORNERS = ("slow", "tt", "sf", "fs", "fast")
+PRESET_STARTS = 12
+CASES = [(fclk, din) for fclk in (500, 1000) for din in (40, 60)]
+SAMPLES = range(1, 9)
+
+
+class Case:
+    def __init__(self, corner, fclk, din, seed=None, folder=None):
+        self.fclk, self.din, self.seed = fclk, din, seed
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = f".include {spice.STDCELLS}\n" + Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            entry = spice.corner(corner)
+            self.corner = corner
+            self.header = spice.header(entry, seed)
+            self.cells = spice.netlists(CELLS)
+            self.vdd = entry["vdd"]
+        self.folder = Path(folder or spice.ROOT / "build/duty" / self.key())
+
+    def key(self, seed=True):
+        mark = f"-s{self.seed}" if self.seed and seed else ""
+        return f"{self.corner}-{self.fclk:g}-{self.din:g}{mark}"
+
+
+def read_presets(path=PRESETS):
+    """Settled node voltages by case key; an absent file gives none, a garbled one fails."""
+    if not path.exists():
+        return {}
+    try:
+        states = json.loads(path.read_text())["states"]
+        return {key: {str(node): float(value) for node, value in entry["nodes"].items()}
+                for key, entry in states.items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise measure.MeasureError(f"{path}: not a table of settled states ({error})") from None
+
+
+def preset_for(table, case):
+    return table.get(case.key()) or table.get(case.key(seed=False))
+
+
+def ic_lines(nodes):
+    names = sorted(nodes)
+    lines = []
+    for first in range(0, len(names), IC_PER_LINE):
+        group = names[first:first + IC_PER_LINE]
+        lines.append(".ic " + " ".join(f"v({name})={nodes[name]:.6f}" for name in group))
+    return lines
+
+
+def end_state(names, data, edges):
+    """Mean of every quiet circuit node over the last PART whole cycles of the clock at the load."""
+    window = measure._check_edges(edges, "edges", PART + 1)[-(PART + 1):]
+    time = data[:, 0]
+    inside = (time >= window[0]) & (time <= window[-1])
+    nodes = {}
+    for column, name in enumerate(names):
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in SOURCES or node.startswith("n."):
+            continue
+        value = data[:, column]
+        if np.ptp(value[inside]) < RIPPLE_V:
+            nodes[node] = measure.average(time, value, window[0], window[-1])
+    if not {"v1", "v2", "xcore.xamp.z", "xcore.xamp.vc"} <= set(nodes):
+        raise measure.MeasureError("the PWCL's own nodes v1, v2, z and vc are not all quiet at the end of the run")
+    return nodes
+
+
+def run_once(case, nodes, folder):
+    """One transient, from the precharge when nodes is None; returns figures and the state at its end."""
+    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}"]
+    extra = []
+    if nodes:
+        words += ["preset=1", f"tpreset={TPRESET:g}"]
+        extra = ic_lines(nodes)
+    text = DECK.read_text().rstrip()
+    if not text.endswith("\n.end"):
+        raise measure.MeasureError(f"{DECK} does not end with .end")
+    text = text[:-len(".end")] + "".join(f".param {word}\n" for word in words) + "".join(f"{line}\n" for line in extra)
+    spice.run(text + ".end\n", folder, case.header, case.cells)
+
+    level = case.vdd / 2
+    time, (clock, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
+    state_time, (v1, v2, z, vc) = measure.read_wrdata(folder / "pwcl_state.txt")
+    edges = measure.crossings(time, clock, level, "rise")
+    raw = folder / "pwcl_nodes.raw"
+    end = end_state(*measure.read_raw(raw), edges)
+    raw.unlink()
+
+    figures = {"duty_pct": 100 * measure.duty(time, clock, level, CYCLES),
+               "din_pct": 100 * measure.duty(time, source, level, CYCLES)}
+    for name, value in (("z", z), ("v1", v1), ("v2", v2), ("vc", vc)):
+        figures[f"{name}_drift_mv"] = 1e3 * measure.window_drift(state_time, value, edges, CYCLES, PART)[0]
+    return figures, end
+
+
+def settle(case, table, starts=STARTS):
+    """Start again from the state at the end of each run until z holds still.
+
+    z holds still when it drifts less than DRIFT_MV over the judged cycles, or when a run from a settled
+    state ends with z within DRIFT_MV of where it started. The second test is needed at slow, where a start
+    from a state kicks the common mode of v1 and v2 and the kick has not died out in the judged cycles."""
+    nodes = preset_for(table, case)
+    for start in range(1, starts + 1):
+        figures, end = run_once(case, nodes, case.folder / f"start{start}")
+        figures["starts"] = start
+        figures["z_step_mv"] = 1e3 * (end["xcore.xamp.z"] - nodes["xcore.xamp.z"]) if nodes else math.inf
+        if min(abs(figures["z_drift_mv"]), abs(figures["z_step_mv"])) <= DRIFT_MV:
+            return figures, end, True
+        nodes = end
+    return figures, end, False
+
+
+def report(figures, settled):
+    for name in ("duty_pct", "din_pct", "z_drift_mv", "v1_drift_mv", "v2_drift_mv", "z_step_mv", "starts"):
+        if name != "z_step_mv" and not math.isfinite(figures[name]):
+            raise measure.MeasureError(f"{name} is not a number")
+        if math.isfinite(figures[name]):
+            print(f"{name} = {figures[name]:.6g}")
+    if not settled:
+        print(f"duty: z still moves {figures['z_drift_mv']:.3f} mV over the judged cycles after {figures['starts']} starts")
+    return 0 if settled else 1
+
+
+def write_presets(found, path=PRESETS):
+    """Write the states found over those of the same keys already in the file."""
+    kept = json.loads(path.read_text())["states"] if path.exists() else {}
+    states = kept | {key: {"duty_pct": round(figures["duty_pct"], 4), "starts": figures["starts"],
+                    "nodes": {node: round(value, 6) for node, value in sorted(end.items())}}
+              for key, (end, figures) in sorted(found.items())}
+    text = {"generator": "python3 -m tenvara.duty preset (generated file, not edited by hand)",
+            "testbench": "benches/pwcl_duty.sp", "states": dict(sorted(states.items()))}
+    path.write_text(json.dumps(text, indent=1) + "\n")
+
+
+def presets(jobs, out, only=None):
+    """Settle every nominal case, then every mismatch sample from its nominal state, and write the end states."""
+    table = read_presets()
+    found = {}
+
+    def one(case):
+        try:
+            figures, end, settled = settle(case, table, PRESET_STARTS)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            print(f"{case.key()}: {error}", flush=True)
+            return
+        print(f"{case.key()}: duty {figures['duty_pct']:.3f} %, z drift {figures['z_drift_mv']:.4f} mV, "
+              f"z step {figures['z_step_mv']:.4f} mV, {figures['starts']} starts{'' if settled else ', not settled'}", flush=True)
+        (case.folder / "state.json").write_text(json.dumps({"settled": settled, "figures": figures, "nodes": end}))
+        if settled:
+            found[case.key()] = (end, figures)
+            table[case.key()] = end
+            write_presets(found)
+
+    nominal = [Case(corner, fclk, din, folder=out / f"{corner}-{fclk}-{din}") for corner in CORNERS
+               for fclk, din in CASES]
+    samples = [Case("tt", 1000, din, seed, folder=out / f"tt-1000-{din}-s{seed}") for din in (40, 60)
+               for seed in SAMPLES]
+    cases = [case for case in nominal + samples if only is None or case.key() in only]
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(one, cases))
+    write_presets(found)
+    return 0 if len(found) == len(cases) else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tenvara.duty")
+    parser.add_argument("what", nargs="?", default="run", choices=("run", "preset"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK_MHZ", 1000)))
+    parser.add_argument("--din", type=float, default=float(os.environ.get("SIGNOFF_DIN_PCT", 40)))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", nargs="*", help="case keys to settle, such as slow-500-60 or tt-1000-40-s3")
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "preset":
+            return presets(args.jobs, Path(args.out or spice.ROOT / "build/duty/preset"), args.only)
+        case = Case(args.corner, args.fclk, args.din, args.seed or None, args.out)
+        figures, _, settled = settle(case, read_presets())
+        return report(figures, settled)
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+        print(f"duty: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
