@@ -34,7 +34,7 @@ specification's binding rows.
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
-| Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD | `signoff`, bench ring_drift, tt |
+| Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD at tt; 0.36 to 0.58 VDD at slow, sf and fs; missed at fast, where 500 MHz needs band 0 at 0.156 VDD when hot (pending) | `signoff sim ... ring_drift` at each corner |
 | Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside | `signoff`, bench pwcl |
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `signoff`, bench pwcl, tt |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
