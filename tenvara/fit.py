@@ -1,0 +1,150 @@
+"""Loop model parameters from the fitting testbenches' output files."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .model import CODE_MAX, CODE_MIN, Band
+
+SEARCH_POINTS = (0.3, 0.5, 0.7)
+FINE_POINTS = (0.35, 0.4, 0.6, 0.65)
+RING_CYCLES = 4
+RING_LEAST_CYCLES = 6
+CHARGE_CODE = 29
+CHARGE_EXTENSION_S = 200e-12
+FILTER_FIT_TOLERANCE = 0.01
+
+
+class FitError(ValueError):
+    pass
+
+
+def ring_file(folder, code, fraction):
+    return Path(folder) / f"ring_b{code}_v{round(fraction * 100)}.txt"
+
+
+def ring_frequency(path, vdd):
+    """Frequency in Hz over the last few whole cycles of a ring run."""
+    try:
+        time, value = measure.read_signal(path)
+        rising = measure.crossings(time, value, vdd / 2, "rise")
+        if len(rising) - 1 < RING_LEAST_CYCLES:
+            raise FitError(f"{path}: {max(len(rising) - 1, 0)} whole cycles, {RING_LEAST_CYCLES} needed")
+        return measure.frequency(time, value, vdd / 2, cycles=RING_CYCLES)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+def ring_bands(folder, points_by_code, vdd):
+    """Band tables from the ring runs, one file per band and point."""
+    return {code: Band(code, {fraction: ring_frequency(ring_file(folder, code, fraction), vdd) for fraction in points})
+            for code, points in points_by_code.items()}
+
+
+def _read_sweep(path):
+    try:
+        codes, vectors = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    if len(vectors) != 1:
+        raise FitError(f"{path}: holds {len(vectors)} vectors, one expected")
+    return codes, vectors[0]
+
+
+class Pump:
+    """Icp per code: the DC current, mean of up and down, scaled to the incremental current of the charge run."""
+
+    def __init__(self, codes, up_a, down_a, incremental_a=None):
+        self.codes = np.asarray(codes, dtype=float)
+        self.up_a = np.asarray(up_a, dtype=float)
+        self.down_a = np.asarray(down_a, dtype=float)
+        mean = self.dc_a(CHARGE_CODE)
+        self.ratio = 1.0 if incremental_a is None else incremental_a / mean
+        if not 0.8 < self.ratio < 1.1:
+            raise FitError(f"incremental pump current {incremental_a * 1e6:.2f} uA against {mean * 1e6:.2f} uA DC "
+                           f"at code {CHARGE_CODE}, outside 0.8 to 1.1 of it")
+
+    def dc_a(self, code):
+        if not self.codes[0] <= code <= self.codes[-1]:
+            raise FitError(f"pump code {code} outside the fitted codes {self.codes[0]:.0f} to {self.codes[-1]:.0f}")
+        return float(np.interp(code, self.codes, (self.up_a + self.down_a) / 2))
+
+    def __call__(self, code):
+        return self.dc_a(code) * self.ratio
+
+
+def pump_currents(folder):
+    """(codes, up, down) from the DC sweeps over the code, each code 8 to 63 once, currents rising."""
+    folder = Path(folder)
+    codes_up, up = _read_sweep(folder / "cp_up.txt")
+    codes_down, down = _read_sweep(folder / "cp_dn.txt")
+    expected = np.arange(CODE_MIN, CODE_MAX + 1)
+    for name, codes in (("cp_up.txt", codes_up), ("cp_dn.txt", codes_down)):
+        if len(codes) != len(expected) or np.max(np.abs(codes - expected)) > 1e-3:
+            raise FitError(f"{folder / name}: codes are not {CODE_MIN} to {CODE_MAX}")
+    for name, current in (("up", up), ("down", down)):
+        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+            raise FitError(f"{folder}: {name} current does not rise with the code")
+    return expected, up, down
+
+
+def incremental_current(log_text):
+    """Mean of up and down incremental current from the two charge runs (one pulse 200 ps longer each)."""
+    found = dict(re.findall(r"(?m)^q_case([12]) = ([-+0-9.eE]+)\s*$", log_text))
+    if set(found) != {"1", "2"}:
+        raise FitError(f"charge runs printed cases {sorted(found) or 'none'}, 1 and 2 needed")
+    try:
+        charge = {case: float(text) for case, text in found.items()}
+    except ValueError:
+        raise FitError("a charge value is not a number") from None
+    current = (charge["1"] - charge["2"]) / (2 * CHARGE_EXTENSION_S)
+    if not current > 0:
+        raise FitError(f"charge runs give {current:.3g} A of incremental current")
+    return current
+
+
+def _filter_admittance(omega, r_ohm, c1_f, c2_f):
+    return 1j * omega * c2_f + 1j * omega * c1_f / (1 + 1j * omega * r_ohm * c1_f)
+
+
+def filter_values(path, hold_ohm):
+    """(R ohm, C1 F, C2 F) from the AC transimpedance of the filter, by Gauss-Newton on the relative error.
+
+    The start is read off the ends of the sweep: C1 + C2 at the lowest frequency, C2 and 1 / R at the highest."""
+    try:
+        frequency, vectors = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    if len(vectors) != 2:
+        raise FitError(f"{path}: holds {len(vectors)} vectors, the real and imaginary parts expected")
+    impedance = vectors[0] + 1j * vectors[1]
+    if np.any(impedance == 0) or np.any(frequency <= 0):
+        raise FitError(f"{path}: zero impedance or frequency")
+    omega = 2 * np.pi * frequency
+    admittance = 1 / impedance - 1 / hold_ohm
+
+    c2 = admittance[-1].imag / omega[-1]
+    c1 = admittance[0].imag / omega[0] - c2
+    r = 1 / admittance[-1].real
+    if not (c1 > 0 and c2 > 0 and r > 0):
+        raise FitError(f"{path}: the sweep's ends give R {r:.3g} ohm, C1 {c1:.3g} F, C2 {c2:.3g} F")
+
+    def residual(logs):
+        relative = _filter_admittance(omega, *np.exp(logs)) / admittance - 1
+        return np.concatenate([relative.real, relative.imag])
+
+    logs = np.log([r, c1, c2])
+    for _ in range(30):
+        base = residual(logs)
+        jacobian = np.column_stack([(residual(logs + step) - base) / 1e-6 for step in np.eye(3) * 1e-6])
+        change, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+        logs = logs + change
+        if np.max(np.abs(change)) < 1e-9:
+            break
+    r, c1, c2 = np.exp(logs)
+    error = float(np.max(np.abs(_filter_admittance(omega, r, c1, c2) / admittance - 1)))
+    if not np.isfinite(error) or error > FILTER_FIT_TOLERANCE:
+        raise FitError(f"{path}: filter fit misses the sweep by {100 * error:.2f} %")
+    return float(r), float(c1), float(c2)

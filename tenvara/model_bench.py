@@ -1,0 +1,136 @@
+"""Loop model testbench: block runs at one corner, the fit, the calibration over N and the loop figures."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import fit, model, spice
+from .loop import Setup
+
+BENCHES = spice.ROOT / "benches"
+PARALLEL_RUNS = 3
+RING_GROUPS = ((0, 7), (8, 15), (16, 23), (24, 31))
+FILTER_HOLD_OHM = 10e6
+
+
+def deck(name, **parameters):
+    """A fitting deck with its parameters set by .param lines ahead of .end."""
+    text = (BENCHES / name).read_text()
+    lines = "".join(f".param {key}={value}\n" for key, value in parameters.items())
+    text, found = re.subn(r"(?im)^\.end\s*$", lines.replace("\\", "\\\\") + ".end", text)
+    if found != 1:
+        raise spice.SimulationError(f"{name}: no single .end line")
+    return text
+
+
+def run(setup, folder, text, done):
+    log = setup.run(folder, text)
+    if f"{done} = 1" not in log or "ring_fit_failed" in log:
+        raise spice.SimulationError(f"{setup.folder / folder}: run did not finish ({done} missing or a measure failed)")
+    return log
+
+
+def simulate(setup):
+    """Every block run of the model; the ring's fine points follow once the search bands are known."""
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        ring_jobs = [pool.submit(run, setup, f"ring_{first}_{last}", deck("fit_ring.sp", band_first=first, band_last=last),
+                                 "ring_fit_done") for first, last in RING_GROUPS]
+        charge_job = pool.submit(run, setup, "cp_charge", deck("fit_cp_charge.sp"), "charge_fit_done")
+        pump_job = pool.submit(run, setup, "cp", deck("fit_cp.sp"), "cp_fit_done")
+        filter_job = pool.submit(run, setup, "lf", deck("fit_lf.sp", hold=f"{FILTER_HOLD_OHM:g}"), "lf_fit_done")
+        for job in ring_jobs:
+            job.result()
+
+        points = {code: fit.SEARCH_POINTS for code in range(model.BANDS)}
+        bands = {}
+        for (first, last) in RING_GROUPS:
+            group = {code: points[code] for code in range(first, last + 1)}
+            bands |= fit.ring_bands(setup.folder / f"ring_{first}_{last}", group, setup.vdd)
+        chosen = sorted({model.search_band(bands, n) for n in model.N_VALUES})
+        fine_jobs = {code: pool.submit(run, setup, f"ring_fine_{code}",
+                                       deck("fit_ring.sp", band_first=code, band_last=code, fine=1,
+                                            f_hint=f"{bands[code].at(0.5):.6e}"), "ring_fit_done")
+                     for code in chosen}
+        for job in fine_jobs.values():
+            job.result()
+        for code in chosen:
+            fine = fit.ring_bands(setup.folder / f"ring_fine_{code}", {code: fit.FINE_POINTS}, setup.vdd)[code]
+            bands[code].points |= fine.points
+
+        charge_log = charge_job.result()
+        pump_job.result()
+        filter_job.result()
+
+    codes, up, down = fit.pump_currents(setup.folder / "cp")
+    pump = fit.Pump(codes, up, down, fit.incremental_current(charge_log))
+    filter_values = fit.filter_values(setup.folder / "lf" / "lf_ac.txt", FILTER_HOLD_OHM)
+    return bands, pump, filter_values
+
+
+def report(setup, bands, pump, filter_values):
+    """Print the fit and the per-N table as plain lines, then the figures; False if a figure is missing."""
+    r_ohm, c1_f, c2_f = filter_values
+    print(f"model fitted to schematic block runs at {setup.corner}, vdd {setup.vdd:g} V, "
+          f"temperature {os.environ.get('SIGNOFF_TEMP', 'of the corner')}")
+    print(f"filter from ac: R {r_ohm / 1e3:.3f} kohm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF")
+    print(f"pump: {pump(29) * 1e6:.2f} uA at code 29, incremental over dc {pump.ratio:.4f}")
+    print("ring, MHz at 0.3, 0.5 and 0.7 VDD:")
+    for code, band in sorted(bands.items()):
+        print(f"  band {code:2d}  " + "  ".join(f"{band.at(point) / 1e6:8.2f}" for point in fit.SEARCH_POINTS))
+
+    print("  N  band  c_lo  c_hi  diff  code  icp uA  vctrl/VDD  Kvco MHz/V  curve err %  fc MHz  pm deg  "
+          "bw MHz  peak dB")
+    results, failures = [], []
+    for n in model.N_VALUES:
+        try:
+            point = model.operating_point(bands, n, setup.vdd, pump, filter_values)
+        except (model.ModelError, fit.FitError) as error:
+            failures.append(str(error))
+            print(f"  {n:2d}  failed: {error}")
+            continue
+        cal = point.calibration
+        results.append(point)
+        print(f"  {n:2d}  {cal.band:4d}  {cal.c_lo:4d}  {cal.c_hi:4d}  {cal.difference:4d}  {cal.code:4d}  "
+              f"{point.loop.icp_a * 1e6:6.2f}  {point.fraction:9.4f}  {point.kvco_hz_per_v / 1e6:10.2f}  "
+              f"{100 * bands[cal.band].curve_error():11.3f}  {point.crossover_hz / 1e6:6.3f}  "
+              f"{point.phase_margin_deg:6.1f}  {point.bandwidth_hz / 1e6:6.3f}  {point.peaking_db:7.3f}")
+
+    print("PWCL, the PWCL chapter's figures at tt (schematic), not fitted at this corner:")
+    margins = model.pwcl_margins()
+    for case, crossing, margin in margins:
+        print(f"  {case.fout_hz / 1e6:5.0f} MHz  {case.input_duty * 100:3.0f} % input  "
+              f"crossover {crossing / 1e6:.3f} MHz  phase margin {margin:.1f} deg")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu: {usage.ru_utime + usage.ru_stime:.1f} s")
+
+    if failures:
+        print(f"error: {len(failures)} of {len(model.N_VALUES)} values of N have no loop figures")
+        return False
+    print(f"bw_min_mhz = {min(point.bandwidth_hz for point in results) / 1e6:.4f}")
+    print(f"bw_max_mhz = {max(point.bandwidth_hz for point in results) / 1e6:.4f}")
+    print(f"peaking_db = {max(point.peaking_db for point in results):.4f}")
+    print(f"pwcl_pm_deg = {min(margin for _, _, margin in margins):.2f}")
+    return True
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tenvara.model_bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    try:
+        setup = Setup(args.corner, args.out or Path("build/model") / args.corner)
+        bands, pump, filter_values = simulate(setup)
+        return 0 if report(setup, bands, pump, filter_values) else 1
+    except (spice.SimulationError, fit.FitError, model.ModelError) as error:
+        print(f"error: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
