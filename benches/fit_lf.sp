@@ -19,7 +19,7 @@ iac 0 cp dc 0 ac 1
 .csparam rholdc = {hold}
 
 .control
-ac dec 10 1k 30meg
+ac dec 10 1k 10meg
 let zr = real(v(vctrl))
 let zi = imag(v(vctrl))
 wrdata lf_ac.txt zr zi

@@ -65,11 +65,8 @@ while k <= last
   foreach x $points
     let vcv = $x / 100 * vddc
     alter vc dc = $&vcv
-    let fast = 1.12 * fest * (1 + ($x - 50) / 100)
-    let slow = fest * (1 + 1.2 * ($x - 50) / 100)
-    if slow > fest
-      let slow = fest
-    end
+    let fast = 1.06 * fest * (1 + 0.7 * ($x - 50) / 100)
+    let slow = fest * (1 + 0.4 * ($x - 50) / 100)
     let tstep = 1 / (50 * fast)
     let tstop = 8.5 / slow
     tran $&tstep $&tstop

@@ -105,14 +105,16 @@ def incremental_current(log_text):
     return current
 
 
-def _filter_admittance(omega, r_ohm, c1_f, c2_f):
-    return 1j * omega * c2_f + 1j * omega * c1_f / (1 + 1j * omega * r_ohm * c1_f)
+def _filter_admittance(omega, r_ohm, c1_f, c2_f, leak_s=0.0):
+    return leak_s + 1j * omega * c2_f + 1j * omega * c1_f / (1 + 1j * omega * r_ohm * c1_f)
 
 
-def filter_values(path, hold_ohm):
+def filter_values(path, hold_ohm, leak=None):
     """(R ohm, C1 F, C2 F) from the AC transimpedance of the filter, by Gauss-Newton on the relative error.
 
-    The start is read off the ends of the sweep: C1 + C2 at the lowest frequency, C2 and 1 / R at the highest."""
+    A shunt conductance is fitted as well, because the junctions on the pump node leak when hot, and is
+    returned through leak (a list) when one is given. The start is read off the ends of the sweep: C1 + C2
+    and the conductance at the lowest frequency, C2 and 1 / R at the highest."""
     try:
         frequency, vectors = measure.read_wrdata(path)
     except measure.MeasureError as error:
@@ -131,20 +133,24 @@ def filter_values(path, hold_ohm):
     if not (c1 > 0 and c2 > 0 and r > 0):
         raise FitError(f"{path}: the sweep's ends give R {r:.3g} ohm, C1 {c1:.3g} F, C2 {c2:.3g} F")
 
-    def residual(logs):
-        relative = _filter_admittance(omega, *np.exp(logs)) / admittance - 1
+    # conductance in nS, so that every unknown moves on a scale near 1
+    def residual(unknowns):
+        relative = _filter_admittance(omega, *np.exp(unknowns[:3]), unknowns[3] * 1e-9) / admittance - 1
         return np.concatenate([relative.real, relative.imag])
 
-    logs = np.log([r, c1, c2])
+    unknowns = np.append(np.log([r, c1, c2]), admittance[0].real * 1e9)
     for _ in range(30):
-        base = residual(logs)
-        jacobian = np.column_stack([(residual(logs + step) - base) / 1e-6 for step in np.eye(3) * 1e-6])
+        base = residual(unknowns)
+        jacobian = np.column_stack([(residual(unknowns + step) - base) / 1e-6 for step in np.eye(4) * 1e-6])
         change, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
-        logs = logs + change
+        unknowns = unknowns + change
         if np.max(np.abs(change)) < 1e-9:
             break
-    r, c1, c2 = np.exp(logs)
-    error = float(np.max(np.abs(_filter_admittance(omega, r, c1, c2) / admittance - 1)))
+    r, c1, c2 = np.exp(unknowns[:3])
+    conductance = unknowns[3] * 1e-9
+    error = float(np.max(np.abs(_filter_admittance(omega, r, c1, c2, conductance) / admittance - 1)))
     if not np.isfinite(error) or error > FILTER_FIT_TOLERANCE:
         raise FitError(f"{path}: filter fit misses the sweep by {100 * error:.2f} %")
+    if leak is not None:
+        leak.append(float(conductance))
     return float(r), float(c1), float(c2)

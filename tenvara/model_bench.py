@@ -67,16 +67,18 @@ def simulate(setup):
 
     codes, up, down = fit.pump_currents(setup.folder / "cp")
     pump = fit.Pump(codes, up, down, fit.incremental_current(charge_log))
-    filter_values = fit.filter_values(setup.folder / "lf" / "lf_ac.txt", FILTER_HOLD_OHM)
-    return bands, pump, filter_values
+    leak = []
+    filter_values = fit.filter_values(setup.folder / "lf" / "lf_ac.txt", FILTER_HOLD_OHM, leak)
+    return bands, pump, filter_values, leak[0]
 
 
-def report(setup, bands, pump, filter_values):
+def report(setup, bands, pump, filter_values, leak_s):
     """Print the fit and the per-N table as plain lines, then the figures; False if a figure is missing."""
     r_ohm, c1_f, c2_f = filter_values
     print(f"model fitted to schematic block runs at {setup.corner}, vdd {setup.vdd:g} V, "
           f"temperature {os.environ.get('SIGNOFF_TEMP', 'of the corner')}")
-    print(f"filter from ac: R {r_ohm / 1e3:.3f} kohm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF")
+    print(f"filter from ac: R {r_ohm / 1e3:.3f} kohm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF, "
+          f"leak {leak_s * 1e9:.1f} nS (not in the loop model)")
     print(f"pump: {pump(29) * 1e6:.2f} uA at code 29, incremental over dc {pump.ratio:.4f}")
     print("ring, MHz at 0.3, 0.5 and 0.7 VDD:")
     for code, band in sorted(bands.items()):
@@ -125,8 +127,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setup = Setup(args.corner, args.out or Path("build/model") / args.corner)
-        bands, pump, filter_values = simulate(setup)
-        return 0 if report(setup, bands, pump, filter_values) else 1
+        return 0 if report(setup, *simulate(setup)) else 1
     except (spice.SimulationError, fit.FitError, model.ModelError) as error:
         print(f"error: {error}")
         return 1

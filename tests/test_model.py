@@ -1,0 +1,235 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tenvara import fit, model
+from tenvara.fit import FitError
+from tenvara.model import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_16 = 16 * model.FREF_HZ
+
+
+def second_order(icp_a, kvco_hz_per_v, r_ohm, c1_f, n):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the loop without C2, in closed form."""
+    gain = icp_a * 2 * math.pi * kvco_hz_per_v / (2 * math.pi * n)
+    natural = math.sqrt(gain / c1_f)
+    damping = r_ohm / 2 * math.sqrt(gain * c1_f)
+    spread = 1 + 2 * damping ** 2
+    bandwidth = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * math.pi)
+    a = 4 * damping ** 2
+    x = (math.sqrt(1 + 2 * a) - 1) / a
+    top = (1 + a * x) / ((1 - x) ** 2 + a * x)
+    return bandwidth, 10 * math.log10(top)
+
+
+def run_case(tmp_path, name):
+    deck = tmp_path / name
+    deck.write_text((ROOT / "tests/cases" / name).read_text())
+    done = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return tmp_path
+
+
+# loop response
+
+@pytest.mark.parametrize("icp_a, kvco, r_ohm, c1_f, n", [
+    (58e-6, 320e6, 8e3, 90e-12, 16),
+    (35e-6, 250e6, 8e3, 90e-12, 8),
+    (58e-6, 320e6, 16e3, 45e-12, 16),
+    (20e-6, 100e6, 4e3, 200e-12, 12),
+])
+def test_second_order_loop_matches_closed_form(icp_a, kvco, r_ohm, c1_f, n):
+    loop = model.Loop(icp_a, kvco, r_ohm, c1_f, 0.0, n)
+    bandwidth, peaking = second_order(icp_a, kvco, r_ohm, c1_f, n)
+    assert loop.bandwidth_hz() == pytest.approx(bandwidth, rel=0.01)
+    assert loop.peaking_db() == pytest.approx(peaking, rel=0.01)
+
+
+def test_design_point_of_the_plan():
+    loop = model.Loop(58e-6, 320e6, 8e3, 90e-12, 3e-12, 16)
+    assert loop.crossover_hz() == pytest.approx(1.4e6, rel=0.03)
+    assert loop.phase_margin_deg() == pytest.approx(69, abs=1)
+    assert loop.bandwidth_hz() == pytest.approx(2.0e6, rel=0.03)
+    assert loop.peaking_db() == pytest.approx(1.0, abs=0.1)
+
+
+def test_double_pump_current_moves_the_bandwidth():
+    single = model.Loop(58e-6, 320e6, 8e3, 90e-12, 0.0, 16)
+    double = model.Loop(116e-6, 320e6, 8e3, 90e-12, 0.0, 16)
+    assert double.bandwidth_hz() > 1.5 * single.bandwidth_hz()
+    assert double.bandwidth_hz() == pytest.approx(second_order(116e-6, 320e6, 8e3, 90e-12, 16)[0], rel=0.01)
+
+
+def test_r_and_c1_enter_apart():
+    # same R C1 product, different damping: a swap of R and C1 inside the model could not tell these apart
+    first = model.Loop(58e-6, 320e6, 8e3, 90e-12, 0.0, 16)
+    second = model.Loop(58e-6, 320e6, 16e3, 45e-12, 0.0, 16)
+    assert second.bandwidth_hz() > 1.3 * first.bandwidth_hz()
+    assert first.peaking_db() > 1.3 * second.peaking_db()
+
+
+def test_filter_impedance_known_values():
+    s = 2j * math.pi * 1e6
+    branch = 8e3 + 1 / (s * 90e-12)
+    expected = 1 / (s * 3e-12 + 1 / branch)
+    assert model.filter_impedance_ohm(s, 8e3, 90e-12, 3e-12) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bandwidth_without_crossing_fails():
+    with pytest.raises(ModelError):
+        model.bandwidth_hz(lambda s: np.ones_like(s))
+
+
+def test_pwcl_margin_of_an_integrator_with_delay():
+    case = model.PwclCase(1e9, 0.5, 2.0)
+    crossing = model.crossover_hz(lambda s: model.pwcl_loop_gain(s, case, zero_s=0, pump_pole_s=0, c2_pole_hz=1e15))
+    assert crossing == pytest.approx(4.25 * 2.0 * 5.7e-6 / (2 * math.pi * 5e-12), rel=1e-3)
+    margin = model.phase_margin_deg(lambda s: model.pwcl_loop_gain(s, case, zero_s=0, pump_pole_s=0, c2_pole_hz=1e15))
+    assert margin == pytest.approx(90 - 360 * crossing * 2e-9, abs=0.05)
+
+
+# calibration
+
+def table(step, first_count, trim=(0.40, 0.60)):
+    """32 bands rising by step, band 20 counting first_count + 0.5 at mid window for N = 16."""
+    bands = {}
+    for code in range(model.BANDS):
+        middle = TARGET_16 * (first_count + 0.5) / 64 * step ** (code - 20)
+        bands[code] = model.Band(code, {0.3: middle * 0.9, 0.35: middle * (1 - trim[0] * 0.15 / 0.5 * 0.5),
+                                        0.5: middle, 0.65: middle * (1 + trim[1] * 0.15 / 0.5 * 0.5),
+                                        0.7: middle * 1.1})
+    return bands
+
+
+def test_search_keeps_the_lower_band_when_nearer():
+    bands = table(1.045, 63)
+    assert model.count(bands[20].at(0.5), 64, 16) == 63
+    assert model.count(bands[21].at(0.5), 64, 16) == 66
+    assert model.search_band(bands, 16) == 20
+
+
+def test_search_takes_the_upper_band_when_nearer():
+    bands = table(1.03, 62)
+    assert model.count(bands[20].at(0.5), 64, 16) == 62
+    assert model.count(bands[21].at(0.5), 64, 16) == 64
+    assert model.search_band(bands, 16) == 21
+
+
+def test_trim_code_from_counts():
+    bands = table(1.045, 63)
+    calibration = model.calibrate(bands, 16)
+    low = math.floor(bands[20].at(0.35) * 256 * 16e-9 / 16)
+    high = math.floor(bands[20].at(0.65) * 256 * 16e-9 / 16)
+    assert (calibration.c_lo, calibration.c_hi) == (low, high)
+    assert calibration.code == min(63, max(8, math.floor(821 / (high - low) + 0.5)))
+    assert not calibration.fail
+
+
+@pytest.mark.parametrize("difference, code", [(41, 20), (14, 59), (13, 63), (114, 8), (29, 28), (10, 63)])
+def test_pump_code_rounds_and_saturates(difference, code):
+    assert model.pump_code(difference) == code
+
+
+def test_narrow_trim_counts_set_cal_fail():
+    bands = table(1.045, 63, trim=(0.05, 0.05))
+    assert "c_hi - c_lo" in model.calibrate(bands, 16).fail
+    with pytest.raises(ModelError, match="cal_fail"):
+        model.operating_point(bands, 16, 1.2, lambda code: 50e-6, (8e3, 90e-12, 3e-12))
+
+
+def test_lock_point_and_local_gain():
+    fractions = [0.3, 0.35, 0.4, 0.5, 0.6, 0.65, 0.7]
+    band = model.Band(20, {x: 800e6 + 500e6 * (x - 0.3) for x in fractions})
+    curve = band.curve()
+    assert model.lock_fraction(curve, 950e6) == pytest.approx(0.6, abs=1e-6)
+    with pytest.raises(ModelError, match="outside"):
+        model.lock_fraction(curve, 1100e6)
+    assert curve.deriv()(0.6) / 1.2 == pytest.approx(500e6 / 1.2, rel=1e-6)
+    assert band.curve_error() < 1e-9
+
+
+# fit from files
+
+def test_filter_fit_recovers_known_network(tmp_path):
+    folder = run_case(tmp_path, "model_lf.sp")
+    r, c1, c2 = fit.filter_values(folder / "lf_ac.txt", 10e6)
+    assert r == pytest.approx(8e3, rel=1e-3)
+    assert c1 == pytest.approx(90e-12, rel=1e-3)
+    assert c2 == pytest.approx(3e-12, rel=1e-3)
+
+
+def test_ring_frequency_from_ngspice_file(tmp_path):
+    folder = run_case(tmp_path, "model_ring.sp")
+    assert fit.ring_frequency(folder / "ring_b3_v50.txt", 1.2) == pytest.approx(800e6, rel=1e-6)
+    bands = fit.ring_bands(folder, {3: (0.5,)}, 1.2)
+    assert bands[3].at(0.5) == pytest.approx(800e6, rel=1e-6)
+
+
+def test_missing_ring_file_fails(tmp_path):
+    with pytest.raises(FitError, match="no such file"):
+        fit.ring_bands(tmp_path, {3: (0.5,)}, 1.2)
+
+
+@pytest.mark.parametrize("text", ["", "1e-9 0.1\n2e-9 garbled\n", "1e-9 0.1 2e-9\n", "0 0\n1e-9 1.2\n"])
+def test_garbled_ring_file_fails(tmp_path, text):
+    path = tmp_path / "ring_b3_v50.txt"
+    path.write_text(text)
+    with pytest.raises(FitError):
+        fit.ring_frequency(path, 1.2)
+
+
+def test_short_ring_run_fails(tmp_path):
+    folder = run_case(tmp_path, "model_ring.sp")
+    path = folder / "ring_b3_v50.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[: len(rows) // 3]) + "\n")
+    with pytest.raises(FitError, match="whole cycles"):
+        fit.ring_frequency(path, 1.2)
+
+
+def write_sweep(path, codes, currents):
+    np.savetxt(path, np.column_stack([codes, currents]), fmt="%.8e")
+
+
+def test_pump_fit_and_incremental_scale(tmp_path):
+    codes = np.arange(8, 64)
+    write_sweep(tmp_path / "cp_up.txt", codes, 2.0e-6 * codes)
+    write_sweep(tmp_path / "cp_dn.txt", codes, 1.9e-6 * codes)
+    found, up, down = fit.pump_currents(tmp_path)
+    pump = fit.Pump(found, up, down, incremental_a=0.96 * 1.95e-6 * 29)
+    assert pump.dc_a(29) == pytest.approx(1.95e-6 * 29, rel=1e-9)
+    assert pump(40) == pytest.approx(0.96 * 1.95e-6 * 40, rel=1e-9)
+    log = "q_case1 = 1.1e-14\nq_case2 = -1.14e-14\n"
+    assert fit.incremental_current(log) == pytest.approx(2.24e-14 / 400e-12, rel=1e-9)
+
+
+def test_pump_file_with_a_missing_code_fails(tmp_path):
+    codes = np.arange(8, 63)
+    write_sweep(tmp_path / "cp_up.txt", codes, 2e-6 * codes)
+    write_sweep(tmp_path / "cp_dn.txt", codes, 2e-6 * codes)
+    with pytest.raises(FitError, match="codes"):
+        fit.pump_currents(tmp_path)
+
+
+def test_missing_pump_file_fails(tmp_path):
+    with pytest.raises(FitError, match="no such file"):
+        fit.pump_currents(tmp_path)
+
+
+@pytest.mark.parametrize("log", ["", "q_case1 = 1.1e-14\n", "q_case1 = 1e-14\nq_case2 = 2e-14\n"])
+def test_charge_log_without_both_cases_fails(log):
+    with pytest.raises(FitError):
+        fit.incremental_current(log)
+
+
+def test_garbled_filter_file_fails(tmp_path):
+    path = tmp_path / "lf_ac.txt"
+    path.write_text("1e3 100 1e3\n")
+    with pytest.raises(FitError):
+        fit.filter_values(path, 10e6)
+    with pytest.raises(FitError):
+        fit.filter_values(tmp_path / "none.txt", 10e6)
