@@ -12,9 +12,10 @@ from . import fit, model, spice
 from .loop import Setup
 
 BENCHES = spice.ROOT / "benches"
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 2
 RING_GROUPS = ((0, 7), (8, 15), (16, 23), (24, 31))
 FILTER_HOLD_OHM = 10e6
+PWCL_CORNER = "tt"
 
 
 def deck(name, **parameters):
@@ -101,7 +102,7 @@ def report(setup, bands, pump, filter_values, leak_s):
               f"{100 * bands[cal.band].curve_error():11.3f}  {point.crossover_hz / 1e6:6.3f}  "
               f"{point.phase_margin_deg:6.1f}  {point.bandwidth_hz / 1e6:6.3f}  {point.peaking_db:7.3f}")
 
-    print("PWCL, the PWCL chapter's figures at tt (schematic), not fitted at this corner:")
+    print("PWCL, from the PWCL chapter's figures at tt (schematic):")
     margins = model.pwcl_margins()
     for case, crossing, margin in margins:
         print(f"  {case.fout_hz / 1e6:5.0f} MHz  {case.input_duty * 100:3.0f} % input  "
@@ -113,11 +114,25 @@ def report(setup, bands, pump, filter_values, leak_s):
     if failures:
         print(f"error: {len(failures)} of {len(model.N_VALUES)} values of N have no loop figures")
         return False
-    print(f"bw_min_mhz = {min(point.bandwidth_hz for point in results) / 1e6:.4f}")
-    print(f"bw_max_mhz = {max(point.bandwidth_hz for point in results) / 1e6:.4f}")
-    print(f"peaking_db = {max(point.peaking_db for point in results):.4f}")
-    print(f"pwcl_pm_deg = {min(margin for _, _, margin in margins):.2f}")
+    found = figures(results, [margin for _, _, margin in margins])
+
+    # the PWCL constants are tt figures, so its margin is printed at tt alone rather than stand for another corner
+    if setup.corner != PWCL_CORNER:
+        print(f"pwcl_pm_deg is not printed at {setup.corner}: the PWCL model is not fitted there")
+        del found["pwcl_pm_deg"]
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
     return True
+
+
+def figures(results, pwcl_margins_deg):
+    """The worst over N of each loop figure and the least PWCL margin, in the limits' units."""
+    if not results or not pwcl_margins_deg:
+        raise model.ModelError("no operating point or no PWCL case to judge")
+    return {"bw_min_mhz": min(point.bandwidth_hz for point in results) / 1e6,
+            "bw_max_mhz": max(point.bandwidth_hz for point in results) / 1e6,
+            "peaking_db": max(point.peaking_db for point in results),
+            "pwcl_pm_deg": min(pwcl_margins_deg)}
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tenvara import fit, model
+from tenvara import fit, model, model_bench
 from tenvara.fit import FitError
 from tenvara.model import ModelError
 
@@ -49,6 +49,45 @@ def test_second_order_loop_matches_closed_form(icp_a, kvco, r_ohm, c1_f, n):
     assert loop.peaking_db() == pytest.approx(peaking, rel=0.01)
 
 
+def test_second_order_loop_by_hand():
+    # zeta = 1/sqrt(2) and fn = 1 MHz: with K = Icp Kvco / N, C1 = K / wn^2 and R = 2 zeta wn / K.
+    # |H|^2 = (1 + 2x) / ((1 - x)^2 + 2x) with x = (f / fn)^2, so -3 dB at x = 2 + sqrt(5) (2.0582 MHz)
+    # and the top at x = (sqrt(5) - 1) / 2, where |H|^2 is the golden ratio (2.0899 dB).
+    # |G| = 1 at u^4 = 1 + 2 u^2, u = sqrt(1 + sqrt(2)) (1.5538 MHz), margin atan(sqrt(2) u) = 65.53 deg.
+    gain = 100e-6 * 400e6 / 16
+    natural = 2 * math.pi * 1e6
+    loop = model.Loop(100e-6, 400e6, math.sqrt(2) * natural / gain, gain / natural ** 2, 0.0, 16)
+    assert loop.bandwidth_hz() == pytest.approx(2.0582e6, rel=1e-4)
+    assert loop.peaking_db() == pytest.approx(2.0899, abs=1e-3)
+    assert loop.crossover_hz() == pytest.approx(1.5538e6, rel=1e-4)
+    assert loop.phase_margin_deg() == pytest.approx(65.53, abs=0.01)
+
+
+def test_third_order_loop_by_hand():
+    # C1 = 15 C2, so tau2 / tau3 = 16 with tau2 = R C1 and tau3 = R C1 C2 / (C1 + C2). Crossover is put at
+    # 1 / sqrt(tau2 tau3) = 1 MHz, where the phase is highest: w tau2 = 4, w tau3 = 1/4, and |G| = 1 needs
+    # K = w^2 (C1 + C2) sqrt(1 + 1/16) / sqrt(1 + 16) = w^2 (C1 + C2) / 4. Margin atan(4) - atan(1/4) = 61.93 deg.
+    crossing = 2 * math.pi * 1e6
+    c1, c2 = 75e-12, 5e-12
+    r = 4 / (crossing * c1)
+    kvco = 400e6
+    icp = crossing ** 2 * (c1 + c2) / 4 * 16 / kvco
+    loop = model.Loop(icp, kvco, r, c1, c2, 16)
+    assert loop.crossover_hz() == pytest.approx(1e6, rel=1e-4)
+    assert loop.phase_margin_deg() == pytest.approx(61.93, abs=0.01)
+
+
+def test_small_c2_tends_to_the_second_order_loop():
+    gain = 100e-6 * 400e6 / 16
+    natural = 2 * math.pi * 1e6
+    r, c1 = math.sqrt(2) * natural / gain, gain / natural ** 2
+    loop = model.Loop(100e-6, 400e6, r, c1, c1 / 1000, 16)
+    assert loop.bandwidth_hz() == pytest.approx(2.0582e6, rel=0.003)
+    assert loop.peaking_db() == pytest.approx(2.0899, abs=0.01)
+    assert loop.peaking_db() > 2.0899
+    assert loop.phase_margin_deg() < 65.53
+
+
 def test_design_point_of_the_plan():
     loop = model.Loop(58e-6, 320e6, 8e3, 90e-12, 3e-12, 16)
     assert loop.crossover_hz() == pytest.approx(1.4e6, rel=0.03)
@@ -90,6 +129,24 @@ def test_pwcl_margin_of_an_integrator_with_delay():
     assert crossing == pytest.approx(4.25 * 2.0 * 5.7e-6 / (2 * math.pi * 5e-12), rel=1e-3)
     margin = model.phase_margin_deg(lambda s: model.pwcl_loop_gain(s, case, zero_s=0, pump_pole_s=0, c2_pole_hz=1e15))
     assert margin == pytest.approx(90 - 360 * crossing * 2e-9, abs=0.05)
+
+
+class Point:
+    def __init__(self, bandwidth_hz, peaking_db):
+        self.bandwidth_hz = bandwidth_hz
+        self.peaking_db = peaking_db
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_figures_pick_the_worst_in_either_order(order):
+    points = [Point(1.7e6, 1.2), Point(2.2e6, 0.8), Point(1.9e6, 1.4)][::order]
+    found = model_bench.figures(points, [81.0, 64.5, 70.0][::order])
+    assert found == pytest.approx({"bw_min_mhz": 1.7, "bw_max_mhz": 2.2, "peaking_db": 1.4, "pwcl_pm_deg": 64.5})
+
+
+def test_bench_figures_without_points_fail():
+    with pytest.raises(ModelError):
+        model_bench.figures([], [80.0])
 
 
 # calibration
@@ -154,12 +211,15 @@ def test_lock_point_and_local_gain():
 
 # fit from files
 
-def test_filter_fit_recovers_known_network(tmp_path):
-    folder = run_case(tmp_path, "model_lf.sp")
-    r, c1, c2 = fit.filter_values(folder / "lf_ac.txt", 10e6)
-    assert r == pytest.approx(8e3, rel=1e-3)
-    assert c1 == pytest.approx(90e-12, rel=1e-3)
-    assert c2 == pytest.approx(3e-12, rel=1e-3)
+@pytest.mark.parametrize("name, values, leak_s", [
+    ("model_lf.sp", (8e3, 90e-12, 3e-12), 0.0),
+    ("model_lf_leak.sp", (16e3, 45e-12, 6e-12), 0.5e-9),
+])
+def test_filter_fit_recovers_known_network(tmp_path, name, values, leak_s):
+    folder = run_case(tmp_path, name)
+    leak = []
+    assert fit.filter_values(folder / "lf_ac.txt", 10e6, leak) == pytest.approx(values, rel=1e-3)
+    assert leak[0] == pytest.approx(leak_s, abs=0.02e-9)
 
 
 def test_ring_frequency_from_ngspice_file(tmp_path):
@@ -233,3 +293,19 @@ def test_garbled_filter_file_fails(tmp_path):
         fit.filter_values(path, 10e6)
     with pytest.raises(FitError):
         fit.filter_values(tmp_path / "none.txt", 10e6)
+
+
+@pytest.mark.parametrize("text", ["", "1e3 100\n1e4 10\n", "1e3 100 -1e6\n1e4 nan -1e5\n", "1e3 0 0\n1e4 10 -1e5\n"])
+def test_filter_file_without_a_network_fails(tmp_path, text):
+    path = tmp_path / "lf_ac.txt"
+    path.write_text(text)
+    with pytest.raises(FitError):
+        fit.filter_values(path, 10e6)
+
+
+def test_filter_fit_uses_the_hold_resistor(tmp_path):
+    # the hold of the known network taken as 1 megohm leaves -0.9 uS of leak, so R, C1 and C2 must still fit
+    folder = run_case(tmp_path, "model_lf.sp")
+    leak = []
+    fit.filter_values(folder / "lf_ac.txt", 1e6, leak)
+    assert leak[0] == pytest.approx(1 / 10e6 - 1 / 1e6, rel=1e-3)
