@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic lock model budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic lock model model-drift budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -43,7 +43,15 @@ logic:
 lock:
 	python3 -m tenvara.lock --params tests/cases/model_tt.txt --out build/lock
 
-model budget layout datasheet:
+# loop model fitted to block runs at one corner, figures over N = 8 to 16
+model: netlist
+	python3 -m tenvara.model_bench --corner $(CORNER) --out build/model/$(CORNER)
+
+# codes calibrated at one end of temperature and supply and run at the other, both ways, tt
+model-drift: netlist
+	python3 -m tenvara.model_drift --out build/model_drift
+
+budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # whole transistor loop and every block bench at every corner; the figures, failures too, go to doc/sweep

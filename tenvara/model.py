@@ -274,6 +274,12 @@ def operating_point(bands, n, vdd, pump, filter_values):
     calibration = calibrate(bands, n)
     if calibration.fail:
         raise ModelError(f"N = {n}: cal_fail, {calibration.fail}")
+    return solve(calibration, bands, vdd, pump, filter_values)
+
+
+def solve(calibration, bands, vdd, pump, filter_values):
+    """The loop with the calibration's band and pump code, on blocks that may have drifted since."""
+    n = calibration.n
     curve = bands[calibration.band].curve()
     target = n * FREF_HZ
     fraction = lock_fraction(curve, target)

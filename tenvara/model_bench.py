@@ -16,6 +16,7 @@ PARALLEL_RUNS = 2
 RING_GROUPS = ((0, 7), (8, 15), (16, 23), (24, 31))
 FILTER_HOLD_OHM = 10e6
 PWCL_CORNER = "tt"
+CELLS = ("bias", "cp", "lf", "ring")
 
 
 def deck(name, **parameters):
@@ -35,42 +36,62 @@ def run(setup, folder, text, done):
     return log
 
 
-def simulate(setup):
-    """Every block run of the model; the ring's fine points follow once the search bands are known."""
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        ring_jobs = [pool.submit(run, setup, f"ring_{first}_{last}", deck("fit_ring.sp", band_first=first, band_last=last),
-                                 "ring_fit_done") for first, last in RING_GROUPS]
-        charge_job = pool.submit(run, setup, "cp_charge", deck("fit_cp_charge.sp"), "charge_fit_done")
-        pump_job = pool.submit(run, setup, "cp", deck("fit_cp.sp"), "cp_fit_done")
-        filter_job = pool.submit(run, setup, "lf", deck("fit_lf.sp", hold=f"{FILTER_HOLD_OHM:g}"), "lf_fit_done")
-        for job in ring_jobs:
-            job.result()
+def start(setup, pool):
+    """Submit the ring's search runs and the pump and filter runs; their jobs by name."""
+    jobs = {f"ring_{first}_{last}": pool.submit(run, setup, f"ring_{first}_{last}",
+                                                deck("fit_ring.sp", band_first=first, band_last=last), "ring_fit_done")
+            for first, last in RING_GROUPS}
+    jobs["cp_charge"] = pool.submit(run, setup, "cp_charge", deck("fit_cp_charge.sp"), "charge_fit_done")
+    jobs["cp"] = pool.submit(run, setup, "cp", deck("fit_cp.sp"), "cp_fit_done")
+    jobs["lf"] = pool.submit(run, setup, "lf", deck("fit_lf.sp", hold=f"{FILTER_HOLD_OHM:g}"), "lf_fit_done")
+    return jobs
 
-        points = {code: fit.SEARCH_POINTS for code in range(model.BANDS)}
-        bands = {}
-        for (first, last) in RING_GROUPS:
-            group = {code: points[code] for code in range(first, last + 1)}
-            bands |= fit.ring_bands(setup.folder / f"ring_{first}_{last}", group, setup.vdd)
-        chosen = sorted({model.search_band(bands, n) for n in model.N_VALUES})
-        fine_jobs = {code: pool.submit(run, setup, f"ring_fine_{code}",
-                                       deck("fit_ring.sp", band_first=code, band_last=code, fine=1,
-                                            f_hint=f"{bands[code].at(0.5):.6e}"), "ring_fit_done")
-                     for code in chosen}
-        for job in fine_jobs.values():
-            job.result()
-        for code in chosen:
-            fine = fit.ring_bands(setup.folder / f"ring_fine_{code}", {code: fit.FINE_POINTS}, setup.vdd)[code]
-            bands[code].points |= fine.points
 
-        charge_log = charge_job.result()
-        pump_job.result()
-        filter_job.result()
+def search_bands(setup, jobs):
+    """Every band at the search points, once its ring runs have ended."""
+    bands = {}
+    for first, last in RING_GROUPS:
+        jobs[f"ring_{first}_{last}"].result()
+        group = {code: fit.SEARCH_POINTS for code in range(first, last + 1)}
+        bands |= fit.ring_bands(setup.folder / f"ring_{first}_{last}", group, setup.vdd)
+    return bands
 
+
+def chosen_bands(bands):
+    return {model.search_band(bands, n) for n in model.N_VALUES}
+
+
+def refine(setup, pool, bands, codes):
+    """Add the fine points of the trim and lock window to the given bands."""
+    jobs = {code: pool.submit(run, setup, f"ring_fine_{code}",
+                              deck("fit_ring.sp", band_first=code, band_last=code, fine=1,
+                                   f_hint=f"{bands[code].at(0.5):.6e}"), "ring_fit_done")
+            for code in sorted(codes)}
+    for code, job in jobs.items():
+        job.result()
+        fine = fit.ring_bands(setup.folder / f"ring_fine_{code}", {code: fit.FINE_POINTS}, setup.vdd)[code]
+        bands[code].points |= fine.points
+
+
+def finish(setup, jobs):
+    """(pump, filter values, leak in S) once the pump and filter runs have ended."""
+    charge_log = jobs["cp_charge"].result()
+    jobs["cp"].result()
+    jobs["lf"].result()
     codes, up, down = fit.pump_currents(setup.folder / "cp")
     pump = fit.Pump(codes, up, down, fit.incremental_current(charge_log))
     leak = []
     filter_values = fit.filter_values(setup.folder / "lf" / "lf_ac.txt", FILTER_HOLD_OHM, leak)
-    return bands, pump, filter_values, leak[0]
+    return pump, filter_values, leak[0]
+
+
+def simulate(setup):
+    """Every block run of the model; the ring's fine points follow once the search bands are known."""
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = start(setup, pool)
+        bands = search_bands(setup, jobs)
+        refine(setup, pool, bands, chosen_bands(bands))
+        return (bands, *finish(setup, jobs))
 
 
 def report(setup, bands, pump, filter_values, leak_s):

@@ -198,6 +198,24 @@ def test_narrow_trim_counts_set_cal_fail():
         model.operating_point(bands, 16, 1.2, lambda code: 50e-6, (8e3, 90e-12, 3e-12))
 
 
+def test_drifted_blocks_keep_the_calibrated_codes():
+    # calibrated on one table, solved on a copy whose bands run 6 % faster and whose pump gives twice the current
+    cold = table(1.045, 63)
+    hot = {code: model.Band(code, {x: 1.06 * f for x, f in band.points.items()}) for code, band in cold.items()}
+    calibration = model.calibrate(cold, 16)
+    same = model.solve(calibration, cold, 1.2, lambda code: 50e-6, (8e3, 90e-12, 3e-12))
+    moved = model.solve(calibration, hot, 1.2, lambda code: 100e-6, (8e3, 90e-12, 3e-12))
+    assert model.calibrate(hot, 16).band != calibration.band
+    assert moved.calibration.band == calibration.band
+    curve = cold[calibration.band].curve()
+    assert 1.06 * curve(moved.fraction) == pytest.approx(TARGET_16, rel=1e-9)
+    assert moved.fraction < same.fraction
+    assert moved.kvco_hz_per_v == pytest.approx(1.06 * curve.deriv()(moved.fraction) / 1.2, rel=1e-9)
+    expected = model.Loop(100e-6, moved.kvco_hz_per_v, 8e3, 90e-12, 3e-12, 16).bandwidth_hz()
+    assert moved.bandwidth_hz == pytest.approx(expected, rel=1e-9)
+    assert moved.bandwidth_hz > 1.5 * same.bandwidth_hz
+
+
 def test_lock_point_and_local_gain():
     fractions = [0.3, 0.35, 0.4, 0.5, 0.6, 0.65, 0.7]
     band = model.Band(20, {x: 800e6 + 500e6 * (x - 0.3) for x in fractions})
