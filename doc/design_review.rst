@@ -41,7 +41,7 @@ First review
      - bandwidth row
      - Trim constant centred at x0.96, count and rounding errors budgeted, ring local gain held within
        10 % of the secant at 0.4 and 0.6 VDD.
-     - Partly. The ring testbench prints the local gain at 0.4 and 0.6 VDD over the secant (1.03 and 0.95 at tt). The bandwidth rows come with the fitted model (pending: model).
+     - Partly. The ring testbench prints the local gain at 0.4 and 0.6 VDD over the secant (1.03 and 0.95 at tt). The loop model's testbench gives 1.83 to 2.18 MHz over N = 8 to 16 at tt, slow and fast (the loop model chapter).
    * - R5
      - A binary search that keeps the highest band counting at most 64 can leave the lock point near
        the top of the window.
@@ -153,8 +153,9 @@ holds it.
        value when hot, so a loop calibrated cold runs near 1.35 MHz hot, and about 2.75 MHz the other way.
      - bandwidth after trim
      - Make the pump current track the ring's relative gain over temperature and supply.
-     - Open (pending: review_A1). The model case that calibrates at one end and runs at the other is not
-       built.
+     - Open (pending: review_A1). ``make model-drift`` at tt (the loop model chapter) misses both ways:
+       0.815 to 0.905 MHz calibrated cold and run hot, 4.71 to 4.96 MHz calibrated hot and run cold. The
+       fitted ring gain hot is 0.45 of its cold value, lower than the 0.77 estimated here.
    * - A2
      - The PWCL preset of the split loop runs on a copy of the ring's buffer without the top's loads, so
        the duty term of ``locked`` reads the testbench's mismatch.

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tenvara import fit, model, model_bench
+from tenvara import fit, model, model_bench, spice
 from tenvara.fit import FitError
 from tenvara.model import ModelError
 
@@ -327,3 +327,13 @@ def test_filter_fit_uses_the_hold_resistor(tmp_path):
     leak = []
     fit.filter_values(folder / "lf_ac.txt", 1e6, leak)
     assert leak[0] == pytest.approx(1 / 10e6 - 1 / 1e6, rel=1e-3)
+
+
+def test_bench_deck_sets_parameters_ahead_of_end(tmp_path, monkeypatch):
+    (tmp_path / "plain.sp").write_text("title\nr1 a 0 1k\n.end\n")
+    (tmp_path / "open.sp").write_text("title\nr1 a 0 1k\n")
+    monkeypatch.setattr(model_bench, "BENCHES", tmp_path)
+    assert model_bench.deck("plain.sp", band_first=3, hold="10meg").endswith(
+        "r1 a 0 1k\n.param band_first=3\n.param hold=10meg\n.end")
+    with pytest.raises(spice.SimulationError, match="no single .end"):
+        model_bench.deck("open.sp", band_first=3)

@@ -60,6 +60,8 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make loop` | the whole loop on transistors at tt, N = 16, from presets and a 1 ns phase error; prints lock, phase error, duty and power |
 | `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make bench CORNER=tt` | every block testbench at one corner |
+| `make model CORNER=tt` | the loop model fitted to block runs at one corner; prints the per-N table, bandwidth, peaking and the PWCL margin |
+| `make model-drift` | the loop model calibrated at one end of temperature and supply and run at the other, both ways, at tt |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), recorded in `doc/sweep/crossings.csv` |
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
 | `make lock` | tenvara_ctrl with the real-number models of the analog top from reset at N = 8 and 16, typical parameters; prints the lock time |
