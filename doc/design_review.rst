@@ -41,7 +41,7 @@ First review
      - bandwidth row
      - Trim constant centred at x0.96, count and rounding errors budgeted, ring local gain held within
        10 % of the secant at 0.4 and 0.6 VDD.
-     - Partly. The ring testbench prints the local gain at 0.4 and 0.6 VDD over the secant (1.03 and 0.95 at tt). The loop model's testbench gives 1.83 to 2.18 MHz over N = 8 to 16 at tt, slow and fast (the loop model chapter).
+     - Partly. The ring testbench prints the local gain at 0.4 and 0.6 VDD over the secant (1.03 and 0.95 at tt). The loop model's testbench gives 1.83 to 2.18 MHz over N = 8 to 16 at all five corners (the loop model chapter).
    * - R5
      - A binary search that keeps the highest band counting at most 64 can leave the lock point near
        the top of the window.

@@ -40,7 +40,11 @@ specification's binding rows.
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
 | Lock time from reset, band search included | at most 30 us | 22.552 us at N = 8 and 16 from the typical parameters (model); no corner parameters yet | `make lock` (the real-number model chapter); pending until the model bench prints it |
-| Loop bandwidth, peaking, jitter | | not built yet (model) | pending |
+| Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.830 (fast) to 2.183 (slow) MHz, met at all five corners | `signoff sim ... model` at each corner, model fitted to schematic block runs (the loop model chapter) |
+| Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.253 dB (fast), 0.872 to 1.057 dB at the other corners | `signoff sim ... model` at each corner, model fitted to schematic block runs |
+| Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.815 to 0.905 MHz cold to hot, 4.71 to 4.96 MHz hot to cold, missed | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
+| PWCL phase margin (stretch) | at least 60 deg | 81.0 deg, from the PWCL chapter's tt figures | `signoff sim ... model --corner tt`, model |
+| Jitter | | not built yet | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
 
 The open rows stand in `signoff/pending` with their reasons. The block figures (pump match, PFD reset
