@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tenvara import fit, model, model_bench, spice
+from tenvara import fit, model, model_bench, model_drift, spice
 from tenvara.fit import FitError
 from tenvara.model import ModelError
 
@@ -337,3 +337,29 @@ def test_bench_deck_sets_parameters_ahead_of_end(tmp_path, monkeypatch):
         "r1 a 0 1k\n.param band_first=3\n.param hold=10meg\n.end")
     with pytest.raises(spice.SimulationError, match="no single .end"):
         model_bench.deck("open.sp", band_first=3)
+
+
+class End:
+    def __init__(self, vdd):
+        self.vdd = vdd
+
+
+def test_drift_solves_each_direction_on_the_other_end():
+    cold = table(1.045, 63)
+    hot = {code: model.Band(code, {x: 1.06 * f for x, f in band.points.items()}) for code, band in cold.items()}
+    ends = {"cold": End(1.26), "hot": End(1.14)}
+    fitted = {"cold": (cold, lambda code: 2e-6 * code, (8e3, 90e-12, 3e-12)),
+              "hot": (hot, lambda code: 1e-6 * code, (9e3, 99e-12, 3.3e-12))}
+    found = {n: point for n, _, point in model_drift.drift(ends, fitted, "cold", "hot")}
+    calibration = model.calibrate(cold, 16)
+    expected = model.solve(calibration, hot, 1.14, lambda code: 1e-6 * code, (9e3, 99e-12, 3.3e-12))
+    assert found[16].loop == expected.loop
+    assert found[16].loop.icp_a == pytest.approx(1e-6 * calibration.code, rel=1e-12)
+
+
+def test_drift_reports_cal_fail_at_the_calibrating_end():
+    narrow = table(1.045, 63, trim=(0.05, 0.05))
+    ends = {"cold": End(1.26), "hot": End(1.14)}
+    fitted = {name: (narrow, lambda code: 50e-6, (8e3, 90e-12, 3e-12)) for name in ends}
+    found = model_drift.drift(ends, fitted, "hot", "cold")
+    assert all(isinstance(point, str) and "cal_fail at hot" in point for _, _, point in found)
