@@ -248,6 +248,46 @@ fs       1000   60.22     49.97    0.05       pwcl      schematic
 At 1 GHz and 60 % input (tt) the kick on vc that repeats every edge is 5.9 mV peak to peak, and the
 fout/2 ripple is 0.03 mV against the 2 mV allowed.
 
+Settled start
+~~~~~~~~~~~~~
+
+The sign-off run does not repeat the 2 to 2.5 us of settling from precharge for each of its 36 duty cases.
+``python3 -m tenvara.duty preset`` runs each case of ``benches/pwcl_duty.sp`` (bias cell and monitor in)
+once from precharge, then again from the state at the end of each run until the state holds still, and
+writes the settled states to ``benches/pwcl_preset.json``, a generated file. A state is every circuit node
+that moves less than 20 mV over the last eight cycles, at its mean over those cycles. Clock nodes and the
+kit's internal model nodes are left to the operating point.
+
+The sign-off bench ``pwcl`` (``python3 -m tenvara.duty``) starts the same deck from the case's state through
+``.ic`` lines with ``pre`` low, runs 0.4 us, and measures the last 50 cycles. It starts again from its own
+end state, up to six times, until z holds still, and a case that does not settle fails. z holds still when
+it moves less than 0.05 mV over the judged cycles, or when a run ends with z within 0.05 mV of where it
+started. In the twelve starts of the case below z moved by 1 mV and the duty at the load by 0.03 %, so
+0.05 mV of z is worth about 0.002 % of duty there. A mismatch sample
+starts from its own state when the table holds one, and otherwise from the nominal state of the same
+case. A run from a settled state takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to
+520 s from precharge.
+
+The table gives the duty at the load of the settled runs that wrote the states (``python3 -m tenvara.duty
+preset``, schematic, bias cell and monitor in). Starts counts the run from precharge.
+
+======== ====== ========= ======== ======= ========== ==========
+Corner   MHz    Input (%) Load (%) Starts  Bench      Source
+======== ====== ========= ======== ======= ========== ==========
+@TABLE@
+======== ====== ========= ======== ======= ========== ==========
+
+@SAMPLES@
+
+At slow, 500 MHz and 60 % input, every start from a state kicks the common mode of v1 and v2 by about
+1 mV, and the kick dies out over microseconds because only the weak pump sources hold that common mode
+(finding A5 of the design review). z then moves 0.4 mV over the judged cycles of every run, while the end
+state repeats: z ended at 0.63913, 0.63917, 0.63919 and 0.63920 V in starts 4 to 7 of a 12-start run, with
+51.09 to 51.10 % at the load. This is the case that needs the second test of z. The run from precharge
+still moved z by 0.59 mV over its last 50 cycles after 2.6 us, with 51.12 % at the load, so the figure that
+earlier sign-off runs gave for this case was not settled. Settled, it is 51.10 %, inside the limit but
+with half the margin of the other cases.
+
 Monitor load
 ~~~~~~~~~~~~
 

@@ -18,7 +18,7 @@ CELLS = ["pwcl_stage", "pwcl_pump", "pwcl_amp", "pwcl_ref", "chain", "div2", "mo
 CYCLES = 50
 PART = 8
 
-# z carries the integrator; 0.05 mV over the judged cycles leaves under 0.03 % of duty to come at tt and slow
+# z carries the integrator; 0.05 mV of z moved the duty at the load by about 0.002 % at slow
 DRIFT_MV = 0.05
 STARTS = 6
 TPRESET = 0.4e-6

@@ -1,0 +1,40 @@
+Sign-off run time
+=================
+
+CI runs the measurement tests and then ``signoff run signoff/tenvara.toml``, which runs every bench at each
+corner it bears on, the mismatch samples of the duty row, and each planted fault in a copy of the project.
+Every ngspice run uses one thread. The table gives each bench's runs in one sign-off run and their CPU time,
+each taken from the run that is named. The benches run side by side, so the wall time of the whole is set
+by the loop bench at one corner and by the number of cores.
+
+============ ============================== ================== ============ ===========================================
+Bench        Runs                           CPU time a run     CPU total    Run that gave the time
+============ ============================== ================== ============ ===========================================
+ring         5 corners                      about 3 min        15 min       ring chapter, sign-off run
+ring_drift   5 corners                      113 to 138 s       11 min       ``signoff sim ... ring_drift`` at slow,
+                                                                            fast, sf and fs
+pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
+                                            100 s at 1 GHz                  from each start's files
+                                            for each start
+loop         5 corners                      about 46 min       about 230    loop chapter, sign-off run at tt (presets
+                                            (29 min wall)      min          2.5, settling 17 and PWCL preset 18 side
+                                                                            by side, ten-cycle 8.5 min)
+model        5 corners                      111 to 133 s       10 min       ``signoff sim ... model`` at each corner,
+                                                                            loop model chapter
+logic        1                              5 s                5 s          ``python3 tools/logic all --check``
+reset        1                              under 1 s          1 s          as above
+faults       ring_band_order: ring at 5     as the benches     about 26 min the bench times above
+             corners; lf_r_half: model at
+             5 corners; ctrl_count_rising:
+             logic once
+============ ============================== ================== ============ ===========================================
+
+Before the settled start of the duty bench each of its 36 cases ran from precharge, 380 to 520 s a run,
+about 280 minutes of CPU time in all, and the last sign-off run of a fresh clone before that change took
+7035 s on the CI machine. The settled start takes about 225 minutes of CPU time out of the run. The pwcl
+figure above assumes one start a case, which the nominal cases and the samples with their own state take.
+A sample without its own state took two to four starts in ``signoff sim signoff/tenvara.toml pwcl --corner
+tt --at fclk_mhz=1000`` (1308 s of wall time for 2 cases and 16 samples on a shared machine).
+
+The loop bench is now the largest part. Its settling and PWCL preset runs would gain most from starts at
+states settled in the same way.
