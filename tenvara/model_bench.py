@@ -8,7 +8,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import fit, model, spice
+import numpy as np
+
+from . import fit, lock, model, model_params, spice
 from .loop import Setup
 
 BENCHES = spice.ROOT / "benches"
@@ -156,6 +158,35 @@ def figures(results, pwcl_margins_deg):
             "pwcl_pm_deg": min(pwcl_margins_deg)}
 
 
+def fitted_parameters(bands, pump, filter_values, vdd):
+    """The fitted keys of the real-number models' parameter file, in their units."""
+    values = {"vdd": vdd}
+    for code, band in bands.items():
+        for point in fit.SEARCH_POINTS:
+            values[f"f_b{code}_{round(point * 100)}"] = band.at(point) / 1e6
+
+    # the real-number pump is linear in the code, so its unit is taken at the charge run's code, as in the
+    # typical file, and scaled to the incremental current
+    for name, currents in (("up", pump.up_a), ("dn", pump.down_a)):
+        at_code = float(np.interp(fit.CHARGE_CODE, pump.codes, currents))
+        values[f"cp_{name}_unit_ua"] = at_code * pump.ratio / fit.CHARGE_CODE * 1e6
+
+    r_ohm, c1_f, c2_f = filter_values
+    values |= {"lf_r_ohm": r_ohm, "lf_c1_pf": c1_f * 1e12, "lf_c2_pf": c2_f * 1e12}
+    return values
+
+
+def lock_time(setup, bands, pump, filter_values):
+    """Write the corner's parameter file, run the cold start at each N and print the lock times."""
+    path = setup.folder / "model_params.txt"
+    fitted = fitted_parameters(bands, pump, filter_values, setup.vdd)
+    path.write_text(model_params.corner_lines(setup.corner, fitted))
+    worst, times = lock.lock_time_us(path, setup.folder / "lock")
+    for n, value in times.items():
+        print(f"lock time at N = {n}: {value:.3f} us")
+    print(f"lock_us = {worst:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tenvara.model_bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -163,8 +194,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setup = Setup(args.corner, args.out or Path("build/model") / args.corner)
-        return 0 if report(setup, *simulate(setup)) else 1
-    except (spice.SimulationError, fit.FitError, model.ModelError) as error:
+        bands, pump, filter_values, leak_s = simulate(setup)
+        reported = report(setup, bands, pump, filter_values, leak_s)
+        lock_time(setup, bands, pump, filter_values)
+        return 0 if reported else 1
+    except (spice.SimulationError, fit.FitError, model.ModelError, lock.LockError, ValueError) as error:
         print(f"error: {error}")
         return 1
 

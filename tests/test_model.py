@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tenvara import fit, model, model_bench, model_drift, spice
+from tenvara import fit, lock, model, model_bench, model_drift, model_params, spice
 from tenvara.fit import FitError
 from tenvara.model import ModelError
 
@@ -363,3 +363,87 @@ def test_drift_reports_cal_fail_at_the_calibrating_end():
     fitted = {name: (narrow, lambda code: 50e-6, (8e3, 90e-12, 3e-12)) for name in ends}
     found = model_drift.drift(ends, fitted, "hot", "cold")
     assert all(isinstance(point, str) and "cal_fail at hot" in point for _, _, point in found)
+
+
+# parameter file of a corner
+
+def known_fit():
+    """Bands, pump and filter with distinct known values, up and down unequal."""
+    bands = {code: model.Band(code, {0.3: (300 + code) * 1e6, 0.5: (500 + code) * 1e6, 0.7: (700 + code) * 1e6})
+             for code in range(32)}
+    codes = np.arange(8, 64)
+    pump = fit.Pump(codes, codes * 2e-6, codes * 1e-6)
+    return bands, pump, (6000.0, 80e-12, 2.5e-12)
+
+
+def test_corner_file_carries_the_fitted_values(tmp_path):
+    bands, pump, filter_values = known_fit()
+    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.08)
+    path = tmp_path / "params.txt"
+    path.write_text(model_params.corner_lines("slow", fitted))
+    values = lock.read_parameters(path)
+
+    assert set(values) == set(model_params.typical())
+    assert values["vdd"] == pytest.approx(1.08)
+    assert values["cp_up_unit_ua"] == pytest.approx(2.0)
+    assert values["cp_dn_unit_ua"] == pytest.approx(1.0)
+    assert values["lf_r_ohm"] == pytest.approx(6000.0)
+    assert values["lf_c1_pf"] == pytest.approx(80.0)
+    assert values["lf_c2_pf"] == pytest.approx(2.5)
+    assert values["f_b3_30"] == pytest.approx(303.0)
+    assert values["f_b3_50"] == pytest.approx(503.0)
+    assert values["f_b31_70"] == pytest.approx(731.0)
+
+    # every key the bench does not fit keeps its typical value
+    for name, value in model_params.typical().items():
+        if name not in model_params.FITTED:
+            assert values[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_corner_file_scales_the_pump_to_its_incremental_current():
+    bands, _, filter_values = known_fit()
+    codes = np.arange(8, 64)
+    pump = fit.Pump(codes, codes * 2e-6, codes * 1e-6, 0.9 * 29 * 1.5e-6)
+    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.2)
+    assert fitted["cp_up_unit_ua"] == pytest.approx(1.8)
+    assert fitted["cp_dn_unit_ua"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("name", ["lf_c2_pf", "f_b17_70", "vdd"])
+def test_corner_file_needs_every_fitted_key(name):
+    bands, pump, filter_values = known_fit()
+    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.2)
+    del fitted[name]
+    with pytest.raises(ValueError, match=name):
+        model_params.corner_lines("tt", fitted)
+
+
+def test_corner_file_refuses_a_key_it_does_not_fit():
+    bands, pump, filter_values = known_fit()
+    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.2) | {"pfd_reset_ps": 150.0}
+    with pytest.raises(ValueError, match="pfd_reset_ps"):
+        model_params.corner_lines("tt", fitted)
+
+
+def test_typical_file_matches_its_generator():
+    assert (ROOT / "tests/cases/model_tt.txt").read_text() == model_params.lines()
+
+
+def test_bench_fails_on_a_lock_failure(tmp_path, monkeypatch, capsys):
+    def no_lock(params, folder):
+        assert "lf_r_ohm 6000" in Path(params).read_text()
+        raise lock.LockError("N = 8: cal_fail set")
+
+    monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
+    monkeypatch.setattr(model_bench, "report", lambda *arguments: True)
+    monkeypatch.setattr(lock, "lock_time_us", no_lock)
+    assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
+    assert "error: N = 8: cal_fail set" in capsys.readouterr().out
+
+
+def test_bench_prints_the_worst_lock_time(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
+    monkeypatch.setattr(model_bench, "report", lambda *arguments: True)
+    monkeypatch.setattr(lock, "lock_time_us", lambda params, folder: (24.5, {8: 21.0, 16: 24.5}))
+    assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
+    assert "lock_us = 24.500" in capsys.readouterr().out.splitlines()
