@@ -5,7 +5,7 @@ The loop model is the linear phase-domain model of the charge-pump loop. Its par
 one corner to schematic runs of the ring, the pump and the filter, and the band and pump code for each N
 are found by the sequencer's own rules from those runs. The model testbench (``tenvara/model_bench.py``,
 bench ``model`` of the sign-off configuration, ``make model``) prints the bandwidth and peaking rows over
-N = 8 to 16 and the phase margin of the PWCL.
+N = 8 to 16, the phase margin of the PWCL and the lock time of the real-number loop on the fitted values.
 
 Charge-pump loop
 ----------------
@@ -136,6 +136,60 @@ is left out of the loop.
 The bench runs seven decks and one more for each band that some N chooses (nine at fs), two at once.
 The CPU time is that of the ngspice runs, as the bench prints it, and the wall time that of
 ``signoff sim`` on a shared machine.
+
+Lock time
+---------
+
+After the fit the testbench writes the corner's parameter file of the real-number models
+(``model_params.txt`` in its run folder) and runs the cold start of the real-number model chapter at N = 8
+and 16. It prints one lock time for each N and ``lock_us``, the worse of the two. A cal_fail, a run that
+does not lock or a failed model assertion ends the testbench with exit status 1 and the reason, and then
+no figure of the corner is taken.
+
+The file holds every key of the typical file (``tenvara/model_params.py``, written out by
+``tools/model_params``). These keys are replaced by the fit:
+
+=============================  ===============================================================
+Key                            Fitted value
+=============================  ===============================================================
+vdd                            supply of the corner
+f_b<k>_30, _50, _70            band k at 0.3, 0.5 and 0.7 VDD, from the search runs of fit_ring.sp
+cp_up_unit_ua, cp_dn_unit_ua   dc up and down current at code 29 over 29, scaled by the ratio of
+                               the incremental current to the dc current
+lf_r_ohm, lf_c1_pf, lf_c2_pf   R, C1 and C2 of the filter fit
+=============================  ===============================================================
+
+The real-number pump is linear in the code, so its unit current is taken at code 29, as in the typical
+file. The bias, PFD, filter tap and preset, divider, PWCL, buffer chain, div2 and monitor keys and the
+ring's duty keep their typical values.
+
+Run ``signoff sim signoff/tenvara.toml model --corner C`` (real-number loop on parameters fitted to
+schematic block runs):
+
+======  ===================  ==========================  ========  ========
+Corner  N = 8                N = 16                      lock_us   Limit
+======  ===================  ==========================  ========  ========
+tt      22.552 us, band 7    22.552 us, band 28          22.552    30 us
+slow    22.552 us, band 14   failed, model assertions    none      30 us
+fast    23.704 us, band 0    22.552 us, band 23          23.704    30 us
+======  ===================  ==========================  ========  ========
+
+Every lock time that was reached is set by the fixed steps of the sequence. At fast, N = 8 ends its
+search at band 0, which is then counted first and adds 72 reference cycles (1.152 us). At slow, N = 16
+ends with four assertions of the filter model, 16 ns apart, at 16.95 to 17.00 us of simulated
+time::
+
+   lf: vctrl 0.324 V outside the tuning window with the pump on
+   lf: vctrl 0.312 V outside the tuning window with the pump on
+   lf: vctrl 0.318 V outside the tuning window with the pump on
+   lf: vctrl 0.336 V outside the tuning window with the pump on
+
+The window's lower edge is 0.342 V at the corner's 1.14 V. The linear model puts N = 16 at slow in band
+31 with code 36, the largest pump current of any corner. The cause is not yet traced, the assertion is
+kept, and the row stays open in the pending list. The bandwidth and peaking lines of that run are
+printed as before (2.056 to 2.183 MHz, 0.872 dB), but the exit status leaves slow without figures in the
+sign-off run. The sf and fs corners have not been run with the lock
+time yet.
 
 Bandwidth drift
 ---------------

@@ -61,7 +61,9 @@ Parameter file
 
 The file holds one ``name value`` pair a line. Blank lines and lines that begin with ``#`` are skipped.
 Any other line, a value that is not a number, a name given twice or a missing name stops the run with a
-message. ``tools/model_params`` writes the typical file from the tt figures of the block chapters.
+message. ``tools/model_params`` writes the typical file from the tt figures of the block chapters, which are kept in
+``tenvara/model_params.py``. The loop model testbench writes a file for its corner from the same module
+(the loop model chapter, section "Lock time").
 
 ==================  =======  ================================================  =======  ================================
 Name                Unit     Meaning                                           Typical  Source of the typical value
