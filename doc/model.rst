@@ -172,6 +172,8 @@ Corner  N = 8                N = 16                      lock_us   Limit
 tt      22.552 us, band 7    22.552 us, band 28          22.552    30 us
 slow    22.552 us, band 14   failed, model assertions    none      30 us
 fast    23.704 us, band 0    22.552 us, band 23          23.704    30 us
+sf      22.552 us, band 8    22.552 us, band 29          22.552    30 us
+fs      22.552 us, band 6    22.552 us, band 28          22.552    30 us
 ======  ===================  ==========================  ========  ========
 
 Every lock time that was reached is set by the fixed steps of the sequence. At fast, N = 8 ends its
@@ -184,10 +186,14 @@ time::
    lf: vctrl 0.318 V outside the tuning window with the pump on
    lf: vctrl 0.336 V outside the tuning window with the pump on
 
-The window's lower edge is 0.342 V at the corner's 1.14 V. The linear model puts N = 16 at slow in band
-31 with code 36, the largest pump current of any corner. The cause is not yet traced, the assertion is
-kept, and the row stays open in the pending list. The bandwidth and peaking lines of that run are
-printed as before (2.056 to 2.183 MHz, 0.872 dB), but the exit status leaves slow without figures in the
+The window's lower edge is 0.342 V at the corner's 1.14 V. The sequencer keeps band 31 with code 36, the
+largest pump current of any corner, and closes the loop at 16.92 us. A
+copy of the testbench that prints the sequencer's pins each reference cycle shows vctrl falling from
+0.576 V at the end of its preset to 0.312 V in the first three cycles with the pump on, and back inside the window by
+17.03 us. The loop then settles at 0.573 V. The dip is taken to come from the first phase error at loop
+closure with the largest pump code, through R, but this is not yet confirmed. The assertion is kept, and
+the row stays open in the pending list. The bandwidth and peaking lines of that run
+are printed as before (2.056 to 2.183 MHz, 0.872 dB), but the exit status leaves slow without figures in the
 sign-off run. The sf and fs corners have not been run with the lock
 time yet.
 
