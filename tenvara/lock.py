@@ -27,6 +27,14 @@ class LockError(logic.RunError):
     pass
 
 
+class NoLock(LockError):
+    """The cold start ran and the loop did not lock: cal_fail, no lock flag or a failed assertion."""
+
+    def __init__(self, message, divider, log):
+        super().__init__(message)
+        self.divider, self.log = divider, log
+
+
 def read_parameters(path):
     """The parameter file as a dict; a missing file, a garbled line or a repeated name raises LockError."""
     path = Path(path)
@@ -74,7 +82,7 @@ def lock_time_us(params_path, folder):
                                   log=f"lock_n{divider}.log")
             times[divider] = logic.figures(text, ["lock_us"], r"\d+\.\d+", float)["lock_us"]
         except logic.RunError as error:
-            raise LockError(f"N = {divider}: {error}") from None
+            raise NoLock(f"N = {divider}: {error}", divider, folder / f"lock_n{divider}.log") from None
     return max(times.values()), times
 
 

@@ -181,7 +181,13 @@ def lock_time(setup, bands, pump, filter_values):
     path = setup.folder / "model_params.txt"
     fitted = fitted_parameters(bands, pump, filter_values, setup.vdd)
     path.write_text(model_params.corner_lines(setup.corner, fitted))
-    worst, times = lock.lock_time_us(path, setup.folder / "lock")
+    try:
+        worst, times = lock.lock_time_us(path, setup.folder / "lock")
+    except lock.NoLock as miss:
+        # a miss of the design, not of the run: lock_us stays unprinted, so its row fails at this corner
+        # while the loop rows are still judged; the simulator's own words stay in its log
+        print(f"lock: no lock from reset at N = {miss.divider}, see {miss.log}")
+        return
     for n, value in times.items():
         print(f"lock time at N = {n}: {value:.3f} us")
     print(f"lock_us = {worst:.3f}")

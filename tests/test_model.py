@@ -429,16 +429,31 @@ def test_typical_file_matches_its_generator():
     assert (ROOT / "tests/cases/model_tt.txt").read_text() == model_params.lines()
 
 
-def test_bench_fails_on_a_lock_failure(tmp_path, monkeypatch, capsys):
-    def no_lock(params, folder):
+def test_bench_fails_when_the_lock_run_cannot_run(tmp_path, monkeypatch, capsys):
+    def broken(params, folder):
         assert "lf_r_ohm 6000" in Path(params).read_text()
-        raise lock.LockError("N = 8: cal_fail set")
+        raise lock.LockError("model sources missing")
 
     monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
     monkeypatch.setattr(model_bench, "report", lambda *arguments: True)
-    monkeypatch.setattr(lock, "lock_time_us", no_lock)
+    monkeypatch.setattr(lock, "lock_time_us", broken)
     assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
-    assert "error: N = 8: cal_fail set" in capsys.readouterr().out
+    assert "error: model sources missing" in capsys.readouterr().out
+
+
+def test_bench_keeps_the_loop_figures_when_the_loop_does_not_lock(tmp_path, monkeypatch, capsys):
+    def no_lock(params, folder):
+        raise lock.NoLock("N = 8: FATAL: cal_fail set", 8, Path(folder) / "lock_n8.log")
+
+    monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
+    monkeypatch.setattr(model_bench, "report", lambda *arguments: print("bw_min_mhz = 1.9") or True)
+    monkeypatch.setattr(lock, "lock_time_us", no_lock)
+    assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "bw_min_mhz = 1.9" in lines
+    assert f"lock: no lock from reset at N = 8, see {tmp_path / 'lock' / 'lock_n8.log'}" in lines
+    assert not any("FATAL" in line for line in lines)
+    assert not any(line.startswith("lock_us") for line in lines)
 
 
 def test_bench_prints_the_worst_lock_time(tmp_path, monkeypatch, capsys):
