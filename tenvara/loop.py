@@ -189,7 +189,7 @@ xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
 
 * controls
 vbias_en bias_en 0 {{vdd}}
-vcp_en cp_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
+{pump_enable}
 {pwcl_enable}
 {controls}
 xtop vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
@@ -241,7 +241,7 @@ def deck_nodes(setup, models, preset):
     return top, slow_nodes(top, setup.cells + "".join(path.read_text() for path in includes(models)))
 
 
-def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, precharge=True):
+def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, precharge=True, pump=True):
     """The closed-loop deck. start gives voltages by node; by default the filter starts at vctrl."""
     models = STAGES[stage]
     top, nodes = deck_nodes(setup, models, preset)
@@ -252,12 +252,16 @@ def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, prechar
     if "ring" not in models:
         # the symmetric ring would rest at its metastable point
         start |= {"xring.x1": 0.0, "xring.x2": setup.vdd}
+    # the set nodes are dynamic, so the operating point leaves them near mid-supply. at fs one resolved to a
+    # pending dn, and the pump saw fdiv a whole cycle early. they start cleared, as after a reset.
+    start |= {"xpfd.set_up": setup.vdd, "xpfd.set_dn": setup.vdd}
     controls = bus("n", preset["n"], BITS) + bus("band", preset["band"], BITS) + bus("icp", preset["code"], 6)
     controls += [("vc_sel1", 0), ("vc_sel0", 0)]
     period = 1 / FREF
     return LOOP_DECK.format(
         n=preset["n"], stage=stage, includes="\n".join(f".include {path}" for path in includes(models)), top=top,
-        delay=delay, half=period / 2 - 50e-12, period=period, start=START, rise=START + 50e-12,
+        delay=delay, half=period / 2 - 50e-12, period=period,
+        pump_enable=f"vcp_en cp_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if pump else "vcp_en cp_en 0 0",
         controls=sources(controls), ic=" ".join(f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()),
         stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in ["vctrl", *nodes]),
         pwcl_enable=f"vpwcl_en pwcl_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if precharge
@@ -331,7 +335,8 @@ def slow_nodes(top_text, cells_text, under=("xlf", "xpwcl")):
 def first_edges(setup, stage, values, start):
     """fdiv's rising edges and the reference driver's delay, with the pump held off."""
     name = f"{stage}_edges"
-    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None))
+    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None,
+                              pump=False))
     time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
     driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0] - 25e-12
     return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
