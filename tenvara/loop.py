@@ -338,21 +338,23 @@ def first_edges(setup, stage, values, start):
     setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None,
                               pump=False))
     time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
-    driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0] - 25e-12
+    # the source starts its rise at its delay, so the driver's delay is the whole time to ref_clk's crossing
+    driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0]
     return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
 
 
 def reference_delay(setup, stage, values, error, start=None):
-    """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts."""
+    """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts, and the time
+    of that reference edge."""
     edges, driver = first_edges(setup, stage, values, start)
     later = edges[edges > START + 5e-9]
     if not len(later):
         raise measure.MeasureError("fdiv has no rising edge after the pump is enabled")
-    return (later[0] - error - driver) % (1 / FREF)
+    return (later[0] - error - driver) % (1 / FREF), later[0] - error
 
 
 def run_stage(setup, stage, values, stop):
-    delay = reference_delay(setup, stage, values, PHASE_ERROR)
+    delay, _ = reference_delay(setup, stage, values, PHASE_ERROR)
     setup.run(stage, loop_deck(setup, stage, values, delay=delay, stop=stop))
     return judge(setup, stage, values, with_duty=stage == "whole")
 
@@ -419,7 +421,7 @@ def pwcl_preset(setup, values):
 def run_ten(setup, values, start_voltages):
     """Ten reference cycles on transistors alone, started in lock with the reference a little ahead."""
     stop = START + (TEN_CYCLES + 1.5) / FREF
-    delay = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
+    delay, aimed = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
     setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, start=start_voltages, precharge=False))
     cache = {}
     path = setup.folder / "ten" / "loop.txt"
@@ -428,7 +430,8 @@ def run_ten(setup, values, start_voltages):
     integral = measure.read_signal(f"{path}:{7 + nodes.index(INTEGRATOR)}", cache)
     level = setup.vdd / 2
     ref_edges = measure.crossings(*ref, level, "rise")
-    ref_edges = ref_edges[ref_edges > START]
+    # a reference edge between the pump's enable and the aimed one is not counted
+    ref_edges = ref_edges[ref_edges > aimed - 0.5 / FREF]
     if len(ref_edges) < TEN_CYCLES + 1:
         raise measure.MeasureError(f"the ten-cycle run holds {len(ref_edges) - 1} reference cycles")
     window = ref_edges[:TEN_CYCLES + 1]
