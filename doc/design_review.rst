@@ -204,5 +204,7 @@ holds it.
      - loop_lock misses at sf and fs, and rows R10 to R12 of this table carried R1's text.
      - lock at every corner
      - Trace both misses to their causes, and restore the three rows.
-     - Partly. R10 to R12 are restored above. The misses at sf and fs stay on the pending list
-       (tenvara:spec:loop_lock) with their figures, and their causes are not traced.
+     - Partly. R10 to R12 are restored above. The fs miss and the sf start offset came from the loop testbench. The PFD's
+       dynamic set nodes started near mid-supply and at fs resolved to a pending dn, and the edge run
+       that sets the reference delay had the pump enabled. With both mended, the split form locks at fs
+       and sf (loop chapter, Failures). tt, slow and fast have not been run since the change.

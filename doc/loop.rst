@@ -14,8 +14,9 @@ is taken from two counts of fdiv over 256 reference cycles at 0.35 VDD and 0.65 
 ``round(K / (c_hi - c_lo))``, saturated to 8 to 63, with K = 821. K puts the trimmed gain Icp Kvco / N at
 0.96 of the design point (58 uA, 20 MHz/V). The start voltage of vctrl is where the chosen band runs at
 N fref, from a parabola through the 0.35, 0.5 and 0.65 VDD points, refined by one more ring run. The
-filter's capacitor nodes start at that voltage, the ring is started from two opposite node voltages, and
-the PWCL starts precharged (pwcl_en low, so pre is high) until the pump is enabled 40 ns into the run.
+filter's capacitor nodes start at that voltage, the ring is started from two opposite node voltages, the
+PFD's dynamic set nodes start high (cleared, as after a reset), and the PWCL starts precharged (pwcl_en low,
+so pre is high) until the pump is enabled 40 ns into the run.
 
 The reference is a pulse source with 50 ps edges through two standard-cell inverters on their own supply.
 A short run with the pump held off gives the times of fdiv's rising edges and the driver's delay, and the
@@ -51,29 +52,33 @@ the 30 minutes at which the specification allows a split. The sign-off run there
 The printed figures name their run (``settle_*``, ``pwcl_preset_*`` and ``ten_*``). ``locked`` is 1 only
 when every run passes.
 
-Split form at tt and slow, from ``signoff sim signoff/tenvara.toml loop --corner CORNER`` (schematic):
+The tt and slow columns are from ``signoff sim signoff/tenvara.toml loop --corner CORNER``, run before the
+PFD's start state and the edge run were mended (see Failures). The fs and sf columns are from
+``python3 -m tenvara.loop --form split --corner CORNER`` after those changes. All are from the schematic.
 
-=============================== ==================== ====================
-Figure                          tt                   slow
-=============================== ==================== ====================
-band, pump code                 28, 20               31, 36
-vctrl preset                    0.589 V              0.553 V
-ring gain, secant               455 MHz/V            266 MHz/V
-settling run: mean offset       -3.5 ps              13.8 ps
-settling run: worst deviation   4.2 ps               4.7 ps
-PWCL preset run: load duty      50.25 %              49.81 %
-ten cycles: wrong counts        0                    0
-ten cycles: offset first, last  73.5 ps, 108.5 ps    93.1 ps, 118.8 ps
-ten cycles: rise on C1          +459 uV              +677 uV
-ten cycles: load duty           50.18 %              51.32 %
-power                           7.81 mW              6.65 mW
-locked                          yes                  yes
-=============================== ==================== ====================
+=============================== ==================== ==================== ==================== ====================
+Figure                          tt                   slow                 fs                   sf
+=============================== ==================== ==================== ==================== ====================
+band, pump code                 28, 20               31, 36               27, 21               28, 20
+vctrl preset                    0.589 V              0.553 V              0.649 V              0.643 V
+ring gain, secant               455 MHz/V            266 MHz/V            431 MHz/V            463 MHz/V
+settling run: mean offset       -3.5 ps              13.8 ps              8.4 ps               -15.6 ps
+settling run: worst deviation   4.2 ps               4.7 ps               3.9 ps               3.7 ps
+PWCL preset run: load duty      50.25 %              49.81 %              49.85 %              50.52 %
+ten cycles: wrong counts        0                    0                    0                    0
+ten cycles: offset first, last  73.5 ps, 108.5 ps    93.1 ps, 118.8 ps    95.2 ps, 122.9 ps    99.6 ps, 93.0 ps
+ten cycles: rise on C1          +459 uV              +677 uV              +518 uV              +538 uV
+ten cycles: load duty           50.18 %              51.32 %              49.53 %              50.87 %
+power                           7.81 mW              6.65 mW              7.92 mW              7.85 mW
+locked                          yes                  yes                  yes                  yes
+=============================== ==================== ==================== ==================== ====================
 
-Over the ten cycles the offset grows by about 30 ps although the pump charges the filter. Its cause was not
-traced. A frequency difference of about 0.02 % between the fitted block and the transistor ring at the
-start voltage would account for it, and ten cycles are too few for the loop to take that up, so the sign
-is read on C1 and the phase itself is judged in the settling run.
+At tt and slow the offset grew by 26 to 35 ps over the ten cycles although the pump charged the filter.
+The edge runs of the ten-cycle run at fs and sf, with the pump held off, put fdiv's period at 16.021 ns and
+16.019 ns, so the transistor ring starts 0.13 % and 0.12 % slower than the fitted block at the same vctrl,
+and fdiv falls back by about 20 ps a cycle until the pump takes it up. The cause of that difference was not
+traced. Ten cycles are too few for the loop to settle it, so the sign is read on C1 and the phase itself is
+judged in the settling run.
 
 Block-by-block swap
 -------------------
@@ -127,7 +132,7 @@ Whole run at tt
 Figure                            Value
 ================================= ===============================================================
 presets                           band 28, pump code 20 (trim counts 235 and 277), vctrl 0.5905 V
-reference lead at pump start      1.26 ns (1 ns aimed at, set from a run with the pump held off)
+reference lead at pump start      1.26 ns (1 ns aimed at, from an edge run that enabled the pump)
 locked                            yes
 mean offset, last 64 cycles       -20.7 ps (fdiv early)
 worst edge deviation              4.2 ps
@@ -149,11 +154,11 @@ Failure                                      Cause                              
 ============================================ ============================================ ============================================
 The first pfd stage found no operating point The wire loads of the left-out PWCL stayed   The wire loads go with their blocks
 (singular matrix at v2 and ctrl_out).        on nodes that nothing else drove.
-The pfd stage stopped with "timestep too     The supply of the analog top ramped while     Every supply is at VDD from the start, and
+The pfd stage stopped with "timestep too     The supply of the analog top ramped while    Every supply is at VDD from the start, and
 small" at the end of the supply ramp.        the reference driver's supply did not.       the operating point sets the bias.
 The behavioural pump stopped the run at      It divided by v(vdd), which started at 0 V.  It scales by the supply parameter.
 t = 0.
-A ring run read 470 MHz for band 28.         After a 1 ns supply ramp the bias cell takes  The ring runs start at VDD, so the
+A ring run read 470 MHz for band 28.         After a 1 ns supply ramp the bias cell takes The ring runs start at VDD, so the
                                              about 0.5 us to restart, and the ring ran    operating point holds the bias.
                                              slow for the whole 40 ns.
 The PWCL in the loop drove the load duty to  pwcl_core's enable was pwcl_en, so the tap    pwcl_core is enabled with bias_en, and
@@ -162,4 +167,20 @@ The PWCL in the loop drove the load duty to  pwcl_core's enable was pwcl_en, so 
 The ten-cycle run read the pump's sign       vctrl carries the pump current times R       The sign is read on C1, which integrates
 wrong although the phase error shrank.       during every pulse, and was sampled at the   the pump's net charge.
                                              reference edges.
+The settling run at fs ended 65.65 ps off    The PFD's set nodes are dynamic, and the     Every loop deck starts both set nodes at
+with a 62.7 ps edge spread.                  operating point left both at 0.59 V. One     VDD, the PFD's state after a reset.
+                                             resolved to a pending dn, so the pump sank
+                                             from its enable, the loop slipped a cycle
+                                             and C1 fell by 41 mV. Its recovery through
+                                             R C1 (about 0.7 us) outlasted the run.
+The ten-cycle run started 233.7 ps off at    The edge run that sets the reference delay   The edge run holds cp_en low.
+sf and -176.1 ps off at fs, where C1 fell.   enabled the pump at 40 ns against a
+                                             reference at an arbitrary phase, and the
+                                             pump moved the fdiv edges it timed.
+The ten-cycle run at fs started 54.3 ps      The driver's delay was taken 25 ps short,    The delay counts from the source's start,
+off against the 100 ps aimed.                and the run counted from a reference edge    and the count starts at the aimed edge.
+                                             one cycle before the aimed one.
 ============================================ ============================================ ============================================
+
+The figures of the last three failures are from split-form runs of the loop testbench at fs before each
+change, except 233.7 ps at sf, which is from the sign-off run of a fresh clone.
