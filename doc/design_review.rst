@@ -207,4 +207,4 @@ holds it.
      - Partly. R10 to R12 are restored above. The fs miss and the sf start offset came from the loop testbench. The PFD's
        dynamic set nodes started near mid-supply and at fs resolved to a pending dn, and the edge run
        that sets the reference delay had the pump enabled. With both mended, the split form locks at fs
-       and sf (loop chapter, Failures). tt, slow and fast have not been run since the change.
+       and sf, and still at tt (loop chapter, Failures). The slow and fast corners have not been run since the change.

@@ -52,8 +52,8 @@ the 30 minutes at which the specification allows a split. The sign-off run there
 The printed figures name their run (``settle_*``, ``pwcl_preset_*`` and ``ten_*``). ``locked`` is 1 only
 when every run passes.
 
-The tt and slow columns are from ``signoff sim signoff/tenvara.toml loop --corner CORNER``, run before the
-PFD's start state and the edge run were mended (see Failures). The fs and sf columns are from
+The slow column is from ``signoff sim signoff/tenvara.toml loop --corner slow``, run before the PFD's start
+state and the edge run were mended (see Failures). The tt, fs and sf columns are from
 ``python3 -m tenvara.loop --form split --corner CORNER`` after those changes. All are from the schematic.
 
 =============================== ==================== ==================== ==================== ====================
@@ -62,18 +62,18 @@ Figure                          tt                   slow                 fs    
 band, pump code                 28, 20               31, 36               27, 21               28, 20
 vctrl preset                    0.589 V              0.553 V              0.649 V              0.643 V
 ring gain, secant               455 MHz/V            266 MHz/V            431 MHz/V            463 MHz/V
-settling run: mean offset       -3.5 ps              13.8 ps              8.4 ps               -15.6 ps
-settling run: worst deviation   4.2 ps               4.7 ps               3.9 ps               3.7 ps
+settling run: mean offset       -3.45 ps             13.8 ps              8.4 ps               -15.6 ps
+settling run: worst deviation   4.3 ps               4.7 ps               3.9 ps               3.7 ps
 PWCL preset run: load duty      50.25 %              49.81 %              49.85 %              50.52 %
 ten cycles: wrong counts        0                    0                    0                    0
-ten cycles: offset first, last  73.5 ps, 108.5 ps    93.1 ps, 118.8 ps    95.2 ps, 122.9 ps    99.6 ps, 93.0 ps
-ten cycles: rise on C1          +459 uV              +677 uV              +518 uV              +538 uV
-ten cycles: load duty           50.18 %              51.32 %              49.53 %              50.87 %
+ten cycles: offset first, last  99.3 ps, 112.5 ps    93.1 ps, 118.8 ps    95.2 ps, 122.9 ps    99.6 ps, 93.0 ps
+ten cycles: rise on C1          +516 uV              +677 uV              +518 uV              +538 uV
+ten cycles: load duty           50.075 %             51.32 %              49.53 %              50.87 %
 power                           7.81 mW              6.65 mW              7.92 mW              7.85 mW
 locked                          yes                  yes                  yes                  yes
 =============================== ==================== ==================== ==================== ====================
 
-At tt and slow the offset grew by 26 to 35 ps over the ten cycles although the pump charged the filter.
+Over the ten cycles the offset grew by 13 ps at tt and 28 ps at fs although the pump charged the filter.
 The edge runs of the ten-cycle run at fs and sf, with the pump held off, put fdiv's period at 16.021 ns and
 16.019 ns, so the transistor ring starts 0.13 % and 0.12 % slower than the fitted block at the same vctrl,
 and fdiv falls back by about 20 ps a cycle until the pump takes it up. The cause of that difference was not
