@@ -189,7 +189,7 @@ xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
 
 * controls
 vbias_en bias_en 0 {{vdd}}
-vcp_en cp_en 0 pwl(0 0 {start:.6e} 0 {rise:.6e} {{vdd}})
+{pump_enable}
 {pwcl_enable}
 {controls}
 xtop vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
@@ -241,7 +241,7 @@ def deck_nodes(setup, models, preset):
     return top, slow_nodes(top, setup.cells + "".join(path.read_text() for path in includes(models)))
 
 
-def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, precharge=True):
+def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, precharge=True, pump=True):
     """The closed-loop deck. start gives voltages by node; by default the filter starts at vctrl."""
     models = STAGES[stage]
     top, nodes = deck_nodes(setup, models, preset)
@@ -252,12 +252,16 @@ def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, prechar
     if "ring" not in models:
         # the symmetric ring would rest at its metastable point
         start |= {"xring.x1": 0.0, "xring.x2": setup.vdd}
+    # the set nodes are dynamic, so the operating point leaves them near mid-supply. at fs one resolved to a
+    # pending dn, and the pump saw fdiv a whole cycle early. they start cleared, as after a reset.
+    start |= {"xpfd.set_up": setup.vdd, "xpfd.set_dn": setup.vdd}
     controls = bus("n", preset["n"], BITS) + bus("band", preset["band"], BITS) + bus("icp", preset["code"], 6)
     controls += [("vc_sel1", 0), ("vc_sel0", 0)]
     period = 1 / FREF
     return LOOP_DECK.format(
         n=preset["n"], stage=stage, includes="\n".join(f".include {path}" for path in includes(models)), top=top,
-        delay=delay, half=period / 2 - 50e-12, period=period, start=START, rise=START + 50e-12,
+        delay=delay, half=period / 2 - 50e-12, period=period,
+        pump_enable=f"vcp_en cp_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if pump else "vcp_en cp_en 0 0",
         controls=sources(controls), ic=" ".join(f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()),
         stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in ["vctrl", *nodes]),
         pwcl_enable=f"vpwcl_en pwcl_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if precharge
@@ -331,23 +335,26 @@ def slow_nodes(top_text, cells_text, under=("xlf", "xpwcl")):
 def first_edges(setup, stage, values, start):
     """fdiv's rising edges and the reference driver's delay, with the pump held off."""
     name = f"{stage}_edges"
-    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None))
+    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None,
+                              pump=False))
     time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
-    driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0] - 25e-12
+    # the source starts its rise at its delay, so the driver's delay is the whole time to ref_clk's crossing
+    driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0]
     return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
 
 
 def reference_delay(setup, stage, values, error, start=None):
-    """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts."""
+    """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts, and the time
+    of that reference edge."""
     edges, driver = first_edges(setup, stage, values, start)
     later = edges[edges > START + 5e-9]
     if not len(later):
         raise measure.MeasureError("fdiv has no rising edge after the pump is enabled")
-    return (later[0] - error - driver) % (1 / FREF)
+    return (later[0] - error - driver) % (1 / FREF), later[0] - error
 
 
 def run_stage(setup, stage, values, stop):
-    delay = reference_delay(setup, stage, values, PHASE_ERROR)
+    delay, _ = reference_delay(setup, stage, values, PHASE_ERROR)
     setup.run(stage, loop_deck(setup, stage, values, delay=delay, stop=stop))
     return judge(setup, stage, values, with_duty=stage == "whole")
 
@@ -414,7 +421,7 @@ def pwcl_preset(setup, values):
 def run_ten(setup, values, start_voltages):
     """Ten reference cycles on transistors alone, started in lock with the reference a little ahead."""
     stop = START + (TEN_CYCLES + 1.5) / FREF
-    delay = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
+    delay, aimed = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
     setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, start=start_voltages, precharge=False))
     cache = {}
     path = setup.folder / "ten" / "loop.txt"
@@ -423,7 +430,8 @@ def run_ten(setup, values, start_voltages):
     integral = measure.read_signal(f"{path}:{7 + nodes.index(INTEGRATOR)}", cache)
     level = setup.vdd / 2
     ref_edges = measure.crossings(*ref, level, "rise")
-    ref_edges = ref_edges[ref_edges > START]
+    # a reference edge between the pump's enable and the aimed one is not counted
+    ref_edges = ref_edges[ref_edges > aimed - 0.5 / FREF]
     if len(ref_edges) < TEN_CYCLES + 1:
         raise measure.MeasureError(f"the ten-cycle run holds {len(ref_edges) - 1} reference cycles")
     window = ref_edges[:TEN_CYCLES + 1]
