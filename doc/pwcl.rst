@@ -274,10 +274,30 @@ preset``, schematic, bias cell and monitor in). Starts counts the run from prech
 ======== ====== ========= ======== ======= ========== ==========
 Corner   MHz    Input (%) Load (%) Starts  Bench      Source
 ======== ====== ========= ======== ======= ========== ==========
-@TABLE@
+tt       500    39.97     49.95    1       pwcl       schematic
+tt       500    59.97     49.99    1       pwcl       schematic
+tt       1000   39.99     50.09    1       pwcl       schematic
+tt       1000   59.92     50.24    1       pwcl       schematic
+slow     500    39.77     50.18    3       pwcl       schematic
+slow     500    59.74     51.10    5       pwcl       schematic
+slow     1000   39.56     49.85    3       pwcl       schematic
+slow     1000   59.57     50.32    3       pwcl       schematic
+fast     500    39.92     50.24    1       pwcl       schematic
+fast     500    59.92     50.48    1       pwcl       schematic
+fast     1000   39.91     50.15    1       pwcl       schematic
+fast     1000   59.96     50.17    1       pwcl       schematic
+sf       500    39.76     50.33    1       pwcl       schematic
+sf       500    59.76     50.31    1       pwcl       schematic
+sf       1000   39.66     50.33    1       pwcl       schematic
+sf       1000   59.47     50.46    1       pwcl       schematic
+fs       500    40.15     50.00    1       pwcl       schematic
+fs       500    60.13     49.84    1       pwcl       schematic
+fs       1000   40.28     49.83    1       pwcl       schematic
+fs       1000   60.22     50.00    1       pwcl       schematic
 ======== ====== ========= ======== ======= ========== ==========
 
-@SAMPLES@
+The eight mismatch samples at tt and 1000 MHz, settled in the same run from the nominal states in two to
+four starts, give 49.53 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
 
 At slow, 500 MHz and 60 % input, every start from a state kicks the common mode of v1 and v2 by about
 1 mV, and the kick dies out over microseconds because only the weak pump sources hold that common mode

@@ -30,13 +30,13 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
-| Lock, split form | locked | locked at tt (settling run -3.5 ps, 4.2 ps; ten cycles with 16 ring cycles each, 50.18 % duty) and at slow (13.8 ps, 4.7 ps; 51.32 % duty) | `signoff sim ... loop` at tt and slow; in the sign-off run also locked at fast, and missed at sf (no operating point in the ten-cycle deck) and fs (settling run 65.6 ps off), both listed in `signoff/pending` |
+| Lock, split form | locked | locked at tt (settling run -3.45 ps mean offset, 4.34 ps worst deviation, 50.08 % duty in the ten-cycle run), fs (8.44 ps, 3.87 ps, 49.53 %) and sf (-15.60 ps, 3.71 ps, 50.87 %) after the testbench's PFD start and edge run were mended (the loop chapter, Failures); slow and fast locked with the earlier testbench | `python3 -m tenvara.loop --form split` at tt, fs and sf; `signoff`, bench loop, at slow and fast |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD at tt; 0.36 to 0.58 VDD at slow, sf and fs; missed at fast, where 500 MHz needs band 0 at 0.156 VDD when hot (pending) | `signoff sim ... ring_drift` at each corner |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.67 % (slow, 1000 MHz, 40 %) to 51.12 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside | `signoff`, bench pwcl |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `signoff`, bench pwcl, tt |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.83 % (fs, 1000 MHz, 40 %) to 51.10 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside, each settled | `python3 -m tenvara.duty preset`; `signoff`, bench pwcl, from those settled states |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.53 to 50.99 % over eight samples at 40 and 60 % input | `python3 -m tenvara.duty preset`; `signoff sim ... pwcl`, tt |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
 | Lock time from reset, band search included | at most 30 us | 22.552 us (tt, sf, fs), 23.704 us (fast, N = 8); at slow 22.552 us at N = 8 and N = 16 fails with four filter model assertions, missed | `signoff sim ... model` at each corner, real-number loop on parameters fitted to schematic block runs (the loop model chapter); pending |
