@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic lock model model-drift budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -46,6 +46,10 @@ lock:
 # loop model fitted to block runs at one corner, figures over N = 8 to 16
 model: netlist
 	python3 -m tenvara.model_bench --corner $(CORNER) --out build/model/$(CORNER)
+
+# settled states of the duty testbench for the sign-off run, after any change to the PWCL's cells
+pwcl-preset: netlist
+	python3 -m tenvara.duty preset --jobs $(JOBS) --out build/duty/preset
 
 # codes calibrated at one end of temperature and supply and run at the other, both ways, tt
 model-drift: netlist

@@ -69,6 +69,7 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), recorded in `doc/sweep/crossings.csv` |
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
 | `make lock` | tenvara_ctrl with the real-number models of the analog top from reset at N = 8 and 16, typical parameters; prints the lock time |
+| `make pwcl-preset` | settles every duty case and mismatch sample of the sign-off run from precharge and writes their states to `benches/pwcl_preset.json`, which the duty bench starts from; rerun after any change to the PWCL's cells |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
 
