@@ -448,3 +448,9 @@ Failures
    * - The settling testbench printed 3.2 us and 45 % at 500 MHz, although the duty recovered within 0.5 us.
      - A 40 ns window that straddled the next step counted in the tail of the step before, which moved its final value.
      - A window counts for a step only if it lies wholly inside it.
+   * - The sign-off duty at slow, 500 MHz and 60 % input read 51.12 % while the loop was still moving.
+     - The run from precharge ended after 2.6 us, and at slow the common mode of v1 and v2 settles over microseconds (finding A5), so z still moved 0.59 mV over the judged cycles. The bench judged no drift.
+     - The duty bench starts from settled states and repeats until z holds still, and prints the drift of z, v1 and v2. The settled figure is 51.10 %.
+   * - The first settled starts at slow, 500 MHz and 60 % input never met the drift test, even after twelve starts.
+     - Each start kicks the common mode of v1 and v2, and the kick outlasts the 0.4 us run, so z moved 0.4 mV in every judged window although each run ended where it began.
+     - A run that ends with z within 0.05 mV of where it started also counts as settled.
