@@ -29,12 +29,10 @@ faults       ring_band_order: ring at 5     as the benches     about 26 min the 
              logic once
 ============ ============================== ================== ============ ===========================================
 
-Before the settled start of the duty bench each of its 36 cases ran from precharge, 380 to 520 s a run,
-about 280 minutes of CPU time in all, and the last sign-off run of a fresh clone before that change took
-7035 s on the CI machine. The settled start takes about 225 minutes of CPU time out of the run. The pwcl
-figure above assumes one start a case, which the nominal cases and the samples with their own state take.
-A sample without its own state took two to four starts in ``signoff sim signoff/tenvara.toml pwcl --corner
-tt --at fclk_mhz=1000`` (1308 s of wall time for 2 cases and 16 samples on a shared machine).
+Before the stored states each of the 36 duty cases ran from precharge, 380 to 520 s a run, about 280
+minutes of CPU time in all, and the last sign-off run of a fresh clone before that change took 7035 s on
+the CI machine. The pwcl figure above counts one run a case, which every case that has come to rest takes.
+A case that has not come to rest (the slow corner, see the PWCL chapter) takes three runs.
 
 The loop bench is now the largest part. Its settling and PWCL preset runs would gain most from starts at
-states settled in the same way.
+stored states in the same way.

@@ -181,10 +181,10 @@ holds it.
        4.25 to 1.46 V per unit of duty.
      - duty margin
      - A cascode or wider reference devices, so that the pump gain at slow is within 25 % of tt.
-     - Open (pending: review_A5). The PWCL chapter records the figures. The settled start of the duty
-       bench found the cost at slow, 500 MHz and 60 % input: the common mode of v1 and v2 settles over
-       microseconds, the run from precharge was not settled after 2.6 us, and the settled duty is
-       51.10 % against 51.12 % printed before.
+     - Open (pending: review_A5). The PWCL chapter records the figures. The duty bench's stored states found
+       the cost at slow, 500 MHz: the PWCL comes to rest with a time constant near 0.95 us (0.26 us at tt),
+       the run from precharge at 60 % input was not at rest after 2.6 us, and at rest the duty is 50.67 %
+       against 51.12 % printed before.
    * - A6
      - The whole loop settles at 49.38 % at the load and the duty testbench at 50.07 % with the same
        frequency and input.

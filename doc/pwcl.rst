@@ -252,61 +252,59 @@ Settled start
 ~~~~~~~~~~~~~
 
 The sign-off run does not repeat the 2 to 2.5 us of settling from precharge for each of its 36 duty cases.
-``python3 -m tenvara.duty preset`` runs each case of ``benches/pwcl_duty.sp`` (bias cell and monitor in)
-once from precharge, then again from the state at the end of each run until the state holds still, and
-writes the settled states to ``benches/pwcl_preset.json``, a generated file. A state is every circuit node
-that moves less than 20 mV over the last eight cycles, at its mean over those cycles. Clock nodes and the
-kit's internal model nodes are left to the operating point.
+Every source of ``benches/pwcl_duty.sp`` repeats after 16 ns, so the node voltages at a multiple of 16 ns
+are a state from which a new run at t = 0 continues the old one in the same phase of the clock, the
+reference and the monitor's clock. ``python3 -m tenvara.duty preset`` (``make pwcl-preset``) runs each case
+on from its stored state, up to eight runs of 0.456 us, and writes every circuit node at the last such time
+to ``benches/pwcl_preset.json``, a generated file. The kit's internal model nodes are left to the operating
+point.
 
-The sign-off bench ``pwcl`` (``python3 -m tenvara.duty``) starts the same deck from the case's state through
-``.ic`` lines with ``pre`` low, runs 0.4 us, and measures the last 50 cycles. It starts again from its own
-end state, up to six times, until z holds still, and a case that does not settle fails. z holds still when
-it moves less than 0.05 mV over the judged cycles, or when a run ends with z within 0.05 mV of where it
-started. In the twelve starts of the case below z moved by 1 mV and the duty at the load by 0.03 %, so
-0.05 mV of z is worth about 0.002 % of duty there. A mismatch sample
+The sign-off bench ``pwcl`` (``python3 -m tenvara.duty``) starts the deck from the case's state through
+``.ic`` lines with ``pre`` low, runs 0.4 us, and measures the last 50 cycles. It runs on from its own end
+state, up to three runs, until z moves less than 0.05 mV in one run, and prints ``settled`` with the duty,
+the change of z in the last run and the drift of z, v1 and v2 over the judged cycles. A mismatch sample
 starts from its own state when the table holds one, and otherwise from the nominal state of the same
-case. A run from a settled state takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to
-520 s from precharge.
+case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 
-The table gives the duty at the load of the settled runs that wrote the states (``python3 -m tenvara.duty
-preset``, schematic, bias cell and monitor in). Starts counts the run from precharge.
+The table gives the duty at the load of the last run of each case in the run that wrote the states
+(``python3 -m tenvara.duty preset``, schematic, bias cell and monitor in). Runs counts the runs made from
+the stored state, and z step is the change of z in the last of them.
 
-======== ====== ========= ======== ======= ========== ==========
-Corner   MHz    Input (%) Load (%) Starts  Bench      Source
-======== ====== ========= ======== ======= ========== ==========
-tt       500    39.97     49.95    1       pwcl       schematic
-tt       500    59.97     49.99    1       pwcl       schematic
-tt       1000   39.99     50.09    1       pwcl       schematic
-tt       1000   59.92     50.24    1       pwcl       schematic
-slow     500    39.77     50.18    3       pwcl       schematic
-slow     500    59.74     51.10    5       pwcl       schematic
-slow     1000   39.56     49.85    3       pwcl       schematic
-slow     1000   59.57     50.32    3       pwcl       schematic
-fast     500    39.92     50.24    1       pwcl       schematic
-fast     500    59.92     50.48    1       pwcl       schematic
-fast     1000   39.91     50.15    1       pwcl       schematic
-fast     1000   59.96     50.17    1       pwcl       schematic
-sf       500    39.76     50.33    1       pwcl       schematic
-sf       500    59.76     50.31    1       pwcl       schematic
-sf       1000   39.66     50.33    1       pwcl       schematic
-sf       1000   59.47     50.46    1       pwcl       schematic
-fs       500    40.15     50.00    1       pwcl       schematic
-fs       500    60.13     49.84    1       pwcl       schematic
-fs       1000   40.28     49.83    1       pwcl       schematic
-fs       1000   60.22     50.00    1       pwcl       schematic
-======== ====== ========= ======== ======= ========== ==========
+======== ====== ========= ======== ===== =========== ======= ==========
+Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
+======== ====== ========= ======== ===== =========== ======= ==========
+tt       500    39.97     49.94    5     +0.026      yes     schematic
+tt       500    59.97     50.13    4     +0.029      yes     schematic
+tt       1000   39.99     50.08    1     +0.008      yes     schematic
+tt       1000   59.92     50.24    1     -0.013      yes     schematic
+slow     500    39.77     50.08    10    +0.035      yes     schematic
+slow     500    59.69     50.67    11    +0.039      yes     schematic
+slow     1000   39.56     49.90    4     -0.036      yes     schematic
+slow     1000   59.56     50.25    5     +0.050      yes     schematic
+fast     500    39.92     50.21    3     -0.008      yes     schematic
+fast     500    59.92     50.48    3     -0.045      yes     schematic
+fast     1000   39.91     50.15    4     +0.019      yes     schematic
+fast     1000   59.96     50.17    4     +0.022      yes     schematic
+sf       500    39.76     50.33    5     +0.001      yes     schematic
+sf       500    59.76     50.31    4     +0.039      yes     schematic
+sf       1000   39.66     50.33    2     +0.016      yes     schematic
+sf       1000   59.47     50.49    2     -0.006      yes     schematic
+fs       500    40.13     49.95    3     -0.019      yes     schematic
+fs       500    60.13     49.84    1     +0.036      yes     schematic
+fs       1000   40.28     49.83    3     +0.022      yes     schematic
+fs       1000   60.22     50.00    3     +0.039      yes     schematic
+======== ====== ========= ======== ===== =========== ======= ==========
 
-The eight mismatch samples at tt and 1000 MHz, settled in the same run from the nominal states in two to
-four starts, give 49.53 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
+The eight mismatch samples at tt and 1000 MHz, run on in the same way from the nominal states in one to
+three runs, give 49.52 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
 
-At slow, 500 MHz and 60 % input, every start from a state kicks the common mode of v1 and v2 by about
-1 mV, and the kick dies out over microseconds because only the weak pump sources hold that common mode
-(finding A5 of the design review). z then moves 0.4 mV over the judged cycles of every run, while the end
-state repeats: z ended at 0.63913, 0.63917, 0.63919 and 0.63920 V in starts 4 to 7 of a 12-start run, with
-51.09 to 51.10 % at the load. This is the case that needs the second test of z. The run from precharge
-still moved z by 0.59 mV over its last 50 cycles after 2.6 us, with 51.12 % at the load, so the figure that
-earlier sign-off runs gave for this case was not settled. Settled, it is 51.10 %, inside the limit but
-with half the margin of the other cases.
+At slow and 500 MHz the PWCL comes to rest slowly. Each run of 0.456 us removes about 40 % of what is
+left of the motion of z, a time constant near 0.95 us, against about 0.26 us at tt. The run from
+precharge at 60 % input still moved z by 0.59 mV over its last 50 cycles after 2.6 us and read 51.12 %
+at the load, the figure of the earlier sign-off runs. Run on for eleven runs, about 5 us, it comes to rest
+at 50.67 %. The common mode of v1 and v2 carries most of that motion, and only the weak pump sources hold
+it at slow (finding A5 of the design review). The runs from precharge at tt also ended short of rest at
+500 MHz: 49.99 % against 50.13 % at rest with 60 % input.
 
 Monitor load
 ~~~~~~~~~~~~
@@ -449,8 +447,8 @@ Failures
      - A 40 ns window that straddled the next step counted in the tail of the step before, which moved its final value.
      - A window counts for a step only if it lies wholly inside it.
    * - The sign-off duty at slow, 500 MHz and 60 % input read 51.12 % while the loop was still moving.
-     - The run from precharge ended after 2.6 us, and at slow the common mode of v1 and v2 settles over microseconds (finding A5), so z still moved 0.59 mV over the judged cycles. The bench judged no drift.
-     - The duty bench starts from settled states and repeats until z holds still, and prints the drift of z, v1 and v2. The settled figure is 51.10 %.
-   * - The first settled starts at slow, 500 MHz and 60 % input never met the drift test, even after twelve starts.
-     - Each start kicks the common mode of v1 and v2, and the kick outlasts the 0.4 us run, so z moved 0.4 mV in every judged window although each run ended where it began.
-     - A run that ends with z within 0.05 mV of where it started also counts as settled.
+     - The run from precharge ended after 2.6 us, and at slow the common mode of v1 and v2 settles over many microseconds (finding A5). The bench judged no drift.
+     - The duty bench runs on from stored states and prints whether z has come to rest. The slow cases are listed as not settled.
+   * - A first form of the stored state, the mean of every quiet node over the last eight cycles, kicked the common mode of v1 and v2 by a few mV at every start. Repeated starts came to rest at a state that was not the steady state (tt, 500 MHz, 40 % input: 50.07 % against 49.94 % from precharge), and at slow a drift test over the judged cycles passed while z still moved 2 mV a run.
+     - The mean of a node with ripple is not its value at the phase where the new run starts, and the nodes left to the operating point started from a static point.
+     - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.

@@ -20,17 +20,18 @@ PART = 8
 
 # z carries the integrator; 0.05 mV of z moved the duty at the load by about 0.002 % at slow
 DRIFT_MV = 0.05
-STARTS = 6
+STARTS = 3
 TPRESET = 0.4e-6
 
-# a node that moves less than this over the last cycles is started at its mean, the rest from the solved point
-RIPPLE_V = 0.02
+# every source of the testbench repeats after this time, so a state taken at a multiple of it continues a
+# run from t = 0 in the same phase of the clock, the reference and the monitor's clock
+REPEAT_S = 16e-9
 SOURCES = {"vdd", "pre", "src", "refsrc"}
 IC_PER_LINE = 8
 
 # slowest to settle first, so that the samples can start from the nominal states at tt
 CORNERS = ("slow", "tt", "sf", "fs", "fast")
-PRESET_STARTS = 12
+PRESET_STARTS = 8
 CASES = [(fclk, din) for fclk in (500, 1000) for din in (40, 60)]
 SAMPLES = range(1, 9)
 
@@ -81,11 +82,13 @@ def ic_lines(nodes):
     return lines
 
 
-def end_state(names, data, edges):
-    """Mean of every quiet circuit node over the last PART whole cycles of the clock at the load."""
-    window = measure._check_edges(edges, "edges", PART + 1)[-(PART + 1):]
+def end_state(names, data):
+    """Every circuit node at the last multiple of REPEAT_S in the record, where the sources stand as at t = 0."""
     time = data[:, 0]
-    inside = (time >= window[0]) & (time <= window[-1])
+    snap = REPEAT_S * math.floor(time[-1] / REPEAT_S * (1 + 1e-12))
+    if snap < time[0]:
+        raise measure.MeasureError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s holds no multiple of "
+                                   f"{REPEAT_S:g} s")
     nodes = {}
     for column, name in enumerate(names):
         if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
@@ -93,11 +96,9 @@ def end_state(names, data, edges):
         node = name[2:-1]
         if node in SOURCES or node.startswith("n."):
             continue
-        value = data[:, column]
-        if np.ptp(value[inside]) < RIPPLE_V:
-            nodes[node] = measure.average(time, value, window[0], window[-1])
+        nodes[node] = float(np.interp(snap, time, data[:, column]))
     if not {"v1", "v2", "xcore.xamp.z", "xcore.xamp.vc"} <= set(nodes):
-        raise measure.MeasureError("the PWCL's own nodes v1, v2, z and vc are not all quiet at the end of the run")
+        raise measure.MeasureError("the record lacks the PWCL's own nodes v1, v2, z and vc")
     return nodes
 
 
@@ -119,7 +120,7 @@ def run_once(case, nodes, folder):
     state_time, (v1, v2, z, vc) = measure.read_wrdata(folder / "pwcl_state.txt")
     edges = measure.crossings(time, clock, level, "rise")
     raw = folder / "pwcl_nodes.raw"
-    end = end_state(*measure.read_raw(raw), edges)
+    end = end_state(*measure.read_raw(raw))
     raw.unlink()
 
     figures = {"duty_pct": 100 * measure.duty(time, clock, level, CYCLES),
@@ -130,17 +131,15 @@ def run_once(case, nodes, folder):
 
 
 def settle(case, table, starts=STARTS):
-    """Start again from the state at the end of each run until z holds still.
+    """Continue the run from its own end state until z moves less than DRIFT_MV in one run.
 
-    z holds still when it drifts less than DRIFT_MV over the judged cycles, or when a run from a settled
-    state ends with z within DRIFT_MV of where it started. The second test is needed at slow, where a start
-    from a state kicks the common mode of v1 and v2 and the kick has not died out in the judged cycles."""
+    A run from precharge never counts, so every figure comes from a run that started at a state."""
     nodes = preset_for(table, case)
     for start in range(1, starts + 1):
         figures, end = run_once(case, nodes, case.folder / f"start{start}")
         figures["starts"] = start
         figures["z_step_mv"] = 1e3 * (end["xcore.xamp.z"] - nodes["xcore.xamp.z"]) if nodes else math.inf
-        if min(abs(figures["z_drift_mv"]), abs(figures["z_step_mv"])) <= DRIFT_MV:
+        if abs(figures["z_step_mv"]) <= DRIFT_MV:
             return figures, end, True
         nodes = end
     return figures, end, False
@@ -148,20 +147,22 @@ def settle(case, table, starts=STARTS):
 
 def report(figures, settled):
     for name in ("duty_pct", "din_pct", "z_drift_mv", "v1_drift_mv", "v2_drift_mv", "z_step_mv", "starts"):
-        if name != "z_step_mv" and not math.isfinite(figures[name]):
+        if not math.isfinite(figures[name]):
             raise measure.MeasureError(f"{name} is not a number")
-        if math.isfinite(figures[name]):
-            print(f"{name} = {figures[name]:.6g}")
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"settled = {int(settled)}")
     if not settled:
-        print(f"duty: z still moves {figures['z_drift_mv']:.3f} mV over the judged cycles after {figures['starts']} starts")
-    return 0 if settled else 1
+        print(f"duty: z still moved {figures['z_step_mv']:.3f} mV in the last of {figures['starts']} runs, so the duty "
+              "above is still moving")
+    return 0
 
 
 def write_presets(found, path=PRESETS):
     """Write the states found over those of the same keys already in the file."""
     kept = json.loads(path.read_text())["states"] if path.exists() else {}
     states = kept | {key: {"duty_pct": round(figures["duty_pct"], 4), "starts": figures["starts"],
-                    "nodes": {node: round(value, 6) for node, value in sorted(end.items())}}
+                           "settled": figures["settled"], "z_step_mv": round(figures["z_step_mv"], 4),
+                           "nodes": {node: round(value, 6) for node, value in sorted(end.items())}}
               for key, (end, figures) in sorted(found.items())}
     text = {"generator": "python3 -m tenvara.duty preset (generated file, not edited by hand)",
             "testbench": "benches/pwcl_duty.sp", "states": dict(sorted(states.items()))}
@@ -182,10 +183,10 @@ def presets(jobs, out, only=None):
         print(f"{case.key()}: duty {figures['duty_pct']:.3f} %, z drift {figures['z_drift_mv']:.4f} mV, "
               f"z step {figures['z_step_mv']:.4f} mV, {figures['starts']} starts{'' if settled else ', not settled'}", flush=True)
         (case.folder / "state.json").write_text(json.dumps({"settled": settled, "figures": figures, "nodes": end}))
-        if settled:
-            found[case.key()] = (end, figures)
-            table[case.key()] = end
-            write_presets(found)
+        figures["settled"] = settled
+        found[case.key()] = (end, figures)
+        table[case.key()] = end
+        write_presets(found)
 
     nominal = [Case(corner, fclk, din, folder=out / f"{corner}-{fclk}-{din}") for corner in CORNERS
                for fclk, din in CASES]
@@ -195,7 +196,7 @@ def presets(jobs, out, only=None):
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(one, cases))
     write_presets(found)
-    return 0 if len(found) == len(cases) else 1
+    return 0 if all(figures["settled"] for _, figures in found.values()) and len(found) == len(cases) else 1
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ PERIOD = 1e-9
 
 
 def record(extra=None):
-    """Names and columns as the raw reader gives them: 20 clock cycles, PWCL nodes quiet, sources and models too."""
+    """Names and columns as the raw reader gives them: 20 clock cycles, the PWCL's nodes, sources and model nodes."""
     time = np.arange(0, 20e-9 + 1e-13, 1e-12)
     phase = (time % PERIOD) / PERIOD
     columns = {
@@ -31,29 +31,23 @@ def record(extra=None):
     return names, np.column_stack([columns[name] for name in names])
 
 
-def edges():
-    return np.arange(1, 20) * PERIOD
+def test_end_state_takes_every_node_at_the_last_multiple_of_the_repeat():
+    nodes = duty.end_state(*record())
+    assert set(nodes) == {"clk_out", "v1", "v2", "xcore.xamp.z", "xcore.xamp.vc", "xcore.tap", "xcore.xcp1.ck"}
+    # the record ends at 20 ns, so the state is taken at 16 ns, where the clock has just risen
+    assert nodes["xcore.xamp.z"] == pytest.approx(0.5 + 16e-3, abs=1e-6)
+    assert nodes["clk_out"] == pytest.approx(1.2)
+    assert nodes["v1"] == pytest.approx(0.554)
+    assert nodes["xcore.tap"] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_end_state_keeps_quiet_nodes_at_their_means_over_the_last_cycles():
-    nodes = duty.end_state(*record(), edges())
-    assert set(nodes) == {"v1", "v2", "xcore.xamp.z", "xcore.xamp.vc", "xcore.tap"}
-    assert nodes["v1"] == pytest.approx(0.552, abs=2e-5)
-    assert nodes["v2"] == pytest.approx(0.56)
-    # the ramp's mean lies in the middle of the last eight cycles, from 11 to 19 ns
-    assert nodes["xcore.xamp.z"] == pytest.approx(0.5 + 15e-3, abs=2e-5)
-    assert nodes["xcore.tap"] == pytest.approx(0.6, abs=1e-5)
-
-
-def test_end_state_fails_when_a_pwcl_node_moves():
-    names, data = record({"v(xcore.xamp.vc)": np.linspace(0.4, 0.8, 20001)})
-    with pytest.raises(MeasureError, match="not all quiet"):
-        duty.end_state(names, data, edges())
-
-
-def test_end_state_fails_on_too_few_edges():
-    with pytest.raises(MeasureError):
-        duty.end_state(*record(), edges()[:5])
+def test_end_state_fails_without_a_multiple_of_the_repeat_or_a_pwcl_node():
+    names, data = record()
+    with pytest.raises(MeasureError, match="no multiple"):
+        duty.end_state(names, data[(data[:, 0] > 17e-9)])
+    keep = [column for column, name in enumerate(names) if name != "v(xcore.xamp.vc)"]
+    with pytest.raises(MeasureError, match="lacks"):
+        duty.end_state([names[column] for column in keep], data[:, keep])
 
 
 def test_ic_lines_hold_every_node_once():

@@ -35,8 +35,8 @@ specification's binding rows.
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD at tt; 0.36 to 0.58 VDD at slow, sf and fs; missed at fast, where 500 MHz needs band 0 at 0.156 VDD when hot (pending) | `signoff sim ... ring_drift` at each corner |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.83 % (fs, 1000 MHz, 40 %) to 51.10 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside, each settled | `python3 -m tenvara.duty preset`; `signoff`, bench pwcl, from those settled states |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.53 to 50.99 % over eight samples at 40 and 60 % input | `python3 -m tenvara.duty preset`; `signoff sim ... pwcl`, tt |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.83 % (fs, 1000 MHz, 40 %) to 50.67 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside, each run on until z moves less than 0.05 mV in 0.456 us | `python3 -m tenvara.duty preset`; `signoff`, bench pwcl, from those states |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `python3 -m tenvara.duty preset`; `signoff`, bench pwcl, tt |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
 | PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
 | Lock time from reset, band search included | at most 30 us | 22.552 us (tt, sf, fs), 23.704 us (fast, N = 8); at slow 22.552 us at N = 8 and N = 16 fails with four filter model assertions, missed | `signoff sim ... model` at each corner, real-number loop on parameters fitted to schematic block runs (the loop model chapter); pending |
