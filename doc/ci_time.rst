@@ -31,8 +31,8 @@ faults       ring_band_order: ring at 5     as the benches     about 26 min the 
 
 Before the stored states each of the 36 duty cases ran from precharge, 380 to 520 s a run, about 280
 minutes of CPU time in all, and the last sign-off run of a fresh clone before that change took 7035 s on
-the CI machine. The pwcl figure above counts one run a case, which every case that has come to rest takes.
-A case that has not come to rest (the slow corner, see the PWCL chapter) takes three runs.
+the CI machine. The pwcl figure above counts one run a case, which a case started from its state at rest
+takes. A case that is not at rest after three runs fails.
 
 The loop bench is now the largest part. Its settling and PWCL preset runs would gain most from starts at
 stored states in the same way.

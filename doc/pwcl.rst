@@ -262,7 +262,8 @@ point.
 The sign-off bench ``pwcl`` (``python3 -m tenvara.duty``) starts the deck from the case's state through
 ``.ic`` lines with ``pre`` low, runs 0.4 us, and measures the last 50 cycles. It runs on from its own end
 state, up to three runs, until z moves less than 0.05 mV in one run, and prints ``settled`` with the duty,
-the change of z in the last run and the drift of z, v1 and v2 over the judged cycles. A mismatch sample
+the change of z in the last run and the drift of z, v1 and v2 over the judged cycles. A case that has not
+come to rest after three runs fails, so its duty is not judged. A mismatch sample
 starts from its own state when the table holds one, and otherwise from the nominal state of the same
 case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 

@@ -18,7 +18,7 @@ CELLS = ["pwcl_stage", "pwcl_pump", "pwcl_amp", "pwcl_ref", "chain", "div2", "mo
 CYCLES = 50
 PART = 8
 
-# z carries the integrator; 0.05 mV of z moved the duty at the load by about 0.002 % at slow
+# z carries the integrator; at slow and 500 MHz 0.05 mV of z is worth about 0.003 % of duty at the load
 DRIFT_MV = 0.05
 STARTS = 3
 TPRESET = 0.4e-6
@@ -153,8 +153,8 @@ def report(figures, settled):
     print(f"settled = {int(settled)}")
     if not settled:
         print(f"duty: z still moved {figures['z_step_mv']:.3f} mV in the last of {figures['starts']} runs, so the duty "
-              "above is still moving")
-    return 0
+              "above is not the duty at rest")
+    return 0 if settled else 1
 
 
 def write_presets(found, path=PRESETS):

@@ -77,3 +77,14 @@ def test_garbled_presets_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         duty.read_presets(path)
+
+
+def test_report_fails_a_case_that_is_not_at_rest(capsys):
+    figures = {"duty_pct": 50.2, "din_pct": 40.0, "z_drift_mv": 0.01, "v1_drift_mv": 0.02, "v2_drift_mv": -0.01,
+               "z_step_mv": 0.3, "starts": 3}
+    assert duty.report(figures, False) == 1
+    assert "settled = 0" in capsys.readouterr().out.splitlines()
+    assert duty.report(figures | {"z_step_mv": 0.01}, True) == 0
+    assert "duty_pct = 50.2" in capsys.readouterr().out.splitlines()
+    with pytest.raises(MeasureError, match="z_step_mv"):
+        duty.report(figures | {"z_step_mv": float("inf")}, False)
