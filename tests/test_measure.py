@@ -14,15 +14,20 @@ VDD = 1.2
 LEVEL = VDD / 2
 
 
+def run_case(tmp_path_factory, name, output):
+    """Run the deck tests/cases/NAME.sp in a folder of its own and return the file it writes."""
+    folder = tmp_path_factory.mktemp(name)
+    deck = folder / f"{name}.sp"
+    deck.write_text((ROOT / "tests/cases" / deck.name).read_text())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / output
+
+
 @pytest.fixture(scope="session")
 def pulses(tmp_path_factory):
     """Two pulse trains written by ngspice's own wrdata."""
-    folder = tmp_path_factory.mktemp("pulses")
-    deck = folder / "pulses.sp"
-    deck.write_text((ROOT / "tests/cases/pulses.sp").read_text())
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "pulses.txt"
+    return run_case(tmp_path_factory, "pulses", "pulses.txt")
 
 
 def clock(rising, high, edge=40e-12, end=None, step=5e-12):
@@ -563,12 +568,7 @@ def test_window_drift_fails_on_few_or_disordered_edges(edges, part):
 @pytest.fixture(scope="session")
 def ramp_raw(tmp_path_factory):
     """A ramp and a step in ngspice's own binary raw format."""
-    folder = tmp_path_factory.mktemp("raw")
-    deck = folder / "raw_ramp.sp"
-    deck.write_text((ROOT / "tests/cases/raw_ramp.sp").read_text())
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "raw_ramp.raw"
+    return run_case(tmp_path_factory, "raw_ramp", "raw_ramp.raw")
 
 
 def test_raw_reader_gives_the_ramp_and_the_step(ramp_raw):
