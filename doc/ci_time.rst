@@ -34,5 +34,9 @@ minutes of CPU time in all, and the last sign-off run of a fresh clone before th
 the CI machine. The pwcl figure above counts one run a case, which a case started from its state at rest
 takes. A case that is not at rest after three runs fails.
 
+The fresh-clone run of the CI command with these benches took 2049 s on an 8-core machine: 1624 s for
+the specification rows, 408 s for the three faults and the rest for the tests and netlists. The aim of
+30 minutes is not yet met.
+
 The loop bench is now the largest part. Its settling and PWCL preset runs would gain most from starts at
 stored states in the same way.

@@ -208,8 +208,8 @@ holds it.
      - loop_lock misses at sf and fs, and rows R10 to R12 of this table carried R1's text.
      - lock at every corner
      - Trace both misses to their causes, and restore the three rows.
-     - Partly. R10 to R12 are restored above. The fs miss and the sf start offset came from the loop
+     - Fixed. R10 to R12 are restored above. The fs miss and the sf start offset came from the loop
        testbench. The PFD's dynamic set nodes started near mid-supply and at fs resolved to a pending
        dn, and the edge run that sets the reference delay had the pump enabled. With both mended, the
-       split form locks at fs and sf, and still at tt (loop chapter, Failures). The slow and fast
-       corners have not been run since the change.
+       split form locks at all five corners in the sign-off run of a fresh clone (loop chapter,
+       Failures).

@@ -73,6 +73,11 @@ power                           7.81 mW              6.65 mW              7.92 m
 locked                          yes                  yes                  yes                  yes
 =============================== ==================== ==================== ==================== ====================
 
+In the sign-off run of a fresh clone after the changes (``.ci/run``, schematic) the loop locked at all
+five corners. At slow the settling run ended 13.94 ps off with a 4.57 ps worst deviation and 51.05 % at
+the load in the ten-cycle run, and at fast -15.55 ps, 2.03 ps, 50.24 % and 9.46 mW. The tt, fs and sf
+figures were the same as in the table.
+
 Over the ten cycles the offset grew by 13 ps at tt and 28 ps at fs although the pump charged the filter.
 The edge runs of the ten-cycle run at fs and sf, with the pump held off, put fdiv's period at 16.021 ns and
 16.019 ns, so the transistor ring starts 0.13 % and 0.12 % slower than the fitted block at the same vctrl,

@@ -30,7 +30,7 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
-| Lock, split form | locked | locked at tt (settling run -3.45 ps mean offset, 4.34 ps worst deviation, 50.08 % duty in the ten-cycle run), fs (8.44 ps, 3.87 ps, 49.53 %) and sf (-15.60 ps, 3.71 ps, 50.87 %) after the testbench's PFD start and edge run were mended (the loop chapter, Failures); slow and fast locked with the earlier testbench | `python3 -m tenvara.loop --form split` at tt, fs and sf; `signoff`, bench loop, at slow and fast |
+| Lock, split form | locked | locked at all five corners: settling run -3.45 ps mean offset and 4.34 ps worst deviation at tt, 13.94 and 4.57 ps at slow, -15.55 and 2.03 ps at fast, -15.60 and 3.71 ps at sf, 8.44 and 3.87 ps at fs; duty at the load in the ten-cycle run 49.53 % (fs) to 51.05 % (slow) | `signoff`, bench loop, in the fresh-clone run of the CI command |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
