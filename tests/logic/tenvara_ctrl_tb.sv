@@ -201,21 +201,7 @@ module tenvara_ctrl_tb;
         repeat (count) @(negedge ref_clk);
     endtask
 
-    task automatic reg_write(input logic [2:0] where, input logic [7:0] value);
-        @(negedge ref_clk);
-        addr = where;
-        wdata = value;
-        we = 1'b1;
-        @(negedge ref_clk);
-        we = 1'b0;
-    endtask
-
-    task automatic reg_read(input logic [2:0] where, output logic [7:0] value);
-        @(negedge ref_clk);
-        addr = where;
-        @(negedge ref_clk);
-        value = rdata;
-    endtask
+    `include "reg_bus.svh"
 
     localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4,
                            COUNT = 3'd5, KCOUNT = 3'd6, ID = 3'd7;
