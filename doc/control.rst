@@ -84,7 +84,7 @@ pump trim       vc_sel = 10, 19 cycles to settle and 256 counted (c_lo), then vc
 pump code       kcount = c_hi - c_lo, checks, then icp = round(821 / kcount) by an          13      0.208 us
                 11-step division, saturated to 8 to 63. cal_done rises
 acquire         vc_sel = 01 with cp_en low for 32 cycles, then vc_sel = 00 with cp_en       188     3.008 us
-                high for 156
+                high for 156, the first 64 of them at half the pump code (soft close)
 lock flag       windows of 32 cycles. lock rises after four in a row with exactly 32        128     2.048 us
                 fdiv edges
 ==============  ==========================================================================  ======  ========
@@ -110,6 +110,11 @@ Rules
   more (icp = 8), or when an end band cannot reach the target. Band 0 fails when 7 c_lo - c_hi exceeds
   1536 and band 31 when 7 c_hi - c_lo is below 1536, which is the trim counts extended in a straight line
   to 0.3 and 0.7 VDD against the target of 256.
+- The loop closes on whatever phase error fdiv has at that moment, up to half a reference cycle. For the
+  first 64 cycles of the loop the icp pins carry half the trimmed code (but at least 8), and then the code
+  itself. The proportional step of the first error is Icp R times its share of the cycle, and at slow,
+  where the trim sets the largest code (Icp R about 0.55 V), the whole code would drive vctrl below the
+  tuning window. The icp register always reads the trimmed code.
 - pwcl_ok rises after 32 consecutive cycles in which pwcl_en is high, neither pwcl_hi nor pwcl_lo is set,
   and the 4-bit Gray count of load_div2 has moved. Any other cycle clears it at once.
 - An accepted write of ndiv, or of ctrl with the restart bit, clears lock, cal_done and cal_fail and restarts
@@ -139,34 +144,36 @@ of the model's value and icp is round(821 / kcount) saturated, that count reads 
                                                  lock checks, and lock without lol after 20 more windows
 10   nearest band above the search's band        bands 8 % apart with band 21 at 65.2 counts and band 20 at 60.4;
                                                  locks on band 21
-11   no fdiv edge                                ring stopped; cal_fail within 1600 cycles, no cal_done or lock,
+11   soft close                                  slow; the icp pins at half the trimmed code for 63 to 65 cycles
+                                                 after cp_en rises, then at the code for the rest of 100 cycles
+12   no fdiv edge                                ring stopped; cal_fail within 1600 cycles, no cal_done or lock,
                                                  loop parked with cp_en low and vc_sel = 01
-12   band 0 just inside reach                    N = 8, band 0 at 488 MHz at 0.3 VDD; locks on band 0
-13   band 0 out of reach                         N = 8, band 0 at 512 MHz at 0.3 VDD; cal_fail with band 0 held
-14   band 31 just inside reach                   N = 16, band 31 at 1024 MHz at 0.7 VDD; locks on band 31
-15   band 31 out of reach                        N = 16, band 31 at 976 MHz at 0.7 VDD; cal_fail with band 31 held
-16   trim difference 13                          cal_fail, icp 63, kcount 13
-17   trim difference 14                          cal_done, icp 59, kcount 14
-18   trim difference 114                         cal_done, icp 8, kcount 114
-19   trim difference 115                         cal_fail, icp 8, kcount 115
-20   trim difference 10                          cal_fail, icp 63, kcount 10
-21   trim difference 120                         cal_fail, icp 8, kcount 120
-22   slip after lock                             one fdiv edge removed; lol within 112 cycles and lock low, lol
+13   band 0 just inside reach                    N = 8, band 0 at 488 MHz at 0.3 VDD; locks on band 0
+14   band 0 out of reach                         N = 8, band 0 at 512 MHz at 0.3 VDD; cal_fail with band 0 held
+15   band 31 just inside reach                   N = 16, band 31 at 1024 MHz at 0.7 VDD; locks on band 31
+16   band 31 out of reach                        N = 16, band 31 at 976 MHz at 0.7 VDD; cal_fail with band 31 held
+17   trim difference 13                          cal_fail, icp 63, kcount 13
+18   trim difference 14                          cal_done, icp 59, kcount 14
+19   trim difference 114                         cal_done, icp 8, kcount 114
+20   trim difference 115                         cal_fail, icp 8, kcount 115
+21   trim difference 10                          cal_fail, icp 63, kcount 10
+22   trim difference 120                         cal_fail, icp 8, kcount 120
+23   slip after lock                             one fdiv edge removed; lol within 112 cycles and lock low, lol
                                                  still set 40 windows later, cleared by writing 1
-23   ndiv write during the search                N = 12 written about 200 cycles after reset; the pins move once
+24   ndiv write during the search                N = 12 written about 200 cycles after reset; the pins move once
                                                  at the restart, cal_done clear, search restarted from band 16,
                                                  lock checks at N = 12, pins not moved again
-24   ndiv write in lock                          pins still for 64 cycles in lock; N = 8 written, lock low and
+25   ndiv write in lock                          pins still for 64 cycles in lock; N = 8 written, lock low and
                                                  pins at 8 one cycle later, lock checks at N = 8
-25   refused writes                              ndiv 7, 32, 255 and 0 each set err and keep lock, ndiv and pins;
+26   refused writes                              ndiv 7, 32, 255 and 0 each set err and keep lock, ndiv and pins;
                                                  band and icp writes without override ignored; reserved ctrl bit
                                                  refused; err cleared by writing 1; id reads 0x54
-26   band and pump overrides                     band 28 and icp 25 written; lock within 1000 cycles with both held
-27   pwcl_ok                                     set no earlier than 90 cycles after reset; cleared and held low
+27   band and pump overrides                     band 28 and icp 25 written; lock within 1000 cycles with both held
+28   pwcl_ok                                     set no earlier than 90 cycles after reset; cleared and held low
                                                  with the load clock stopped; set again 30 or more cycles after it
                                                  runs again, and after a one-cycle pwcl_hi; low while pwcl_lo
                                                  is held
-28   reset during the search                     reset at N = 12 after 250 cycles; outputs at their reset values
+29   reset during the search                     reset at N = 12 after 250 cycles; outputs at their reset values
                                                  (bias_en, pwcl_en, cp_en and lock low, n = 16), ndiv reads 16,
                                                  lock checks at N = 16 after the release
 ===  ==========================================  ==================================================================
@@ -195,13 +202,13 @@ Results
 ``python3 tools/logic all --check`` runs the testbench and the reset test in Icarus 13 and exits 1 unless
 every figure but ``cases`` is 0. The sign-off command benches ``logic`` and ``reset`` run the same two.
 The figures below were run on the RTL of this chapter, once as it stands and once with the fault applied
-to a copy. The run without the fault took 4.9 s.
+to a copy. The run without the fault took 4.6 s.
 
 ==============  ==========  ==========  ===================================================================
 Figure          RTL         With fault  Note
 ==============  ==========  ==========  ===================================================================
-failures        0           21          with the fault, 16 cases fail, among them all nine lock cases
-cases           28          28
+failures        0           20          with the fault, 15 cases fail, among them all nine lock cases
+cases           29          29
 x_outputs       0           0
 ==============  ==========  ==========  ===================================================================
 

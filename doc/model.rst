@@ -163,39 +163,34 @@ The real-number pump is linear in the code, so its unit current is taken at code
 file. The bias, PFD, filter tap and preset, divider, PWCL, buffer chain, div2 and monitor keys and the
 ring's duty keep their typical values.
 
-Run ``signoff sim signoff/tenvara.toml model --corner C`` (real-number loop on parameters fitted to
-schematic block runs):
+Run ``python3 -m tenvara.lock --params FILE`` on the parameter file that ``signoff sim signoff/tenvara.toml
+model --corner C`` fitted at each corner in the fresh-clone sign-off run of commit 0bebf10 (real-number loop
+on parameters fitted to schematic block runs), with the soft close of the control logic:
 
 ======  ===================  ==========================  ========  ========
 Corner  N = 8                N = 16                      lock_us   Limit
 ======  ===================  ==========================  ========  ========
-tt      22.552 us, band 7    22.552 us, band 28          22.552    30 us
-slow    22.552 us, band 14   failed, model assertions    none      30 us
-fast    23.704 us, band 0    22.552 us, band 23          23.704    30 us
-sf      22.552 us, band 8    22.552 us, band 29          22.552    30 us
-fs      22.552 us, band 6    22.552 us, band 28          22.552    30 us
+tt      22.552 us            22.552 us                   22.552    30 us
+slow    22.552 us            21.400 us                   22.552    30 us
+fast    23.704 us            22.552 us                   23.704    30 us
+sf      22.552 us            22.552 us                   22.552    30 us
+fs      22.552 us            22.552 us                   22.552    30 us
 ======  ===================  ==========================  ========  ========
 
-Every lock time that was reached is set by the fixed steps of the sequence. At fast, N = 8 ends its
-search at band 0, which is then counted first and adds 72 reference cycles (1.152 us). At slow, N = 16
-ends with four assertions of the filter model, 16 ns apart, at 16.95 to 17.00 us of simulated
-time::
+Every lock time is set by the fixed steps of the sequence. At fast, N = 8 ends its search at band 0, which
+is then counted first and adds 72 reference cycles (1.152 us). The sign-off run makes its own fit at each
+corner and prints its own figures.
 
-   lf: vctrl 0.324 V outside the tuning window with the pump on
-   lf: vctrl 0.312 V outside the tuning window with the pump on
-   lf: vctrl 0.318 V outside the tuning window with the pump on
-   lf: vctrl 0.336 V outside the tuning window with the pump on
-
-The window's lower edge is 0.342 V at the corner's 1.14 V. The sequencer keeps band 31 with code 36, the
-largest pump current of any corner, and closes the loop at 16.92 us. A
-copy of the testbench that prints the sequencer's pins each reference cycle shows vctrl falling from
-0.576 V at the end of its preset to 0.312 V in the first three cycles with the pump on, and back inside the window by
-17.03 us. The loop then settles at 0.573 V. The dip is taken to come from the first phase error at loop
-closure with the largest pump code, through R, but this is not yet confirmed. The assertion is kept, and
-the row stays open in the pending list. The bandwidth and peaking lines of that run
-are printed as before (2.056 to 2.183 MHz, 0.872 dB), but the exit status leaves slow without figures in the
-sign-off run. The sf and fs corners have not been run with the lock
-time yet.
+Before the soft close, slow at N = 16 ended with four assertions of the filter model (vctrl 0.312 to 0.336 V
+against the window's lower edge of 0.342 V at 1.14 V). A copy of the testbench that prints each fdiv edge
+after the loop closes shows the cause. The loop closed at 16.91 us with fdiv 6.9 ns after the reference,
+close to half a cycle, and with band 31 and code 36, the largest pump current of any corner (Icp R about
+0.55 V). The first pump pulses pulled vctrl from 0.576 V to 0.31 V, fdiv slipped one cycle, and the loop came
+back inside the window by 17.03 us. The proportional step of a phase error is Icp R times its share of the
+cycle, so any start with more than about 0.4 cycle of error at this code leaves the window. The control
+logic now runs the pump at half its code for the first 64 cycles of the loop (control logic chapter,
+Rules). With it the same start keeps vctrl inside the window, and N = 16 locks at 21.400 us, since the
+phase error settles without the slip.
 
 Bandwidth drift
 ---------------

@@ -171,11 +171,13 @@ N = 8 run locked at N = 16          ndiv written while the register block was   
 assertions at time 0                pump and ring inputs unknown before the       pump and ring checked only while biased
                                     reset reached tenvara_ctrl
 assertion count did not compile     package variable assigned from a module       count kept by a package function
+vctrl under the window at slow      loop closed on a 6.9 ns phase error with      pump at half its code for the first 64
+                                    Icp R near 0.55 V                             cycles of the loop (soft close)
 ==================================  ============================================  ==========================================
 
 Not covered
 -----------
 
-The typical file is the only parameter file. Corner files come from the linear model bench, and the lock
-time at the corners is not yet run. The models have no noise, no mismatch, no pump leakage or charge
+The typical file is the only parameter file. Corner files come from the linear model bench, which runs the
+lock time at each corner (loop model chapter). The models have no noise, no mismatch, no pump leakage or charge
 offset, and no supply dependence beyond the assertion.

@@ -29,6 +29,7 @@ module tenvara_ctrl (
     localparam int TRIM_WINDOW = 256;
     localparam int ACQUIRE_PRESET = 32;
     localparam int ACQUIRE_LOOP = 156;
+    localparam int SOFT_CLOSE = 64;
     localparam int LOCK_WINDOW = 32;
     localparam int LOCK_WINDOWS = 4;
     localparam int PWCL_CLEAN = 32;
@@ -105,6 +106,7 @@ module tenvara_ctrl (
     // registers
     logic       band_override;
     logic       icp_override;
+    logic [5:0] icp_code;
     logic [4:0] ndiv;
     logic       lol;
     logic       pwcl_ok;
@@ -221,7 +223,7 @@ module tenvara_ctrl (
             cp_en <= 1'b0;
             vc_sel <= VC_LOOP;
             band <= 5'd16;
-            icp <= 6'd29;
+            icp_code <= 6'd29;
             n <= 5'd16;
             lock <= 1'b0;
             lol <= 1'b0;
@@ -389,12 +391,12 @@ module tenvara_ctrl (
                     if (!divider_started) begin
                         divider_started <= 1'b1;
                         if (difference_fail) begin
-                            icp <= difference < DIFFERENCE_MIN ? 6'(CODE_MAX) : 6'(CODE_MIN);
+                            icp_code <= difference < DIFFERENCE_MIN ? 6'(CODE_MAX) : 6'(CODE_MIN);
                             state <= FAIL;
                             cal_fail <= 1'b1;
                         end
                     end else if (!divider_busy) begin
-                        icp <= trimmed_code;
+                        icp_code <= trimmed_code;
                         if (reach_fail) begin
                             state <= FAIL;
                             cal_fail <= 1'b1;
@@ -469,7 +471,7 @@ module tenvara_ctrl (
             if (write_band)
                 band <= wdata[4:0];
             if (write_icp)
-                icp <= wdata[5:0];
+                icp_code <= wdata[5:0];
             if (write_status) begin
                 if (wdata[1])
                     lol <= 1'b0;
@@ -520,6 +522,23 @@ module tenvara_ctrl (
         end
     end
 
+    // soft close
+    // The loop closes on a phase error of up to half a reference cycle. The pump runs at half its code,
+    // never under the lowest code, for the first cycles of the loop, so that the proportional step of that
+    // error keeps vctrl inside the tuning window where the trim has set a large code (slow ring).
+    logic       half_pump;
+    logic [5:0] half_code;
+
+    assign half_pump = state == CLOSE && timer > 9'(ACQUIRE_LOOP - SOFT_CLOSE - 1);
+    assign half_code = icp_code < 6'(2 * CODE_MIN) ? 6'(CODE_MIN) : icp_code >> 1;
+
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            icp <= 6'd29;
+        else
+            icp <= half_pump ? half_code : icp_code;
+    end
+
     // read port
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -529,7 +548,7 @@ module tenvara_ctrl (
                 ADDR_CTRL: rdata <= {6'b0, icp_override, band_override};
                 ADDR_NDIV: rdata <= {3'b0, ndiv};
                 ADDR_BAND: rdata <= {3'b0, band};
-                ADDR_ICP: rdata <= {2'b0, icp};
+                ADDR_ICP: rdata <= {2'b0, icp_code};
                 ADDR_STATUS: rdata <= {2'b0, err, cal_fail, cal_done, pwcl_ok, lol, lock};
                 ADDR_COUNT: rdata <= count;
                 ADDR_KCOUNT: rdata <= kcount;

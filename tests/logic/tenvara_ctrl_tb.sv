@@ -412,6 +412,34 @@ module tenvara_ctrl_tb;
         check(reached, "no lock");
         check(band == 21, $sformatf("band %0d, expected 21", band));
 
+        // the pump at half its code, never under 8, for the first 64 cycles of the loop, then the trimmed code
+        start_case("soft close");
+        use_corner("slow", 1.0);
+        begin
+            logic [5:0] pins[0:99];
+            int waited, halved, half;
+            waited = 0;
+            while (cp_en !== 1'b1 && waited < LOCK_LIMIT) begin
+                cycles(1);
+                waited++;
+            end
+            check(cp_en === 1'b1, "the loop never closed");
+            for (int cycle = 0; cycle < 100; cycle++) begin
+                cycles(1);
+                pins[cycle] = icp;
+            end
+            reg_read(ICP, value);
+            half = value < 16 ? 8 : value / 2;
+            check(half != value, $sformatf("code %0d leaves nothing to halve", value));
+            halved = 0;
+            while (halved < 100 && pins[halved] == 6'(half))
+                halved++;
+            check(halved >= 63 && halved <= 65, $sformatf("icp pins at %0d for %0d cycles after the close, expected 64",
+                                                        half, halved));
+            for (int cycle = halved; cycle < 100; cycle++)
+                check(pins[cycle] == value[5:0], $sformatf("icp pins %0d in cycle %0d, code %0d", pins[cycle], cycle, value));
+        end
+
         // no fdiv edge
         start_case("no fdiv edge");
         use_corner("tt", 1.0);
