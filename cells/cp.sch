@@ -332,7 +332,7 @@ C {sg13g2_pr/cap_cpara.sym} 3200 470 0 0 {name=C10 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 3200 500 0 1 {name=l47 lab=vss}
 T {wire estimate} 3160 512 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2920 500 0 1 {name=R1 w=1u l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {18 kohm, about 0.18 V at 10 uA, the headroom of the current devices} 2640 494 0 1 0.2 0.2 {}
+T {18 kohm, 0.18 V at 10 uA puts the current devices that far into saturation} 2640 494 0 1 0.2 0.2 {}
 N 2920 530 2920 540 {lab=vbn}
 N 2920 540 2920 550 {lab=vbn}
 N 2920 540 3040 540 {lab=vbn}
