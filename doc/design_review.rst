@@ -212,4 +212,6 @@ holds it.
        testbench. The PFD's dynamic set nodes started near mid-supply and at fs resolved to a pending
        dn, and the edge run that sets the reference delay had the pump enabled. With both mended, the
        split form locks at all five corners in the sign-off run of a fresh clone (loop chapter,
-       Failures).
+       Failures). The testbench starts the PFD's set nodes cleared, which stands in for a clear of the
+       PFD while cp_en is low that the block does not have, and no run starts the PFD from a supply ramp
+       (pending: review_A9_pfd_start).
