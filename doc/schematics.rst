@@ -1,16 +1,29 @@
 Drawn schematics
 ================
 
-Eight leaf cells are drawn by Python scripts in ``tools/schematics``, and for these cells the script is the
+Seven leaf cells are drawn by Python scripts in ``tools/schematics``, and for these cells the script is the
 source and the ``.sch`` file is its output: ``bias.py`` draws ``cells/bias.sch``, ``cp.py`` draws
-``cells/cp.sch``, ``lf.py`` draws ``cells/lf.sch``, ``pfd.py`` draws ``cells/pfd.sch``, ``divider.py`` draws
-both ``cells/div23_tspc.sch`` and ``cells/div23.sch``, ``mon.py`` draws ``cells/mon.sch`` and ``ring.py``
-draws ``cells/ring.sch``. All of them place devices through the shared module ``sheet.py``, and each sheet
-carries a note naming the script that drew it. Change a device, size or net in the script and run it, for
-example ``python3 tools/schematics/bias.py``, then ``make build/netlist/bias.spice``; an edit made to one of
-these sheets in xschem is lost the next time its script runs. A folder given as the only argument receives
-the sheets in place of ``cells``.
+``cells/cp.sch``, ``lf.py`` draws ``cells/lf.sch``, ``divider.py`` draws both ``cells/div23_tspc.sch`` and
+``cells/div23.sch``, ``mon.py`` draws ``cells/mon.sch`` and ``ring.py`` draws ``cells/ring.sch``. All of
+them place devices through the shared module ``sheet.py``, and each sheet carries a note naming the script
+that drew it. Change a device, size or net in the script and run it, for example
+``python3 tools/schematics/bias.py``, then ``make build/netlist/bias.spice``; an edit made to one of these
+sheets in xschem is lost the next time its script runs. A folder given as the only argument receives the
+sheets in place of ``cells``.
 
 The PWCL cells (pwcl_stage, pwcl_amp, pwcl_pump, pwcl_ref), chain and div2 are described one line per
 device in ``tools/schematics/sheets/``, and ``tools/schematics/text_sheet.py`` draws each of them into
 ``cells/``. The sheet is the source for those cells.
+
+Hand-drawn sheets
+-----------------
+
+``cells/pfd.sch`` is drawn and edited by hand in xschem, and the sheet itself is the source of the phase
+detector. The two flip-flops are placed as two rows in the same pattern, each with its precharge column,
+its set column and its output inverter standing between a vdd rail at the top and a vss rail at the
+bottom. ``ref`` and ``fb`` enter on the left and ``up`` and ``dn`` leave on the right. The reset NOR with R1
+stands to the right of the rows and reaches them through the labels ``rst``, ``set_up`` and ``set_dn``. The
+estimated wire loads sit in one row below, each on a labelled node, and every other device carries the
+reason for its size beside it. The netlist of the drawn sheet was compared device by device
+(``tools/netlist_compare``) with the netlist of the last generated sheet at commit ca16f8f. All 33 devices
+match, with no differences.
