@@ -11,33 +11,33 @@ T {wire loads} -100 820 0 0 0.4 0.4 {}
 T {estimated wire loads, 1 fF on the arm and set nodes,
 0.5 fF on the stack nodes and 2 fF on rst} -100 1000 0 0 0.2 0.2 {}
 T {min size, precharges
-within half a ref cycle} 140 -125 0 0 0.2 0.2 {}
+within half a ref cycle} 155 -125 0 0 0.2 0.2 {}
 T {min size, blocks the
-precharge during reset} 140 -25 0 0 0.2 0.2 {}
+precharge during reset} 155 -25 0 0 0.2 0.2 {}
 T {disarm, wide to keep
-the reset loop short} 140 75 0 0 0.2 0.2 {}
+the reset loop short} 155 75 0 0 0.2 0.2 {}
 T {clears set, wide to keep
-the reset loop short} 540 -125 0 0 0.2 0.2 {}
+the reset loop short} 555 -125 0 0 0.2 0.2 {}
 T {clock side of the stack,
-ref to up in 130 ps} 540 -25 0 0 0.2 0.2 {}
+ref to up in 130 ps} 555 -25 0 0 0.2 0.2 {}
 T {arm side of the stack,
-same size as MN12} 540 75 0 0 0.2 0.2 {}
+same size as MN12} 555 75 0 0 0.2 0.2 {}
 T {drives the pump switch
 and 10 fF} 940 -75 0 0 0.2 0.2 {}
 T {drives the pump switch
 and 10 fF} 940 25 0 0 0.2 0.2 {}
 T {min size, precharges
-within half a ref cycle} 140 375 0 0 0.2 0.2 {}
+within half a ref cycle} 155 375 0 0 0.2 0.2 {}
 T {min size, blocks the
-precharge during reset} 140 475 0 0 0.2 0.2 {}
+precharge during reset} 155 475 0 0 0.2 0.2 {}
 T {disarm, wide to keep
-the reset loop short} 140 575 0 0 0.2 0.2 {}
+the reset loop short} 155 575 0 0 0.2 0.2 {}
 T {clears set, wide to keep
-the reset loop short} 540 375 0 0 0.2 0.2 {}
+the reset loop short} 555 375 0 0 0.2 0.2 {}
 T {clock side of the stack,
-fb to dn in 130 ps} 540 475 0 0 0.2 0.2 {}
+fb to dn in 130 ps} 555 475 0 0 0.2 0.2 {}
 T {arm side of the stack,
-same size as MN22} 540 575 0 0 0.2 0.2 {}
+same size as MN22} 555 575 0 0 0.2 0.2 {}
 T {drives the pump switch
 and 10 fF} 940 425 0 0 0.2 0.2 {}
 T {drives the pump switch
@@ -46,15 +46,15 @@ T {2.2 kohm, the part of the
 reset delay that holds
 over corners} 1290 145 0 0 0.2 0.2 {}
 T {wide, low resistance
-next to R1} 1540 255 0 0 0.2 0.2 {}
+next to R1} 1555 255 0 0 0.2 0.2 {}
 T {wide, low resistance
-next to R1} 1540 355 0 0 0.2 0.2 {}
-T {releases rst, min size} 1540 485 0 0 0.2 0.2 {}
+next to R1} 1555 355 0 0 0.2 0.2 {}
+T {releases rst, min size} 1555 485 0 0 0.2 0.2 {}
 T {mirror of MP51 and MP52,
-equal load on both sets} 1940 255 0 0 0.2 0.2 {}
+equal load on both sets} 1955 255 0 0 0.2 0.2 {}
 T {mirror of MP51 and MP52,
-equal load on both sets} 1940 355 0 0 0.2 0.2 {}
-T {releases rst, min size} 1940 485 0 0 0.2 0.2 {}
+equal load on both sets} 1955 355 0 0 0.2 0.2 {}
+T {releases rst, min size} 1955 485 0 0 0.2 0.2 {}
 N -200 -100 -20 -100 {lab=ref}
 N -100 -160 20 -160 {lab=vdd}
 N 20 -160 420 -160 {lab=vdd}
