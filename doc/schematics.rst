@@ -1,10 +1,9 @@
 Drawn schematics
 ================
 
-Eight leaf cells are drawn by Python scripts in ``tools/schematics``, and for these cells the script is the
+Five leaf cells are drawn by Python scripts in ``tools/schematics``, and for these cells the script is the
 source and the ``.sch`` file is its output: ``bias.py`` draws ``cells/bias.sch``, ``cp.py`` draws
-``cells/cp.sch``, ``lf.py`` draws ``cells/lf.sch``, ``pfd.py`` draws ``cells/pfd.sch``, ``divider.py`` draws
-both ``cells/div23_tspc.sch`` and ``cells/div23.sch``, ``mon.py`` draws ``cells/mon.sch`` and ``ring.py``
+``cells/cp.sch``, ``pfd.py`` draws ``cells/pfd.sch``, ``mon.py`` draws ``cells/mon.sch`` and ``ring.py``
 draws ``cells/ring.sch``. All of them place devices through the shared module ``sheet.py``, and each sheet
 carries a note naming the script that drew it. Change a device, size or net in the script and run it, for
 example ``python3 tools/schematics/bias.py``, then ``make build/netlist/bias.spice``; an edit made to one of
@@ -14,3 +13,37 @@ the sheets in place of ``cells``.
 The PWCL cells (pwcl_stage, pwcl_amp, pwcl_pump, pwcl_ref), chain and div2 are described one line per
 device in ``tools/schematics/sheets/``, and ``tools/schematics/text_sheet.py`` draws each of them into
 ``cells/``. The sheet is the source for those cells.
+
+Hand-drawn sheets
+-----------------
+
+The loop filter and the two divider cells are drawn by hand in xschem, and the sheet is the source. Edit it in
+xschem, then run ``make build/netlist/CELL.spice``. Each branch is a column between vdd at the top and vss at
+the bottom, signals flow from left to right, and a note beside each device, or beside a group of alike devices, gives
+the reason for its size. Net labels are used between blocks that are far apart, for the clock, the select
+inputs and the feedback nets of the divider, and for the bodies of pass devices away from the rails. Each redrawn sheet was
+netlisted with ``make`` and compared device by device by ``tools/netlist_compare`` with the netlist of the
+generated sheet it replaced (commit ca16f8f). The comparison found no difference in instance names, nets,
+models, parameters or the port order.
+
+==============  ============================  =======  ===========
+Cell            Sheet                         Devices  Differences
+==============  ============================  =======  ===========
+lf              ``cells/lf.sch``              63       0
+div23_tspc      ``cells/div23_tspc.sch``      37       0
+div23           ``cells/div23.sch``           56       0
+==============  ============================  =======  ===========
+
+``cells/lf.sch`` has the select logic in its top row: two inverters for the complements, a NAND for any
+preset with the inverter that drives the ladder gate, and a NAND for each tap with an inverter where an NMOS
+needs the true level. Below it are the ladder, the tap pass devices, the pump node cp with the bypass of R1,
+and the filter with vctrl at the right. The eleven units of C1 are drawn in two rows. The planted fault
+``tests/faults/lf_r_half.patch`` halves the length of R1 in this sheet. At tt the model testbench
+(``signoff sim signoff/tenvara.toml model --corner tt``, with the model fitted to schematic block runs) gave
+2.71 dB of peaking with the fault and 1.05 dB without it, against a limit of 1.5 dB.
+
+``cells/div23_tspc.sch`` has the m flip-flop in its top row and the q flip-flop with the two buffer inverters
+in the bottom row, each flip-flop as three stages from left to right. ``cells/div23.sch`` has the q path in
+its top row (the local clock inverter, the AOI21, the master and the slave latch) and the m path below it (the
+NAND2, both latches and the mod_out inverter). All four latches are drawn alike as a pass gate, a clocked
+keeper column and an inverter. Both divider sheets group the estimated wire loads in a row at the bottom.
