@@ -428,36 +428,45 @@ buffer and the previous cell} 4020 755 0 0 0.2 0.2 {}
 T {1u / 0.5u, drives the fdiv
 buffer and the previous cell} 4020 1095 0 0 0.2 0.2 {}
 N 3920 950 4150 950 {lab=mod_out}
-T {wire estimates} -100 1300 0 0 0.3 0.3 {}
 C {lab_pin.sym} -100 1480 0 0 {name=l62 lab=vss}
 N -100 1480 1900 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 20 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1370 0 0 {name=l63 lab=inb}
 N 0 1430 0 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 220 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1370 0 0 {name=l64 lab=q_next}
 N 200 1430 200 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 420 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1370 0 0 {name=l65 lab=q_mx}
 N 400 1430 400 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 620 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1370 0 0 {name=l66 lab=q_my}
 N 600 1430 600 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 820 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1370 0 0 {name=l67 lab=q_sx}
 N 800 1430 800 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 1020 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1370 0 0 {name=l68 lab=m_next}
 N 1000 1430 1000 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 1220 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1370 0 0 {name=l69 lab=m_mx}
 N 1200 1430 1200 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 1420 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 1370 0 0 {name=l70 lab=m_my}
 N 1400 1430 1400 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 1620 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1370 0 0 {name=l71 lab=m_sx}
 N 1600 1430 1600 1480 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 1820 1422 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 1370 0 0 {name=l72 lab=mod_outb}
 N 1800 1430 1800 1480 {lab=vss}

@@ -254,33 +254,41 @@ the second cell} 2120 815 0 0 0.2 0.2 {}
 T {2u / 1u, clocks
 the second cell} 2120 1135 0 0 0.2 0.2 {}
 N 2020 1000 2300 1000 {lab=out}
-T {wire estimates} -100 1480 0 0 0.3 0.3 {}
 C {lab_pin.sym} -100 1700 0 0 {name=l36 lab=vss}
 N -100 1700 1700 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1620 0 0 {name=C8 model=cparasitic C=0.3f spiceprefix=X}
+T {wire estimate} 20 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1590 0 0 {name=l37 lab=q_up2}
 N 0 1650 0 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 1620 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 220 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1590 0 0 {name=l38 lab=q_x}
 N 200 1650 200 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 1620 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 420 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1590 0 0 {name=l39 lab=q_y}
 N 400 1650 400 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1620 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 620 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1590 0 0 {name=l40 lab=q}
 N 600 1650 600 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1620 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 820 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1590 0 0 {name=l41 lab=qb}
 N 800 1650 800 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 1620 0 0 {name=C9 model=cparasitic C=0.3f spiceprefix=X}
+T {wire estimate} 1020 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1590 0 0 {name=l42 lab=m_up2}
 N 1000 1650 1000 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 1620 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 1220 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1590 0 0 {name=l43 lab=m_x}
 N 1200 1650 1200 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 1620 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+T {wire estimate} 1420 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 1590 0 0 {name=l44 lab=m_y}
 N 1400 1650 1400 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 1620 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 1620 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1590 0 0 {name=l45 lab=m}
 N 1600 1650 1600 1700 {lab=vss}
