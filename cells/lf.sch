@@ -336,7 +336,7 @@ C {sg13g2_pr/rppd.sym} 3000 1300 0 1 {name=R1 w=1u l=30.86u model=rppd body=vss 
 N 3000 1270 3000 940 {lab=cp}
 N 3000 1330 3000 1400 {lab=c1}
 T {8 kohm, same width as
-r_ref in the bias cell} 3020 1275 0 0 0.2 0.2 {}
+r_ref in the bias cell} 3035 1275 0 0 0.2 0.2 {}
 N 3000 1400 6100 1400 {lab=c1}
 C {lab_pin.sym} 3000 1400 0 0 {name=l46 lab=c1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1170 0 0 {name=M33 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
