@@ -1,0 +1,190 @@
+import math
+
+import numpy as np
+import pytest
+
+from tenvara import startup
+from tenvara.measure import MeasureError
+
+VDD = 1.2
+LEVEL = VDD / 2
+STEP = 5e-12
+
+
+def wave(pulses, end, edge=40e-12):
+    """Trapezoid pulses, each (rising, falling) at its mid-edge crossings, low elsewhere."""
+    corners_t, corners_v = [0.0], [0.0]
+    for rising, falling in pulses:
+        corners_t += [rising - edge / 2, rising + edge / 2, falling - edge / 2, falling + edge / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    corners_t.append(end)
+    corners_v.append(0.0)
+    time = np.arange(0.0, end, STEP)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def constant(level, end):
+    time = np.arange(0.0, end, STEP)
+    return time, np.full(len(time), level)
+
+
+def clock(first, period, count, end):
+    return wave([(first + k * period, first + k * period + period / 2) for k in range(count)], end)
+
+
+# phase detector
+
+PERIOD = 16e-9
+FIRST = 1.1e-6
+END = FIRST + 4 * PERIOD
+
+
+def detector(lead_up, reset=200e-12, delay=100e-12, cycles=4):
+    """ref, fb, up and dn for a detector whose up input leads by lead_up (negative when fb leads)."""
+    ref_first = FIRST + max(0.0, -lead_up)
+    fb_first = FIRST + max(0.0, lead_up)
+    ref = clock(ref_first, PERIOD, cycles, END)
+    fb = clock(fb_first, PERIOD, cycles, END)
+    last = max(ref_first, fb_first) + delay + reset
+    up = wave([(ref_first + k * PERIOD + delay, last + k * PERIOD) for k in range(cycles)], END)
+    dn = wave([(fb_first + k * PERIOD + delay, last + k * PERIOD) for k in range(cycles)], END)
+    return ref, fb, up, dn
+
+
+def test_pfd_width_difference_and_reset_known_answer():
+    idle, diffs, resets, bad = startup.pfd_cycles(*detector(500e-12), LEVEL, 3)
+    assert bad == 0
+    assert idle == pytest.approx(0.0)
+    assert diffs == pytest.approx(np.full(3, 500e-12), abs=1e-12)
+    assert resets == pytest.approx(np.full(3, 200e-12), abs=1e-12)
+
+
+def test_pfd_sign_follows_the_leading_input():
+    _, ref_ahead, _, _ = startup.pfd_cycles(*detector(300e-12), LEVEL, 3)
+    _, fb_ahead, _, _ = startup.pfd_cycles(*detector(-700e-12), LEVEL, 3)
+    assert ref_ahead[0] == pytest.approx(300e-12, abs=1e-12)
+    assert fb_ahead[0] == pytest.approx(-700e-12, abs=1e-12)
+
+
+def test_pfd_output_stuck_high_is_caught():
+    ref, fb, _, dn = detector(500e-12)
+    stuck = constant(VDD, END)
+    idle, diffs, _, bad = startup.pfd_cycles(ref, fb, stuck, dn, LEVEL, 3)
+    assert idle == pytest.approx(VDD)
+    assert bad == 3
+    assert all(math.isnan(value) for value in diffs)
+
+
+def test_pfd_without_enough_input_edges_fails():
+    ref, fb, up, dn = detector(500e-12, cycles=2)
+    with pytest.raises(MeasureError, match="edges"):
+        startup.pfd_cycles(ref, fb, up, dn, LEVEL, 3)
+
+
+# dividers
+
+def divided(n, first_out_cycle, period=1e-9, outputs=6):
+    end = FIRST + (first_out_cycle + outputs * n + 2) * period
+    clock_wave = clock(FIRST, period, first_out_cycle + outputs * n + 1, end)
+    start = FIRST + first_out_cycle * period + 150e-12
+    out = wave([(start + k * n * period, start + k * n * period + 2 * period) for k in range(outputs)], end)
+    return clock_wave, out
+
+
+@pytest.mark.parametrize("n", [8, 16])
+def test_divider_counts_known_answer(n):
+    first, counts = startup.divider_counts(*divided(n, 3), LEVEL, 5)
+    assert first == 4
+    assert list(counts) == [n] * 5
+
+
+def test_divider_extra_cycle_shows_in_its_period():
+    clock_wave, _ = divided(8, 3)
+    starts = [FIRST + 3.15e-9 + offset * 1e-9 for offset in (0, 8, 17, 25, 33, 41)]
+    out = wave([(start, start + 2e-9) for start in starts], clock_wave[0][-1])
+    _, counts = startup.divider_counts(clock_wave, out, LEVEL, 5)
+    assert list(counts) == [8, 9, 8, 8, 8]
+
+
+def test_divider_output_stuck_fails():
+    clock_wave, _ = divided(8, 3)
+    with pytest.raises(MeasureError, match="output edges"):
+        startup.divider_counts(clock_wave, constant(0.0, clock_wave[0][-1]), LEVEL, 5)
+
+
+def halved(first, period, cycles, delay=150e-12, every=1):
+    """An output that changes delay after every input edge, or after every every-th."""
+    end = first + (cycles + 1) * period
+    clock_wave = clock(first, period, cycles + 1, end)
+    changes = [first + k * period + delay for k in range(0, cycles, every)]
+    return clock_wave, wave(list(zip(changes[0::2], changes[1::2])), end)
+
+
+def test_div2_toggles_known_answer():
+    per_cycle, delay = startup.toggles(*halved(FIRST, 1e-9, 17), LEVEL, 16)
+    assert list(per_cycle) == [1] * 16
+    assert delay == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_div2_at_a_quarter_misses_half_the_cycles():
+    per_cycle, _ = startup.toggles(*halved(FIRST, 1e-9, 17, every=2), LEVEL, 16)
+    assert int(np.sum(per_cycle != 1)) == 8
+
+
+def test_div2_output_that_never_changes_fails():
+    clock_wave, _ = halved(FIRST, 1e-9, 17)
+    with pytest.raises(MeasureError, match="never changes"):
+        startup.toggles(clock_wave, constant(0.0, clock_wave[0][-1]), LEVEL, 16)
+
+
+# monitor
+
+def test_monitor_reads_and_state_before_the_first_clock():
+    end = FIRST + 4 * PERIOD
+    clk = clock(FIRST, PERIOD, 4, end)
+    flag = wave([(0.5e-6, FIRST + 3e-9), (FIRST + PERIOD + 3e-9, FIRST + 2 * PERIOD + 3e-9)], end)
+    read, before = startup.reads(clk, flag, LEVEL, 3, 12e-9)
+    assert list(read) == [0, 1, 0]
+    assert before == 1
+
+
+def test_monitor_read_past_the_run_fails():
+    end = FIRST + 2 * PERIOD + 5e-9
+    clk = clock(FIRST, PERIOD, 3, end)
+    with pytest.raises(MeasureError, match="ends before"):
+        startup.reads(clk, constant(0.0, end), LEVEL, 3, 12e-9)
+
+
+# judging
+
+LIMITS = {"low": (1.0, 2.0), "high": (None, 5.0)}
+
+
+def test_judge_meets_and_misses_both_ways():
+    verdicts = {name: verdict for name, _, verdict in startup.judge({"low": 1.5, "high": 4.0}, LIMITS)}
+    assert verdicts == {"low": "met", "high": "met"}
+    verdicts = {name: verdict for name, _, verdict in startup.judge({"low": 2.5, "high": 6.0}, LIMITS)}
+    assert verdicts == {"low": "miss", "high": "miss"}
+    verdicts = {name: verdict for name, _, verdict in startup.judge({"low": 0.5, "high": -6.0}, LIMITS)}
+    assert verdicts == {"low": "miss", "high": "met"}
+
+
+def test_judge_missing_or_garbled_figure_is_a_miss():
+    verdicts = {name: verdict for name, _, verdict in startup.judge({"low": "x", "high": math.nan}, LIMITS)}
+    assert verdicts == {"low": "not a number", "high": "not a number"}
+    verdicts = {name: verdict for name, _, verdict in startup.judge({}, LIMITS)}
+    assert verdicts == {"low": "missing", "high": "missing"}
+
+
+def test_every_limited_deck_has_its_figures():
+    assert set(startup.LIMITS) == set(startup.DECKS) == set(startup.FIGURES) == set(startup.COLUMNS)
+
+
+def test_wave_file_with_the_wrong_columns_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    time = np.linspace(0.0, 1e-9, 5)
+    np.savetxt(path, np.column_stack([time, time, time, time]))
+    with pytest.raises(MeasureError, match="expected for div2"):
+        startup.load(path, "div2")
+    with pytest.raises(MeasureError, match="no such file"):
+        startup.load(tmp_path / "none.txt", "div2")
