@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -23,6 +23,12 @@ build/netlist/%.spice: cells/%.sch
 SHORT_BENCHES := $(filter-out benches/pwcl_step.sp,$(wildcard benches/*.sp))
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
+
+# the blocks with state started from a supply ramp, one run at a time
+STARTUP_CORNERS := tt,slow,fast
+startup: netlist
+	@mkdir -p build/startup
+	python3 -m tenvara.startup --corner $(STARTUP_CORNERS) --record build/startup/figures.csv
 
 # each block's shortest testbench at the crossings of the ranges; figures, failures too, go to doc/sweep
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs

@@ -208,6 +208,10 @@ def judge(figures, limits):
     return rows
 
 
+def shown(value):
+    return f"{value:.6g}" if isinstance(value, (int, float)) else str(value)
+
+
 def load(path, deck):
     time, vectors = measure.read_wrdata(path)
     if len(vectors) != len(COLUMNS[deck]):
@@ -250,11 +254,11 @@ def main(argv=None):
             misses = [name for name, _, verdict in verdicts if verdict != "met"]
             print(f"{deck} at {corner}: {'missed' if misses else 'met'}")
             for name, value, verdict in verdicts:
-                print(f"  {name} = {value}  {verdict}")
+                print(f"  {name} = {shown(value)}  {verdict}")
                 rows.append((deck, corner, name, value, verdict))
             for name, value in figures.items():
                 if name not in judged:
-                    print(f"  {name} = {value}")
+                    print(f"  {name} = {shown(value)}")
                     rows.append((deck, corner, name, value, "reported"))
             if misses:
                 failed.append(f"{deck} at {corner}")
