@@ -188,3 +188,26 @@ def test_wave_file_with_the_wrong_columns_fails(tmp_path):
         startup.load(path, "div2")
     with pytest.raises(MeasureError, match="no such file"):
         startup.load(tmp_path / "none.txt", "div2")
+
+
+# runner
+
+def test_runner_fails_on_a_run_that_fails_or_a_miss(monkeypatch, tmp_path):
+    def crashed(deck, corner, out):
+        raise startup.spice.SimulationError("ngspice failed")
+
+    def missed(deck, corner, out):
+        return {"missed_toggles": 1, "first_delay_ps": 100.0}
+
+    def met(deck, corner, out):
+        return {"missed_toggles": 0, "first_delay_ps": 100.0}
+
+    arguments = ["--corner", "tt", "--out", str(tmp_path), "div2"]
+    for runner, code in ((crashed, 1), (missed, 1), (met, 0)):
+        monkeypatch.setattr(startup, "run_deck", runner)
+        assert startup.main(arguments) == code
+
+
+def test_runner_refuses_an_unknown_deck():
+    with pytest.raises(SystemExit):
+        startup.main(["nodeck"])
