@@ -90,6 +90,42 @@ set node by about 4 ps. At small offsets both sides switch together and the dela
 pulse is also up to 21 ps shorter once one set node is already low. Both effects only matter during
 acquisition.
 
+Start-up
+--------
+
+``benches/startup/pfd.sp`` starts four detectors from a supply ramp. The supply rises from 0 to VDD in
+1 us through 5 ohm, and the transient starts with every node at 0 V (``uic``), so no operating point is
+solved and no node is preset. Each detector has the kit inverters of its own testbench on its inputs and
+the pump switch loads on its outputs, all on the ramped supply. In two detectors ``ref`` and ``fb`` stay
+low through the ramp. In the other two they come up high with the supply and fall half a period before
+the first edge. The first edges arrive at 1.5 us, 0.5 us after the ramp, with ``ref`` 1 ns ahead of
+``fb`` in one detector of each pair and 1 ns behind in the other, and three cycles are judged.
+
+``python3 -m tenvara.startup`` measures the waveforms and judges them. Between the ramp and the first
+edge, ``up`` and ``dn`` must both stay below 100 mV. In each cycle each output must give exactly one
+pulse, up minus dn width must be within 50 ps of the lead, and the first reset must last 100 to 400 ps.
+The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
+``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic. Where a cell holds two values, the
+first is with the inputs low through the ramp and the second with them high. The largest error is over
+the three cycles of all four detectors.
+
+========================================  ===============  ===============  ===============  ===============  ===============
+Figure                                    tt               slow             fast             sf               fs
+========================================  ===============  ===============  ===============  ===============  ===============
+up, dn peak before the first edge (mV)    4.3 / 2.6        0.8 / 1.8        14.4 / 3.1       4.2 / 2.4        3.5 / 2.8
+up minus dn, first cycle, ref ahead (ps)  994.4 / 997.5    994.6 / 995.8    998.6 / 995.5    998.2 / 995.7    996.7 / 996.8
+up minus dn, first cycle, fb ahead (ps)   -994.4 / -997.5  -994.6 / -995.8  -998.6 / -995.5  -998.2 / -995.7  -996.7 / -996.8
+largest error against the lead (ps)       6.2              6.1              7.0              4.6              5.4
+first reset (ps)                          169.1 / 179.3    237.2 / 239.4    130.8 / 145.1    173.0 / 180.7    164.8 / 179.4
+cycles without one pulse per output       0                0                0                0                0
+========================================  ===============  ===============  ===============  ===============  ===============
+
+The detector comes up with both outputs low and its set nodes clear at every corner, fs included, with
+the inputs low or high through the ramp. In up minus dn the first cycle differs from the next two by at
+most 5.6 ps (fast). Its reset is up to 17 ps shorter than theirs with the inputs low through the ramp
+(fast, 130.8 against 147.6 ps), and within 5 ps of theirs with the inputs high. The design notes record
+the same kind of shorter first reset after an operating point.
+
 Design notes
 ------------
 
