@@ -117,6 +117,33 @@ Outside the benches, the same circuit was run at N = 8, 15, 16 and 31 with highe
 find the margin. It counted right at 1.6 GHz slow, 1.9 GHz tt and 2.4 GHz fast. At 1.9 GHz slow it
 failed at N = 15 and 31, both with n0 set, where the first cell swallows a cycle.
 
+Start-up
+--------
+
+``benches/startup/div.sp`` starts two dividers, one at N = 8 and one at N = 16, from a supply ramp. The
+supply rises from 0 to VDD in 1 us through 5 ohm, and the transient starts with every node at 0 V
+(``uic``), so no operating point is solved. The program pins are driven by kit inverters on the ramped
+supply. Each divider has its own copy of the count bench's input buffer and output load, and the 1 GHz
+input with 40 ps edges starts at 1.2 us, 0.2 us after the ramp.
+
+``python3 -m tenvara.startup`` counts the input cycles from the first input edge to the first rising
+``out`` edge and in each of the five output periods after it. Every one of the five periods must hold
+exactly N input cycles, and the first ``out`` edge must come within N + 4 input cycles. The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
+``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
+Where a cell holds two values, the first is at N = 8 and the second at N = 16.
+
+====================================  ===========  ===========  ===========  ===========  ===========
+Figure                                tt           slow         fast         sf           fs
+====================================  ===========  ===========  ===========  ===========  ===========
+input cycles to the first fdiv edge   4 / 4        4 / 4        8 / 16       8 / 16       4 / 4
+first whole period (input cycles)     8 / 16       8 / 16       8 / 16       8 / 16       8 / 16
+largest count error, five periods     0            0            0            0            0
+====================================  ===========  ===========  ===========  ===========  ===========
+
+Both dividers count N from their first output period at every corner. The state that the ramp leaves
+only sets when the first ``out`` edge comes, which is after 4 input cycles at tt, slow and fs, and after
+N cycles at fast and sf.
+
 Design notes
 ------------
 

@@ -58,6 +58,30 @@ fs       129.7         128.9         0.8        49.96      div2       schematic
 
 The limit is 10 ps of skew at every corner.
 
+Start-up
+--------
+
+``benches/startup/div2.sp`` starts the load divider from a supply ramp. The supply rises from 0 to VDD in
+1 us through 5 ohm, and the transient starts with every node at 0 V (``uic``), so no operating point is
+solved. clk_out is made as in ``benches/div2.sp`` (ring-like source, the chain, 2 pF) on the ramped
+supply, and ref50 drives the cp2 sense inverter. The 1 GHz source starts at 1.2 us, 0.2 us after the
+ramp.
+
+``python3 -m tenvara.startup`` counts the ref50 changes in each of the first 16 clk_out cycles. Each
+cycle must hold exactly one, so that ref50 runs at half the input from the first edge, and the first
+change must follow the first clk_out rising edge within 500 ps. The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
+``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
+
+========================================  ======  ======  ======  ======  ======
+Figure                                    tt      slow    fast    sf      fs
+========================================  ======  ======  ======  ======  ======
+clk_out cycles without one ref50 change   0       0       0       0       0
+first clk_out edge to first change (ps)   138.2   202.3   102.2   140.4   137.3
+========================================  ======  ======  ======  ======  ======
+
+The first delay is 8 to 16 ps longer than the settled clock-to-output delays in the table above (tt,
+slow and fast), and ref50 changes on every clk_out edge from the first.
+
 Failures
 --------
 
