@@ -121,17 +121,16 @@ Start-up
 --------
 
 ``benches/startup/div.sp`` starts two dividers, one at N = 8 and one at N = 16, from a supply ramp. The
-supply rises from 0 to VDD in 1 us through 5 ohm, and the transient starts with every node at 0 V
-(``uic``), so no operating point is solved. The program pins are driven by kit inverters on the ramped
-supply. Each divider has its own copy of the count bench's input buffer and output load, and the 1 GHz
-input with 40 ps edges starts at 1.2 us, 0.2 us after the ramp.
+supply rises from 0 to VDD in 1 us through 5 ohm, and the transient starts with every node at 0 V (``uic``),
+so no operating point is solved. The program pins are driven by kit inverters on the ramped supply. Each
+divider has its own copy of the count bench's input buffer and output load, and the 1 GHz input with 40 ps
+edges starts at 1.2 us, 0.2 us after the ramp.
 
-``python3 -m tenvara.startup`` counts the input cycles from the first input edge to the first rising
-``out`` edge and in each of the five output periods after it. Every one of the five periods must hold
-exactly N input cycles, and the first ``out`` edge must come within N + 4 input cycles. The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
-``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
-Where a cell holds two values, the first is at N = 8 and the second at N = 16.
-
+``python3 -m tenvara.startup`` counts the input cycles from the first input edge to the first rising ``out``
+edge and in each of the five output periods after it. Every one of the five periods must hold exactly N
+input cycles, and the first ``out`` edge must come within N + 4 input cycles. The tt, slow and fast figures
+come from ``make startup``, and the sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs
+are on the schematic. Where a cell holds two values, the first is at N = 8 and the second at N = 16.
 ====================================  ===========  ===========  ===========  ===========  ===========
 Figure                                tt           slow         fast         sf           fs
 ====================================  ===========  ===========  ===========  ===========  ===========

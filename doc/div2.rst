@@ -61,17 +61,16 @@ The limit is 10 ps of skew at every corner.
 Start-up
 --------
 
-``benches/startup/div2.sp`` starts the load divider from a supply ramp. The supply rises from 0 to VDD in
-1 us through 5 ohm, and the transient starts with every node at 0 V (``uic``), so no operating point is
-solved. clk_out is made as in ``benches/div2.sp`` (ring-like source, the chain, 2 pF) on the ramped
-supply, and ref50 drives the cp2 sense inverter. The 1 GHz source starts at 1.2 us, 0.2 us after the
-ramp.
+``benches/startup/div2.sp`` starts the load divider from a supply ramp. The supply rises from 0 to VDD in 1
+us through 5 ohm, and the transient starts with every node at 0 V (``uic``), so no operating point is
+solved. clk_out is made as in ``benches/div2.sp`` (ring-like source, the chain, 2 pF) on the ramped supply,
+and ref50 drives the cp2 sense inverter. The 1 GHz source starts at 1.2 us, 0.2 us after the ramp.
 
-``python3 -m tenvara.startup`` counts the ref50 changes in each of the first 16 clk_out cycles. Each
-cycle must hold exactly one, so that ref50 runs at half the input from the first edge, and the first
-change must follow the first clk_out rising edge within 500 ps. The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
-``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
-
+``python3 -m tenvara.startup`` counts the ref50 changes in each of the first 16 clk_out cycles. Each cycle
+must hold exactly one, so that ref50 runs at half the input from the first edge, and the first change must
+follow the first clk_out rising edge within 500 ps. The tt, slow and fast figures come from ``make
+startup``, and the sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the
+schematic.
 ========================================  ======  ======  ======  ======  ======
 Figure                                    tt      slow    fast    sf      fs
 ========================================  ======  ======  ======  ======  ======

@@ -92,17 +92,16 @@ The thresholds scale with the supply because the ladder does (19 mV at 1.14 V, 2
 Start-up
 --------
 
-``benches/startup/mon.sp`` starts three monitors from a supply ramp. The supply rises from 0 to VDD in
-1 us through 5 ohm, and the transient starts with every node at 0 V (``uic``), so no operating point is
-solved. The sources behind the 100 kohm rppd and 2 pF inputs rise with the supply to 0.6 V plus and minus
-half of v1 - v2, which is 0, +40 mV or -40 mV. Each monitor has its own clock driver and logic loads as in
+``benches/startup/mon.sp`` starts three monitors from a supply ramp. The supply rises from 0 to VDD in 1 us
+through 5 ohm, and the transient starts with every node at 0 V (``uic``), so no operating point is solved.
+The sources behind the 100 kohm rppd and 2 pF inputs rise with the supply to 0.6 V plus and minus half of v1
+- v2, which is 0, +40 mV or -40 mV. Each monitor has its own clock driver and logic loads as in
 ``benches/mon.sp``, and the 62.5 MHz clock starts at 2 us, when the inputs have settled.
 
-``python3 -m tenvara.startup`` reads ``hi`` and ``lo`` 12 ns after each of the first three clock edges.
-At 0 both must be low, at +40 mV only ``hi`` may be high and at -40 mV only ``lo``, and v1 - v2 at the
-first clock must be within 5 mV of its target. The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
-``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
-
+``python3 -m tenvara.startup`` reads ``hi`` and ``lo`` 12 ns after each of the first three clock edges. At 0
+both must be low, at +40 mV only ``hi`` may be high and at -40 mV only ``lo``, and v1 - v2 at the first
+clock must be within 5 mV of its target. The tt, slow and fast figures come from ``make startup``, and the
+sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
 ======================================  ======  ======  ======  ======  ======
 Figure                                  tt      slow    fast    sf      fs
 ======================================  ======  ======  ======  ======  ======
@@ -111,11 +110,11 @@ wrong reads, three clocks, three cases  0       0       0       0       0
 hi and lo before the first clock        high    high    high    high    high
 ======================================  ======  ======  ======  ======  ======
 
-The v1 - v2 row is for the +40 mV case, and the -40 mV case is its mirror image. The flags read right
-from the first clock at every corner. Before it, both ``hi`` and ``lo`` are high in all three cases at
-every corner: each SR latch comes up set while the StrongARM latch is held in reset and cannot clear it.
-tenvara_ctrl counts a cycle as clean only with ``pwcl_en`` set and both flags low, so this state cannot
-pass for a settled PWCL.
+The v1 - v2 row is for the +40 mV case, and the -40 mV case is its mirror image. The flags read right from
+the first clock at every corner. Before it, both ``hi`` and ``lo`` are high in all three cases at every
+corner. Each SR latch comes up set, and nothing clears it while the StrongARM latch is held in reset.
+tenvara_ctrl counts a cycle as clean only with ``pwcl_en`` set and both flags low, so this state cannot pass
+for a settled PWCL.
 
 Design notes
 ------------
