@@ -1,4 +1,4 @@
-"""Start-up runs of the blocks with state: each deck ramps the supply from 0 V and the first edges after it are judged."""
+"""Start-up runs of the blocks with state, each from a supply ramp, judged on the first edges after it."""
 
 import argparse
 import csv
@@ -17,7 +17,7 @@ RAMP_END = 1e-6
 # case, deck suffix, sign of up minus dn
 PFD_CASES = (("ref_lead", "a", 1), ("fb_lead", "b", -1), ("ref_lead_high", "c", 1), ("fb_lead_high", "d", -1))
 
-# figure: (lowest, highest); None leaves that side open
+# lowest and highest value of each figure, None for an open side
 LIMITS = {
     "pfd": {
         **{f"{case}_idle_mv": (None, 100.0) for case, _, _ in PFD_CASES},

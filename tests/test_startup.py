@@ -40,14 +40,19 @@ END = FIRST + 4 * PERIOD
 
 
 def detector(lead_up, reset=200e-12, delay=100e-12, cycles=4):
-    """ref, fb, up and dn for a detector whose up input leads by lead_up (negative when fb leads)."""
-    ref_first = FIRST + max(0.0, -lead_up)
-    fb_first = FIRST + max(0.0, lead_up)
-    ref = clock(ref_first, PERIOD, cycles, END)
-    fb = clock(fb_first, PERIOD, cycles, END)
-    last = max(ref_first, fb_first) + delay + reset
-    up = wave([(ref_first + k * PERIOD + delay, last + k * PERIOD) for k in range(cycles)], END)
-    dn = wave([(fb_first + k * PERIOD + delay, last + k * PERIOD) for k in range(cycles)], END)
+    """ref, fb, up and dn for a detector whose up input leads by lead_up (negative when fb leads).
+
+    lead_up may also be a list with one lead for each cycle.
+    """
+    leads = np.broadcast_to(np.asarray(lead_up, dtype=float), (cycles,))
+    starts = FIRST + np.arange(cycles) * PERIOD
+    ref_edges = starts + np.maximum(0.0, -leads)
+    fb_edges = starts + np.maximum(0.0, leads)
+    ref = wave([(edge, edge + PERIOD / 2) for edge in ref_edges], END)
+    fb = wave([(edge, edge + PERIOD / 2) for edge in fb_edges], END)
+    last = np.maximum(ref_edges, fb_edges) + delay + reset
+    up = wave(list(zip(ref_edges + delay, last)), END)
+    dn = wave(list(zip(fb_edges + delay, last)), END)
     return ref, fb, up, dn
 
 
@@ -81,6 +86,35 @@ def test_pfd_without_enough_input_edges_fails():
         startup.pfd_cycles(ref, fb, up, dn, LEVEL, 3)
 
 
+def detector_waves(leads):
+    waves = {}
+    for suffix, lead in zip("abcd", leads):
+        for name, signal in zip(("ref", "fb", "up", "dn"), detector(lead)):
+            waves[f"{name}_{suffix}"] = signal
+    return waves
+
+
+def test_pfd_figures_take_the_worst_cycle_in_either_order():
+    late_error = [1e-9, 1e-9, 1.03e-9, 1e-9]
+    early_error = [-0.96e-9, -1e-9, -1e-9, -1e-9]
+    figures = startup.pfd_figures(detector_waves([late_error, early_error, 1e-9, -1e-9]), LEVEL)
+    assert figures["ref_lead_diff_error_ps"] == pytest.approx(30.0, abs=1.0)
+    assert figures["fb_lead_diff_error_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["ref_lead_high_diff_error_ps"] == pytest.approx(0.0, abs=1.0)
+    assert figures["fb_lead_high_diff_first_ps"] == pytest.approx(-1000.0, abs=1.0)
+    assert figures["fb_lead_diff_first_ps"] == pytest.approx(-960.0, abs=1.0)
+    verdicts = {name: verdict for name, _, verdict in startup.judge(figures, startup.LIMITS["pfd"])}
+    assert {name for name, verdict in verdicts.items() if verdict != "met"} == set()
+
+
+def test_pfd_figures_with_the_sign_swapped_miss():
+    figures = startup.pfd_figures(detector_waves([-1e-9, 1e-9, 1e-9, -1e-9]), LEVEL)
+    verdicts = {name: verdict for name, _, verdict in startup.judge(figures, startup.LIMITS["pfd"])}
+    assert verdicts["ref_lead_diff_first_ps"] == verdicts["fb_lead_diff_first_ps"] == "miss"
+    assert verdicts["ref_lead_diff_error_ps"] == verdicts["fb_lead_diff_error_ps"] == "miss"
+    assert verdicts["ref_lead_high_diff_first_ps"] == "met"
+
+
 # dividers
 
 def divided(n, first_out_cycle, period=1e-9, outputs=6):
@@ -104,6 +138,28 @@ def test_divider_extra_cycle_shows_in_its_period():
     out = wave([(start, start + 2e-9) for start in starts], clock_wave[0][-1])
     _, counts = startup.divider_counts(clock_wave, out, LEVEL, 5)
     assert list(counts) == [8, 9, 8, 8, 8]
+
+
+def counted(n, extra_at):
+    """Clock and output of a divider by n whose period extra_at holds one cycle more (or less, if negative)."""
+    clock_wave, _ = divided(n, 3)
+    sizes = [n] * 6
+    sizes[abs(extra_at)] += 1 if extra_at > 0 else -1
+    starts = FIRST + 3.15e-9 + np.concatenate([[0.0], np.cumsum(sizes[:-1])]) * 1e-9
+    return clock_wave, wave([(start, start + 2e-9) for start in starts], clock_wave[0][-1])
+
+
+def test_div_figures_take_the_worst_period_in_either_order():
+    waves = {}
+    for n, extra_at in ((8, 1), (16, -3)):
+        waves[f"in_{n}"], waves[f"out_{n}"] = counted(n, extra_at)
+    figures = startup.div_figures(waves, LEVEL)
+    assert figures["n8_count_error"] == 1 and figures["n8_first_count"] == 8
+    assert figures["n16_count_error"] == 1 and figures["n16_first_count"] == 16
+    for n, extra_at in ((8, -4), (16, 2)):
+        waves[f"in_{n}"], waves[f"out_{n}"] = counted(n, extra_at)
+    figures = startup.div_figures(waves, LEVEL)
+    assert figures["n8_count_error"] == 1 and figures["n16_count_error"] == 1
 
 
 def test_divider_output_stuck_fails():
