@@ -33,7 +33,11 @@ the output buffer on the right. Below them are the five band bit inverters and o
 switches for each ring node, drawn alike. Each wire load hangs from its own node. The schematic netlist of the
 redrawn sheet was compared device by device, with ``python3 tools/netlist_compare``, against the netlist of the
 sheet that ``ring.py`` wrote at commit ca16f8f. All 103 devices and the port order matched, with no
-differences. The band-order fault (``tests/faults/ring_band_order.patch``) now patches this sheet.
+differences. The band-order fault (``tests/faults/ring_band_order.patch``) now patches this sheet, and the
+band_overlap row still catches it. In the fault copy of ``signoff run signoff/tenvara.toml --only faults``
+(schematic), the ring testbench gave overlap_min_pct of -145.7 % at fast. At the other four corners some high
+codes ran far slower than the testbench's run length allows, so it could not measure them, which fails the
+row. Without the patch, ``signoff sim signoff/tenvara.toml ring`` gave 75.6 % at tt and 83.1 % at fast.
 
 ``cells/chain.sch`` draws the five inverters of the buffer chain as columns with a taper of 4 and the four
 wire loads on their nodes. Compared in the same way with the netlist of the sheet that ``text_sheet.py`` wrote
