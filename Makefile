@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset duty-trace budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -50,6 +50,10 @@ model: netlist
 # settled states of the duty testbench for the sign-off run, after any change to the PWCL's cells
 pwcl-preset: netlist
 	python3 -m tenvara.duty preset --jobs $(JOBS) --out build/duty/preset
+
+# duty at the load in runs from the duty testbench towards the whole loop, tt, 1000 MHz; not in the sign-off run
+duty-trace: netlist
+	python3 -m tenvara.duty_trace --out build/duty_trace
 
 # codes calibrated at one end of temperature and supply and run at the other, both ways, tt
 model-drift: netlist

@@ -82,7 +82,10 @@ def ic_lines(nodes):
     return lines
 
 
-def end_state(names, data):
+PWCL_NODES = ("v1", "v2", "xcore.xamp.z", "xcore.xamp.vc")
+
+
+def end_state(names, data, sources=SOURCES, required=PWCL_NODES):
     """Every circuit node at the last multiple of REPEAT_S in the record, where the sources stand as at t = 0."""
     time = data[:, 0]
     snap = REPEAT_S * math.floor(time[-1] / REPEAT_S * (1 + 1e-12))
@@ -94,11 +97,11 @@ def end_state(names, data):
         if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
             continue
         node = name[2:-1]
-        if node in SOURCES or node.startswith("n."):
+        if node in sources or node.startswith("n."):
             continue
         nodes[node] = float(np.interp(snap, time, data[:, column]))
-    if not {"v1", "v2", "xcore.xamp.z", "xcore.xamp.vc"} <= set(nodes):
-        raise measure.MeasureError("the record lacks the PWCL's own nodes v1, v2, z and vc")
+    if not set(required) <= set(nodes):
+        raise measure.MeasureError(f"the record lacks the PWCL's own nodes {', '.join(sorted(set(required) - set(nodes)))}")
     return nodes
 
 
