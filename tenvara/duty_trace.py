@@ -23,10 +23,11 @@ RING_DUTY_PCT = 46.31
 DECKS = {
     "bench": spice.ROOT / "benches/pwcl_duty.sp",
     "ring": spice.ROOT / "benches/duty_trace/ring.sp",
+    "ref50": spice.ROOT / "benches/duty_trace/ref50.sp",
     "loads": spice.ROOT / "benches/duty_trace/loads.sp",
     "top": spice.ROOT / "benches/duty_trace/top.sp",
 }
-RUNS = ("bench", "ring", "loads", "top", "whole")
+RUNS = ("bench", "ring", "ref50", "loads", "top", "whole")
 CELLS = ["pwcl_stage", "pwcl_pump", "pwcl_amp", "pwcl_ref", "chain", "div2", "mon", "bias", "ring", "div23_tspc",
          "div23", "pfd", "cp", "lf"]
 
@@ -200,18 +201,22 @@ def show(label, found):
 TRACE = ["clk_out", "xtop.ck_vco", "xtop.ref50", "xtop.v1", "xtop.v2", "xtop.xpwcl.xamp.z", "xtop.xpwcl.xamp.vc"]
 
 
-def whole(folder, stop):
-    """The loop testbench's whole run, with the PWCL's input, reference and integrator written as well."""
+def whole(folder, stop, again=False):
+    """The loop testbench's whole run, with the PWCL's input, reference and integrator written as well.
+
+    With again, the figures are taken once more from the files of an earlier run in the same folder."""
     setup = loop.Setup(CORNER, folder)
-    values = loop.preset(setup, N)
-    show("whole presets", {"band": values["band"], "code": values["code"], "vctrl": values["vctrl"],
-                           "ring_duty_pct": 100 * values["duty"]})
-    delay, _ = loop.reference_delay(setup, "whole", values, loop.PHASE_ERROR)
-    deck = loop.loop_deck(setup, "whole", values, delay=delay, stop=stop)
-    if "\n.endc" not in deck:
-        raise measure.MeasureError("the loop deck has no .endc line")
-    deck = deck.replace("\n.endc", "\nwrdata trace.txt " + " ".join(f"v({node})" for node in TRACE) + "\n.endc", 1)
-    setup.run("whole", deck)
+    values = {"n": N}
+    if not again:
+        values = loop.preset(setup, N)
+        show("whole presets", {"band": values["band"], "code": values["code"], "vctrl": values["vctrl"],
+                               "ring_duty_pct": 100 * values["duty"]})
+        delay, _ = loop.reference_delay(setup, "whole", values, loop.PHASE_ERROR)
+        deck = loop.loop_deck(setup, "whole", values, delay=delay, stop=stop)
+        if "\n.endc" not in deck:
+            raise measure.MeasureError("the loop deck has no .endc line")
+        deck = deck.replace("\n.endc", "\nwrdata trace.txt " + " ".join(f"v({node})" for node in TRACE) + "\n.endc", 1)
+        setup.run("whole", deck)
 
     verdict = loop.judge(setup, "whole", values, with_duty=True)
     time, vectors = measure.read_wrdata(setup.folder / "whole" / "trace.txt")
@@ -223,6 +228,7 @@ def whole(folder, stop):
         return time, table[node]
 
     found = figures(signal, "whole", setup.vdd)
+    found["max_step_ps"] = 1e12 * float(np.max(np.diff(time)))
     found["loop_duty_pct"] = 100 * verdict["duty"]
     found["phase_error_ps"] = 1e12 * verdict["mean_offset"]
     found["locked"] = int(verdict["locked"])
@@ -245,6 +251,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(spice.ROOT / "build/duty_trace"))
     parser.add_argument("--stop", type=float, default=3.2e-6, help="simulated time of the whole loop, s")
     parser.add_argument("--seed-from", help="state.json whose PWCL and ring nodes start the first run")
+    parser.add_argument("--again", action="store_true", help="take the whole loop's figures from an earlier run")
     args = parser.parse_args(argv)
     out = Path(args.out)
     entry = spice.corner(CORNER)
@@ -256,7 +263,7 @@ def main(argv=None):
         cells = spice.netlists(CELLS)
         for run in args.runs:
             if run == "whole":
-                whole(out / "whole", args.stop)
+                whole(out / "whole", args.stop, args.again)
                 continue
             start = duty.preset_for(duty.read_presets(), duty.Case(CORNER, FCLK_MHZ, 40)) if run == "bench" else seed
             found, end, settled = settle(run, carried(start, run, vdd) if start and run != "bench" else start,
