@@ -323,6 +323,76 @@ slow     500    59.69     50.91    0.29       pwcl      schematic
 sf       1000   59.48     50.49    0.04       pwcl      schematic
 ======== ====== ========= ======== ========== ========= ==========
 
+Duty in the whole loop
+~~~~~~~~~~~~~~~~~~~~~~
+
+The whole transistor loop at tt settles at 49.38 % at the load (see the loop chapter), while the duty
+testbench gives 50.25 % with the ring's own duty of 46.3 % at its input, and 50.08 % at 40 %. A chain of runs
+at tt and 1000 MHz goes from the one to the other one change at a time (``make duty-trace``, which runs
+``python3 -m tenvara.duty_trace``). Every run starts from the state at the end of the run before it and then
+runs on from its own end state in runs of 0.4 us, as the sign-off bench does, until z moves less than 0.05 mV
+in one run. Only that last run is read. The decks are in ``benches/duty_trace``, so neither ``make bench`` nor
+the sign-off run picks them up.
+
+======== ==========================================================================================
+Run      Testbench and what it changes
+======== ==========================================================================================
+bench    ``benches/pwcl_duty.sp`` with 46.31 % input, started from the stored state of 40 % input
+ring     ``ring.sp``: the transistor ring in band 28, its vctrl held at 0.5894 V through 1 kohm,
+         drives the PWCL in place of the source and its buffer, and takes i_ring from the bias cell
+ref50    ``ref50.sp``: as ring, with the top's 10 fF wire on ref50
+loads    ``loads.sp``: as ring, with every wire load that the top puts on the PWCL's nodes (30 fF on
+         ck_vco, 10 fF on the control stage output and on ref50, 5 fF on v1 and v2) and the feedback
+         divider at N = 16 on ck_vco
+top      ``top.sp``: ``tenvara_analog`` itself with the pump disabled and the filter started at
+         0.5894 V, so the bias cell is shared with the pump and the ring, and the reference comes through
+         the loop testbench's driver
+whole    the loop testbench's whole run (3.2 us, locked), which also writes ck_vco, ref50 and z
+======== ==========================================================================================
+
+The ref50 skew is the delay of ref50's fall after the clock edge that starts it, less the delay of its rise,
+so the high time of ref50 is the load period it spans plus the skew. Alternation is the period spanned by the
+high half of ref50 less the one spanned by the low half, also in ps. Runs counts the runs from the start
+state, and z step is the change of z in the last of them. The whole loop's z step is the change of z over its
+last 0.4 us, each end averaged over 16 ns. With vctrl held, the ring runs at 998.9 to 999.0 MHz, because the
+loop testbench finds that vctrl with other loads on ck_vco, while the whole loop is locked at 1000.0 MHz.
+Every figure is from the schematic.
+
+======== ========= ======= ========= ========== ============ ======== ===== =========== ==========
+Run      Input (%) MHz     ref50 (%) Skew (ps)  Alternation  Load (%) Runs  z step (mV) Source
+======== ========= ======= ========= ========== ============ ======== ===== =========== ==========
+bench    46.34     1000.0  50.11     +2.0       +0.2         50.25    7     +0.003      schematic
+ring     46.17     998.9   50.09     +1.9       0.0          50.15    2     +0.036      schematic
+ref50    46.18     998.9   49.48     -10.4      +0.1         49.38    4     +0.035      schematic
+loads    46.09     999.0   49.49     -10.4      +0.5         49.38    5     +0.023      schematic
+top      46.10     999.0   49.47     -10.4      -0.4         49.35    3     -0.019      schematic
+whole    46.09     1000.0  49.48     -10.5      +0.4         49.39    --    -0.010      schematic
+======== ========= ======= ========= ========== ============ ======== ===== =========== ==========
+
+The gap opens in one step, when the top's 10 fF wire is put on ref50. div2's output inverter (0.5 and 0.7 um)
+drives that wire, and its PMOS slows the rise of ref50 by about 12 ps more than its NMOS slows the fall. The
+skew moves from +1.9 to -10.4 ps and ref50, read at VDD/2, from 50.09 to 49.48 %. The PWCL holds the load at
+the duty of ref50, and the load moves from 50.15 to 49.38 %, which is 0.16 % further than ref50. That rest was
+not traced.
+
+The other steps are small. The ring in place of the source and its buffer moves the load by -0.09 %, the rest
+of the top's loads and the divider by less than 0.01 %, the shared bias and the reference driver by -0.04 %
+and the locked frequency loop by +0.04 %. Successive runs near rest differ by up to 0.02 %, so the last two
+are at the edge of what the chain resolves. The alternation stays within 0.5 ps in every run, so neither the
+divider nor the pump's kicks on vctrl reach ref50 through the load periods. The supply is an ideal 1.2 V
+source in every run.
+
+Both testbenches read the duty with the same code (``measure.duty_series``: rising to rising crossings of
+clk_out at VDD/2, linear between time points, with a largest time step of 20 ps in both). The duty testbench
+averages the last 50 load cycles, and the loop testbench the 1024 load cycles that start in its last 64
+reference cycles. In the whole run these give 49.39 and 49.38 %, so the window does not account for the gap.
+
+The division chapter allows 10 ps of skew and measures it with cp2's sense inverter alone on ref50. The duty
+testbench and the loop testbench's PWCL preset run leave the top's wire off ref50 as well, so the reference
+that sets the load duty is off by more than its limit and no testbench of the PWCL sees it. The mend is an
+output stage of div2 sized for the wire and balanced with it in place, and the top's wire loads on ref50, v1,
+v2, ck_vco and the control stage output in the division, duty and preset testbenches.
+
 Settling
 ~~~~~~~~
 
@@ -453,3 +523,6 @@ Failures
    * - A first form of the stored state, the mean of every quiet node over the last eight cycles, kicked the common mode of v1 and v2 by a few mV at every start. Repeated starts came to rest at a state that was not the steady state (tt, 500 MHz, 40 % input: 50.07 % against 49.94 % from precharge), and at slow a drift test over the judged cycles passed while z still moved 2 mV a run.
      - The mean of a node with ripple is not its value at the phase where the new run starts, and the nodes left to the operating point started from a static point.
      - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.
+   * - The whole loop settled at 49.38 % at the load at tt and 1 GHz, 0.87 % below the duty testbench with the same input duty (finding A6 of the design review).
+     - The top puts 10 fF of wire on ref50, which no testbench of the PWCL or of div2 carries. div2's output inverter slows the rise of ref50 by 12 ps more than its fall, so ref50 reads 49.48 % and the PWCL copies it to the load.
+     - Not built yet. div2's output stage is to be sized and balanced with the wire on ref50, and the division, duty and preset testbenches are to carry the top's wire loads.

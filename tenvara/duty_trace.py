@@ -250,7 +250,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="*", default=list(RUNS), choices=RUNS)
     parser.add_argument("--out", default=str(spice.ROOT / "build/duty_trace"))
     parser.add_argument("--stop", type=float, default=3.2e-6, help="simulated time of the whole loop, s")
-    parser.add_argument("--seed-from", help="state.json whose PWCL and ring nodes start the first run")
+    parser.add_argument("--seed-from", help="state.json whose nodes start the first run")
     parser.add_argument("--again", action="store_true", help="take the whole loop's figures from an earlier run")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -265,9 +265,12 @@ def main(argv=None):
             if run == "whole":
                 whole(out / "whole", args.stop, args.again)
                 continue
-            start = duty.preset_for(duty.read_presets(), duty.Case(CORNER, FCLK_MHZ, 40)) if run == "bench" else seed
-            found, end, settled = settle(run, carried(start, run, vdd) if start and run != "bench" else start,
-                                         out / run, header, cells, vdd)
+            if run == "bench":
+                # the duty testbench starts from its own whole state, by default the stored one of 40 % input
+                start = seed or duty.preset_for(duty.read_presets(), duty.Case(CORNER, FCLK_MHZ, 40))
+            else:
+                start = carried(seed, run, vdd) if seed else None
+            found, end, settled = settle(run, start, out / run, header, cells, vdd)
             print(f"{run}: settled = {int(settled)}", flush=True)
             status |= not settled
             seed = end
