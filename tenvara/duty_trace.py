@@ -39,9 +39,12 @@ PART = duty.PART
 TOP = "xtop."
 PROBES = {
     "flat": {"load": "clk_out", "input": "in", "ref50": "ref50", "v1": "v1", "v2": "v2", "z": "xcore.xamp.z",
-             "vc": "xcore.xamp.vc"},
+             "vc": "xcore.xamp.vc", "cp1": "xcore.xcp1.ck", "cp2": "xcore.xcp2.ck"},
     "top": {"load": "clk_out", "input": TOP + "ck_vco", "ref50": TOP + "ref50", "v1": TOP + "v1", "v2": TOP + "v2",
-            "z": TOP + "xpwcl.xamp.z", "vc": TOP + "xpwcl.xamp.vc"},
+            "z": TOP + "xpwcl.xamp.z", "vc": TOP + "xpwcl.xamp.vc", "cp1": TOP + "xpwcl.xcp1.ck",
+            "cp2": TOP + "xpwcl.xcp2.ck"},
+    "whole": {"load": "clk_out", "input": TOP + "ck_vco", "ref50": TOP + "ref50", "v1": TOP + "v1", "v2": TOP + "v2",
+              "z": TOP + "xpwcl.xamp.z", "vc": TOP + "xpwcl.xamp.vc"},
 }
 
 # the top's ports keep their outer names when the top is flattened
@@ -51,7 +54,7 @@ TOP_PREFIXES = {"xcore.": "xpwcl."}
 
 
 def probes(run):
-    return PROBES["top" if run in ("top", "whole") else "flat"]
+    return PROBES[run if run in ("top", "whole") else "flat"]
 
 
 def to_top(name):
@@ -123,6 +126,11 @@ def figures(signal, run, vdd):
         drift, late[name] = measure.window_drift(*signal(nodes[name]), edges, CYCLES, PART)
         found[f"{name}_drift_mv"] = 1e3 * drift
     found["v1_minus_v2_mv"] = 1e3 * (late["v1"] - late["v2"])
+
+    # the duty that each pump steers by, after its two sense inverters; the whole loop does not write them
+    if "cp1" in nodes:
+        found["cp1_pct"] = 100 * measure.duty(*signal(nodes["cp1"]), level, CYCLES)
+        found["cp2_pct"] = 100 * measure.duty(*signal(nodes["cp2"]), level, CYCLES // 2)
     return found
 
 
