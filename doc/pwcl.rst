@@ -372,8 +372,14 @@ whole    46.09     1000.0  49.48     -10.5      +0.4         49.39    --    -0.0
 The gap opens in one step, when the top's 10 fF wire is put on ref50. div2's output inverter (0.5 and 0.7 um)
 drives that wire, and its PMOS slows the rise of ref50 by about 12 ps more than its NMOS slows the fall. The
 skew moves from +1.9 to -10.4 ps and ref50, read at VDD/2, from 50.09 to 49.48 %. The PWCL holds the load at
-the duty of ref50, and the load moves from 50.15 to 49.38 %, which is 0.16 % further than ref50. That rest was
-not traced.
+the duty of ref50, and the load moves from 50.15 to 49.38 %, which is 0.16 % further than ref50.
+
+Each pump steers its currents by its clock after two sense inverters (node ``ck``). The duty there was read in
+one more run of the ring and ref50 testbenches, each started from its own state at rest (``--seed-from``).
+With the wire on, the duty of cp2's ``ck`` falls from 50.00 to 49.13 %, 0.26 % further than ref50 at VDD/2,
+because cp2's sense inverters delay the slower rise of ref50 more than its fall. cp1's ``ck`` follows from
+49.79 to 49.00 % and the load from 50.15 to 49.38 % in the same runs, so the wire on ref50 accounts for the
+whole step at the load.
 
 The other steps are small. The ring in place of the source and its buffer moves the load by -0.09 %, the rest
 of the top's loads and the divider by less than 0.01 %, the shared bias and the reference driver by -0.04 %
