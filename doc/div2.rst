@@ -58,6 +58,12 @@ fs       129.7         128.9         0.8        49.96      div2       schematic
 
 The limit is 10 ps of skew at every corner.
 
+The top puts 10 fF of wire on ref50, which this testbench leaves out. With it, the output inverter's PMOS
+slows the rise more than the NMOS slows the fall, and the rise delay exceeds the fall delay by 10.4 ps at tt
+(the loads run under Duty in the whole loop in the pulse width control loop chapter, schematic). That is over
+the limit, and it takes the load duty of the whole loop down to 49.38 %. The output stage must be sized and
+balanced with the wire in place, and this testbench must carry it.
+
 Failures
 --------
 

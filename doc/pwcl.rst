@@ -480,6 +480,9 @@ Limitations
   stage of 22.3 and a plant slope of 1.09 per V), under the 40 aimed for, and the monitor's 20 mV window
   is 1.4 % of duty there. A wider PMOS reference and source, or a cascode on M7, will remove it. It is
   not built yet.
+- With the top's 10 fF wire on ref50, div2's rise delay exceeds its fall delay by 10.4 ps at tt, and the load
+  settles at 49.38 % in the whole loop against 50.15 % in the ring run without the wire. The mend described
+  under Duty in the whole loop is not built yet.
 - The bias cell is not in these testbenches. They feed the bias pins from ideal current sources.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
