@@ -131,6 +131,7 @@ edge and in each of the five output periods after it. Every one of the five peri
 input cycles, and the first ``out`` edge must come within N + 4 input cycles. The tt, slow and fast figures
 come from ``make startup``, and the sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs
 are on the schematic. Where a cell holds two values, the first is at N = 8 and the second at N = 16.
+
 ====================================  ===========  ===========  ===========  ===========  ===========
 Figure                                tt           slow         fast         sf           fs
 ====================================  ===========  ===========  ===========  ===========  ===========

@@ -77,6 +77,7 @@ must hold exactly one, so that ref50 runs at half the input from the first edge,
 follow the first clk_out rising edge within 500 ps. The tt, slow and fast figures come from ``make
 startup``, and the sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the
 schematic.
+
 ========================================  ======  ======  ======  ======  ======
 Figure                                    tt      slow    fast    sf      fs
 ========================================  ======  ======  ======  ======  ======

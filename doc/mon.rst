@@ -102,6 +102,7 @@ The sources behind the 100 kohm rppd and 2 pF inputs rise with the supply to 0.6
 both must be low, at +40 mV only ``hi`` may be high and at -40 mV only ``lo``, and v1 - v2 at the first
 clock must be within 5 mV of its target. The tt, slow and fast figures come from ``make startup``, and the
 sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic.
+
 ======================================  ======  ======  ======  ======  ======
 Figure                                  tt      slow    fast    sf      fs
 ======================================  ======  ======  ======  ======  ======
