@@ -14,7 +14,8 @@ cload clk_out 0 2p
 
 xdiv2 vdd 0 clk_out ref50 div2
 
-* next stage: the sense inverter of cp2
+* next stage: the sense inverter of cp2, and the top's wire on ref50
+xw_ref50 ref50 0 cparasitic c=10f
 xln sense ref50 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlp sense ref50 vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
 

@@ -85,12 +85,12 @@ T {feedback wire
 to stage one} 1515 185 0 0 0.2 0.2 {}
 
 N 1660 90 1660 270 {lab=q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 90 0 0 {name=M11 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 90 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1700 0 1700 90 {lab=vdd}
-T {output buffer, p/n 1.4} 1790 80 0 0 0.2 0.2 {}
+T {output inverter at p/n 2, rise and fall matched with the 10 fF wire to the pumps} 1790 80 0 0 0.2 0.2 {}
 N 1700 120 1700 240 {lab=out}
 N 1700 180 1960 180 {lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 270 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 270 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1700 270 1700 360 {lab=vss}
 T {isolates q from the
 wire to cp2} 1720 315 0 0 0.2 0.2 {}

@@ -36,33 +36,28 @@ M4         0.5 um P   x2      precharge
 M5, M6     1 um N     x2      evaluate stack, sets the rise delay of q
 M7         1 um P     q       q pull-up
 M8, M9     0.55 um N  q       q pull-down, matched to the two-stage rise path
-M10, M11   0.5/0.7 um out     output inverter, P/N 1.4
+M10, M11   1/2 um     out     output inverter at P/N 2, rise and fall matched with the 10 fF wire
 ========== ========== ======= ==========================================================
 
 Results
 -------
 
 ``benches/div2.sp`` makes clk_out as the PWCL testbench does (ring-like source, the chain, 2 pF) at 1 GHz
-and loads ref50 with a copy of the cp2 sense inverter. Delays are from the clk_out rising crossing to the
-ref50 crossing, both at VDD/2, and the duty is taken over 16 output periods.
+and loads ref50 with a copy of the cp2 sense inverter and the top's 10 fF wire. Delays are from the clk_out
+rising crossing to the ref50 crossing, both at VDD/2, and the duty is taken over 16 output periods.
+Figures from ``python3 tools/benches --corner tt,slow,fast,sf,fs benches/div2.sp`` (schematic):
 
 ======== ============= ============= ========== ========== ========== ==========
 Corner   Rise (ps)     Fall (ps)     Skew (ps)  Duty (%)   Bench      Source
 ======== ============= ============= ========== ========== ========== ==========
-tt       129.0         130.3         -1.3       50.07      div2       schematic
-slow     186.0         186.1         -0.1       50.01      div2       schematic
-fast     92.1          92.8          -0.7       50.03      div2       schematic
-sf       128.7         131.3         -2.6       50.13      div2       schematic
-fs       129.7         128.9         0.8        49.96      div2       schematic
+tt       157.7         158.7         -1.0       50.05      div2       schematic
+slow     229.0         227.5         1.6        49.92      div2       schematic
+fast     112.3         112.2         0.0        50.00      div2       schematic
+sf       158.0         159.3         -1.3       50.07      div2       schematic
+fs       157.9         157.6         0.3        49.99      div2       schematic
 ======== ============= ============= ========== ========== ========== ==========
 
 The limit is 10 ps of skew at every corner.
-
-The top puts 10 fF of wire on ref50, which this testbench leaves out. With it, the output inverter's PMOS
-slows the rise more than the NMOS slows the fall, and the rise delay exceeds the fall delay by 10.4 ps at tt
-(the loads run under Duty in the whole loop in the pulse width control loop chapter, schematic). That is over
-the limit, and it takes the load duty of the whole loop down to 49.38 %. The output stage must be sized and
-balanced with the wire in place, and this testbench must carry it.
 
 Start-up
 --------
@@ -82,11 +77,13 @@ schematic.
 Figure                                    tt      slow    fast    sf      fs
 ========================================  ======  ======  ======  ======  ======
 clk_out cycles without one ref50 change   0       0       0       0       0
-first clk_out edge to first change (ps)   138.2   202.3   102.2   140.4   137.3
+first clk_out edge to first change (ps)   141.3   202.1   104.4   144.4   138.4
 ========================================  ======  ======  ======  ======  ======
 
-The first delay is 8 to 16 ps longer than the settled clock-to-output delays in the table above (tt,
-slow and fast), and ref50 changes on every clk_out edge from the first.
+The figures are from ``python3 -m tenvara.startup --corner tt,slow,fast,sf,fs div2`` after the output
+inverter was widened to 1/2 um (schematic). This deck loads ref50 with the sense inverter alone, without the
+top's wire, so its first delay is shorter than the settled delays in the table above. ref50 changes on every
+clk_out edge from the first.
 
 Failures
 --------
@@ -95,3 +92,9 @@ The first sizing, 0.5 um throughout, had a skew of -53 ps at tt, which moved the
 53.2 % at 1 GHz. At slow it stopped dividing at 1 GHz, because the two 0.5 um PMOS in series could not
 charge ``x1`` within half a period. Widening the stage one stack and the evaluate stack to 1 um fixed the
 division, and the 1 um pull-up with the 0.55 um pull-down brought the skew within 3 ps at every corner.
+
+The testbench first left out the top's 10 fF wire on ref50. With the wire, the 0.5/0.7 um output inverter
+delayed the rise of ref50 more than its fall, by 11.2 ps at tt, 15.4 ps at slow and 20.5 ps at fs, and the
+whole loop's load duty came to rest at 49.38 % (Duty in the whole loop in the pulse width control loop
+chapter). The output inverter is now 1/2 um, sized with the wire in the testbench, and the duty testbench
+carries the top's wires as well.
