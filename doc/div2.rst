@@ -69,9 +69,7 @@ and ref50 drives the cp2 sense inverter. The 1 GHz source starts at 1.2 us, 0.2 
 
 ``python3 -m tenvara.startup`` counts the ref50 changes in each of the first 16 clk_out cycles. Each cycle
 must hold exactly one, so that ref50 runs at half the input from the first edge, and the first change must
-follow the first clk_out rising edge within 500 ps. The tt, slow and fast figures come from ``make
-startup``, and the sf and fs figures from ``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the
-schematic.
+follow the first clk_out rising edge within 500 ps.
 
 ========================================  ======  ======  ======  ======  ======
 Figure                                    tt      slow    fast    sf      fs
