@@ -12,9 +12,10 @@ rref refs ref50 500
 cfb fb 0 5f
 cref ref50 0 5f
 
-ics vdd ib_cs 20u
-icp vdd ib_cp 20u
-iamp vdd ib_amp 10u
+* bias, with the pump and ring outputs in their consumers' diodes
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp bias
+xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
+xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
 ven en 0 {vdd}
 vpre pre 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 vin in 0 0
