@@ -61,11 +61,12 @@ N 500 0 500 70 {lab=ck}
 N 500 130 500 360 {lab=vss}
 T {wire estimate} 515 140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -240 0 0 {name=M5 l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -240 0 0 {name=M5 l=4u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -240 0 1 {name=l7 lab=vdd}
 T {20 uA source, 4 um long
-for output resistance
-and matching} 1160 -320 0 0 0.2 0.2 {}
+for output resistance,
+16 fingers keep it
+saturated at slow} 1160 -330 0 0 0.2 0.2 {}
 N 1060 -360 1060 -270 {lab=vdd}
 N 900 -240 1020 -240 {lab=vbp}
 N 1060 -210 1060 -170 {lab=pc}
@@ -109,10 +110,11 @@ N 1240 130 1240 170 {lab=nc}
 N 880 170 1240 170 {lab=nc}
 C {lab_wire.sym} 880 170 0 0 {name=l19 lab=nc}
 N 1060 170 1060 210 {lab=nc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 240 0 0 {name=M8 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 240 0 0 {name=M8 l=4u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 240 0 1 {name=l20 lab=vss}
-T {20 uA sink, 4 um
-long as the source} 1200 270 0 0 0.2 0.2 {}
+T {20 uA sink, 4 um long,
+3 fingers for headroom
+at slow} 1200 270 0 0 0.2 0.2 {}
 N 1060 270 1060 360 {lab=vss}
 N 900 240 1020 240 {lab=vbn}
 C {sg13g2_pr/cap_cpara.sym} 1160 220 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
@@ -169,7 +171,7 @@ N 1820 150 1820 190 {lab=ft}
 N 1640 190 1860 190 {lab=ft}
 C {lab_wire.sym} 1640 190 0 0 {name=l28 lab=ft}
 N 1720 190 1720 250 {lab=ft}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 280 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 280 0 0 {name=M11 l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 280 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1680 280 0 0 {name=l30 lab=vbn}
 T {5 uA tail, a quarter

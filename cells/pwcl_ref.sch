@@ -62,7 +62,7 @@ N 920 180 920 210 {lab=ib_cp}
 N 920 180 1000 180 {lab=ib_cp}
 N 1000 180 1000 240 {lab=ib_cp}
 N 960 240 1080 240 {lab=ib_cp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 240 0 1 {name=M5 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 240 0 1 {name=M5 l=4u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 240 0 0 {name=l5 lab=vss}
 T {diode for ib_cp,
 same as the pump sink} 860 290 0 0 0.2 0.2 {}
@@ -74,15 +74,17 @@ T {shorts the diode
 while disabled} 540 290 0 0 0.2 0.2 {}
 N 720 120 720 210 {lab=ib_cp}
 N 720 270 720 360 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M7 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M7 l=4u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 240 0 1 {name=l8 lab=vss}
 T {20 uA into the
 pmos reference} 1240 230 0 0 0.2 0.2 {}
 N 1120 270 1120 360 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=M8 l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=M8 l=4u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -240 0 1 {name=l9 lab=vdd}
-T {diode, same as
-the pump source} 900 -300 0 0 0.2 0.2 {}
+T {diode, same as the
+pump source, wide so
+that M7 stays saturated
+at slow} 880 -330 0 0 0.2 0.2 {}
 N 1120 -360 1120 -270 {lab=vdd}
 N 1080 -240 1080 -180 {lab=vbp}
 N 1080 -180 1120 -180 {lab=vbp}
