@@ -21,8 +21,8 @@ voltage. A duty D at the pump input therefore gives
 
     v = v_tap + (Ip (1 - D) - In D) R_eff
 
-where R_eff is R in parallel with the output resistance of the sources. v1 falls by about 4.25 V per
-unit of duty at the load, and v2 sits where a 50 % clock puts it.
+where R_eff is R in parallel with the output resistance of the sources and sinks. v1 falls by about
+4.6 V per unit of duty at the load, and v2 sits where a 50 % clock puts it.
 
 The gain stage amplifies v2 - v1 onto the control node ``vc``. The split, a differential pair with a
 fixed 20 uA tail, compares vc with ``vref`` and divides the tail between two branches. One branch sets
@@ -126,12 +126,12 @@ Pumps (pwcl_pump)
 Device        Size                  Reason
 ============= ===================== =============================================================
 M1 to M4      0.5 and 0.7 um        two sense inverters, threshold at VDD/2
-M5            8/4 um, 20 uA         source
-M8            4/4 um, 20 uA         sink
+M5            32/4 um, 16 fingers   20 uA source, wide so that it stays saturated at slow
+M8            6/4 um, 3 fingers     20 uA sink, three fingers for headroom at slow
 M6, M7        1 um                  steer the source to out or to the dump node
 M9, M10       0.5 um                steer the sink to out or to the dump node
-M11 to M15    5 uA                  unity-gain follower that holds the dump node at out
-R1            170 kohm rppd         with the 390 kohm of the sources, 4.25 V per unit of duty
+M11 to M15    5 uA                  unity-gain follower that holds the dump node at out, M11 a quarter of M8
+R1            170 kohm rppd         sets most of R_eff, 4.64 V per unit of duty at tt
 C1            2.5 pF                R C about 0.3 us
 C2            1 pF                  holds the dump node between follower updates
 ============= ===================== =============================================================
@@ -150,6 +150,11 @@ pwcl_ref holds the enable and precharge inverters, the ib_cp diode and the PMOS 
 sources, the tap divider (two 30 kohm rppd, 20 uA, decoupled by 1.35 pF) and the transmission gates that
 precharge v1 and v2 to the tap.
 
+The ib_cp diode M5 and its copy M7 are the size of the pump sink (6/4 um, three fingers), and the PMOS
+diode M8 is the size of the pump source (32/4 um, 16 fingers). M8 carries the 20 uA of M7 at a low
+overdrive, so vbp sits high enough to keep M7 saturated at slow, and the sources then carry the current of
+the sinks at every corner.
+
 Loop gain and crossover
 -----------------------
 
@@ -158,8 +163,8 @@ The loop is broken at the control node vc. The figures below are measured at tt 
 =================================== ================= ======================================
 Quantity                            Value             Where from
 =================================== ================= ======================================
-pump gain, dv1 / dD                 4.25 V            pwcl_offset, ``gain_v``
-pump pole, R_eff C                  0.30 us           R_eff = 170 k in parallel with 390 k
+pump gain, dv1 / dD                 4.64 V            pwcl_offset, ``gain_v``, bias cell
+pump pole, R_eff C                  0.29 us           R_eff = 4.64 V / 40 uA = 116 kohm
 gain stage dc gain                  28.6              pwcl_amp
 gain stage Gm                       5.7 uS            pwcl_amp
 dominant pole                       6 kHz             Rout 5 Mohm with 5 pF
@@ -172,7 +177,8 @@ Above the dominant pole and with the zero on the pump pole, the loop gain is an 
 
     L(s) = Kp S Gm / (s C1)
 
-with Kp the pump gain and S the plant slope. Its crossover is Kp S Gm / (2 pi C1).
+with Kp the pump gain and S the plant slope. Its crossover is Kp S Gm / (2 pi C1). The table below was
+worked out with the earlier pump gain of 4.25 V, so with 4.64 V every dc gain and crossover is 9 % higher.
 
 ======================== =========== =========== ============ ==============================
 Case                     S (1/V)     dc gain     crossover    Phase margin (estimate)
@@ -340,19 +346,22 @@ Pump offset
 ~~~~~~~~~~~
 
 ``benches/pwcl_offset.sp`` opens the loop and drives fb and ref50 with exact 50 % clocks at 1 GHz and
-500 MHz through 500 ohm. The offset is v1 - v2 divided by the pump gain, which the same testbench measures
-by moving the duty of fb to 52 %. A positive offset moves the load duty up by that amount. The limit is
-0.5 %.
+500 MHz through 500 ohm, and takes its bias currents from the bias cell. The offset is v1 - v2 divided by
+the pump gain, which the same testbench measures by moving the duty of fb to 52 %. A positive offset moves
+the load duty up by that amount. The sign-off rows hold the offset within 0.5 % and the gain within 25 % of
+its value at tt (3.48 to 5.80 V). The figures are from ``signoff sim signoff/tenvara.toml pwcl_offset``
+at each corner.
 
 ======== ============ ============ ============ ==========
 Corner   Offset (%)   Gain (V)     Bench        Source
 ======== ============ ============ ============ ==========
-tt       +0.01        4.25         pwcl_offset  schematic
-slow     -0.41        1.46         pwcl_offset  schematic
-fast     +0.04        4.17         pwcl_offset  schematic
-sf       +0.18        4.42         pwcl_offset  schematic
-fs       -0.18        4.02         pwcl_offset  schematic
+tt       +0.02        4.64         pwcl_offset  schematic
+slow     -0.36        3.94         pwcl_offset  schematic
+fast     +0.15        3.77         pwcl_offset  schematic
 ======== ============ ============ ============ ==========
+
+Before the pump reference was widened, the same testbench gave +0.01 % and 4.24 V at tt and -0.35 % and
+1.16 V at slow.
 
 Gain stage
 ~~~~~~~~~~
@@ -397,14 +406,8 @@ Limitations
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
   means of vc, is the figure held to 2 mV.
-- At slow the pump sources carry 16.4 uA against 18.6 uA in the sinks, because the PMOS reference sits at
-  0.28 V and leaves the NMOS mirror that feeds it (M7 of pwcl_ref) near triode. v1 and v2 then sit
-  0.15 V below the tap, the pump gain falls to 1.46 V per unit of duty and the pump offset to -0.41 %,
-  inside its limit but close to it. The dc loop gain at slow and 500 MHz is about 35 (1.46 V, a gain
-  stage of 22.3 and a plant slope of 1.09 per V), under the 40 aimed for, and the monitor's 20 mV window
-  is 1.4 % of duty there. A wider PMOS reference and source, or a cascode on M7, will remove it. It is
-  not built yet.
-- The bias cell is not in these testbenches. They feed the bias pins from ideal current sources.
+- The pwcl and pwcl_step testbenches of the corner and settling tables feed the bias pins from ideal
+  current sources. The duty bench and pwcl_offset take them from the bias cell.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
 - ``benches/pwcl_step.sp`` holds each step for 3.2 us and runs 14.3 us of clock, which took 40 minutes
@@ -453,3 +456,9 @@ Failures
    * - A first form of the stored state, the mean of every quiet node over the last eight cycles, kicked the common mode of v1 and v2 by a few mV at every start. Repeated starts came to rest at a state that was not the steady state (tt, 500 MHz, 40 % input: 50.07 % against 49.94 % from precharge), and at slow a drift test over the judged cycles passed while z still moved 2 mV a run.
      - The mean of a node with ripple is not its value at the phase where the new run starts, and the nodes left to the operating point started from a static point.
      - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.
+   * - At slow the pump gain was 1.46 V per unit of duty against 4.25 V at tt (1.16 against 4.24 V with the bias cell), and the dc loop gain at slow and 500 MHz about 35, under the 40 that the monitor's 20 mV window needs.
+     - The PMOS reference of the sources (8/4 um) sat at 0.28 V and left M7 of pwcl_ref, the NMOS mirror that feeds it, near triode, so the sources carried 16.4 uA against 18.6 uA in the sinks. v1 and v2 then sat 0.15 V below the tap, where the sinks, themselves close to triode, shunt R.
+     - The PMOS reference and the sources are 32/4 um in 16 fingers, so vbp sits higher and M7 stays saturated. The gain at slow is 3.94 V against 4.64 V at tt (pwcl_offset, schematic, bias cell), and the dc loop gain at slow and 500 MHz about 96.
+   * - With only the PMOS reference and the sources widened, the pump gain at slow was 3.42 V against 4.61 V at tt, 74 % (pwcl_offset, schematic, bias cell).
+     - The sinks (4/4 um in two fingers) were still close to triode at slow and shunted R.
+     - The ib_cp diode, its copy M7 and the sinks are 6/4 um in three fingers, and the follower tail stays a quarter of the sink. Sinks of 8/4 um gave 4.09 V at slow but moved the offset there to -0.49 %, at its limit, against -0.36 % with three fingers.
