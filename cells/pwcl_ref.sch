@@ -74,10 +74,12 @@ T {shorts the diode
 while disabled} 540 290 0 0 0.2 0.2 {}
 N 720 120 720 210 {lab=ib_cp}
 N 720 270 720 360 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M7 l=4u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=M7 l=4u w=5.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 240 0 1 {name=l8 lab=vss}
-T {20 uA into the
-pmos reference} 1240 230 0 0 0.2 0.2 {}
+T {20 uA into the pmos reference,
+3 % narrower than the sink
+because the sources see the
+drop of their switches} 1240 200 0 0 0.2 0.2 {}
 N 1120 270 1120 360 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=M8 l=4u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -240 0 1 {name=l9 lab=vdd}

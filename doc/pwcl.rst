@@ -150,10 +150,12 @@ pwcl_ref holds the enable and precharge inverters, the ib_cp diode and the PMOS 
 sources, the tap divider (two 30 kohm rppd, 20 uA, decoupled by 1.35 pF) and the transmission gates that
 precharge v1 and v2 to the tap.
 
-The ib_cp diode M5 and its copy M7 are the size of the pump sink (6/4 um, three fingers), and the PMOS
-diode M8 is the size of the pump source (32/4 um, 16 fingers). M8 carries the 20 uA of M7 at a low
-overdrive, so vbp sits high enough to keep M7 saturated at slow, and the sources then carry the current of
-the sinks at every corner.
+The ib_cp diode M5 is the size of the pump sink (6/4 um, three fingers), and the PMOS diode M8 is the size
+of the pump source (32/4 um, 16 fingers). M8 carries the current of M7 at a low overdrive, so vbp sits high
+enough to keep M7 saturated at slow. M7 is 5.8/4 um in three fingers, 3 % narrower than the sink, because
+the pump sources work with the drop of their switches across them and the reference diode does not. The
+sources then carry close to the current of the sinks at every corner, so v1 and v2 sit near the tap. Any
+difference between the two currents moves v1 and v2 by half of it times R, about 85 mV per uA.
 
 Loop gain and crossover
 -----------------------
@@ -462,3 +464,6 @@ Failures
    * - With only the PMOS reference and the sources widened, the pump gain at slow was 3.42 V against 4.61 V at tt, 74 % (pwcl_offset, schematic, bias cell).
      - The sinks (4/4 um in two fingers) were still close to triode at slow and shunted R.
      - The ib_cp diode, its copy M7 and the sinks are 6/4 um in three fingers, and the follower tail stays a quarter of the sink. Sinks of 8/4 um gave 4.09 V at slow but moved the offset there to -0.49 %, at its limit, against -0.36 % with three fingers.
+   * - With M7 of pwcl_ref the size of the sink, v1 and v2 rose at slow to 0.71 and 0.65 V against a tap of 0.53 V, and at 500 MHz and 40 % input the loop had not come to rest after eight runs of the preset (48.68 % at the load and still falling).
+     - The pump sources work with the drop of their switches across them, and the reference diode does not, so the sources carried more than the sinks. The excess through R lifted the common mode of v1 and v2 until the sources lost headroom.
+     - M7 is 3 % narrower than the sink, so the sources carry close to the current of the sinks.
