@@ -22,7 +22,7 @@ voltage. A duty D at the pump input therefore gives
     v = v_tap + (Ip (1 - D) - In D) R_eff
 
 where R_eff is R in parallel with the output resistance of the sources and sinks. v1 falls by about
-4.6 V per unit of duty at the load, and v2 sits where a 50 % clock puts it.
+4.4 V per unit of duty at the load, and v2 sits where a 50 % clock puts it.
 
 The gain stage amplifies v2 - v1 onto the control node ``vc``. The split, a differential pair with a
 fixed 20 uA tail, compares vc with ``vref`` and divides the tail between two branches. One branch sets
@@ -131,7 +131,7 @@ M8            6/4 um, 3 fingers     20 uA sink, three fingers for headroom at sl
 M6, M7        1 um                  steer the source to out or to the dump node
 M9, M10       0.5 um                steer the sink to out or to the dump node
 M11 to M15    5 uA                  unity-gain follower that holds the dump node at out, M11 a quarter of M8
-R1            170 kohm rppd         sets most of R_eff, 4.64 V per unit of duty at tt
+R1            170 kohm rppd         sets most of R_eff, 4.36 V per unit of duty at tt
 C1            2.5 pF                R C about 0.3 us
 C2            1 pF                  holds the dump node between follower updates
 ============= ===================== =============================================================
@@ -165,8 +165,8 @@ The loop is broken at the control node vc. The figures below are measured at tt 
 =================================== ================= ======================================
 Quantity                            Value             Where from
 =================================== ================= ======================================
-pump gain, dv1 / dD                 4.64 V            pwcl_offset, ``gain_v``, bias cell
-pump pole, R_eff C                  0.29 us           R_eff = 4.64 V / 40 uA = 116 kohm
+pump gain, dv1 / dD                 4.36 V            pwcl_offset, ``gain_v``, bias cell
+pump pole, R_eff C                  0.27 us           R_eff = 4.36 V / 40 uA = 109 kohm
 gain stage dc gain                  28.6              pwcl_amp
 gain stage Gm                       5.7 uS            pwcl_amp
 dominant pole                       6 kHz             Rout 5 Mohm with 5 pF
@@ -180,7 +180,7 @@ Above the dominant pole and with the zero on the pump pole, the loop gain is an 
     L(s) = Kp S Gm / (s C1)
 
 with Kp the pump gain and S the plant slope. Its crossover is Kp S Gm / (2 pi C1). The table below was
-worked out with the earlier pump gain of 4.25 V, so with 4.64 V every dc gain and crossover is 9 % higher.
+worked out with the earlier pump gain of 4.25 V, so with 4.36 V every dc gain and crossover is 3 % higher.
 
 ======================== =========== =========== ============ ==============================
 Case                     S (1/V)     dc gain     crossover    Phase margin (estimate)
@@ -351,15 +351,14 @@ Pump offset
 500 MHz through 500 ohm, and takes its bias currents from the bias cell. The offset is v1 - v2 divided by
 the pump gain, which the same testbench measures by moving the duty of fb to 52 %. A positive offset moves
 the load duty up by that amount. The sign-off rows hold the offset within 0.5 % and the gain within 25 % of
-its value at tt (3.48 to 5.80 V). The figures are from ``signoff sim signoff/tenvara.toml pwcl_offset``
+its value at tt (3.27 to 5.45 V). The figures are from ``signoff sim signoff/tenvara.toml pwcl_offset``
 at each corner.
 
 ======== ============ ============ ============ ==========
 Corner   Offset (%)   Gain (V)     Bench        Source
 ======== ============ ============ ============ ==========
-tt       +0.02        4.64         pwcl_offset  schematic
-slow     -0.36        3.94         pwcl_offset  schematic
-fast     +0.15        3.77         pwcl_offset  schematic
+tt       -0.01        4.36         pwcl_offset  schematic
+slow     -0.19        3.61         pwcl_offset  schematic
 ======== ============ ============ ============ ==========
 
 Before the pump reference was widened, the same testbench gave +0.01 % and 4.24 V at tt and -0.35 % and
@@ -460,7 +459,7 @@ Failures
      - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.
    * - At slow the pump gain was 1.46 V per unit of duty against 4.25 V at tt (1.16 against 4.24 V with the bias cell), and the dc loop gain at slow and 500 MHz about 35, under the 40 that the monitor's 20 mV window needs.
      - The PMOS reference of the sources (8/4 um) sat at 0.28 V and left M7 of pwcl_ref, the NMOS mirror that feeds it, near triode, so the sources carried 16.4 uA against 18.6 uA in the sinks. v1 and v2 then sat 0.15 V below the tap, where the sinks, themselves close to triode, shunt R.
-     - The PMOS reference and the sources are 32/4 um in 16 fingers, so vbp sits higher and M7 stays saturated. The gain at slow is 3.94 V against 4.64 V at tt (pwcl_offset, schematic, bias cell), and the dc loop gain at slow and 500 MHz about 96.
+     - The PMOS reference and the sources are 32/4 um in 16 fingers, so vbp sits higher and M7 stays saturated. With the sinks and M7 as in the next two rows, the gain at slow is 3.61 V against 4.36 V at tt (pwcl_offset, schematic, bias cell), and the dc loop gain at slow and 500 MHz about 88 (3.61 V, 22.3 and 1.09 per V).
    * - With only the PMOS reference and the sources widened, the pump gain at slow was 3.42 V against 4.61 V at tt, 74 % (pwcl_offset, schematic, bias cell).
      - The sinks (4/4 um in two fingers) were still close to triode at slow and shunted R.
      - The ib_cp diode, its copy M7 and the sinks are 6/4 um in three fingers, and the follower tail stays a quarter of the sink. Sinks of 8/4 um gave 4.09 V at slow but moved the offset there to -0.49 %, at its limit, against -0.36 % with three fingers.
