@@ -263,7 +263,7 @@ The sign-off run does not repeat the 2 to 2.5 us of settling from precharge for 
 Every source of ``benches/pwcl_duty.sp`` repeats after 16 ns, so the node voltages at a multiple of 16 ns
 are a state from which a new run at t = 0 continues the old one in the same phase of the clock, the
 reference and the monitor's clock. ``python3 -m tenvara.duty preset`` (``make pwcl-preset``) runs each case
-on from its stored state, up to eight runs of 0.456 us, and writes every circuit node at the last such time
+on from its stored state, up to eight runs of 0.456 us at 1 GHz or 0.512 us at 500 MHz, and writes every circuit node at the last such time
 to ``benches/pwcl_preset.json``, a generated file. The kit's internal model nodes are left to the operating
 point.
 
@@ -275,45 +275,50 @@ come to rest after three runs fails, so its duty is not judged. A mismatch sampl
 starts from its own state when the table holds one, and otherwise from the nominal state of the same
 case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 
-The table gives the duty at the load of the last run of each case in the run that wrote the states
-(``python3 -m tenvara.duty preset``, schematic, bias cell and monitor in). Runs counts the runs made from
+The table gives the duty at the load of the last run of each case in the runs that wrote the states
+(``make pwcl-preset``, stopped after the nominal cases at slow and tt, then ``python3 -m tenvara.duty
+preset --only`` for the other corners, schematic, bias cell and monitor in). Runs counts the runs made from
 the stored state, and z step is the change of z in the last of them.
 
 ======== ====== ========= ======== ===== =========== ======= ==========
 Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
 ======== ====== ========= ======== ===== =========== ======= ==========
-tt       500    39.97     49.94    5     +0.026      yes     schematic
-tt       500    59.97     50.13    4     +0.029      yes     schematic
-tt       1000   39.99     50.08    1     +0.008      yes     schematic
-tt       1000   59.92     50.24    1     -0.013      yes     schematic
-slow     500    39.77     50.08    10    +0.035      yes     schematic
-slow     500    59.69     50.67    11    +0.039      yes     schematic
-slow     1000   39.56     49.90    4     -0.036      yes     schematic
-slow     1000   59.56     50.25    5     +0.050      yes     schematic
-fast     500    39.92     50.21    3     -0.008      yes     schematic
-fast     500    59.92     50.48    3     -0.045      yes     schematic
-fast     1000   39.91     50.15    4     +0.019      yes     schematic
-fast     1000   59.96     50.17    4     +0.022      yes     schematic
-sf       500    39.76     50.33    5     +0.001      yes     schematic
-sf       500    59.76     50.31    4     +0.039      yes     schematic
-sf       1000   39.66     50.33    2     +0.016      yes     schematic
-sf       1000   59.47     50.49    2     -0.006      yes     schematic
-fs       500    40.13     49.95    3     -0.019      yes     schematic
-fs       500    60.13     49.84    1     +0.036      yes     schematic
-fs       1000   40.28     49.83    3     +0.022      yes     schematic
-fs       1000   60.22     50.00    3     +0.039      yes     schematic
+tt       500    39.97     49.97    4     +0.020       yes     schematic
+tt       500    59.97     50.14    3     +0.003       yes     schematic
+tt       1000   39.99     50.11    3     -0.019       yes     schematic
+tt       1000   59.92     50.33    5     -0.028       yes     schematic
+slow     500    39.77     50.12    1     -0.026       yes     schematic
+slow     500    59.69     50.75    2     -0.043       yes     schematic
+slow     1000   39.55     50.01    5     +0.034       yes     schematic
+slow     1000   59.57     50.31    2     -0.023       yes     schematic
+fast     500    39.92     50.30    3     -0.027       yes     schematic
+fast     500    59.92     50.49    3     +0.018       yes     schematic
+fast     1000   39.92     50.25    4     +0.015       yes     schematic
+sf       500    39.76     50.36    3     -0.010       yes     schematic
+sf       500    59.76     50.32    3     +0.031       yes     schematic
+sf       1000   39.66     50.35    3     +0.016       yes     schematic
+sf       1000   59.48     50.54    3     +0.013       yes     schematic
+fs       500    40.15     50.02    4     +0.044       yes     schematic
+fs       500    60.13     49.95    3     -0.016       yes     schematic
+fs       1000   40.29     49.89    3     -0.046       yes     schematic
+fs       1000   60.22     50.07    2     +0.040       yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
 
-The eight mismatch samples at tt and 1000 MHz, run on in the same way from the nominal states in one to
-three runs, give 49.52 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
+The state at fast, 1000 MHz and 60 % input was not run again with the present sizing, and is still the
+one of the first loop's pump reference.
 
-At slow and 500 MHz the PWCL comes to rest slowly. Each run of 0.456 us removes about 40 % of what is
-left of the motion of z, a time constant near 0.95 us, against about 0.26 us at tt. The run from
-precharge at 60 % input still moved z by 0.59 mV over its last 50 cycles after 2.6 us and read 51.12 %
-at the load, the figure of the earlier sign-off runs. Run on for eleven runs, about 5 us, it comes to rest
-at 50.67 %. The common mode of v1 and v2 carries most of that motion, and only the weak pump sources hold
-it at slow (finding A5 of the design review). The runs from precharge at tt also ended short of rest at
-500 MHz: 49.99 % against 50.13 % at rest with 60 % input.
+The stored states of the eight mismatch samples at tt and 1000 MHz are still those of the first loop's
+pump reference, and they have not been run with the present sizing. With that reference they gave 49.52
+to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
+
+At slow and 500 MHz the PWCL comes to rest more slowly than at tt. At 40 % input, in the last runs of
+the eight that led to the stored state, each run of 0.512 us left about 40 % of the change of z of the run
+before, a time constant near 0.56 us. At tt and 500 MHz the runs left about 17 % each, about 0.3 us.
+With the weaker pump reference of the first loop (finding A5 of the design review) the time constant at
+slow was near 0.95 us, because the common mode of v1 and v2, which carries the slowest part of the
+motion, was held only by the weak sources there. Those eight runs started from the state of an earlier
+sizing of the pump and are not counted in the table, which counts only the runs of the run that wrote
+the states.
 
 Monitor load
 ~~~~~~~~~~~~
@@ -359,6 +364,9 @@ Corner   Offset (%)   Gain (V)     Bench        Source
 ======== ============ ============ ============ ==========
 tt       -0.01        4.36         pwcl_offset  schematic
 slow     -0.19        3.61         pwcl_offset  schematic
+fast     +0.12        3.69         pwcl_offset  schematic
+sf       +0.16        4.47         pwcl_offset  schematic
+fs       -0.18        4.19         pwcl_offset  schematic
 ======== ============ ============ ============ ==========
 
 Before the pump reference was widened, the same testbench gave +0.01 % and 4.24 V at tt and -0.35 % and
