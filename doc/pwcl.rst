@@ -276,7 +276,7 @@ starts from its own state when the table holds one, and otherwise from the nomin
 case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 
 The table gives the duty at the load of the last run of each case in the runs that wrote the states
-(``make pwcl-preset``, stopped after the nominal cases at slow and tt, then ``python3 -m tenvara.duty
+(``make pwcl-preset``, stopped after the cases at slow, at tt and one at sf, then ``python3 -m tenvara.duty
 preset --only`` for the other corners, schematic, bias cell and monitor in). Runs counts the runs made from
 the stored state, and z step is the change of z in the last of them.
 
@@ -294,6 +294,7 @@ slow     1000   59.57     50.31    2     -0.023       yes     schematic
 fast     500    39.92     50.30    3     -0.027       yes     schematic
 fast     500    59.92     50.49    3     +0.018       yes     schematic
 fast     1000   39.92     50.25    4     +0.015       yes     schematic
+fast     1000   59.96     50.22    3     +0.048       yes     schematic
 sf       500    39.76     50.36    3     -0.010       yes     schematic
 sf       500    59.76     50.32    3     +0.031       yes     schematic
 sf       1000   39.66     50.35    3     +0.016       yes     schematic
@@ -303,9 +304,6 @@ fs       500    60.13     49.95    3     -0.016       yes     schematic
 fs       1000   40.29     49.89    3     -0.046       yes     schematic
 fs       1000   60.22     50.07    2     +0.040       yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
-
-The state at fast, 1000 MHz and 60 % input was not run again with the present sizing, and is still the
-one of the first loop's pump reference.
 
 The stored states of the eight mismatch samples at tt and 1000 MHz are still those of the first loop's
 pump reference, and they have not been run with the present sizing. With that reference they gave 49.52
