@@ -21,8 +21,8 @@ voltage. A duty D at the pump input therefore gives
 
     v = v_tap + (Ip (1 - D) - In D) R_eff
 
-where R_eff is R in parallel with the output resistance of the sources. v1 falls by about 4.25 V per
-unit of duty at the load, and v2 sits where a 50 % clock puts it.
+where R_eff is R in parallel with the output resistance of the sources and sinks. v1 falls by about
+4.4 V per unit of duty at the load, and v2 sits where a 50 % clock puts it.
 
 The gain stage amplifies v2 - v1 onto the control node ``vc``. The split, a differential pair with a
 fixed 20 uA tail, compares vc with ``vref`` and divides the tail between two branches. One branch sets
@@ -126,12 +126,12 @@ Pumps (pwcl_pump)
 Device        Size                  Reason
 ============= ===================== =============================================================
 M1 to M4      0.5 and 0.7 um        two sense inverters, threshold at VDD/2
-M5            8/4 um, 20 uA         source
-M8            4/4 um, 20 uA         sink
+M5            32/4 um, 16 fingers   20 uA source, wide so that it stays saturated at slow
+M8            6/4 um, 3 fingers     20 uA sink, three fingers for headroom at slow
 M6, M7        1 um                  steer the source to out or to the dump node
 M9, M10       0.5 um                steer the sink to out or to the dump node
-M11 to M15    5 uA                  unity-gain follower that holds the dump node at out
-R1            170 kohm rppd         with the 390 kohm of the sources, 4.25 V per unit of duty
+M11 to M15    5 uA                  unity-gain follower that holds the dump node at out, M11 a quarter of M8
+R1            170 kohm rppd         sets most of R_eff, 4.36 V per unit of duty at tt
 C1            2.5 pF                R C about 0.3 us
 C2            1 pF                  holds the dump node between follower updates
 ============= ===================== =============================================================
@@ -150,6 +150,13 @@ pwcl_ref holds the enable and precharge inverters, the ib_cp diode and the PMOS 
 sources, the tap divider (two 30 kohm rppd, 20 uA, decoupled by 1.35 pF) and the transmission gates that
 precharge v1 and v2 to the tap.
 
+The ib_cp diode M5 is the size of the pump sink (6/4 um, three fingers), and the PMOS diode M8 is the size
+of the pump source (32/4 um, 16 fingers). M8 carries the current of M7 at a low overdrive, so vbp sits high
+enough to keep M7 saturated at slow. M7 is 5.8/4 um in three fingers, 3 % narrower than the sink, because
+the pump sources work with the drop of their switches across them and the reference diode does not. The
+sources then carry close to the current of the sinks at every corner, so v1 and v2 sit near the tap. Any
+difference between the two currents moves v1 and v2 by half of it times R, about 85 mV per uA.
+
 Loop gain and crossover
 -----------------------
 
@@ -158,8 +165,8 @@ The loop is broken at the control node vc. The figures below are measured at tt 
 =================================== ================= ======================================
 Quantity                            Value             Where from
 =================================== ================= ======================================
-pump gain, dv1 / dD                 4.25 V            pwcl_offset, ``gain_v``
-pump pole, R_eff C                  0.30 us           R_eff = 170 k in parallel with 390 k
+pump gain, dv1 / dD                 4.36 V            pwcl_offset, ``gain_v``, bias cell
+pump pole, R_eff C                  0.27 us           R_eff = 4.36 V / 40 uA = 109 kohm
 gain stage dc gain                  28.6              pwcl_amp
 gain stage Gm                       5.7 uS            pwcl_amp
 dominant pole                       6 kHz             Rout 5 Mohm with 5 pF
@@ -172,7 +179,8 @@ Above the dominant pole and with the zero on the pump pole, the loop gain is an 
 
     L(s) = Kp S Gm / (s C1)
 
-with Kp the pump gain and S the plant slope. Its crossover is Kp S Gm / (2 pi C1).
+with Kp the pump gain and S the plant slope. Its crossover is Kp S Gm / (2 pi C1). The table below was
+worked out with the earlier pump gain of 4.25 V, so with 4.36 V every dc gain and crossover is 3 % higher.
 
 ======================== =========== =========== ============ ==============================
 Case                     S (1/V)     dc gain     crossover    Phase margin (estimate)
@@ -255,7 +263,7 @@ The sign-off run does not repeat the 2 to 2.5 us of settling from precharge for 
 Every source of ``benches/pwcl_duty.sp`` repeats after 16 ns, so the node voltages at a multiple of 16 ns
 are a state from which a new run at t = 0 continues the old one in the same phase of the clock, the
 reference and the monitor's clock. ``python3 -m tenvara.duty preset`` (``make pwcl-preset``) runs each case
-on from its stored state, up to eight runs of 0.456 us, and writes every circuit node at the last such time
+on from its stored state, up to eight runs of 0.456 us at 1 GHz or 0.512 us at 500 MHz, and writes every circuit node at the last such time
 to ``benches/pwcl_preset.json``, a generated file. The kit's internal model nodes are left to the operating
 point.
 
@@ -267,45 +275,48 @@ come to rest after three runs fails, so its duty is not judged. A mismatch sampl
 starts from its own state when the table holds one, and otherwise from the nominal state of the same
 case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 
-The table gives the duty at the load of the last run of each case in the run that wrote the states
-(``python3 -m tenvara.duty preset``, schematic, bias cell and monitor in). Runs counts the runs made from
+The table gives the duty at the load of the last run of each case in the runs that wrote the states
+(``make pwcl-preset``, stopped after the cases at slow, at tt and one at sf, then ``python3 -m tenvara.duty
+preset --only`` for the other corners, schematic, bias cell and monitor in). Runs counts the runs made from
 the stored state, and z step is the change of z in the last of them.
 
 ======== ====== ========= ======== ===== =========== ======= ==========
 Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
 ======== ====== ========= ======== ===== =========== ======= ==========
-tt       500    39.97     49.94    5     +0.026      yes     schematic
-tt       500    59.97     50.13    4     +0.029      yes     schematic
-tt       1000   39.99     50.08    1     +0.008      yes     schematic
-tt       1000   59.92     50.24    1     -0.013      yes     schematic
-slow     500    39.77     50.08    10    +0.035      yes     schematic
-slow     500    59.69     50.67    11    +0.039      yes     schematic
-slow     1000   39.56     49.90    4     -0.036      yes     schematic
-slow     1000   59.56     50.25    5     +0.050      yes     schematic
-fast     500    39.92     50.21    3     -0.008      yes     schematic
-fast     500    59.92     50.48    3     -0.045      yes     schematic
-fast     1000   39.91     50.15    4     +0.019      yes     schematic
-fast     1000   59.96     50.17    4     +0.022      yes     schematic
-sf       500    39.76     50.33    5     +0.001      yes     schematic
-sf       500    59.76     50.31    4     +0.039      yes     schematic
-sf       1000   39.66     50.33    2     +0.016      yes     schematic
-sf       1000   59.47     50.49    2     -0.006      yes     schematic
-fs       500    40.13     49.95    3     -0.019      yes     schematic
-fs       500    60.13     49.84    1     +0.036      yes     schematic
-fs       1000   40.28     49.83    3     +0.022      yes     schematic
-fs       1000   60.22     50.00    3     +0.039      yes     schematic
+tt       500    39.97     49.97    4     +0.020       yes     schematic
+tt       500    59.97     50.14    3     +0.003       yes     schematic
+tt       1000   39.99     50.11    3     -0.019       yes     schematic
+tt       1000   59.92     50.33    5     -0.028       yes     schematic
+slow     500    39.77     50.12    1     -0.026       yes     schematic
+slow     500    59.69     50.75    2     -0.043       yes     schematic
+slow     1000   39.55     50.01    5     +0.034       yes     schematic
+slow     1000   59.57     50.31    2     -0.023       yes     schematic
+fast     500    39.92     50.30    3     -0.027       yes     schematic
+fast     500    59.92     50.49    3     +0.018       yes     schematic
+fast     1000   39.92     50.25    4     +0.015       yes     schematic
+fast     1000   59.96     50.22    3     +0.048       yes     schematic
+sf       500    39.76     50.36    3     -0.010       yes     schematic
+sf       500    59.76     50.32    3     +0.031       yes     schematic
+sf       1000   39.66     50.35    3     +0.016       yes     schematic
+sf       1000   59.48     50.54    3     +0.013       yes     schematic
+fs       500    40.15     50.02    4     +0.044       yes     schematic
+fs       500    60.13     49.95    3     -0.016       yes     schematic
+fs       1000   40.29     49.89    3     -0.046       yes     schematic
+fs       1000   60.22     50.07    2     +0.040       yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
 
-The eight mismatch samples at tt and 1000 MHz, run on in the same way from the nominal states in one to
-three runs, give 49.52 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
+The stored states of the eight mismatch samples at tt and 1000 MHz are still those of the first loop's
+pump reference, and they have not been run with the present sizing. With that reference they gave 49.52
+to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
 
-At slow and 500 MHz the PWCL comes to rest slowly. Each run of 0.456 us removes about 40 % of what is
-left of the motion of z, a time constant near 0.95 us, against about 0.26 us at tt. The run from
-precharge at 60 % input still moved z by 0.59 mV over its last 50 cycles after 2.6 us and read 51.12 %
-at the load, the figure of the earlier sign-off runs. Run on for eleven runs, about 5 us, it comes to rest
-at 50.67 %. The common mode of v1 and v2 carries most of that motion, and only the weak pump sources hold
-it at slow (finding A5 of the design review). The runs from precharge at tt also ended short of rest at
-500 MHz: 49.99 % against 50.13 % at rest with 60 % input.
+At slow and 500 MHz the PWCL comes to rest more slowly than at tt. At 40 % input, in the last runs of
+the eight that led to the stored state, each run of 0.512 us left about 40 % of the change of z of the run
+before, a time constant near 0.56 us. At tt and 500 MHz the runs left about 17 % each, about 0.3 us.
+With the weaker pump reference of the first loop (finding A5 of the design review) the time constant at
+slow was near 0.95 us, because the common mode of v1 and v2, which carries the slowest part of the
+motion, was held only by the weak sources there. Those eight runs started from the state of an earlier
+sizing of the pump and are not counted in the table, which counts only the runs of the run that wrote
+the states.
 
 Monitor load
 ~~~~~~~~~~~~
@@ -416,19 +427,24 @@ Pump offset
 ~~~~~~~~~~~
 
 ``benches/pwcl_offset.sp`` opens the loop and drives fb and ref50 with exact 50 % clocks at 1 GHz and
-500 MHz through 500 ohm. The offset is v1 - v2 divided by the pump gain, which the same testbench measures
-by moving the duty of fb to 52 %. A positive offset moves the load duty up by that amount. The limit is
-0.5 %.
+500 MHz through 500 ohm, and takes its bias currents from the bias cell. The offset is v1 - v2 divided by
+the pump gain, which the same testbench measures by moving the duty of fb to 52 %. A positive offset moves
+the load duty up by that amount. The sign-off rows hold the offset within 0.5 % and the gain within 25 % of
+its value at tt (3.27 to 5.45 V). The figures are from ``signoff sim signoff/tenvara.toml pwcl_offset``
+at each corner.
 
 ======== ============ ============ ============ ==========
 Corner   Offset (%)   Gain (V)     Bench        Source
 ======== ============ ============ ============ ==========
-tt       +0.01        4.25         pwcl_offset  schematic
-slow     -0.41        1.46         pwcl_offset  schematic
-fast     +0.04        4.17         pwcl_offset  schematic
-sf       +0.18        4.42         pwcl_offset  schematic
-fs       -0.18        4.02         pwcl_offset  schematic
+tt       -0.01        4.36         pwcl_offset  schematic
+slow     -0.19        3.61         pwcl_offset  schematic
+fast     +0.12        3.69         pwcl_offset  schematic
+sf       +0.16        4.47         pwcl_offset  schematic
+fs       -0.18        4.19         pwcl_offset  schematic
 ======== ============ ============ ============ ==========
+
+Before the pump reference was widened, the same testbench gave +0.01 % and 4.24 V at tt and -0.35 % and
+1.16 V at slow.
 
 Gain stage
 ~~~~~~~~~~
@@ -473,17 +489,8 @@ Limitations
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
   means of vc, is the figure held to 2 mV.
-- At slow the pump sources carry 16.4 uA against 18.6 uA in the sinks, because the PMOS reference sits at
-  0.28 V and leaves the NMOS mirror that feeds it (M7 of pwcl_ref) near triode. v1 and v2 then sit
-  0.15 V below the tap, the pump gain falls to 1.46 V per unit of duty and the pump offset to -0.41 %,
-  inside its limit but close to it. The dc loop gain at slow and 500 MHz is about 35 (1.46 V, a gain
-  stage of 22.3 and a plant slope of 1.09 per V), under the 40 aimed for, and the monitor's 20 mV window
-  is 1.4 % of duty there. A wider PMOS reference and source, or a cascode on M7, will remove it. It is
-  not built yet.
-- With the top's 10 fF wire on ref50, div2's rise delay exceeds its fall delay by 10.4 ps at tt, and the load
-  settles at 49.38 % in the whole loop against 50.15 % in the ring run without the wire. The mend described
-  under Duty in the whole loop is not built yet.
-- The bias cell is not in these testbenches. They feed the bias pins from ideal current sources.
+- The pwcl and pwcl_step testbenches of the corner and settling tables feed the bias pins from ideal
+  current sources. The duty bench and pwcl_offset take them from the bias cell.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
 - ``benches/pwcl_step.sp`` holds each step for 3.2 us and runs 14.3 us of clock, which took 40 minutes
@@ -534,4 +541,13 @@ Failures
      - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.
    * - The whole loop settled at 49.38 % at the load at tt and 1 GHz, 0.87 % below the duty testbench with the same input duty (finding A6 of the design review).
      - The top puts 10 fF of wire on ref50, which no testbench of the PWCL or of div2 carries. div2's output inverter slows the rise of ref50 by 12 ps more than its fall, so ref50 reads 49.48 % and the PWCL copies it to the load.
-     - Not built yet. div2's output stage is to be sized and balanced with the wire on ref50, and the division, duty and preset testbenches are to carry the top's wire loads.
+     - div2's output inverter is 1/2 um, sized with the wire in its testbench (skew within 1.6 ps at every corner, division chapter), and the duty testbench carries the top's wires. The same top run then came to rest near 50.29 % (Duty in the whole loop).
+   * - At slow the pump gain was 1.46 V per unit of duty against 4.25 V at tt (1.16 against 4.24 V with the bias cell), and the dc loop gain at slow and 500 MHz about 35, under the 40 that the monitor's 20 mV window needs.
+     - The PMOS reference of the sources (8/4 um) sat at 0.28 V and left M7 of pwcl_ref, the NMOS mirror that feeds it, near triode, so the sources carried 16.4 uA against 18.6 uA in the sinks. v1 and v2 then sat 0.15 V below the tap, where the sinks, themselves close to triode, shunt R.
+     - The PMOS reference and the sources are 32/4 um in 16 fingers, so vbp sits higher and M7 stays saturated. With the sinks and M7 as in the next two rows, the gain at slow is 3.61 V against 4.36 V at tt (pwcl_offset, schematic, bias cell), and the dc loop gain at slow and 500 MHz about 88 (3.61 V, 22.3 and 1.09 per V).
+   * - With only the PMOS reference and the sources widened, the pump gain at slow was 3.42 V against 4.61 V at tt, 74 % (pwcl_offset, schematic, bias cell).
+     - The sinks (4/4 um in two fingers) were still close to triode at slow and shunted R.
+     - The ib_cp diode, its copy M7 and the sinks are 6/4 um in three fingers, and the follower tail stays a quarter of the sink. Sinks of 8/4 um gave 4.09 V at slow but moved the offset there to -0.49 %, at its limit, against -0.36 % with three fingers.
+   * - With M7 of pwcl_ref the size of the sink, v1 and v2 rose at slow to 0.71 and 0.65 V against a tap of 0.53 V, and at 500 MHz and 40 % input the loop had not come to rest after eight runs of the preset (48.68 % at the load and still falling).
+     - The pump sources work with the drop of their switches across them, and the reference diode does not, so the sources carried more than the sinks. The excess through R lifted the common mode of v1 and v2 until the sources lost headroom.
+     - M7 is 3 % narrower than the sink, so the sources carry close to the current of the sinks.
