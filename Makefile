@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset pwcl-start budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -19,8 +19,8 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# every block bench at one corner; the 15 us step bench runs in sweep
-SHORT_BENCHES := $(filter-out benches/pwcl_step.sp,$(wildcard benches/*.sp))
+# every block bench at one corner; the 15 us step bench and the 3 us start-up bench run in sweep
+SHORT_BENCHES := $(filter-out benches/pwcl_step.sp benches/pwcl_start.sp,$(wildcard benches/*.sp))
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
 
@@ -50,6 +50,10 @@ model: netlist
 # settled states of the duty testbench for the sign-off run, after any change to the PWCL's cells
 pwcl-preset: netlist
 	python3 -m tenvara.duty preset --jobs $(JOBS) --out build/duty/preset
+
+# start-up with z at a rail, from a dead supply and after a long disable, at 1 GHz
+pwcl-start: netlist
+	python3 -m tenvara.start --corner $(CORNER) --jobs $(JOBS) --out build/start
 
 # codes calibrated at one end of temperature and supply and run at the other, both ways, tt
 model-drift: netlist

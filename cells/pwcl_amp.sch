@@ -119,7 +119,7 @@ C {lab_pin.sym} 900 90 0 1 {name=l19 lab=vss}
 T {1 uA replica leg} 860 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 20 0 0 {name=C3 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 T {keeps vref quiet
-for the split} 960 230 0 0 0.2 0.2 {}
+for the split} 1000 -250 0 0 0.2 0.2 {}
 
 N 900 -150 1320 -150 {lab=vref}
 N 1040 -120 1080 -120 {lab=pre}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1120 -120 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -120 0 1 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -120 0 0 {name=l21 lab=vdd}
 T {M11, M12: precharge ties vc
-to vref for a 1:1 split} 1080 -250 0 0 0.2 0.2 {}
+to vref for a 1:1 split} 1160 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1200 -90 0 0 {name=l22 lab=vc}
 C {sg13g2_pr/rppd.sym} 1480 -60 0 0 {name=R2 w=0.5e-6 l=116e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {60 kohm, zero on
@@ -293,3 +293,39 @@ C {sg13g2_pr/cap_cpara.sym} 3060 -80 0 0 {name=C13 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 3060 -50 0 1 {name=l57 lab=vss}
 T {C5 holds vgn against the starver kick,
 C13 is the wire to the stage} 2920 -20 0 0 0.2 0.2 {}
+
+N 1100 0 1100 -20 {lab=vdd}
+N 1060 30 1040 30 {lab=zref}
+N 1040 30 1040 90 {lab=zref}
+N 1040 90 1100 90 {lab=zref}
+N 1100 60 1400 60 {lab=zref}
+N 1100 60 1100 160 {lab=zref}
+N 1100 220 1100 260 {lab=zsink}
+N 1100 320 1100 400 {lab=vss}
+N 1260 0 1480 0 {lab=z}
+C {lab_pin.sym} 1100 -20 0 1 {name=l61 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 30 0 0 {name=M28 l=4u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 30 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 190 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 190 0 0 {name=l63 lab=pre}
+C {lab_pin.sym} 1100 190 0 1 {name=l64 lab=vss}
+C {lab_wire.sym} 1100 240 0 1 {name=l65 lab=zsink}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 290 0 0 {name=M29 l=4u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 0 {name=l66 lab=ib_amp}
+C {lab_pin.sym} 1100 290 0 1 {name=l67 lab=vss}
+C {lab_wire.sym} 1330 60 0 0 {name=l68 lab=zref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 30 2 1 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l69 lab=pre}
+C {lab_pin.sym} 1260 30 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 30 0 1 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1440 30 0 1 {name=l71 lab=preb}
+C {lab_pin.sym} 1400 30 0 0 {name=l72 lab=vdd}
+T {M28 to M30: reset leg for z, on during
+precharge only. Twenty copies of M10 and
+of M5 hold zref at vref with 20 uA, stiff
+enough to bring z from a rail to vref
+well inside the 1 us bias step. The switch
+M30 sits above M29, so it takes nothing
+from the copy's current} 1200 240 0 0 0.2 0.2 {}
+T {M31, M32: about 2 kohm,
+small against 1/gm of M28} 1200 110 0 0 0.2 0.2 {}

@@ -181,6 +181,21 @@ def frequency(time, value, level, cycles=50):
     return 1.0 / period(time, value, level, cycles)
 
 
+
+def missing_cycles(time, value, level, period, start, tolerance=0.1):
+    """Whole cycles of a clock of known period, from start to the end of the record, that are missing or whose
+    period is off by more than tolerance; 0 for a clock that runs throughout."""
+    time, value = _check_signal(time, value)
+    if not (math.isfinite(period) and period > 0 and math.isfinite(start) and 0 < tolerance < 0.5):
+        raise MeasureError("period must be positive, start finite and tolerance between 0 and 0.5")
+    if not time[0] <= start < time[-1] - 2 * period:
+        raise MeasureError("the record does not hold two periods after start")
+    rising = crossings(time, value, level, "rise")
+    rising = rising[rising >= start]
+    expected = int(math.floor((time[-1] - start) / period * (1 + 1e-9))) - 1
+    good = int(np.count_nonzero(np.abs(np.diff(rising) - period) <= tolerance * period))
+    return max(expected - good, 0)
+
 # edge offsets and cycle counts
 
 def edge_offsets(ref_edges, fdiv_edges):

@@ -173,6 +173,42 @@ def test_too_few_cycles_fail():
         measure.duty_series(np.array([0.0, 1e-9]), np.array([0.0, VDD]), LEVEL)
 
 
+
+def test_missing_cycles_of_a_running_clock_is_nil():
+    time, value = periodic(1e-9, 0.4, 40)
+    assert measure.missing_cycles(time, value, LEVEL, 1e-9, 5e-9) == 0
+
+
+def test_missing_cycles_counts_a_swallowed_pulse_and_a_stop():
+    rising = 1e-9 + 1e-9 * np.delete(np.arange(40), [20])
+    time, value = clock(rising, 0.4e-9, end=41e-9)
+    # one pulse gone merges two periods into one of twice the length
+    assert measure.missing_cycles(time, value, LEVEL, 1e-9, 5e-9) == 2
+    time, value = periodic(1e-9, 0.4, 20, end=41e-9)
+    assert measure.missing_cycles(time, value, LEVEL, 1e-9, 5e-9) >= 19
+    flat = np.zeros_like(time)
+    assert measure.missing_cycles(time, flat, LEVEL, 1e-9, 5e-9) == 35
+
+
+def test_missing_cycles_of_a_clock_at_another_period():
+    time, value = periodic(0.5e-9, 0.5, 80)
+    assert measure.missing_cycles(time, value, LEVEL, 1e-9, 5e-9) == 35
+    assert measure.missing_cycles(time, value, LEVEL, 0.5e-9, 5e-9) == 0
+
+
+@pytest.mark.parametrize("period, start", [(0.0, 5e-9), (-1e-9, 5e-9), (math.nan, 5e-9), (1e-9, 40e-9), (1e-9, -1.0)])
+def test_missing_cycles_rejects_bad_arguments(period, start):
+    time, value = periodic(1e-9, 0.4, 40)
+    with pytest.raises(MeasureError):
+        measure.missing_cycles(time, value, LEVEL, period, start)
+
+
+def test_missing_cycles_rejects_a_garbled_signal():
+    time, value = periodic(1e-9, 0.4, 40)
+    value[100] = math.nan
+    with pytest.raises(MeasureError):
+        measure.missing_cycles(time, value, LEVEL, 1e-9, 5e-9)
+
 # offsets and counts
 
 def test_offsets_sign_and_spread():

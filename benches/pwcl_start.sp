@@ -1,0 +1,64 @@
+pwcl start-up from a dead supply or after a long disable, with z started at a rail
+.include $ROOT/spice/pwcl_core.spice
+.param fclk_mhz=1000 din_pct=40
+.param tper={1e-6/fclk_mhz}
+.param reenable=0 z0=0
+.param tramp=0.2u ten=0.4u tbias=1.024u tafter=1.5u
+.param trelease={ten+tbias}
+.param tstop={trelease+tafter}
+
+* supply through its source resistance, ramped from 0 V for the cold start and steady for the re-enable
+.if (reenable == 1)
+vsup supply 0 {vdd}
+.else
+vsup supply 0 pwl(0 0 {tramp} {vdd})
+.endif
+rsup supply vdd 1
+cdec vdd 0 200p
+
+* ring-like source: 40 ps edges through a copy of the ring's output buffer
+vsrc src 0 pulse(0 {vdd} 0 40p 40p {din_pct/100*tper-40p} {tper})
+xs1n s1 src 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1
+xs1p s1 src vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xs2n in s1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xs2p in s1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* bias_en and pwcl_en as tenvara_ctrl drives them: bias_en at ten, pwcl_en one bias step later, each through
+* standard cells; pre is pwcl_en inverted, as in tenvara_analog
+vbias_src bias_src 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+vpwcl_src pwcl_src 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})
+xbias_a bias_b bias_src vdd 0 sg13g2_inv_1
+xbias_b bias_en bias_b vdd 0 sg13g2_inv_2
+xpwcl_a pwcl_b pwcl_src vdd 0 sg13g2_inv_1
+xpwcl_b pwcl_en pwcl_b vdd 0 sg13g2_inv_1
+xpre pre pwcl_en vdd 0 sg13g2_inv_1
+
+* bias, with the pump and ring outputs in their consumers' diodes
+xbias vdd 0 bias_en i_cp i_ring ib_cs ib_cp ib_amp bias
+xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
+xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
+
+* reference clock for the monitor
+vref refsrc 0 pulse(0 {vdd} 3n 50p 50p 7.95n 16n)
+xref_a ref_b refsrc vdd 0 sg13g2_inv_2
+xref_b ref_clk ref_b vdd 0 sg13g2_inv_4
+
+xcore vdd 0 in out clk_out ref50 bias_en pre ib_cs ib_cp ib_amp v1 v2 pwcl_core
+xchain vdd 0 out clk_out chain
+cload clk_out 0 2p
+xdiv2 vdd 0 clk_out ref50 div2
+xmon vdd 0 ref_clk v1 v2 pwcl_hi pwcl_lo mon
+xflag_hi flag_hi_b pwcl_hi vdd 0 sg13g2_inv_1
+xflag_lo flag_lo_b pwcl_lo vdd 0 sg13g2_inv_1
+
+* the integrator starts at a rail
+.ic v(xcore.xamp.z)={z0}
+
+.tran {tper/50} {tstop}
+
+.control
+run
+wrdata pwcl_start_wave.txt v(clk_out) v(in)
+wrdata pwcl_start_state.txt v(xcore.xamp.z) v(xcore.xamp.vref) v(xcore.xamp.vc) v(pwcl_en) v(vdd)
+.endc
+.end
