@@ -54,7 +54,7 @@ out       output    control stage output, to the chain input
 fb        input     clk_out at the load, sensed by cp1
 ref50     input     div2 output, sensed by cp2
 en        input     high enables the PWCL
-pre       input     high precharges v1 and v2 to the tap and resets vc to vref
+pre       input     high precharges v1 and v2 to the tap and resets vc and z to vref
 ib_cs     input     20 uA bias for the split, sunk to vss
 ib_cp     input     20 uA bias for the pumps, sunk to vss
 ib_amp    input     10 uA bias for the gain stage, sunk to vss
@@ -117,6 +117,10 @@ M15           20 uA                 split tail, 1:1 from ib_cs
 M18, M19      3 and 3.5 uA          floors of the pull-up and pull-down branches
 M21           1 um, 2 fingers       pull-up reference, wide enough to keep M16 out of triode
 M25           0.3 um, 1 finger      pull-down reference
+M28           40/4 um, 40 fingers   reset leg, twenty copies of M10
+M29           20/4 um, 20 uA        reset leg sink, twenty copies of M5
+M30           2/0.13 um             turns the reset leg on during precharge, above M29
+M31, M32      2/0.13 um             tie z to the reset leg during precharge, about 2 kohm
 ============= ===================== =============================================================
 
 Pumps (pwcl_pump)
@@ -194,11 +198,19 @@ doublet is left.
 Start-up, precharge and disable
 -------------------------------
 
-While ``pre`` is high, v1 and v2 are tied to the tap and vc to vref, so the split starts at 1:1 and the
-load duty starts at the input duty plus the chain's own skew. The testbenches hold ``pre`` high for the
-first 20 ns with ``en`` high. Precharge needs ``en`` high, because with ``en`` low the tap divider and the
-ib_amp legs that set vref are off, so v1 and v2 would be precharged towards vss and vc to an undefined
-level.
+While ``pre`` is high, v1 and v2 are tied to the tap, vc to vref, and the integrator state z to a reset
+leg that stands at vref, so the split starts at 1:1 and the load duty starts at the input duty plus the
+chain's own skew. The reset leg (M28 to M30) is a copy of the vref replica at twenty times its current,
+switched on only while ``pre`` is high. It is needed because vref itself can sink no more than the 1 uA
+of M5, which moves the 5 pF of C1 behind the 60 kohm of R2 by only about 0.1 V in the 1 us bias step.
+Without the leg, z keeps whatever it drifted to while the PWCL was off, vc follows it through R2 at
+release, and a split steered to a rail stops the clock at the load (finding A0 of the design review).
+
+In the product, ``en`` is bias_en and ``pre`` is pwcl_en inverted, so ``pre`` is high for the whole
+1.024 us bias step and falls when the step ends. The duty testbenches hold ``pre`` high for the first
+20 ns with ``en`` high. Precharge needs ``en`` high, because with ``en`` low the tap divider and the
+ib_amp legs that set vref are off, so v1 and v2 would be precharged towards vss, vc to an undefined
+level and z towards vdd less a PMOS threshold.
 
 While ``en`` is low, every bias diode is shorted, the pump sources and the tap divider are off, and the
 starving devices are driven fully on, so the control stage passes the clock as a plain inverter and the
@@ -307,6 +319,56 @@ at 50.67 %. The common mode of v1 and v2 carries most of that motion, and only t
 it at slow (finding A5 of the design review). The runs from precharge at tt also ended short of rest at
 500 MHz: 49.99 % against 50.13 % at rest with 60 % input.
 
+Start-up with z at a rail
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pwcl-start`` (``python3 -m tenvara.start``, ``benches/pwcl_start.sp``) runs the PWCL with the bias
+cell, the monitor, the chain, div2 and the 2 pF load, with the integrator state z started at a rail. bias_en
+and pwcl_en come through standard cells as tenvara_ctrl drives them: bias_en rises at 0.4 us, pwcl_en one
+bias step (1.024 us) later, and ``pre`` is pwcl_en inverted. The cold start ramps the supply from 0 V in
+0.2 us through 1 ohm with z at vss and 60 % input, because z at vss steers the split towards a longer high
+time at the load, which a 60 % input cannot take at 1 GHz. The re-enable holds bias_en low for 0.4 us with
+the supply up and z at vdd, and runs with 40 % input for the same reason. Each run continues 1.5 us after
+release. Missing counts the load cycles from release on that are absent or off the input period by more
+than 10 %. Settling is the time from release until the duty of every cycle stays within 1 % of the
+final duty, which is the mean of the last 50 cycles. z drift is the change of z over those 50 cycles.
+
+========== ====== ======= ============== ======= =========== ======== ========== ============ ==========
+Case       MHz    Input   z at start     Missing z - vref    Settling Load (%)   z drift (mV) Source
+                  (%)                            at release
+========== ====== ======= ============== ======= =========== ======== ========== ============ ==========
+cold       1000   60      vss            0       -1.7 mV     0.18 us  50.20      +0.044       schematic
+re-enable  1000   40      vdd            0       +6.3 mV     0.30 us  50.03      -0.082       schematic
+========== ====== ======= ============== ======= =========== ======== ========== ============ ==========
+
+The figures are from ``make pwcl-start`` at tt (``build/start``). z stays within 10 mV of vref from 0.03 us
+after bias_en rises in the cold start and from 0.25 us in the re-enable, so the 1.024 us bias step leaves a
+wide margin. The two cases ran about 20 minutes each, two at once.
+
+Reach of the split
+~~~~~~~~~~~~~~~~~~
+
+The sign-off bench ``pwcl_reach`` (``python3 -m tenvara.reach``, ``benches/pwcl_reach.sp``) pulls v1 and
+v2 to opposite rails through 2 kohm, so the gain stage drives vc as far as it can, with z started at the
+same rail. It runs at 1 GHz with 40 and 60 % input and counts the cycles missing at the load over the last
+20 (``missing_cycles``, limit 0). Up means vc driven above vref, which strengthens the pull-up.
+
+======== ============= ============= ============= =============
+Corner   40 %, down    40 %, up      60 %, down    60 %, up
+======== ============= ============= ============= =============
+tt       72.84 %       stopped       stopped       16.27 %
+slow     67.38 %       stopped       stopped       18.64 %
+fast     71.49 %       stopped       stopped       20.91 %
+sf       73.46 %       stopped       stopped       17.24 %
+fs       72.18 %       stopped       stopped       16.07 %
+======== ============= ============= ============= =============
+
+Every stopped case misses all 20 cycles. The figures are from ``python3 -m tenvara.reach`` at each corner
+(``build/reach``, schematic). The gain stage drives vc 0.50 to 0.76 V from vref. A clamp on vc does not
+help: the clock stops about 90 mV the wrong way from vref at tt and 1 GHz, while at slow, 500 MHz and
+40 % input the loop settles with vc 132 mV below vref (the stored state of the duty bench), so a clamp
+tight enough for the first case would take the range that the second needs.
+
 Monitor load
 ~~~~~~~~~~~~
 
@@ -389,10 +451,14 @@ Limitations
 
 - At 1 GHz the clock at the load stops if the split is driven far the wrong way: more than about 90 mV
   above vref with 40 % input, or more than about 90 mV below it with 60 % input (``benches/pwcl_open.sp``,
-  tt). The loop never drives the split that way from precharge or in the steps of the settling row,
-  because those points lie 140 to 150 mV beyond the operating point, away from the correction. A jump
-  of the input from 60 % straight to 40 % at 1 GHz could reach it. Once the clock has stopped, ref50
-  stops too and the loop may not recover, so ``pre`` must be asserted again to restart it.
+  tt). The reach bench shows it at every corner with the gain stage at either rail, so the
+  ``pwcl_reach`` row fails. The precharge now resets z as well as vc, so a start no longer begins there,
+  but a jump of the input from 60 % straight to 40 % at 1 GHz could still reach it. Once the clock has
+  stopped, ref50 stops too and the loop may not recover, so ``pre`` must be asserted again to restart it.
+  The floors cannot close this alone. The 500 MHz range needs the weak edge to move by about 200 ps,
+  and the same delay at 1 GHz leaves a pulse at the load shorter than the chain passes (see Failures).
+  A floor that scales with the clock frequency would keep the reach a fixed share of the period. It is
+  not built yet.
 - The control node carries a kick of 4 to 6 mV peak to peak that repeats on every clock edge. It comes from
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
@@ -453,3 +519,12 @@ Failures
    * - A first form of the stored state, the mean of every quiet node over the last eight cycles, kicked the common mode of v1 and v2 by a few mV at every start. Repeated starts came to rest at a state that was not the steady state (tt, 500 MHz, 40 % input: 50.07 % against 49.94 % from precharge), and at slow a drift test over the judged cycles passed while z still moved 2 mV a run.
      - The mean of a node with ripple is not its value at the phase where the new run starts, and the nodes left to the operating point started from a static point.
      - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.
+   * - After a long disable the integrator state z stood far from vref at release, and the clock at the load could stop at every re-enable (finding A0 of the design review).
+     - ``pre`` tied only vc to vref, and vref sinks no more than the 1 uA of M5, so z on 5 pF behind 60 kohm moved by only about 0.1 V in the 1 us bias step. Every testbench solved its operating point with ``pre`` high, which put z at vref, so none could see it.
+     - A reset leg of twenty copies of the vref replica (M28 to M32) ties z to vref during ``pre``. ``make pwcl-start`` starts z at either rail and settles to 50.20 and 50.03 % at tt.
+   * - The first reset leg left z 9 mV above vref at the end of the bias step (tt).
+     - Its switch sat between the sink M29 and vss, and the 20 uA through it took about 20 mV from the gate drive of M29, so the copy carried less than twenty times the replica's current.
+     - The switch M30 sits above M29, where its drop does not change the current.
+   * - Raising the floors to 3.75 and 5 uA (the reach deck with the floor widths changed in the netlist, every corner, runs not kept) did not bring the clock back at 1 GHz with the split at a rail, and left slow at 500 MHz and 40 % input with a reach of only 50.71 % at the load. At 4.5 and 6.5 uA the clock at 1 GHz and 60 % input still stopped at every corner.
+     - The reach that the 500 MHz range needs is a delay of the weak edge of about 200 ps. At 1 GHz and 60 % input the same delay leaves a pulse at the load that the chain does not pass.
+     - The floors stay at 3 and 3.5 uA. The reach is listed under Limitations and the ``pwcl_reach`` row fails.

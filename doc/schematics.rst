@@ -29,4 +29,5 @@ is placed left to right in the order of the signal: the ib_amp diode, the gain s
 load, degeneration and tails, the vref replica, the precharge switches and the integrator, the split
 with its tail and floors, and the pull-up and pull-down references with their enable devices. Bias
 lines and the enable inputs join the blocks by net labels, and wires join the devices within a block.
-The comparison with the netlist of the former generator gave 42 devices and no difference.
+The comparison with the netlist of the former generator gave 42 devices and no difference. The reset
+leg of z (M28 to M32) was drawn after that comparison.
