@@ -281,31 +281,32 @@ case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to
 
 The table gives the duty at the load of the last run of each case in the run that wrote the states
 (``python3 -m tenvara.duty preset``, schematic, bias cell and monitor in). Runs counts the runs made from
-the stored state, and z step is the change of z in the last of them.
+the stored state, and z step is the change of z in the last of them. The table is from the run made after
+the z reset was added, which started from the states of the run before it.
 
 ======== ====== ========= ======== ===== =========== ======= ==========
 Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
 ======== ====== ========= ======== ===== =========== ======= ==========
-tt       500    39.97     49.94    5     +0.026      yes     schematic
-tt       500    59.97     50.13    4     +0.029      yes     schematic
-tt       1000   39.99     50.08    1     +0.008      yes     schematic
-tt       1000   59.92     50.24    1     -0.013      yes     schematic
-slow     500    39.77     50.08    10    +0.035      yes     schematic
-slow     500    59.69     50.67    11    +0.039      yes     schematic
-slow     1000   39.56     49.90    4     -0.036      yes     schematic
-slow     1000   59.56     50.25    5     +0.050      yes     schematic
-fast     500    39.92     50.21    3     -0.008      yes     schematic
-fast     500    59.92     50.48    3     -0.045      yes     schematic
-fast     1000   39.91     50.15    4     +0.019      yes     schematic
-fast     1000   59.96     50.17    4     +0.022      yes     schematic
-sf       500    39.76     50.33    5     +0.001      yes     schematic
-sf       500    59.76     50.31    4     +0.039      yes     schematic
-sf       1000   39.66     50.33    2     +0.016      yes     schematic
-sf       1000   59.47     50.49    2     -0.006      yes     schematic
-fs       500    40.13     49.95    3     -0.019      yes     schematic
-fs       500    60.13     49.84    1     +0.036      yes     schematic
-fs       1000   40.28     49.83    3     +0.022      yes     schematic
-fs       1000   60.22     50.00    3     +0.039      yes     schematic
+tt       500    39.97     49.94    1     +0.011      yes     schematic
+tt       500    59.97     50.13    1     +0.006      yes     schematic
+tt       1000   39.99     50.08    1     +0.002      yes     schematic
+tt       1000   59.92     50.24    1     +0.042      yes     schematic
+slow     500    39.77     50.07    2     +0.034      yes     schematic
+slow     500    59.69     50.67    1     +0.048      yes     schematic
+slow     1000   39.56     49.90    1     +0.007      yes     schematic
+slow     1000   59.55     50.25    1     +0.036      yes     schematic
+fast     500    39.92     50.21    1     -0.011      yes     schematic
+fast     500    59.92     50.49    1     -0.011      yes     schematic
+fast     1000   39.91     50.15    1     +0.004      yes     schematic
+fast     1000   59.96     50.17    1     +0.006      yes     schematic
+sf       500    39.76     50.33    1     +0.003      yes     schematic
+sf       500    59.76     50.31    1     +0.011      yes     schematic
+sf       1000   39.66     50.33    1     +0.006      yes     schematic
+sf       1000   59.47     50.49    1     +0.003      yes     schematic
+fs       500    40.13     49.95    1     -0.008      yes     schematic
+fs       500    60.13     49.84    1     -0.013      yes     schematic
+fs       1000   40.28     49.83    1     +0.003      yes     schematic
+fs       1000   60.22     50.00    1     +0.010      yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
 
 The eight mismatch samples at tt and 1000 MHz, run on in the same way from the nominal states in one to
