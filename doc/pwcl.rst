@@ -310,7 +310,10 @@ fs       1000   60.22     50.00    1     +0.010      yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
 
 The eight mismatch samples at tt and 1000 MHz, run on in the same way from the nominal states in one to
-three runs, give 49.52 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
+three runs, gave 49.52 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input before the z reset was
+added. After it, the samples at 40 % input were run again from their stored states and came to rest in
+two to six runs at 48.48 to 50.63 %. The samples at 60 % input were not run again, so their stored
+states are still those of the circuit without the reset.
 
 At slow and 500 MHz the PWCL comes to rest slowly. Each run of 0.456 us removes about 40 % of what is
 left of the motion of z, a time constant near 0.95 us, against about 0.26 us at tt. The run from
