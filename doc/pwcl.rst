@@ -284,7 +284,8 @@ The table gives the duty at the load of the last run of each case in the run tha
 the stored state, and z step is the change of z in the last of them. The table is from the run made after
 the z reset was added, which started from the states of the run before it. The sign-off bench on these
 states (``signoff sim signoff/tenvara.toml pwcl``, nominal cases, schematic) came to rest in one run at tt
-(49.94 to 50.24 %) and slow (49.90 to 50.67 %). It was not run at fast, sf and fs after the reset.
+(49.94 to 50.24 %), slow (49.90 to 50.67 %) and fast (50.15 to 50.49 %). It was not run at sf and fs
+after the reset.
 
 ======== ====== ========= ======== ===== =========== ======= ==========
 Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
