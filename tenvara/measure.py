@@ -321,15 +321,60 @@ def lock_verdict(ref, fdiv, clock, n, level, load=None, cycles=64, tolerance=20e
 
 # pwcl steps
 
-def step_figures(start, duty, steps, hold, step=0.10, band=0.01, tail=0.25):
-    """Settling time and overshoot of each duty step, from the cycle-by-cycle duty series.
+def step_response(start, duty, at, final, step=0.10, band=0.01):
+    """Settling time and overshoot of the duty after an input step at time at, against a known final duty.
 
-    start and duty come from duty_series, so that each cycle ends where the next starts. A step's window
-    holds the whole cycles from its time to the end of its hold, and its final value is the mean of the
-    last tail share of the hold. A step settles only if that tail lies within band of the final value.
-    One that does not reports its whole hold as settling time, which is larger than any settled figure.
-    Overshoot is the largest excursion past the final value after the first crossing of it, on the side
-    opposite the first cycle that left the band, as a share of step.
+    start and duty come from duty_series. Only cycles that start at or after at count. The settling time runs
+    from at to the end of the last cycle outside band of final, and is None when the last cycle is outside.
+    Overshoot is the largest excursion past final after the duty first crosses it, on the side away from the
+    first cycle that left the band, as a share of step.
+    """
+    start, duty = _check_signal(start, duty, "duty series")
+    for name, value in (("step time", at), ("final duty", final), ("step", step), ("band", band)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise MeasureError(f"{name} must be a finite number")
+    if step <= 0 or band <= 0:
+        raise MeasureError("step and band must be positive")
+    after = np.flatnonzero(start >= at)
+    if len(after) < 2:
+        raise MeasureError(f"fewer than two cycles after the step at {at:g} s")
+    start, error = start[after], duty[after] - final
+
+    outside = np.flatnonzero(np.abs(error) > band)
+    if len(outside) == 0:
+        settle = 0.0
+    elif outside[-1] == len(error) - 1:
+        settle = None
+    else:
+        settle = float(start[outside[-1] + 1] - at)
+
+    past = 0.0
+    if len(outside):
+        side = np.sign(error[outside[0]])
+        crossed = np.flatnonzero(side * error[outside[0]:] <= 0)
+        if len(crossed):
+            past = max(0.0, float(np.max(-side * error[outside[0] + crossed[0]:])))
+    return {"settle": settle, "overshoot": past / step}
+
+
+def worst_step(responses):
+    """(settle, overshoot, name of each) worst over named step_response results; one that has not settled fails."""
+    if not responses:
+        raise MeasureError("no step responses")
+    unsettled = [name for name, response in responses.items() if response["settle"] is None]
+    if unsettled:
+        raise MeasureError(f"not settled: {', '.join(unsettled)}")
+    slowest = max(responses, key=lambda name: responses[name]["settle"])
+    largest = max(responses, key=lambda name: responses[name]["overshoot"])
+    return responses[slowest]["settle"], responses[largest]["overshoot"], slowest, largest
+
+
+def step_figures(start, duty, steps, hold, step=0.10, band=0.01, tail=0.25):
+    """Settling time and overshoot of each of a series of duty steps, each judged against the end of its hold.
+
+    A step's window holds the whole cycles from its time to the end of its hold, and its final value is the
+    mean of the last tail share of the hold. A step settles only if that tail lies within band of the final
+    value. One that does not reports its whole hold as settling time, which is larger than any settled figure.
     """
     start, duty = _check_signal(start, duty, "duty series")
     steps = np.atleast_1d(np.asarray(steps, dtype=float))
@@ -351,21 +396,12 @@ def step_figures(start, duty, steps, hold, step=0.10, band=0.01, tail=0.25):
         if len(whole) < 10 or len(tail_cycles) < 3:
             raise MeasureError(f"too few cycles in the step at {time:g} s")
         final = float(np.mean(duty[tail_cycles]))
-        error = duty[whole] - final
+        response = step_response(start[whole], duty[whole], time, final, step, band)
 
-        inside_from = settle_time(start[whole], duty[whole], final, band)
-        done = bool(inside_from is not None and inside_from <= start[tail_cycles[0]])
-        settle.append(float(inside_from - time) if done else float(length))
-        settled.append(done)
-
-        outside = np.flatnonzero(np.abs(error) > band)
-        past = 0.0
-        if len(outside):
-            side = np.sign(error[outside[0]])
-            crossed = np.flatnonzero(side * error[outside[0]:] <= 0)
-            if len(crossed):
-                past = max(0.0, float(np.max(-side * error[outside[0] + crossed[0]:])))
-        overshoot.append(past / step)
+        done = response["settle"] is not None and time + response["settle"] <= start[tail_cycles[0]]
+        settle.append(float(response["settle"]) if done else float(length))
+        settled.append(bool(done))
+        overshoot.append(response["overshoot"])
 
     return {"settle": settle, "overshoot": overshoot, "settled": settled,
             "worst_settle": max(settle), "worst_overshoot": max(overshoot)}

@@ -435,6 +435,92 @@ def test_steps_from_a_clock_waveform():
     assert result["overshoot"][0] == pytest.approx(0.0, abs=1e-3)
 
 
+# one step against a known final duty
+
+def recovery(response, final=0.5, at=0.2e-6, length=3e-6):
+    """Cycle duty at 1 GHz: final before the step at at, then final + response(t - at)."""
+    start = np.arange(0.0, length, CYCLE)
+    duty = np.full(len(start), final)
+    after = start >= at
+    duty[after] = final + response(start[after] - at)
+    return start, duty
+
+
+@pytest.mark.parametrize("jump", [0.1, -0.1])
+def test_step_response_of_a_first_order_recovery(jump):
+    start, duty = recovery(first_order(jump, 0.3e-6))
+    result = measure.step_response(start, duty, 0.2e-6, 0.5)
+    assert result["settle"] == pytest.approx(0.3e-6 * math.log(10), abs=2 * CYCLE)
+    assert result["overshoot"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("jump", [0.1, -0.1])
+def test_step_response_overshoot_is_on_the_far_side(jump):
+    omega = 2 * math.pi / 1e-6
+    start, duty = recovery(underdamped(jump, 2e6, omega))
+    result = measure.step_response(start, duty, 0.2e-6, 0.5)
+    expected = underdamped_overshoot(2e6, omega)
+    assert result["overshoot"] == pytest.approx(expected, abs=1e-3)
+    assert 0.2 < expected < 0.4
+    half = measure.step_response(start, duty, 0.2e-6, 0.5, step=0.2)["overshoot"]
+    assert half == pytest.approx(expected / 2, abs=1e-3)
+
+
+def test_step_response_judges_against_the_given_final():
+    start, duty = recovery(first_order(0.1, 0.3e-6))
+    # with the final 0.5 % higher the band is left at 0.015 above the final
+    result = measure.step_response(start, duty, 0.2e-6, 0.505)
+    assert result["settle"] == pytest.approx(0.3e-6 * math.log(0.1 / 0.015), abs=2 * CYCLE)
+    assert measure.step_response(start, duty, 0.2e-6, 0.52)["settle"] is None
+
+
+def test_step_response_ignores_cycles_before_the_step():
+    start, duty = recovery(first_order(0.1, 0.3e-6))
+    duty[start < 0.1e-6] = 0.9
+    result = measure.step_response(start, duty, 0.2e-6, 0.5)
+    assert result["settle"] == pytest.approx(0.3e-6 * math.log(10), abs=2 * CYCLE)
+
+
+def test_step_response_inside_the_band_settles_at_once():
+    start, duty = recovery(first_order(0.008, 0.3e-6))
+    assert measure.step_response(start, duty, 0.2e-6, 0.5) == {"settle": 0.0, "overshoot": 0.0}
+
+
+@pytest.mark.parametrize("slow", ["up", "down"])
+def test_worst_step_in_both_orders(slow):
+    fast = "down" if slow == "up" else "up"
+    responses = {slow: {"settle": 1.2e-6, "overshoot": 0.05}, fast: {"settle": 0.4e-6, "overshoot": 0.21}}
+    settle, overshoot, slowest, largest = measure.worst_step(responses)
+    assert (settle, overshoot, slowest, largest) == (1.2e-6, 0.21, slow, fast)
+    reverse = dict(reversed(list(responses.items())))
+    assert measure.worst_step(reverse) == (settle, overshoot, slowest, largest)
+
+
+def test_worst_step_fails_an_unsettled_or_absent_step():
+    with pytest.raises(MeasureError, match="not settled: down"):
+        measure.worst_step({"up": {"settle": 0.4e-6, "overshoot": 0.0}, "down": {"settle": None, "overshoot": 0.0}})
+    with pytest.raises(MeasureError, match="no step"):
+        measure.worst_step({})
+
+
+def test_step_response_fails_on_bad_input():
+    start, duty = recovery(first_order(0.1, 0.3e-6))
+    with pytest.raises(MeasureError, match="final"):
+        measure.step_response(start, duty, 0.2e-6, float("nan"))
+    with pytest.raises(MeasureError, match="final"):
+        measure.step_response(start, duty, 0.2e-6, None)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.step_response(start, duty, 0.2e-6, 0.5, step=-0.1)
+    with pytest.raises(MeasureError, match="after the step"):
+        measure.step_response(start, duty, 5e-6, 0.5)
+    garbled = duty.copy()
+    garbled[100] = float("nan")
+    with pytest.raises(MeasureError, match="nan"):
+        measure.step_response(start, garbled, 0.2e-6, 0.5)
+    with pytest.raises(MeasureError, match="backwards"):
+        measure.step_response(start[::-1], duty, 0.2e-6, 0.5)
+
+
 # command line
 
 def run(*words):
