@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench crossings loop logic lock model model-drift pwcl-preset pwcl-step budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -19,7 +19,7 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# every block bench at one corner; the 15 us step bench runs in sweep
+# every block bench at one corner; the step bench needs a stored state, so it runs through make pwcl-step
 SHORT_BENCHES := $(filter-out benches/pwcl_step.sp,$(wildcard benches/*.sp))
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
@@ -51,6 +51,12 @@ model: netlist
 pwcl-preset: netlist
 	python3 -m tenvara.duty preset --jobs $(JOBS) --out build/duty/preset
 
+# both input steps at 500 and 1000 MHz at one corner, from the stored states
+pwcl-step: netlist
+	status=0; for fclk in 500 1000; do \
+	  python3 -m tenvara.step --corner $(CORNER) --fclk $$fclk --out build/step/$(CORNER)-$$fclk || status=1; \
+	done; exit $$status
+
 # codes calibrated at one end of temperature and supply and run at the other, both ways, tt
 model-drift: netlist
 	python3 -m tenvara.model_drift --out build/model_drift
@@ -64,8 +70,9 @@ sweep: netlist
 	@mkdir -p doc/sweep
 	status=0; for corner in $(SWEEP_CORNERS); do \
 	  python3 -m tenvara.loop --form whole --corner $$corner --out build/loop/$$corner >doc/sweep/loop-$$corner.txt 2>&1 || status=1; \
+	  $(MAKE) --no-print-directory pwcl-step CORNER=$$corner >doc/sweep/pwcl_step-$$corner.txt 2>&1 || status=1; \
 	done; \
-	python3 tools/benches --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --record doc/sweep/benches.csv || status=1; \
+	python3 tools/benches --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --record doc/sweep/benches.csv $(SHORT_BENCHES) || status=1; \
 	exit $$status
 
 test-measure:

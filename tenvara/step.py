@@ -1,0 +1,175 @@
+"""PWCL settling after a 10 % step of the input duty, from benches/pwcl_step.sp started at a settled state."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tenvara import duty, measure, spice
+
+DECK = spice.ROOT / "benches/pwcl_step.sp"
+
+# each step starts from the stored state at one input and runs at FINAL_PCT
+STEPS = {"up": 40, "down": 60}
+FINAL_PCT = 50
+STEP = 0.10
+BAND = 0.01
+
+# a multiple of the 16 ns repeat, so each piece continues the last in the same phase of every source
+PIECE = 0.4e-6
+PIECES = 12
+CYCLES = 50
+
+# the final duty is known once its 50-cycle mean moves less than this from one piece to the next
+FINAL_TOLERANCE = 0.0002
+MOTION_RATIO = 0.7
+
+
+class Case(duty.Case):
+    def __init__(self, corner, fclk, direction, folder=None):
+        super().__init__(corner, fclk, STEPS[direction], folder=folder)
+        self.direction = direction
+        self.folder = Path(folder or spice.ROOT / "build/step" / f"{self.corner}-{fclk:g}") / direction
+
+
+def piece_deck(case, nodes):
+    text = DECK.read_text().rstrip()
+    if not text.endswith("\n.end"):
+        raise measure.MeasureError(f"{DECK} does not end with .end")
+    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={FINAL_PCT:g}", f"tpiece={PIECE:g}"]
+    lines = [f".param {word}" for word in words] + duty.ic_lines(nodes)
+    return text[:-len(".end")] + "".join(f"{line}\n" for line in lines) + ".end\n"
+
+
+def run_piece(case, nodes, folder, offset):
+    """One piece from nodes; returns its cycle duty, input duty, the change of z and the state at its end."""
+    spice.run(piece_deck(case, nodes), folder, case.header, case.cells)
+    level = case.vdd / 2
+    time, (load, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
+    start, series = measure.duty_series(time, load, level)
+    raw = folder / "pwcl_nodes.raw"
+    end = duty.end_state(*measure.read_raw(raw))
+    raw.unlink()
+    if not math.isclose(end_time(time), PIECE, rel_tol=1e-9):
+        raise measure.MeasureError(f"{folder}: the piece ends at {time[-1]:g} s, not at {PIECE:g} s")
+    din = measure.duty(time, source, level, CYCLES)
+    z_step = end["xcore.xamp.z"] - nodes["xcore.xamp.z"]
+    return start + offset, series, din, z_step, end
+
+
+def end_time(time):
+    return duty.REPEAT_S * math.floor(time[-1] / duty.REPEAT_S * (1 + 1e-12))
+
+
+def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):
+    """True once z holds still, or once the duty at the load has stopped moving while z's motion dies away.
+
+    z can take a few more pieces to come to rest than the duty, whose share of that slow motion is a few
+    hundredths of a percent. While z's step shrinks by a ratio r per piece, what is left to come is at most
+    r / (1 - r) times the last change, so the ratio is held under MOTION_RATIO.
+    """
+    if len(levels) < 2:
+        return False
+    if abs(z_steps[-1]) <= drift_mv * 1e-3:
+        return True
+    shrinking = abs(z_steps[-1]) <= MOTION_RATIO * abs(z_steps[-2])
+    return shrinking and abs(levels[-1] - levels[-2]) <= tolerance
+
+
+def settle(case, nodes, pieces=PIECES):
+    """Run pieces until the case is at rest, then judge the step against the duty of the last piece.
+
+    The final duty is the mean of the last CYCLES cycles of the piece at rest, so it is measured and not taken
+    from the input. A case that is not at rest after the last piece is not judged.
+    """
+    starts, series, levels, z_steps = [], [], [], []
+    used = os.times()
+    for piece in range(1, pieces + 1):
+        start, cycle_duty, din, z_step, nodes = run_piece(case, nodes, case.folder / f"piece{piece}", (piece - 1) * PIECE)
+        starts.append(start)
+        series.append(cycle_duty)
+        levels.append(float(np.mean(cycle_duty[-CYCLES:])))
+        z_steps.append(z_step)
+        if at_rest(levels, z_steps):
+            break
+    done = os.times()
+    figures = {"pieces": piece, "din_pct": 100 * din, "z_step_mv": 1e3 * z_step,
+               "level_step_pct": 100 * (levels[-1] - levels[-2]) if piece > 1 else math.inf,
+               "cpu_s": done.children_user + done.children_system - used.children_user - used.children_system}
+    if not at_rest(levels, z_steps):
+        figures["settled"] = False
+        return figures, None
+    start, cycle_duty = np.concatenate(starts), np.concatenate(series)
+    final = levels[-1]
+    response = measure.step_response(start, cycle_duty, 0.0, final, STEP, BAND)
+    figures |= {"final_pct": 100 * final, "peak_pct": 100 * float(np.max(np.abs(cycle_duty - final))),
+                "settled": response["settle"] is not None}
+    case.folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(case.folder / "duty.txt", np.column_stack([start, cycle_duty]), fmt="%.9e",
+               header=f"cycle start (s) and duty at the load, final {final:.6f}")
+    return figures, response
+
+
+def run(corner, fclk, folder=None, table=None):
+    table = duty.read_presets() if table is None else table
+    results, responses = {}, {}
+    for direction, din in STEPS.items():
+        case = Case(corner, fclk, direction, folder)
+        nodes = duty.preset_for(table, case)
+        if nodes is None:
+            raise measure.MeasureError(f"benches/pwcl_preset.json holds no state for {case.key()}; run make pwcl-preset")
+        figures, response = settle(case, nodes)
+        results[direction] = figures
+        if response is not None:
+            responses[direction] = response
+    return results, responses
+
+
+def report(results, responses):
+    """Print the figures of both steps and the worst; a step that was not judged or did not settle fails."""
+    status = 0
+    for direction, figures in results.items():
+        response = responses.get(direction)
+        lines = [(f"pieces_{direction}", figures["pieces"]), (f"cpu_{direction}_s", figures["cpu_s"]),
+                 (f"din_{direction}_pct", figures["din_pct"]), (f"z_step_{direction}_mv", figures["z_step_mv"]),
+                 (f"level_step_{direction}_pct", figures["level_step_pct"])]
+        if response is not None:
+            lines += [(f"final_{direction}_pct", figures["final_pct"]), (f"peak_{direction}_pct", figures["peak_pct"]),
+                      (f"overshoot_{direction}_pct", 100 * response["overshoot"])]
+            if response["settle"] is not None:
+                lines.append((f"settle_{direction}_us", 1e6 * response["settle"]))
+        for name, value in lines:
+            print(f"{name} = {value:.6g}")
+        if response is None:
+            print(f"step {direction}: z still moved {figures['z_step_mv']:.3f} mV in the last of {figures['pieces']} "
+                  f"pieces and the duty moved {figures['level_step_pct']:.4f} %, so the final duty is not known")
+            status = 1
+        elif response["settle"] is None:
+            print(f"step {direction}: the last cycle lies outside the band")
+            status = 1
+    if status == 0:
+        settle_s, overshoot, slowest, largest = measure.worst_step(responses)
+        print(f"settle_us = {1e6 * settle_s:.6g}")
+        print(f"overshoot_pct = {100 * overshoot:.6g}")
+        print(f"worst: settling {slowest}, overshoot {largest}")
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tenvara.step")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK_MHZ", 1000)))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    try:
+        return report(*run(args.corner, args.fclk, args.out))
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+        print(f"step: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
