@@ -33,7 +33,12 @@ Measurement            Definition
                        value, or none if its last sample lies outside.
 ``cycle_counts``       Fast rising edges in each interval [t_k, t_k+1) of a set of boundaries.
 ``lock_verdict``       The locked figure below.
-``step_figures``       Settling time and overshoot of the PWCL steps below.
+``step_response``      Settling time and overshoot of the duty after one input step, against a given final
+                       duty (PWCL steps below).
+``worst_step``         The largest settling time and the largest overshoot of several step responses, and
+                       which step gave each. A step that has not settled is refused.
+``step_figures``       Settling time and overshoot of a series of steps, each judged against the end of its
+                       own hold.
 =====================  ======================================================================================
 
 Lock
@@ -57,22 +62,24 @@ left out and the duty figure is absent.
 PWCL steps
 ~~~~~~~~~~
 
-The input duty steps 50, 60, 50, 40 and 50 %, and each of the four steps is given by its time and hold.
-A step's window holds the whole load cycles that start at or after the step and end by the end of its
-hold. A cycle that straddles a step time belongs to neither window.
-
-The final value is the mean duty of the cycles in the last quarter of the hold. The settling time runs from
-the step to the start of the first cycle after the last one that lies more than 1 % (absolute) from the
-final value. A step settles only if every cycle of that last quarter lies within 1 %. A step that does not
-settle reports its whole hold as its settling time, which is larger than any settled figure of that hold.
-The hold must therefore be longer than the settling limit, and long enough that the last quarter no longer
-drifts, because a slow drift within 1 % of its own mean reads as settled.
+``step_response`` judges one step of the input duty at a known time against a final duty that the caller
+has measured at rest. Only the load cycles that start at or after the step count. The settling time runs
+from the step to the end of the last cycle that lies more than 1 % (absolute) from the final duty, which is
+the last entry into the band. It is absent when the last cycle of the record lies outside the band, and a
+step that enters the band at once settles in 0.
 
 The first cycle outside the 1 % band sets the side of the excursion. Overshoot is the largest excursion past
 the final value, on the other side, after the duty first reaches the final value, as a share of the 10 %
 step. The jump of the load duty that follows the input step before the loop acts comes before that crossing
-and is not counted, so a first-order recovery gives 0 %. The worst settling time and the worst overshoot
-are the largest over the four steps.
+and is not counted, so a first-order recovery gives 0 %.
+
+``step_figures`` serves a record of several steps, each given by its time and hold, for example 50, 60, 50,
+40 and 50 %. A step's window holds the whole load cycles that start at or after the step and end by the end
+of its hold, so a cycle that straddles a step time belongs to neither window. The final value is the mean
+duty of the cycles in the last quarter of the hold, and a step settles only if every cycle of that quarter
+lies within 1 %. A step that does not settle reports its whole hold as its settling time, which is larger
+than any settled figure of that hold. Because a slow drift within 1 % of its own mean reads as settled, the
+hold must be long enough that the last quarter no longer drifts.
 
 Command line
 ------------
@@ -139,4 +146,13 @@ sustained oscillation                step never settles and reports its hold
 disturbance in the last quarter      unsettled step
 short record, overlapping holds      refused
 steps from a clock waveform          duty series and step figures together, and the command line
+one step up and down                 settling of tau ln 10 and overshoot against its closed form with both
+                                     signs, half the overshoot for twice the step
+final 0.5 % high                     settling judged against the given final, none with the final 2 % off
+cycles before the step               left out
+jump inside the band                 settles at once
+slow step up or down                 worst settling and overshoot from different steps, in both orders
+unsettled or no step                 refused by ``worst_step``
+bad step input                       final nan or absent, negative step, no cycle after the step, nan in
+                                     the series, time running backwards
 ===================================  ======================================================================
