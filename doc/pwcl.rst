@@ -208,10 +208,11 @@ input at 1 GHz (tt, schematic).
 Results
 -------
 
-Every figure below is from the schematic with estimated wire loads and with ideal bias currents of 20,
-20 and 10 uA in place of the bias cell. The monitor was added to the pwcl and pwcl_step testbenches after
-the corner runs, so the corner table and the settling figures are without it, and the monitor table shows
-the cases rerun with it.
+Every figure below is from the schematic with estimated wire loads. The duty and step testbenches
+(``pwcl_duty.sp`` and ``pwcl_step.sp``) feed the core from the bias cell and load v1 and v2 with the
+monitor. The others use ideal bias currents of 20, 20 and 10 uA in place of the bias cell. The monitor was
+added to the pwcl testbench after the corner runs, so the corner table is without it, and the monitor table
+shows the cases rerun with it.
 
 Duty at the load
 ~~~~~~~~~~~~~~~~
@@ -326,15 +327,41 @@ sf       1000   59.48     50.49    0.04       pwcl      schematic
 Settling
 ~~~~~~~~
 
-``benches/pwcl_step.sp`` steps the input through 50, 60, 50, 40 and 50 %, each held 3.2 us, and judges
-each step on 20-cycle windows. The limits are 3 us and 30 % of the step.
+``benches/pwcl_step.sp`` is the circuit of the duty testbench, with the same source, bias cell, loads and
+monitor, and without precharge. The sign-off bench ``pwcl_step`` (``python3 -m tenvara.step``, or
+``make pwcl-step`` at one corner) starts it from the stored state at 40 % input and runs it at 50 %, which
+is the step up, and from the stored state at 60 %, the step down. Because each state was taken where the
+source starts a cycle, the input takes its new duty from the first cycle on. The run goes on in pieces of
+0.4 us, each started from the end state of the one before as in the duty testbench, up to 12 pieces.
 
-======== ====== ============== ============== ============ ==========
-Corner   MHz    Settling (us)  Overshoot (%)  Bench        Source
-======== ====== ============== ============== ============ ==========
-tt       500    0.42           2.7            pwcl_step    schematic
-tt       1000   0.24           2.1            pwcl_step    schematic
-======== ====== ============== ============== ============ ==========
+A case is at rest after a piece in which z moves less than 0.05 mV, or in which the mean load duty of the last
+50 cycles moves less than 0.02 % from the piece before while the step of z is at most 0.7 of the one before.
+The second rule is there because z carries a slow tail after the duty has recovered, which moves the load duty
+by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.1, 3.5 and 0.81 mV in the second to fourth
+pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by 0.7 a piece, at
+most 2.3 times the last change of the duty, 0.05 %, is left to come. The final duty is the mean of the last 50
+cycles of the piece at rest, and settling and overshoot are measured against it as the measurements chapter
+defines them (section PWCL steps). A case that is not at rest after 12 pieces is not judged and fails, and so
+does a case whose last cycle lies outside the 1 % band. The two steps of a case end at the same input from
+opposite sides, and their final duties agree within 0.01 % at tt. The bench prints the figures of both steps,
+the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The limits are 3 us and
+30 % of the step.
+
+The table gives the run ``signoff sim signoff/tenvara.toml pwcl_step --corner C`` at each corner, from the
+schematic. Pieces counts the pieces run, and CPU is ngspice's CPU time for the case.
+
+======== ====== ====== ====== ========= ============= ============= ======= ==========
+Corner   MHz    Step   Pieces Final (%) Settling (us) Overshoot (%) CPU (s) Source
+======== ====== ====== ====== ========= ============= ============= ======= ==========
+tt       500    up     5      49.96     0.387         2.56          342     schematic
+tt       500    down   6      49.97     0.389         2.76          416     schematic
+tt       1000   up     4      50.13     0.223         2.18          422     schematic
+tt       1000   down   4      50.14     0.251         1.96          411     schematic
+======== ====== ====== ====== ========= ============= ============= ======= ==========
+
+The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
+40 and 50 % for 3.2 us and judged them in ngspice's control language. It gave 0.42 us and 2.7 % at
+500 MHz and 0.24 us and 2.1 % at 1 GHz at tt, and took 1145 and 2396 s of CPU time.
 
 Pump offset
 ~~~~~~~~~~~
@@ -380,8 +407,8 @@ Run                                               CPU time
 pwcl, 100 ns at 1 GHz                             10.8 s, 18.0 s with the monitor
 pwcl, whole testbench at 1 GHz (2.06 us)          297 to 323 s, 388 s with the monitor
 pwcl, whole testbench at 500 MHz (2.61 us)        258 to 285 s, 337 s with the monitor
-pwcl_step at 1 GHz (14.3 us)                      2396 s
-pwcl_step at 500 MHz (14.3 us)                    1145 s
+pwcl_step, one piece of 0.4 us at 1 GHz          about 105 s
+pwcl_step, one piece of 0.4 us at 500 MHz         about 69 s
 ================================================= ============
 
 Limitations
@@ -404,11 +431,9 @@ Limitations
   stage of 22.3 and a plant slope of 1.09 per V), under the 40 aimed for, and the monitor's 20 mV window
   is 1.4 % of duty there. A wider PMOS reference and source, or a cascode on M7, will remove it. It is
   not built yet.
-- The bias cell is not in these testbenches. They feed the bias pins from ideal current sources.
+- The pwcl, pwcl_offset, pwcl_amp and pwcl_open testbenches feed the bias pins from ideal current sources.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
-- ``benches/pwcl_step.sp`` holds each step for 3.2 us and runs 14.3 us of clock, which took 40 minutes
-  at 1 GHz. It prints a first estimate from 20-cycle windows, and the measurement library replaces it.
 
 Failures
 --------
