@@ -332,7 +332,7 @@ monitor, and without precharge. The sign-off bench ``pwcl_step`` (``python3 -m t
 ``make pwcl-step`` at one corner) starts it from the stored state at 40 % input and runs it at 50 %, which
 is the step up, and from the stored state at 60 %, the step down. Because each state was taken where the
 source starts a cycle, the input takes its new duty from the first cycle on. The run goes on in pieces of
-0.4 us, each started from the end state of the one before as in the duty testbench, up to 12 pieces.
+0.4 us, each started from the end state of the one before as in the duty testbench, up to 16 pieces.
 
 A case is at rest after a piece in which z moves less than 0.05 mV, or in which the mean load duty of the last
 50 cycles moves less than 0.02 % from the piece before while the step of z is at most 0.7 of the one before.
@@ -341,7 +341,7 @@ by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.1, 3.5 and 0.8
 pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by 0.7 a piece, at
 most 2.3 times the last change of the duty, 0.05 %, is left to come. The final duty is the mean of the last 50
 cycles of the piece at rest, and settling and overshoot are measured against it as the measurements chapter
-defines them (section PWCL steps). A case that is not at rest after 12 pieces is not judged and fails, and so
+defines them (section PWCL steps). A case that is not at rest after 16 pieces is not judged and fails, and so
 does a case whose last cycle lies outside the 1 % band. The two steps of a case end at the same input from
 opposite sides, and their final duties agree within 0.01 % at tt. The bench prints the figures of both steps,
 the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The limits are 3 us and

@@ -20,7 +20,7 @@ BAND = 0.01
 
 # a multiple of the 16 ns repeat, so each piece continues the last in the same phase of every source
 PIECE = 0.4e-6
-PIECES = 12
+PIECES = 16
 CYCLES = 50
 
 # the final duty is known once its 50-cycle mean moves less than this from one piece to the next

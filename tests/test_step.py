@@ -80,7 +80,7 @@ def test_at_rest_needs_a_still_duty_and_a_dying_motion():
 
 
 def test_a_case_still_moving_after_the_last_piece_is_not_judged(case, monkeypatch, capsys):
-    pieces(monkeypatch, [30.0] + [0.2] * 11, response=lambda t: 0.1 * np.exp(-t / 0.1e-6) + 1e-6 * t / step.PIECE)
+    pieces(monkeypatch, [30.0] + [0.2] * (step.PIECES - 1), response=lambda t: 0.1 * np.exp(-t / 0.1e-6) + 1e-6 * t / step.PIECE)
     figures, response = step.settle(case, {"xcore.xamp.z": 0.6})
     assert response is None and figures["pieces"] == step.PIECES and not figures["settled"]
     settled = {"pieces": 2, "cpu_s": 1.0, "din_pct": 50.0, "z_step_mv": 0.01, "level_step_pct": 0.001,
