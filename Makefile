@@ -70,7 +70,10 @@ sweep: netlist
 	@mkdir -p doc/sweep
 	status=0; for corner in $(SWEEP_CORNERS); do \
 	  python3 -m tenvara.loop --form whole --corner $$corner --out build/loop/$$corner >doc/sweep/loop-$$corner.txt 2>&1 || status=1; \
-	  $(MAKE) --no-print-directory pwcl-step CORNER=$$corner >doc/sweep/pwcl_step-$$corner.txt 2>&1 || status=1; \
+	  : >doc/sweep/pwcl_step-$$corner.txt; for fclk in 500 1000; do \
+	    python3 -m tenvara.step --corner $$corner --fclk $$fclk --out build/step/$$corner-$$fclk \
+	      >>doc/sweep/pwcl_step-$$corner.txt 2>&1 || status=1; \
+	  done; \
 	done; \
 	python3 tools/benches --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --record doc/sweep/benches.csv $(SHORT_BENCHES) || status=1; \
 	exit $$status
