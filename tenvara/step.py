@@ -27,6 +27,9 @@ CYCLES = 50
 FINAL_TOLERANCE = 0.0002
 MOTION_RATIO = 0.7
 
+# both steps end at the same input, from opposite sides, so their finals must agree
+FINAL_AGREEMENT = 0.001
+
 
 class Case(duty.Case):
     def __init__(self, corner, fclk, direction, folder=None):
@@ -129,7 +132,10 @@ def run(corner, fclk, folder=None, table=None):
 
 
 def report(results, responses):
-    """Print the figures of both steps and the worst; a step that was not judged or did not settle fails."""
+    """Print the figures of both steps and the worst.
+
+    A step that was not judged or did not settle fails, and so do two steps whose final duties disagree.
+    """
     status = 0
     for direction, figures in results.items():
         response = responses.get(direction)
@@ -149,6 +155,12 @@ def report(results, responses):
             status = 1
         elif response["settle"] is None:
             print(f"step {direction}: the last cycle lies outside the band")
+            status = 1
+    if status == 0:
+        gap = abs(results["up"]["final_pct"] - results["down"]["final_pct"])
+        print(f"final_gap_pct = {gap:.6g}")
+        if gap > 100 * FINAL_AGREEMENT:
+            print(f"steps: the two final duties lie {gap:.3f} % apart, so at least one step was not at rest")
             status = 1
     if status == 0:
         settle_s, overshoot, slowest, largest = measure.worst_step(responses)

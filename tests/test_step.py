@@ -103,3 +103,15 @@ def test_report_prints_the_worst_of_both_steps(capsys):
 def test_a_missing_state_fails(case, monkeypatch):
     with pytest.raises(MeasureError, match="no state for tt-1000-40"):
         step.run("tt", 1000, case.folder, table={})
+
+
+def test_steps_whose_finals_disagree_fail(capsys):
+    figures = {"pieces": 10, "cpu_s": 700.0, "din_pct": 49.8, "z_step_mv": 0.3, "level_step_pct": 0.015, "peak_pct": 11.0}
+    responses = {"up": {"settle": 2.0e-6, "overshoot": 0.01}, "down": {"settle": 1.5e-6, "overshoot": 0.01}}
+    results = {"up": figures | {"final_pct": 50.44}, "down": figures | {"final_pct": 50.13}}
+    assert step.report(results, responses) == 1
+    out = capsys.readouterr().out
+    assert "final_gap_pct = 0.31" in out and "settle_us =" not in out and "not at rest" in out
+    results = {"up": figures | {"final_pct": 50.13}, "down": figures | {"final_pct": 50.20}}
+    assert step.report(results, responses) == 0
+    assert "settle_us = 2" in capsys.readouterr().out.splitlines()
