@@ -357,7 +357,19 @@ tt       500    up     5      49.96     0.387         2.56          342     sche
 tt       500    down   6      49.97     0.389         2.76          416     schematic
 tt       1000   up     4      50.13     0.223         2.18          422     schematic
 tt       1000   down   4      50.14     0.251         1.96          411     schematic
+slow     500    up     13     50.44     1.975         1.37          782     schematic
+slow     500    down   10     50.13     1.541         0.85          636     schematic
+slow     1000   up     10     50.07     1.355         0.19          974     schematic
+slow     1000   down   10     50.04     1.093         0.06          1068    schematic
 ======== ====== ====== ====== ========= ============= ============= ======= ==========
+
+At slow and 500 MHz the two steps came to rest by the rule above at final duties 0.31 % apart, so at least
+one of them was not at rest, and the final duty there is not known to better than about 0.3 %. The two
+final duties of a case must therefore agree within 0.1 %, and a case that misses this fails, with its
+figures printed but no ``settle_us`` or ``overshoot_pct``. The tt and slow runs of the table were made
+before that check was added, and it is applied here to their printed final duties: the gaps are 0.009 %
+(tt, 500 MHz), 0.010 % (tt, 1 GHz), 0.31 % (slow, 500 MHz) and 0.036 % (slow, 1 GHz). The slow case at
+500 MHz is therefore not judged, although its settling times of 1.5 to 2.0 us lie well inside the limit.
 
 The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
 40 and 50 % for 3.2 us and judged them in ngspice's control language. It gave 0.42 us and 2.7 % at
@@ -478,3 +490,9 @@ Failures
    * - A first form of the stored state, the mean of every quiet node over the last eight cycles, kicked the common mode of v1 and v2 by a few mV at every start. Repeated starts came to rest at a state that was not the steady state (tt, 500 MHz, 40 % input: 50.07 % against 49.94 % from precharge), and at slow a drift test over the judged cycles passed while z still moved 2 mV a run.
      - The mean of a node with ripple is not its value at the phase where the new run starts, and the nodes left to the operating point started from a static point.
      - The state is every node at a multiple of 16 ns, where the sources stand as at t = 0, so a start continues the run. Only the change of z over a whole run judges settling.
+   * - The step testbench's first stop rule, z moving less than 0.05 mV in a piece, ran six pieces at tt and 1 GHz although the load duty had stopped moving after four.
+     - After the loop has recovered, z carries a slow tail that moves the load duty by about 0.1 % in all, and by a few thousandths of a percent a piece at its end (tt, 1 GHz, step up).
+     - A case is also at rest once its duty moves less than 0.02 % in a piece while the step of z shrinks by 0.7 or more.
+   * - At slow and 500 MHz the two steps came to rest by that rule at final duties 0.31 % apart.
+     - The duty still moved by 0.01 to 0.02 % a piece in a tail slower than the one the ratio of z's steps measures. The tail was not traced. The common mode of v1 and v2, which the weak pump sources hold at slow (finding A5), is the likely carrier.
+     - The final duties of the two steps must agree within 0.1 %, and the case fails until they do.
