@@ -16,6 +16,9 @@ ring_drift   5 corners                      113 to 138 s       11 min       ``si
 pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
                                             100 s at 1 GHz                  from each start's files
                                             for each start
+pwcl_step    5 corners at 500 and 1000      13 to 14 min at    about 170    PWCL chapter, ``signoff sim ... pwcl_step``
+             MHz, both steps in each run    tt, 24 and 34 min  min          at tt, slow and fs; the total counts sf and
+                                            at slow                         fast as tt
 loop         5 corners                      about 46 min       about 230    loop chapter, sign-off run at tt (presets
                                             (29 min wall)      min          2.5, settling 17 and PWCL preset 18 side
                                                                             by side, ten-cycle 8.5 min)
@@ -38,5 +41,9 @@ The fresh-clone run of the CI command with these benches took 2049 s on an 8-cor
 the specification rows, 408 s for the three faults and the rest for the tests and netlists. The aim of
 30 minutes is not yet met.
 
-The loop bench is now the largest part. Its settling and PWCL preset runs would gain most from starts at
+The step bench was added after that run. Its run at slow and 1 GHz, about 34 minutes of CPU time in one
+command with both steps, is longer than the loop bench's wall time at a corner, so it will set the wall
+time of the whole unless the two steps run side by side.
+
+The loop bench is the largest part by CPU time. Its settling and PWCL preset runs would gain most from starts at
 stored states in the same way.
