@@ -361,6 +361,8 @@ slow     500    up     13     50.44     1.975         1.37          782     sche
 slow     500    down   10     50.13     1.541         0.85          636     schematic
 slow     1000   up     10     50.07     1.355         0.19          974     schematic
 slow     1000   down   10     50.04     1.093         0.06          1068    schematic
+fs       500    up     6      49.79     0.423         2.32          473     schematic
+fs       500    down   6      49.79     0.393         2.28          468     schematic
 fs       1000   up     5      49.78     0.246         2.00          587     schematic
 fs       1000   down   4      49.78     0.247         1.97          501     schematic
 ======== ====== ====== ====== ========= ============= ============= ======= ==========
@@ -370,7 +372,7 @@ one of them was not at rest, and the final duty there is not known to better tha
 final duties of a case must therefore agree within 0.1 %, and a case that misses this fails, with its
 figures printed but no ``settle_us`` or ``overshoot_pct``. The tt, slow and fs runs of the table were made
 before that check was added, and it is applied here to their printed final duties: the gaps are 0.009 %
-(tt, 500 MHz), 0.010 % (tt, 1 GHz), 0.31 % (slow, 500 MHz), 0.036 % (slow, 1 GHz) and 0.003 % (fs, 1 GHz). The slow case at
+(tt, 500 MHz), 0.010 % (tt, 1 GHz), 0.31 % (slow, 500 MHz), 0.036 % (slow, 1 GHz), 0.002 % (fs, 500 MHz) and 0.003 % (fs, 1 GHz). The slow case at
 500 MHz is therefore not judged, although its settling times of 1.5 to 2.0 us lie well inside the limit.
 
 The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
