@@ -347,8 +347,9 @@ opposite sides, and their final duties agree within 0.01 % at tt. The bench prin
 the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The limits are 3 us and
 30 % of the step.
 
-The table gives the runs ``signoff sim signoff/tenvara.toml pwcl_step --corner C``, at both frequencies for
-tt and slow and with ``--at fclk_mhz=F`` for one frequency at the other corners, from the schematic. Pieces counts the pieces run, and CPU is ngspice's CPU time for the case.
+The table gives the runs ``signoff sim signoff/tenvara.toml pwcl_step --corner C``, at both frequencies for tt
+and slow and with ``--at fclk_mhz=F`` for one frequency at the other corners, from the schematic. Pieces
+counts the pieces run, and CPU is ngspice's CPU time for the case.
 
 ======== ====== ====== ====== ========= ============= ============= ======= ==========
 Corner   MHz    Step   Pieces Final (%) Settling (us) Overshoot (%) CPU (s) Source
@@ -367,13 +368,14 @@ fs       1000   up     5      49.78     0.246         2.00          587     sche
 fs       1000   down   4      49.78     0.247         1.97          501     schematic
 ======== ====== ====== ====== ========= ============= ============= ======= ==========
 
-At slow and 500 MHz the two steps came to rest by the rule above at final duties 0.31 % apart, so at least
-one of them was not at rest, and the final duty there is not known to better than about 0.3 %. The two
-final duties of a case must therefore agree within 0.1 %, and a case that misses this fails, with its
-figures printed but no ``settle_us`` or ``overshoot_pct``. The tt, slow and fs runs of the table were made
-before that check was added, and it is applied here to their printed final duties: the gaps are 0.009 %
-(tt, 500 MHz), 0.010 % (tt, 1 GHz), 0.31 % (slow, 500 MHz), 0.036 % (slow, 1 GHz), 0.002 % (fs, 500 MHz) and 0.003 % (fs, 1 GHz). The slow case at
-500 MHz is therefore not judged, although its settling times of 1.5 to 2.0 us lie well inside the limit.
+At slow and 500 MHz the two steps came to rest by the rule above at final duties 0.31 % apart, so at least one
+of them was not at rest, and the final duty there is not known to better than about 0.3 %. The two final
+duties of a case must therefore agree within 0.1 %, and a case that misses this fails, with its figures
+printed but no ``settle_us`` or ``overshoot_pct``. The tt, slow and fs runs of the table were made before that
+check was added, and it is applied here to their printed final duties: the gaps are 0.009 % (tt, 500 MHz),
+0.010 % (tt, 1 GHz), 0.31 % (slow, 500 MHz), 0.036 % (slow, 1 GHz), 0.002 % (fs, 500 MHz) and 0.003 % (fs, 1
+GHz). The slow case at 500 MHz is therefore not judged, although its settling times of 1.5 to 2.0 us lie well
+inside the limit.
 
 The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
 40 and 50 % for 3.2 us and judged them in ngspice's control language. It gave 0.42 us and 2.7 % at
