@@ -27,6 +27,9 @@ CYCLES = 50
 FINAL_TOLERANCE = 0.0002
 MOTION_RATIO = 0.7
 
+# a duty that turns back passes through a flat piece while z still moves by several mV
+Z_STEP_MAX = 1e-3
+
 # both steps end at the same input, from opposite sides, so their finals must agree
 FINAL_AGREEMENT = 0.001
 
@@ -78,7 +81,7 @@ def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):
         return False
     if abs(z_steps[-1]) <= drift_mv * 1e-3:
         return True
-    shrinking = abs(z_steps[-1]) <= MOTION_RATIO * abs(z_steps[-2])
+    shrinking = abs(z_steps[-1]) <= min(MOTION_RATIO * abs(z_steps[-2]), Z_STEP_MAX)
     return shrinking and abs(levels[-1] - levels[-2]) <= tolerance
 
 

@@ -64,9 +64,9 @@ def test_settle_stops_once_z_holds_still(case, monkeypatch):
 
 
 def test_settle_stops_once_the_duty_holds_still_and_z_slows(case, monkeypatch):
-    pieces(monkeypatch, [30.0, 10.0, 3.0, 1.0], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
+    pieces(monkeypatch, [30.0, 10.0, 3.0, 0.9, 0.3], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
     figures, response = step.settle(case, {"xcore.xamp.z": 0.6})
-    assert figures["pieces"] == 3 and figures["settled"]
+    assert figures["pieces"] == 4 and figures["settled"]
     assert response["settle"] == pytest.approx(0.1e-6 * math.log(10), abs=2e-9)
 
 
@@ -77,6 +77,8 @@ def test_at_rest_needs_a_still_duty_and_a_dying_motion():
     assert not step.at_rest([0.5, 0.5001], [1e-3, 2e-3])
     assert not step.at_rest([0.5, 0.5003], [2e-3, 1e-3])
     assert not step.at_rest([0.5003, 0.5], [2e-3, 1e-3])
+    # a turning duty is flat for a piece while z still moves
+    assert not step.at_rest([0.5, 0.50001], [12e-3, 8e-3])
 
 
 def test_a_case_still_moving_after_the_last_piece_is_not_judged(case, monkeypatch, capsys):
