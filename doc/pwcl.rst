@@ -335,7 +335,8 @@ source starts a cycle, the input takes its new duty from the first cycle on. The
 0.4 us, each started from the end state of the one before as in the duty testbench, up to 16 pieces.
 
 A case is at rest after a piece in which z moves less than 0.05 mV, or in which the mean load duty of the last
-50 cycles moves less than 0.02 % from the piece before while the step of z is at most 0.7 of the one before.
+50 cycles moves less than 0.02 % from the piece before while z moves less than 1 mV and at most 0.7 of its
+step in the piece before.
 The second rule is there because z carries a slow tail after the duty has recovered, which moves the load duty
 by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.1, 3.5 and 0.81 mV in the second to fourth
 pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by 0.7 a piece, at
@@ -502,3 +503,6 @@ Failures
    * - At slow and 500 MHz the two steps came to rest by that rule at final duties 0.31 % apart.
      - The duty still moved by 0.01 to 0.02 % a piece in a tail slower than the one the ratio of z's steps measures. The tail was not traced. The common mode of v1 and v2, which the weak pump sources hold at slow (finding A5), is the likely carrier.
      - The final duties of the two steps must agree within 0.1 %, and the case fails until they do.
+   * - At sf and 500 MHz the step up stopped after three pieces by the duty rule with z still moving 8.5 mV a piece. Its final duty lay 0.103 % from that of the step down, and the case failed on that gap.
+     - The load duty held within 0.03 % from 0.6 to 1.2 us while z still moved. The slow motion behind it was not traced.
+     - The duty rule also needs z to move less than 1 mV in the piece.

@@ -27,7 +27,7 @@ CYCLES = 50
 FINAL_TOLERANCE = 0.0002
 MOTION_RATIO = 0.7
 
-# a duty that turns back passes through a flat piece while z still moves by several mV
+# the duty can hold still for a piece while z still moves by several mV (sf, 500 MHz)
 Z_STEP_MAX = 1e-3
 
 # both steps end at the same input, from opposite sides, so their finals must agree

@@ -77,7 +77,7 @@ def test_at_rest_needs_a_still_duty_and_a_dying_motion():
     assert not step.at_rest([0.5, 0.5001], [1e-3, 2e-3])
     assert not step.at_rest([0.5, 0.5003], [2e-3, 1e-3])
     assert not step.at_rest([0.5003, 0.5], [2e-3, 1e-3])
-    # a turning duty is flat for a piece while z still moves
+    # a duty that holds still for a piece while z still moves by several mV
     assert not step.at_rest([0.5, 0.50001], [12e-3, 8e-3])
 
 
