@@ -367,6 +367,8 @@ fs       500    up     6      49.79     0.423         2.32          473     sche
 fs       500    down   6      49.79     0.393         2.28          468     schematic
 fs       1000   up     5      49.78     0.246         2.00          587     schematic
 fs       1000   down   4      49.78     0.247         1.97          501     schematic
+sf       1000   up     5      50.49     0.204         2.96          573     schematic
+sf       1000   down   5      50.49     0.244         2.28          514     schematic
 ======== ====== ====== ====== ========= ============= ============= ======= ==========
 
 At slow and 500 MHz the two steps came to rest by the rule above at final duties 0.31 % apart, so at least one
