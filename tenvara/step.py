@@ -71,18 +71,18 @@ def end_time(time):
 
 
 def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):
-    """True once z holds still, or once the duty at the load has stopped moving while z's motion dies away.
+    """True once the duty at the load has stopped moving and z holds still or its motion dies away.
 
     z can take a few more pieces to come to rest than the duty, whose share of that slow motion is a few
     hundredths of a percent. While z's step shrinks by a ratio r per piece, what is left to come is at most
-    r / (1 - r) times the last change, so the ratio is held under MOTION_RATIO.
+    r / (1 - r) times the last change, so the ratio is held under MOTION_RATIO. z alone does not do: at fast
+    and 500 MHz z moved 0.016 mV in a piece while the duty moved 0.08 %.
     """
-    if len(levels) < 2:
+    if len(levels) < 2 or abs(levels[-1] - levels[-2]) > tolerance:
         return False
     if abs(z_steps[-1]) <= drift_mv * 1e-3:
         return True
-    shrinking = abs(z_steps[-1]) <= min(MOTION_RATIO * abs(z_steps[-2]), Z_STEP_MAX)
-    return shrinking and abs(levels[-1] - levels[-2]) <= tolerance
+    return abs(z_steps[-1]) <= min(MOTION_RATIO * abs(z_steps[-2]), Z_STEP_MAX)
 
 
 def settle(case, nodes, pieces=PIECES):

@@ -54,13 +54,11 @@ def pieces(monkeypatch, z_steps, response=lambda t: 0.1 * np.exp(-t / 0.2e-6), f
 
 
 def test_settle_stops_once_z_holds_still(case, monkeypatch):
-    pieces(monkeypatch, [30.0, 0.4, 0.03, 5.0])
+    pieces(monkeypatch, [30.0, 5.0, 0.03, 5.0], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
     figures, response = step.settle(case, {"xcore.xamp.z": 0.6})
     assert figures["pieces"] == 3 and figures["settled"]
-    assert figures["final_pct"] == pytest.approx(50.0, abs=0.05)
-    # the final is the mean of the last 50 cycles, a little above 50 % because the fall is still going on
-    offset = figures["final_pct"] / 100 - 0.5
-    assert response["settle"] == pytest.approx(0.2e-6 * math.log(0.1 / (0.01 + offset)), abs=2e-9)
+    assert figures["final_pct"] == pytest.approx(50.0, abs=1e-3)
+    assert response["settle"] == pytest.approx(0.1e-6 * math.log(10), abs=2e-9)
 
 
 def test_settle_stops_once_the_duty_holds_still_and_z_slows(case, monkeypatch):
@@ -72,7 +70,9 @@ def test_settle_stops_once_the_duty_holds_still_and_z_slows(case, monkeypatch):
 
 def test_at_rest_needs_a_still_duty_and_a_dying_motion():
     assert not step.at_rest([0.5], [1e-6])
-    assert step.at_rest([0.5, 0.51], [2e-3, 4e-5])
+    assert step.at_rest([0.5, 0.5001], [2e-3, 4e-5])
+    # z still while the duty moves
+    assert not step.at_rest([0.5, 0.5008], [2e-3, 1.6e-5])
     assert step.at_rest([0.5, 0.5001], [2e-3, 1e-3])
     assert not step.at_rest([0.5, 0.5001], [1e-3, 2e-3])
     assert not step.at_rest([0.5, 0.5003], [2e-3, 1e-3])
