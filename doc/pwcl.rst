@@ -334,19 +334,17 @@ is the step up, and from the stored state at 60 %, the step down. Because each s
 source starts a cycle, the input takes its new duty from the first cycle on. The run goes on in pieces of
 0.4 us, each started from the end state of the one before as in the duty testbench, up to 16 pieces.
 
-A case is at rest after a piece in which z moves less than 0.05 mV, or in which the mean load duty of the last
-50 cycles moves less than 0.02 % from the piece before while z moves less than 1 mV and at most 0.7 of its
-step in the piece before.
-The second rule is there because z carries a slow tail after the duty has recovered, which moves the load duty
-by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.1, 3.5 and 0.81 mV in the second to fourth
-pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by 0.7 a piece, at
-most 2.3 times the last change of the duty, 0.05 %, is left to come. The final duty is the mean of the last 50
-cycles of the piece at rest, and settling and overshoot are measured against it as the measurements chapter
-defines them (section PWCL steps). A case that is not at rest after 16 pieces is not judged and fails, and so
-does a case whose last cycle lies outside the 1 % band. The two steps of a case end at the same input from
-opposite sides, and their final duties agree within 0.01 % at tt. The bench prints the figures of both steps,
-the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The limits are 3 us and
-30 % of the step.
+A case is at rest after a piece in which the mean load duty of the last 50 cycles moves less than 0.02 % from
+the piece before, and z moves less than 0.05 mV, or less than 1 mV and at most 0.7 of its step in the piece
+before. The looser bound on z is there because z carries a slow tail after the duty has recovered, which moves
+the load duty by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.1, 3.5 and 0.81 mV in the
+second to fourth pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by
+0.7 a piece, at most 2.3 times the last change of the duty, 0.05 %, is left to come. The final duty is the
+mean of the last 50 cycles of the piece at rest, and settling and overshoot are measured against it as the
+measurements chapter defines them (section PWCL steps). A case that is not at rest after 16 pieces is not
+judged and fails, and so does a case whose last cycle lies outside the 1 % band. The bench prints the figures
+of both steps, the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The
+limits are 3 us and 30 % of the step.
 
 The table gives the runs ``signoff sim signoff/tenvara.toml pwcl_step --corner C``, at both frequencies for tt
 and slow and with ``--at fclk_mhz=F`` for one frequency at the other corners, from the schematic. Pieces
@@ -369,16 +367,23 @@ fs       1000   up     5      49.78     0.246         2.00          587     sche
 fs       1000   down   4      49.78     0.247         1.97          501     schematic
 sf       1000   up     5      50.49     0.204         2.96          573     schematic
 sf       1000   down   5      50.49     0.244         2.28          514     schematic
+fast     1000   up     4      50.25     0.172         3.82          506     schematic
+fast     1000   down   4      50.25     0.181         3.74          466     schematic
 ======== ====== ====== ====== ========= ============= ============= ======= ==========
 
-At slow and 500 MHz the two steps came to rest by the rule above at final duties 0.31 % apart, so at least one
-of them was not at rest, and the final duty there is not known to better than about 0.3 %. The two final
-duties of a case must therefore agree within 0.1 %, and a case that misses this fails, with its figures
-printed but no ``settle_us`` or ``overshoot_pct``. The tt, slow and fs runs of the table were made before that
-check was added, and it is applied here to their printed final duties: the gaps are 0.009 % (tt, 500 MHz),
-0.010 % (tt, 1 GHz), 0.31 % (slow, 500 MHz), 0.036 % (slow, 1 GHz), 0.002 % (fs, 500 MHz) and 0.003 % (fs, 1
-GHz). The slow case at 500 MHz is therefore not judged, although its settling times of 1.5 to 2.0 us lie well
-inside the limit.
+The two final duties of a case must agree within 0.1 %, because both steps end at the same input from opposite
+sides. A case that misses this fails, with its figures printed but no ``settle_us`` or ``overshoot_pct``. The
+rule was mended while the runs of the table were made. The tt, slow and fs runs stopped by the first form (z
+under 0.05 mV, or the duty rule with no bound of 1 mV) and had no agreement check, which is applied here to
+their printed final duties. The sf and fast runs at 1 GHz had the check. At the piece where it stopped, every
+case of the table also meets the final rule, and since that rule is the stricter, each would stop at the same
+piece under it.
+
+The final duties agree within 0.04 % in every case of the table but one. At slow and 500 MHz they lie 0.31 %
+apart (50.44 and 50.13 %), so at least one step was not at rest and the final duty is not known to better than
+about 0.3 %. That case is not judged, although its settling times of 1.5 to 2.0 us lie well inside the limit.
+The first runs at sf and at fast, both at 500 MHz, failed on the check and led to the two mended parts of the
+rule (Failures).
 
 The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
 40 and 50 % for 3.2 us and judged them in ngspice's control language. It gave 0.42 us and 2.7 % at
@@ -508,3 +513,6 @@ Failures
    * - At sf and 500 MHz the step up stopped after three pieces by the duty rule with z still moving 8.5 mV a piece. Its final duty lay 0.103 % from that of the step down, and the case failed on that gap.
      - The load duty held within 0.03 % from 0.6 to 1.2 us while z still moved. The slow motion behind it was not traced.
      - The duty rule also needs z to move less than 1 mV in the piece.
+   * - At fast and 500 MHz the step down stopped after four pieces with z moving only 0.016 mV, while its duty still moved 0.08 % a piece. Its final duty lay 0.33 % from that of the step up, and the case failed on the gap.
+     - z is not the only slow state. The load duty kept moving with z at rest, and the motion was not traced.
+     - A case is at rest only once the duty moves less than 0.02 % in a piece, whatever z does.
