@@ -16,9 +16,8 @@ ring_drift   5 corners                      113 to 138 s       11 min       ``si
 pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
                                             100 s at 1 GHz                  from each start's files
                                             for each start
-pwcl_step    5 corners at 500 and 1000      13 to 14 min at    about 170    PWCL chapter, ``signoff sim ... pwcl_step``
-             MHz, both steps in each run    tt, 24 and 34 min  min          at tt, slow and fs; the total counts sf and
-                                            at slow                         fast as tt
+pwcl_step    5 corners at 500 and 1000      9 to 18 min, 24    about 190    PWCL chapter, ``signoff sim ... pwcl_step``
+             MHz, both steps in each run    and 34 min at slow min          at each corner and frequency
 loop         5 corners                      about 46 min       about 230    loop chapter, sign-off run at tt (presets
                                             (29 min wall)      min          2.5, settling 17 and PWCL preset 18 side
                                                                             by side, ten-cycle 8.5 min)
