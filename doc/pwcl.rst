@@ -365,6 +365,8 @@ fs       500    up     6      49.79     0.423         2.32          473     sche
 fs       500    down   6      49.79     0.393         2.28          468     schematic
 fs       1000   up     5      49.78     0.246         2.00          587     schematic
 fs       1000   down   4      49.78     0.247         1.97          501     schematic
+sf       500    up     5      50.08     0.371         2.25          337     schematic
+sf       500    down   5      50.08     0.373         2.55          327     schematic
 sf       1000   up     5      50.49     0.204         2.96          573     schematic
 sf       1000   down   5      50.49     0.244         2.28          514     schematic
 fast     1000   up     4      50.25     0.172         3.82          506     schematic
@@ -375,9 +377,9 @@ The two final duties of a case must agree within 0.1 %, because both steps end a
 sides. A case that misses this fails, with its figures printed but no ``settle_us`` or ``overshoot_pct``. The
 rule was mended while the runs of the table were made. The tt, slow and fs runs stopped by the first form (z
 under 0.05 mV, or the duty rule with no bound of 1 mV) and had no agreement check, which is applied here to
-their printed final duties. The sf and fast runs at 1 GHz had the check. At the piece where it stopped, every
-case of the table also meets the final rule, and since that rule is the stricter, each would stop at the same
-piece under it.
+their printed final duties. The sf and fast runs at 1 GHz had the check, and the sf run at 500 MHz was a
+second run with the bound of 1 mV. At the piece where it stopped, every case of the table also meets the final
+rule, and since that rule is the stricter, each would stop at the same piece under it.
 
 The final duties agree within 0.04 % in every case of the table but one. At slow and 500 MHz they lie 0.31 %
 apart (50.44 and 50.13 %), so at least one step was not at rest and the final duty is not known to better than
