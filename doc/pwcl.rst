@@ -382,13 +382,13 @@ second run with the bound of 1 mV. At the piece where it stopped, every case of 
 rule, and since that rule is the stricter, each would stop at the same piece under it.
 
 The final duties agree within 0.04 % in every case of the table but one. At slow and 500 MHz they lie 0.31 %
-apart (50.44 and 50.13 %), so at least one step was not at rest and the final duty is not known to better than
-about 0.3 %. That case is not judged, although its settling times of 1.5 to 2.0 us lie well inside the limit.
-The first runs at sf and at fast, both at 500 MHz, failed on the check and led to the two mended parts of the
-rule (Failures). The second run at fast and 500 MHz, with the final rule, failed on it again: both steps held
-still (the duty moved 0.001 % or less in the last piece, z 0.13 and 0.016 mV) and yet ended 0.33 % apart
-(49.99 % up and 50.32 % down, settling 0.30 and 0.27 us, overshoot 1.97 and 3.23 %), with input duties 0.01 %
-apart. That case is not judged either, and the cause of the two rest points is not traced.
+apart (50.44 and 50.13 %), so the final duty is not known to better than about 0.3 %. That case is not judged,
+although its settling times of 1.5 to 2.0 us lie well inside the limit. The first runs at sf and at fast, both
+at 500 MHz, failed on the check and led to the two mended parts of the rule (Failures). The second run at fast
+and 500 MHz, with the final rule, failed on it again: both steps held still (the duty moved 0.001 % or less in
+the last piece, z 0.13 and 0.016 mV) and yet ended 0.33 % apart (49.99 % up and 50.32 % down, settling 0.30
+and 0.27 us, overshoot 1.97 and 3.23 %), with input duties 0.01 % apart. That case is not judged either, and
+the cause of the two rest points is not traced.
 
 The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
 40 and 50 % for 3.2 us and judged them in ngspice's control language. It gave 0.42 us and 2.7 % at
