@@ -163,7 +163,7 @@ def report(results, responses):
         gap = abs(results["up"]["final_pct"] - results["down"]["final_pct"])
         print(f"final_gap_pct = {gap:.6g}")
         if gap > 100 * FINAL_AGREEMENT:
-            print(f"steps: the two final duties lie {gap:.3f} % apart, so at least one step was not at rest")
+            print(f"steps: the two final duties lie {gap:.3f} % apart, so the final duty is not known")
             status = 1
     if status == 0:
         settle_s, overshoot, slowest, largest = measure.worst_step(responses)

@@ -113,7 +113,7 @@ def test_steps_whose_finals_disagree_fail(capsys):
     results = {"up": figures | {"final_pct": 50.44}, "down": figures | {"final_pct": 50.13}}
     assert step.report(results, responses) == 1
     out = capsys.readouterr().out
-    assert "final_gap_pct = 0.31" in out and "settle_us =" not in out and "not at rest" in out
+    assert "final_gap_pct = 0.31" in out and "settle_us =" not in out and "not known" in out
     results = {"up": figures | {"final_pct": 50.13}, "down": figures | {"final_pct": 50.20}}
     assert step.report(results, responses) == 0
     assert "settle_us = 2" in capsys.readouterr().out.splitlines()
