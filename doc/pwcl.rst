@@ -228,10 +228,11 @@ input at 1 GHz (tt, schematic).
 Results
 -------
 
-Every figure below is from the schematic with estimated wire loads and with ideal bias currents of 20,
-20 and 10 uA in place of the bias cell. The monitor was added to the pwcl and pwcl_step testbenches after
-the corner runs, so the corner table and the settling figures are without it, and the monitor table shows
-the cases rerun with it.
+Every figure below is from the schematic with estimated wire loads. The duty and step testbenches
+(``pwcl_duty.sp`` and ``pwcl_step.sp``) feed the core from the bias cell and load v1 and v2 with the
+monitor. The others use ideal bias currents of 20, 20 and 10 uA in place of the bias cell. The monitor was
+added to the pwcl testbench after the corner runs, so the corner table is without it, and the monitor table
+shows the cases rerun with it.
 
 Duty at the load
 ~~~~~~~~~~~~~~~~
@@ -485,15 +486,72 @@ v2, ck_vco and the control stage output in the division, duty and preset testben
 Settling
 ~~~~~~~~
 
-``benches/pwcl_step.sp`` steps the input through 50, 60, 50, 40 and 50 %, each held 3.2 us, and judges
-each step on 20-cycle windows. The limits are 3 us and 30 % of the step.
+``benches/pwcl_step.sp`` is the circuit of the duty testbench, with the same source, bias cell, loads and
+monitor, and without precharge. The sign-off bench ``pwcl_step`` (``python3 -m tenvara.step``, or
+``make pwcl-step`` at one corner) starts it from the stored state at 40 % input and runs it at 50 %, which
+is the step up, and from the stored state at 60 %, the step down. Because each state was taken where the
+source starts a cycle, the input takes its new duty from the first cycle on. The run goes on in pieces of
+0.4 us, each started from the end state of the one before as in the duty testbench, up to 16 pieces.
 
-======== ====== ============== ============== ============ ==========
-Corner   MHz    Settling (us)  Overshoot (%)  Bench        Source
-======== ====== ============== ============== ============ ==========
-tt       500    0.42           2.7            pwcl_step    schematic
-tt       1000   0.24           2.1            pwcl_step    schematic
-======== ====== ============== ============== ============ ==========
+A case is at rest after a piece in which the mean load duty of the last 50 cycles moves less than 0.02 % from
+the piece before, and z moves less than 0.05 mV, or less than 1 mV and at most 0.7 of its step in the piece
+before. The looser bound on z is there because z carries a slow tail after the duty has recovered, which moves
+the load duty by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.1, 3.5 and 0.81 mV in the
+second to fourth pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by
+0.7 a piece, at most 2.3 times the last change of the duty, 0.05 %, is left to come. The final duty is the
+mean of the last 50 cycles of the piece at rest, and settling and overshoot are measured against it as the
+measurements chapter defines them (section PWCL steps). A case that is not at rest after 16 pieces is not
+judged and fails, and so does a case whose last cycle lies outside the 1 % band. The bench prints the figures
+of both steps, the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The
+limits are 3 us and 30 % of the step.
+
+The table gives the runs ``signoff sim signoff/tenvara.toml pwcl_step --corner C``, at both frequencies for tt
+and slow and with ``--at fclk_mhz=F`` for one frequency at the other corners, from the schematic. Pieces
+counts the pieces run, and CPU is ngspice's CPU time for the case.
+
+======== ====== ====== ====== ========= ============= ============= ======= ==========
+Corner   MHz    Step   Pieces Final (%) Settling (us) Overshoot (%) CPU (s) Source
+======== ====== ====== ====== ========= ============= ============= ======= ==========
+tt       500    up     5      49.96     0.387         2.56          342     schematic
+tt       500    down   6      49.97     0.389         2.76          416     schematic
+tt       1000   up     4      50.13     0.223         2.18          422     schematic
+tt       1000   down   4      50.14     0.251         1.96          411     schematic
+slow     500    up     13     50.44     1.975         1.37          782     schematic
+slow     500    down   10     50.13     1.541         0.85          636     schematic
+slow     1000   up     10     50.07     1.355         0.19          974     schematic
+slow     1000   down   10     50.04     1.093         0.06          1068    schematic
+fs       500    up     6      49.79     0.423         2.32          473     schematic
+fs       500    down   6      49.79     0.393         2.28          468     schematic
+fs       1000   up     5      49.78     0.246         2.00          587     schematic
+fs       1000   down   4      49.78     0.247         1.97          501     schematic
+sf       500    up     5      50.08     0.371         2.25          337     schematic
+sf       500    down   5      50.08     0.373         2.55          327     schematic
+sf       1000   up     5      50.49     0.204         2.96          573     schematic
+sf       1000   down   5      50.49     0.244         2.28          514     schematic
+fast     1000   up     4      50.25     0.172         3.82          506     schematic
+fast     1000   down   4      50.25     0.181         3.74          466     schematic
+======== ====== ====== ====== ========= ============= ============= ======= ==========
+
+The two final duties of a case must agree within 0.1 %, because both steps end at the same input from opposite
+sides. A case that misses this fails, with its figures printed but no ``settle_us`` or ``overshoot_pct``. The
+rule was mended while the runs of the table were made. The tt, slow and fs runs stopped by the first form (z
+under 0.05 mV, or the duty rule with no bound of 1 mV) and had no agreement check, which is applied here to
+their printed final duties. The sf and fast runs at 1 GHz had the check, and the sf run at 500 MHz was a
+second run with the bound of 1 mV. At the piece where it stopped, every case of the table also meets the final
+rule, and since that rule is the stricter, each would stop at the same piece under it.
+
+The final duties agree within 0.04 % in every case of the table but one. At slow and 500 MHz they lie 0.31 %
+apart (50.44 and 50.13 %), so the final duty is not known to better than about 0.3 %. That case is not judged,
+although its settling times of 1.5 to 2.0 us lie well inside the limit. The first runs at sf and at fast, both
+at 500 MHz, failed on the check and led to the two mended parts of the rule (Failures). The second run at fast
+and 500 MHz, with the final rule, failed on it again: both steps held still (the duty moved 0.001 % or less in
+the last piece, z 0.13 and 0.016 mV) and yet ended 0.33 % apart (49.99 % up and 50.32 % down, settling 0.30
+and 0.27 us, overshoot 1.97 and 3.23 %), with input duties 0.01 % apart. That case is not judged either, and
+the cause of the two rest points is not traced.
+
+The old form of this testbench fed the core from ideal current sources, held each of the steps 50, 60, 50,
+40 and 50 % for 3.2 us and judged them in ngspice's control language. It gave 0.42 us and 2.7 % at
+500 MHz and 0.24 us and 2.1 % at 1 GHz at tt, and took 1145 and 2396 s of CPU time.
 
 Pump offset
 ~~~~~~~~~~~
@@ -544,8 +602,8 @@ Run                                               CPU time
 pwcl, 100 ns at 1 GHz                             10.8 s, 18.0 s with the monitor
 pwcl, whole testbench at 1 GHz (2.06 us)          297 to 323 s, 388 s with the monitor
 pwcl, whole testbench at 500 MHz (2.61 us)        258 to 285 s, 337 s with the monitor
-pwcl_step at 1 GHz (14.3 us)                      2396 s
-pwcl_step at 500 MHz (14.3 us)                    1145 s
+pwcl_step, one piece of 0.4 us at 1 GHz          about 105 s
+pwcl_step, one piece of 0.4 us at 500 MHz         about 69 s
 ================================================= ============
 
 Limitations
@@ -565,12 +623,10 @@ Limitations
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
   means of vc, is the figure held to 2 mV.
-- The pwcl and pwcl_step testbenches of the corner and settling tables feed the bias pins from ideal
-  current sources. The duty bench and pwcl_offset take them from the bias cell.
+- The pwcl_amp and pwcl_open testbenches feed the bias pins from ideal current sources. The duty, step
+  and pwcl_offset testbenches take them from the bias cell.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
-- ``benches/pwcl_step.sp`` holds each step for 3.2 us and runs 14.3 us of clock, which took 40 minutes
-  at 1 GHz. It prints a first estimate from 20-cycle windows, and the measurement library replaces it.
 
 Failures
 --------
@@ -636,3 +692,15 @@ Failures
    * - Raising the floors to 3.75 and 5 uA (the reach deck with the floor widths changed in the netlist, every corner, runs not kept) did not bring the clock back at 1 GHz with the split at a rail, and left slow at 500 MHz and 40 % input with a reach of only 50.71 % at the load. At 4.5 and 6.5 uA the clock at 1 GHz and 60 % input still stopped at every corner.
      - The reach that the 500 MHz range needs is a delay of the weak edge of about 200 ps. At 1 GHz and 60 % input the same delay leaves a pulse at the load that the chain does not pass.
      - The floors stay at 3 and 3.5 uA. The reach is listed under Limitations and the ``pwcl_reach`` row fails.
+   * - The step testbench's first stop rule, z moving less than 0.05 mV in a piece, ran six pieces at tt and 1 GHz although the load duty had stopped moving after four.
+     - After the loop has recovered, z carries a slow tail that moves the load duty by about 0.1 % in all, and by a few thousandths of a percent a piece at its end (tt, 1 GHz, step up).
+     - A case is also at rest once its duty moves less than 0.02 % in a piece while the step of z shrinks by 0.7 or more.
+   * - At slow and 500 MHz the two steps came to rest by that rule at final duties 0.31 % apart.
+     - The duty still moved by 0.01 to 0.02 % a piece in a tail slower than the one the ratio of z's steps measures. The tail was not traced. The common mode of v1 and v2, which the weak pump sources hold at slow (finding A5), is the likely carrier.
+     - The final duties of the two steps must agree within 0.1 %, and the case fails until they do.
+   * - At sf and 500 MHz the step up stopped after three pieces by the duty rule with z still moving 8.5 mV a piece. Its final duty lay 0.103 % from that of the step down, and the case failed on that gap.
+     - The load duty held within 0.03 % from 0.6 to 1.2 us while z still moved. The slow motion behind it was not traced.
+     - The duty rule also needs z to move less than 1 mV in the piece.
+   * - At fast and 500 MHz the step down stopped after four pieces with z moving only 0.016 mV, while its duty still moved 0.08 % a piece. Its final duty lay 0.33 % from that of the step up, and the case failed on the gap.
+     - z is not the only slow state. The load duty kept moving with z at rest, and the motion was not traced.
+     - A case is at rest only once the duty moves less than 0.02 % in a piece, whatever z does. The second run with that rule still ended 0.33 % apart with both steps at rest, so the case stays open.
