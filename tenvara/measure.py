@@ -319,6 +319,38 @@ def lock_verdict(ref, fdiv, clock, n, level, load=None, cycles=64, tolerance=20e
     return result
 
 
+# phase step
+
+def cycle_offsets(ref_edges, fdiv_edges, cycles):
+    """fdiv's offset to each of the first cycles reference edges, exactly one fdiv edge to each."""
+    _, offset, nearest = edge_offsets(ref_edges, fdiv_edges)
+    inside = nearest < cycles
+    if len(ref_edges) < cycles or not np.array_equal(np.sort(nearest[inside]), np.arange(cycles)):
+        raise MeasureError(f"the first {cycles} reference edges do not each have one fdiv edge")
+    return offset[inside][np.argsort(nearest[inside])]
+
+
+def step_error(measured, predicted):
+    """Largest cycle-by-cycle difference of a predicted phase-step response from the measured one, as a share
+    of the measured step (its first value)."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape or len(measured) < 2:
+        raise MeasureError("the two responses must be series of equal length, two cycles or more")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("a response holds nan or inf")
+    if measured[0] == 0:
+        raise MeasureError("the measured response has no step")
+    return float(np.max(np.abs(measured - predicted)) / abs(measured[0]))
+
+
+def drift_error(measured, predicted):
+    """Measured drift over predicted drift, less one."""
+    if not (math.isfinite(measured) and math.isfinite(predicted)) or predicted == 0:
+        raise MeasureError(f"drifts of {measured} against {predicted} cannot be compared")
+    return measured / predicted - 1
+
+
 # pwcl steps
 
 def step_figures(start, duty, steps, hold, step=0.10, band=0.01, tail=0.25):

@@ -161,6 +161,60 @@ def phase_margin_deg(gain, grid=None):
     return 180 + math.degrees(phase[-1])
 
 
+# phase step, cycle by cycle
+
+def _expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series, for the loop's small state matrices."""
+    norm = float(np.max(np.sum(np.abs(matrix), axis=1)))
+    squarings = max(0, math.ceil(math.log2(norm / 0.25))) if norm > 0.25 else 0
+    scaled = matrix / 2 ** squarings
+    result = term = np.eye(len(matrix))
+    for order in range(1, 18):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def phase_step(loop, fvco_hz, first_offset_s, cycles, tref_s=TREF_S):
+    """fdiv's offset to each of cycles reference edges (positive when fdiv lags), from a loop at rest in lock
+    whose reference is moved by first_offset_s.
+
+    The pump drives its current for the whole offset, from the earlier of the two edges, into R and C1 in
+    parallel with C2, and the ring's edges move by the integral of Kvco times the change of vctrl over fvco."""
+    if cycles < 1 or not math.isfinite(first_offset_s) or abs(first_offset_s) >= tref_s / 4:
+        raise ModelError(f"a step of {first_offset_s:.3g} s over {cycles} cycles is outside the model's reach")
+    icp, kvco, r, c1, c2, _ = loop.parameters()
+    if min(icp, kvco, r, c1, c2, fvco_hz) <= 0:
+        raise ModelError("the phase step needs a positive pump current, ring gain, R, C1, C2 and frequency")
+
+    # states: C1's voltage, vctrl and the advance of the ring's edges in seconds, then the constant 1
+    def propagate(state, duration, current):
+        system = np.zeros((4, 4))
+        system[0, :2] = -1 / (r * c1), 1 / (r * c1)
+        system[1, :2] = 1 / (r * c2), -1 / (r * c2)
+        system[1, 3] = current / c2
+        system[2, 1] = kvco / fvco_hz
+        return _expm(system * duration) @ state
+
+    # each offset is read at its own fdiv edge, found by a few fixed-point steps, because the edges move
+    # by a picosecond or more over a quarter cycle while the proportional kick decays
+    state, now = np.array([0.0, 0.0, 0.0, 1.0]), -tref_s / 4
+    offsets = []
+    for cycle in range(cycles):
+        edge = cycle * tref_s
+        offset = first_offset_s - propagate(state, edge - now, 0.0)[2]
+        for _ in range(3):
+            offset = first_offset_s - propagate(state, edge + offset - now, 0.0)[2]
+        offsets.append(offset)
+        begin = edge + min(offset, 0.0)
+        state = propagate(state, begin - now, 0.0)
+        state = propagate(state, abs(offset), icp * math.copysign(1.0, offset))
+        now = begin + abs(offset)
+    return np.array(offsets)
+
+
 # band tables and calibration
 
 @dataclass

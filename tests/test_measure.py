@@ -595,3 +595,58 @@ def test_raw_reader_fails_on_missing_truncated_or_text_files(ramp_raw, tmp_path)
     (tmp_path / "count.raw").write_bytes(content.replace(b"No. Variables: ", b"No. Variables: 1"))
     with pytest.raises(MeasureError):
         measure.read_raw(tmp_path / "count.raw")
+
+
+# phase step
+
+def test_step_error_known_answer():
+    assert measure.step_error([100, 80, 60], [100, 70, 60]) == pytest.approx(0.10)
+    assert measure.step_error([-100, -80, -60], [-100, -70, -60]) == pytest.approx(0.10)
+
+
+def test_step_error_catches_half_the_gain_and_a_swapped_sign():
+    measured = np.array([100, 86, 73, 62, 53])
+    assert measure.step_error(measured, 100 - (100 - measured) / 2) == pytest.approx(0.235)
+    assert measure.step_error(measured, -measured) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("predicted", [[100, 60, 20], [100, 50, 30]])
+def test_step_error_worst_cycle_first_or_last(predicted):
+    assert measure.step_error([100, 50, 20], predicted) == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("measured, predicted", [
+    ([100, 80], [100, 80, 60]), ([100], [100]), ([0, 10, 20], [0, 10, 20]), ([100, math.nan], [100, 80]),
+    ([100, 80], [100, math.inf]), ([[100, 80]], [[100, 80]]), ([], []),
+])
+def test_step_error_garbled_fails(measured, predicted):
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(measured, predicted)
+
+
+def test_drift_error_known_answer_and_sign():
+    assert measure.drift_error(-90e-12, -100e-12) == pytest.approx(-0.10)
+    assert measure.drift_error(-130e-12, -100e-12) == pytest.approx(0.30)
+    assert measure.drift_error(100e-12, -100e-12) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("measured, predicted", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.inf)])
+def test_drift_error_garbled_fails(measured, predicted):
+    with pytest.raises(measure.MeasureError):
+        measure.drift_error(measured, predicted)
+
+
+def test_cycle_offsets_one_per_reference_edge():
+    ref = np.arange(12) * 16e-9
+    fdiv = ref + np.array([100, 90, 80, 70, 60, 50, 40, 30, 20, 10, 0, -10]) * 1e-12
+    assert measure.cycle_offsets(ref, fdiv, 10) == pytest.approx(np.arange(100, 0, -10) * 1e-12, abs=1e-16)
+    assert measure.cycle_offsets(ref, ref - 50e-12, 10) == pytest.approx(np.full(10, -50e-12), abs=1e-16)
+
+
+@pytest.mark.parametrize("fdiv", [
+    np.delete(np.arange(12) * 16e-9 + 50e-12, 4),
+    np.sort(np.append(np.arange(12) * 16e-9 + 50e-12, 3 * 16e-9 + 2e-9)),
+])
+def test_cycle_offsets_missing_or_extra_edge_fails(fdiv):
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_offsets(np.arange(12) * 16e-9, fdiv, 10)

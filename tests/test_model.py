@@ -462,3 +462,50 @@ def test_bench_prints_the_worst_lock_time(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(lock, "lock_time_us", lambda params, folder: (24.5, {8: 21.0, 16: 24.5}))
     assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
     assert "lock_us = 24.500" in capsys.readouterr().out.splitlines()
+
+
+# phase step, cycle by cycle
+
+STEP_LOOP = model.Loop(40e-6, 455e6, 8e3, 90e-12, 3e-12, 16)
+
+
+def test_phase_step_proportional_kick():
+    # with C1 far larger than C2, the first pulse moves the ring's edges by Icp R Kvco / fvco of the step
+    loop = model.Loop(40e-6, 455e6, 8e3, 1e-6, 1e-16, 16)
+    offsets = model.phase_step(loop, 1e9, 100e-12, 2)
+    assert offsets[0] == 100e-12
+    assert offsets[1] == pytest.approx(100e-12 * (1 - 40e-6 * 8e3 * 455e6 / 1e9), rel=1e-4)
+
+
+def test_phase_step_integral_kick():
+    # with R near nothing the pulse charges C1 + C2, and the held voltage moves the edges until the next one:
+    # o1 = o0 - Kvco / fvco Icp o0 / C (T + o1 - o0 / 2)
+    loop = model.Loop(40e-6, 455e6, 1.0, 90e-12, 3e-12, 16)
+    first, period = 100e-12, model.TREF_S
+    gain = 455e6 / 1e9 * 40e-6 * first / 93e-12
+    expected = (first - gain * (period - first / 2)) / (1 + gain)
+    assert model.phase_step(loop, 1e9, first, 2)[1] == pytest.approx(expected, rel=1e-6)
+
+
+def test_phase_step_is_odd_in_the_step():
+    ahead = model.phase_step(STEP_LOOP, 1e9, 100e-12, 10)
+    behind = model.phase_step(STEP_LOOP, 1e9, -100e-12, 10)
+    assert np.max(np.abs(ahead + behind)) < 0.1e-12
+    assert 0 < ahead[-1] < 0.3 * ahead[0]
+    assert np.all(np.diff(ahead) < 0)
+
+
+def test_phase_step_follows_the_pump_current():
+    half = model.Loop(20e-6, 455e6, 8e3, 90e-12, 3e-12, 16)
+    drift = lambda loop: model.phase_step(loop, 1e9, 100e-12, 10)[-1] - 100e-12
+    assert drift(half) / drift(STEP_LOOP) == pytest.approx(0.5, abs=0.15)
+
+
+@pytest.mark.parametrize("first, cycles, loop", [
+    (5e-9, 10, STEP_LOOP), (math.nan, 10, STEP_LOOP), (100e-12, 0, STEP_LOOP),
+    (100e-12, 10, model.Loop(40e-6, 455e6, 8e3, 90e-12, 0.0, 16)),
+    (100e-12, 10, model.Loop(-40e-6, 455e6, 8e3, 90e-12, 3e-12, 16)),
+])
+def test_phase_step_out_of_reach_fails(first, cycles, loop):
+    with pytest.raises(ModelError):
+        model.phase_step(loop, 1e9, first, cycles)
