@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import fit, measure, model, spice
 
 FREF = 62.5e6
 BITS = 5
@@ -26,9 +26,21 @@ START = 40e-9
 PHASE_ERROR = 1e-9
 TEN_CYCLES = 10
 TEN_LEAD = 100e-12
-PWCL_SETTLE = 2.0e-6
+DRIFT_TOLERANCE = 0.30
 INTEGRATOR = "xlf.c1"
 CYCLES_JUDGED = 64
+
+# every transistor ring run of the testbench takes the loop decks' step. at 50 steps a cycle the ring
+# reads 0.13 % slower than at 2 ps, and a block fitted at a finer step would leave the ten-cycle runs off lock.
+STEP = 20e-12
+
+# the PWCL preset runs on the ring in pieces until z moves less than this in one piece
+PWCL_PIECE = 0.25e-6
+PWCL_PIECES = 8
+PWCL_Z_STEP = 0.2e-3
+PWCL_RATIO = 0.9
+PWCL_STATES = spice.ROOT / "benches/pwcl_preset.json"
+PWCL_DUTY_CYCLES = 50
 
 
 class Setup:
@@ -53,48 +65,12 @@ class Setup:
         return spice.run(deck, self.folder / name, self.header, self.cells)
 
 
-def bus(prefix, code, count):
-    return [(f"{prefix}{bit}", code >> bit & 1) for bit in reversed(range(count))]
-
-
-def sources(pairs):
-    return "\n".join(f"v{name} {name} 0 {{vdd * {level}}}" for name, level in pairs)
-
-
 # ring alone
-
-RING_DECK = """ring at band {band}, vctrl {vctrl:.4f} V
-vsupply vdd 0 {{vdd}}
-vvss vss 0 0
-ven en 0 {{vdd}}
-xbias vdd vss en i_cp i_ring i_cs i_pcp i_amp bias
-rcp i_cp vss 10k
-rcs i_cs vss 10k
-rpcp i_pcp vss 10k
-ramp i_amp vss 10k
-vctl ctl 0 {vctrl}
-rctl ctl vctrl 1k
-{bands}
-xring vdd vss vctrl band4 band3 band2 band1 band0 i_ring ck_vco ring
-xload_wire ck_vco vss cparasitic c=30f
-xload_div dummy ck_vco vdd vss sg13g2_inv_2
-xload_pwcl dummy2 ck_vco vdd vss sg13g2_inv_2
-* the symmetric ring would rest at its metastable point
-.ic v(xring.x1)=0 v(xring.x2)={{vdd}}
-.tran 5p {stop}
-.control
-run
-wrdata ring.txt v(ck_vco)
-.endc
-.end
-"""
-
 
 def ring_frequency(setup, band, vctrl):
     name = f"ring_b{band}_{vctrl:.4f}"
     # 25 ns after start-up hold eight cycles or more of every band that a search for 1 GHz tries, at every corner
-    deck = RING_DECK.format(band=band, vctrl=vctrl, stop="30n", bands=sources(bus("band", band, BITS)))
-    setup.run(name, deck)
+    setup.run(name, spice.bench("loop_ring.sp", {"band": band, "vctrl": f"{vctrl:.6f}", "tstep": f"{STEP:g}", "tstop": "30n"}))
     time, value = measure.read_signal(setup.folder / name / "ring.txt")
     keep = time > 5e-9
     return measure.frequency(time[keep], value[keep], setup.vdd / 2, cycles=8)
@@ -140,12 +116,14 @@ def trim(setup, band, n):
 
 
 def lock_voltage(setup, band, target, low, middle, high):
-    """vctrl at which the band runs at the target, from a parabola through the three points, refined once."""
+    """vctrl at which the band runs at the target, from a parabola through the three points, refined once,
+    and the four points by voltage."""
     points = [(TRIM_LOW * setup.vdd, low), (setup.vdd / 2, middle), (TRIM_HIGH * setup.vdd, high)]
     voltage = _solve(points, target)
     points.append((voltage, ring_frequency(setup, band, voltage)))
+    every = sorted(points)
     points.sort(key=lambda point: abs(point[0] - voltage))
-    return _solve(sorted(points[:3]), target)
+    return _solve(sorted(points[:3]), target), every
 
 
 def _solve(points, target):
@@ -174,42 +152,6 @@ STAGES = {
     "whole": set(),
     "settle": {"ring", "div", "pwcl"},
 }
-
-LOOP_DECK = """tenvara loop, N = {n}, {stage}
-{includes}
-{top}
-vsupply vdd 0 {{vdd}}
-vvss vss 0 0
-
-* reference through a driver of its own supply
-vref_supply vdd_ref 0 {{vdd}}
-vref_source ref_source 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {half:.6e} {period:.6e})
-xref_a ref_b ref_source vdd_ref 0 sg13g2_inv_2
-xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
-
-* controls
-vbias_en bias_en 0 {{vdd}}
-{pump_enable}
-{pwcl_enable}
-{controls}
-xtop vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_loop
-
-* the ASIC's clock net and the flag inputs of the logic
-cload clk_out 0 2p
-xflag_hi flag_hi_b pwcl_hi vdd_ref 0 sg13g2_inv_1
-xflag_lo flag_lo_b pwcl_lo vdd_ref 0 sg13g2_inv_1
-xfdiv_load fdiv_b fdiv vdd_ref 0 sg13g2_inv_1
-
-.ic {ic}
-.tran {step} {stop:.6e} 0 {step}
-.control
-run
-wrdata loop.txt v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) {probes}
-.endc
-.end
-"""
-
 
 def assemble(models, ring):
     """The analog top as tenvara_loop, with the named blocks replaced by their behavioural stand-ins."""
@@ -241,13 +183,36 @@ def deck_nodes(setup, models, preset):
     return top, slow_nodes(top, setup.cells + "".join(path.read_text() for path in includes(models)))
 
 
-def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, precharge=True, pump=True):
-    """The closed-loop deck. start gives voltages by node; by default the filter starts at vctrl."""
+class Record:
+    """The vectors of a loop run by name: ref, fdiv, clock, load, supply, vctrl, and each saved node by its
+    name in the top."""
+
+    FIXED = {"ref": "v(ref_clk)", "fdiv": "v(fdiv)", "clock": "v(xtop.ck_vco)", "load": "v(clk_out)",
+             "supply": "i(vsupply)", "vctrl": "v(xtop.vctrl)"}
+
+    def __init__(self, path):
+        names, data = measure.read_raw(path)
+        columns = {name.lower(): index for index, name in enumerate(names)}
+        if "time" not in columns:
+            raise measure.MeasureError(f"{path}: no time vector")
+        self.path, self.data, self.columns = path, data, columns
+        self.time = data[:, columns["time"]]
+
+    def __getitem__(self, name):
+        key = self.FIXED.get(name, f"v(xtop.{name})").lower()
+        if key not in self.columns:
+            raise measure.MeasureError(f"{self.path}: no vector {key}")
+        return self.time, self.data[:, self.columns[key]]
+
+
+def run_loop(setup, name, stage, values, delay, stop, start=None, precharge=True, pump=True):
+    """A run of benches/loop.sp on the stage's top. start gives voltages by node; by default the filter starts
+    at vctrl. The record holds the fixed vectors and every capacitor node of the top."""
     models = STAGES[stage]
-    top, nodes = deck_nodes(setup, models, preset)
+    top, nodes = deck_nodes(setup, models, values)
     if start is None:
-        start = {node: preset["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
-        start["vctrl"] = preset["vctrl"]
+        start = {node: values["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
+        start["vctrl"] = values["vctrl"]
     start = dict(start)
     if "ring" not in models:
         # the symmetric ring would rest at its metastable point
@@ -255,18 +220,16 @@ def loop_deck(setup, stage, preset, delay, stop, step="20p", start=None, prechar
     # the set nodes are dynamic, so the operating point leaves them near mid-supply. at fs one resolved to a
     # pending dn, and the pump saw fdiv a whole cycle early. they start cleared, as after a reset.
     start |= {"xpfd.set_up": setup.vdd, "xpfd.set_dn": setup.vdd}
-    controls = bus("n", preset["n"], BITS) + bus("band", preset["band"], BITS) + bus("icp", preset["code"], 6)
-    controls += [("vc_sel1", 0), ("vc_sel0", 0)]
-    period = 1 / FREF
-    return LOOP_DECK.format(
-        n=preset["n"], stage=stage, includes="\n".join(f".include {path}" for path in includes(models)), top=top,
-        delay=delay, half=period / 2 - 50e-12, period=period,
-        pump_enable=f"vcp_en cp_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if pump else "vcp_en cp_en 0 0",
-        controls=sources(controls), ic=" ".join(f"v(xtop.{node})={volts:.6f}" for node, volts in start.items()),
-        stop=stop, step=step, probes=" ".join(f"v(xtop.{node})" for node in ["vctrl", *nodes]),
-        pwcl_enable=f"vpwcl_en pwcl_en 0 pwl(0 0 {START:.6e} 0 {START + 50e-12:.6e} {{vdd}})" if precharge
-        # a run started from the pwcl's settled voltages must not precharge them away
-        else "vpwcl_en pwcl_en 0 {vdd}")
+    parameters = {"n": values["n"], "band": values["band"], "icp": values["code"], "delay": f"{delay:.6e}",
+                  "tperiod": f"{1 / FREF:.6e}", "tstart": f"{START:.6e}", "pump": int(pump),
+                  "precharge": int(precharge), "tstep": f"{STEP:.4e}", "tstop": f"{stop:.6e}"}
+    lines = [f".save v(xtop.{node})" for node in nodes]
+    lines += [f".ic v(xtop.{node})={volts:.6f}" for node, volts in start.items()]
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_top.spice").write_text("".join(f".include {path}\n" for path in includes(models)) + top)
+    setup.run(name, spice.bench("loop.sp", parameters, lines))
+    return Record(folder / "loop.raw")
 
 
 def preset(setup, n):
@@ -275,16 +238,18 @@ def preset(setup, n):
     band, searched = search_band(setup, target)
     code, low, high, counts = trim(setup, band, n)
     middle = searched[band]
-    vctrl = lock_voltage(setup, band, target, low, middle, high)
+    vctrl, points = lock_voltage(setup, band, target, low, middle, high)
     kvco = (high - low) / ((TRIM_HIGH - TRIM_LOW) * setup.vdd)
+    curve = model.Band(band, {volts / setup.vdd: frequency for volts, frequency in points}).curve()
     return {"n": n, "band": band, "code": code, "vctrl": vctrl, "frequency": target, "kvco": kvco,
-            "trim_counts": counts, "duty": ring_duty(setup, band, vctrl)}
+            "kvco_local": float(curve.deriv()(vctrl / setup.vdd) / setup.vdd), "trim_counts": counts,
+            "duty": ring_duty(setup, band, vctrl)}
 
 
 def nominal(n, vdd):
     """The plan's loop parameters at tt, for a behavioural ring."""
     return {"n": n, "band": 16, "code": 29, "vctrl": vdd / 2, "frequency": n * FREF, "kvco": 320e6,
-            "trim_counts": [], "duty": 0.5}
+            "kvco_local": 320e6, "trim_counts": [], "duty": 0.5}
 
 
 def subcircuits(text):
@@ -334,138 +299,241 @@ def slow_nodes(top_text, cells_text, under=("xlf", "xpwcl")):
 
 def first_edges(setup, stage, values, start):
     """fdiv's rising edges and the reference driver's delay, with the pump held off."""
-    name = f"{stage}_edges"
-    setup.run(name, loop_deck(setup, stage, values, delay=0.0, stop=START + 3 / FREF, start=start, precharge=start is None,
-                              pump=False))
-    time, vectors = measure.read_wrdata(setup.folder / name / "loop.txt")
+    record = run_loop(setup, f"{stage}_edges", stage, values, delay=0.0, stop=START + 3 / FREF, start=start,
+                      precharge=start is None, pump=False)
     # the source starts its rise at its delay, so the driver's delay is the whole time to ref_clk's crossing
-    driver = measure.crossings(time, vectors[0], setup.vdd / 2, "rise")[0]
-    return measure.crossings(time, vectors[1], setup.vdd / 2, "rise"), driver
+    driver = measure.crossings(*record["ref"], setup.vdd / 2, "rise")[0]
+    return measure.crossings(*record["fdiv"], setup.vdd / 2, "rise"), driver
 
 
-def reference_delay(setup, stage, values, error, start=None):
-    """Delay of the reference source that makes ref_clk lead fdiv by error when the pump starts, and the time
-    of that reference edge."""
+def reference_delays(setup, stage, values, errors, start=None):
+    """For each phase error, the delay of the reference source that makes ref_clk lead fdiv by that error
+    when the pump starts, and the time of that reference edge; one edge run serves every error."""
     edges, driver = first_edges(setup, stage, values, start)
     later = edges[edges > START + 5e-9]
     if not len(later):
         raise measure.MeasureError("fdiv has no rising edge after the pump is enabled")
-    return (later[0] - error - driver) % (1 / FREF), later[0] - error
+    return [((later[0] - error - driver) % (1 / FREF), later[0] - error) for error in errors]
 
 
 def run_stage(setup, stage, values, stop):
-    delay, _ = reference_delay(setup, stage, values, PHASE_ERROR)
-    setup.run(stage, loop_deck(setup, stage, values, delay=delay, stop=stop))
-    return judge(setup, stage, values, with_duty=stage == "whole")
+    [(delay, aimed)] = reference_delays(setup, stage, values, [PHASE_ERROR])
+    record = run_loop(setup, stage, stage, values, delay=delay, stop=stop)
+    verdict = judge(setup, record, values, with_duty=stage == "whole")
+    verdict["aimed"] = aimed
+    verdict["record"] = record
+    return verdict
 
 
-def final_voltages(setup, stage, values):
+def judge(setup, record, values, with_duty):
+    level = setup.vdd / 2
+    verdict = measure.lock_verdict(record["ref"], record["fdiv"], record["clock"], values["n"], level,
+                                   load=record["load"] if with_duty else None)
+    window = measure.crossings(*record["ref"], level, "rise")[-(CYCLES_JUDGED + 1):]
+    verdict["power"] = -measure.average(*record["supply"], window[0], window[-1]) * setup.vdd
+    return verdict
+
+
+def final_voltages(setup, stage, values, record):
     """Every slow node at the end of a run, for a run that starts in lock."""
     _, nodes = deck_nodes(setup, STAGES[stage], values)
-    time, vectors = measure.read_wrdata(setup.folder / stage / "loop.txt")
-    return {node: float(vector[-1]) for node, vector in zip(["vctrl", *nodes], vectors[5:])}
+    return {node: float(record[node][1][-1]) for node in ["vctrl", *nodes]}
 
 
-PWCL_DECK = """pwcl preset at {frequency:.4e} Hz, input duty {duty:.4f}
-.include $ROOT/spice/pwcl_core.spice
-vsupply vdd 0 {{vdd}}
-vvss vss 0 0
-vbias_en bias_en 0 {{vdd}}
+# fitted loop model
 
-* ring-like clock at the ring's own duty, through a copy of its output buffer
-vsource source 0 pulse(0 {{vdd}} 0 40p 40p {high:.6e} {period:.6e})
-xsource_n buffer source vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-xsource_p buffer source vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
-xck_n ck_vco buffer vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xck_p ck_vco buffer vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+def fitted_loop(setup, values):
+    """The linear loop of the model at this corner: pump and filter fitted to their own runs, the ring's local
+    gain at the lock voltage from the preset's ring runs."""
+    from . import model_bench
 
-xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp bias
-xload_cp i_cp i_cp vss vss sg13_lv_nmos w=5u l=1u ng=5
-xload_ring i_ring i_ring vss vss sg13_lv_nmos w=4u l=1u ng=2
+    charge_log = model_bench.run(setup, "fit_cp_charge", model_bench.deck("fit_cp_charge.sp"), "charge_fit_done")
+    model_bench.run(setup, "fit_cp", model_bench.deck("fit_cp.sp"), "cp_fit_done")
+    hold = model_bench.FILTER_HOLD_OHM
+    model_bench.run(setup, "fit_lf", model_bench.deck("fit_lf.sp", hold=f"{hold:g}"), "lf_fit_done")
+    pump = fit.Pump(*fit.pump_currents(setup.folder / "fit_cp"), fit.incremental_current(charge_log))
+    filter_values = fit.filter_values(setup.folder / "fit_lf" / "lf_ac.txt", hold)
+    return model.Loop(pump(values["code"]), values["kvco_local"], *filter_values, values["n"])
 
-* reference for the monitor
-vref_source ref_source 0 pulse(0 {{vdd}} 3n 50p 50p 7.95n 16n)
-xref_a ref_b ref_source vdd vss sg13g2_inv_2
-xref_b ref_clk ref_b vdd vss sg13g2_inv_4
 
-vpre pre 0 pwl(0 {{vdd}} 20n {{vdd}} 20.05n 0)
-xpwcl vdd vss ck_vco ctrl_out clk_out ref50 bias_en pre i_cs i_pcp i_amp v1 v2 pwcl_core
-xchain vdd vss ctrl_out clk_out chain
-cload clk_out 0 2p
-xdiv2 vdd vss clk_out ref50 div2
-xmon vdd vss ref_clk v1 v2 pwcl_hi pwcl_lo mon
+# pwcl preset on the ring
 
-.ic v(v1)={{vdd / 2}} v(v2)={{vdd / 2}}
-.tran {step:.4e} {stop:.6e} 0 {step:.4e}
-.control
-run
-wrdata pwcl.txt v(clk_out) {probes}
-.endc
-.end
-"""
+def pwcl_start(corner, frequency, duty, names, path=PWCL_STATES):
+    """The PWCL's slow nodes from the duty testbench's settled states at 40 and 60 % input, taken at the
+    ring's duty; None where that testbench has no state at this corner and frequency."""
+    from .duty import read_presets
+
+    key = f"{corner}-{frequency / 1e6:g}"
+    states = read_presets(Path(path))
+    if f"{key}-40" not in states or f"{key}-60" not in states:
+        return None
+    low, high = states[f"{key}-40"], states[f"{key}-60"]
+    share = (duty - 0.4) / 0.2
+    start = {}
+    for name in names:
+        stored = name.replace("xpwcl.", "xcore.", 1)
+        if stored in low and stored in high:
+            start[name] = low[stored] + share * (high[stored] - low[stored])
+    return start or None
 
 
 def pwcl_preset(setup, values):
-    """The PWCL's slow nodes after it has settled on a clock at the ring's frequency and duty."""
-    period = 1 / values["frequency"]
-    top, nodes = deck_nodes(setup, set(), values)
-    nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
-    deck = PWCL_DECK.format(frequency=values["frequency"], duty=values["duty"], high=values["duty"] * period - 40e-12,
-                            period=period, step=period / 50, stop=PWCL_SETTLE, probes=" ".join(f"v({node})" for node in nodes))
-    setup.run("pwcl", deck)
-    time, vectors = measure.read_wrdata(setup.folder / "pwcl" / "pwcl.txt")
-    start, series = measure.duty_series(time, vectors[0], setup.vdd / 2)
-    return {node: float(vector[-1]) for node, vector in zip(nodes, vectors[1:])}, float(np.mean(series[-50:]))
-
-
-def run_ten(setup, values, start_voltages):
-    """Ten reference cycles on transistors alone, started in lock with the reference a little ahead."""
-    stop = START + (TEN_CYCLES + 1.5) / FREF
-    delay, aimed = reference_delay(setup, "whole", values, TEN_LEAD, start_voltages)
-    setup.run("ten", loop_deck(setup, "whole", values, delay=delay, stop=stop, start=start_voltages, precharge=False))
-    cache = {}
-    path = setup.folder / "ten" / "loop.txt"
-    ref, fdiv, clock, load, supply, vctrl = (measure.read_signal(f"{path}:{index}", cache) for index in range(1, 7))
-    _, nodes = deck_nodes(setup, STAGES["whole"], values)
-    integral = measure.read_signal(f"{path}:{7 + nodes.index(INTEGRATOR)}", cache)
+    """The ring's clock, with the pump held off and the filter at the preset vctrl, run piece by piece until z
+    holds still; the PWCL's slow nodes at the end, the load duty and the pieces taken."""
+    _, nodes = deck_nodes(setup, set(), values)
+    filter_nodes = {node: values["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
+    filter_nodes["vctrl"] = values["vctrl"]
+    pwcl_nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
+    state = pwcl_start(setup.corner, values["frequency"], values["duty"], pwcl_nodes)
     level = setup.vdd / 2
+    last = None
+    for piece in range(1, PWCL_PIECES + 1):
+        precharge = state is None
+        record = run_loop(setup, f"pwcl_{piece}", "whole", values, delay=0.0, stop=PWCL_PIECE,
+                          start=filter_nodes | (state or {}), precharge=precharge, pump=False)
+        duty = measure.duty(*record["load"], level, PWCL_DUTY_CYCLES)
+        end = {node: float(record[node][1][-1]) for node in pwcl_nodes}
+        step = {node: end[node] - record[node][1][0] for node in pwcl_nodes}
+        z_step = step["xpwcl.xamp.z"]
+        # a piece from precharge does not count, because its z starts at vref
+        if not precharge and abs(z_step) <= PWCL_Z_STEP:
+            return end, {"duty": duty, "pieces": piece, "z_step": z_step, "settled": True}
+
+        # one slow pole sets the pace, so two plain pieces in a row give its ratio, and the next piece starts
+        # at the limit of that geometric series. the piece after it runs plain and checks the jump.
+        ratio = z_step / last["xpwcl.xamp.z"] if last else 0.0
+        if 0 < ratio < PWCL_RATIO:
+            state = {node: end[node] + step[node] * ratio / (1 - ratio) for node in pwcl_nodes}
+            last = None
+        else:
+            state, last = end, (None if precharge else step)
+    return end, {"duty": duty, "pieces": PWCL_PIECES, "z_step": z_step, "settled": False}
+
+
+# ten cycles on transistors
+
+def run_ten(setup, values, start_voltages, name, delay, aimed):
+    """Ten reference cycles on transistors alone, started in lock with the reference moved by a step."""
+    stop = START + (TEN_CYCLES + 1.5) / FREF
+    record = run_loop(setup, name, "whole", values, delay=delay, stop=stop, start=start_voltages, precharge=False)
+    return judge_ten(record, values, aimed, setup.vdd, name)
+
+
+def judge_ten(record, values, aimed, vdd, name):
+    ref, fdiv, clock, load, supply = (record[signal] for signal in ("ref", "fdiv", "clock", "load", "supply"))
+    level = vdd / 2
     ref_edges = measure.crossings(*ref, level, "rise")
     # a reference edge between the pump's enable and the aimed one is not counted
     ref_edges = ref_edges[ref_edges > aimed - 0.5 / FREF]
     if len(ref_edges) < TEN_CYCLES + 1:
-        raise measure.MeasureError(f"the ten-cycle run holds {len(ref_edges) - 1} reference cycles")
+        raise measure.MeasureError(f"{name}: the run holds {len(ref_edges) - 1} reference cycles")
     window = ref_edges[:TEN_CYCLES + 1]
     clock_edges = measure.crossings(*clock, level, "rise")
     counts = measure.cycle_counts(clock_edges, window + measure.midway_shift(clock_edges, window[0]))
-    _, offsets, nearest = measure.edge_offsets(window, measure.crossings(*fdiv, level, "rise"))
-    first, last = offsets[nearest == 0], offsets[nearest == TEN_CYCLES - 1]
-    if not len(first) or not len(last):
-        raise measure.MeasureError("fdiv has no edge near the first or the tenth reference edge")
+    offsets = measure.cycle_offsets(window, measure.crossings(*fdiv, level, "rise"), TEN_CYCLES)
     start, series = measure.duty_series(*load, level)
     within = (start >= window[0]) & (start < window[-1])
-    # vctrl jumps by Icp R during every pump pulse, so the sign is read on the integrating capacitor
-    rise = float(np.interp(window[-1], *integral) - np.interp(window[0], *integral))
+    change = lambda signal: float(np.interp(window[-1], *signal) - np.interp(window[0], *signal))
+    # v1 and v2 ripple by millivolts at fout and fout / 2, so the PWCL's drift compares means over the first
+    # and the last reference cycle
+    load_edges = measure.crossings(*load, level, "rise")
+    load_edges = load_edges[(load_edges >= window[0]) & (load_edges <= window[-1])]
+    part = values["n"]
+    drift = lambda signal: measure.window_drift(*signal, load_edges, len(load_edges) - 1, part)[0]
     return {
         "count_errors": int(np.sum(counts != values["n"])),
-        "first_offset": float(first[0]),
-        "last_offset": float(last[0]),
-        "integral_rise": rise,
-        # the reference leads, so the pump must charge the filter; ten cycles are too few for the phase to follow
-        "right_sign": bool(rise > 0),
+        "offsets": offsets,
+        # vctrl jumps by Icp R during every pump pulse, so the pump's sign is read on the integrating capacitor
+        "integral_rise": change(record[INTEGRATOR]),
         "duty": float(np.mean(series[within])),
-        "power": -measure.average(*supply, window[0], window[-1]) * setup.vdd,
+        "power": -measure.average(*supply, window[0], window[-1]) * vdd,
+        "drift": {label: drift(record[label]) for label in ("xpwcl.xamp.z", "v1", "v2")},
     }
 
 
-def judge(setup, stage, values, with_duty):
-    cache = {}
-    path = setup.folder / stage / "loop.txt"
-    ref, fdiv, clock, load, supply = (measure.read_signal(f"{path}:{index}", cache) for index in range(1, 6))
-    verdict = measure.lock_verdict(ref, fdiv, clock, values["n"], setup.vdd / 2, load=load if with_duty else None)
-    window = measure.crossings(*ref, setup.vdd / 2, "rise")[-(CYCLES_JUDGED + 1):]
-    current = measure.average(*supply, window[0], window[-1])
-    verdict["power"] = -current * setup.vdd
-    return verdict
+def step_comparison(loop, frequency, ahead, behind):
+    """Drifts and step error of the two ten-cycle runs against the model from the same starts.
+
+    The difference of the two runs removes whatever the testbench adds to both, such as a ring that starts
+    slightly off lock, so the model is held to the half difference."""
+    cycles = len(ahead)
+    predicted = [model.phase_step(loop, frequency, float(run[0]), cycles) for run in (ahead, behind)]
+    drift = lambda series: float(series[-1] - series[0])
+    measured_drift = drift(ahead) - drift(behind)
+    predicted_drift = drift(predicted[0]) - drift(predicted[1])
+    return {
+        "measured_drift": measured_drift,
+        "predicted_drift": predicted_drift,
+        "drift_error": measure.drift_error(measured_drift, predicted_drift),
+        "step_error": measure.step_error((ahead - behind) / 2, (predicted[0] - predicted[1]) / 2),
+        "ahead_error": measure.step_error(ahead, predicted[0]),
+        "behind_error": measure.step_error(behind, predicted[1]),
+        "predicted": dict(zip(("ahead", "behind"), predicted)),
+    }
+
+
+def whole_comparison(record, values, loop, aimed, level):
+    """The model from the whole run's first offset against the whole run's offsets, every reference cycle."""
+    ref_edges = measure.crossings(*record["ref"], level, "rise")
+    ref_edges = ref_edges[(ref_edges > aimed - 0.5 / FREF) & (ref_edges < record.time[-1] - 0.5 / FREF)]
+    offsets = measure.cycle_offsets(ref_edges, measure.crossings(*record["fdiv"], level, "rise"), len(ref_edges))
+    predicted = model.phase_step(loop, values["frequency"], float(offsets[0]), len(offsets))
+    return measure.step_error(offsets, predicted), offsets, predicted
+
+
+def split(setup, values, stop, jobs=2):
+    """The settling run and the PWCL preset side by side, then the two ten-cycle runs side by side."""
+    with ThreadPoolExecutor(jobs) as pool:
+        settling = pool.submit(run_stage, setup, "settle", values, stop)
+        presetting = pool.submit(pwcl_preset, setup, values)
+        settle = settling.result()
+        start, pwcl = presetting.result()
+    loop = fitted_loop(setup, values)
+    start |= final_voltages(setup, "settle", values, settle["record"])
+    leads = {"ahead": TEN_LEAD, "behind": -TEN_LEAD}
+    delays = reference_delays(setup, "whole", values, list(leads.values()), start)
+    with ThreadPoolExecutor(jobs) as pool:
+        started = {name: pool.submit(run_ten, setup, values, start, f"ten_{name}", *delay)
+                   for name, delay in zip(leads, delays)}
+        runs = {name: job.result() for name, job in started.items()}
+    comparison = step_comparison(loop, values["frequency"], runs["ahead"]["offsets"], runs["behind"]["offsets"])
+    return settle, pwcl, runs, comparison, loop
+
+
+def report_split(settle, pwcl, runs, comparison, loop):
+    print(f"model: icp {loop.icp_a * 1e6:.2f} uA, local ring gain {loop.kvco_hz_per_v / 1e6:.1f} MHz/V, "
+          f"R {loop.r_ohm / 1e3:.3f} kohm, C1 {loop.c1_f * 1e12:.2f} pF, C2 {loop.c2_f * 1e12:.3f} pF")
+    print(f"settle_phase_error_ps = {settle['mean_offset'] * 1e12:.2f}")
+    print(f"settle_edge_spread_ps = {settle['worst_deviation'] * 1e12:.2f}")
+    print(f"settle_count_errors = {settle['count_errors']}")
+    print(f"pwcl_preset_duty_pct = {pwcl['duty'] * 100:.3f}")
+    print(f"pwcl_preset_pieces = {pwcl['pieces']}")
+    print(f"pwcl_preset_z_step_mv = {pwcl['z_step'] * 1e3:.4f}")
+    for name, run in runs.items():
+        print(f"ten-cycle run {name}, fdiv offset by cycle (ps): " + " ".join(f"{value * 1e12:.2f}" for value in run["offsets"]))
+        print(f"model from the same start, fdiv offset by cycle (ps): "
+              + " ".join(f"{value * 1e12:.2f}" for value in comparison["predicted"][name]))
+        print(f"ten_{name}_count_errors = {run['count_errors']}")
+        print(f"ten_{name}_c1_change_uv = {run['integral_rise'] * 1e6:.2f}")
+        print(f"ten_{name}_duty_pct = {run['duty'] * 100:.3f}")
+        for label, short in (("xpwcl.xamp.z", "z"), ("v1", "v1"), ("v2", "v2")):
+            print(f"ten_{name}_{short}_drift_mv = {run['drift'][label] * 1e3:.4f}")
+    print(f"ten_drift_measured_ps = {comparison['measured_drift'] * 1e12:.2f}")
+    print(f"ten_drift_predicted_ps = {comparison['predicted_drift'] * 1e12:.2f}")
+    print(f"ten_drift_error_pct = {comparison['drift_error'] * 100:.2f}")
+    print(f"step_err_ahead_pct = {comparison['ahead_error'] * 100:.2f}")
+    print(f"step_err_behind_pct = {comparison['behind_error'] * 100:.2f}")
+    print(f"step_err_pct = {comparison['step_error'] * 100:.2f}")
+    ahead, behind = runs["ahead"], runs["behind"]
+    duties = [run["duty"] for run in runs.values()]
+    print(f"duty_pct = {max(duties, key=lambda duty: abs(duty - 0.5)) * 100:.3f}")
+    print(f"ten_duty_change_pct = {max((duty - pwcl['duty'] for duty in duties), key=abs) * 100:.3f}")
+    print(f"power_mw = {ahead['power'] * 1e3:.3f}")
+    locked = (settle["locked"] and pwcl["settled"]
+              and all(run["count_errors"] == 0 and 0.48 <= run["duty"] <= 0.52 for run in runs.values())
+              and ahead["integral_rise"] > 0 > behind["integral_rise"]
+              and abs(comparison["drift_error"]) <= DRIFT_TOLERANCE)
+    print(f"locked = {int(locked)}")
 
 
 def main(argv=None):
@@ -479,6 +547,7 @@ def main(argv=None):
     parser.add_argument("--nominal", action="store_true",
                         help="preset from the plan's loop parameters, for stages whose ring is behavioural")
     parser.add_argument("--stop", type=float, default=3.2e-6, help="simulated time of a settling run, s")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at once in the split form")
     args = parser.parse_args(argv)
     if args.nominal and (args.form != "stage" or "ring" not in STAGES[args.stage]):
         parser.error("--nominal serves only stages with a behavioural ring")
@@ -491,39 +560,23 @@ def main(argv=None):
         print(f"vctrl_preset = {values['vctrl']:.4f}")
         print(f"kvco_mhz_per_v = {values['kvco'] / 1e6:.2f}")
         if args.form == "split":
-            # the settling run and the PWCL preset share no node, so they run side by side
-            with ThreadPoolExecutor(2) as pool:
-                settling = pool.submit(run_stage, setup, "settle", values, args.stop)
-                presetting = pool.submit(pwcl_preset, setup, values)
-            settle = settling.result()
-            start, pwcl_duty = presetting.result()
-            start |= final_voltages(setup, "settle", values)
-            ten = run_ten(setup, values, start)
-        else:
-            verdict = run_stage(setup, args.stage if args.form == "stage" else "whole", values, args.stop)
-    except (measure.MeasureError, spice.SimulationError) as error:
+            report_split(*split(setup, values, args.stop, args.jobs))
+            return 0
+        verdict = run_stage(setup, args.stage if args.form == "stage" else "whole", values, args.stop)
+        if args.form == "whole":
+            error, _, _ = whole_comparison(verdict["record"], values, fitted_loop(setup, values), verdict["aimed"],
+                                           setup.vdd / 2)
+    except (measure.MeasureError, spice.SimulationError, fit.FitError, model.ModelError) as error:
         print(f"error: {error}")
         return 1
-    if args.form == "split":
-        print(f"settle_phase_error_ps = {settle['mean_offset'] * 1e12:.2f}")
-        print(f"settle_edge_spread_ps = {settle['worst_deviation'] * 1e12:.2f}")
-        print(f"settle_count_errors = {settle['count_errors']}")
-        print(f"pwcl_preset_duty_pct = {pwcl_duty * 100:.3f}")
-        print(f"ten_count_errors = {ten['count_errors']}")
-        print(f"ten_first_offset_ps = {ten['first_offset'] * 1e12:.2f}")
-        print(f"ten_last_offset_ps = {ten['last_offset'] * 1e12:.2f}")
-        print(f"ten_c1_rise_uv = {ten['integral_rise'] * 1e6:.2f}")
-        print(f"duty_pct = {ten['duty'] * 100:.3f}")
-        print(f"power_mw = {ten['power'] * 1e3:.3f}")
-        locked = settle["locked"] and ten["count_errors"] == 0 and ten["right_sign"] and 0.48 <= ten["duty"] <= 0.52
-        print(f"locked = {int(locked)}")
-        return 0
     print(f"phase_error_ps = {verdict['mean_offset'] * 1e12:.2f}")
     print(f"edge_spread_ps = {verdict['worst_deviation'] * 1e12:.2f}")
     print(f"count_errors = {verdict['count_errors']}")
     if verdict["duty"] is not None:
         print(f"duty_pct = {verdict['duty'] * 100:.3f}")
     print(f"power_mw = {verdict['power'] * 1e3:.3f}")
+    if args.form == "whole":
+        print(f"step_err_pct = {error * 100:.2f}")
     print(f"locked = {int(verdict['locked'])}")
     return 0
 

@@ -83,3 +83,12 @@ def values(text):
     for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", text):
         found[name.lower()] = float(number)
     return found
+
+
+def bench(name, parameters=None, lines=()):
+    """A deck of benches/ with .param lines for the given values, and any further lines, ahead of .end."""
+    text = (ROOT / "benches" / name).read_text().rstrip()
+    if not re.search(r"(?i)\n\.end$", text):
+        raise SimulationError(f"benches/{name} does not end with .end")
+    added = [f".param {key}={value}" for key, value in (parameters or {}).items()] + list(lines)
+    return text[:-len(".end")] + "".join(f"{line}\n" for line in added) + ".end\n"

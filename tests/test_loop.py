@@ -1,0 +1,61 @@
+import json
+
+import numpy as np
+import pytest
+
+from tenvara import loop, measure, model
+
+LOOP = model.Loop(40e-6, 455e6, 8e3, 90e-12, 3e-12, 16)
+
+
+def responses(gain=1.0, common=0.0):
+    """Ten-cycle offsets of a loop whose correction is gain times the model's, both runs drifting by common a cycle."""
+    drift = common * np.arange(10)
+    ahead = 100e-12 + gain * (model.phase_step(LOOP, 1e9, 100e-12, 10) - 100e-12) + drift
+    behind = -100e-12 + gain * (model.phase_step(LOOP, 1e9, -100e-12, 10) + 100e-12) + drift
+    return ahead, behind
+
+
+def test_comparison_removes_a_drift_common_to_both_runs():
+    found = loop.step_comparison(LOOP, 1e9, *responses(common=20e-12))
+    assert found["drift_error"] == pytest.approx(0.0, abs=1e-3)
+    assert found["step_error"] == pytest.approx(0.0, abs=1e-3)
+    assert found["ahead_error"] == pytest.approx(1.8, rel=0.01)
+    assert found["predicted_drift"] == pytest.approx(-2 * 81.45e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, drift_error", [(0.5, -0.5), (2.0, 1.0)])
+def test_comparison_catches_a_loop_gain_off_by_two(gain, drift_error):
+    found = loop.step_comparison(LOOP, 1e9, *responses(gain=gain))
+    assert found["drift_error"] == pytest.approx(drift_error, abs=0.05)
+    assert found["step_error"] > 0.3
+
+
+def test_comparison_catches_a_swapped_sign():
+    ahead, behind = responses()
+    found = loop.step_comparison(LOOP, 1e9, 200e-12 - ahead, -200e-12 - behind)
+    assert found["drift_error"] < -1.5
+
+
+def test_pwcl_start_interpolates_at_the_ring_duty(tmp_path):
+    states = {"slow-1000-40": {"nodes": {"v1": 0.5, "xcore.xamp.z": 0.40}},
+              "slow-1000-60": {"nodes": {"v1": 0.7, "xcore.xamp.z": 0.80}}}
+    path = tmp_path / "states.json"
+    path.write_text(json.dumps({"states": states}))
+    start = loop.pwcl_start("slow", 1e9, 0.45, ["v1", "xpwcl.xamp.z", "xpwcl.tap"], path)
+    assert start == pytest.approx({"v1": 0.55, "xpwcl.xamp.z": 0.50})
+
+
+def test_pwcl_start_without_a_state_starts_from_precharge(tmp_path):
+    path = tmp_path / "states.json"
+    path.write_text(json.dumps({"states": {"tt-1000-40": {"nodes": {"v1": 0.6}}}}))
+    assert loop.pwcl_start("tt", 1e9, 0.5, ["v1"], path) is None
+    assert loop.pwcl_start("tt", 1e9, 0.5, ["v1"], tmp_path / "absent.json") is None
+
+
+@pytest.mark.parametrize("text", ["", "not json", "{\"states\": {\"tt-1000-40\": {\"nodes\": {\"v1\": \"high\"}}}}"])
+def test_pwcl_start_from_a_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "states.json"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        loop.pwcl_start("tt", 1e9, 0.5, ["v1"], path)
