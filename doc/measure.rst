@@ -33,6 +33,10 @@ Measurement            Definition
                        value, or none if its last sample lies outside.
 ``cycle_counts``       Fast rising edges in each interval [t_k, t_k+1) of a set of boundaries.
 ``lock_verdict``       The locked figure below.
+``cycle_offsets``      The offset of fdiv to each of the first K ref edges, where every one of them must
+                       have exactly one fdiv edge nearest to it.
+``step_error``         The phase-step comparison below.
+``drift_error``        A measured drift over a predicted one, less one. A predicted drift of zero is refused.
 ``step_figures``       Settling time and overshoot of the PWCL steps below.
 =====================  ======================================================================================
 
@@ -53,6 +57,14 @@ reference period that are moved, all by the same amount, to the middle of the ri
 ref edge. A ring edge that falls on a ref edge would otherwise be counted in either cycle by a picosecond
 of difference, and a locked loop could read N - 1 and N + 1. Without a load signal the duty condition is
 left out and the duty figure is absent.
+
+Phase step
+~~~~~~~~~~
+
+A phase step is compared as two series of fdiv offsets, one per reference cycle, measured and predicted
+from the same first offset. The step error is the largest difference of the two series in any cycle,
+divided by the magnitude of the measured first offset. Series of unequal length, of fewer than two cycles,
+holding nan or inf, or with a first offset of zero are refused.
 
 PWCL steps
 ~~~~~~~~~~

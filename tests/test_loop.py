@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from tenvara import loop, measure, model
+from tenvara import loop, measure, model, spice
 
 LOOP = model.Loop(40e-6, 455e6, 8e3, 90e-12, 3e-12, 16)
 
@@ -59,3 +59,34 @@ def test_pwcl_start_from_a_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         loop.pwcl_start("tt", 1e9, 0.5, ["v1"], path)
+
+
+def test_bench_deck_takes_parameters_and_lines_ahead_of_end():
+    text = spice.bench("loop.sp", {"n": 12, "tstop": "1u"}, [".ic v(xtop.vctrl)=0.6"])
+    lines = text.rstrip().split("\n")
+    assert lines[-1] == ".end"
+    assert lines[-4:-1] == [".param n=12", ".param tstop=1u", ".ic v(xtop.vctrl)=0.6"]
+    assert text.count("\n.end\n") == 1
+
+
+def test_bench_deck_without_end_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "cut.sp").write_text("title\nv1 a 0 1\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.bench("cut.sp")
+
+
+def test_record_reads_the_fixed_vectors_and_the_nodes(tmp_path):
+    names = ["time", "v(ref_clk)", "v(fdiv)", "v(xtop.ck_vco)", "v(clk_out)", "i(vsupply)", "v(xtop.vctrl)",
+             "v(xtop.xlf.c1)"]
+    data = np.arange(3 * len(names), dtype="<f8").reshape(3, len(names))
+    header = ["Title: loop", "Flags: real", f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    (tmp_path / "loop.raw").write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+    record = loop.Record(tmp_path / "loop.raw")
+    assert list(record["supply"][1]) == [5, 13, 21]
+    assert list(record["xlf.c1"][1]) == [7, 15, 23]
+    assert list(record.time) == [0, 8, 16]
+    with pytest.raises(measure.MeasureError):
+        record["xpwcl.xamp.z"]
