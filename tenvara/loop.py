@@ -482,13 +482,15 @@ def whole_comparison(record, values, loop, aimed, level):
 
 
 def split(setup, values, stop, jobs=2):
-    """The settling run and the PWCL preset side by side, then the two ten-cycle runs side by side."""
+    """The settling run and the PWCL preset side by side, the model's fitting runs after the shorter, then the
+    two ten-cycle runs side by side."""
     with ThreadPoolExecutor(jobs) as pool:
         settling = pool.submit(run_stage, setup, "settle", values, stop)
         presetting = pool.submit(pwcl_preset, setup, values)
+        fitting = pool.submit(fitted_loop, setup, values)
         settle = settling.result()
         start, pwcl = presetting.result()
-    loop = fitted_loop(setup, values)
+        loop = fitting.result()
     start |= final_voltages(setup, "settle", values, settle["record"])
     leads = {"ahead": TEN_LEAD, "behind": -TEN_LEAD}
     delays = reference_delays(setup, "whole", values, list(leads.values()), start)
