@@ -34,6 +34,11 @@ CYCLES_JUDGED = 64
 # reads 0.13 % slower than at 2 ps, and a block fitted at a finer step would leave the ten-cycle runs off lock.
 STEP = 20e-12
 
+# the settling run's ring and divider are behavioural, so its step does not set their frequency. at tt the
+# settling run's mean offset and worst deviation moved by 0.13 and 0.15 ps from 20 to 100 ps, and it ran
+# in 7 minutes instead of 12.5.
+SETTLE_STEP = 100e-12
+
 # the PWCL preset runs on the ring in pieces until z moves less than this in one piece
 PWCL_PIECE = 0.25e-6
 PWCL_PIECES = 8
@@ -205,7 +210,7 @@ class Record:
         return self.time, self.data[:, self.columns[key]]
 
 
-def run_loop(setup, name, stage, values, delay, stop, start=None, precharge=True, pump=True):
+def run_loop(setup, name, stage, values, delay, stop, start=None, precharge=True, pump=True, step=STEP):
     """A run of benches/loop.sp on the stage's top. start gives voltages by node; by default the filter starts
     at vctrl. The record holds the fixed vectors and every capacitor node of the top."""
     models = STAGES[stage]
@@ -222,7 +227,7 @@ def run_loop(setup, name, stage, values, delay, stop, start=None, precharge=True
     start |= {"xpfd.set_up": setup.vdd, "xpfd.set_dn": setup.vdd}
     parameters = {"n": values["n"], "band": values["band"], "icp": values["code"], "delay": f"{delay:.6e}",
                   "tperiod": f"{1 / FREF:.6e}", "tstart": f"{START:.6e}", "pump": int(pump),
-                  "precharge": int(precharge), "tstep": f"{STEP:.4e}", "tstop": f"{stop:.6e}"}
+                  "precharge": int(precharge), "tstep": f"{step:.4e}", "tstop": f"{stop:.6e}"}
     lines = [f".save v(xtop.{node})" for node in nodes]
     lines += [f".ic v(xtop.{node})={volts:.6f}" for node, volts in start.items()]
     folder = setup.folder / name
@@ -316,9 +321,9 @@ def reference_delays(setup, stage, values, errors, start=None):
     return [((later[0] - error - driver) % (1 / FREF), later[0] - error) for error in errors]
 
 
-def run_stage(setup, stage, values, stop):
+def run_stage(setup, stage, values, stop, step=STEP):
     [(delay, aimed)] = reference_delays(setup, stage, values, [PHASE_ERROR])
-    record = run_loop(setup, stage, stage, values, delay=delay, stop=stop)
+    record = run_loop(setup, stage, stage, values, delay=delay, stop=stop, step=step)
     verdict = judge(setup, record, values, with_duty=stage == "whole")
     verdict["aimed"] = aimed
     verdict["record"] = record
@@ -400,13 +405,14 @@ def pwcl_preset(setup, values):
             return end, {"duty": duty, "pieces": piece, "z_step": z_step, "settled": True}
 
         # one slow pole sets the pace, so two plain pieces in a row give its ratio, and the next piece starts
-        # at the limit of that geometric series. the piece after it runs plain and checks the jump.
+        # at the limit of that geometric series. the piece after it runs plain and checks the jump. the first
+        # piece from a stored state is left out of the ratio, because z waits about 20 ns before it moves.
         ratio = z_step / last["xpwcl.xamp.z"] if last else 0.0
         if 0 < ratio < PWCL_RATIO:
             state = {node: end[node] + step[node] * ratio / (1 - ratio) for node in pwcl_nodes}
             last = None
         else:
-            state, last = end, (None if precharge else step)
+            state, last = end, (step if piece > 1 and not precharge else None)
     return end, {"duty": duty, "pieces": PWCL_PIECES, "z_step": z_step, "settled": False}
 
 
@@ -485,7 +491,7 @@ def split(setup, values, stop, jobs=2):
     """The settling run and the PWCL preset side by side, the model's fitting runs after the shorter, then the
     two ten-cycle runs side by side."""
     with ThreadPoolExecutor(jobs) as pool:
-        settling = pool.submit(run_stage, setup, "settle", values, stop)
+        settling = pool.submit(run_stage, setup, "settle", values, stop, SETTLE_STEP)
         presetting = pool.submit(pwcl_preset, setup, values)
         fitting = pool.submit(fitted_loop, setup, values)
         settle = settling.result()
