@@ -391,7 +391,7 @@ def pwcl_preset(setup, values):
     pwcl_nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
     state = pwcl_start(setup.corner, values["frequency"], values["duty"], pwcl_nodes)
     level = setup.vdd / 2
-    last = None
+    last, ratio = None, None
     for piece in range(1, PWCL_PIECES + 1):
         precharge = state is None
         record = run_loop(setup, f"pwcl_{piece}", "whole", values, delay=0.0, stop=PWCL_PIECE,
@@ -404,13 +404,15 @@ def pwcl_preset(setup, values):
         if not precharge and abs(z_step) <= PWCL_Z_STEP:
             return end, {"duty": duty, "pieces": piece, "z_step": z_step, "settled": True}
 
-        # one slow pole sets the pace, so two plain pieces in a row give its ratio, and the next piece starts
-        # at the limit of that geometric series. the piece after it runs plain and checks the jump. the first
-        # piece from a stored state is left out of the ratio, because z waits about 20 ns before it moves.
-        ratio = z_step / last["xpwcl.xamp.z"] if last else 0.0
-        if 0 < ratio < PWCL_RATIO:
+        # one slow pole sets the pace, so two plain pieces in a row give its ratio, and every later piece
+        # starts at the limit of the geometric series that the last step gives. the ratio is kept once found,
+        # because the small steps near rest read it badly. the first piece from a stored state is left out,
+        # because z waits about 20 ns before it moves.
+        if ratio is None and last:
+            found = z_step / last["xpwcl.xamp.z"]
+            ratio = found if 0 < found < PWCL_RATIO else None
+        if ratio is not None:
             state = {node: end[node] + step[node] * ratio / (1 - ratio) for node in pwcl_nodes}
-            last = None
         else:
             state, last = end, (step if piece > 1 and not precharge else None)
     return end, {"duty": duty, "pieces": PWCL_PIECES, "z_step": z_step, "settled": False}

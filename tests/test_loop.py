@@ -90,3 +90,43 @@ def test_record_reads_the_fixed_vectors_and_the_nodes(tmp_path):
     assert list(record.time) == [0, 8, 16]
     with pytest.raises(measure.MeasureError):
         record["xpwcl.xamp.z"]
+
+
+class Settling:
+    """A PWCL whose every node relaxes to rest with one time constant, in place of the piece runs."""
+
+    def __init__(self, tau, rest, first):
+        self.tau, self.rest, self.first, self.starts = tau, rest, first, []
+
+    def run(self, setup, name, stage, values, delay, stop, start, precharge, pump):
+        begin = start["xpwcl.xamp.z"]
+        self.starts.append(begin)
+        time = np.linspace(0, stop, 5001)
+        z = self.rest + (begin - self.rest) * np.exp(-time / self.tau)
+        clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
+        signals = {"load": (time, clock), "xpwcl.xamp.z": (time, z), "v1": (time, z), "v2": (time, z)}
+        return type("Run", (), {"__getitem__": lambda _, key: signals[key]})()
+
+
+@pytest.mark.parametrize("tau, pieces", [(0.3e-6, 4), (0.64e-6, 4)])
+def test_pwcl_preset_settles_by_the_geometric_limit(monkeypatch, tau, pieces):
+    system = Settling(tau, 0.52, 0.50)
+    nodes = ["v1", "v2", "xpwcl.xamp.z", "xlf.c1"]
+    monkeypatch.setattr(loop, "deck_nodes", lambda *args: ("", nodes))
+    monkeypatch.setattr(loop, "pwcl_start", lambda *args: {"v1": 0.5, "v2": 0.5, "xpwcl.xamp.z": 0.50})
+    monkeypatch.setattr(loop, "run_loop", system.run)
+    setup = type("Setup", (), {"corner": "tt", "vdd": 1.2})()
+    state, found = loop.pwcl_preset(setup, {"vctrl": 0.6, "frequency": 1e9, "duty": 0.5})
+    assert found["settled"] and found["pieces"] == pieces
+    assert abs(state["xpwcl.xamp.z"] - 0.52) < loop.PWCL_Z_STEP
+    assert abs(found["duty"] - 0.5) < 0.01
+
+
+def test_pwcl_preset_that_does_not_settle_says_so(monkeypatch):
+    system = Settling(20e-6, 0.52, 0.40)
+    monkeypatch.setattr(loop, "deck_nodes", lambda *args: ("", ["xpwcl.xamp.z", "v1", "v2"]))
+    monkeypatch.setattr(loop, "pwcl_start", lambda *args: {"v1": 0.4, "v2": 0.4, "xpwcl.xamp.z": 0.40})
+    monkeypatch.setattr(loop, "run_loop", system.run)
+    setup = type("Setup", (), {"corner": "tt", "vdd": 1.2})()
+    _, found = loop.pwcl_preset(setup, {"vctrl": 0.6, "frequency": 1e9, "duty": 0.5})
+    assert not found["settled"] and found["pieces"] == loop.PWCL_PIECES
