@@ -16,9 +16,10 @@ ring_drift   5 corners                      113 to 138 s       11 min       ``si
 pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
                                             100 s at 1 GHz                  from each start's files
                                             for each start
-loop         5 corners                      about 46 min       about 230    loop chapter, sign-off run at tt (presets
-                                            (29 min wall)      min          2.5, settling 17 and PWCL preset 18 side
-                                                                            by side, ten-cycle 8.5 min)
+loop         5 corners                      31.6 min (tt) to   about 190    loop chapter: split form at tt, one run at
+                                            43.1 min (slow),   min          a time, and ``signoff sim ... loop`` at
+                                            35.5 min wall at                slow
+                                            slow
 model        5 corners                      111 to 133 s       10 min       ``signoff sim ... model`` at each corner,
                                                                             loop model chapter
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
@@ -38,5 +39,12 @@ The fresh-clone run of the CI command with these benches took 2049 s on an 8-cor
 the specification rows, 408 s for the three faults and the rest for the tests and netlists. The aim of
 30 minutes is not yet met.
 
-The loop bench is now the largest part. Its settling and PWCL preset runs would gain most from starts at
-stored states in the same way.
+The loop bench is still the largest part. Its settling run now takes a 100 ps step, because its ring and
+divider are behavioural, which took it from 12.5 to 7.2 minutes at tt. Its ring runs take the loop's 20 ps
+step, which took the presets from 2.5 minutes to half a minute. The two ten-cycle runs share one edge run
+and run side by side. The PWCL preset now runs on the transistor ring with the top's loads in pieces of
+0.25 us until z holds still, and starts from the duty testbench's states, which lie about 5 mV of z from
+rest on the ring, so its pieces set the bench's time at every corner. A stored state of the PWCL on the ring at each corner, kept as the duty testbench
+keeps its own, would cut the pieces to one or two and is not built. The new times were taken on a machine
+shared with other runs (load near 11 on 8 cores), so they are upper bounds, and no fresh-clone run of
+the CI command was made with them.

@@ -14,9 +14,16 @@ is taken from two counts of fdiv over 256 reference cycles at 0.35 VDD and 0.65 
 ``round(K / (c_hi - c_lo))``, saturated to 8 to 63, with K = 821. K puts the trimmed gain Icp Kvco / N at
 0.96 of the design point (58 uA, 20 MHz/V). The start voltage of vctrl is where the chosen band runs at
 N fref, from a parabola through the 0.35, 0.5 and 0.65 VDD points, refined by one more ring run. The
-filter's capacitor nodes start at that voltage, the ring is started from two opposite node voltages, the
-PFD's dynamic set nodes start high (cleared, as after a reset), and the PWCL starts precharged (pwcl_en low,
-so pre is high) until the pump is enabled 40 ns into the run.
+ring's local gain at that voltage is the slope of a cubic through the four points. The filter's
+capacitor nodes start at that voltage, the ring is started from two opposite node voltages, the PFD's
+dynamic set nodes start high (cleared, as after a reset), and the PWCL starts precharged (pwcl_en low, so
+pre is high) until the pump is enabled 40 ns into the run.
+
+The ring runs (``benches/loop_ring.sp``) load the ring as the top does and use the same 20 ps time step
+as the loop runs. The step matters because the ring's frequency depends on it. In ring runs at tt, band 28
+and 0.5905 V, the ring runs at 1000.575 MHz with a 2 ps step, 1000.506 MHz with 5 ps, 1000.286 MHz with 10 ps and
+999.258 MHz with 20 ps, so a preset taken at a finer step than the loop's leaves the transistor ring of the
+loop 0.13 % slow.
 
 The reference is a pulse source with 50 ps edges through two standard-cell inverters on their own supply.
 A short run with the pump held off gives the times of fdiv's rising edges and the driver's delay, and the
@@ -26,6 +33,15 @@ Lock is judged by the architecture's definition over the last 64 reference cycle
 20 ps of the mean offset to its reference edge, a mean offset below 200 ps, exactly N ring cycles in each
 reference cycle, and the duty at the load within 48 to 52 %. Power is the supply current of the analog
 top averaged over the same cycles, times VDD. The reference driver and the loads have their own supply.
+
+Decks
+-----
+
+Every loop run is ``benches/loop.sp``, with the codes, the reference delay, the pump and PWCL enables, the
+time step and the stop time as parameters. It includes ``loop_top.spice``, which the testbench writes into
+the run's folder: the analog top renamed ``tenvara_loop``, or the same top with some blocks replaced by
+their behavioural stand-ins. The testbench adds a ``.save`` line for each node of the top that holds a MIM
+capacitor and the ``.ic`` lines of the start, and reads the binary record ``loop.raw``.
 
 Two forms
 ---------
@@ -41,49 +57,108 @@ the 30 minutes at which the specification allows a split. The sign-off run there
    of the ring's output. It runs for 3.2 us from the 1 ns phase error and is judged on edges and counts
    over its last 64 reference cycles. The PWCL is left out of this run, because it does not act on the
    frequency loop and would double the run's time.
-2. The PWCL preset run: the PWCL core, the chain with its 2 pF load, div2, the monitor and the bias, on
-   transistors, driven for 2 us by a clock at N fref with the ring's measured duty through a copy of the
-   ring's output buffer. Its capacitor nodes at the end are the PWCL's starting voltages.
-3. Ten reference cycles on transistors alone, started in lock from every capacitor node's voltage at the
-   end of the two runs above, with the reference 100 ps ahead of fdiv. It must show exactly N ring cycles
-   in each of the ten reference cycles, a rise of vctrl (the pump corrects in the right sense), and a
-   duty at the load of 48 to 52 % over the 160 load cycles. Power is taken from this run.
+2. The PWCL preset, side by side with the settling run. The whole analog top runs on transistors with the
+   pump held off and the filter at the preset vctrl, so the PWCL closes on the transistor ring at its lock
+   frequency with every load of the top. The run is made in pieces of 0.25 us, each started from the
+   PWCL's capacitor voltages at the end of the last. The first piece starts from the duty testbench's
+   settled states (``benches/pwcl_preset.json``) for 40 and 60 % input at the same corner and frequency,
+   taken at the ring's duty. Where that file has no state, the first piece starts from precharge and does
+   not count. One slow pole sets the pace, so the ratio of the steps of z in two plain pieces in a row is
+   kept, and every later piece starts at the limit of the geometric series that the last step gives. The
+   first piece from a stored state stays out of the ratio, because z waits about 20 ns before it moves.
+   The PWCL is settled when z moves by 0.2 mV or less within one piece. It must settle within 8 pieces
+   (2 us).
+3. The model's loop at the same corner: the pump current at the preset code and the filter's R, C1 and C2
+   from the model's own fitting runs (``benches/fit_cp.sp``, ``fit_cp_charge.sp`` and ``fit_lf.sp``), and
+   the ring's local gain at the preset vctrl.
+4. Two runs of ten reference cycles on transistors alone, started in lock from every capacitor node's
+   voltage at the end of the two runs above, one with the reference 100 ps ahead of fdiv and one with it
+   100 ps behind. One edge run gives the reference delay of both.
 
-The printed figures name their run (``settle_*``, ``pwcl_preset_*`` and ``ten_*``). ``locked`` is 1 only
-when every run passes.
+``locked`` is 1 when the settling run is locked, the PWCL preset settled, and each ten-cycle run shows
+exactly N ring cycles in each of its ten reference cycles, a change of C1 of the right sign (up with the
+reference ahead, down with it behind), and a duty at the load of 48 to 52 % over its 160 load cycles. The
+difference of the two runs' drifts must also lie within 30 % of the model's, as below. Power is taken
+from the run with the reference ahead. The printed figures name their run (``settle_*``,
+``pwcl_preset_*``, ``ten_ahead_*``, ``ten_behind_*``, and ``ten_*`` for the pair).
 
-The slow column is from ``signoff sim signoff/tenvara.toml loop --corner slow``, run before the PFD's start
-state and the edge run were mended (see Failures). The tt, fs and sf columns are from
-``python3 -m tenvara.loop --form split --corner CORNER`` after those changes. All are from the schematic.
+Phase step against the model
+----------------------------
 
-=============================== ==================== ==================== ==================== ====================
-Figure                          tt                   slow                 fs                   sf
-=============================== ==================== ==================== ==================== ====================
-band, pump code                 28, 20               31, 36               27, 21               28, 20
-vctrl preset                    0.589 V              0.553 V              0.649 V              0.643 V
-ring gain, secant               455 MHz/V            266 MHz/V            431 MHz/V            463 MHz/V
-settling run: mean offset       -3.45 ps             13.8 ps              8.4 ps               -15.6 ps
-settling run: worst deviation   4.3 ps               4.7 ps               3.9 ps               3.7 ps
-PWCL preset run: load duty      50.25 %              49.81 %              49.85 %              50.52 %
-ten cycles: wrong counts        0                    0                    0                    0
-ten cycles: offset first, last  99.3 ps, 112.5 ps    93.1 ps, 118.8 ps    95.2 ps, 122.9 ps    99.6 ps, 93.0 ps
-ten cycles: rise on C1          +516 uV              +677 uV              +518 uV              +538 uV
-ten cycles: load duty           50.075 %             51.32 %              49.53 %              50.87 %
-power                           7.81 mW              6.65 mW              7.92 mW              7.85 mW
-locked                          yes                  yes                  yes                  yes
-=============================== ==================== ==================== ==================== ====================
+The drift of a ten-cycle run is the offset of fdiv at its tenth reference edge less that at its first. A
+ring that starts slightly off lock, or a static pump mismatch, adds the same drift to both runs, so the
+difference of the two drifts holds the loop's correction alone. The model's drift is found from the same
+two first offsets by ``model.phase_step``, which follows the linear loop cycle by cycle. Each reference
+cycle the pump drives Icp for the whole offset, from the earlier of the two edges, into R and C1 in
+parallel with C2, and fdiv's edge moves by the integral of Kvco times the change of vctrl, over the ring's
+frequency. Each offset is read at its own fdiv edge.
 
-In the sign-off run of a fresh clone after the changes (``.ci/run``, schematic) the loop locked at all
-five corners. At slow the settling run ended 13.94 ps off with a 4.57 ps worst deviation and 51.05 % at
-the load in the ten-cycle run, and at fast -15.55 ps, 2.03 ps, 50.24 % and 9.46 mW. The tt, fs and sf
-figures were the same as in the table.
+``ten_drift_error_pct`` is the measured difference over the model's, less one. ``step_err_pct`` (the
+specification's agreement of model and transistors on the response to a phase step, at most 20 %) is the
+step error of the half difference of the two runs against the half difference of the model's two
+responses: the largest difference in any of the ten cycles as a share of the measured first offset.
+``step_err_ahead_pct`` and ``step_err_behind_pct`` hold each run against the model alone, drift of the
+testbench included, and are printed, not judged.
 
-Over the ten cycles the offset grew by 13 ps at tt and 28 ps at fs although the pump charged the filter.
-The edge runs of the ten-cycle run at fs and sf, with the pump held off, put fdiv's period at 16.021 ns and
-16.019 ns, so the transistor ring starts 0.13 % and 0.12 % slower than the fitted block at the same vctrl,
-and fdiv falls back by about 20 ps a cycle until the pump takes it up. The cause of that difference was not
-traced. Ten cycles are too few for the loop to settle it, so the sign is read on C1 and the phase itself is
-judged in the settling run.
+Figures by corner
+-----------------
+
+The tt column is from ``python3 -m tenvara.loop --form split --jobs 1 --corner tt``, run before the
+settling run took its 100 ps step and before the PWCL pieces took their present schedule, in which the
+first ratio is kept. The slow column is from ``signoff sim signoff/tenvara.toml loop --corner slow`` with
+the 100 ps step, before the ratio was kept. All are from the schematic, and the model's loop is fitted to
+schematic block runs at the same corner.
+
+=================================== ======================== ========================
+Figure                              tt                       slow
+=================================== ======================== ========================
+band, pump code                     28, 20                   31, 36
+vctrl preset                        0.5920 V                 0.5581 V
+ring gain, secant and local         453.1, 473.4 MHz/V       264.9, 272.1 MHz/V
+model: Icp, R, C1, C2               38.80 uA, 7.999 kohm,    62.26 uA, 8.923 kohm,
+                                    90.06 pF, 3.258 pF       99.10 pF, 3.700 pF
+settling run: mean offset           -3.44 ps                 13.54 ps
+settling run: worst deviation       4.06 ps                  4.77 ps
+PWCL preset: load duty              49.379 %                 48.635 %
+PWCL preset: pieces, last z step    5, -0.024 mV             8, -0.049 mV
+ahead: offset first, last           97.21, 0.56 ps           94.53, -9.15 ps
+behind: offset first, last          -101.21, -26.69 ps       -99.04, -20.19 ps
+wrong counts, ahead and behind      0, 0                     0, 0
+C1 change, ahead and behind         +275.9, -216.2 uV        +327.2, -364.7 uV
+drift difference, measured          -171.18 ps               -182.53 ps
+drift difference, model             -162.02 ps               -157.15 ps
+ten_drift_error_pct                 +5.66 %                  +16.15 %
+step_err_pct                        4.62 %                   13.21 %
+step error, ahead and behind alone  17.78 %, 8.02 %          28.50 %, 1.58 %
+load duty, ahead and behind         49.452 %, 49.465 %       48.614 %, 48.614 %
+z drift, ahead and behind           +0.088, +0.064 mV        -0.006, 0.000 mV
+v1 drift, ahead and behind          -2.36, -2.43 mV          -1.74, -1.70 mV
+v2 drift, ahead and behind          -1.39, -1.47 mV          -2.19, -2.21 mV
+power                               7.819 mW                 6.669 mW
+locked                              yes                      yes
+wall time                           39.4 min, one run at a   35.5 min, two runs at
+                                    time                     a time
+=================================== ======================== ========================
+
+At tt the transistor loop corrects 5.7 % more over the nine cycles than the model predicts, and the half
+difference of the two runs follows the model within 4.6 % of the step in every cycle. The drift common to
+both runs is -11.1 ps over the nine cycles (fdiv 1.2 ps earlier each cycle). Before the ring runs took the
+loop's step it was about +20 ps each cycle, the 0.13 % that the 20 ps step takes off the ring's frequency
+(see Presets). The common drift is what makes each run alone miss the model by 8 and 18 %.
+
+The PWCL settles on the transistor ring at 49.38 % at the load at tt, the same as the whole transistor loop
+below (49.381 %), and moves by 0.09 % in the ten cycles. z barely moves. v1 and v2 fall by 1.4 to 2.4 mV
+together, which is the settling of the pump nodes after the restart from their capacitor voltages alone.
+Their difference moves by about 1 mV, worth about 0.02 % of duty. The duty testbench reads about 50.07 %
+at tt and 1 GHz, on a pulse source through a copy of the ring's buffer, so the 0.7 % of the review's A6 lies
+between that source and the ring with the top's loads, not in the closing of the frequency loop.
+
+At slow the transistor loop corrects 16 % more than the model. The run with the reference behind follows
+the model within 1.6 % of the step in every cycle, while the run with it ahead corrects 27 ps more by its
+tenth edge, so the difference comes with the up pulses. Up and down currents of the pump that differ at
+slow would do that. It was not traced. The PWCL settles on the transistor ring at 48.64 % at the load at
+slow, 0.64 % inside the limit, where the preset on a copy of the ring's buffer read 49.81 % and the
+ten-cycle run after it 51.32 %. That is the review's A5 (the pump sources of the PWCL fall short at slow).
 
 Block-by-block swap
 -------------------
@@ -119,37 +194,58 @@ Speed
 
 A 100 ns transient of the ring alone at 1 GHz takes 9 to 12 s of CPU time with the bias cell. A 140 ns slice
 of the whole transistor deck at tt took 199 s of CPU time, about 1.4 s for each simulated ns, so a
-whole 3.2 us run takes about 75 minutes a corner. The whole run that ``make loop`` made at tt took 42
-minutes of simulation (plus two minutes of ring runs for the presets) on the same shared machine, still
-over the 30 minutes at which the split form serves in CI.
+whole 3.2 us run takes about 75 minutes a corner. The whole run of ``make loop`` at tt below took 55
+minutes of wall time on a machine shared with other runs, still over the 30 minutes at which the split
+form serves in CI.
 
-In the sign-off run of a fresh clone (``.ci/run``, tt, split form, one thread a run) the presets took
-2.5 minutes, the settling run 17 minutes, the PWCL preset run 18 minutes and the ten-cycle run with its edge
-run 8.5 minutes. The settling run and the PWCL preset run share no node, so the testbench runs them side
-by side, which takes about 17 minutes off each corner.
+The split form at tt, one run at a time on a loaded machine, took 39.4 minutes of wall time and 31.6
+minutes of CPU time in ngspice and Python: 0.5 minute of ring runs for the presets, 0.5 minute for the edge
+run of the settling run, 12.5 minutes for the settling run at a 20 ps step, 18.4 minutes for the five PWCL
+pieces (3 to 4 minutes each), 0.3 minute for the model's fitting runs, 1 minute for the edge run of the
+ten-cycle pair, and about 4 minutes for each ten-cycle run. The same settling run at a 100 ps step took 7.2
+minutes. In the sign-off run the settling run and the PWCL pieces run side by side, then the two
+ten-cycle runs, so the PWCL pieces set the time of a corner. At slow, in ``signoff sim``, the corner took 35.5
+minutes of wall time and 43.1 minutes of CPU time: 0.7 minute of presets, then the settling run (done
+within 13 minutes) beside the eight PWCL pieces (31 minutes, about 3.9 minutes each), then 1 minute for
+the edge run and 5 minutes for the two ten-cycle runs side by side. The PWCL pieces at slow went to 8
+because a ratio read from two small steps near rest (0.87) overshot. The testbench now keeps the first
+ratio (0.66 at slow), which on the one-pole stand-in of its tests settles in 4 pieces.
 
 Whole run at tt
 ---------------
 
-``make loop`` (``python3 -m tenvara.loop --form whole``) at tt, N = 16, from the schematic:
+``make loop`` (``python3 -m tenvara.loop --form whole``) at tt, N = 16, from the schematic, run from the
+testbench as it stood before the ring runs took the loop's step:
 
 ================================= ===============================================================
 Figure                            Value
 ================================= ===============================================================
-presets                           band 28, pump code 20 (trim counts 235 and 277), vctrl 0.5905 V
-reference lead at pump start      1.26 ns (1 ns aimed at, from an edge run that enabled the pump)
+presets                           band 28, pump code 20 (trim counts 235 and 277), vctrl 0.5894 V
+reference lead at pump start      999.66 ps
 locked                            yes
-mean offset, last 64 cycles       -20.7 ps (fdiv early)
-worst edge deviation              4.2 ps
+mean offset, last 64 cycles       -18.43 ps (fdiv early)
+worst edge deviation              3.11 ps
 ring cycles per reference cycle   16 in each of the 64
-duty at the 2 pF load             49.38 %
-power of the analog top           7.81 mW
+duty at the 2 pF load             49.381 %
+power of the analog top           7.813 mW
 ================================= ===============================================================
 
-The plot ``doc/plots/lock_transient.png`` (drawn by ``tools/plots`` from this run) shows the phase error,
-vctrl and the cycle-by-cycle duty at the load. The phase error crosses zero at 0.28 us, undershoots to
--116 ps at 0.44 us, and stays within 20 ps of its final offset from 1.42 us on. The duty at the load dips
-to 42 % as the PWCL leaves precharge and stays within 1 % of its final value from 0.29 us on.
+The model from the same first offset, with the pump and filter of the tt column above and the ring's
+local gain from this run's own ring runs (472.3 MHz/V at 0.5894 V), gives a step error of 9.32 % over the
+197 reference cycles of the run. The worst cycle is the seventh, 416.3 ps on transistors against 323.1 ps in
+the model. The transistor loop is the more damped one after this 1 ns step. It undershoots to -46.6 ps at
+the 28th cycle, the model to -115.2 ps at the 26th, and it ends at its static offset of -15.7 ps, where
+the model ends at -1.4 ps. After the 100 ps steps of the ten-cycle runs the transistor loop corrects a
+little more than the model instead. The cause of that difference was not traced. The comparison was made
+once, by a script outside the project on this run's record, and the whole form now prints the same figure
+as ``step_err_pct``.
+
+The plot ``doc/plots/lock_transient.png`` (drawn by ``tools/plots``) is from an earlier whole run at tt,
+made before the PFD's start state and the edge run were mended (see Failures), which started 1.26 ns off.
+It shows the phase error, vctrl and the cycle-by-cycle duty at the load. The phase error crosses zero at
+0.28 us, undershoots to -116 ps at 0.44 us, and stays within 20 ps of its final offset from 1.42 us on. The
+duty at the load dips to 42 % as the PWCL leaves precharge and stays within 1 % of its final value from
+0.29 us on.
 
 Failures
 --------
@@ -185,6 +281,18 @@ sf and -176.1 ps off at fs, where C1 fell.   enabled the pump at 40 ns against a
 The ten-cycle run at fs started 54.3 ps      The driver's delay was taken 25 ps short,    The delay counts from the source's start,
 off against the 100 ps aimed.                and the run counted from a reference edge    and the count starts at the aimed edge.
                                              one cycle before the aimed one.
+The PWCL preset run ended at 49.81 % at      It ran on a copy of the ring's output buffer The preset runs on the analog top itself,
+the load at slow, and the ten-cycle run read driven by a pulse source, without the top's  with the pump held off and the filter at
+51.32 %, so the ten cycles judged the        loads on ck_vco, ctrl_out, ref50, v1 and v2, the preset vctrl, until z holds still.
+testbench's mismatch.                        and the ten cycles are too short for the
+                                             PWCL to act.
+Over the ten cycles the offset grew by 13 ps The ring runs of the preset used a 5 ps      The ring runs use the loop runs' 20 ps
+at tt and 28 ps at fs with the reference     step and the loop runs a 20 ps step. At 50   step.
+ahead, so the transistor ring ran about      steps a cycle the ring reads 0.13 % slow.
+0.12 % slower than the fitted block.
+A rise of C1 passed any pump of the right    C1 integrates the pump's charge whatever the Two runs with the reference ahead and
+polarity, whatever the ring's gain.          ring does.                                   behind, whose difference of drifts must
+                                                                                          match the model's within 30 %.
 ============================================ ============================================ ============================================
 
 The figures of the last three failures are from split-form runs of the loop testbench at fs before each
