@@ -16,10 +16,10 @@ ring_drift   5 corners                      113 to 138 s       11 min       ``si
 pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
                                             100 s at 1 GHz                  from each start's files
                                             for each start
-loop         5 corners                      31.6 min (tt) to   about 190    loop chapter: split form at tt, one run at
+loop         5 corners                      31.1 min (fast) to about 180    loop chapter: split form at tt, one run at
                                             43.1 min (slow),   min          a time, and ``signoff sim ... loop`` at
-                                            35.5 min wall at                slow
-                                            slow
+                                            21.8 to 35.5 min                slow and fast
+                                            wall
 model        5 corners                      111 to 133 s       10 min       ``signoff sim ... model`` at each corner,
                                                                             loop model chapter
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``

@@ -106,39 +106,41 @@ Figures by corner
 The tt column is from ``python3 -m tenvara.loop --form split --jobs 1 --corner tt``, run before the
 settling run took its 100 ps step and before the PWCL pieces took their present schedule, in which the
 first ratio is kept. The slow column is from ``signoff sim signoff/tenvara.toml loop --corner slow`` with
-the 100 ps step, before the ratio was kept. All are from the schematic, and the model's loop is fitted to
-schematic block runs at the same corner.
+the 100 ps step, before the ratio was kept. The fast column is from ``signoff sim signoff/tenvara.toml
+loop --corner fast`` with the present testbench. All are from the schematic, and the model's loop is
+fitted to schematic block runs at the same corner. The sf and fs corners were not run with the two
+ten-cycle runs.
 
-=================================== ======================== ========================
-Figure                              tt                       slow
-=================================== ======================== ========================
-band, pump code                     28, 20                   31, 36
-vctrl preset                        0.5920 V                 0.5581 V
-ring gain, secant and local         453.1, 473.4 MHz/V       264.9, 272.1 MHz/V
-model: Icp, R, C1, C2               38.80 uA, 7.999 kohm,    62.26 uA, 8.923 kohm,
-                                    90.06 pF, 3.258 pF       99.10 pF, 3.700 pF
-settling run: mean offset           -3.44 ps                 13.54 ps
-settling run: worst deviation       4.06 ps                  4.77 ps
-PWCL preset: load duty              49.379 %                 48.635 %
-PWCL preset: pieces, last z step    5, -0.024 mV             8, -0.049 mV
-ahead: offset first, last           97.21, 0.56 ps           94.53, -9.15 ps
-behind: offset first, last          -101.21, -26.69 ps       -99.04, -20.19 ps
-wrong counts, ahead and behind      0, 0                     0, 0
-C1 change, ahead and behind         +275.9, -216.2 uV        +327.2, -364.7 uV
-drift difference, measured          -171.18 ps               -182.53 ps
-drift difference, model             -162.02 ps               -157.15 ps
-ten_drift_error_pct                 +5.66 %                  +16.15 %
-step_err_pct                        4.62 %                   13.21 %
-step error, ahead and behind alone  17.78 %, 8.02 %          28.50 %, 1.58 %
-load duty, ahead and behind         49.452 %, 49.465 %       48.614 %, 48.614 %
-z drift, ahead and behind           +0.088, +0.064 mV        -0.006, 0.000 mV
-v1 drift, ahead and behind          -2.36, -2.43 mV          -1.74, -1.70 mV
-v2 drift, ahead and behind          -1.39, -1.47 mV          -2.19, -2.21 mV
-power                               7.819 mW                 6.669 mW
-locked                              yes                      yes
-wall time                           39.4 min, one run at a   35.5 min, two runs at
-                                    time                     a time
-=================================== ======================== ========================
+=================================== ======================== ======================== ========================
+Figure                              tt                       slow                     fast
+=================================== ======================== ======================== ========================
+band, pump code                     28, 20                   31, 36                   23, 15
+vctrl preset                        0.5920 V                 0.5581 V                 0.6084 V
+ring gain, secant and local         453.1, 473.4 MHz/V       264.9, 272.1 MHz/V       574.8, 592.7 MHz/V
+model: Icp, R, C1, C2               38.80 uA, 7.999 kohm,    62.26 uA, 8.923 kohm,    33.59 uA, 7.142 kohm,
+                                    90.06 pF, 3.258 pF       99.10 pF, 3.700 pF       81.02 pF, 2.956 pF
+settling run: mean offset           -3.44 ps                 13.54 ps                 -15.49 ps
+settling run: worst deviation       4.06 ps                  4.77 ps                  1.81 ps
+PWCL preset: load duty              49.379 %                 48.635 %                 49.803 %
+PWCL preset: pieces, last z step    5, -0.024 mV             8, -0.049 mV             4, 0.005 mV
+ahead: offset first, last           97.21, 0.56 ps           94.53, -9.15 ps          100.34, -6.29 ps
+behind: offset first, last          -101.21, -26.69 ps       -99.04, -20.19 ps        -100.92, -32.99 ps
+wrong counts, ahead and behind      0, 0                     0, 0                     0, 0
+C1 change, ahead and behind         +275.9, -216.2 uV        +327.2, -364.7 uV        +280.0, -187.4 uV
+drift difference, measured          -171.18 ps               -182.53 ps               -174.56 ps
+drift difference, model             -162.02 ps               -157.15 ps               -164.53 ps
+ten_drift_error_pct                 +5.66 %                  +16.15 %                 +6.10 %
+step_err_pct                        4.62 %                   13.21 %                  5.02 %
+step error, ahead and behind alone  17.78 %, 8.02 %          28.50 %, 1.58 %          24.52 %, 14.52 %
+load duty, ahead and behind         49.452 %, 49.465 %       48.614 %, 48.614 %       49.948 %, 49.949 %
+z drift, ahead and behind           +0.088, +0.064 mV        -0.006, 0.000 mV         +0.121, +0.121 mV
+v1 drift, ahead and behind          -2.36, -2.43 mV          -1.74, -1.70 mV          -1.46, -1.46 mV
+v2 drift, ahead and behind          -1.39, -1.47 mV          -2.19, -2.21 mV          0.56, 0.52 mV
+power                               7.819 mW                 6.669 mW                 9.463 mW
+locked                              yes                      yes                      yes
+wall time                           39.4 min, one run at a   35.5 min, two runs at    21.8 min, two runs at
+                                    time                     a time                   a time
+=================================== ======================== ======================== ========================
 
 At tt the transistor loop corrects 5.7 % more over the nine cycles than the model predicts, and the half
 difference of the two runs follows the model within 4.6 % of the step in every cycle. The drift common to
@@ -159,6 +161,9 @@ tenth edge, so the difference comes with the up pulses. Up and down currents of 
 slow would do that. It was not traced. The PWCL settles on the transistor ring at 48.64 % at the load at
 slow, 0.64 % inside the limit, where the preset on a copy of the ring's buffer read 49.81 % and the
 ten-cycle run after it 51.32 %. That is the review's A5 (the pump sources of the PWCL fall short at slow).
+
+At fast the PWCL settled in 4 pieces with the kept ratio, and the corner took 21.8 minutes of wall time and
+31.1 minutes of CPU time in ``signoff sim``.
 
 Block-by-block swap
 -------------------
