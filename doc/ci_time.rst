@@ -18,9 +18,10 @@ pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``py
                                             for each start
 pwcl_step    5 corners at 500 and 1000      9 to 18 min, 24    about 190    PWCL chapter, ``signoff sim ... pwcl_step``
              MHz, both steps in each run    and 34 min at slow min          at each corner and frequency
-loop         5 corners                      about 46 min       about 230    loop chapter, sign-off run at tt (presets
-                                            (29 min wall)      min          2.5, settling 17 and PWCL preset 18 side
-                                                                            by side, ten-cycle 8.5 min)
+loop         5 corners                      31.1 min (fast) to about 180    loop chapter: split form at tt, one run at
+                                            43.1 min (slow),   min          a time, and ``signoff sim ... loop`` at
+                                            21.8 to 35.5 min                slow and fast
+                                            wall
 model        5 corners                      111 to 133 s       10 min       ``signoff sim ... model`` at each corner,
                                                                             loop model chapter
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
@@ -44,5 +45,12 @@ The step bench was added after that run. Its run at slow and 1 GHz, about 34 min
 command with both steps, is longer than the loop bench's wall time at a corner, so it will set the wall
 time of the whole unless the two steps run side by side.
 
-The loop bench is the largest part by CPU time. Its settling and PWCL preset runs would gain most from starts at
-stored states in the same way.
+The loop bench is still the largest part. Its settling run now takes a 100 ps step, because its ring and
+divider are behavioural, which took it from 12.5 to 7.2 minutes at tt. Its ring runs take the loop's 20 ps
+step, which took the presets from 2.5 minutes to half a minute. The two ten-cycle runs share one edge run
+and run side by side. The PWCL preset now runs on the transistor ring with the top's loads in pieces of
+0.25 us until z holds still, and starts from the duty testbench's states, which lie about 5 mV of z from
+rest on the ring, so its pieces set the bench's time at every corner. A stored state of the PWCL on the ring at each corner, kept as the duty testbench
+keeps its own, would cut the pieces to one or two and is not built. The new times were taken on a machine
+shared with other runs (load near 11 on 8 cores), so they are upper bounds, and no fresh-clone run of
+the CI command was made with them.
