@@ -1,36 +1,61 @@
-Drawn schematics
-================
+Schematics
+==========
 
-One leaf cell is drawn by a Python script in ``tools/schematics``, and for it the script is the
-source and the ``.sch`` file is its output: ``bias.py`` draws ``cells/bias.sch``. All of them place devices through the shared module ``sheet.py``, and each sheet
-carries a note naming the script that drew it. Change a device, size or net in the script and run it, for
-example ``python3 tools/schematics/bias.py``, then ``make build/netlist/bias.spice``; an edit made to one of
-these sheets in xschem is lost the next time its script runs. A folder given as the only argument receives
-the sheets in place of ``cells``.
+Every leaf cell is an xschem sheet in ``cells/``, drawn and edited by hand, and the sheet is the source of
+the cell. No script writes them. Edit a sheet in xschem and run ``make build/netlist/CELL.spice``, which
+writes the netlist that every testbench includes and stops when the netlist has no ``.subckt`` line.
 
-The PWCL cells (pwcl_stage, pwcl_amp, pwcl_pump, pwcl_ref), chain and div2 are described one line per
-device in ``tools/schematics/sheets/``, and ``tools/schematics/text_sheet.py`` draws each of them into
-``cells/``. The sheet is the source for those cells.
+Each sheet is placed as a circuit. Every branch is a column from vdd at the top to vss at the bottom, the
+signal flows from left to right, and wires join neighbouring devices. Net labels join only blocks that lie
+far apart (bias lines, clocks, codes, feedback nets) and tie a bulk or a wire load that has no short way to
+its rail. The reason for each size is written beside its device, or beside a group of alike devices. The
+estimated wire loads are ``cparasitic`` capacitors on the nodes they load. The kit's rppd and cap_cmim
+symbols print their value formulas as long unevaluated text, because w and l carry a unit suffix, and that
+text sometimes crosses a wire.
 
-Hand-drawn sheets
------------------
+Until commit ca16f8f the sheets were written by generator scripts as grids of devices with net labels. When
+each sheet was redrawn, its netlist was compared device by device with the netlist of the generated sheet
+at that commit by ``tools/netlist_compare`` (instance names, nets, models, parameters and the port order),
+before any change to the circuit:
 
-The loop filter and the two divider cells are drawn by hand in xschem, and the sheet is the source. Edit it in
-xschem, then run ``make build/netlist/CELL.spice``. Each branch is a column between vdd at the top and vss at
-the bottom, signals flow from left to right, and a note beside each device, or beside a group of alike devices, gives
-the reason for its size. Net labels are used between blocks that are far apart, for the clock, the select
-inputs and the feedback nets of the divider, and for the bodies of pass devices away from the rails. Each redrawn sheet was
-netlisted with ``make`` and compared device by device by ``tools/netlist_compare`` with the netlist of the
-generated sheet it replaced (commit ca16f8f). The comparison found no difference in instance names, nets,
-models, parameters or the port order.
+==============  =======  ===========  ==========================================================
+Cell            Devices  Differences  Changed since the comparison
+==============  =======  ===========  ==========================================================
+bias            42       0
+pfd             33       0
+cp              134      0
+lf              63       0
+ring            103      0
+div23_tspc      37       0
+div23           56       0
+div2            15       0            output inverter 1/2 um (division chapter)
+pwcl_stage      7        0
+pwcl_pump       24       0            pump source, sink and follower tail (PWCL chapter, A5)
+pwcl_amp        42       0            reset leg of z, M28 to M32 (PWCL chapter, A0)
+pwcl_ref        19       0            PMOS reference, ib_cp diode and its feed (PWCL chapter, A5)
+chain           14       0
+mon             95       0
+==============  =======  ===========  ==========================================================
 
-==============  ============================  =======  ===========
-Cell            Sheet                         Devices  Differences
-==============  ============================  =======  ===========
-lf              ``cells/lf.sch``              63       0
-div23_tspc      ``cells/div23_tspc.sch``      37       0
-div23           ``cells/div23.sch``           56       0
-==============  ============================  =======  ===========
+Sheets
+------
+
+``cells/bias.sch``, ``cells/pwcl_pump.sch`` and ``cells/pwcl_ref.sch`` join their blocks by the labels of
+the clock phases ck and ckb of pwcl_pump and the og and x nodes of the pump reference in bias.
+
+``cells/pwcl_stage.sch`` is drawn by hand in xschem and is the source of the control stage. The four
+devices form one column from vdd to vss, with the rail switches next to the rails and the starving
+devices next to the output, and the wiring capacitors hang off the nodes they load. Every device carries
+the reason for its size as a text beside it. The netlist of the redrawn sheet was compared with the one
+written by the former generator (``python3 tools/netlist_compare``): 7 devices, no difference.
+
+``cells/pwcl_amp.sch`` is drawn by hand in xschem and is the source of the gain stage and the split. It
+is placed left to right in the order of the signal: the ib_amp diode, the gain stage with its mirror
+load, degeneration and tails, the vref replica, the precharge switches and the integrator, the split
+with its tail and floors, and the pull-up and pull-down references with their enable devices. Bias
+lines and the enable inputs join the blocks by net labels, and wires join the devices within a block.
+The comparison with the netlist of the former generator gave 42 devices and no difference. The reset
+leg of z (M28 to M32) was drawn after that comparison.
 
 ``cells/lf.sch`` has the select logic in its top row: two inverters for the complements, a NAND for any
 preset with the inverter that drives the ladder gate, and a NAND for each tap with an inverter where an NMOS
@@ -76,15 +101,6 @@ with the output pin at the right end. The latch is drawn with its cross-coupled 
 and the SR latch closes its feedback through the labels of its two outputs. The estimated wire loads of
 each row sit in a row of their own below it, and every other device carries the reason for its size
 beside it. Compared in the same way against commit ca16f8f, all 95 devices match, with no differences.
-
-The sheets of ring, chain and div2 are drawn by hand in xschem and are the source of those cells. No script
-writes them. Each branch is a column from vdd at the top to vss at the bottom, and the signal runs from left to
-right. Wires join neighbouring devices. Net labels join blocks that lie far apart (the bias lines, the band
-bits, the ring's return to x1, and the flip-flop's clock and feedback), and supply labels tie a bulk or a wire
-load that has no short way to its rail. The reason for each size is written beside its device. Edit the sheet
-and run ``make build/netlist/CELL.spice``. The kit's rppd symbol prints its resistance formula as text, and
-the cap_cmim symbol prints its capacitance formula unevaluated because w and l carry a unit suffix. The long
-formula text beside those devices comes from the symbols and not from the sheets.
 
 ``cells/ring.sch`` holds 103 devices. The reference (MIB, MFIX, MX, the control pair MCN and MCP with RCN and
 RCP, and the mirrors MPD, MPM and MND) sits on the left, the three starved stages side by side in the middle and
