@@ -145,9 +145,12 @@ holds it.
        and pwcl_ok can still be set because v1 - v2 is near zero with both clocks stopped.
      - output, start-up
      - Reset z itself during ``pre`` through a stiff leg at vref, and make pwcl_ok need a clock at the load.
-     - Open (pending: review_A0). The clock-present condition of pwcl_ok is part of tenvara_ctrl (input
-       load_div). The z reset, the start-up run from a 0 V supply and the re-enable after a long disable
-       are not built.
+     - Fixed in the circuit (pending: review_A0). A reset leg of twenty copies of the vref replica (M28
+       to M32 of pwcl_amp) ties z to vref during ``pre``. ``make pwcl-start`` at tt (schematic) starts z
+       at vss on a supply ramped from 0 V and at vdd after a long disable. Neither misses a cycle at the
+       load, and both settle (50.20 and 50.03 %, 0.18 and 0.30 us after release). pwcl_ok needs the load
+       clock (tenvara_ctrl, input load_div2, the pwcl_ok case of the control testbench). The start-up runs
+       were made before the changes of A5 and A6 and at tt only.
    * - A1
      - The band holds over temperature and supply, but the ring's gain falls to about 0.77 of its cold
        value when hot, so a loop calibrated cold runs near 1.35 MHz hot, and about 2.75 MHz the other way.
@@ -162,48 +165,76 @@ holds it.
      - duty evidence of the loop
      - Preset the PWCL on the transistor ring at the preset vctrl with the top's loads and print the drift of
        z, v1 and v2 in the ten-cycle run.
-     - Open (pending: review_A2).
+     - Fixed in the loop testbench. The PWCL preset runs on the transistor ring inside the analog top with
+       the pump off and the filter at the preset vctrl, in pieces of 0.25 us from the duty testbench's
+       states, until z moves 0.2 mV or less in a piece. The ten-cycle runs print the drift of z, v1 and
+       v2 (z at most 0.12 mV) and a load duty equal to the preset's within 0.15 % (tt, slow and fast,
+       loop chapter, before the changes of A5 and A6). The sign-off run judges every corner.
    * - A3
      - The right sign in the ten-cycle run reads the pump, not the loop.
      - lock evidence
      - Two ten-cycle runs, reference 100 ps ahead and behind, compared with the drift that the loop gain
        predicts.
-     - Open (pending: review_A3). The loop chapter states the untraced growth of the offset over the ten
-       cycles.
+     - Fixed. Two ten-cycle runs, reference 100 ps ahead and behind, and the difference of their drifts
+       must lie within 30 % of the fitted model's, as part of loop.locked: +5.66 % at tt, +16.15 % at
+       slow, +6.10 % at fast (loop chapter). The 0.11 % was the ring runs' 5 ps time step against the
+       loop decks' 20 ps, which ran the transistor ring 0.13 % slow. The ring runs now take the loop's
+       step. The sign-off run judges every corner.
    * - A4
      - A vc driven far enough the wrong way stops the clock at the load at 1 GHz, with no recovery short of
        ``pre``.
      - output
      - Limit the reach of the split so that no vc from rail to rail stops the clock at any corner.
-     - Open (pending: review_A4). The limit is recorded in the PWCL chapter.
+     - Open (pending: tenvara:spec:pwcl_reach, review_A4). The bench pwcl_reach drives the gain stage to
+       either rail at 1 GHz. The clock at the load stops at every corner for 40 % input with vc up and
+       60 % input with vc down (20 of 20 cycles missing). Floors of 3.75 and 5 uA, and of 4.5 and 6.5 uA,
+       did not bring it back and cut the reach at slow and 500 MHz, and a clamp on vc would take the
+       132 mV that the loop needs there. A floor that scales with the clock frequency is not built.
    * - A5
      - At slow the pump sources carry 16.4 uA against 18.6 uA in the sinks, and the pump gain falls from
        4.25 to 1.46 V per unit of duty.
      - duty margin
      - A cascode or wider reference devices, so that the pump gain at slow is within 25 % of tt.
-     - Open (pending: review_A5). The PWCL chapter records the figures. The duty bench's stored states found
-       the cost at slow, 500 MHz: the PWCL comes to rest with a time constant near 0.95 us (0.26 us at tt),
-       the run from precharge at 60 % input was not at rest after 2.6 us, and at rest the duty is 50.67 %
-       against 51.12 % printed before.
+     - Fixed (rows pwcl_pump_gain and pwcl_pump_offset). The PMOS reference and the pump sources are
+       32/4 um in 16 fingers, the sink mirror 6/4 um in 3 fingers and the feed M7 of pwcl_ref 5.8/4 um.
+       The pump gain is 3.61 V at slow against 4.36 V at tt (83 %) and 3.69 to 4.47 V at fast, sf and
+       fs, with the offset within 0.19 % (pwcl_offset, schematic, bias cell). The time constant at slow
+       and 500 MHz is about 0.56 us.
    * - A6
      - The whole loop settles at 49.38 % at the load and the duty testbench at 50.07 % with the same
        frequency and input.
      - a third of the duty margin
      - Trace the difference and mend it, or list it.
-     - Open (pending: review_A6).
+     - Fixed. The top's 10 fF wire on ref50, which no testbench of div2 or the PWCL carried, delayed the
+       rise of ref50 by 10.4 ps more than its fall, and the load came to rest at 49.38 % against 50.15 %
+       without the wire (``make duty-trace``, PWCL chapter, Duty in the whole loop, tt, 1000 MHz,
+       schematic). div2's output inverter is now 1/2 um, sized with the wire in its testbench (skew -1.3
+       to 1.6 ps over the five corners), and the duty and step testbenches carry the top's wires. The
+       trace's top run then came to rest at 50.29 %, with ref50 at 50.10 % (before the changes of A0 and
+       A5).
    * - A7
      - The step testbench feeds the core from ideal current sources, judges settling in control-language
        code and runs 40 minutes, so the settling rows stand outside the sign-off run.
      - settling rows unjudged
      - The bias cell, the tested step measurement, a settled start and a run just long enough to judge.
-     - Open (pending: tenvara:spec:pwcl_settle, tenvara:spec:pwcl_overshoot).
+     - Partly fixed (pending: tenvara:spec:pwcl_settle, tenvara:spec:pwcl_overshoot). The step testbench
+       is the duty testbench's circuit with the bias cell, source, wires, loads and monitor, continued
+       from the stored states at 40 and 60 % input and stepped to 50 %. ``python3 -m tenvara.step`` runs
+       0.4 us pieces until the duty and z are at rest, measures with the tested step_response and
+       worst_step, and requires the finals of the two steps to agree within 0.1 %. It is the bench
+       pwcl_step at every corner at 500 and 1000 MHz. Before the changes of A0, A5 and A6 it met both
+       rows at tt, sf and fs at both frequencies and at slow and fast at 1 GHz. At slow and fast at 500
+       MHz the two finals lay 0.31 and 0.33 % apart, so those cases failed.
    * - A8
      - The leaf schematics are written by generator scripts as grids of unconnected devices with net
        labels, so they cannot be read as circuits.
      - design review
      - Redraw each sheet by hand as a circuit with the sizing reasons beside the devices, compare the
        netlists device by device, and retire the generators.
-     - Open (pending: review_A8). The generators are still in tools/schematics.
+     - Fixed. Every leaf sheet is drawn by hand as a circuit with the reason for each size beside its
+       device, and the generators are gone. The netlist of each redrawn sheet matched the generated one
+       device for device before any change to the circuit (``tools/netlist_compare``, 14 cells, schematics
+       chapter). The ring and filter fault patches now patch ``cells/ring.sch`` and ``cells/lf.sch``.
    * - A9
      - loop_lock misses at sf and fs, and rows R10 to R12 of this table carried R1's text.
      - lock at every corner

@@ -479,9 +479,14 @@ reference cycles. In the whole run these give 49.39 and 49.38 %, so the window d
 
 The division chapter allows 10 ps of skew and measures it with cp2's sense inverter alone on ref50. The duty
 testbench and the loop testbench's PWCL preset run leave the top's wire off ref50 as well, so the reference
-that sets the load duty is off by more than its limit and no testbench of the PWCL sees it. The mend is an
-output stage of div2 sized for the wire and balanced with it in place, and the top's wire loads on ref50, v1,
-v2, ck_vco and the control stage output in the division, duty and preset testbenches.
+that set the load duty was off by more than its limit and no testbench of the PWCL saw it. div2's output
+inverter is now 1/2 um, sized and balanced with the wire in the division testbench (skew -1.3 to 1.6 ps over
+the five corners, division chapter), and the duty and step testbenches carry the top's wire loads on ref50,
+v1, v2, ck_vco and the control stage output. The loop testbench's PWCL preset runs on the analog top itself
+and has them. With the new inverter, the top run, started from its state above, came to rest after six
+runs at 50.29 % at the load, with ref50 at 50.10 % and a skew of +1.7 ps (``python3 -m tenvara.duty_trace
+top``, schematic, with the gain stage and pumps as before the z reset and the pump change). The trace's
+other runs were not made again.
 
 Settling
 ~~~~~~~~
