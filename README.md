@@ -71,6 +71,9 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make startup` | the PFD, divider, load divider and monitor started from a supply ramp, judged on their first edges, at tt, slow and fast |
 | `make lock` | tenvara_ctrl with the real-number models of the analog top from reset at N = 8 and 16, typical parameters; prints the lock time |
 | `make pwcl-preset` | settles every duty case and mismatch sample of the sign-off run from precharge and writes their states to `benches/pwcl_preset.json`, which the duty bench starts from; rerun after any change to the PWCL's cells |
+| `make pwcl-step CORNER=tt` | both 10 % input steps of the PWCL at 500 and 1000 MHz at one corner, from the stored states; prints settling time and overshoot |
+| `make pwcl-start CORNER=tt` | the PWCL started with z at a rail, from a supply ramped from 0 V and after a long disable, at 1 GHz |
+| `make duty-trace` | the chain of runs from the duty testbench towards the whole loop at tt and 1000 MHz (the PWCL chapter, Duty in the whole loop) |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
 
