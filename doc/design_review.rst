@@ -199,7 +199,9 @@ holds it.
        32/4 um in 16 fingers, the sink mirror 6/4 um in 3 fingers and the feed M7 of pwcl_ref 5.8/4 um.
        The pump gain is 3.61 V at slow against 4.36 V at tt (83 %) and 3.69 to 4.47 V at fast, sf and
        fs, with the offset within 0.19 % (pwcl_offset, schematic, bias cell). The time constant at slow
-       and 500 MHz is about 0.56 us.
+       and 500 MHz is about 0.56 us. With this change and div2's new output inverter, the spread of the
+       mismatch samples at tt and 1 GHz widened, and one sample at 40 % input comes to rest at 52.32 %,
+       over the limit (pending: tenvara:spec:duty_mismatch, PWCL chapter).
    * - A6
      - The whole loop settles at 49.38 % at the load and the duty testbench at 50.07 % with the same
        frequency and input.

@@ -289,48 +289,44 @@ starts from its own state when the table holds one, and otherwise from the nomin
 case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 
 The table gives the duty at the load of the last run of each case in the run that wrote the states
-(``python3 -m tenvara.duty preset``, schematic, bias cell and monitor in). Runs counts the runs made from
-the stored state, and z step is the change of z in the last of them. The table is from the run made after
-the z reset was added, which started from the states of the run before it. The sign-off bench on these
-states (``signoff sim signoff/tenvara.toml pwcl``, nominal cases, schematic) came to rest in one run at tt
-(49.94 to 50.24 %), slow (49.90 to 50.67 %) and fast (50.15 to 50.49 %). It was not run at sf and fs
-after the reset.
+(``make pwcl-preset JOBS=8``, ``python3 -m tenvara.duty preset``, schematic, bias cell, monitor and the top's
+wires in). That run was made after the z reset of A0, the pump change of A5 and div2's new output inverter,
+and started from the states of the run before them. Runs counts the runs made from the stored state, and
+z step is the change of z in the last of them.
 
 ======== ====== ========= ======== ===== =========== ======= ==========
 Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
 ======== ====== ========= ======== ===== =========== ======= ==========
-
-The stored states of the eight mismatch samples at tt and 1000 MHz are still those of the first loop's
-pump reference, and they have not been run with the present sizing. With that reference they gave 49.52
-to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input.
-=======
-tt       500    39.97     49.94    1     +0.011      yes     schematic
-tt       500    59.97     50.13    1     +0.006      yes     schematic
-tt       1000   39.99     50.08    1     +0.002      yes     schematic
-tt       1000   59.92     50.24    1     +0.042      yes     schematic
-slow     500    39.77     50.07    2     +0.034      yes     schematic
-slow     500    59.69     50.67    1     +0.048      yes     schematic
-slow     1000   39.56     49.90    1     +0.007      yes     schematic
-slow     1000   59.55     50.25    1     +0.036      yes     schematic
-fast     500    39.92     50.21    1     -0.011      yes     schematic
-fast     500    59.92     50.49    1     -0.011      yes     schematic
-fast     1000   39.91     50.15    1     +0.004      yes     schematic
-fast     1000   59.96     50.17    1     +0.006      yes     schematic
-sf       500    39.76     50.33    1     +0.003      yes     schematic
-sf       500    59.76     50.31    1     +0.011      yes     schematic
-sf       1000   39.66     50.33    1     +0.006      yes     schematic
-sf       1000   59.47     50.49    1     +0.003      yes     schematic
-fs       500    40.13     49.95    1     -0.008      yes     schematic
-fs       500    60.13     49.84    1     -0.013      yes     schematic
-fs       1000   40.28     49.83    1     +0.003      yes     schematic
-fs       1000   60.22     50.00    1     +0.010      yes     schematic
+tt       500    39.98     50.11    5     +0.013      yes     schematic
+tt       500    59.99     50.18    5     +0.012      yes     schematic
+tt       1000   39.93     50.31    5     +0.026      yes     schematic
+tt       1000   59.96     50.40    5     -0.019      yes     schematic
+slow     500    39.80     50.51    7     +0.017      yes     schematic
+slow     500    59.86     50.41    6     -0.013      yes     schematic
+slow     1000   39.70     50.05    7     +0.027      yes     schematic
+slow     1000   59.74     50.18    6     -0.010      yes     schematic
+fast     500    40.00     50.23    4     +0.015      yes     schematic
+fast     500    60.00     50.14    4     -0.014      yes     schematic
+fast     1000   39.88     50.29    5     +0.009      yes     schematic
+fast     1000   59.92     50.30    4     -0.029      yes     schematic
+sf       500    40.01     50.21    5     +0.022      yes     schematic
+sf       500    59.99     50.32    4     -0.046      yes     schematic
+sf       1000   39.97     50.47    5     +0.041      yes     schematic
+sf       1000   59.99     50.56    5     -0.014      yes     schematic
+fs       500    39.90     49.96    5     +0.019      yes     schematic
+fs       500    59.91     50.08    5     -0.026      yes     schematic
+fs       1000   39.83     50.08    5     +0.020      yes     schematic
+fs       1000   59.79     50.15    5     -0.030      yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
 
-The eight mismatch samples at tt and 1000 MHz, run on in the same way from the nominal states in one to
-three runs, gave 49.52 to 50.91 % at 40 % input and 49.74 to 50.99 % at 60 % input before the z reset was
-added. After it, the samples at 40 % input were run again from their stored states and came to rest in
-two to six runs at 48.48 to 50.63 %. The samples at 60 % input were not run again, so their stored
-states are still those of the circuit without the reset.
+The eight mismatch samples at tt and 1000 MHz, run on in the same way from their stored states in five or
+six runs each, came to rest at 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input. Sample
+2 lies over the 52 % limit at both inputs. Before the pump change of A5 and div2's new inverter the same
+samples gave 48.48 to 50.63 % at 40 % input (after the z reset) and 49.74 to 50.99 % at 60 % input (before
+it). The spread has widened from about 2.2 to 3.2 %. The cause is not traced. The likely carrier is the
+balance of the pump sources against the sinks, which M7 of pwcl_ref sets 3 % narrow, so that a mismatch
+of a few percent between them moves the common mode of v1 and v2 towards the edge of the sources'
+headroom in one pump and not in the other. The row duty_mismatch stays open with these figures.
 
 At slow and 500 MHz the PWCL comes to rest more slowly than at tt. At 40 % input, in the last runs of
 the eight that led to the stored state, each run of 0.512 us left about 40 % of the change of z of the run

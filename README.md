@@ -30,20 +30,23 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
-| Lock, split form | locked | locked at all five corners: settling run -3.45 ps mean offset and 4.34 ps worst deviation at tt, 13.94 and 4.57 ps at slow, -15.55 and 2.03 ps at fast, -15.60 and 3.71 ps at sf, 8.44 and 3.87 ps at fs; duty at the load in the ten-cycle run 49.53 % (fs) to 51.05 % (slow) | `signoff`, bench loop, in the fresh-clone run of the CI command |
+| Lock, split form | locked | locked at all five corners in branch runs of this loop testbench, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: drift against the model +5.66 % (tt), +16.15 % (slow), +6.10 % (fast), +6.44 % (sf), +14.88 % (fs); load duty in the ten-cycle runs 50.62 % (sf) and 50.38 % (fs) with div2's new inverter | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
 | Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD at tt; 0.36 to 0.58 VDD at slow, sf and fs; missed at fast, where 500 MHz needs band 0 at 0.156 VDD when hot (pending) | `signoff sim ... ring_drift` at each corner |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.83 % (fs, 1000 MHz, 40 %) to 50.67 % (slow, 500 MHz, 60 %), all 20 cases of the five corners inside, each run on until z moves less than 0.05 mV in 0.456 us | `python3 -m tenvara.duty preset`; `signoff`, bench pwcl, from those states |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.52 to 50.99 % over eight samples at 40 and 60 % input | `python3 -m tenvara.duty preset`; `signoff`, bench pwcl, tt |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.96 % (fs, 500 MHz, 40 %) to 50.56 % (sf, 1000 MHz, 60 %), all 20 cases of the five corners inside, each run on until z moves less than 0.05 mV in a run | `make pwcl-preset`; `signoff`, bench pwcl, from those states (schematic) |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input; sample 2 over the limit, missed (pending) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
-| PWCL settling and overshoot | 3 us, 30 % | not judged yet | pending |
+| PWCL settling and overshoot | 3 us, 30 % | met at tt, sf and fs at 500 and 1000 MHz and at slow and fast at 1000 MHz before the pump change (at most 1.355 us and 3.82 %); at slow and 500 MHz the two steps end 0.157 % apart, so the final is not known and the case fails (pending) | `signoff sim ... pwcl_step` at each corner; `python3 -m tenvara.step --corner slow --fclk 500` (schematic) |
 | Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs), 23.704 us (fast, N = 8), with the pump at half its code for the first 64 cycles of the loop | `python3 -m tenvara.lock` on the parameters that `signoff sim ... model` fitted at each corner (run of 0bebf10), real-number loop on schematic block fits (the loop model chapter); the sign-off run prints its own |
+| Model against transistors, phase step response | at most 20 % | 4.62 % (tt), 13.21 % (slow), 5.02 % (fast), 5.08 % (sf), 11.80 % (fs); 9.32 % against the whole `make loop` run at tt | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.830 (fast) to 2.183 (slow) MHz, met at all five corners | `signoff sim ... model` at each corner, model fitted to schematic block runs (the loop model chapter) |
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.253 dB (fast), 0.872 to 1.057 dB at the other corners | `signoff sim ... model` at each corner, model fitted to schematic block runs |
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.815 to 0.905 MHz cold to hot, 4.71 to 4.96 MHz hot to cold, missed | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
 | PWCL phase margin (stretch) | at least 60 deg | 81.0 deg, from the PWCL chapter's tt figures | `signoff sim ... model --corner tt`, model |
+| PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
+| Clock at the load with the PWCL's gain stage at a rail, 1 GHz | no cycle missing | 20 of 20 cycles missing at every corner for 40 % input with vc up and 60 % input with vc down, missed (pending) | `signoff sim ... pwcl_reach` (schematic) |
 | Jitter | | not built yet | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
 
