@@ -103,10 +103,10 @@ the first edge. The first edges arrive at 1.5 us, 0.5 us after the ramp, with ``
 
 ``python3 -m tenvara.startup`` measures the waveforms and judges them. Between the ramp and the first
 edge, ``up`` and ``dn`` must both stay below 100 mV. In each cycle each output must give exactly one
-pulse, up minus dn width must be within 50 ps of the lead, and the first reset must last 100 to 400 ps.
+pulse, up minus dn width must be within 50 ps of the phase lead, and the first reset must last 100 to 400 ps.
 The tt, slow and fast figures come from ``make startup``, and the sf and fs figures from
 ``make startup STARTUP_CORNERS=sf,fs``. Both runs are on the schematic. Where a cell holds two values, the
-first is with the inputs low through the ramp and the second with them high. The largest error is over
+first is with the inputs low through the ramp and the second with them high. The worst error is over
 the three cycles of all four detectors.
 
 ========================================  ===============  ===============  ===============  ===============  ===============
@@ -115,7 +115,7 @@ Figure                                    tt               slow             fast
 up, dn peak before the first edge (mV)    4.3 / 2.6        0.8 / 1.8        14.4 / 3.1       4.2 / 2.4        3.5 / 2.8
 up minus dn, first cycle, ref ahead (ps)  994.4 / 997.5    994.6 / 995.8    998.6 / 995.5    998.2 / 995.7    996.7 / 996.8
 up minus dn, first cycle, fb ahead (ps)   -994.4 / -997.5  -994.6 / -995.8  -998.6 / -995.5  -998.2 / -995.7  -996.7 / -996.8
-largest error against the lead (ps)       6.2              6.1              7.0              4.6              5.4
+worst error against the phase lead (ps)  6.2              6.1              7.0              4.6              5.4
 first reset (ps)                          169.1 / 179.3    237.2 / 239.4    130.8 / 145.1    173.0 / 180.7    164.8 / 179.4
 cycles without one pulse per output       0                0                0                0                0
 ========================================  ===============  ===============  ===============  ===============  ===============
