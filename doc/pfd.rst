@@ -115,7 +115,7 @@ Figure                                    tt               slow             fast
 up, dn peak before the first edge (mV)    4.3 / 2.6        0.8 / 1.8        14.4 / 3.1       4.2 / 2.4        3.5 / 2.8
 up minus dn, first cycle, ref ahead (ps)  994.4 / 997.5    994.6 / 995.8    998.6 / 995.5    998.2 / 995.7    996.7 / 996.8
 up minus dn, first cycle, fb ahead (ps)   -994.4 / -997.5  -994.6 / -995.8  -998.6 / -995.5  -998.2 / -995.7  -996.7 / -996.8
-worst error against the phase lead (ps)  6.2              6.1              7.0              4.6              5.4
+worst error against the phase lead (ps)   6.2              6.1              7.0              4.6              5.4
 first reset (ps)                          169.1 / 179.3    237.2 / 239.4    130.8 / 145.1    173.0 / 180.7    164.8 / 179.4
 cycles without one pulse per output       0                0                0                0                0
 ========================================  ===============  ===============  ===============  ===============  ===============
