@@ -60,7 +60,7 @@ let ib_ua = 0
 let bad = 0
 let vh = vddc / 2
 
-* run lengths follow the band, from the slow corner at 0.3 vdd and the fast corner at 0.7 vdd
+* run lengths follow the band, from slow and cold at 0.3 vdd and the fast corner at 0.7 vdd
 let k = 0
 while k < 32
   let bit0 = vddc * (k % 2)
@@ -73,7 +73,7 @@ while k < 32
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
   alter vb4 dc = $&bit4
-  let flow = 0.85 / ((31 - k) / 31 / 320e6 + k / 31 / 940e6)
+  let flow = 0.85 / ((31 - k) / 31 / 250e6 + k / 31 / 940e6)
   let fhigh = 1.1 / ((31 - k) / 31 / 630e6 + k / 31 / 1570e6)
   let tstep = 1 / (50 * fhigh)
   let tstop = 1.5e-9 + 7 / flow
