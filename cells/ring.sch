@@ -136,20 +136,20 @@ C {sg13g2_pr/cap_cpara.sym} 310 150 0 0 {name=CW4 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 310 180 0 0 {name=l12 lab=vss}
 T {strap to the
 starving drain} 400 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 0 {name=MP1 l=0.26u w=90u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 0 {name=MP1 l=0.26u w=84u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 180 0 1 {name=l13 lab=vdd}
-T {2 lmin, width sets
-the power for the
-jitter budget} 400 170 0 0 0.2 0.2 {}
+T {2 lmin, light gate load
+for the top band, power
+for the jitter budget} 400 170 0 0 0.2 0.2 {}
 N 160 180 160 300 {lab=x1}
 N 200 210 200 270 {lab=x2}
 N 200 240 600 240 {lab=x2}
 C {lab_wire.sym} 350 240 0 0 {name=l14 lab=x2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 300 0 0 {name=MN1 l=0.26u w=36u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 300 0 0 {name=MN1 l=0.26u w=34u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 300 0 1 {name=l15 lab=vss}
-T {2 lmin, width sets
-the power for the
-jitter budget} 400 280 0 0 0.2 0.2 {}
+T {2 lmin, light gate load
+for the top band, power
+for the jitter budget} 400 280 0 0 0.2 0.2 {}
 N 200 330 200 390 {lab=b1}
 N 200 360 310 360 {lab=b1}
 C {lab_wire.sym} 270 360 0 0 {name=l16 lab=b1}
@@ -177,20 +177,20 @@ C {sg13g2_pr/cap_cpara.sym} 750 150 0 0 {name=CW6 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 750 180 0 0 {name=l21 lab=vss}
 T {strap to the
 starving drain} 840 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 180 0 0 {name=MP2 l=0.26u w=90u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 180 0 0 {name=MP2 l=0.26u w=84u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 180 0 1 {name=l22 lab=vdd}
-T {2 lmin, width sets
-the power for the
-jitter budget} 840 170 0 0 0.2 0.2 {}
+T {2 lmin, light gate load
+for the top band, power
+for the jitter budget} 840 170 0 0 0.2 0.2 {}
 N 600 180 600 300 {lab=x2}
 N 640 210 640 270 {lab=x3}
 N 640 240 1040 240 {lab=x3}
 C {lab_wire.sym} 790 240 0 0 {name=l23 lab=x3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 300 0 0 {name=MN2 l=0.26u w=36u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 300 0 0 {name=MN2 l=0.26u w=34u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 300 0 1 {name=l24 lab=vss}
-T {2 lmin, width sets
-the power for the
-jitter budget} 840 280 0 0 0.2 0.2 {}
+T {2 lmin, light gate load
+for the top band, power
+for the jitter budget} 840 280 0 0 0.2 0.2 {}
 N 640 330 640 390 {lab=b2}
 N 640 360 750 360 {lab=b2}
 C {lab_wire.sym} 710 360 0 0 {name=l25 lab=b2}
@@ -218,20 +218,20 @@ C {sg13g2_pr/cap_cpara.sym} 1190 150 0 0 {name=CW8 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1190 180 0 0 {name=l30 lab=vss}
 T {strap to the
 starving drain} 1280 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 180 0 0 {name=MP3 l=0.26u w=90u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 180 0 0 {name=MP3 l=0.26u w=84u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 180 0 1 {name=l31 lab=vdd}
-T {2 lmin, width sets
-the power for the
-jitter budget} 1280 170 0 0 0.2 0.2 {}
+T {2 lmin, light gate load
+for the top band, power
+for the jitter budget} 1280 170 0 0 0.2 0.2 {}
 N 1040 180 1040 300 {lab=x3}
 N 1080 210 1080 270 {lab=x1}
 N 1080 240 1480 240 {lab=x1}
 C {lab_wire.sym} 1230 240 0 0 {name=l32 lab=x1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 0 {name=MN3 l=0.26u w=36u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 0 {name=MN3 l=0.26u w=34u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 300 0 1 {name=l33 lab=vss}
-T {2 lmin, width sets
-the power for the
-jitter budget} 1280 280 0 0 0.2 0.2 {}
+T {2 lmin, light gate load
+for the top band, power
+for the jitter budget} 1280 280 0 0 0.2 0.2 {}
 N 1080 330 1080 390 {lab=b3}
 N 1080 360 1190 360 {lab=b3}
 C {lab_wire.sym} 1150 360 0 0 {name=l34 lab=b3}
@@ -367,9 +367,10 @@ band caps} 100 840 0 0 0.2 0.2 {}
 N 0 1010 1700 1010 {lab=vss}
 C {lab_pin.sym} 0 1010 0 0 {name=l46 lab=vss}
 N 200 740 200 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB10 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
-T {one band unit,
-sets the step} 330 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB10 model=cap_cmim w=4.7u l=4.7u m=1 spiceprefix=X}
+T {one band unit, 33 fF,
+sets the step and
+the lowest band} 330 780 0 0 0.2 0.2 {}
 N 200 830 200 890 {lab=s10}
 N 200 860 320 860 {lab=s10}
 C {lab_wire.sym} 290 860 0 0 {name=l47 lab=s10}
@@ -377,12 +378,13 @@ C {sg13g2_pr/cap_cpara.sym} 320 890 0 0 {name=CW10 model=cparasitic C=1f spicepr
 N 320 920 320 1010 {lab=vss}
 T {cap to switch
 strap} 395 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 920 0 0 {name=MS10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 920 0 0 {name=MS10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 920 0 0 {name=l48 lab=bn0}
 N 200 920 200 1010 {lab=vss}
-T {ron c near 30 ps} 215 965 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 215 965 0 0 0.2 0.2 {}
 N 540 740 540 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 540 800 0 0 {name=CB11 model=cap_cmim w=6.081u l=6.081u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 800 0 0 {name=CB11 model=cap_cmim w=6.647u l=6.647u m=1 spiceprefix=X}
 T {2 band units} 670 780 0 0 0.2 0.2 {}
 N 540 830 540 890 {lab=s11}
 N 540 860 660 860 {lab=s11}
@@ -391,12 +393,13 @@ C {sg13g2_pr/cap_cpara.sym} 660 890 0 0 {name=CW11 model=cparasitic C=1f spicepr
 N 660 920 660 1010 {lab=vss}
 T {cap to switch
 strap} 735 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=MS11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=MS11 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 920 0 0 {name=l50 lab=bn1}
 N 540 920 540 1010 {lab=vss}
-T {ron c near 30 ps} 555 965 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 555 965 0 0 0.2 0.2 {}
 N 880 740 880 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 880 800 0 0 {name=CB12 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 800 0 0 {name=CB12 model=cap_cmim w=9.4u l=9.4u m=1 spiceprefix=X}
 T {4 band units} 1010 780 0 0 0.2 0.2 {}
 N 880 830 880 890 {lab=s12}
 N 880 860 1000 860 {lab=s12}
@@ -405,12 +408,13 @@ C {sg13g2_pr/cap_cpara.sym} 1000 890 0 0 {name=CW12 model=cparasitic C=1f spicep
 N 1000 920 1000 1010 {lab=vss}
 T {cap to switch
 strap} 1075 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 920 0 0 {name=MS12 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 920 0 0 {name=MS12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 920 0 0 {name=l52 lab=bn2}
 N 880 920 880 1010 {lab=vss}
-T {ron c near 30 ps} 895 965 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 895 965 0 0 0.2 0.2 {}
 N 1220 740 1220 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 1220 800 0 0 {name=CB13 model=cap_cmim w=12.162u l=12.162u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 800 0 0 {name=CB13 model=cap_cmim w=13.294u l=13.294u m=1 spiceprefix=X}
 T {8 band units} 1350 780 0 0 0.2 0.2 {}
 N 1220 830 1220 890 {lab=s13}
 N 1220 860 1340 860 {lab=s13}
@@ -419,12 +423,13 @@ C {sg13g2_pr/cap_cpara.sym} 1340 890 0 0 {name=CW13 model=cparasitic C=1f spicep
 N 1340 920 1340 1010 {lab=vss}
 T {cap to switch
 strap} 1415 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 920 0 0 {name=MS13 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 920 0 0 {name=MS13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 920 0 0 {name=l54 lab=bn3}
 N 1220 920 1220 1010 {lab=vss}
-T {ron c near 30 ps} 1235 965 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 1235 965 0 0 0.2 0.2 {}
 N 1560 740 1560 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CB14 model=cap_cmim w=17.2u l=17.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CB14 model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
 T {16 band units} 1690 780 0 0 0.2 0.2 {}
 N 1560 830 1560 890 {lab=s14}
 N 1560 860 1680 860 {lab=s14}
@@ -433,10 +438,11 @@ C {sg13g2_pr/cap_cpara.sym} 1680 890 0 0 {name=CW14 model=cparasitic C=1f spicep
 N 1680 920 1680 1010 {lab=vss}
 T {cap to switch
 strap} 1755 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 920 0 0 {name=MS14 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 920 0 0 {name=MS14 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 920 0 0 {name=l56 lab=bn4}
 N 1560 920 1560 1010 {lab=vss}
-T {ron c near 30 ps} 1575 965 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 1575 965 0 0 0.2 0.2 {}
 
 N 0 1080 1560 1080 {lab=x2}
 C {lab_pin.sym} 0 1080 0 0 {name=l57 lab=x2}
@@ -447,9 +453,10 @@ band caps} 100 1180 0 0 0.2 0.2 {}
 N 0 1350 1700 1350 {lab=vss}
 C {lab_pin.sym} 0 1350 0 0 {name=l58 lab=vss}
 N 200 1080 200 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 200 1140 0 0 {name=CB20 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
-T {one band unit,
-sets the step} 330 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1140 0 0 {name=CB20 model=cap_cmim w=4.7u l=4.7u m=1 spiceprefix=X}
+T {one band unit, 33 fF,
+sets the step and
+the lowest band} 330 1120 0 0 0.2 0.2 {}
 N 200 1170 200 1230 {lab=s20}
 N 200 1200 320 1200 {lab=s20}
 C {lab_wire.sym} 290 1200 0 0 {name=l59 lab=s20}
@@ -457,12 +464,13 @@ C {sg13g2_pr/cap_cpara.sym} 320 1230 0 0 {name=CW15 model=cparasitic C=1f spicep
 N 320 1260 320 1350 {lab=vss}
 T {cap to switch
 strap} 395 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1260 0 0 {name=MS20 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1260 0 0 {name=MS20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 1260 0 0 {name=l60 lab=bn0}
 N 200 1260 200 1350 {lab=vss}
-T {ron c near 30 ps} 215 1305 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 215 1305 0 0 0.2 0.2 {}
 N 540 1080 540 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 540 1140 0 0 {name=CB21 model=cap_cmim w=6.081u l=6.081u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 1140 0 0 {name=CB21 model=cap_cmim w=6.647u l=6.647u m=1 spiceprefix=X}
 T {2 band units} 670 1120 0 0 0.2 0.2 {}
 N 540 1170 540 1230 {lab=s21}
 N 540 1200 660 1200 {lab=s21}
@@ -471,12 +479,13 @@ C {sg13g2_pr/cap_cpara.sym} 660 1230 0 0 {name=CW16 model=cparasitic C=1f spicep
 N 660 1260 660 1350 {lab=vss}
 T {cap to switch
 strap} 735 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=MS21 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=MS21 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1260 0 0 {name=l62 lab=bn1}
 N 540 1260 540 1350 {lab=vss}
-T {ron c near 30 ps} 555 1305 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 555 1305 0 0 0.2 0.2 {}
 N 880 1080 880 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 880 1140 0 0 {name=CB22 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1140 0 0 {name=CB22 model=cap_cmim w=9.4u l=9.4u m=1 spiceprefix=X}
 T {4 band units} 1010 1120 0 0 0.2 0.2 {}
 N 880 1170 880 1230 {lab=s22}
 N 880 1200 1000 1200 {lab=s22}
@@ -485,12 +494,13 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1230 0 0 {name=CW17 model=cparasitic C=1f spice
 N 1000 1260 1000 1350 {lab=vss}
 T {cap to switch
 strap} 1075 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1260 0 0 {name=MS22 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1260 0 0 {name=MS22 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 1260 0 0 {name=l64 lab=bn2}
 N 880 1260 880 1350 {lab=vss}
-T {ron c near 30 ps} 895 1305 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 895 1305 0 0 0.2 0.2 {}
 N 1220 1080 1220 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 1220 1140 0 0 {name=CB23 model=cap_cmim w=12.162u l=12.162u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 1140 0 0 {name=CB23 model=cap_cmim w=13.294u l=13.294u m=1 spiceprefix=X}
 T {8 band units} 1350 1120 0 0 0.2 0.2 {}
 N 1220 1170 1220 1230 {lab=s23}
 N 1220 1200 1340 1200 {lab=s23}
@@ -499,12 +509,13 @@ C {sg13g2_pr/cap_cpara.sym} 1340 1230 0 0 {name=CW18 model=cparasitic C=1f spice
 N 1340 1260 1340 1350 {lab=vss}
 T {cap to switch
 strap} 1415 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1260 0 0 {name=MS23 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1260 0 0 {name=MS23 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1260 0 0 {name=l66 lab=bn3}
 N 1220 1260 1220 1350 {lab=vss}
-T {ron c near 30 ps} 1235 1305 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 1235 1305 0 0 0.2 0.2 {}
 N 1560 1080 1560 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 1560 1140 0 0 {name=CB24 model=cap_cmim w=17.2u l=17.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1140 0 0 {name=CB24 model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
 T {16 band units} 1690 1120 0 0 0.2 0.2 {}
 N 1560 1170 1560 1230 {lab=s24}
 N 1560 1200 1680 1200 {lab=s24}
@@ -513,10 +524,11 @@ C {sg13g2_pr/cap_cpara.sym} 1680 1230 0 0 {name=CW19 model=cparasitic C=1f spice
 N 1680 1260 1680 1350 {lab=vss}
 T {cap to switch
 strap} 1755 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1260 0 0 {name=MS24 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1260 0 0 {name=MS24 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1260 0 0 {name=l68 lab=bn4}
 N 1560 1260 1560 1350 {lab=vss}
-T {ron c near 30 ps} 1575 1305 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 1575 1305 0 0 0.2 0.2 {}
 
 N 0 1420 1560 1420 {lab=x3}
 C {lab_pin.sym} 0 1420 0 0 {name=l69 lab=x3}
@@ -527,9 +539,10 @@ band caps} 100 1520 0 0 0.2 0.2 {}
 N 0 1690 1700 1690 {lab=vss}
 C {lab_pin.sym} 0 1690 0 0 {name=l70 lab=vss}
 N 200 1420 200 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 200 1480 0 0 {name=CB30 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
-T {one band unit,
-sets the step} 330 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1480 0 0 {name=CB30 model=cap_cmim w=4.7u l=4.7u m=1 spiceprefix=X}
+T {one band unit, 33 fF,
+sets the step and
+the lowest band} 330 1460 0 0 0.2 0.2 {}
 N 200 1510 200 1570 {lab=s30}
 N 200 1540 320 1540 {lab=s30}
 C {lab_wire.sym} 290 1540 0 0 {name=l71 lab=s30}
@@ -537,12 +550,13 @@ C {sg13g2_pr/cap_cpara.sym} 320 1570 0 0 {name=CW20 model=cparasitic C=1f spicep
 N 320 1600 320 1690 {lab=vss}
 T {cap to switch
 strap} 395 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1600 0 0 {name=MS30 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1600 0 0 {name=MS30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 1600 0 0 {name=l72 lab=bn0}
 N 200 1600 200 1690 {lab=vss}
-T {ron c near 30 ps} 215 1645 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 215 1645 0 0 0.2 0.2 {}
 N 540 1420 540 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 540 1480 0 0 {name=CB31 model=cap_cmim w=6.081u l=6.081u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 1480 0 0 {name=CB31 model=cap_cmim w=6.647u l=6.647u m=1 spiceprefix=X}
 T {2 band units} 670 1460 0 0 0.2 0.2 {}
 N 540 1510 540 1570 {lab=s31}
 N 540 1540 660 1540 {lab=s31}
@@ -551,12 +565,13 @@ C {sg13g2_pr/cap_cpara.sym} 660 1570 0 0 {name=CW21 model=cparasitic C=1f spicep
 N 660 1600 660 1690 {lab=vss}
 T {cap to switch
 strap} 735 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=MS31 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=MS31 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1600 0 0 {name=l74 lab=bn1}
 N 540 1600 540 1690 {lab=vss}
-T {ron c near 30 ps} 555 1645 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 555 1645 0 0 0.2 0.2 {}
 N 880 1420 880 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 880 1480 0 0 {name=CB32 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1480 0 0 {name=CB32 model=cap_cmim w=9.4u l=9.4u m=1 spiceprefix=X}
 T {4 band units} 1010 1460 0 0 0.2 0.2 {}
 N 880 1510 880 1570 {lab=s32}
 N 880 1540 1000 1540 {lab=s32}
@@ -565,12 +580,13 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1570 0 0 {name=CW22 model=cparasitic C=1f spice
 N 1000 1600 1000 1690 {lab=vss}
 T {cap to switch
 strap} 1075 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1600 0 0 {name=MS32 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1600 0 0 {name=MS32 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 1600 0 0 {name=l76 lab=bn2}
 N 880 1600 880 1690 {lab=vss}
-T {ron c near 30 ps} 895 1645 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 895 1645 0 0 0.2 0.2 {}
 N 1220 1420 1220 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1220 1480 0 0 {name=CB33 model=cap_cmim w=12.162u l=12.162u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 1480 0 0 {name=CB33 model=cap_cmim w=13.294u l=13.294u m=1 spiceprefix=X}
 T {8 band units} 1350 1460 0 0 0.2 0.2 {}
 N 1220 1510 1220 1570 {lab=s33}
 N 1220 1540 1340 1540 {lab=s33}
@@ -579,12 +595,13 @@ C {sg13g2_pr/cap_cpara.sym} 1340 1570 0 0 {name=CW23 model=cparasitic C=1f spice
 N 1340 1600 1340 1690 {lab=vss}
 T {cap to switch
 strap} 1415 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MS33 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MS33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1600 0 0 {name=l78 lab=bn3}
 N 1220 1600 1220 1690 {lab=vss}
-T {ron c near 30 ps} 1235 1645 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 1235 1645 0 0 0.2 0.2 {}
 N 1560 1420 1560 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1560 1480 0 0 {name=CB34 model=cap_cmim w=17.2u l=17.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1480 0 0 {name=CB34 model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
 T {16 band units} 1690 1460 0 0 0.2 0.2 {}
 N 1560 1510 1560 1570 {lab=s34}
 N 1560 1540 1680 1540 {lab=s34}
@@ -593,7 +610,8 @@ C {sg13g2_pr/cap_cpara.sym} 1680 1570 0 0 {name=CW24 model=cparasitic C=1f spice
 N 1680 1600 1680 1690 {lab=vss}
 T {cap to switch
 strap} 1755 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1600 0 0 {name=MS34 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1600 0 0 {name=MS34 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1600 0 0 {name=l80 lab=bn4}
 N 1560 1600 1560 1690 {lab=vss}
-T {ron c near 30 ps} 1575 1645 0 0 0.2 0.2 {}
+T {ron c near 45 ps, small
+junction when open} 1575 1645 0 0 0.2 0.2 {}
