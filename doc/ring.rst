@@ -60,23 +60,26 @@ offsets the ring's own compression at the top of the window.
 Stages
 ~~~~~~
 
-The inverters are MP1 to MP3 (90 um in 12 fingers) and MN1 to MN3 (36 um in 10 fingers). Their size sets
-the ring's capacitance and so its power, which the jitter budget needs (the architecture, Budgets). The
-starving devices MPS and MNS have 28 fingers each of the diode's finger, which makes them 2.5 to 3 times
-wider than the inverter devices, so a stage loses little speed when it is released at hot and at the slow
-corner. Wide devices are drawn in fingers of 3 to 8 um. A single finger of 100 um simulates at half speed,
-because its gate resistance and junctions grow with the finger width.
+The inverters are MP1 to MP3 (84 um in 12 fingers) and MN1 to MN3 (34 um in 10 fingers). Their size sets
+the ring's capacitance and so its power, which the jitter budget needs (the architecture, Budgets). Their
+gates are also the largest fixed load on a ring node, so they set the highest band at slow and cold (see
+Range at the crossings). The starving devices MPS and MNS have 28 fingers each of the diode's finger, which
+makes them 2.7 to 3.2 times wider than the inverter devices, so a stage loses little speed when it is
+released at hot and at the slow corner. Wide devices are drawn in fingers of 3 to 8 um. A single finger of
+100 um simulates at half speed, because its gate resistance and junctions grow with the finger width.
 
 CVP and CVN (150 fF each) hold vp and vn against the kick of the starving devices' gate capacitance.
 
 Bands
 ~~~~~
 
-Each ring node has five cap_cmim capacitors of 1, 2, 4, 8 and 16 units (unit 4.3 um square, about 28 fF),
-each in series with an NMOS switch to vss. The switch width is 1.5 um per unit, which puts Ron C near 30 ps
-while keeping its junction small when it is open. The band bits are inverted by minimum inverters MBP and
-MBN, so a high bit opens its switches. An open switch leaves its capacitor floating, with the switch
-junction as the only load. The band step is about 5 % near 1 GHz.
+Each ring node has five cap_cmim capacitors of 1, 2, 4, 8 and 16 units (unit 4.7 um square, about 33 fF),
+each in series with an NMOS switch to vss. The switch width is 1 um per unit, which puts Ron C near 45 ps.
+The band bits are inverted by minimum inverters MBP and MBN, so a high bit opens its switches. An open
+switch leaves its capacitor floating, with the switch junction as the only load. In the highest band every
+switch is open, and these junctions in series with their capacitors stay on the node as fixed load, which
+is why the switches are no wider. The band step near 1 GHz is 4.1 % at fast, 5.3 % at tt and 6.5 % at
+slow (ring testbench at 0.5 VDD, schematic).
 
 Output buffer
 ~~~~~~~~~~~~~
@@ -95,33 +98,36 @@ short straps. The range figures below include them.
 Results
 -------
 
-All figures are from the schematic with the bias cell netlist feeding ``ib``. The ring testbench measures
-every band at 0.3, 0.5 and 0.7 VDD and prints each as ``f_b<k>_<v>``. Power is the supply current of the
-ring cell, its reference and output buffer included, at the band nearest 1 GHz and 0.5 VDD.
+All figures are from the schematic with the bias cell netlist feeding ``ib``, from the run
+``signoff sim signoff/tenvara.toml ring --corner tt,slow,fast,sf,fs``. The ring testbench measures every
+band at 0.3, 0.5 and 0.7 VDD and prints each as ``f_b<k>_<v>``. Power is the supply current of the ring
+cell, its reference and output buffer included, at the band nearest 1 GHz and 0.5 VDD.
 
 =====================  ======  ======  ======  ======  ======  ===========  =========
 Figure                 tt      slow    fast    sf      fs      Testbench    Source
 =====================  ======  ======  ======  ======  ======  ===========  =========
-f_min_mhz              372     320     470     363     381     ring         schematic
-f_max_mhz              1275    1056    1584    1246    1300    ring         schematic
-overlap_min_pct        75.6    55.3    83.1    76.8    74.4    ring         schematic
-band_1g                28      31      23      29      28      ring         schematic
-kvco_per_v             0.454   0.267   0.570   0.468   0.437   ring         schematic
-kvco_ratio_low         1.026   1.041   1.024   1.006   1.045   ring         schematic
-kvco_ratio_high        0.945   0.931   0.952   0.964   0.925   ring         schematic
-power_mw               2.76    2.12    3.84    2.71    2.80    ring         schematic
-duty_pct               46.2    46.1    46.0    45.4    46.8    ring         schematic
+f_min_mhz              336.5   287.0   429.1   328.5   344.0   ring         schematic
+f_max_mhz              1353    1114    1688    1324    1379    ring         schematic
+overlap_min_pct        70.2    47.8    78.9    71.7    68.9    ring         schematic
+band_1g                27      30      23      28      27      ring         schematic
+kvco_per_v             0.459   0.264   0.576   0.473   0.441   ring         schematic
+kvco_ratio_low         1.027   1.045   1.023   1.008   1.047   ring         schematic
+kvco_ratio_high        0.943   0.927   0.952   0.962   0.923   ring         schematic
+power_mw               2.74    2.10    3.83    2.69    2.78    ring         schematic
+duty_pct               46.3    46.3    45.9    45.5    46.9    ring         schematic
 =====================  ======  ======  ======  ======  ======  ===========  =========
 
 kvco_per_v is the 0.35 to 0.65 VDD secant divided by the frequency at 0.5 VDD, in units of f per volt.
 The kvco ratios are the local gain at 0.4 and 0.6 VDD, from central differences over 0.1 VDD, divided by
-that secant. The least overlap is always between bands 30 and 31. At slow, band 31 runs at 1001 MHz at
-0.5 VDD and 1056 MHz at 0.7 VDD.
+that secant. The least overlap lies between bands 30 and 31 at tt, fast, sf and fs, and between bands 29
+and 30 at slow. At slow, band 31 runs at 1058 MHz at 0.5 VDD and 1114 MHz at 0.7 VDD.
 
 The gain is higher than the 0.3 f per volt of the architecture (Blocks), because the wider fine range is
 needed to hold a calibrated band over supply and temperature (see below). The pump trim absorbs it. At
-N = 16 the trim counts c_hi - c_lo come to about 42 at tt, 23 at slow and 55 at fast, inside the accepted
-14 to 114.
+N = 16 the trim counts c_hi - c_lo come to 23 at slow and 57 at fast, inside the accepted 14 to 114
+(``python3 -m tenvara.model_bench --corner C``, model fitted to schematic block runs). There the loop
+bandwidth spans 2.019 to 2.161 MHz with 0.883 dB of peaking at slow, and 1.835 to 1.948 MHz with 1.251 dB
+at fast. At tt the count was about 42 on the earlier sheet, and tt was not run again.
 
 Drift of a calibrated band
 --------------------------
@@ -129,52 +135,86 @@ Drift of a calibrated band
 The drift testbench runs at each process corner of the sign-off run, and sets temperature and supply
 itself. It measures every band at 0.5 VDD at both ends (-40 C at 1.26 V and 125 C at 1.14 V), keeps the
 band nearest the target at one end, and finds the vctrl that gives the target at each end by
-interpolation over 0.3 to 0.7 VDD, checked by one more run at that vctrl. The table below is the tt
-process.
+interpolation over 0.3 to 0.7 VDD, checked by one more run at that vctrl. All drift figures are from the
+schematic, from the runs ``signoff sim signoff/tenvara.toml ring_drift --corner C`` at each of the five
+corners. The table below is the tt process.
 
 ================  ============  ====  =================  ================  =========
 Target            Calibrated    Band  vctrl at -40 C     vctrl at 125 C    In window
 ================  ============  ====  =================  ================  =========
-1000 MHz          -40 C 1.26 V  28    0.478 VDD          0.454 VDD         yes
-1000 MHz          125 C 1.14 V  28    0.478 VDD          0.454 VDD         yes
-500 MHz           -40 C 1.26 V  7     0.500 VDD          0.428 VDD         yes
-500 MHz           125 C 1.14 V  6     0.529 VDD          0.494 VDD         yes
+1000 MHz          -40 C 1.26 V  27    0.512 VDD          0.532 VDD         yes
+1000 MHz          125 C 1.14 V  27    0.512 VDD          0.532 VDD         yes
+500 MHz           -40 C 1.26 V  10    0.497 VDD          0.424 VDD         yes
+500 MHz           125 C 1.14 V  9     0.533 VDD          0.511 VDD         yes
 ================  ============  ====  =================  ================  =========
 
-The other process corners were run with ``signoff sim signoff/tenvara.toml ring_drift --corner C``
-(schematic). vctrl is given as a fraction of VDD, calibrated end first.
+At the other process corners vctrl is given as a fraction of VDD, calibrated end first.
 
 =======  ========  ============  ====  ================  ================  =========
 Process  Target    Calibrated    Band  vctrl, cal. end   vctrl, other end  In window
 =======  ========  ============  ====  ================  ================  =========
-ss       1000 MHz  -40 C 1.26 V  31    0.506             0.499             yes
-ss       1000 MHz  125 C 1.14 V  31    0.499             0.506             yes
-ss       500 MHz   -40 C 1.26 V  16    0.493             0.370             yes
-ss       500 MHz   125 C 1.14 V  15    0.465             0.535             yes
-ff       1000 MHz  -40 C 1.26 V  23    0.494             0.514             yes
-ff       1000 MHz  125 C 1.14 V  23    0.514             0.494             yes
-ff       500 MHz   -40 C 1.26 V  0     0.374             below 0.3         no
-ff       500 MHz   125 C 1.14 V  0     below 0.3         0.374             no
-sf       1000 MHz  -40 C 1.26 V  29    0.470             0.361             yes
-sf       1000 MHz  125 C 1.14 V  28    0.500             0.533             yes
-sf       500 MHz   -40 C 1.26 V  8     0.514             0.383             yes
-sf       500 MHz   125 C 1.14 V  6     0.521             0.574             yes
-fs       1000 MHz  -40 C 1.26 V  27    0.497             0.575             yes
-fs       1000 MHz  125 C 1.14 V  27    0.575             0.497             yes
-fs       500 MHz   -40 C 1.26 V  6     0.487             0.469             yes
-fs       500 MHz   125 C 1.14 V  6     0.469             0.487             yes
+ss       1000 MHz  -40 C 1.26 V  30    0.515             0.516             yes
+ss       1000 MHz  125 C 1.14 V  30    0.516             0.515             yes
+ss       500 MHz   -40 C 1.26 V  17    0.518             0.423             yes
+ss       500 MHz   125 C 1.14 V  16    0.527             0.563             yes
+ff       1000 MHz  -40 C 1.26 V  23    0.493             0.516             yes
+ff       1000 MHz  125 C 1.14 V  23    0.516             0.493             yes
+ff       500 MHz   -40 C 1.26 V  0     0.484             0.434             yes
+ff       500 MHz   125 C 1.14 V  0     0.434             0.484             yes
+sf       1000 MHz  -40 C 1.26 V  28    0.485             0.386             yes
+sf       1000 MHz  125 C 1.14 V  27    0.572             0.565             yes
+sf       500 MHz   -40 C 1.26 V  11    0.507             0.366             yes
+sf       500 MHz   125 C 1.14 V  9     0.534             0.577             yes
+fs       1000 MHz  -40 C 1.26 V  26    0.537             0.694             yes
+fs       1000 MHz  125 C 1.14 V  27    0.493             0.463             yes
+fs       500 MHz   -40 C 1.26 V  9     0.491             0.487             yes
+fs       500 MHz   125 C 1.14 V  9     0.487             0.491             yes
 =======  ========  ============  ====  ================  ================  =========
 
-At ff process the lowest band is too fast for 500 MHz when hot at 1.14 V: band 0 would need vctrl at
-0.156 VDD, below the window. This is the same shortfall of the ring's range that the crossing run at
-fast, 125 C and 1.14 V shows, and the row ring_band_drift stays on the pending list at the fast corner
-until the lowest band is slowed. At ss process 1000 MHz needs band 31, the last band, at 0.5 VDD.
+At ff process band 0 runs at 510.2 MHz hot at 0.5 VDD and reaches 500 MHz at 0.434 VDD. The least margin
+is at fs and 1000 MHz calibrated cold, where band 26 is chosen at 0.537 VDD and needs 0.694 VDD when hot,
+0.006 VDD inside the window. There the chosen band sits half a band step (5.4 % at fs) below the target
+and the band runs 2.5 % slower when hot, which together take almost the whole upper half of the window.
 
-Band 28 runs at 1016.6 MHz at -40 C and 1014.2 MHz at 125 C (0.5 VDD). The low bands drift up by about
-2.5 % (band 7: 500.0 and 512.5 MHz), because the fixed delay of a stage weighs less where the band
-capacitance is large. The drift figures depend on the bias cell, as noted above. With an ideal 20 uA
-source in place of the bias cell, band 28 runs 18.5 % slower at 125 C than at -40 C (1106 and 901 MHz at
-0.5 VDD), and every case of the table leaves the window.
+Band 27 runs at 991.0 MHz at -40 C and 990.9 MHz at 125 C (tt, 0.5 VDD). The low bands drift up by about
+2.3 % (band 10: 501.4 and 512.9 MHz), because the fixed delay of a stage weighs less where the band
+capacitance is large. The drift figures depend on the bias cell, as noted above. On the sheet before the
+range change, with an ideal 20 uA source in place of the bias cell, band 28 ran 18.5 % slower at 125 C than
+at -40 C (1106 and 901 MHz at 0.5 VDD), and every case of the table left the window.
+
+Range at the crossings
+----------------------
+
+The range is set at two crossings of the specification's ranges (Crossings). The highest band is set by the
+fixed load of a ring node, which at slow and cold (ss, wcs passives, 1.14 V, -40 C) is mostly the next
+stage's gates. A charge probe of one node's loads at that crossing, with the devices of the earlier sheet
+instanced alone, gave 333 fF for the next stage's gates, 33 fF for the bank with every switch open and
+953 fF with every switch closed. The bank of that sheet added 66 ps of period per unit at 0.7 VDD there, so
+band 31 at 978.7 MHz stood for about 15.5 units of fixed load, and 1000 MHz needed about 10 fF less. At
+fast, hot and 1.14 V (ff, bcs passives, 125 C) band 0 at 523.0 MHz needed 8 % more bank for 500 MHz, and
+about 15 % more once the fixed load is cut. A wider unit widens the step between the highest bands, where
+the overlap is least, and the least overlap at slow_bcs was expected to fall from 50.5 % to about 32 %.
+
+The change cuts the fixed load with switches of 1 um a unit (about 9 fF less for the open bank) and
+inverters of 84 and 34 um (about 20 fF less gate), and widens the unit from 4.3 to 4.7 um square, which
+gives 19 % more bank.
+
+=======  =====================================  ==========  ==========  ========  =========
+Attempt  Change                                 f_min       f_max       Least     Drift at
+                                                                        overlap   fast
+=======  =====================================  ==========  ==========  ========  =========
+before   earlier sheet                          523.0 MHz   978.7 MHz   50.5 %    missed
+1        unit 4.7 um square, switches 1 um a    477.4 MHz   1043.3 MHz  40.0 %    met
+         unit, inverters 84 and 34 um
+=======  =====================================  ==========  ==========  ========  =========
+
+f_min is the lowest band at 0.3 VDD at fast_hot_low and f_max the highest band at 0.7 VDD at slow_cold,
+from ``python3 tools/benches --jobs 3 --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs benches/ring.sp``.
+The least overlap is over the five corners (``signoff sim signoff/tenvara.toml ring``) and the four
+crossings, and lies at slow_bcs both times. The drift is the row ring_band_drift at the fast corner
+(``signoff sim signoff/tenvara.toml ring_drift --corner fast``). The earlier sheet's figures are from
+``make crossings`` and the earlier drift run. All figures are from the schematic. The first attempt met
+every row, so no second one was made.
 
 Simulation
 ----------
@@ -182,10 +222,12 @@ Simulation
 A symmetric ring can rest at its metastable point in ngspice. Every deck must start it with
 ``.ic v(X.x1)=0 v(X.x2)={vdd}`` on the ring instance X. The testbenches measure frequency over four
 periods after two, at ``out``, with a maximum step of 1/50 of the shortest period expected for the band.
-Measured over cycles 10 to 90 instead, band 28 reads 1003.6 MHz against 997.5 MHz, so the short window
-reads about 0.6 % low.
+A run lasts 1.5 ns and seven periods of an estimate of the band's lowest frequency, 0.85 of a line from
+250 MHz at band 0 to 940 MHz at band 31. Band 0 at slow and cold runs at 219 MHz at 0.3 VDD, which a line
+from 320 MHz did not cover. On the sheet before the range change, band 28 measured over cycles 10 to 90
+read 1003.6 MHz against 997.5 MHz, so the short window reads about 0.6 % low.
 
-A 100 ns transient of the ring at band 28 and 1 GHz with a 20 ps step (ring_speed testbench) took 9.1 to
+On that sheet, a 100 ns transient of the ring at band 28 and 1 GHz with a 20 ps step (ring_speed testbench) took 9.1 to
 11.7 s of analysis time, bias cell included, and 6.7 s for the ring fed from an ideal 20 uA source. Both
 runs had 5008 time points. The ring testbench takes about 3 minutes a corner and the drift testbench
 about 3 minutes.
@@ -215,10 +257,13 @@ PMOS drain and source swapped   the kit's PMOS symbol has its source at the   la
                                 top, unlike the NMOS
 Testbench lost its results      vectors made after a transient belong to      every result vector made before the
                                 that plot and vanish with the next one        first analysis
+Range short at two crossings    the next stage's gates and the open switches  unit from 4.3 to 4.7 um square, switches
+                                held band 31 at 978.7 MHz slow and cold, and  from 1.5 to 1 um a unit, inverters from
+                                the bank left band 0 at 523.0 MHz fast and    90 and 36 um to 84 and 34 um
+                                hot, too fast for 500 MHz in the drift case
 ==============================  ============================================  ========================================
 
 Not covered
 -----------
 
-Mismatch samples, the crossings of the corner table (slow and cold, fast and hot at 1.14 V) and the phase
-noise from the impulse sensitivity function were not run for this cell.
+Mismatch samples and the phase noise from the impulse sensitivity function were not run for this cell.
