@@ -31,10 +31,10 @@ specification's binding rows.
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
 | Lock, split form | locked | locked at all five corners in branch runs of this loop testbench, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: drift against the model +5.66 % (tt), +16.15 % (slow), +6.10 % (fast), +6.44 % (sf), +14.88 % (fs); load duty in the ten-cycle runs 50.62 % (sf) and 50.38 % (fs) with div2's new inverter | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
-| Output range, lowest band at 0.3 VDD | at most 500 MHz | 320 (slow) to 470 (fast) MHz | `signoff`, bench ring |
-| Output range, highest band at 0.7 VDD | at least 1000 MHz | 1056 (slow) to 1584 (fast) MHz | `signoff`, bench ring |
-| Band overlap | at least 10 % | 55.3 % (slow, bands 30 and 31) | `signoff`, bench ring |
-| Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.43 to 0.53 VDD at tt; 0.36 to 0.58 VDD at slow, sf and fs; missed at fast, where 500 MHz needs band 0 at 0.156 VDD when hot (pending) | `signoff sim ... ring_drift` at each corner |
+| Output range, lowest band at 0.3 VDD | at most 500 MHz | 287 (slow) to 429 (fast) MHz; 477 MHz at fast, hot and 1.14 V (crossings) | `signoff`, bench ring |
+| Output range, highest band at 0.7 VDD | at least 1000 MHz | 1114 (slow) to 1688 (fast) MHz; 1043 MHz at slow and cold (crossings) | `signoff`, bench ring |
+| Band overlap | at least 10 % | 47.8 % (slow, bands 29 and 30); 40.0 % at slow with bcs passives (crossings) | `signoff`, bench ring |
+| Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.42 to 0.53 VDD at tt; 0.37 to 0.69 VDD at slow, fast, sf and fs, the least margin at fs and 1000 MHz calibrated cold (0.694 VDD) | `signoff sim ... ring_drift` at each corner |
 | Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.96 % (fs, 500 MHz, 40 %) to 50.56 % (sf, 1000 MHz, 60 %), all 20 cases of the five corners inside, each run on until z moves less than 0.05 mV in a run | `make pwcl-preset`; `signoff`, bench pwcl, from those states (schematic) |
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input; sample 2 over the limit, missed (pending) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run), 7.81 mW (ten-cycle run) | `make loop`; `signoff`, bench loop |
