@@ -41,6 +41,11 @@ The fresh-clone run of the CI command with these benches took 2049 s on an 8-cor
 the specification rows, 408 s for the three faults and the rest for the tests and netlists. The aim of
 30 minutes is not yet met.
 
+With the step bench in the sign-off run, the fresh-clone run of the CI command at commit 43eabb3 took
+3667 s on an 8-core machine: 3213 s for the specification rows and 431 s for the three faults. The
+aim of 30 minutes stays missed after the three cuts recorded here (stored duty states, the loop bench's
+steps, and the step bench's settled start), and stands on the pending list.
+
 The step bench was added after that run. Its run at slow and 1 GHz, about 34 minutes of CPU time in one
 command with both steps, is longer than the loop bench's wall time at a corner, so it will set the wall
 time of the whole unless the two steps run side by side.

@@ -23,7 +23,7 @@ First review
      - duty row
      - The amplifier splits a fixed current between the pull-up and the mirrored pull-down starving
        devices, so both edges move in opposite senses.
-     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges was made (doc/sweep): the duty at the load holds at all four, and the ring misses its range rows at two (pending: crossings).
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges was made (doc/sweep): the duty at the load holds at all four. The ring missed its range rows at two until its band bank was widened (ring chapter, Range at the crossings), and now meets them at all four.
    * - R2
      - Overshoot taken from the start of a step reads about 100 % for any loop, because the load duty
        jumps with the input before the loop acts.
@@ -156,9 +156,13 @@ holds it.
        value when hot, so a loop calibrated cold runs near 1.35 MHz hot, and about 2.75 MHz the other way.
      - bandwidth after trim
      - Make the pump current track the ring's relative gain over temperature and supply.
-     - Open (pending: review_A1). ``make model-drift`` at tt (the loop model chapter) misses both ways:
-       0.815 to 0.905 MHz calibrated cold and run hot, 4.71 to 4.96 MHz calibrated hot and run cold. The
-       fitted ring gain hot is 0.45 of its cold value, lower than the 0.77 estimated here.
+     - Open after three attempts (pending: review_A1). ``make model-drift`` at tt (the loop model
+       chapter) misses both ways with the product's ring: 0.836 to 0.883 MHz calibrated cold and run hot, 4.83 to 5.10 MHz calibrated hot and run cold (schematic block runs). The
+       fitted ring gain hot is 0.45 of its cold value, lower than the 0.77 estimated here. A pump that
+       follows the ring's gain cannot hold both directions, because the trim counts the gain at the end
+       where it runs. A thick-oxide control pair in the ring met the row in two attempts, but cut the
+       highest band at slow and cold below 1000 MHz and uses devices outside the architecture's list, so
+       it is not adopted (finding B8).
    * - A2
      - The PWCL preset of the split loop runs on a copy of the ring's buffer without the top's loads, so
        the duty term of ``locked`` reads the testbench's mismatch.
@@ -248,3 +252,30 @@ holds it.
        Failures). The testbench starts the PFD's set nodes cleared, which stands in for a clear of the
        PFD while cp_en is low that the block does not have, and no run starts the PFD from a supply ramp
        (pending: review_A9_pfd_start).
+
+Review of the logic, models and corners
+---------------------------------------
+
+The findings of this review that the work on the corners has taken up so far are below. The others come
+with the controller's pins, the PWCL's reach and the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - B8
+     - The ring's range misses at slow and cold (978.7 MHz at the top) and at fast, hot and 1.14 V
+       (523.0 MHz at the bottom), ring_band_drift misses at fast, and the bandwidth drifts about 2.4
+       times each way after trim.
+     - range, band hold, bandwidth after trim
+     - Widen the band step against the 55 % overlap, and hold the ring's gain over temperature and
+       supply.
+     - Range and band hold fixed. The band unit is 4.7 um square with lighter switches and stage
+       inverters: 477.4 MHz at the bottom at fast, hot and 1.14 V, 1043.3 MHz at the top at slow and
+       cold, least overlap 40.0 % (crossings, schematic), and ring_band_drift met at all five corners
+       (ring chapter). The bandwidth drift stays open (A1 above, pending: review_A1).

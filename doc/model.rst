@@ -112,6 +112,10 @@ N   Band  Code  Icp (uA)  vctrl / VDD  Kvco (MHz/V)  Crossover (MHz)  Phase marg
 16  28    20    38.80     0.5051       469.51        1.384            68.6                1.989            1.012
 ==  ====  ====  ========  ===========  ============  ===============  ==================  ===============  ============
 
+The table predates the widened band bank of the ring chapter (section Range at the crossings). With it the
+same command gives 1.897 to 1.988 MHz and at most 1.046 dB at tt, 2.019 to 2.161 MHz and 0.883 dB at slow,
+and 1.835 to 1.948 MHz and 1.251 dB at fast (``make model`` at each corner, schematic block runs).
+
 The filter fit gave R = 7.999 kohm, C1 = 90.06 pF, C2 = 3.258 pF and 0.5 nS of leak, and the pump
 56.26 uA at code 29 with an incremental current of 0.963 of the dc current.
 
@@ -201,22 +205,22 @@ and pump code of each N are found from the runs at one end and kept, and the loo
 runs at the other end. The bandwidth must stay inside 2 MHz +-25 % in both directions.
 
 Run of ``tenvara/model_drift.py`` as ``make model-drift`` makes it, with one ngspice run at a time (model
-fitted to schematic block runs at both ends, 253 s of ngspice CPU time):
+fitted to schematic block runs at both ends, with the band bank of the ring chapter, 221 s of ngspice CPU time):
 
 Calibrated at -40 C and 1.26 V, run at 125 C and 1.14 V (tt, schematic block runs)
 
 ==  ====  ====  ========  ============  ==================  ===============  ============
 N   Band  Code  Icp (uA)  Kvco (MHz/V)  Phase margin (deg)  Bandwidth (MHz)  Peaking (dB)
 ==  ====  ====  ========  ============  ==================  ===============  ============
-8   7     13    24.71     153.76        64.6                0.876            1.855
-9   11    14    26.60     166.44        65.0                0.904            1.810
-10  15    14    26.60     185.27        65.0                0.905            1.808
-11  18    14    26.60     201.04        64.9                0.895            1.825
-12  21    14    26.60     221.49        65.0                0.902            1.813
-13  23    14    26.60     233.54        64.7                0.881            1.847
-14  25    14    26.60     252.26        64.7                0.884            1.843
-15  26    14    26.60     245.81        63.7                0.815            1.967
-16  28    14    26.60     277.67        64.3                0.855            1.891
+8   10    13    24.71     150.76        64.4                0.862            1.881
+9   14    13    24.71     169.96        64.4                0.863            1.878
+10  17    13    24.71     187.13        64.3                0.856            1.890
+11  19    14    26.60     196.77        64.6                0.878            1.852
+12  21    14    26.60     209.24        64.4                0.859            1.885
+13  23    14    26.60     227.71        64.4                0.862            1.879
+14  25    14    26.60     251.96        64.7                0.883            1.845
+15  26    14    26.60     255.90        64.1                0.843            1.914
+16  27    15    28.50     252.39        64.0                0.836            1.926
 ==  ====  ====  ========  ============  ==================  ===============  ============
 
 Calibrated at 125 C and 1.14 V, run at -40 C and 1.26 V (tt, schematic block runs)
@@ -224,23 +228,54 @@ Calibrated at 125 C and 1.14 V, run at -40 C and 1.26 V (tt, schematic block run
 ==  ====  ====  ========  ============  ==================  ===============  ============
 N   Band  Code  Icp (uA)  Kvco (MHz/V)  Phase margin (deg)  Bandwidth (MHz)  Peaking (dB)
 ==  ====  ====  ========  ============  ==================  ===============  ============
-8   6     33    66.64     318.59        60.9                4.721            0.608
-9   11    33    66.64     360.69        60.8                4.749            0.608
-10  15    33    66.64     402.18        60.8                4.764            0.608
-11  18    33    66.64     439.10        60.9                4.731            0.608
-12  20    34    68.66     462.55        61.0                4.709            0.608
-13  23    34    68.66     515.09        60.5                4.830            0.607
-14  25    34    68.66     552.92        60.6                4.816            0.607
-15  26    36    72.70     569.32        60.3                4.894            0.608
-16  28    36    72.70     615.80        60.1                4.956            0.609
+8   9     34    68.66     318.18        60.5                4.847            0.607
+9   13    34    68.66     358.46        60.5                4.854            0.607
+10  16    34    68.66     395.82        60.6                4.826            0.607
+11  19    34    68.66     441.95        60.3                4.893            0.608
+12  21    36    72.70     475.69        59.7                5.091            0.616
+13  23    36    72.70     515.99        59.6                5.097            0.617
+14  25    34    68.66     562.93        60.3                4.896            0.608
+15  26    36    72.70     586.36        59.9                5.027            0.612
+16  27    37    74.72     607.29        59.9                5.018            0.612
 ==  ====  ====  ========  ============  ==================  ===============  ============
 
-Both directions miss: 0.815 to 0.905 MHz when calibrated cold and run hot, and 4.71 to 4.96 MHz when
-calibrated hot and run cold, against 1.5 to 2.5 MHz. The cause is the ring's gain, which at band 28 falls
-from 616 MHz/V cold to 278 MHz/V hot (0.45 of its cold value), while the pump current per code moves by
-about 6 %. The trim sets Icp Kvco once, so the loop gain follows the ring's gain. The fix is to
-make the pump current track the ring's relative gain over temperature and supply, for example by biasing
-the pump from a copy of the ring's starving current. It is not built, so the case stays open.
+Both directions miss: 0.836 to 0.883 MHz when calibrated cold and run hot, and 4.83 to 5.10 MHz when
+calibrated hot and run cold, against 1.5 to 2.5 MHz. With the earlier band bank they were 0.815 to 0.905 and
+4.71 to 4.96 MHz. The cause is the ring's gain, which at band 28 fell from 616 MHz/V cold to 278 MHz/V hot
+(0.45 of its cold value), while the pump current per code moves by
+about 6 %. The trim sets Icp Kvco once, so the loop gain follows the ring's gain.
+
+Three designs were tried, each judged by ``python3 -m tenvara.model_drift`` (model fitted to schematic block
+runs at both ends). None is in the product, so the case stays open with the figures above.
+
+=======  =============================================  ==============  ==============  ==========================
+Attempt  Change                                         Cold, run hot   Hot, run cold   Outcome
+=======  =============================================  ==============  ==============  ==========================
+1        pump unit current scaled as the beta           1.08 to 1.21    3.43 to 3.63    missed both ways
+         multiplier's i_ring (0.73 of its V/R value
+         at -40 C, 1.37 at 125 C), solved on the
+         same block runs
+2        ring control pair MCN and MCP as thick-oxide   2.305 to 2.458  1.601 to 1.834  met, not adopted
+         devices (92 and 86 um by 0.45 um) over rhigh
+         (10.4 and 8.0 kohm)
+3        the same pair at 24 um each over rhigh of      2.037 to 2.256  1.631 to 1.795  met, not adopted
+         6.2 and 4.8 kohm
+=======  =============================================  ==============  ==============  ==========================
+
+The first attempt shows why the pump cannot carry the fix alone. The trim counts the ring's gain times VDD at
+the end where it runs, so a pump current that follows the ring's gain moves the calibrated bandwidth at each
+end (2.74 to 2.99 MHz calibrated and run at 125 C in that attempt) without holding the ratio of the gains
+between the ends, which sets the drift. The ring's gain per fraction of VDD must hold instead.
+
+The second and third attempts hold it. The thick-oxide pair's transconductance falls less when hot than the
+thin-oxide pair's, and the two halves hand over near mid window. Both were run on the earlier band bank. With
+the band bank of the ring chapter (section Range at the crossings), the third attempt's ring reaches only
+939.7 MHz at 0.7 VDD at slow, -40 C and 1.14 V, against 1043.3 MHz with the thin-oxide pair, because the
+thick-oxide pair has little overdrive when cold at low supply (local gain at 0.6 VDD 1.69 times the secant,
+``python3 tools/benches --corner slow_cold benches/ring.sp``, schematic). It also uses thick-oxide devices and
+rhigh, which the architecture's list of devices (core devices, rppd and cap_cmim) does not hold, and the
+thick-oxide devices' noise is not yet in the jitter budget. The product keeps the thin-oxide pair, and the
+row stays on the pending list with these attempts.
 
 Tests
 -----

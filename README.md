@@ -41,9 +41,9 @@ specification's binding rows.
 | PWCL settling and overshoot | 3 us, 30 % | met at tt, sf and fs at 500 and 1000 MHz and at slow and fast at 1000 MHz before the pump change (at most 1.355 us and 3.82 %); at slow and 500 MHz the two steps end 0.157 % apart, so the final is not known and the case fails (pending) | `signoff sim ... pwcl_step` at each corner; `python3 -m tenvara.step --corner slow --fclk 500` (schematic) |
 | Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs), 23.704 us (fast, N = 8), with the pump at half its code for the first 64 cycles of the loop | `python3 -m tenvara.lock` on the parameters that `signoff sim ... model` fitted at each corner (run of 0bebf10), real-number loop on schematic block fits (the loop model chapter); the sign-off run prints its own |
 | Model against transistors, phase step response | at most 20 % | 4.62 % (tt), 13.21 % (slow), 5.02 % (fast), 5.08 % (sf), 11.80 % (fs); 9.32 % against the whole `make loop` run at tt | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
-| Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.830 (fast) to 2.183 (slow) MHz, met at all five corners | `signoff sim ... model` at each corner, model fitted to schematic block runs (the loop model chapter) |
-| Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.253 dB (fast), 0.872 to 1.057 dB at the other corners | `signoff sim ... model` at each corner, model fitted to schematic block runs |
-| Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.815 to 0.905 MHz cold to hot, 4.71 to 4.96 MHz hot to cold, missed | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
+| Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.835 (fast) to 2.161 (slow) MHz with the widened band bank (tt 1.897 to 1.988 MHz), met at tt, slow and fast; sf and fs met before the band bank change (1.83 to 2.18 MHz over the five corners) | `make model` at tt, slow and fast, model fitted to schematic block runs (the loop model chapter); the sign-off run prints every corner |
+| Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.251 dB (fast), 0.883 dB (slow) and 1.046 dB (tt) with the widened band bank | `make model` at tt, slow and fast, model fitted to schematic block runs; the sign-off run prints every corner |
+| Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
 | PWCL phase margin (stretch) | at least 60 deg | 81.0 deg, from the PWCL chapter's tt figures | `signoff sim ... model --corner tt`, model |
 | PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
 | Clock at the load with the PWCL's gain stage at a rail, 1 GHz | no cycle missing | 20 of 20 cycles missing at every corner for 40 % input with vc up and 60 % input with vc down, missed (pending) | `signoff sim ... pwcl_reach` (schematic) |
