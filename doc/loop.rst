@@ -165,6 +165,26 @@ ten-cycle run after it 51.32 %. That is the review's A5 (the pump sources of the
 At fast the PWCL settled in 4 pieces with the kept ratio, and the corner took 21.8 minutes of wall time and
 31.1 minutes of CPU time in ``signoff sim``.
 
+The figures above are of the ring before its band bank was widened (ring chapter, Range at the crossings).
+With the widened bank, ``signoff sim signoff/tenvara.toml loop --corner C`` locked at all five corners
+(schematic, model fitted to schematic block runs at that corner):
+
+======  ============  ===========  ===============  ===========  ===========  ==========
+Corner  Settling (ps) Spread (ps)  Drift error (%)  Step (%)     Duty (%)     Power (mW)
+======  ============  ===========  ===============  ===========  ===========  ==========
+tt      -3.2          4.01         +8.83            6.98         50.45        7.876
+slow    14.05         4.54         +14.54           12.11        50.07        6.679
+fast    -15.52        1.83         +6.74            5.86         50.50        9.458
+sf      -16.39        3.58         +13.77           12.04        50.61        7.751
+fs      8.59          4.30         +26.75           19.61        50.37        7.843
+======  ============  ===========  ===============  ===========  ===========  ==========
+
+Settling is the mean offset at the end of the settling run and spread its worst edge deviation. Drift error
+is the two ten-cycle runs' measured drift against the model's (30 % allowed), step the model's agreement with
+the transistors (row model_match, 20 % allowed), and duty the load duty of the ten-cycle run with the
+reference behind. The fs corner moved from 14.88 and 11.80 % to 26.75 and 19.61 % with the new bank and
+now holds the least margin of both; its cause was not traced in these runs.
+
 Block-by-block swap
 -------------------
 
