@@ -414,6 +414,13 @@ runs on from its own end state in runs of 0.4 us, as the sign-off bench does, un
 in one run. Only that last run is read. The decks are in ``benches/duty_trace``, so neither ``make bench`` nor
 the sign-off run picks them up.
 
+Every run of this section was made on the ring before its band bank was widened (ring chapter, Range at
+the crossings). The trace holds that ring's lock point at tt, band 28 at 0.5894 V, in
+``benches/duty_trace/ring.sp`` and ``tenvara/duty_trace.py``. With the widened bank the loop testbench
+locks 1000 MHz at tt in band 27 with its preset at 0.6471 V (``signoff sim signoff/tenvara.toml loop
+--corner tt``), so the trace's ring stage no longer runs at 1000 MHz. Its band and vctrl must be set
+again before ``make duty-trace`` is run.
+
 ======== ==========================================================================================
 Run      Testbench and what it changes
 ======== ==========================================================================================

@@ -29,7 +29,7 @@ specification's binding rows.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load | `make loop`, tt (the loop chapter) |
+| Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load, on the ring before its band bank was widened; not run again since | `make loop`, tt (the loop chapter) |
 | Lock, split form | locked | locked at all five corners with the widened band bank, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: settling run -3.2 (tt), 14.05 (slow), -15.52 (fast), -16.39 (sf) and 8.59 ps (fs) off with at most 4.54 ps of edge spread; drift against the model +8.83 % (tt), +14.54 % (slow), +6.74 % (fast), +13.77 % (sf) and +26.75 % (fs, against 30 %); load duty in the ten-cycle runs 50.07 (slow) to 50.61 % (sf) | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 287 (slow) to 429 (fast) MHz; 477 MHz at fast, hot and 1.14 V (crossings) | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1114 (slow) to 1688 (fast) MHz; 1043 MHz at slow and cold (crossings) | `signoff`, bench ring |
