@@ -11,7 +11,6 @@ module tenvara_ctrl (
     output logic [7:0] rdata,
     output logic       bias_en,
     output logic       pwcl_en,
-    output logic       pwcl_pre,
     output logic       cp_en,
     output logic [1:0] vc_sel,
     output logic [4:0] band,
@@ -33,6 +32,9 @@ module tenvara_ctrl (
     localparam int LOCK_WINDOW = 32;
     localparam int LOCK_WINDOWS = 4;
     localparam int PWCL_CLEAN = 32;
+    localparam int RELOCK_WINDOWS = 16;
+    localparam int LOAD_STOP_CYCLES = 4;
+    localparam int PRECHARGE_PULSE = 64;
 
     // calibration limits
     localparam int TARGET = 64;
@@ -41,6 +43,8 @@ module tenvara_ctrl (
     localparam int DIFFERENCE_MAX = 114;
     localparam int CODE_MIN = 8;
     localparam int CODE_MAX = 63;
+    localparam int N_MIN = 8;
+    localparam int N_MAX = 16;
     localparam int REACH = 6 * TRIM_WINDOW;
 
     localparam logic [7:0] IDENTIFIER = 8'h54;
@@ -102,6 +106,10 @@ module tenvara_ctrl (
     logic [11:0] trim_high;
     logic        divider_started;
     logic [2:0]  good_windows;
+    logic        relocking;
+    logic [3:0]  relock_windows;
+    logic [1:0]  stopped_cycles;
+    logic [6:0]  precharge_left;
 
     // registers
     logic       band_override;
@@ -113,6 +121,7 @@ module tenvara_ctrl (
     logic       cal_done;
     logic       cal_fail;
     logic       err;
+    logic       lcs;
     logic [7:0] count;
     logic [7:0] kcount;
 
@@ -190,7 +199,7 @@ module tenvara_ctrl (
         if (we) begin
             case (addr)
                 ADDR_CTRL: if (!reserved_bits) write_ctrl = 1'b1; else write_refused = 1'b1;
-                ADDR_NDIV: if (wdata >= 8 && wdata <= 31) write_ndiv = 1'b1; else write_refused = 1'b1;
+                ADDR_NDIV: if (wdata >= N_MIN && wdata <= N_MAX) write_ndiv = 1'b1; else write_refused = 1'b1;
                 ADDR_BAND: if (band_override && wdata <= 31) write_band = 1'b1; else write_refused = 1'b1;
                 ADDR_ICP: if (icp_override && wdata >= CODE_MIN && wdata <= CODE_MAX) write_icp = 1'b1;
                           else write_refused = 1'b1;
@@ -201,6 +210,14 @@ module tenvara_ctrl (
     end
 
     assign restart = write_ndiv || (write_ctrl && wdata[2]);
+
+    // lock lost and not regained within RELOCK_WINDOWS windows
+    logic relock_timeout;
+    logic load_moved;
+
+    assign relock_timeout = state == TRACK && window_done && relocking &&
+                            relock_windows == 4'(RELOCK_WINDOWS - 1) &&
+                            !(window_count == LOCK_WINDOW && good_windows == 3'(LOCK_WINDOWS - 1));
 
     // sequencer
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
@@ -217,9 +234,12 @@ module tenvara_ctrl (
             trim_high <= '0;
             divider_started <= 1'b0;
             good_windows <= '0;
+            relocking <= 1'b0;
+            relock_windows <= '0;
+            stopped_cycles <= '0;
+            precharge_left <= '0;
             bias_en <= 1'b0;
             pwcl_en <= 1'b0;
-            pwcl_pre <= 1'b0;
             cp_en <= 1'b0;
             vc_sel <= VC_LOOP;
             band <= 5'd16;
@@ -230,6 +250,7 @@ module tenvara_ctrl (
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
             err <= 1'b0;
+            lcs <= 1'b0;
             band_override <= 1'b0;
             icp_override <= 1'b0;
             ndiv <= 5'd16;
@@ -242,11 +263,8 @@ module tenvara_ctrl (
             case (state)
                 BIAS: begin
                     bias_en <= 1'b1;
-                    pwcl_pre <= 1'b1;
                     vc_sel <= VC_MID;
                     if (settle_done) begin
-                        pwcl_pre <= 1'b0;
-                        pwcl_en <= 1'b1;
                         state <= PRESET;
                         timer <= 9'(PRESET_CYCLES - 1);
                     end
@@ -271,6 +289,7 @@ module tenvara_ctrl (
                         end else begin
                             state <= ACQUIRE;
                             cal_done <= 1'b1;
+                            pwcl_en <= 1'b1;
                             timer <= 9'(ACQUIRE_PRESET - 1);
                         end
                     end
@@ -403,6 +422,7 @@ module tenvara_ctrl (
                         end else begin
                             state <= ACQUIRE;
                             cal_done <= 1'b1;
+                            pwcl_en <= 1'b1;
                             vc_sel <= VC_MID;
                             timer <= 9'(ACQUIRE_PRESET - 1);
                         end
@@ -426,6 +446,7 @@ module tenvara_ctrl (
                         counting <= 1'b1;
                         base <= fdiv_count;
                         good_windows <= '0;
+                        relocking <= 1'b0;
                         timer <= 9'(LOCK_WINDOW - 1);
                     end
                 end
@@ -434,19 +455,41 @@ module tenvara_ctrl (
                     if (window_done) begin
                         base <= fdiv_count;
                         timer <= 9'(LOCK_WINDOW - 1);
+                        if (relocking)
+                            relock_windows <= relock_windows + 1'b1;
                         if (window_count == LOCK_WINDOW) begin
                             if (!lock) begin
                                 good_windows <= good_windows + 1'b1;
-                                if (good_windows == 3'(LOCK_WINDOWS - 1))
+                                if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
                                     lock <= 1'b1;
+                                    relocking <= 1'b0;
+                                end
                             end
                         end else begin
                             good_windows <= '0;
                             if (lock) begin
                                 lock <= 1'b0;
                                 lol <= 1'b1;
+                                relocking <= 1'b1;
+                                relock_windows <= '0;
                             end
                         end
+                    end
+
+                    // stopped load clock
+                    if (precharge_left != '0) begin
+                        precharge_left <= precharge_left - 1'b1;
+                        if (precharge_left == 7'd1)
+                            pwcl_en <= 1'b1;
+                    end else if (load_moved) begin
+                        stopped_cycles <= '0;
+                    end else if (stopped_cycles == 2'(LOAD_STOP_CYCLES - 1)) begin
+                        stopped_cycles <= '0;
+                        precharge_left <= 7'(PRECHARGE_PULSE);
+                        pwcl_en <= 1'b0;
+                        lcs <= 1'b1;
+                    end else begin
+                        stopped_cycles <= stopped_cycles + 1'b1;
                     end
                 end
 
@@ -477,18 +520,24 @@ module tenvara_ctrl (
                     lol <= 1'b0;
                 if (wdata[5])
                     err <= 1'b0;
+                if (wdata[6])
+                    lcs <= 1'b0;
             end
             if (write_refused)
                 err <= 1'b1;
 
-            // an accepted ndiv write or restart bit starts again from the preset step
-            if (restart) begin
+            // an accepted ndiv write, the restart bit or a lost lock starts again from the preset step
+            if (restart || relock_timeout) begin
                 lock <= 1'b0;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
                 if (state != BIAS) begin
                     state <= PRESET;
                     counting <= 1'b0;
+                    relocking <= 1'b0;
+                    stopped_cycles <= '0;
+                    precharge_left <= '0;
+                    pwcl_en <= 1'b0;
                     cp_en <= 1'b0;
                     vc_sel <= VC_MID;
                     timer <= 9'(PRESET_CYCLES - 1);
@@ -497,12 +546,29 @@ module tenvara_ctrl (
         end
     end
 
+    // monitor outputs on the falling edge
+    // The monitor decides on the rising edge of ref_clk and a latch near its threshold can resolve late, so
+    // hi and lo are taken half a reference period later, as the fdiv count is.
+    logic hi_sampled;
+    logic lo_sampled;
+
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            hi_sampled <= 1'b0;
+            lo_sampled <= 1'b0;
+        end else begin
+            hi_sampled <= pwcl_hi;
+            lo_sampled <= pwcl_lo;
+        end
+    end
+
     // pwcl_ok needs a quiet monitor and the load clock running in every cycle
     logic [3:0] load_last;
     logic [5:0] clean_cycles;
     logic       clean;
 
-    assign clean = pwcl_en && !pwcl_hi && !pwcl_lo && load_count != load_last;
+    assign load_moved = load_count != load_last;
+    assign clean = pwcl_en && !hi_sampled && !lo_sampled && load_moved;
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -549,7 +615,7 @@ module tenvara_ctrl (
                 ADDR_NDIV: rdata <= {3'b0, ndiv};
                 ADDR_BAND: rdata <= {3'b0, band};
                 ADDR_ICP: rdata <= {2'b0, icp_code};
-                ADDR_STATUS: rdata <= {2'b0, err, cal_fail, cal_done, pwcl_ok, lol, lock};
+                ADDR_STATUS: rdata <= {1'b0, lcs, err, cal_fail, cal_done, pwcl_ok, lol, lock};
                 ADDR_COUNT: rdata <= count;
                 ADDR_KCOUNT: rdata <= kcount;
                 ADDR_ID: rdata <= IDENTIFIER;

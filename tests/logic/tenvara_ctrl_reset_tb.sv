@@ -14,7 +14,6 @@ module tenvara_ctrl_reset_tb;
     logic [7:0] rdata;
     logic       bias_en;
     logic       pwcl_en;
-    logic       pwcl_pre;
     logic       cp_en;
     logic [1:0] vc_sel;
     logic [4:0] band;
@@ -27,8 +26,8 @@ module tenvara_ctrl_reset_tb;
     always #8 ref_clk = ~ref_clk;
 
     // every output bit in one vector, so that each unknown bit counts once
-    wire [29:0] outputs = {rdata, bias_en, pwcl_en, pwcl_pre, cp_en, vc_sel, band, icp, n, lock};
-    logic [29:0] unknown = '0;
+    wire [28:0] outputs = {rdata, bias_en, pwcl_en, cp_en, vc_sel, band, icp, n, lock};
+    logic [28:0] unknown = '0;
 
     task automatic sample();
         for (int index = 0; index < $bits(outputs); index++)

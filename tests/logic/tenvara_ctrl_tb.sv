@@ -33,7 +33,6 @@ module tenvara_ctrl_tb;
     logic [7:0] rdata;
     logic       bias_en;
     logic       pwcl_en;
-    logic       pwcl_pre;
     logic       cp_en;
     logic [1:0] vc_sel;
     logic [4:0] band;
@@ -55,6 +54,7 @@ module tenvara_ctrl_tb;
     real    vctrl = 0.0;
     bit     ring_dead = 1'b0;
     bit     load_stopped = 1'b0;
+    bit     pwcl_stuck = 1'b0;
     bit     slip_request = 1'b0;
     logic   ring = 1'b0;
     logic   fdiv_raw = 1'b0;
@@ -111,8 +111,13 @@ module tenvara_ctrl_tb;
         end
     end
 
+    // a PWCL stuck at a rail holds the load clock until it is precharged
+    always @(pwcl_en or pwcl_stuck)
+        if (pwcl_stuck && pwcl_en !== 1'b1)
+            pwcl_stuck = 1'b0;
+
     always @(posedge ring) begin
-        if (!load_stopped)
+        if (!load_stopped && !pwcl_stuck)
             load_div2 <= ~load_div2;
         divider_count = divider_count + 1;
         if (divider_count >= divider_n) begin
@@ -184,6 +189,40 @@ module tenvara_ctrl_tb;
     always @(posedge ref_clk) pfd_edge(1);
     always @(posedge fdiv) pfd_edge(-1);
 
+    // monitor latch deciding late
+    // The monitor's clock leads the controller's by MONITOR_LEAD of insertion delay. Each decision leaves
+    // the chosen output unknown from the monitor's edge and resolves it 1 to 2 ns later, to 1 for the next
+    // monitor_ones decisions and to 0 after them.
+    localparam real MONITOR_LEAD = 0.05;
+    int  monitor_late = 0;
+    int  monitor_ones = 0;
+    int  decisions = 0;
+
+    initial begin
+        real resolve;
+        logic value;
+        forever begin
+            @(negedge ref_clk);
+            #(REF_PERIOD / 2 - MONITOR_LEAD);
+            if (monitor_late != 0) begin
+                resolve = 1.0 + 0.25 * (decisions % 5);
+                decisions++;
+                if (monitor_late == 1)
+                    pwcl_hi = 1'bx;
+                else
+                    pwcl_lo = 1'bx;
+                #(resolve);
+                value = monitor_ones > 0;
+                if (monitor_ones > 0)
+                    monitor_ones--;
+                if (monitor_late == 1)
+                    pwcl_hi = value;
+                else if (monitor_late == 2)
+                    pwcl_lo = value;
+            end
+        end
+    end
+
     // checks
     int    failures = 0;
     int    cases = 0;
@@ -205,7 +244,7 @@ module tenvara_ctrl_tb;
 
     localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4,
                            COUNT = 3'd5, KCOUNT = 3'd6, ID = 3'd7;
-    localparam int LOCK = 0, LOL = 1, PWCL_OK = 2, CAL_DONE = 3, CAL_FAIL = 4, ERR = 5;
+    localparam int LOCK = 0, LOL = 1, PWCL_OK = 2, CAL_DONE = 3, CAL_FAIL = 4, ERR = 5, LCS = 6;
 
     function automatic bit status_bit(input logic [7:0] status, input int index);
         return status[index] === 1'b1;
@@ -233,6 +272,9 @@ module tenvara_ctrl_tb;
         pwcl_hi = 1'b0;
         pwcl_lo = 1'b0;
         load_stopped = 1'b0;
+        pwcl_stuck = 1'b0;
+        monitor_late = 0;
+        monitor_ones = 0;
         slip_request = 1'b0;
         ring_dead = 1'b0;
         preset_tau = 150.0;
@@ -374,9 +416,158 @@ module tenvara_ctrl_tb;
         end
     endtask
 
+    // pins and status in every cycle of a sequence, from a restart until lock; status is read with addr held,
+    // so each rdata sample is one cycle late and its events are moved back by one
+    localparam int SEQUENCE_LIMIT = 1600;
+
+    int watch_low;
+    int watch_trim;
+    int watch_bands;
+    int watch_cal_done;
+    int watch_to_close;
+    int watch_to_ok;
+    int watch_to_lock;
+    bit watch_closed_early;
+    bit watch_ok_early;
+    bit watch_fell_again;
+    int quiet_to_ok = -1;
+    int ok_unknown = 0;
+
+    always @(negedge ref_clk)
+        if (rst_n && $isunknown(dut.pwcl_ok))
+            ok_unknown++;
+
+    task automatic watch_sequence();
+        logic [4:0] band_last;
+        bit status_cal, status_ok;
+        int rise;
+        watch_low = -1;
+        watch_trim = 0;
+        watch_bands = 0;
+        watch_cal_done = -1;
+        watch_to_close = -1;
+        watch_to_ok = -1;
+        watch_to_lock = -1;
+        watch_closed_early = 1'b0;
+        watch_ok_early = 1'b0;
+        watch_fell_again = 1'b0;
+        rise = -1;
+        band_last = band;
+        addr = STATUS;
+        for (int cycle = 0; cycle < SEQUENCE_LIMIT; cycle++) begin
+            @(negedge ref_clk);
+            status_cal = rdata[CAL_DONE] === 1'b1;
+            status_ok = rdata[PWCL_OK] === 1'b1;
+            if (status_cal && watch_cal_done < 0)
+                watch_cal_done = cycle - 1;
+            if (rise < 0) begin
+                if (pwcl_en === 1'b1) begin
+                    rise = cycle;
+                    watch_low = cycle;
+                    watch_closed_early = cp_en !== 1'b0 || vc_sel !== 2'b01;
+                end else begin
+                    if (vc_sel === 2'b10 || vc_sel === 2'b11)
+                        watch_trim++;
+                    if (band !== band_last)
+                        watch_bands++;
+                    if (cycle >= 2 && rdata[PWCL_OK] !== 1'b0)
+                        watch_ok_early = 1'b1;
+                end
+            end else begin
+                if (pwcl_en !== 1'b1)
+                    watch_fell_again = 1'b1;
+                if (watch_to_close < 0 && cp_en === 1'b1)
+                    watch_to_close = cycle - rise;
+                if (watch_to_ok < 0 && status_ok)
+                    watch_to_ok = cycle - 1 - rise;
+                if (lock === 1'b1) begin
+                    watch_to_lock = cycle - rise;
+                    if (watch_to_ok >= 0)
+                        break;
+                end
+            end
+            band_last = band;
+        end
+        addr = 3'd0;
+    endtask
+
+    // the precharge held through the whole calibration of a restart
+    task automatic check_sequence();
+        check(watch_low >= 1000, $sformatf("pwcl_en rose %0d cycles after the restart", watch_low));
+        check(watch_bands >= 5 && watch_trim >= 550,
+              $sformatf("pwcl_en high before the search and trim ended (%0d band steps, %0d trim cycles)",
+                        watch_bands, watch_trim));
+        check(watch_cal_done == watch_low, $sformatf("pwcl_en rose in cycle %0d, cal_done in cycle %0d", watch_low,
+                                                     watch_cal_done));
+        check(!watch_closed_early, "loop not at the acquire preset when pwcl_en rose");
+        check(watch_to_close == 32, $sformatf("cp_en rose %0d cycles after pwcl_en", watch_to_close));
+        check(!watch_ok_early, "pwcl_ok high during the precharge");
+        check(watch_to_ok == 32, $sformatf("pwcl_ok set %0d cycles after pwcl_en", watch_to_ok));
+        check(!watch_fell_again, "pwcl_en fell again before lock");
+        check(watch_to_lock > 0, "no lock after the precharge");
+    endtask
+
+    // a restart from lock at N = 16, by an ndiv write or by the restart bit
+    task automatic restart_case(input string name, input logic [2:0] where, input logic [7:0] value,
+                                input int n_after);
+        bit reached;
+        int taken;
+        logic [7:0] status;
+        start_case(name);
+        use_corner("tt", 1.0);
+        wait_status(LOCK, 1'b1, LOCK_LIMIT, reached, taken);
+        check(reached, "no lock before the restart");
+        wait_status(PWCL_OK, 1'b1, 100, reached, taken);
+        check(reached, "pwcl_ok low in lock");
+        reg_write(where, value);
+        check(pwcl_en === 1'b0 && cp_en === 1'b0, "pwcl_en or cp_en high after the restart");
+        watch_sequence();
+        check_sequence();
+        reg_read(STATUS, status);
+        check(status_bit(status, LOCK), "no lock after the restart");
+        if (status_bit(status, LOCK))
+            check_locked(n_after);
+    endtask
+
+    // pwcl_en low in every cycle of a pulse; stop is the first cycle with the load clock held
+    int pulse_start;
+    int pulse_length;
+    int pulse_ok_low;
+    int pulse_ok_back;
+    bit pulse_lock_lost;
+
+    task automatic watch_pulse(input int limit, input bit until_ok);
+        int cycle;
+        pulse_start = -1;
+        pulse_length = -1;
+        pulse_ok_low = -1;
+        pulse_ok_back = -1;
+        pulse_lock_lost = 1'b0;
+        addr = STATUS;
+        for (cycle = 0; cycle < limit; cycle++) begin
+            @(negedge ref_clk);
+            if (lock !== 1'b1)
+                pulse_lock_lost = 1'b1;
+            if (pulse_ok_low < 0 && rdata[PWCL_OK] !== 1'b1)
+                pulse_ok_low = cycle - 1;
+            if (pulse_start < 0 && pwcl_en !== 1'b1)
+                pulse_start = cycle;
+            if (pulse_start >= 0 && pulse_length < 0 && pwcl_en === 1'b1) begin
+                pulse_length = cycle - pulse_start;
+                if (!until_ok)
+                    break;
+            end
+            if (pulse_length >= 0 && rdata[PWCL_OK] === 1'b1) begin
+                pulse_ok_back = cycle - 1 - pulse_start - pulse_length;
+                break;
+            end
+        end
+        addr = 3'd0;
+    endtask
+
     string      corners [3] = '{"tt", "slow", "fast"};
     int         dividers [3] = '{8, 12, 16};
-    logic [7:0] refused [4] = '{8'd7, 8'd32, 8'd255, 8'd0};
+    logic [7:0] refused [6] = '{8'd7, 8'd17, 8'd31, 8'd32, 8'd255, 8'd0};
 
     // +trace prints every step of the sequencer
     always @(dut.state or dut.count)
@@ -471,6 +662,8 @@ module tenvara_ctrl_tb;
             wait_status(LOL, 1'b1, 3 * 32 + 16, reached, taken);
             check(reached, "lol not set after the slip");
             check(lock === 1'b0, "lock still asserted after the slip");
+            wait_status(LOCK, 1'b1, 16 * 32, reached, taken);
+            check(reached, "no relock within 16 windows of the slip");
             cycles(40 * 32);
             reg_read(STATUS, value);
             check(status_bit(value, LOL), "lol not sticky");
@@ -558,7 +751,7 @@ module tenvara_ctrl_tb;
         // pwcl_ok needs the load clock and a quiet monitor
         start_case("pwcl_ok");
         use_corner("tt", 1.0);
-        wait_status(PWCL_OK, 1'b1, 300, reached, taken);
+        wait_status(PWCL_OK, 1'b1, LOCK_LIMIT, reached, taken);
         check(reached, "pwcl_ok not set");
         check(taken >= 90, $sformatf("pwcl_ok after %0d cycles, before the bias step and 32 cycles", taken));
         load_stopped = 1'b1;
@@ -601,6 +794,167 @@ module tenvara_ctrl_tb;
         check(reached, "no lock after reset");
         if (reached)
             check_locked(16);
+
+        // precharge from reset until the acquire step
+        start_case("cold start precharge");
+        use_corner("tt", 1.0);
+        check(pwcl_en === 1'b0, "pwcl_en high after the reset release");
+        watch_sequence();
+        check_sequence();
+        quiet_to_ok = watch_to_ok;
+        reg_read(STATUS, value);
+        check(status_bit(value, LOCK), "no lock");
+        if (status_bit(value, LOCK))
+            check_locked(16);
+
+        // restarts from lock precharge the PWCL through the new calibration
+        restart_case("restart by ndiv write in lock", NDIV, 8'd12, 12);
+        restart_case("restart bit in lock", CTRL, 8'h04, 16);
+
+        // a ring pulled 30 % slow loses lock for good at N = 8, and the restart finds a new band
+        start_case("loss of lock without relock");
+        use_corner("tt", 1.0);
+        reg_write(NDIV, 8'd8);
+        wait_status(LOCK, 1'b1, LOCK_LIMIT, reached, taken);
+        check(reached, "no lock before the ring was pulled");
+        if (reached) begin
+            int lost, restarted;
+            int band_before;
+            band_before = band;
+            for (int code = 0; code < 32; code++)
+                table_mhz[code] = 0.7 * table_mhz[code];
+            lost = -1;
+            restarted = -1;
+            for (int cycle = 0; cycle < 40 * 32; cycle++) begin
+                @(negedge ref_clk);
+                if (lost < 0 && lock !== 1'b1)
+                    lost = cycle;
+                if (lost >= 0 && lock === 1'b1)
+                    break;
+                if (pwcl_en !== 1'b1) begin
+                    restarted = cycle;
+                    break;
+                end
+            end
+            check(lost >= 0 && lost <= 32, $sformatf("lock fell %0d cycles after the ring was pulled", lost));
+            check(restarted - lost == 512, $sformatf("restart %0d cycles after the loss of lock, expected 512",
+                                                     restarted - lost));
+            check(cp_en === 1'b0 && vc_sel === 2'b01, "loop not at the preset after the restart");
+            reg_read(STATUS, value);
+            check(status_bit(value, LOL) && !status_bit(value, CAL_DONE) && !status_bit(value, LOCK),
+                  $sformatf("status %b after the restart", value));
+            watch_sequence();
+            check_sequence();
+            reg_read(STATUS, value);
+            check(status_bit(value, LOCK) && status_bit(value, LOL), $sformatf("status %b after the relock", value));
+            check(band > band_before, $sformatf("band %0d after the restart, %0d before", band, band_before));
+            reg_write(STATUS, 8'h02);
+            if (status_bit(value, LOCK))
+                check_locked(8);
+        end
+
+        // load clock held by a PWCL stuck at a rail, then by a load that stays stopped
+        start_case("load clock stopped in lock");
+        use_corner("tt", 1.0);
+        wait_status(LOCK, 1'b1, LOCK_LIMIT, reached, taken);
+        check(reached, "no lock");
+        if (reached)
+            wait_status(PWCL_OK, 1'b1, 100, reached, taken);
+        check(reached, "pwcl_ok low in lock");
+        if (reached) begin
+            pwcl_stuck = 1'b1;
+            watch_pulse(300, 1'b1);
+            check(pulse_ok_low >= 0 && pulse_ok_low <= 4, $sformatf("pwcl_ok cleared %0d cycles after the stop",
+                                                                     pulse_ok_low));
+            check(pulse_start >= 4 && pulse_start <= 8, $sformatf("pulse began %0d cycles after the stop", pulse_start));
+            check(pulse_length == 64, $sformatf("pwcl_en low for %0d cycles", pulse_length));
+            check(!pwcl_stuck, "load clock still held after the precharge");
+            check(pulse_ok_back >= 32, $sformatf("pwcl_ok set %0d cycles after the pulse", pulse_ok_back));
+            check(!pulse_lock_lost, "lock lost with the load clock stopped");
+            cycles(200);
+            check(pwcl_en === 1'b1 && lock === 1'b1, "second pulse or lock lost with the load clock running");
+            reg_read(STATUS, value);
+            check(status_bit(value, LCS) && status_bit(value, PWCL_OK) && status_bit(value, LOCK) &&
+                  !status_bit(value, LOL), $sformatf("status %b after the pulse", value));
+            reg_write(STATUS, 8'h40);
+            reg_read(STATUS, value);
+            check(!status_bit(value, LCS), "lcs not cleared by writing one");
+
+            load_stopped = 1'b1;
+            watch_pulse(90, 1'b0);
+            check(pulse_start >= 4 && pulse_start <= 8 && pulse_length == 64,
+                  $sformatf("first pulse at %0d for %0d cycles with the load stopped", pulse_start, pulse_length));
+            check(!pulse_lock_lost, "lock lost in the first pulse");
+            watch_pulse(90, 1'b0);
+            check(pulse_start + 1 == 4 && pulse_length == 64,
+                  $sformatf("second pulse %0d cycles after the first for %0d cycles", pulse_start + 1, pulse_length));
+            check(!pulse_lock_lost, "lock lost in the second pulse");
+            reg_read(STATUS, value);
+            check(status_bit(value, LCS) && !status_bit(value, PWCL_OK), $sformatf("status %b with the load stopped",
+                                                                                 value));
+            load_stopped = 1'b0;
+            wait_status(PWCL_OK, 1'b1, 200, reached, taken);
+            check(reached, "pwcl_ok not set with the load clock back");
+            check(lock === 1'b1, "lock lost");
+        end
+
+        // monitor outputs resolving late at the controller's rising edge
+        start_case("monitor deciding at the sampling edge");
+        use_corner("tt", 1.0);
+        monitor_late = 1;
+        begin
+            int unknown_before, low_run;
+            bit unknown;
+            unknown_before = ok_unknown;
+            watch_sequence();
+            check(watch_to_ok == quiet_to_ok && watch_to_ok == 32,
+                  $sformatf("pwcl_ok set %0d cycles after pwcl_en with pwcl_hi resolving to 0, %0d when quiet",
+                            watch_to_ok, quiet_to_ok));
+            for (int output_index = 1; output_index <= 2; output_index++) begin
+                monitor_late = output_index;
+                cycles(40);
+                monitor_ones = 1;
+                low_run = 0;
+                unknown = 1'b0;
+                addr = STATUS;
+                for (int cycle = 0; cycle < 100; cycle++) begin
+                    @(negedge ref_clk);
+                    if ($isunknown(rdata[PWCL_OK]))
+                        unknown = 1'b1;
+                    if (rdata[PWCL_OK] === 1'b0)
+                        low_run++;
+                end
+                addr = 3'd0;
+                check(!unknown, $sformatf("status pwcl_ok unknown with %s resolving late",
+                                          output_index == 1 ? "pwcl_hi" : "pwcl_lo"));
+                check(low_run == 32, $sformatf("pwcl_ok low for %0d cycles after one %s decision of 1",
+                                               low_run, output_index == 1 ? "pwcl_hi" : "pwcl_lo"));
+            end
+            monitor_late = 0;
+            pwcl_hi = 1'b0;
+            pwcl_lo = 1'b0;
+            check(ok_unknown == unknown_before, $sformatf("pwcl_ok unknown in %0d cycles", ok_unknown - unknown_before));
+        end
+
+        // ndiv above the verified range
+        start_case("ndiv 7, 17 and 31 refused");
+        use_corner("tt", 1.0);
+        cycles(120);
+        changes = n_changes;
+        foreach (refused[index]) begin
+            if (refused[index] != 7 && refused[index] != 17 && refused[index] != 31)
+                continue;
+            reg_write(NDIV, refused[index]);
+            reg_read(STATUS, value);
+            check(status_bit(value, ERR), $sformatf("ndiv %0d not flagged", refused[index]));
+            reg_write(STATUS, 8'h20);
+        end
+        reg_read(NDIV, value);
+        check(value == 16 && n === 5'd16 && n_changes == changes, $sformatf("ndiv %0d pins %0d after refused writes",
+                                                                         value, n));
+        reg_write(NDIV, 8'd16);
+        reg_read(STATUS, value);
+        check(!status_bit(value, ERR), "ndiv 16 refused");
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
