@@ -416,8 +416,9 @@ module tenvara_ctrl_tb;
         end
     endtask
 
-    // pins and status in every cycle of a sequence, from a restart until lock; status is read with addr held,
-    // so each rdata sample is one cycle late and its events are moved back by one
+    // sequence followed cycle by cycle
+    // Status is read with addr held at the status register, so rdata lags the pins by one cycle and its
+    // events are moved back by one.
     localparam int SEQUENCE_LIMIT = 1600;
 
     int watch_low;
@@ -491,7 +492,7 @@ module tenvara_ctrl_tb;
         addr = 3'd0;
     endtask
 
-    // the precharge held through the whole calibration of a restart
+    // precharge checks
     task automatic check_sequence();
         check(watch_low >= 1000, $sformatf("pwcl_en rose %0d cycles after the restart", watch_low));
         check(watch_bands >= 5 && watch_trim >= 550,
@@ -507,7 +508,7 @@ module tenvara_ctrl_tb;
         check(watch_to_lock > 0, "no lock after the precharge");
     endtask
 
-    // a restart from lock at N = 16, by an ndiv write or by the restart bit
+    // restart from lock at N = 16
     task automatic restart_case(input string name, input logic [2:0] where, input logic [7:0] value,
                                 input int n_after);
         bit reached;
@@ -529,7 +530,7 @@ module tenvara_ctrl_tb;
             check_locked(n_after);
     endtask
 
-    // pwcl_en low in every cycle of a pulse; stop is the first cycle with the load clock held
+    // precharge pulse, counted from the first cycle with the load clock held
     int pulse_start;
     int pulse_length;
     int pulse_ok_low;
