@@ -47,24 +47,24 @@ First review
        the top of the window.
      - lock, bandwidth
      - Count band k + 1 after the search and keep the nearer of the two.
-     - Partly. The loop testbench finds its band by the same search and keeps the nearer of k and k + 1. The logic testbench case comes with tenvara_ctrl (pending: logic).
+     - Done. The loop testbench finds its band by the same search and keeps the nearer of k and k + 1. The control testbench's case 10 (nearest band above the search's band) sets band 21 at 65.2 counts and band 20 at 60.4 and must lock on band 21 (``make logic``, control chapter).
    * - R6
      - A 3 % end-band rule rejects a ring that passes the range rows.
      - lock
      - Fail an end band only when the target lies outside its reach, taken from its trim counts
        extended to 0.3 and 0.7 VDD.
-     - Open. The rule is in the control logic chapter; its testbench cases come with tenvara_ctrl (pending: logic).
+     - Done. The control testbench's cases 13 to 16 put band 0 at 488 and 512 MHz at 0.3 VDD (N = 8) and band 31 at 1024 and 976 MHz at 0.7 VDD (N = 16): the two inside their reach lock on the end band, the two outside set cal_fail with the band held (``make logic``, control chapter).
    * - R7
      - Trim counts of 8 to 13 ask for codes above 63, which wrap or saturate without a flag.
      - bandwidth
      - Saturate to 8 to 63 and fail calibration at 13 counts or less and 115 or more.
-     - Open. The rule is in the control logic chapter; its testbench cases at 10 and 120 counts come with tenvara_ctrl (pending: logic).
+     - Done. The control testbench's cases 17 to 22 trim at 13, 14, 114, 115, 10 and 120 counts and check cal_fail, the saturated code and kcount (``make logic``, control chapter).
    * - R8
      - Sampling the fdiv count on ref_clk's rising edge reads 31 or 33 in lock, so a slow slip is not
        seen.
      - loss-of-lock function
      - Sample on the falling edge and drop lock on any window off by one.
-     - Open. The rule is in the control logic chapter; the slip and edge cases come with tenvara_ctrl (pending: logic).
+     - Done. The control testbench's case 23 removes one fdiv edge after lock and checks lol within 112 cycles, and the sign-off fault ``tests/faults/ctrl_count_rising.patch`` moves the count's sampling to the rising edge, which the logic bench row must catch.
    * - R9
      - The PWCL loop gain spreads 6 to 9 times over frequency and input duty, so one design point
        either settles too slowly at 500 MHz or overshoots at 1 GHz.
@@ -121,7 +121,7 @@ Second review
      - lock after a frequency change
      - Every accepted ndiv write clears lock and cal_done and restarts the sequence from preset, and
        the divider takes the new N only at that restart.
-     - Not built yet. The rule is in the control logic chapter, and the case is on the pending list (review_S3) until the logic testbench writes ndiv during the search and in lock.
+     - Done. The control testbench's cases 24 and 25 write ndiv during the search and in lock and check that the divider pins move once, at the restart, and that the loop locks at the new N; case 31 does it with the PWCL's precharge checked through the new search.
 
 Review of the first loop
 ------------------------
