@@ -25,11 +25,15 @@ SHORT_BENCHES := $(filter-out benches/pwcl_step.sp benches/pwcl_start.sp,$(wildc
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
 
-# the blocks with state started from a supply ramp, one run at a time
+# the blocks with state started from a supply ramp, one run at a time; the pfd at every corner
 STARTUP_CORNERS := tt,slow,fast
+PFD_STARTUP_CORNERS := tt,slow,fast,sf,fs
 startup: netlist
 	@mkdir -p build/startup
-	python3 -m tenvara.startup --corner $(STARTUP_CORNERS) --record build/startup/figures.csv
+	status=0; \
+	python3 -m tenvara.startup --corner $(PFD_STARTUP_CORNERS) --record build/startup/pfd.csv pfd || status=1; \
+	python3 -m tenvara.startup --corner $(STARTUP_CORNERS) --record build/startup/figures.csv div div2 mon || status=1; \
+	exit $$status
 
 # each block's shortest testbench at the crossings of the ranges; figures, failures too, go to doc/sweep
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs

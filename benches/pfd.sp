@@ -15,13 +15,18 @@ vfb fb_src 0 pwl(
 + 186200p 0 194200p 0 194300p {vdd} 202200p {vdd} 202300p 0 210500p 0 210600p {vdd} 218500p {vdd}
 + 218600p 0 227000p 0 227100p {vdd} 235000p {vdd} 235100p 0)
 
+* en low at the operating point, so the detector starts cleared, and high before the first fb edge
+ven en_src 0 pwl(0 0 10p 0 {10p+tr} {vdd})
+
 * drivers
 xr1 ref_mid ref_src vdd 0 sg13g2_inv_1
 xr2 ref ref_mid vdd 0 sg13g2_inv_1
 xf1 fb_mid fb_src vdd 0 sg13g2_inv_1
 xf2 fb fb_mid vdd 0 sg13g2_inv_1
+xe1 en_mid en_src vdd 0 sg13g2_inv_1
+xe2 en en_mid vdd 0 sg13g2_inv_1
 
-xdut vdd 0 ref fb up dn pfd
+xdut vdd 0 ref fb up dn en pfd
 
 * pump switch inputs
 xcu up 0 cparasitic c=10f

@@ -8,8 +8,8 @@ T {up flip-flop} -100 -240 0 0 0.4 0.4 {}
 T {dn flip-flop} -100 260 0 0 0.4 0.4 {}
 T {reset nor} 1300 40 0 0 0.4 0.4 {}
 T {wire loads} -100 820 0 0 0.4 0.4 {}
-T {estimated wire loads, 1 fF on the arm and set nodes,
-0.5 fF on the stack nodes and 2 fF on rst} -100 1000 0 0 0.2 0.2 {}
+T {estimated wire loads, 1 fF on the arm and set nodes
+and en, 0.5 fF on the stack nodes and rel, 2 fF on rst} -100 1000 0 0 0.2 0.2 {}
 T {min size, precharges
 within half a ref cycle} 155 -125 0 0 0.2 0.2 {}
 T {min size, blocks the
@@ -44,7 +44,8 @@ T {drives the pump switch
 and 10 fF} 940 525 0 0 0.2 0.2 {}
 T {2.2 kohm, the part of the
 reset delay that holds
-over corners} 1290 145 0 0 0.2 0.2 {}
+over corners, 4.05 um for
+the clear's load on rst} 1290 145 0 0 0.2 0.2 {}
 T {wide, low resistance
 next to R1} 1555 255 0 0 0.2 0.2 {}
 T {wide, low resistance
@@ -55,6 +56,13 @@ equal load on both sets} 1955 255 0 0 0.2 0.2 {}
 T {mirror of MP51 and MP52,
 equal load on both sets} 1955 355 0 0 0.2 0.2 {}
 T {releases rst, min size} 1955 485 0 0 0.2 0.2 {}
+T {clear} 1100 200 0 0 0.4 0.4 {}
+T {holds rst high while en
+is low, kit minimum width,
+the least load on rst} 1080 290 0 0 0.2 0.2 {}
+T {foot of the release, off
+while en is low, wide so
+the reset grows by 1 ps} 1655 575 0 0 0.2 0.2 {}
 N -200 -100 -20 -100 {lab=ref}
 N -100 -160 20 -160 {lab=vdd}
 N 20 -160 420 -160 {lab=vdd}
@@ -163,10 +171,10 @@ N 1420 410 1420 440 {lab=rst}
 N 1300 440 1420 440 {lab=rst}
 N 1420 440 1820 440 {lab=rst}
 N 1420 440 1420 480 {lab=rst}
-N 1420 510 1420 540 {lab=vss}
-N 1420 540 1420 570 {lab=vss}
-N 1340 570 1420 570 {lab=vss}
-N 1420 570 1820 570 {lab=vss}
+N 1420 510 1480 510 {lab=vss}
+N 1420 540 1420 570 {lab=rel}
+N 1420 570 1620 570 {lab=rel}
+N 1620 570 1820 570 {lab=rel}
 N 1820 220 1820 250 {lab=rtop}
 N 1820 280 1900 280 {lab=vdd}
 N 1820 310 1820 330 {lab=mid_b}
@@ -174,8 +182,8 @@ N 1820 330 1820 350 {lab=mid_b}
 N 1820 380 1900 380 {lab=vdd}
 N 1820 410 1820 440 {lab=rst}
 N 1820 440 1820 480 {lab=rst}
-N 1820 510 1820 540 {lab=vss}
-N 1820 540 1820 570 {lab=vss}
+N 1820 510 1880 510 {lab=vss}
+N 1820 540 1820 570 {lab=rel}
 N -100 930 0 930 {lab=vss}
 N 0 930 160 930 {lab=vss}
 N 160 930 320 930 {lab=vss}
@@ -186,12 +194,22 @@ N 800 930 960 930 {lab=vss}
 N 960 930 1120 930 {lab=vss}
 N 1120 930 1280 930 {lab=vss}
 N 1280 930 1440 930 {lab=vss}
+N 1440 930 1600 930 {lab=vss}
+N 1600 930 1760 930 {lab=vss}
+N 1620 600 1620 630 {lab=vss}
+N 1620 630 1620 660 {lab=vss}
+N 1540 660 1620 660 {lab=vss}
+N 1300 410 1300 440 {lab=rst}
+N 1200 380 1260 380 {lab=en}
+N 1300 350 1300 380 {lab=vdd}
+N 1300 320 1300 350 {lab=vdd}
 C {iopin.sym} -400 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -310 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -100 0 0 {name=p3 lab=ref}
 C {ipin.sym} -200 400 0 0 {name=p4 lab=fb}
 C {opin.sym} 1000 0 0 0 {name=p5 lab=up}
 C {opin.sym} 1000 500 0 0 {name=p6 lab=dn}
+C {ipin.sym} 1200 380 0 0 {name=p7 lab=en}
 C {lab_pin.sym} -100 -160 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -100 160 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -100 50 0 0 {name=l3 lab=rst}
@@ -217,7 +235,7 @@ C {lab_wire.sym} 1500 220 0 0 {name=l22 lab=rtop}
 C {lab_wire.sym} 1420 330 0 0 {name=l23 lab=mid_a}
 C {lab_wire.sym} 1820 330 0 0 {name=l24 lab=mid_b}
 C {lab_pin.sym} 1300 440 0 0 {name=l25 lab=rst}
-C {lab_pin.sym} 1340 570 0 0 {name=l26 lab=vss}
+C {lab_wire.sym} 1620 570 0 0 {name=l26 lab=rel}
 C {lab_pin.sym} 1380 280 0 0 {name=l27 lab=set_up}
 C {lab_pin.sym} 1380 380 0 0 {name=l28 lab=set_dn}
 C {lab_pin.sym} 1380 510 0 0 {name=l29 lab=set_up}
@@ -239,6 +257,13 @@ C {lab_pin.sym} 960 870 0 0 {name=l44 lab=rtop}
 C {lab_pin.sym} 1120 870 0 0 {name=l45 lab=mid_a}
 C {lab_pin.sym} 1280 870 0 0 {name=l46 lab=mid_b}
 C {lab_pin.sym} 1440 870 0 0 {name=l47 lab=rst}
+C {lab_pin.sym} 1600 870 0 0 {name=l48 lab=rel}
+C {lab_pin.sym} 1760 870 0 0 {name=l49 lab=en}
+C {lab_pin.sym} 1480 510 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1880 510 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1580 600 0 0 {name=l52 lab=en}
+C {lab_pin.sym} 1540 660 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1300 320 0 0 {name=l54 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -255,13 +280,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN22 l=0.13u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 450 0 0 {name=MP24 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MN24 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1500 170 0 0 {name=R1 w=0.5u l=4.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 170 0 0 {name=R1 w=0.5u l=4.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 280 0 0 {name=MP51 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 380 0 0 {name=MP52 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 510 0 0 {name=MN51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 280 0 0 {name=MP53 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 380 0 0 {name=MP54 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 510 0 0 {name=MN52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 380 0 0 {name=MP55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 160 900 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 320 900 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
@@ -272,3 +299,5 @@ C {sg13g2_pr/cap_cpara.sym} 960 900 0 0 {name=C51 model=cparasitic C=1f spicepre
 C {sg13g2_pr/cap_cpara.sym} 1120 900 0 0 {name=C56 model=cparasitic C=0.5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1280 900 0 0 {name=C57 model=cparasitic C=0.5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1440 900 0 0 {name=C54 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=C58 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1760 900 0 0 {name=C59 model=cparasitic C=1f spiceprefix=X}

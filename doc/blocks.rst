@@ -19,7 +19,7 @@ Ports
 Cell                 Ports, in order
 ==================== ========================================================================
 bias                 vdd vss en i_cp i_ring i_cs i_pcp i_amp
-pfd                  vdd vss ref fb up dn
+pfd                  vdd vss ref fb up dn en
 cp                   vdd vss up dn en icp5 icp4 icp3 icp2 icp1 icp0 ib out
 lf                   vdd vss cp vctrl vc_sel1 vc_sel0
 ring                 vdd vss vctrl band4 band3 band2 band1 band0 ib out

@@ -15,9 +15,9 @@ is taken from two counts of fdiv over 256 reference cycles at 0.35 VDD and 0.65 
 0.96 of the design point (58 uA, 20 MHz/V). The start voltage of vctrl is where the chosen band runs at
 N fref, from a parabola through the 0.35, 0.5 and 0.65 VDD points, refined by one more ring run. The
 ring's local gain at that voltage is the slope of a cubic through the four points. The filter's
-capacitor nodes start at that voltage, the ring is started from two opposite node voltages, the PFD's
-dynamic set nodes start high (cleared, as after a reset), and the PWCL starts precharged (pwcl_en low, so
-pre is high) until the pump is enabled 40 ns into the run.
+capacitor nodes start at that voltage, the ring is started from two opposite node voltages, and the PWCL
+starts precharged (pwcl_en low, so pre is high) until the pump is enabled 40 ns into the run. The PFD
+needs no start state, because cp_en holds it cleared until then (phase detector chapter, Clear).
 
 The ring runs (``benches/loop_ring.sp``) load the ring as the top does and use the same 20 ps time step
 as the loop runs. The step matters because the ring's frequency depends on it. In ring runs at tt, band 28
@@ -293,10 +293,10 @@ The PWCL in the loop drove the load duty to  pwcl_core's enable was pwcl_en, so 
 The ten-cycle run read the pump's sign       vctrl carries the pump current times R       The sign is read on C1, which integrates
 wrong although the phase error shrank.       during every pulse, and was sampled at the   the pump's net charge.
                                              reference edges.
-The settling run at fs ended 65.65 ps off    The PFD's set nodes are dynamic, and the     Every loop deck starts both set nodes at
-with a 62.7 ps edge spread.                  operating point left both at 0.59 V. One     VDD, the PFD's state after a reset.
-                                             resolved to a pending dn, so the pump sank
-                                             from its enable, the loop slipped a cycle
+The settling run at fs ended 65.65 ps off    The PFD's set nodes are dynamic, and the     Every loop deck started both set nodes at
+with a 62.7 ps edge spread.                  operating point left both at 0.59 V. One     VDD, the PFD's state after a reset. The
+                                             resolved to a pending dn, so the pump sank   PFD now clears itself while cp_en is low
+                                             from its enable, the loop slipped a cycle    (phase detector chapter, Clear).
                                              and C1 fell by 41 mV. Its recovery through
                                              R C1 (about 0.7 us) outlasted the run.
 The ten-cycle run started 233.7 ps off at    The edge run that sets the reference delay   The edge run holds cp_en low.

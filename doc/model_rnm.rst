@@ -21,7 +21,8 @@ Block       Model                                                 Assertions
 bias        every output at its nominal current one start-up      supply
             time after en rises, zero while en is low
 pfd         tri-state detector, up and dn cleared together        supply
-            one reset delay after both are high
+            one reset delay after both are high, and held low
+            while en is low
 cp          out = (ib / i_cp nominal) x code x (up Iu_up -        supply, code 8 to 63 and up, dn and en known
             dn Iu_dn) while en is high, zero otherwise            while the pump is biased
 lf          R in series with C1, C2 across both, exact for a      supply, vctrl inside 0.3 to 0.7 VDD whenever
@@ -75,7 +76,7 @@ bias_i_ring_ua      uA       i_ring                                            2
 bias_i_cs_ua        uA       i_cs                                              20       bias, port table
 bias_i_pcp_ua       uA       i_pcp                                             20       bias, port table
 bias_i_amp_ua       uA       i_amp                                             10       bias, port table
-pfd_reset_ps        ps       reset delay                                       192.2    phase detector, reset pulse
+pfd_reset_ps        ps       reset delay                                       192.5    phase detector, reset pulse
 cp_up_unit_ua       uA       up current per unit of code                       1.949    charge pump, i_up_29_ua / 29
 cp_dn_unit_ua       uA       down current per unit of code                     1.929    charge pump, i_dn_29_ua / 29
 lf_r_ohm            ohm      R                                                 7998     loop filter, filter_r_kohm

@@ -22,7 +22,7 @@ before any change to the circuit:
 Cell            Devices  Differences  Changed since the comparison
 ==============  =======  ===========  ==========================================================
 bias            42       0
-pfd             33       0
+pfd             33       0            the clear (MP55, MN53) and R1 at 4.05 um (PFD chapter)
 cp              134      0
 lf              63       0
 ring            103      0
@@ -91,7 +91,8 @@ stands to the right of the rows and reaches them through the labels ``rst``, ``s
 estimated wire loads sit in one row below, each on a labelled node, and every other device carries the
 reason for its size beside it. The netlist of the drawn sheet was compared device by device
 (``tools/netlist_compare``) with the netlist of the last generated sheet at commit ca16f8f. All 33 devices
-match, with no differences.
+match, with no differences. The clear was drawn after that comparison: MP55 stands left of the reset NOR
+with the ``en`` pin on its gate, and MN53 stands below the two release devices as their common foot.
 
 ``cells/mon.sch`` is drawn and edited by hand in the same way and is the source of the PWCL monitor. The
 clock buffer, the threshold ladder and the tail bias stand on the left and feed the comparators through

@@ -6,7 +6,8 @@ module pfd import tenvara_model_pkg::*; (
     input  logic \ref ,
     input  logic fb,
     output logic up,
-    output logic dn
+    output logic dn,
+    input  logic en
 );
 
     real reset_ns;
@@ -20,8 +21,16 @@ module pfd import tenvara_model_pkg::*; (
     always @(vdd, vss)
         check_supply("pfd", vdd, vss);
 
-    always @(posedge \ref ) up = 1'b1;
-    always @(posedge fb) dn = 1'b1;
+    always @(posedge \ref ) if (en === 1'b1) up = 1'b1;
+    always @(posedge fb) if (en === 1'b1) dn = 1'b1;
+
+    // clear while en is low
+    always @(en) begin
+        if (en !== 1'b1) begin
+            up = 1'b0;
+            dn = 1'b0;
+        end
+    end
 
     // reset after both are high
     always @(posedge up or posedge dn) begin

@@ -51,7 +51,7 @@ module tenvara_analog (
     bias xbias (.vdd, .vss, .en(bias_en), .i_cp, .i_ring, .i_cs, .i_pcp, .i_amp);
 
     // frequency loop
-    pfd xpfd (.vdd, .vss, .\ref (ref_clk), .fb(fdiv), .up, .dn);
+    pfd xpfd (.vdd, .vss, .\ref (ref_clk), .fb(fdiv), .up, .dn, .en(cp_en));
     cp xcp (.vdd, .vss, .up, .dn, .en(cp_en), .icp5, .icp4, .icp3, .icp2, .icp1, .icp0, .ib(i_cp), .out(cp_out));
     lf xlf (.vdd, .vss, .cp(cp_out), .vctrl, .vc_sel1, .vc_sel0);
     ring xring (.vdd, .vss, .vctrl, .band4, .band3, .band2, .band1, .band0, .ib(i_ring), .out(ck_vco));

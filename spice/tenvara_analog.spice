@@ -7,7 +7,7 @@
 xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp bias
 
 * frequency loop
-xpfd vdd vss ref_clk fdiv up dn pfd
+xpfd vdd vss ref_clk fdiv up dn cp_en pfd
 xcp vdd vss up dn cp_en icp5 icp4 icp3 icp2 icp1 icp0 i_cp cp_out cp
 xlf vdd vss cp_out vctrl vc_sel1 vc_sel0 lf
 xring vdd vss vctrl band4 band3 band2 band1 band0 i_ring ck_vco ring

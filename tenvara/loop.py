@@ -222,9 +222,6 @@ def run_loop(setup, name, stage, values, delay, stop, start=None, precharge=True
     if "ring" not in models:
         # the symmetric ring would rest at its metastable point
         start |= {"xring.x1": 0.0, "xring.x2": setup.vdd}
-    # the set nodes are dynamic, so the operating point leaves them near mid-supply. at fs one resolved to a
-    # pending dn, and the pump saw fdiv a whole cycle early. they start cleared, as after a reset.
-    start |= {"xpfd.set_up": setup.vdd, "xpfd.set_dn": setup.vdd}
     parameters = {"n": values["n"], "band": values["band"], "icp": values["code"], "delay": f"{delay:.6e}",
                   "tperiod": f"{1 / FREF:.6e}", "tstart": f"{START:.6e}", "pump": int(pump),
                   "precharge": int(precharge), "tstep": f"{step:.4e}", "tstop": f"{stop:.6e}"}

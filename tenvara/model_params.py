@@ -56,7 +56,7 @@ def groups():
             ("bias_i_amp_ua", 10.0, "port table"),
         ]),
         ("phase detector, phase detector chapter", [
-            ("pfd_reset_ps", 192.2, "reset pulse at zero offset, tt"),
+            ("pfd_reset_ps", 192.5, "reset pulse at zero offset, tt"),
         ]),
         ("charge pump, charge pump chapter", [
             ("cp_up_unit_ua", round(I_UP_29_UA / 29.0, 4), "i_up_29_ua / 29, tt"),

@@ -20,6 +20,8 @@ PFD_CASES = (("ref_lead", "a", 1), ("fb_lead", "b", -1), ("ref_lead_high", "c", 
 # lowest and highest value of each figure, None for an open side
 LIMITS = {
     "pfd": {
+        **{f"{case}_cleared_mv": (None, 100.0) for case, _, _ in PFD_CASES},
+        **{f"{case}_set_drop_mv": (None, 100.0) for case, _, _ in PFD_CASES},
         **{f"{case}_idle_mv": (None, 100.0) for case, _, _ in PFD_CASES},
         **{f"{case}_bad_cycles": (0, 0) for case, _, _ in PFD_CASES},
         **{f"{case}_diff_first_ps": (950.0, 1050.0) if sign > 0 else (-1050.0, -950.0) for case, _, sign in PFD_CASES},
@@ -46,7 +48,7 @@ LIMITS = {
 
 # wrdata columns of each deck, in order
 COLUMNS = {
-    "pfd": ("vdd", *(f"{node}_{suffix}" for suffix in "abcd" for node in ("ref", "fb", "up", "dn"))),
+    "pfd": ("vdd", *(f"{node}_{suffix}" for suffix in "abcd" for node in ("ref", "fb", "up", "dn", "en", "set_up", "set_dn"))),
     "div": ("vdd", "in_8", "out_8", "in_16", "out_16"),
     "div2": ("vdd", "clk_out", "ref50"),
     "mon": ("vdd", "clk", "v1_z", "v2_z", "hi_z", "lo_z", "v1_p", "v2_p", "hi_p", "lo_p", "v1_n", "v2_n", "hi_n", "lo_n"),
@@ -58,6 +60,32 @@ COLUMNS = {
 def edges_after(signal, level, start, edge="rise"):
     found = measure.crossings(*signal, level, edge)
     return found[found > start]
+
+
+def pfd_cleared(vdd, en, up, dn, set_up, set_dn, level, start=RAMP_END):
+    """en's first rise after the ramp, and the peak of up and dn and the largest fall of a set node below vdd
+    from the ramp's end to that rise."""
+    rises = edges_after(en, level, start)
+    if not len(rises):
+        raise MeasureError("en does not rise after the ramp")
+    time = np.asarray(en[0])
+    low = (time >= start) & (time < rises[0])
+    if not np.any(low):
+        raise MeasureError("no samples between the ramp and the rise of en")
+    if np.max(en[1][low]) >= level:
+        raise MeasureError("en is not low between the ramp and its rise")
+    outputs = max(np.max(up[1][low]), np.max(dn[1][low]))
+    drop = max(np.max(vdd[1][low] - set_up[1][low]), np.max(vdd[1][low] - set_dn[1][low]))
+    return rises[0], outputs, drop
+
+
+def ramp_peak(up, dn, end=RAMP_END):
+    """The peak of up and dn while the supply ramps."""
+    time = np.asarray(up[0])
+    ramp = time < end
+    if not np.any(ramp):
+        raise MeasureError("no samples during the ramp")
+    return max(np.max(up[1][ramp]), np.max(dn[1][ramp]))
 
 
 def pfd_cycles(ref, fb, up, dn, level, cycles, idle_from=RAMP_END, guard=1e-9):
@@ -75,7 +103,7 @@ def pfd_cycles(ref, fb, up, dn, level, cycles, idle_from=RAMP_END, guard=1e-9):
     time = np.asarray(up[0])
     quiet = (time >= idle_from) & (time < starts[0])
     if not np.any(quiet):
-        raise MeasureError("no samples between the ramp and the first input edge")
+        raise MeasureError("no samples before the first input edge")
     idle = max(np.max(up[1][quiet]), np.max(dn[1][quiet]))
 
     up_rise, up_fall = edges_after(up, level, starts[0]), edges_after(up, level, starts[0], "fall")
@@ -138,8 +166,14 @@ def reads(clock, flag, level, edges, delay, start=RAMP_END):
 def pfd_figures(waves, level, lead=1e-9, cycles=3):
     figures = {}
     for case, suffix, sign in PFD_CASES:
-        idle, diffs, resets, bad = pfd_cycles(waves[f"ref_{suffix}"], waves[f"fb_{suffix}"],
-                                              waves[f"up_{suffix}"], waves[f"dn_{suffix}"], level, cycles)
+        up, dn = waves[f"up_{suffix}"], waves[f"dn_{suffix}"]
+        enabled, cleared, drop = pfd_cleared(waves["vdd"], waves[f"en_{suffix}"], up, dn, waves[f"set_up_{suffix}"],
+                                             waves[f"set_dn_{suffix}"], level)
+        idle, diffs, resets, bad = pfd_cycles(waves[f"ref_{suffix}"], waves[f"fb_{suffix}"], up, dn, level, cycles,
+                                              idle_from=enabled)
+        figures[f"{case}_ramp_peak_mv"] = ramp_peak(up, dn) * 1e3
+        figures[f"{case}_cleared_mv"] = cleared * 1e3
+        figures[f"{case}_set_drop_mv"] = drop * 1e3
         figures[f"{case}_idle_mv"] = idle * 1e3
         figures[f"{case}_bad_cycles"] = bad
         if not math.isnan(diffs[0]):

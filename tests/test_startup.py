@@ -86,12 +86,85 @@ def test_pfd_without_enough_input_edges_fails():
         startup.pfd_cycles(ref, fb, up, dn, LEVEL, 3)
 
 
+ENABLE = 1.05e-6
+
+
+def enable(at=ENABLE):
+    return wave([(at, END + 1e-9)], END)
+
+
 def detector_waves(leads):
-    waves = {}
+    waves = {"vdd": constant(VDD, END)}
     for suffix, lead in zip("abcd", leads):
         for name, signal in zip(("ref", "fb", "up", "dn"), detector(lead)):
             waves[f"{name}_{suffix}"] = signal
+        waves[f"en_{suffix}"] = enable()
+        waves[f"set_up_{suffix}"] = waves[f"set_dn_{suffix}"] = constant(VDD, END)
     return waves
+
+
+def dipped(depth, start, stop):
+    """A set node at VDD that falls by depth between start and stop."""
+    time, value = constant(VDD, END)
+    return time, np.where((time >= start) & (time < stop), VDD - depth, value)
+
+
+def test_pfd_clear_known_answer():
+    low = constant(0.0, END)
+    up = wave([(1.02e-6, 1.03e-6)], END)
+    up = up[0], up[1] * 0.25
+    enabled, cleared, drop = startup.pfd_cleared(constant(VDD, END), enable(), up, low, dipped(0.2, 1.01e-6, 1.02e-6),
+                                                 constant(VDD, END), LEVEL)
+    assert enabled == pytest.approx(ENABLE, abs=1e-12)
+    assert cleared == pytest.approx(0.3, abs=1e-3)
+    assert drop == pytest.approx(0.2, abs=1e-3)
+
+
+def test_pfd_clear_takes_the_worse_set_node_in_either_order():
+    vdd, low = constant(VDD, END), constant(0.0, END)
+    small, large = dipped(0.05, 1.01e-6, 1.02e-6), dipped(0.4, 1.03e-6, 1.04e-6)
+    _, _, first = startup.pfd_cleared(vdd, enable(), low, low, small, large, LEVEL)
+    _, _, second = startup.pfd_cleared(vdd, enable(), low, low, large, small, LEVEL)
+    assert first == second == pytest.approx(0.4, abs=1e-3)
+
+
+def test_pfd_clear_ignores_the_ramp_and_what_follows_en():
+    vdd, low = constant(VDD, END), constant(0.0, END)
+    up = wave([(0.5e-6, 0.6e-6), (ENABLE + 10e-9, ENABLE + 20e-9)], END)
+    set_up = dipped(VDD, ENABLE + 10e-9, ENABLE + 20e-9)
+    _, cleared, drop = startup.pfd_cleared(vdd, enable(), up, low, set_up, vdd, LEVEL)
+    assert cleared == pytest.approx(0.0)
+    assert drop == pytest.approx(0.0)
+    assert startup.ramp_peak(up, low) == pytest.approx(VDD)
+
+
+def test_pfd_clear_without_en_low_after_the_ramp_fails():
+    vdd, low = constant(VDD, END), constant(0.0, END)
+    with pytest.raises(MeasureError, match="does not rise"):
+        startup.pfd_cleared(vdd, constant(VDD, END), low, low, vdd, vdd, LEVEL)
+    with pytest.raises(MeasureError, match="does not rise"):
+        startup.pfd_cleared(vdd, low, low, low, vdd, vdd, LEVEL)
+    with pytest.raises(MeasureError, match="not low"):
+        startup.pfd_cleared(vdd, wave([(0.5e-6, 1.01e-6), (ENABLE, END + 1e-9)], END), low, low, vdd, vdd, LEVEL)
+
+
+def test_pfd_figures_of_the_clear():
+    waves = detector_waves([1e-9, -1e-9, 1e-9, -1e-9])
+    waves["set_dn_c"] = dipped(0.7, 1.01e-6, 1.02e-6)
+    figures = startup.pfd_figures(waves, LEVEL)
+    assert figures["ref_lead_set_drop_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ref_lead_high_set_drop_mv"] == pytest.approx(700.0, abs=1.0)
+    verdicts = {name: verdict for name, _, verdict in startup.judge(figures, startup.LIMITS["pfd"])}
+    assert {name for name, verdict in verdicts.items() if verdict != "met"} == {"ref_lead_high_set_drop_mv"}
+
+
+def test_pfd_pulse_between_en_and_the_first_edge_is_idle():
+    waves = detector_waves([1e-9, -1e-9, 1e-9, -1e-9])
+    time, up = waves["up_b"]
+    waves["up_b"] = time, np.maximum(up, wave([(ENABLE + 5e-9, ENABLE + 6e-9)], END)[1])
+    figures = startup.pfd_figures(waves, LEVEL)
+    assert figures["fb_lead_idle_mv"] == pytest.approx(VDD * 1e3)
+    assert figures["fb_lead_cleared_mv"] == pytest.approx(0.0)
 
 
 def test_pfd_figures_take_the_worst_cycle_in_either_order():
@@ -242,6 +315,9 @@ def test_wave_file_with_the_wrong_columns_fails(tmp_path):
     np.savetxt(path, np.column_stack([time, time, time, time]))
     with pytest.raises(MeasureError, match="expected for div2"):
         startup.load(path, "div2")
+    np.savetxt(path, np.column_stack([time, time] * 17))
+    with pytest.raises(MeasureError, match="17 vectors, 29 expected for pfd"):
+        startup.load(path, "pfd")
     with pytest.raises(MeasureError, match="no such file"):
         startup.load(tmp_path / "none.txt", "div2")
 

@@ -71,7 +71,7 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make model-drift` | the loop model calibrated at one end of temperature and supply and run at the other, both ways, at tt |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), recorded in `doc/sweep/crossings.csv` |
 | `make netlist` | the leaf netlists from the xschem schematics, into `build/netlist/` |
-| `make startup` | the PFD, divider, load divider and monitor started from a supply ramp, judged on their first edges, at tt, slow and fast |
+| `make startup` | the PFD, divider, load divider and monitor started from a supply ramp, judged on their first edges, the PFD at the five corners and the others at tt, slow and fast |
 | `make lock` | tenvara_ctrl with the real-number models of the analog top from reset at N = 8 and 16, typical parameters; prints the lock time |
 | `make pwcl-preset` | settles every duty case and mismatch sample of the sign-off run from precharge and writes their states to `benches/pwcl_preset.json`, which the duty bench starts from; rerun after any change to the PWCL's cells |
 | `make pwcl-step CORNER=tt` | both 10 % input steps of the PWCL at 500 and 1000 MHz at one corner, from the stored states; prints settling time and overshoot |
