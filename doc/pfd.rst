@@ -118,8 +118,8 @@ Before the clear the same bench gave a reset pulse of 192.2, 246.9 and 152.6 ps 
 
 At the four crossings of the ranges, ``python3 tools/benches --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs
 benches/pfd.sp`` gives a reset pulse of 259.3, 170.5, 229.6 and 167.0 ps, with a largest error of 8.4 ps
-(slow_cold). The pulse at slow_cold lies above 250 ps, as it did before the clear (259.0 ps in the
-crossings sweep). The 150 to 250 ps window is a requirement of the five corners only.
+(slow_cold). At slow_cold the pulse misses the 150 to 250 ps window by 9.3 ps, as it did before the
+clear (259.0 ps in the crossings sweep). The clear adds 0.3 ps there.
 
 The width difference follows the offset with unit gain through zero, so there is no dead zone. For
 offsets of 100 ps and more it is 4 to 6 ps smaller than the offset at tt. The output that leads switches
