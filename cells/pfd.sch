@@ -62,7 +62,7 @@ is low, kit minimum width,
 the least load on rst} 1080 290 0 0 0.2 0.2 {}
 T {foot of the release, off
 while en is low, wide so
-the reset grows by 1 ps} 1655 575 0 0 0.2 0.2 {}
+the reset grows by 0.4 ps} 1655 575 0 0 0.2 0.2 {}
 N -200 -100 -20 -100 {lab=ref}
 N -100 -160 20 -160 {lab=vdd}
 N 20 -160 420 -160 {lab=vdd}

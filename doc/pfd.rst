@@ -77,7 +77,7 @@ MN51, MN52             0.5 / 0.13        release of ``rst``, min size
 MP55                   0.15 / 0.13       holds ``rst`` high while ``en`` is low, kit minimum width
                                          for the least load on ``rst``
 MN53                   2 / 0.13          foot of the release, off while ``en`` is low, wide so that
-                                         the reset grows by only 1 ps
+                                         the reset grows by 0.4 ps
 =====================  ================  ==========================================================
 
 The two PMOS stacks are mirror images (MP51 over MP52, MP53 over MP54), so that each set node sees the
