@@ -71,7 +71,7 @@ def carried(state, run, vdd):
     """The slow nodes of the PWCL and the ring's nodes of a state, by their names in the next run.
 
     A ring that the state does not hold starts from two opposite nodes, and the top's filter at the ring's
-    vctrl with the PFD cleared."""
+    vctrl. The PFD clears itself while cp_en is low."""
     keep = {name: value for name, value in state.items()
             if name in ("v1", "v2") or name.startswith(("xcore.xamp.", "xcore.xref.", "xcore.xcp", "xring."))}
     if not any(name.startswith("xring.") for name in keep):
@@ -79,7 +79,6 @@ def carried(state, run, vdd):
     if run == "top":
         keep = {to_top(name): value for name, value in keep.items()}
         keep |= {TOP + name: VCTRL for name in ("vctrl", "cp_out", "xlf.c1")}
-        keep |= {TOP + name: vdd for name in ("xpfd.set_up", "xpfd.set_dn")}
     return keep
 
 

@@ -77,7 +77,7 @@ def test_top_names_and_carried_state():
     assert flat == {"v1": 0.5, "xcore.xamp.z": 0.6, "xring.x1": 0.0, "xring.x2": VDD}
     top = duty_trace.carried(state, "top", VDD)
     assert top["xtop.xpwcl.xamp.z"] == 0.6 and top["xtop.vctrl"] == duty_trace.VCTRL
-    assert top["xtop.xpfd.set_up"] == VDD and "xtop.xchain.a" not in top
+    assert "xtop.xpfd.set_up" not in top and "xtop.xchain.a" not in top
 
 
 def test_source_nodes_are_those_held_to_ground():

@@ -45,7 +45,6 @@ vpwcl_en pwcl_en 0 {vdd}
 .else
 vpwcl_en pwcl_en 0 pwl(0 0 20n 0 20.05n {vdd})
 .ic v(xtop.vctrl)={vctrl} v(xtop.cp_out)={vctrl} v(xtop.xlf.c1)={vctrl} v(xtop.xring.x1)=0 v(xtop.xring.x2)={vdd}
-.ic v(xtop.xpfd.set_up)={vdd} v(xtop.xpfd.set_dn)={vdd}
 .endif
 
 xtop vdd 0 ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
