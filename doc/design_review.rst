@@ -249,9 +249,14 @@ holds it.
        testbench. The PFD's dynamic set nodes started near mid-supply and at fs resolved to a pending
        dn, and the edge run that sets the reference delay had the pump enabled. With both mended, the
        split form locks at all five corners in the sign-off run of a fresh clone (loop chapter,
-       Failures). The testbench starts the PFD's set nodes cleared, which stands in for a clear of the
-       PFD while cp_en is low that the block does not have, and no run starts the PFD from a supply ramp
-       (pending: review_A9_pfd_start).
+       Failures). The PFD now clears both of its state nodes while cp_en is low (MP55 and MN53 of the
+       PFD sheet), so the loop testbench starts it from that clear with no .ic on it, and the split form
+       at tt still meets every loop figure (``signoff sim signoff/tenvara.toml loop --corner tt``,
+       schematic, loop chapter). ``make startup`` runs the PFD from a supply ramp with cp_en low and then
+       high at tt, slow, fast, sf and fs: up and dn at most 0.06 mV and the set nodes within 0.09 mV of
+       vdd while cp_en is low, and one up and one dn pulse in each of the first three cycles (PFD
+       chapter). The reset pulse stays within 150 to 250 ps at the five corners (192.5 ps at tt, 247.3 ps
+       at slow). No whole-loop run starts from a supply ramp.
 
 Review of the logic, models and corners
 ---------------------------------------
