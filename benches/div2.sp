@@ -14,12 +14,17 @@ cload clk_out 0 2p
 
 xdiv2 vdd 0 clk_out ref50 div2
 
-* next stage: the sense inverter of cp2, and the top's wire on ref50
+* next stages: the sense inverter of cp2, the load_div2 buffer, and the top's wire on ref50
 xw_ref50 ref50 0 cparasitic c=10f
 xln sense ref50 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlp sense ref50 vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
+xload_buf load_div2 ref50 vdd 0 sg13g2_buf_2
 
-.save v(clk_out) v(ref50)
+* the buffer's own load: the route to the controller and its clock pin
+xw_load load_div2 0 cparasitic c=50f
+xload_pin load_b load_div2 vdd 0 sg13g2_inv_1
+
+.save v(clk_out) v(ref50) v(load_div2)
 .csparam vdd_cs={vdd}
 .csparam tper_cs={tper}
 .tran {tper/100} {48*tper}
@@ -37,6 +42,20 @@ let rise_ps = 1e12 * (ref_rise - clk_first - floor((ref_rise - clk_first) / tp) 
 let fall_ps = 1e12 * (ref_fall - clk_first - floor((ref_fall - clk_first) / tp) * tp)
 let skew_ps = rise_ps - fall_ps
 print rise_ps fall_ps skew_ps
+
+* load_div2 buffer delays from ref50
+meas tran buf_rise trig v(ref50) val=half rise=10 targ v(load_div2) val=half rise=10
+meas tran buf_fall trig v(ref50) val=half fall=10 targ v(load_div2) val=half fall=10
+let buf_rise_ps = 1e12 * buf_rise
+let buf_fall_ps = 1e12 * buf_fall
+print buf_rise_ps buf_fall_ps
+
+* load_div2 edges, 10 to 90 %
+meas tran load_tr trig v(load_div2) val={0.1 * vdd_cs} rise=10 targ v(load_div2) val={0.9 * vdd_cs} rise=10
+meas tran load_tf trig v(load_div2) val={0.9 * vdd_cs} fall=10 targ v(load_div2) val={0.1 * vdd_cs} fall=10
+let load_tr_ps = 1e12 * load_tr
+let load_tf_ps = 1e12 * load_tf
+print load_tr_ps load_tf_ps
 
 * ref50 duty over 16 output periods
 meas tran r1 when v(ref50)=half rise=6

@@ -38,17 +38,21 @@ vbias_en bias_en 0 {vdd}
 vcp_en cp_en 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd * pump})
 vpwcl_en pwcl_en 0 pwl(0 {vdd * (1 - precharge)} {tstart} {vdd * (1 - precharge)} {tstart + tedge} {vdd})
 
-xtop vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
+xtop vdd vss ref_clk clk_out fdiv load_div2 n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
 + icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_loop
 
-* the ASIC's clock net and the flag inputs of the logic
+* the ASIC's clock net, and the flag, fdiv and load counter clock inputs of the logic
 cload clk_out 0 2p
 xflag_hi flag_hi_b pwcl_hi vdd_ref 0 sg13g2_inv_1
 xflag_lo flag_lo_b pwcl_lo vdd_ref 0 sg13g2_inv_1
 xfdiv_load fdiv_b fdiv vdd_ref 0 sg13g2_inv_1
+xload_clock load_b load_div2 vdd_ref 0 sg13g2_inv_1
 
 * the testbench adds a .save line for each capacitor node of its top, and the .ic lines of its start
 .save v(ref_clk) v(fdiv) v(xtop.ck_vco) v(clk_out) i(vsupply) v(xtop.vctrl)
+* the load clock starts low. without it the operating point of the precharged top failed at tt, since the
+* dynamic nodes of div2 leave it loosely defined
+.ic v(load_div2)=0
 .tran {tstep} {tstop} 0 {tstep}
 .control
 run

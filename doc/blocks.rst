@@ -42,7 +42,44 @@ i_cs and i_pcp, and 10 uA for i_amp. en low turns every output off.
 Analog top
 ----------
 
-``tenvara_analog`` (``spice/tenvara_analog.spice``) has the ports vdd vss ref_clk clk_out fdiv n4..n0
-band4..band0 icp5..icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo. The PWCL core is powered
-with bias_en and precharged while pwcl_en is low, so the bias step of the start-up sequence is also the
-PWCL's precharge. The 2 pF load on clk_out belongs to the testbench.
+``tenvara_analog`` (``spice/tenvara_analog.spice``) contains the blocks above and their wires. Its
+real-number model (``model/tenvara_analog.sv``) has the same pins in the same order. The SPICE top carries
+the pin directions in ``*.PININFO`` lines under its ``.subckt`` line. Every pin but vdd, vss and clk_out
+joins a port of ``tenvara_ctrl`` of the same name and the opposite direction, and ref_clk is an input of
+both. The product top ``tenvara_top`` (``model/tenvara_top.sv``) wires the two by these pins alone.
+
+============  =========  ===========================================================================
+Pin           Direction  Function
+============  =========  ===========================================================================
+vdd, vss      supply
+ref_clk       input      reference clock, to the PFD and the monitor
+clk_out       output     clock at the load, the chain output (the 2 pF load belongs to the testbench)
+fdiv          output     divider output, to the PFD and the controller's fdiv counter
+load_div2     output     ref50 through its own buffer, the load clock that the controller counts
+n4..n0        input      divider ratio N
+band4..band0  input      ring band code
+icp5..icp0    input      pump current code
+cp_en         input      pump enable
+vc_sel1..0    input      filter preset select
+pwcl_en       input      PWCL released from its precharge
+bias_en       input      bias enable, also the PWCL enable
+pwcl_hi       output     monitor output, v1 - v2 above its window
+pwcl_lo       output     monitor output, v1 - v2 below its window
+============  =========  ===========================================================================
+
+The PWCL core is powered with bias_en and precharged while pwcl_en is low. Its precharge input ``pre`` is
+pwcl_en inverted by a kit inverter inside the top (``xpre``), so the bias step of the start-up sequence is
+also the PWCL's precharge, and the controller drives no separate precharge pin.
+
+load_div2 is taken off ref50 by an ``sg13g2_buf_2``, so that the route to the controller does not load
+div2. Its input is one small inverter (0.64 um N, 1 um P), and its output stage drives the route, estimated
+at 50 fF until layout, with rising edges of 172 ps at tt and 259 ps at slow (10 to 90 %). The
+divide-by-2 chapter gives these figures and div2's delays with the buffer in place.
+
+``tenvara/pins.py`` reads the controller's port list, the model's port list, and the SPICE top's
+``.subckt`` line with its ``*.PININFO`` lines, with every bus split into bit pins (band[4] is band4).
+``tests/test_pins.py`` fails on a pin that one of them lacks, on a direction that differs, on ``.subckt``
+pins that differ from the ``*.PININFO`` names, and on a missing or unreadable file. The external pins of
+the product are listed once, in the reader (controller: rst_n addr wdata we rdata lock; analog top: vdd
+vss clk_out). ``tests/test_loop.py`` checks that every top that the loop testbench assembles keeps these
+pins and that the testbenches connect every one of them.

@@ -16,7 +16,7 @@ Port   Direction Function
 vdd    supply
 vss    supply
 in     input     clk_out at the load
-out    output    ref50, to the clk input of cp2
+out    output    ref50, to the clk input of cp2 and the load_div2 buffer
 ====== ========= ================================================
 
 Design
@@ -42,22 +42,28 @@ M10, M11   1/2 um     out     output inverter at P/N 2, rise and fall matched wi
 Results
 -------
 
-``benches/div2.sp`` makes clk_out as the PWCL testbench does (ring-like source, the chain, 2 pF) at 1 GHz
-and loads ref50 with a copy of the cp2 sense inverter and the top's 10 fF wire. Delays are from the clk_out
-rising crossing to the ref50 crossing, both at VDD/2, and the duty is taken over 16 output periods.
-Figures from ``python3 tools/benches --corner tt,slow,fast,sf,fs benches/div2.sp`` (schematic):
+``benches/div2.sp`` makes clk_out as the PWCL testbench does (ring-like source, the chain, 2 pF) at 1 GHz.
+ref50 carries the loads that it has in the analog top: a copy of the cp2 sense inverter, the top's 10 fF
+wire and the ``sg13g2_buf_2`` that drives load_div2. The buffer in turn drives the 50 fF route to the
+controller and a kit inverter (``sg13g2_inv_1``) for the controller's clock pin. Delays are from the
+clk_out rising crossing to the ref50 crossing, and the buffer delays from ref50 to load_div2, all at VDD/2.
+The duty is taken over 16 output periods. Figures from
+``python3 tools/benches --jobs 1 --corner tt,slow,fast,sf,fs benches/div2.sp`` (schematic):
 
-======== ============= ============= ========== ========== ========== ==========
-Corner   Rise (ps)     Fall (ps)     Skew (ps)  Duty (%)   Bench      Source
-======== ============= ============= ========== ========== ========== ==========
-tt       157.7         158.7         -1.0       50.05      div2       schematic
-slow     229.0         227.5         1.6        49.92      div2       schematic
-fast     112.3         112.2         0.0        50.00      div2       schematic
-sf       158.0         159.3         -1.3       50.07      div2       schematic
-fs       157.9         157.6         0.3        49.99      div2       schematic
-======== ============= ============= ========== ========== ========== ==========
+======== ========= ========= ========= ======== ============ ============ =========== ===========
+Corner   Rise (ps) Fall (ps) Skew (ps) Duty (%) Buffer rise  Buffer fall  load_div2   load_div2
+                                                delay (ps)   delay (ps)   rise (ps)   fall (ps)
+======== ========= ========= ========= ======== ============ ============ =========== ===========
+tt       162.6     163.0     -0.4      50.02    150.8        139.3        171.9       129.7
+slow     235.7     233.3     2.3       49.88    223.7        209.9        258.9       205.0
+fast     116.2     115.7     0.5       49.97    101.1        95.3         109.7       89.1
+sf       162.7     164.0     -1.3      50.06    143.6        143.1        153.8       140.5
+fs       163.2     161.6     1.5       49.92    157.8        136.6        188.5       122.3
+======== ========= ========= ========= ======== ============ ============ =========== ===========
 
-The limit is 10 ps of skew at every corner.
+The load_div2 edges are 10 to 90 %. The limit is 10 ps of skew at every corner, and every corner meets it
+with the buffer on ref50. The buffer's input lengthens both div2 delays by 3 to 7 ps and moves the skew by
+at most 1.2 ps. The model of the analog top delays load_div2 by 150 ps, the tt rise figure.
 
 Start-up
 --------

@@ -41,7 +41,8 @@ Every loop run is ``benches/loop.sp``, with the codes, the reference delay, the 
 time step and the stop time as parameters. It includes ``loop_top.spice``, which the testbench writes into
 the run's folder: the analog top renamed ``tenvara_loop``, or the same top with some blocks replaced by
 their behavioural stand-ins. The testbench adds a ``.save`` line for each node of the top that holds a MIM
-capacitor and the ``.ic`` lines of the start, and reads the binary record ``loop.raw``.
+capacitor and the ``.ic`` lines of the start, and reads the binary record ``loop.raw``. The deck loads
+fdiv, pwcl_hi, pwcl_lo and load_div2 with a kit inverter each, standing for the controller's inputs.
 
 Two forms
 ---------
@@ -318,6 +319,10 @@ ahead, so the transistor ring ran about      steps a cycle the ring reads 0.13 %
 A rise of C1 passed any pump of the right    C1 integrates the pump's charge whatever the Two runs with the reference ahead and
 polarity, whatever the ring's gain.          ring does.                                   behind, whose difference of drifts must
                                                                                           match the model's within 30 %.
+With the load_div2 buffer in the top, a 2 ns The dynamic nodes of div2 hold no firm DC    The deck starts load_div2 at 0 V with an
+run from precharge at tt found no operating  level (q at 0.93 V in the solved point), so  ``.ic`` line.
+point (gmin and source stepping failed).     the operating point of the whole top is
+                                             loosely defined.
 ============================================ ============================================ ============================================
 
 The figures of the last three failures are from split-form runs of the loop testbench at fs before each

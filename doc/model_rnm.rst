@@ -38,6 +38,8 @@ chain       five inverters, so out is the complement of in        supply
 div2        toggles on every rising edge of in                    supply
 mon         hi and lo on the rising edge of clk when v1 - v2      supply
             leaves the window
+load_div2   ref50 delayed by a fixed 150 ps (buffer and route,    none
+buffer      tt rise delay of the divide-by-2 chapter)
 ==========  ====================================================  ============================================
 
 The supply must lie between 1.14 and 1.26 V. A failed assertion prints a line that begins with ``ASSERT``
@@ -53,8 +55,30 @@ extended in a straight line with the slope of the nearer half, and it never fall
 frequency at 0.3 VDD, so that the ring keeps running while vctrl starts from 0 V.
 
 The PWCL core holds the duty at 50 % as soon as it runs, so the model shows nothing of the duty loop's
-settling. It is there for the load clock (``ref50``, which feeds ``load_div2`` of tenvara_ctrl) and for the
-input duty assertion.
+settling. It is there for the load clock (``ref50``, which leaves the top as ``load_div2`` through its
+buffer) and for the input duty assertion.
+
+Product top
+-----------
+
+``model/tenvara_top.sv`` (``tenvara_top``) is the product: tenvara_ctrl and tenvara_analog joined by named
+connections between their pins, with each controller bus split onto the analog top's bit pins (band[4] to
+band4). Nothing else connects the two. The precharge is made inside the analog top from pwcl_en.
+
+=======  =========  =====  ===============================================
+Port     Direction  Width  Connected to
+=======  =========  =====  ===============================================
+vdd      input      real   analog top
+vss      input      real   analog top
+ref_clk  input      1      both blocks
+rst_n    input      1      controller
+addr     input      3      controller register port
+wdata    input      8      controller register port
+we       input      1      controller register port
+rdata    output     8      controller register port
+clk_out  output     1      analog top, the clock at the load
+lock     output     1      controller
+=======  =========  =====  ===============================================
 
 Parameter file
 --------------
@@ -108,14 +132,16 @@ and chain delays yet. They shift clk_out against ref_clk and hardly enter the lo
 Cold start
 ----------
 
-``tests/logic/tenvara_lock_tb.sv`` connects tenvara_ctrl to the model of the analog top, with a 62.5 MHz
-reference, and releases reset with every model at its initial state (filter at 0 V, bias off). For
-N other than 16 it writes ndiv four cycles after the release, during the bias step. It polls the status
-register every 64 cycles and stops with cal_fail as soon as it is set. It then waits up to 3750 reference
-cycles for the lock flag and holds for 1024 more, in which the flag must not drop. The phase error is the
-fdiv edge minus its nearest ref_clk edge. The run fails if it is outside 1 % of the reference period
-(160 ps) within the last 64 cycles, if the divider pins differ from N, if pwcl_ok is low, or if any
-assertion failed.
+``tests/logic/tenvara_lock_tb.sv`` drives tenvara_top through its ports alone, with a 62.5 MHz reference,
+and releases reset with every model at its initial state (filter at 0 V, bias off). It takes N from 8 to 16
+and writes ndiv four cycles after the release for N other than 16, during the bias step. It polls the
+status register every 64 cycles and stops with cal_fail as soon as it is set. It then waits up to 3750
+reference cycles for the lock flag and holds for 1024 more, in which the flag must not drop. The phase
+error is the fdiv edge minus its nearest ref_clk edge. The run fails if it is outside 1 % of the reference
+period (160 ps) within the last 64 cycles, if clk_out over the hold is not N times ref_clk within 0.1 %, if
+pwcl_ok is low, or if any assertion failed. Band, pump code and kcount are read through the register port.
+fdiv and vctrl are not product pins, so the testbench reads them by hierarchical reference, fdiv for the
+phase error and vctrl for the printout only.
 
 The lock time runs from reset release to the later of the lock flag and the last fdiv edge whose phase error
 lies outside 160 ps. Each run prints ``flag_us``, ``phase_us`` and ``lock_us`` with the band, pump code,
@@ -132,17 +158,17 @@ Results
 -------
 
 All figures are from the model with ``tests/cases/model_tt.txt``, run by ``make lock`` (compile and both
-runs in about 2 s).
+runs in about 3 s), with the testbench on tenvara_top.
 
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
 N      Band  icp  kcount   vctrl     flag_us   phase_us    lock_us   Source   Limit
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
-8      8     20   42       0.591 V   22.552    19.016      22.552    model    30 us
-16     28    20   42       0.629 V   22.552    19.288      22.552    model    30 us
+8      11    20   42       0.586 V   22.552    19.128      22.552    model    30 us
+16     28    19   43       0.584 V   22.552    19.624      22.552    model    30 us
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
 
 The lock time is set by the fixed steps of the sequence, and the phase error has settled within 160 ps
-3.3 to 3.5 us before the flag. With a tenth of the pump current (0.2 uA per unit of code) the phase settles
+2.9 to 3.4 us before the flag. With a tenth of the pump current (0.2 uA per unit of code) the phase settles
 at 26.49 us at N = 16, after the flag, and sets the lock time. The tests in ``tests/test_lock.py`` use that
 case as their known answer, together with a band table at 0.3 times the typical frequencies, which ends in
 cal_fail at band 31.

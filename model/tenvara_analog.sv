@@ -6,6 +6,7 @@ module tenvara_analog (
     input  logic ref_clk,
     output logic clk_out,
     output logic fdiv,
+    output logic load_div2,
     input  logic n4,
     input  logic n3,
     input  logic n2,
@@ -64,5 +65,9 @@ module tenvara_analog (
     chain xchain (.vdd, .vss, .in(ctrl_out), .out(clk_out));
     div2 xdiv2 (.vdd, .vss, .in(clk_out), .out(ref50));
     mon xmon (.vdd, .vss, .clk(ref_clk), .v1, .v2, .hi(pwcl_hi), .lo(pwcl_lo));
+
+    // load clock sense, a buffer off ref50 with its route (tt delay of the divide-by-2 testbench)
+    localparam real LOAD_BUFFER_NS = 0.15;
+    assign #(LOAD_BUFFER_NS) load_div2 = ref50;
 
 endmodule

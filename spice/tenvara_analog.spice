@@ -1,7 +1,10 @@
 * tenvara analog top
 
-.subckt tenvara_analog vdd vss ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
+.subckt tenvara_analog vdd vss ref_clk clk_out fdiv load_div2 n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
 + icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo
+*.PININFO vdd:B vss:B ref_clk:I clk_out:O fdiv:O load_div2:O n4:I n3:I n2:I n1:I n0:I band4:I band3:I band2:I
+*.PININFO band1:I band0:I icp5:I icp4:I icp3:I icp2:I icp1:I icp0:I cp_en:I vc_sel1:I vc_sel0:I pwcl_en:I
+*.PININFO bias_en:I pwcl_hi:O pwcl_lo:O
 
 * bias
 xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp bias
@@ -19,6 +22,7 @@ xpre pre pwcl_en vdd vss sg13g2_inv_1
 xpwcl vdd vss ck_vco ctrl_out clk_out ref50 bias_en pre i_cs i_pcp i_amp v1 v2 pwcl_core
 xchain vdd vss ctrl_out clk_out chain
 xdiv2 vdd vss clk_out ref50 div2
+xload_buf load_div2 ref50 vdd vss sg13g2_buf_2
 xmon vdd vss ref_clk v1 v2 pwcl_hi pwcl_lo mon
 
 * wiring between blocks
@@ -31,4 +35,7 @@ xw_ctrl ctrl_out vss cparasitic c=10f
 xw_ref50 ref50 vss cparasitic c=10f
 xw_v1 v1 vss cparasitic c=5f
 xw_v2 v2 vss cparasitic c=5f
+* the load clock runs from the analog area to the controller's load counter, a longer route than the wires
+* between blocks, so it is estimated at 50 fF until layout
+xw_load load_div2 vss cparasitic c=50f
 .ends tenvara_analog

@@ -173,8 +173,9 @@ def assemble(models, ring):
     elif "ring" in models:
         text = re.sub(r"(?m)^(xring .*) ring$", rf"\1 ring_model {fitted}", text)
     if "pwcl" in models:
-        text = re.sub(r"(?m)^x(pre|pwcl|chain|div2|mon|w_ctrl|w_ref50|w_v1|w_v2) .*\n", "", text)
-        text = text.replace(".ends tenvara_loop", "rclk_out clk_out vss 1meg\nrhi pwcl_hi vss 1meg\nrlo pwcl_lo vss 1meg\n.ends tenvara_loop")
+        text = re.sub(r"(?m)^x(pre|pwcl|chain|div2|load_buf|mon|w_ctrl|w_ref50|w_load|w_v1|w_v2) .*\n", "", text)
+        text = text.replace(".ends tenvara_loop", "rclk_out clk_out vss 1meg\nrload_div2 load_div2 vss 1meg\nrhi pwcl_hi vss 1meg\n"
+                                                  "rlo pwcl_lo vss 1meg\n.ends tenvara_loop")
     return text
 
 

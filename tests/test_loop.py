@@ -1,9 +1,10 @@
 import json
+import re
 
 import numpy as np
 import pytest
 
-from tenvara import loop, measure, model, spice
+from tenvara import loop, measure, model, pins, spice
 
 LOOP = model.Loop(40e-6, 455e6, 8e3, 90e-12, 3e-12, 16)
 
@@ -130,3 +131,43 @@ def test_pwcl_preset_that_does_not_settle_says_so(monkeypatch):
     setup = type("Setup", (), {"corner": "tt", "vdd": 1.2})()
     _, found = loop.pwcl_preset(setup, {"vctrl": 0.6, "frequency": 1e9, "duty": 0.5})
     assert not found["settled"] and found["pieces"] == loop.PWCL_PIECES
+
+
+def nets_of(top, name):
+    """Each net of the subcircuit's devices with the number of device terminals on it."""
+    body = re.search(rf"(?ms)^\.subckt {name} .*?$(.*?)^\.ends", top).group(1)
+    counts = {}
+    for line in body.replace("\n+", " ").split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        nets = words[1:-1] if words[0].startswith("x") else words[1:3]
+        for net in nets:
+            counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
+@pytest.mark.parametrize("stage", sorted(loop.STAGES))
+def test_assembled_top_has_the_product_pins_and_a_connected_load_clock(stage):
+    top = loop.assemble(loop.STAGES[stage], loop.nominal(16, 1.2))
+    product = list(pins.spice_directions(pins.ANALOG_SPICE, "tenvara_analog"))
+    assert list(pins.spice_pins(top, "tenvara_loop")) == product
+    counts = nets_of(top, "tenvara_loop")
+    assert counts.get("load_div2", 0) >= 1
+    # a buffer left behind without div2 would hang on ref50 alone
+    assert counts.get("ref50", 0) != 1
+
+
+def test_pwcl_stage_ties_load_div2_like_clk_out():
+    top = loop.assemble(loop.STAGES["ring"], loop.nominal(16, 1.2))
+    assert "rload_div2 load_div2 vss 1meg" in top
+    assert not re.search(r"(?m)^x(load_buf|w_load|div2) ", top)
+
+
+@pytest.mark.parametrize("deck", ["loop.sp", "duty_trace/top.sp"])
+def test_decks_connect_every_pin_of_the_top(deck):
+    text = (spice.ROOT / "benches" / deck).read_text().replace("\n+", " ")
+    nets = re.search(r"(?m)^xtop (.*)$", text).group(1).split()[:-1]
+    product = list(pins.spice_directions(pins.ANALOG_SPICE, "tenvara_analog"))
+    assert ["vss" if net == "0" else net for net in nets] == product
+    assert re.search(r"(?m)^x\w+ \w+ load_div2 vdd_ref 0 sg13g2_inv_1$", text)

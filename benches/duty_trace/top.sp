@@ -48,14 +48,18 @@ vpwcl_en pwcl_en 0 pwl(0 0 20n 0 20.05n {vdd})
 .ic v(xtop.xpfd.set_up)={vdd} v(xtop.xpfd.set_dn)={vdd}
 .endif
 
-xtop vdd 0 ref_clk clk_out fdiv n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
+xtop vdd 0 ref_clk clk_out fdiv load_div2 n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
 + icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_analog
 
-* the asic's clock net and the flag inputs of the logic
+* the asic's clock net, and the flag, fdiv and load counter clock inputs of the logic
 cload clk_out 0 2p
 xflag_hi flag_hi_b pwcl_hi vdd_ref 0 sg13g2_inv_1
 xflag_lo flag_lo_b pwcl_lo vdd_ref 0 sg13g2_inv_1
 xfdiv_load fdiv_b fdiv vdd_ref 0 sg13g2_inv_1
+xload_clock load_b load_div2 vdd_ref 0 sg13g2_inv_1
+
+* the load clock starts low, as in the loop testbench, to help the operating point
+.ic v(xtop.ref50)=0 v(load_div2)=0
 
 .tran 20p {tstop} {tsettle}
 
