@@ -17,7 +17,7 @@ Port       Direction  Width  Meaning
 ref_clk    input      1      reference clock, 62.5 MHz, the only clock of the sequencer and registers
 rst_n      input      1      asynchronous reset, active low, released through two ref_clk flops
 fdiv       input      1      divider output, counted in its own domain
-load_div2  input      1      div2 output (ref50), the load clock seen by pwcl_ok
+load_div2  input      1      load clock sense, ref50 through its own buffer in the analog top, seen by pwcl_ok
 pwcl_hi    input      1      monitor output, v1 - v2 above its window, sampled on the falling edge of ref_clk
 pwcl_lo    input      1      monitor output, v1 - v2 below its window, sampled on the falling edge of ref_clk
 addr       input      3      register address
