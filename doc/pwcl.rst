@@ -419,7 +419,9 @@ the crossings). The trace holds that ring's lock point at tt, band 28 at 0.5894 
 ``benches/duty_trace/ring.sp`` and ``tenvara/duty_trace.py``. With the widened bank the loop testbench
 locks 1000 MHz at tt in band 27 with its preset at 0.6471 V (``signoff sim signoff/tenvara.toml loop
 --corner tt``), so the trace's ring stage no longer runs at 1000 MHz. Its band and vctrl must be set
-again before ``make duty-trace`` is run.
+again before ``make duty-trace`` is run. Its last step, the whole loop, calls functions of the loop testbench
+that have since been replaced (``reference_delay`` and ``loop_deck``) and passes ``judge`` the wrong
+arguments, so that step cannot run as it stands. It has not been run since.
 
 ======== ==========================================================================================
 Run      Testbench and what it changes
