@@ -261,8 +261,8 @@ holds it.
 Review of the logic, models and corners
 ---------------------------------------
 
-The findings of this review that the work on the corners has taken up so far are below. The others come
-with the controller's pins, the PWCL's reach and the drawn core.
+The findings of this review that the work has taken up so far are below. B2 and B5 to B7 come with the
+PWCL's reach, its model per corner and its mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +273,38 @@ with the controller's pins, the PWCL's reach and the drawn core.
      - Severity
      - Fix
      - Covered by, state
+   * - B0
+     - tenvara_ctrl reads load_div2 and drives pwcl_pre, but neither analog top has such a pin, and the
+       lock testbench takes the load clock from inside the hierarchy.
+     - pwcl_ok, precharge
+     - One pin list for the controller and both tops, the load clock leaving the top through its own
+       buffer off ref50, and one precharge signal.
+     - Fixed. Both tops have the pin load_div2, ref50 through an sg13g2_buf_2 with a 50 fF wire. The
+       controller's pwcl_pre is gone, and the top makes pre as pwcl_en inverted (control chapter, Ports).
+       ``tests/test_pins.py`` (``make test``) reads the controller, the real-number top and the SPICE top
+       with its pin directions, and fails on a pin one has and another lacks, on a direction that differs
+       and on a missing or garbled file. The lock testbench runs the product top ``tenvara_top``, which
+       wires the controller to the real-number top through those pins alone (``make lock``, 22.552 us at
+       N = 8 and 16, model). div2's testbench carries the buffer and its wire: rise minus fall
+       clock-to-output -0.4, 2.3, 0.5, -1.3 and 1.5 ps at tt, slow, fast, sf and fs (divide-by-2 chapter,
+       schematic). The PWCL's duty, step, reach and mismatch testbenches load ref50 without the
+       buffer yet (pending: review_B0_ref50_load).
+   * - B3
+     - The monitor's outputs reach the pwcl_ok counter on the rising edge of ref_clk, the edge on which
+       the monitor moves them.
+     - pwcl_ok
+     - Sample pwcl_hi and pwcl_lo on the falling edge of ref_clk.
+     - Fixed. tenvara_ctrl samples both on the falling edge. The control testbench's case 35 leaves
+       pwcl_hi unknown from each monitor edge until 1 to 2 ns later and checks that pwcl_ok follows only
+       the resolved decisions, and the sign-off fault ``tests/faults/ctrl_monitor_rising.patch`` moves the
+       sampling back to the rising edge, which the logic bench row must catch (control chapter, Fault).
+       The monitor's clock-to-output delay goes into the flow's constraints with the flow (pending: flow).
+   * - B4
+     - ndiv accepts 17 to 31, and the loop reports lock above 1 GHz, where nothing is verified.
+     - range
+     - ndiv takes 8 to 16, and other values are refused and flagged.
+     - Fixed. The control testbench's case 36 writes 7, 17 and 31 and case 26 writes 7, 17, 31, 32, 255
+       and 0; each sets err and leaves N and the divider pins at 16 (control chapter, Registers).
    * - B8
      - The ring's range misses at slow and cold (978.7 MHz at the top) and at fast, hot and 1.14 V
        (523.0 MHz at the bottom), ring_band_drift misses at fast, and the bandwidth drifts about 2.4
