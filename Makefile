@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-recover pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -65,6 +65,14 @@ duty-trace: netlist
 # start-up with z at a rail, from a dead supply and after a long disable, at 1 GHz
 pwcl-start: netlist
 	python3 -m tenvara.start --corner $(CORNER) --jobs $(JOBS) --out build/start
+
+# the load clock stopped by the gain stage at a rail, 1 GHz, with and without tenvara_ctrl's pulse on pwcl_en
+RECOVER_CORNERS := tt slow
+RECOVER_CASES := hold_up hold_down hold_up_flip hold_down_flip recover_up recover_down
+pwcl-recover: netlist
+	status=0; for corner in $(RECOVER_CORNERS); do \
+	  python3 -m tenvara.start --corner $$corner --case $(RECOVER_CASES) --jobs 3 --out build/recover || status=1; \
+	done; exit $$status
 
 # both input steps at 500 and 1000 MHz at one corner, from the stored states
 pwcl-step: netlist

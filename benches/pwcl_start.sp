@@ -51,6 +51,17 @@ xmon vdd 0 ref_clk v1 v2 pwcl_hi pwcl_lo mon
 xflag_hi flag_hi_b pwcl_hi vdd 0 sg13g2_inv_1
 xflag_lo flag_lo_b pwcl_lo vdd 0 sg13g2_inv_1
 
+* load_div2 to the controller's load counter
+xload_div2 load_div2 ref50 vdd 0 sg13g2_buf_2
+xw_load_div2 load_div2 0 cparasitic c=50f
+
+* the top's wires between blocks
+xw_ck in 0 cparasitic c=30f
+xw_ctrl out 0 cparasitic c=10f
+xw_ref50 ref50 0 cparasitic c=10f
+xw_v1 v1 0 cparasitic c=5f
+xw_v2 v2 0 cparasitic c=5f
+
 * the integrator starts at a rail
 .ic v(xcore.xamp.z)={z0}
 

@@ -43,6 +43,10 @@ Measurement            Definition
                        have exactly one fdiv edge nearest to it.
 ``step_error``         The phase-step comparison below.
 ``drift_error``        A measured drift over a predicted one, less one. A predicted drift of zero is refused.
+``clock_back``         The first rising crossing at or after a start time from which every cycle to the end of
+                       the record is within 10 % of a given period, or none if the record ends more than 1.1
+                       periods after its last rising crossing.
+``duty_before``        Mean duty of the last 50 whole cycles that end at or before a given time.
 =====================  ======================================================================================
 
 Lock

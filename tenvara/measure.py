@@ -196,6 +196,33 @@ def missing_cycles(time, value, level, period, start, tolerance=0.1):
     good = int(np.count_nonzero(np.abs(np.diff(rising) - period) <= tolerance * period))
     return max(expected - good, 0)
 
+
+def clock_back(time, value, level, period, start, tolerance=0.1):
+    """Time of the first rising crossing at or after start from which every cycle to the end of the record is
+    present and within tolerance of period, or None if the clock is not running at the end."""
+    time, value = _check_signal(time, value)
+    if not (math.isfinite(period) and period > 0 and math.isfinite(start) and 0 < tolerance < 0.5):
+        raise MeasureError("period must be positive, start finite and tolerance between 0 and 0.5")
+    if not time[0] <= start < time[-1] - 2 * period:
+        raise MeasureError("the record does not hold two periods after start")
+    rising = crossings(time, value, level, "rise")
+    rising = rising[rising >= start]
+    if len(rising) < 2 or time[-1] - rising[-1] > (1 + tolerance) * period:
+        return None
+    bad = np.flatnonzero(np.abs(np.diff(rising) - period) > tolerance * period)
+    return float(rising[bad[-1] + 1 if len(bad) else 0])
+
+
+def duty_before(time, value, level, stop, cycles=50):
+    """Mean duty of the last whole cycles that end at or before stop."""
+    start, series = duty_series(time, value, level)
+    ends = np.append(start[1:], crossings(time, value, level, "rise")[-1])
+    series = series[ends <= stop]
+    if len(series) < cycles:
+        raise MeasureError(f"{len(series)} whole cycles end before {stop:.4g} s, {cycles} needed")
+    return float(np.mean(series[-cycles:]))
+
+
 # edge offsets and cycle counts
 
 def edge_offsets(ref_edges, fdiv_edges):

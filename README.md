@@ -76,6 +76,7 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make pwcl-preset` | settles every duty case and mismatch sample of the sign-off run from precharge and writes their states to `benches/pwcl_preset.json`, which the duty bench starts from; rerun after any change to the PWCL's cells |
 | `make pwcl-step CORNER=tt` | both 10 % input steps of the PWCL at 500 and 1000 MHz at one corner, from the stored states; prints settling time and overshoot |
 | `make pwcl-start CORNER=tt` | the PWCL started with z at a rail, from a supply ramped from 0 V and after a long disable, at 1 GHz |
+| `make pwcl-recover` | the load clock stopped by the gain stage at a rail, at 1 GHz, tt and slow: whether the stop holds, and the restart by tenvara_ctrl's pulse on pwcl_en, with the duty at 3 us |
 | `make duty-trace` | the chain of runs from the duty testbench towards the whole loop at tt and 1000 MHz (the PWCL chapter, Duty in the whole loop) |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
