@@ -220,6 +220,13 @@ In the product, ``en`` is bias_en and ``pre`` is pwcl_en inverted, so ``pre`` is
 ib_amp legs that set vref are off, so v1 and v2 would be precharged towards vss, vc to an undefined
 level and z towards vdd less a PMOS threshold.
 
+A load clock that stops in lock is restarted through the same precharge. tenvara_ctrl counts load_div2, a copy
+of ref50 through its own sg13g2_buf_2, and when the synchronised count has not moved for four reference
+cycles it clears pwcl_ok and drives pwcl_en low for 64 reference cycles (1.024 us). With a stopped clock
+both pumps see a constant input, so the loop alone cannot be relied on to bring the split back (see Recovery
+from a stopped load clock). ``pre`` puts vc and z back at vref, the split at 1:1, and the load runs at the
+input duty plus the chain's skew until pwcl_en rises and the loop closes as from a start.
+
 While ``en`` is low, every bias diode is shorted, the pump sources and the tap divider are off, and the
 starving devices are driven fully on, so the control stage passes the clock as a plain inverter and the
 load sees the uncorrected duty. With ``enable=0`` the pwcl testbench shows 36.8 % at the load for 40 %
@@ -341,27 +348,37 @@ Start-up with z at a rail
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make pwcl-start`` (``python3 -m tenvara.start``, ``benches/pwcl_start.sp``) runs the PWCL with the bias
-cell, the monitor, the chain, div2 and the 2 pF load, with the integrator state z started at a rail. bias_en
-and pwcl_en come through standard cells as tenvara_ctrl drives them: bias_en rises at 0.4 us, pwcl_en one
-bias step (1.024 us) later, and ``pre`` is pwcl_en inverted. The cold start ramps the supply from 0 V in
-0.2 us through 1 ohm with z at vss and 60 % input, because z at vss steers the split towards a longer high
-time at the load, which a 60 % input cannot take at 1 GHz. The re-enable holds bias_en low for 0.4 us with
-the supply up and z at vdd, and runs with 40 % input for the same reason. Each run continues 1.5 us after
-release. Missing counts the load cycles from release on that are absent or off the input period by more
-than 10 %. Settling is the time from release until the duty of every cycle stays within 1 % of the
-final duty, which is the mean of the last 50 cycles. z drift is the change of z over those 50 cycles.
+cell, the monitor, the chain, div2, the 2 pF load, the top's wires between blocks and the load_div2 buffer
+with its 50 fF wire, with the integrator state z started at a rail. bias_en and pwcl_en come through
+standard cells as tenvara_ctrl drives them: bias_en rises at 0.4 us, pwcl_en one bias step (1.024 us) later,
+and ``pre`` is pwcl_en inverted. The cold start ramps the supply from 0 V in 0.2 us through 1 ohm with z at vss
+and 60 % input, because z at vss steers the split towards a longer high time at the load, which a 60 % input
+cannot take at 1 GHz. The re-enable holds bias_en low for 0.4 us with the supply up and z at vdd, and runs
+with 40 % input for the same reason. Each run continues 1.5 us after release. Missing counts the load cycles
+from release on that are absent or off the input period by more than 10 %. Settling is the time from release
+until the duty of every cycle stays within 1 % of the final duty, which is the mean of the last 50 cycles. z
+drift is the change of z over those 50 cycles. The limits are no missing cycle, a final duty of 48 to 52 %, a
+settled duty and a z drift within 0.5 mV.
 
-========== ====== ======= ============== ======= =========== ======== ========== ============ ==========
-Case       MHz    Input   z at start     Missing z - vref    Settling Load (%)   z drift (mV) Source
-                  (%)                            at release
-========== ====== ======= ============== ======= =========== ======== ========== ============ ==========
-cold       1000   60      vss            0       -1.7 mV     0.18 us  50.20      +0.044       schematic
-re-enable  1000   40      vdd            0       +6.3 mV     0.30 us  50.03      -0.082       schematic
-========== ====== ======= ============== ======= =========== ======== ========== ============ ==========
+========== ====== ====== ======= ========== ======= =========== ======== ========== ============ ==========
+Case       Corner MHz    Input   z at start Missing z - vref    Settling Load (%)   z drift (mV) Source
+                         (%)                        at release
+========== ====== ====== ======= ========== ======= =========== ======== ========== ============ ==========
+cold       tt     1000   60      vss        0       -2.1 mV     0.12 us  50.26      +0.029       schematic
+cold       slow   1000   60      vss        0       -3.2 mV     0.21 us  50.09      +0.114       schematic
+cold       fast   1000   60      vss        0       -1.3 mV     0.11 us  50.00      +0.011       schematic
+re-enable  tt     1000   40      vdd        0       +6.6 mV     0.18 us  50.18      -0.043       schematic
+========== ====== ====== ======= ========== ======= =========== ======== ========== ============ ==========
 
-The figures are from ``make pwcl-start`` at tt (``build/start``). z stays within 10 mV of vref from 0.03 us
-after bias_en rises in the cold start and from 0.25 us in the re-enable, so the 1.024 us bias step leaves a
-wide margin. The two cases ran about 20 minutes each, two at once.
+The figures are from ``python3 -m tenvara.start --corner C --case cold`` and ``--case reenable``, the cases of
+``make pwcl-start CORNER=C`` (``build/start-top``). Every case starts and misses no load cycle.
+z stays within 10 mV of vref from 0.03 to 0.09 us after bias_en rises in the cold starts and from 0.25 us in the
+re-enable (tt), so the 1.024 us bias step leaves a wide margin. A run took about 15 minutes, three at once.
+
+The same cold starts without the top's wires and the load_div2 buffer (``build/start``) gave 50.64, 50.59
+and 50.37 % at tt, slow and fast, with settling of 0.17, 0.38 and 0.16 us and z at release within 2.6 mV of
+vref. Before the pump reference of pwcl_ref and div2's output inverter were changed, the tt run gave 50.20 %
+for the cold start and 50.03 % for the re-enable.
 
 Reach of the split
 ~~~~~~~~~~~~~~~~~~
@@ -386,6 +403,72 @@ Every stopped case misses all 20 cycles. The figures are from ``python3 -m tenva
 help: the clock stops about 90 mV the wrong way from vref at tt and 1 GHz, while at slow, 500 MHz and
 40 % input the loop settles with vc 132 mV below vref (the stored state of the duty bench), so a clamp
 tight enough for the first case would take the range that the second needs.
+
+Recovery from a stopped load clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pwcl-recover`` (``python3 -m tenvara.start`` with the hold and recover cases,
+``benches/pwcl_recover.sp``) runs the circuit of the start-up testbench from a steady 1.2 V supply with
+bias_en high, the top's wires between blocks, and load_div2 taken from ref50 through an sg13g2_buf_2 with
+50 fF of wire. z and vc start at the rail that stops the load clock at 1 GHz for the input duty (vdd with 40 %
+input, vss with 60 %, see Reach of the split), with ``pre`` low, so the clock stops at t = 0. No node is held
+after t = 0. The hold cases keep pwcl_en high for 32 reference cycles (0.512 us). The recover cases drop
+pwcl_en at the reference rising edge 7 cycles after the stop (115 ns), where tenvara_ctrl's four cycles
+without a load count and about two cycles of its Gray synchroniser put it, and raise it 64 cycles later. The
+source drives pwcl_en through two standard-cell inverters, and ``pre`` is its inverse.
+
+The operating point stops div2 with ref50 at the level of the stopped load clock. Both pumps then see a
+constant clock at the same level and run into the same rail, so the gain stage sees no difference. In the
+flip cases div2 starts with its latch node q low, so ref50 stops at the other level and the pumps run to
+opposite rails. Load edges counts the rising edges at the load from 16 ns on. z and vc are given against
+vref at the end of the run.
+
+======== ======= ============ =========== ========== ============== ============ ==========
+Corner   Input   z at start   ref50       Load edges z - vref (mV)  vc - vref    Source
+         (%)                                         start, end     (mV), end
+======== ======= ============ =========== ========== ============== ============ ==========
+tt       40      vdd          as clk_out  0          +551, +442     +383         schematic
+tt       60      vss          as clk_out  0          -649, -623     -622         schematic
+tt       40      vdd          opposite    0          +551, +348     +229         schematic
+tt       60      vss          opposite    0          -649, -511     -395         schematic
+slow     40      vdd          as clk_out  0          +594, +480     +402         schematic
+slow     60      vss          as clk_out  0          -546, -522     -519         schematic
+slow     40      vdd          opposite    0          +594, +385     +235         schematic
+slow     60      vss          opposite    0          -546, -413     -272         schematic
+======== ======= ============ =========== ========== ============== ============ ==========
+
+The stop holds itself with the loop live, so the testbench needs no forcing. With the pumps at the same rail
+(v1 and v2 at 1.178 V with 40 % input and at 0.023 V with 60 %, tt), z is not driven further into the rail.
+It relaxes towards vref by about 0.2 mV per ns with 40 % input, and with 60 % it moves about 25 mV in the
+first 100 ns and then stays, far beyond the 90 mV at which the clock stops. With ref50 stopped at the other
+level, the pumps run to opposite rails and the gain stage drives vc back towards vref by about 0.5 to 0.6 mV
+per ns, but after 32 reference cycles vc still stands 229 to 395 mV from vref and the clock has not come back.
+The testbench was not run on to see whether the loop restarts the clock by itself in that state. In either
+state of div2 the clock is still stopped when the controller's pulse begins.
+
+Clock back counts the reference cycles from the fall of pwcl_en to the first load edge from which every load
+cycle to the end of the run is present within 10 % of the input period, rounded up. Duty is the mean of the 50
+load cycles that end before 3 us after the stop, 1.86 us after pwcl_en rises. A case passes with no load edge
+before the pulse, the clock back, and 49 to 51 % at 3 us.
+
+======== ======= ============ ========== ============ ========== ========== ====================== ==========
+Corner   Input   z at start   Load edges Clock back   Back (ns)  Duty at    Command                Source
+         (%)                  before     (ref cycles)            3 us (%)
+======== ======= ============ ========== ============ ========== ========== ====================== ==========
+tt       40      vdd          0          1            5.6        50.26      make pwcl-recover      schematic
+tt       60      vss          0          1            8.5        50.37      make pwcl-recover      schematic
+slow     40      vdd          0          1            7.8        49.96      make pwcl-recover      schematic
+slow     60      vss          0          2            21.6       50.11      make pwcl-recover      schematic
+======== ======= ============ ========== ============ ========== ========== ====================== ==========
+
+The figures are from ``python3 -m tenvara.start --corner C --case ...`` with the cases of ``make pwcl-recover``
+(``build/recover``). Every case passes. The clock returns within two reference cycles of the fall of
+pwcl_en, because ``pre`` ties vc to vref at once and z through the reset leg. At tt with 40 % input, vc is
+16 mV and z 176 mV above vref 20 ns after pwcl_en falls, and z is within 30 mV of vref after 100 ns. During the
+pulse the load runs at the input duty plus the chain's skew, 36.0 % for 40 % input and 61.9 % for 60 % (tt),
+and from the rise of pwcl_en the loop settles as from a start. z stands within 10 mV of vref at the end of the
+pulse in every case. A recover run of 3 us took about 17 minutes, three at once, and a hold run about 2
+minutes.
 
 Monitor load
 ~~~~~~~~~~~~
@@ -610,7 +693,7 @@ Run                                               CPU time
 pwcl, 100 ns at 1 GHz                             10.8 s, 18.0 s with the monitor
 pwcl, whole testbench at 1 GHz (2.06 us)          297 to 323 s, 388 s with the monitor
 pwcl, whole testbench at 500 MHz (2.61 us)        258 to 285 s, 337 s with the monitor
-pwcl_step, one piece of 0.4 us at 1 GHz          about 105 s
+pwcl_step, one piece of 0.4 us at 1 GHz           about 105 s
 pwcl_step, one piece of 0.4 us at 500 MHz         about 69 s
 ================================================= ============
 
@@ -622,7 +705,9 @@ Limitations
   tt). The reach bench shows it at every corner with the gain stage at either rail, so the
   ``pwcl_reach`` row fails. The precharge now resets z as well as vc, so a start no longer begins there,
   but a jump of the input from 60 % straight to 40 % at 1 GHz could still reach it. Once the clock has
-  stopped, ref50 stops too and the loop may not recover, so ``pre`` must be asserted again to restart it.
+  stopped, ref50 stops too, and the loop does not bring the clock back within 32 reference cycles. The
+  precharge that tenvara_ctrl pulses on a stopped load count brings it back within two reference cycles of
+  the start of the pulse at tt and slow (Recovery from a stopped load clock).
   The floors cannot close this alone. The 500 MHz range needs the weak edge to move by about 200 ps,
   and the same delay at 1 GHz leaves a pulse at the load shorter than the chain passes (see Failures).
   A floor that scales with the clock frequency would keep the reach a fixed share of the period. It is
