@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-recover pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -20,8 +20,8 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 # every block bench at one corner; the step bench needs a stored state, so it runs through make pwcl-step,
-# and the 3 us start-up bench runs through make pwcl-start
-SHORT_BENCHES := $(filter-out benches/pwcl_step.sp benches/pwcl_start.sp,$(wildcard benches/*.sp))
+# and the 3 us start-up and recovery benches run through make pwcl-start and make pwcl-recover
+SHORT_BENCHES := $(filter-out benches/pwcl_step.sp benches/pwcl_start.sp benches/pwcl_recover.sp,$(wildcard benches/*.sp))
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
 
@@ -69,6 +69,14 @@ duty-trace: netlist
 # start-up with z at a rail, from a dead supply and after a long disable, at 1 GHz
 pwcl-start: netlist
 	python3 -m tenvara.start --corner $(CORNER) --jobs $(JOBS) --out build/start
+
+# the load clock stopped by the gain stage at a rail, 1 GHz, with and without tenvara_ctrl's pulse on pwcl_en
+RECOVER_CORNERS := tt slow
+RECOVER_CASES := hold_up hold_down hold_up_flip hold_down_flip recover_up recover_down
+pwcl-recover: netlist
+	status=0; for corner in $(RECOVER_CORNERS); do \
+	  python3 -m tenvara.start --corner $$corner --case $(RECOVER_CASES) --jobs 3 --out build/recover || status=1; \
+	done; exit $$status
 
 # both input steps at 500 and 1000 MHz at one corner, from the stored states
 pwcl-step: netlist
