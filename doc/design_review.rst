@@ -145,12 +145,13 @@ holds it.
        and pwcl_ok can still be set because v1 - v2 is near zero with both clocks stopped.
      - output, start-up
      - Reset z itself during ``pre`` through a stiff leg at vref, and make pwcl_ok need a clock at the load.
-     - Fixed in the circuit (pending: review_A0). A reset leg of twenty copies of the vref replica (M28
-       to M32 of pwcl_amp) ties z to vref during ``pre``. ``make pwcl-start`` at tt (schematic) starts z
-       at vss on a supply ramped from 0 V and at vdd after a long disable. Neither misses a cycle at the
-       load, and both settle (50.20 and 50.03 %, 0.18 and 0.30 us after release). pwcl_ok needs the load
-       clock (tenvara_ctrl, input load_div2, the pwcl_ok case of the control testbench). The start-up runs
-       were made before the changes of A5 and A6 and at tt only.
+     - Fixed. A reset leg of twenty copies of the vref replica (M28 to M32 of pwcl_amp) ties z to vref
+       during ``pre``. ``make pwcl-start`` (schematic, with the top's wires and the load_div2 buffer)
+       starts z at vss on a supply ramped from 0 V at tt, slow and fast, and at vdd after a long disable
+       at tt. None misses a cycle at the load, and all settle (50.26, 50.09 and 50.00 % cold at tt, slow
+       and fast, 50.18 % re-enabled, 0.11 to 0.21 us after release, PWCL chapter, Start-up with z at a
+       rail). pwcl_ok needs the load clock (tenvara_ctrl, input load_div2, cases 28 and 34 of the control
+       testbench), and a load clock that stops in lock is recovered by the precharge pulse (B1).
    * - A1
      - The band holds over temperature and supply, but the ring's gain falls to about 0.77 of its cold
        value when hot, so a loop calibrated cold runs near 1.35 MHz hot, and about 2.75 MHz the other way.
@@ -289,6 +290,24 @@ PWCL's reach, its model per corner and its mismatch.
        clock-to-output -0.4, 2.3, 0.5, -1.3 and 1.5 ps at tt, slow, fast, sf and fs (divide-by-2 chapter,
        schematic). The PWCL's duty, step, reach and mismatch testbenches load ref50 without the
        buffer yet (pending: review_B0_ref50_load).
+   * - B1
+     - Nothing precharges the PWCL after reset, so the search's frequency steps reach a live PWCL, and a
+       load clock that stops stays stopped while the frequency loop reports lock.
+     - output, recovery
+     - Precharge from the preset step to ACQUIRE on every restart, and in lock pulse the precharge when
+       the load count stops.
+     - Fixed. pwcl_en, whose inverse is ``pre``, is low from reset and from every restart (ndiv write,
+       restart bit, and a loss of lock that has not relocked within 16 windows) until the sequencer
+       enters ACQUIRE, and stays low in FAIL. In lock, a load count that stands still for 4 reference
+       cycles clears pwcl_ok, drives pwcl_en low for 64 cycles and sets the sticky status bit lcs. The
+       control testbench's cases 30 to 34 check the precharge through the cold start, both restarts and
+       the restart after a loss of lock, and the stopped load clock with its pulse, the clock back and
+       pwcl_ok set again, and a clock that stays stopped with a second pulse (``make logic``, 0 failures
+       in 36 cases). ``make pwcl-recover`` (schematic, 1 GHz) starts the gain stage at the rail that stops
+       the load clock; the stop holds itself with the loop live for 32 reference cycles at tt and slow,
+       and with the controller's pulse the clock is back within 1 reference cycle at tt and 2 at slow,
+       with 50.26 and 50.37 % at tt and 49.96 and 50.11 % at slow 3 us after the stop (PWCL chapter,
+       Recovery from a stopped load clock).
    * - B3
      - The monitor's outputs reach the pwcl_ok counter on the rising edge of ref_clk, the edge on which
        the monitor moves them.
