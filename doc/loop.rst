@@ -186,6 +186,20 @@ the transistors (row model_match, 20 % allowed), and duty the load duty of the t
 reference behind. The fs corner moved from 14.88 and 11.80 % to 26.75 and 19.61 % with the new bank and
 now holds the least margin of both; its cause was not traced in these runs.
 
+With the PFD's clear while cp_en is low (no .ic on its state nodes) and the load clock's buffer on ref50, the
+same bench was run again at tt and fs (``signoff sim signoff/tenvara.toml loop --corner C``, schematic):
+
+======  ============  ===========  ===============  ===========  ===========  ==========
+Corner  Settling (ps) Spread (ps)  Drift error (%)  Step (%)     Duty (%)     Power (mW)
+======  ============  ===========  ===============  ===========  ===========  ==========
+tt      -3.29         3.49         +12.91           10.75        50.41        7.927
+fs      8.52          4.04         +26.60           19.51        50.29        7.893
+======  ============  ===========  ===============  ===========  ===========  ==========
+
+Both lock. The step figure at tt moved from 6.98 to 10.75 %, and a run at tt with the PFD's clear alone gave
+5.33 %, so the figure moves by a few per cent with small changes of the top. At fs it stays within 0.5 % of
+its limit. slow, fast and sf were not run again here; the sign-off run judges them.
+
 Block-by-block swap
 -------------------
 

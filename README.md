@@ -30,7 +30,7 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load, on the ring before its band bank was widened; not run again since | `make loop`, tt (the loop chapter) |
-| Lock, split form | locked | locked at all five corners with the widened band bank, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: settling run -3.2 (tt), 14.05 (slow), -15.52 (fast), -16.39 (sf) and 8.59 ps (fs) off with at most 4.54 ps of edge spread; drift against the model +8.83 % (tt), +14.54 % (slow), +6.74 % (fast), +13.77 % (sf) and +26.75 % (fs, against 30 %); load duty in the ten-cycle runs 50.07 (slow) to 50.61 % (sf) | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
+| Lock, split form | locked | locked at all five corners with the widened band bank, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: settling run -3.2 (tt), 14.05 (slow), -15.52 (fast), -16.39 (sf) and 8.59 ps (fs) off with at most 4.54 ps of edge spread; drift against the model +8.83 % (tt), +14.54 % (slow), +6.74 % (fast), +13.77 % (sf) and +26.75 % (fs, against 30 %); load duty in the ten-cycle runs 50.07 (slow) to 50.61 % (sf); run again at tt and fs with the PFD's clear and the load clock's buffer: drift +12.91 and +26.60 % (loop chapter) | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 287 (slow) to 429 (fast) MHz; 477 MHz at fast, hot and 1.14 V (crossings) | `signoff`, bench ring |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1114 (slow) to 1688 (fast) MHz; 1043 MHz at slow and cold (crossings) | `signoff`, bench ring |
 | Band overlap | at least 10 % | 47.8 % (slow, bands 29 and 30); 40.0 % at slow with bcs passives (crossings) | `signoff`, bench ring |
@@ -40,7 +40,7 @@ specification's binding rows.
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.88 mW (ten-cycle run at tt with the widened band bank) | `make loop`; `signoff sim ... loop --corner tt` |
 | PWCL settling and overshoot | 3 us, 30 % | met at tt, sf and fs at 500 and 1000 MHz and at slow and fast at 1000 MHz before the pump change (at most 1.355 us and 3.82 %); at slow and 500 MHz the two steps end 0.157 % apart, so the final is not known and the case fails (pending) | `signoff sim ... pwcl_step` at each corner; `python3 -m tenvara.step --corner slow --fclk 500` (schematic) |
 | Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs), 23.704 us (fast, N = 8), with the pump at half its code for the first 64 cycles of the loop | `python3 -m tenvara.lock` on the parameters that `signoff sim ... model` fitted at each corner (run of 0bebf10), real-number loop on schematic block fits (the loop model chapter); the sign-off run prints its own |
-| Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
+| Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it; run again at tt and fs with the PFD's clear and the load clock's buffer: 10.75 and 19.51 % (loop chapter) | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.835 (fast) to 2.161 (slow) MHz with the widened band bank (tt 1.897 to 1.988 MHz), met at tt, slow and fast; sf and fs met before the band bank change (1.83 to 2.18 MHz over the five corners) | `make model` at tt, slow and fast, model fitted to schematic block runs (the loop model chapter); the sign-off run prints every corner |
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.251 dB (fast), 0.883 dB (slow) and 1.046 dB (tt) with the widened band bank | `make model` at tt, slow and fast, model fitted to schematic block runs; the sign-off run prints every corner |
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
