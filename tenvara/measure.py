@@ -182,16 +182,21 @@ def frequency(time, value, level, cycles=50):
 
 
 
-def missing_cycles(time, value, level, period, start, tolerance=0.1):
-    """Whole cycles of a clock of known period, from start to the end of the record, that are missing or whose
-    period is off by more than tolerance; 0 for a clock that runs throughout."""
+def _rising_after(time, value, level, period, start, tolerance):
+    """The record's time and its rising crossings from start on, after the checks of a clock of known period."""
     time, value = _check_signal(time, value)
     if not (math.isfinite(period) and period > 0 and math.isfinite(start) and 0 < tolerance < 0.5):
         raise MeasureError("period must be positive, start finite and tolerance between 0 and 0.5")
     if not time[0] <= start < time[-1] - 2 * period:
         raise MeasureError("the record does not hold two periods after start")
     rising = crossings(time, value, level, "rise")
-    rising = rising[rising >= start]
+    return time, rising[rising >= start]
+
+
+def missing_cycles(time, value, level, period, start, tolerance=0.1):
+    """Whole cycles of a clock of known period, from start to the end of the record, that are missing or whose
+    period is off by more than tolerance; 0 for a clock that runs throughout."""
+    time, rising = _rising_after(time, value, level, period, start, tolerance)
     expected = int(math.floor((time[-1] - start) / period * (1 + 1e-9))) - 1
     good = int(np.count_nonzero(np.abs(np.diff(rising) - period) <= tolerance * period))
     return max(expected - good, 0)
@@ -200,13 +205,7 @@ def missing_cycles(time, value, level, period, start, tolerance=0.1):
 def clock_back(time, value, level, period, start, tolerance=0.1):
     """Time of the first rising crossing at or after start from which every cycle to the end of the record is
     present and within tolerance of period, or None if the clock is not running at the end."""
-    time, value = _check_signal(time, value)
-    if not (math.isfinite(period) and period > 0 and math.isfinite(start) and 0 < tolerance < 0.5):
-        raise MeasureError("period must be positive, start finite and tolerance between 0 and 0.5")
-    if not time[0] <= start < time[-1] - 2 * period:
-        raise MeasureError("the record does not hold two periods after start")
-    rising = crossings(time, value, level, "rise")
-    rising = rising[rising >= start]
+    time, rising = _rising_after(time, value, level, period, start, tolerance)
     if len(rising) < 2 or time[-1] - rising[-1] > (1 + tolerance) * period:
         return None
     bad = np.flatnonzero(np.abs(np.diff(rising) - period) > tolerance * period)

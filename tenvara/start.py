@@ -38,18 +38,15 @@ RECOVER_AT = 3e-6
 RECOVER_LOW, RECOVER_HIGH = 49.0, 51.0
 
 
-def text_with(deck, words):
-    text = deck.read_text().rstrip()
-    if not text.endswith("\n.end"):
-        raise measure.MeasureError(f"{deck} does not end with .end")
-    return text[:-len(".end")] + "".join(f".param {word}\n" for word in words) + ".end\n"
+def deck(path, words):
+    return spice.bench(path.name, dict(word.split("=", 1) for word in words))
 
 
 def run(case, corner, fclk, folder):
     entry = spice.corner(corner)
     *words, din = CASES[case]
     words += [f"fclk_mhz={fclk:g}", f"din_pct={din:g}"]
-    spice.run(text_with(DECK, words), folder, spice.header(entry), spice.netlists(CELLS))
+    spice.run(deck(DECK, words), folder, spice.header(entry), spice.netlists(CELLS))
 
     level = entry["vdd"] / 2
     period = 1e-6 / fclk
@@ -81,7 +78,7 @@ def recover(case, corner, fclk, folder):
         words.append(f"div2_q={div2_q:d}")
     if not pulse:
         words.append(f"tstop={HOLD_CYCLES * REF_PERIOD:g}")
-    spice.run(text_with(RECOVER_DECK, words), folder, spice.header(entry), spice.netlists(CELLS))
+    spice.run(deck(RECOVER_DECK, words), folder, spice.header(entry), spice.netlists(CELLS))
 
     level = entry["vdd"] / 2
     time, (clock, _, load_div2) = measure.read_wrdata(folder / "pwcl_recover_wave.txt")
