@@ -6,7 +6,11 @@ vin enin 0 pwl(0 {vdd} 4u {vdd} 4.04u 0 6u 0 6.04u {vdd})
 xd1 enm enin vdd 0 sg13g2_inv_1
 xd2 en enm vdd 0 sg13g2_inv_1
 
-xbias vdd 0 en i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 en i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 
 * diode loads as in the consumers
 vmcp i_cp lcp 0

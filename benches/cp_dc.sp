@@ -1,6 +1,10 @@
 cp pump current per code, up and down match, leakage
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 vmib i_cp ib 0
 vout out 0 {0.5 * vdd}
 

@@ -1,7 +1,11 @@
 pump current per code, up and down, for the loop model
 .param vout_frac=0.5
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 vmib i_cp ib 0
 vout out 0 {vout_frac * vdd}
 

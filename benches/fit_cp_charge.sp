@@ -1,7 +1,11 @@
 pump incremental current at code 29, from charge with up or down 200 ps longer
 .param twu=400p twd=200p
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 
 * up and down from pulse sources with 40 ps edges through two inverters, 62.5 mhz
 vup upin 0 pulse(0 {vdd} 2n 40p 40p {twu} 16n)

@@ -3,7 +3,11 @@ loop filter transimpedance from the pump node to vctrl, for the loop model
 vsup vdd 0 {vdd}
 
 * released filter, with the pump on cp enabled and idle
-xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 xcp vdd 0 0 0 vdd 0 vdd vdd vdd 0 vdd i_cp cp cp
 xlf vdd 0 cp vctrl 0 0 lf
 

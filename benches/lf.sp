@@ -11,7 +11,11 @@ xb1 s0m s0in vdd 0 sg13g2_inv_1
 xb2 vc_sel0 s0m vdd 0 sg13g2_inv_1
 
 * pump on the cp node, held off
-xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 xcp vdd 0 0 0 0 0 vdd vdd vdd 0 vdd i_cp cp cp
 
 xlf vdd 0 cp vctrl vc_sel1 vc_sel0 lf

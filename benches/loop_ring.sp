@@ -3,7 +3,7 @@ ring at one band and control voltage, loaded as in the analog top
 vsupply vdd 0 {vdd}
 vvss vss 0 0
 ven en 0 {vdd}
-xbias vdd vss en i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd vss en i_cp i_ring i_cs i_pcp i_amp vss vss vss vss bias
 rcp i_cp vss 10k
 rcs i_cs vss 10k
 rpcp i_pcp vss 10k

@@ -2,6 +2,7 @@ pwcl pump offset with exact 50 % clocks, loop open
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=1000 fb_pct=50
 .param tper={1e-6/fclk_mhz}
+.param reach={floor(fclk_mhz/62.5+0.5)-8}
 
 * exact clocks at fout and fout/2, equal edges through 500 ohm into the sense inputs
 vdd vdd 0 {vdd}
@@ -13,7 +14,12 @@ cfb fb 0 5f
 cref ref50 0 5f
 
 * bias, with the pump and ring outputs in their consumers' diodes
-xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp bias
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code, N - 8 at the clock frequency
+vreach3 reach3 0 {vdd * (floor(reach / 8 + 1e-6) - 2 * floor(reach / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor(reach / 4 + 1e-6) - 2 * floor(reach / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor(reach / 2 + 1e-6) - 2 * floor(reach / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(reach / 1 + 1e-6) - 2 * floor(reach / 2 + 1e-6))}
 xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
 xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
 ven en 0 {vdd}

@@ -2,6 +2,7 @@ pwcl recovery from a stopped load clock, with the gain stage started at a rail a
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=1000 din_pct=40 side=1 div2_q=-1
 .param tper={1e-6/fclk_mhz}
+.param reach={floor(fclk_mhz/62.5+0.5)-8}
 .param pulse=1 tref=16n
 .param tpulse={3n+7*tref} tlow={64*tref}
 .param tstop={3u+2*tper}
@@ -16,7 +17,12 @@ xs2n in s1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xs2p in s1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * bias, with the pump and ring outputs in their consumers' diodes
-xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp bias
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code, N - 8 at the clock frequency
+vreach3 reach3 0 {vdd * (floor(reach / 8 + 1e-6) - 2 * floor(reach / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor(reach / 4 + 1e-6) - 2 * floor(reach / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor(reach / 2 + 1e-6) - 2 * floor(reach / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(reach / 1 + 1e-6) - 2 * floor(reach / 2 + 1e-6))}
 xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
 xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
 

@@ -2,6 +2,7 @@ pwcl start-up from a dead supply or after a long disable, with z started at a ra
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=1000 din_pct=40
 .param tper={1e-6/fclk_mhz}
+.param reach={floor(fclk_mhz/62.5+0.5)-8}
 .param reenable=0 z0=0
 .param tramp=0.2u ten=0.4u tbias=1.024u tafter=1.5u
 .param trelease={ten+tbias}
@@ -34,7 +35,12 @@ xpwcl_b pwcl_en pwcl_b vdd 0 sg13g2_inv_1
 xpre pre pwcl_en vdd 0 sg13g2_inv_1
 
 * bias, with the pump and ring outputs in their consumers' diodes
-xbias vdd 0 bias_en i_cp i_ring ib_cs ib_cp ib_amp bias
+xbias vdd 0 bias_en i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code, N - 8 at the clock frequency
+vreach3 reach3 0 {vdd * (floor(reach / 8 + 1e-6) - 2 * floor(reach / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor(reach / 4 + 1e-6) - 2 * floor(reach / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor(reach / 2 + 1e-6) - 2 * floor(reach / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(reach / 1 + 1e-6) - 2 * floor(reach / 2 + 1e-6))}
 xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
 xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
 

@@ -2,6 +2,7 @@ pwcl settling after a step of the input duty, continued from a settled state of 
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=1000 din_pct=50
 .param tper={1e-6/fclk_mhz}
+.param reach={floor(fclk_mhz/62.5+0.5)-8}
 .param tpiece=0.4u
 
 vdd vdd 0 {vdd}
@@ -14,7 +15,12 @@ xs2n in s1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xs2p in s1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * bias, with the pump and ring outputs in their consumers' diodes
-xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp bias
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code, N - 8 at the clock frequency
+vreach3 reach3 0 {vdd * (floor(reach / 8 + 1e-6) - 2 * floor(reach / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor(reach / 4 + 1e-6) - 2 * floor(reach / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor(reach / 2 + 1e-6) - 2 * floor(reach / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(reach / 1 + 1e-6) - 2 * floor(reach / 2 + 1e-6))}
 xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
 xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
@@ -34,6 +40,10 @@ xdiv2 vdd 0 clk_out ref50 div2
 xmon vdd 0 ref_clk v1 v2 pwcl_hi pwcl_lo mon
 xflag_hi flag_hi_b pwcl_hi vdd 0 sg13g2_inv_1
 xflag_lo flag_lo_b pwcl_lo vdd 0 sg13g2_inv_1
+
+* load_div2 to the controller's load counter, as in the top
+xload_div2 load_div2 ref50 vdd 0 sg13g2_buf_2
+xw_load_div2 load_div2 0 cparasitic c=50f
 
 * the top's wires between blocks
 xw_ck in 0 cparasitic c=30f

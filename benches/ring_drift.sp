@@ -5,7 +5,11 @@ vsup vdd 0 {vdd}
 vcore vdd vddr 0
 
 * bias cell, the other outputs into diode loads like their consumers
-xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd 0 vdd i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
+vreach3 reach3 0 0
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 vib i_ring ib 0
 xlcp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
 xlcs i_cs i_cs 0 0 sg13_lv_nmos w=4u l=0.5u ng=2

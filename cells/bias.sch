@@ -12,6 +12,10 @@ C {opin.sym} 1420 0 0 0 {name=p5 lab=i_ring}
 C {opin.sym} 1600 0 0 0 {name=p6 lab=i_cs}
 C {opin.sym} 1780 0 0 0 {name=p7 lab=i_pcp}
 C {opin.sym} 1960 0 0 0 {name=p8 lab=i_amp}
+C {ipin.sym} 3820 180 0 0 {name=p9 lab=reach3}
+C {ipin.sym} 4120 180 0 0 {name=p10 lab=reach2}
+C {ipin.sym} 4420 180 0 0 {name=p11 lab=reach1}
+C {ipin.sym} 4720 180 0 0 {name=p12 lab=reach0}
 N -600 -400 3600 -400 {lab=vdd}
 N -600 400 3400 400 {lab=vss}
 T {enable} -460 -480 0 0 0.3 0.3 {}
@@ -19,6 +23,7 @@ T {beta multiplier} 340 -480 0 0 0.3 0.3 {}
 T {start-up} 960 -480 0 0 0.3 0.3 {}
 T {mirror outputs} 1400 -480 0 0 0.3 0.3 {}
 T {pump reference, vdd/2 across R_ref} 2440 -480 0 0 0.3 0.3 {}
+T {reach code legs on i_cs} 3840 -480 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -120 0 1 {name=l1 lab=vdd}
@@ -303,3 +308,148 @@ T {unit pmos,
 10 uA} 3640 -320 0 0 0.2 0.2 {}
 N 3600 -400 3600 -270 {lab=vdd}
 N 3600 -210 3600 -100 {lab=i_cp}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -240 0 0 {name=M26 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 -240 0 0 {name=l59 lab=pb}
+C {lab_pin.sym} 3920 -240 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 3920 -270 0 1 {name=l61 lab=vdd}
+T {two units, 20 uA,
+eight steps} 3760 -340 0 0 0.2 0.2 {}
+N 3920 -210 3920 -150 {lab=leg3}
+C {lab_wire.sym} 3920 -180 0 1 {name=l62 lab=leg3}
+C {sg13g2_pr/cap_cpara.sym} 4000 -150 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+N 3920 -180 4000 -180 {lab=leg3}
+C {lab_pin.sym} 4000 -120 0 1 {name=l63 lab=vss}
+T {wire estimate} 4015 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -120 0 0 {name=M27 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 -120 0 0 {name=l64 lab=reach3_b}
+C {lab_pin.sym} 3920 -120 0 1 {name=l65 lab=vdd}
+T {switch, half the leg's
+width, drops about 15 mV} 3740 -60 0 0 0.2 0.2 {}
+N 3920 -90 3920 -40 {lab=i_cs}
+C {lab_pin.sym} 3920 -40 0 1 {name=l66 lab=i_cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 120 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 90 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 3920 120 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 240 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 270 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 3920 240 0 1 {name=l70 lab=vss}
+T {bit inverter,
+static} 3740 290 0 0 0.2 0.2 {}
+N 3880 120 3880 240 {lab=reach3}
+N 3820 180 3880 180 {lab=reach3}
+N 3920 150 3920 210 {lab=reach3_b}
+N 3920 180 4000 180 {lab=reach3_b}
+C {lab_pin.sym} 4000 180 0 1 {name=l71 lab=reach3_b}
+C {sg13g2_pr/cap_cpara.sym} 4000 210 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4000 240 0 1 {name=l72 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -240 0 0 {name=M30 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -240 0 0 {name=l73 lab=pb}
+C {lab_pin.sym} 4220 -240 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 4220 -270 0 1 {name=l75 lab=vdd}
+T {one unit, 10 uA,
+four steps} 4060 -340 0 0 0.2 0.2 {}
+N 4220 -210 4220 -150 {lab=leg2}
+C {lab_wire.sym} 4220 -180 0 1 {name=l76 lab=leg2}
+C {sg13g2_pr/cap_cpara.sym} 4300 -150 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+N 4220 -180 4300 -180 {lab=leg2}
+C {lab_pin.sym} 4300 -120 0 1 {name=l77 lab=vss}
+T {wire estimate} 4315 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -120 0 0 {name=M31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -120 0 0 {name=l78 lab=reach2_b}
+C {lab_pin.sym} 4220 -120 0 1 {name=l79 lab=vdd}
+T {switch, half the
+leg's width} 4060 -60 0 0 0.2 0.2 {}
+N 4220 -90 4220 -40 {lab=i_cs}
+C {lab_pin.sym} 4220 -40 0 1 {name=l80 lab=i_cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 90 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 4220 120 0 1 {name=l82 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 240 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 270 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 4220 240 0 1 {name=l84 lab=vss}
+T {bit inverter,
+static} 4040 290 0 0 0.2 0.2 {}
+N 4180 120 4180 240 {lab=reach2}
+N 4120 180 4180 180 {lab=reach2}
+N 4220 150 4220 210 {lab=reach2_b}
+N 4220 180 4300 180 {lab=reach2_b}
+C {lab_pin.sym} 4300 180 0 1 {name=l85 lab=reach2_b}
+C {sg13g2_pr/cap_cpara.sym} 4300 210 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4300 240 0 1 {name=l86 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -240 0 0 {name=M34 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4480 -240 0 0 {name=l87 lab=pb}
+C {lab_pin.sym} 4520 -240 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 4520 -270 0 1 {name=l89 lab=vdd}
+T {one unit finger,
+5 uA, two steps} 4360 -340 0 0 0.2 0.2 {}
+N 4520 -210 4520 -150 {lab=leg1}
+C {lab_wire.sym} 4520 -180 0 1 {name=l90 lab=leg1}
+C {sg13g2_pr/cap_cpara.sym} 4600 -150 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+N 4520 -180 4600 -180 {lab=leg1}
+C {lab_pin.sym} 4600 -120 0 1 {name=l91 lab=vss}
+T {wire estimate} 4615 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -120 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4480 -120 0 0 {name=l92 lab=reach1_b}
+C {lab_pin.sym} 4520 -120 0 1 {name=l93 lab=vdd}
+T {switch, half the
+leg's width} 4360 -60 0 0 0.2 0.2 {}
+N 4520 -90 4520 -40 {lab=i_cs}
+C {lab_pin.sym} 4520 -40 0 1 {name=l94 lab=i_cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 120 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 90 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 4520 120 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 240 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 270 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 4520 240 0 1 {name=l98 lab=vss}
+T {bit inverter,
+static} 4340 290 0 0 0.2 0.2 {}
+N 4480 120 4480 240 {lab=reach1}
+N 4420 180 4480 180 {lab=reach1}
+N 4520 150 4520 210 {lab=reach1_b}
+N 4520 180 4600 180 {lab=reach1_b}
+C {lab_pin.sym} 4600 180 0 1 {name=l99 lab=reach1_b}
+C {sg13g2_pr/cap_cpara.sym} 4600 210 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4600 240 0 1 {name=l100 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -240 0 0 {name=M38 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 -240 0 0 {name=l101 lab=pb}
+C {lab_pin.sym} 4820 -240 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 4820 -270 0 1 {name=l103 lab=vdd}
+T {half a unit finger,
+2.5 uA, one step} 4660 -340 0 0 0.2 0.2 {}
+N 4820 -210 4820 -150 {lab=leg0}
+C {lab_wire.sym} 4820 -180 0 1 {name=l104 lab=leg0}
+C {sg13g2_pr/cap_cpara.sym} 4900 -150 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+N 4820 -180 4900 -180 {lab=leg0}
+C {lab_pin.sym} 4900 -120 0 1 {name=l105 lab=vss}
+T {wire estimate} 4915 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -120 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 -120 0 0 {name=l106 lab=reach0_b}
+C {lab_pin.sym} 4820 -120 0 1 {name=l107 lab=vdd}
+T {switch, half the
+leg's width} 4660 -60 0 0 0.2 0.2 {}
+N 4820 -90 4820 -40 {lab=i_cs}
+C {lab_pin.sym} 4820 -40 0 1 {name=l108 lab=i_cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 120 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 90 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 4820 120 0 1 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 240 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 270 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 4820 240 0 1 {name=l112 lab=vss}
+T {bit inverter,
+static} 4640 290 0 0 0.2 0.2 {}
+N 4780 120 4780 240 {lab=reach0}
+N 4720 180 4780 180 {lab=reach0}
+N 4820 150 4820 210 {lab=reach0_b}
+N 4820 180 4900 180 {lab=reach0_b}
+C {lab_pin.sym} 4900 180 0 1 {name=l113 lab=reach0_b}
+C {sg13g2_pr/cap_cpara.sym} 4900 210 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4900 240 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5000 -10 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
+N 3920 -40 5000 -40 {lab=i_cs}
+C {lab_pin.sym} 5000 20 0 1 {name=l115 lab=vss}
+T {i_cs route along
+the legs, estimate} 5020 20 0 0 0.2 0.2 {}

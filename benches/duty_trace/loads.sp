@@ -19,7 +19,12 @@ vband0 band0 0 0
 xring vdd 0 vctrl band4 band3 band2 band1 band0 i_ring in ring
 
 * bias, with the pump output in its consumer's diode
-xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp bias
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code 8 for N = 16
+vreach3 reach3 0 {vdd}
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
 
 * reference clock for the monitor
@@ -42,6 +47,10 @@ xdiv2 vdd 0 clk_out ref50 div2
 xmon vdd 0 ref_clk v1 v2 pwcl_hi pwcl_lo mon
 xflag_hi flag_hi_b pwcl_hi vdd 0 sg13g2_inv_1
 xflag_lo flag_lo_b pwcl_lo vdd 0 sg13g2_inv_1
+
+* load_div2 to the controller's load counter, as in the top
+xload_div2 load_div2 ref50 vdd 0 sg13g2_buf_2
+xw_load_div2 load_div2 0 cparasitic c=50f
 
 * feedback divider on ck_vco at n = 16, fdiv loaded as in the loop testbench
 vn4 n4 0 {vdd}
