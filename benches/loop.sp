@@ -32,6 +32,12 @@ vicp0 icp0 0 {vdd * (floor(icp + 1e-6) - 2 * floor(icp / 2 + 1e-6))}
 vvc_sel1 vc_sel1 0 0
 vvc_sel0 vc_sel0 0 0
 
+* reach code of the split, N - 8
+vreach3 reach3 0 {vdd * (floor((n - 8) / 8 + 1e-6) - 2 * floor((n - 8) / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor((n - 8) / 4 + 1e-6) - 2 * floor((n - 8) / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor((n - 8) / 2 + 1e-6) - 2 * floor((n - 8) / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(n - 8 + 1e-6) - 2 * floor((n - 8) / 2 + 1e-6))}
+
 * the pump starts at tstart when pump is 1. with precharge at 1 the pwcl is precharged until tstart, and
 * with 0 it runs from the start, so that a run from the pwcl's settled voltages keeps them
 vbias_en bias_en 0 {vdd}
@@ -39,7 +45,8 @@ vcp_en cp_en 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd * pump})
 vpwcl_en pwcl_en 0 pwl(0 {vdd * (1 - precharge)} {tstart} {vdd * (1 - precharge)} {tstart + tedge} {vdd})
 
 xtop vdd vss ref_clk clk_out fdiv load_div2 n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_loop
++ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en reach3 reach2 reach1 reach0 pwcl_hi pwcl_lo
++ tenvara_loop
 
 * the ASIC's clock net, and the flag, fdiv and load counter clock inputs of the logic
 cload clk_out 0 2p

@@ -18,7 +18,7 @@ Ports
 ==================== ========================================================================
 Cell                 Ports, in order
 ==================== ========================================================================
-bias                 vdd vss en i_cp i_ring i_cs i_pcp i_amp
+bias                 vdd vss en i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0
 pfd                  vdd vss ref fb up dn en
 cp                   vdd vss up dn en icp5 icp4 icp3 icp2 icp1 icp0 ib out
 lf                   vdd vss cp vctrl vc_sel1 vc_sel0
@@ -36,8 +36,9 @@ div2                 vdd vss in out
 mon                  vdd vss clk v1 v2 hi lo
 ==================== ========================================================================
 
-Nominal bias currents at tt are 10 uA for i_cp (5 Iu, proportional to VDD / R_ref), 20 uA for i_ring,
-i_cs and i_pcp, and 10 uA for i_amp. en low turns every output off.
+Nominal bias currents at tt are 10 uA for i_cp (5 Iu, proportional to VDD / R_ref), 20 uA for i_ring
+and i_pcp, and 10 uA for i_amp. i_cs is 2.5 uA x (8 + code) for the reach code on reach3..0, from 20 uA at
+code 0 (N = 8) to 40 uA at code 8 (N = 16). en low turns every output off.
 
 Analog top
 ----------
@@ -63,6 +64,7 @@ cp_en         input      pump enable
 vc_sel1..0    input      filter preset select
 pwcl_en       input      PWCL released from its precharge
 bias_en       input      bias enable, also the PWCL enable
+reach3..0     input      reach code (N - 8), to the bias cell, which scales i_cs with it
 pwcl_hi       output     monitor output, v1 - v2 above its window
 pwcl_lo       output     monitor output, v1 - v2 below its window
 ============  =========  ===========================================================================

@@ -31,6 +31,7 @@ vc_sel     output     2      filter preset select (00 released, 01 0.5 VDD, 10 0
 band       output     5      ring band code
 icp        output     6      pump current code
 n          output     5      divider ratio N
+reach      output     4      reach code of the PWCL's split tail current, N - 8, taken together with n
 lock       output     1      lock flag
 =========  =========  =====  ================================================================================
 
@@ -43,7 +44,8 @@ Address  Register  Bits    Reset      Contents
 0        ctrl      0       0          band_override, the band comes from the band register
                    1       0          icp_override, the pump code comes from the icp register
                    2       0          restart, write 1 to restart from the preset step, reads 0
-                   7:3     0          reserved, a write with any of them set is refused
+                   3       0          reserved, a write with it set is refused
+                   7:4     8          reach, the reach code on the pins, read only
 1        ndiv      4:0     16         N, 8 to 16, taken by the divider at the next preset step
 2        band      4:0     16         band code, the search result or the override
 3        icp       5:0     29         pump code, the trim result or the override, 8 to 63
@@ -60,8 +62,9 @@ Address  Register  Bits    Reset      Contents
 =======  ========  ======  =========  ================================================================
 
 A write to band needs band_override, a write to icp needs icp_override and a code from 8 to 63, and a
-write to ndiv needs N from 8 to 16. Writes to count, kcount and id are refused. A refused write sets err and changes nothing else. The read
-data of every register is registered, so rdata follows addr one cycle later.
+write to ndiv needs N from 8 to 16. A write to ctrl ignores the reach field, so a value read from ctrl can
+be written back. Writes to count, kcount and id are refused. A refused write sets err and changes nothing
+else. The read data of every register is registered, so rdata follows addr one cycle later.
 
 Sequence
 --------
@@ -74,7 +77,7 @@ when the search keeps a band below 31.
 Step            Action                                                                      Cycles  Time
 ==============  ==========================================================================  ======  ========
 bias            bias_en high, pwcl_en low (PWCL precharged), vc_sel = 01, cp_en low          64      1.024 us
-preset          n takes ndiv, cp_en low, vc_sel = 01, pwcl_en low                           32      0.512 us
+preset          n takes ndiv and reach ndiv - 8, cp_en low, vc_sel = 01, pwcl_en low        32      0.512 us
 band search     five steps from band 16, MSB first. Each sets one more bit, waits 8 and     360     5.76 us
                 counts fdiv over 64, and keeps the bit when the count is 64 or less
 nearest band    band k + 1 counted over 8 + 64 and kept only when strictly nearer 64        72      1.152 us
@@ -150,11 +153,14 @@ Rules
   detector is armed again when the pulse ends, so a load clock that stays stopped gets a pulse every 68
   cycles (64 low, 4 high). Lock, the loop and the band are not touched.
 - An accepted write of ndiv, or of ctrl with the restart bit, clears lock, cal_done and cal_fail and restarts
-  the sequence from the preset step. The divider takes the new N only at that step, never in the middle of
-  a search or while locked. During the bias step the write only clears the flags, since the preset step
-  follows anyway. The divider itself counts 8 to 31, but ndiv takes only 8 to 16, because the PWCL, the
-  buffer chain and the split's reach are verified only up to 1 GHz. A refused N leaves ndiv and the pins
-  unchanged.
+  the sequence from the preset step. The divider and reach pins take the new N only at that step, never in
+  the middle of a search or while locked. During the bias step the write only clears the flags, since the
+  preset step follows anyway. The divider itself counts 8 to 31, but ndiv takes only 8 to 16, because the
+  PWCL, the buffer chain and the split's reach are verified only up to 1 GHz. A refused N leaves ndiv and
+  the pins unchanged.
+- reach sets the split tail current of the PWCL in the bias cell, nominally i_cs = 2.5 uA x (8 + reach),
+  which is 2.5 uA x N. The split's reach then stays the same share of the clock period at every N. reach is
+  loaded in the same cycle as n, so it equals n - 8 in every cycle, and it is 8 after reset.
 
 Testbench
 ---------
@@ -169,10 +175,11 @@ falls. The monitor can be modelled as a latch that decides late. Its clock leads
 insertion delay, and each decision leaves pwcl_hi or pwcl_lo unknown from that edge until it resolves 1 to
 2 ns later. The register port is driven on the falling edge of ref_clk. Each case starts from reset.
 
-Every lock case checks, once locked, that the divider pins hold N, that the loop is closed (cp_en high,
-vc_sel = 00), that the band lies within one count of the band nearest the target, that kcount is within 2
-of the model's value and icp is round(821 / kcount) saturated, that count reads 32, that vctrl lies inside
-0.3 to 0.7 VDD, and that status shows cal_done and pwcl_ok without cal_fail or lol.
+Every lock case checks, once locked, that the divider pins hold N and the reach pins N - 8, that the loop
+is closed (cp_en high, vc_sel = 00), that the band lies within one count of the band nearest the target,
+that kcount is within 2 of the model's value and icp is round(821 / kcount) saturated, that count reads 32,
+that vctrl lies inside 0.3 to 0.7 VDD, and that status shows cal_done and pwcl_ok without cal_fail or lol.
+In every case the reach pins must equal the divider pins minus 8 in every cycle after the reset.
 
 The precharge checks follow the pins and the status register in every cycle from a restart (or from
 reset) until lock. pwcl_en must stay low for at least 1000 cycles, through at least five band steps and 550
@@ -212,7 +219,8 @@ it, pwcl_en must not fall again, and lock must follow.
 26   refused writes                              ndiv 7, 17, 31, 32, 255 and 0 each set err and keep lock, ndiv
                                                  and pins;
                                                  band and icp writes without override ignored; reserved ctrl bit
-                                                 refused; err cleared by writing 1; id reads 0x54
+                                                 (ctrl 0x09) refused and ctrl reads 0x80; err cleared by
+                                                 writing 1; id reads 0x54
 27   band and pump overrides                     band 28 and icp 25 written; lock within 1000 cycles with both held
 28   pwcl_ok                                     set within 1875 cycles and no earlier than 90 cycles after reset;
                                                  cleared and held low
@@ -220,8 +228,8 @@ it, pwcl_en must not fall again, and lock must follow.
                                                  runs again, and after a one-cycle pwcl_hi; low while pwcl_lo
                                                  is held
 29   reset during the search                     reset at N = 12 after 250 cycles; outputs at their reset values
-                                                 (bias_en, pwcl_en, cp_en and lock low, n = 16), ndiv reads 16,
-                                                 lock checks at N = 16 after the release
+                                                 (bias_en, pwcl_en, cp_en and lock low, n = 16, reach = 8),
+                                                 ndiv reads 16, lock checks at N = 16 after the release
 30   cold start precharge                        pwcl_en low 4 cycles after the release, the precharge checks from
                                                  there, lock checks at N = 16
 31   restart by ndiv write in lock               N = 12 written in lock with pwcl_ok set; pwcl_en and cp_en low
@@ -245,6 +253,12 @@ it, pwcl_en must not fall again, and lock must follow.
                                                  exactly 32 cycles. pwcl_ok and its status bit never unknown
 36   ndiv 7, 17 and 31 refused                   written after the preset step; each sets err, ndiv reads 16 and
                                                  the pins stay at 16; a write of 16 is accepted without err
+37   reach code                                  reach 8 and ctrl 0x80 after reset; N = 8 written in the bias
+                                                 step is not taken before the preset step, then reach 0 and ctrl
+                                                 0x00; N = 8, 12 and 16 written in the search, reach N - 8 one
+                                                 cycle later and ctrl (N - 8) x 16; lock checks at N = 8; ndiv 7,
+                                                 17, 31, 32, 255 and 0 refused in lock and ctrl 0xf0 accepted
+                                                 without err, reach 0, ctrl 0x00 and the divider pins unmoved
 ===  ==========================================  ==================================================================
 
 The testbench prints ``failures`` (each failed check, with a ``FAIL`` line naming its case) and ``cases``.
@@ -273,16 +287,16 @@ Results
 ``python3 tools/logic all --check`` runs the testbench and the reset test in Icarus 13 and exits 1 unless
 every figure but ``cases`` is 0. The sign-off command benches ``logic`` and ``reset`` run the same two.
 The figures below were run on the RTL of this chapter, once as it stands and once with each fault applied
-to a copy. The testbench without a fault took 8.6 s and ended at 0.983 ms of simulated time.
+to a copy. The testbench without a fault took 6.4 s and ended at 1.007 ms of simulated time.
 
 ==============  ==========  ==============  ================  ====================================================
 Figure          RTL         Count fault     Monitor fault     Note
 ==============  ==========  ==============  ================  ====================================================
-failures        0           32              2                 with the count fault, 19 cases fail, among them all
+failures        0           32              2                 with the count fault, 20 cases fail, among them all
                                                               nine lock cases; with the monitor fault case 35
                                                               fails (pwcl_ok low for 0 cycles after a decision
                                                               of 1 on pwcl_hi and on pwcl_lo)
-cases           36          36              36
+cases           37          37              37
 x_outputs       0           0               0
 ==============  ==========  ==============  ================  ====================================================
 

@@ -18,8 +18,9 @@ Blocks
 ==========  ====================================================  ============================================
 Block       Model                                                 Assertions
 ==========  ====================================================  ============================================
-bias        every output at its nominal current one start-up      supply
-            time after en rises, zero while en is low
+bias        every output at its nominal current one start-up      supply, reach code known while en is high
+            time after en rises, zero while en is low. i_cs
+            is scaled by (8 + reach) / 8
 pfd         tri-state detector, up and dn cleared together        supply
             one reset delay after both are high, and held low
             while en is low
@@ -32,9 +33,9 @@ ring        each half period scheduled from the frequency at      supply, band c
             its start. It rests low below half its bias current.
 div         out high for two input cycles after every Nth         supply, N from 8 to 31, input period not
             input edge, delayed by the divider delay              shorter than the tested one
-pwcl_core   inverting. Once enabled and released, out is held     supply, input duty 40 to 60 % while running
-            at 50 % duty, and v1 falls with the duty at the
-            load
+pwcl_core   inverting. Once enabled and released, out is held     supply, input duty 40 to 60 % while running,
+            at 50 % duty, and v1 falls with the duty at the       ib_cs times the input period within 15 % of
+            load                                                  40 fC while running
 chain       five inverters, so out is the complement of in        supply
 div2        toggles on every rising edge of in                    supply
 mon         hi and lo on the rising edge of clk when v1 - v2      supply
@@ -57,7 +58,10 @@ frequency at 0.3 VDD, so that the ring keeps running while vctrl starts from 0 V
 
 The PWCL core holds the duty at 50 % as soon as it runs, so the model shows nothing of the duty loop's
 settling. It is there for the load clock (``ref50``, which leaves the top as ``load_div2`` through its
-buffer) and for the input duty assertion.
+buffer), for the input duty assertion and for the split's reach. The product keeps ib_cs times the clock
+period near 40 fC (40 uA x 1 ns), because the controller's reach code (N - 8) scales i_cs with N. The core
+takes that charge in every input cycle while it runs and reports an excursion beyond 15 % once, when it
+begins.
 
 Product top
 -----------
@@ -97,7 +101,7 @@ vdd                 V        supply of the testbench                           1
 bias_startup_ns     ns       from en to the bias currents                      950      bias, startup_us
 bias_i_cp_ua        uA       i_cp                                              10       bias, port table
 bias_i_ring_ua      uA       i_ring                                            20       bias, port table
-bias_i_cs_ua        uA       i_cs                                              20       bias, port table
+bias_i_cs_ua        uA       i_cs at reach code 0, scaled by (8 + code) / 8    20       bias, port table
 bias_i_pcp_ua       uA       i_pcp                                             20       bias, port table
 bias_i_amp_ua       uA       i_amp                                             10       bias, port table
 pfd_reset_ps        ps       reset delay                                       192.5    phase detector, reset pulse
@@ -146,7 +150,8 @@ phase error and vctrl for the printout only.
 
 The lock time runs from reset release to the later of the lock flag and the last fdiv edge whose phase error
 lies outside 160 ps. Each run prints ``flag_us``, ``phase_us`` and ``lock_us`` with the band, pump code,
-kcount and vctrl in lock.
+kcount and vctrl in lock, and the lowest and highest reach charge of the PWCL core over its running cycles
+(``reach_charge_min_fc`` and ``reach_charge_max_fc``).
 
 ``python3 -m tenvara.lock --params FILE --out FOLDER`` compiles the testbench with the models and the RTL
 through the logic runner, runs N = 8 and N = 16, and prints ``lock_us`` (the worse of the two) and one
@@ -167,6 +172,10 @@ N      Band  icp  kcount   vctrl     flag_us   phase_us    lock_us   Source   Li
 8      11    20   42       0.586 V   22.552    19.128      22.552    model    30 us
 16     28    19   43       0.584 V   22.552    19.624      22.552    model    30 us
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
+
+In the same runs the reach charge lies between 36.80 and 41.02 fC at N = 8 and between 36.76 and 41.89 fC
+at N = 16, within 8.1 % of 40 fC. It is lowest in the first cycles of the acquire step, while vctrl falls
+from the trim's 0.65 VDD preset to 0.5 VDD.
 
 The lock time is set by the fixed steps of the sequence, and the phase error has settled within 160 ps
 2.9 to 3.4 us before the flag. With a tenth of the pump current (0.2 uA per unit of code) the phase settles

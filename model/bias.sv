@@ -8,7 +8,11 @@ module bias import tenvara_model_pkg::*; (
     output real  i_ring,
     output real  i_cs,
     output real  i_pcp,
-    output real  i_amp
+    output real  i_amp,
+    input  logic reach3,
+    input  logic reach2,
+    input  logic reach1,
+    input  logic reach0
 );
 
     real startup_ns;
@@ -17,7 +21,15 @@ module bias import tenvara_model_pkg::*; (
     real cs_ua;
     real pcp_ua;
     real amp_ua;
+    real scale = 0.0;
     int  starts = 0;
+
+    // i_cs is one step per count of N, eight steps at code 0
+    localparam int N_MIN = 8;
+
+    logic [3:0] code;
+
+    assign code = {reach3, reach2, reach1, reach0};
 
     initial begin
         startup_ns = value("bias_startup_ns");
@@ -29,10 +41,12 @@ module bias import tenvara_model_pkg::*; (
         set_currents(0.0);
     end
 
-    function automatic void set_currents(input real scale);
+    // an unknown code leaves i_cs at its code-0 value, and the assertion below reports it
+    function automatic void set_currents(input real new_scale);
+        scale = new_scale;
         i_cp = scale * cp_ua * 1.0e-6;
         i_ring = scale * ring_ua * 1.0e-6;
-        i_cs = scale * cs_ua * 1.0e-6;
+        i_cs = scale * cs_ua * ($isunknown(code) ? 1.0 : real'(N_MIN + code) / N_MIN) * 1.0e-6;
         i_pcp = scale * pcp_ua * 1.0e-6;
         i_amp = scale * amp_ua * 1.0e-6;
     endfunction
@@ -40,10 +54,19 @@ module bias import tenvara_model_pkg::*; (
     always @(vdd, vss)
         check_supply("bias", vdd, vss);
 
+    // split tail current follows the code
+    always @(code) begin
+        set_currents(scale);
+        if (en === 1'b1 && $isunknown(code))
+            violation($sformatf("bias: reach code %b unknown while enabled", code));
+    end
+
     // a fall of en within the start-up time cancels the start
     always @(en) begin
         starts++;
         set_currents(0.0);
+        if (en === 1'b1 && $isunknown(code))
+            violation($sformatf("bias: reach code %b unknown while enabled", code));
         if (en === 1'b1)
             fork
                 start(starts);

@@ -28,6 +28,16 @@ module pwcl_core import tenvara_model_pkg::*; (
     real     load_duty = 0.5;
     logic    running;
 
+    // split reach, ib_cs times the input period, held near 40 fC by the reach code. An excursion beyond the
+    // tolerance is reported once, when it begins, so that a wrong code does not report every cycle.
+    localparam real REACH_CHARGE_FC = 40.0;
+    localparam real REACH_TOLERANCE = 0.15;
+    real reach_charge_fc;
+    real reach_charge_min_fc = 0.0;
+    real reach_charge_max_fc = 0.0;
+    int  reach_cycles = 0;
+    bit  reach_off = 1'b0;
+
     assign running = en === 1'b1 && pre === 1'b0 && ib_cs > 0.0 && ib_cp > 0.0 && ib_amp > 0.0;
 
     initial begin
@@ -50,6 +60,29 @@ module pwcl_core import tenvara_model_pkg::*; (
                                     100.0 * (fall - rise) / period));
         end
         rise = $realtime;
+
+        // reach charge
+        if (running && period > 0.0) begin
+            reach_charge_fc = ib_cs * period * 1.0e6;
+            if (reach_cycles == 0 || reach_charge_fc < reach_charge_min_fc)
+                reach_charge_min_fc = reach_charge_fc;
+            if (reach_cycles == 0 || reach_charge_fc > reach_charge_max_fc)
+                reach_charge_max_fc = reach_charge_fc;
+            reach_cycles++;
+            if (reach_charge_fc < (1.0 - REACH_TOLERANCE) * REACH_CHARGE_FC ||
+                reach_charge_fc > (1.0 + REACH_TOLERANCE) * REACH_CHARGE_FC) begin
+                if (!reach_off)
+                    violation($sformatf("pwcl_core: ib_cs %.2f uA x %.4f ns = %.1f fC, outside %.0f fC +-%.0f %%",
+                                        ib_cs * 1.0e6, period, reach_charge_fc, REACH_CHARGE_FC,
+                                        100.0 * REACH_TOLERANCE));
+                reach_off = 1'b1;
+            end else begin
+                reach_off = 1'b0;
+            end
+        end else begin
+            reach_off = 1'b0;
+        end
+
         out <= #(delay_ns) 1'b0;
         if (running && period > 0.0)
             out <= #(delay_ns + period / 2.0) 1'b1;

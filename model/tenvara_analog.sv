@@ -28,6 +28,10 @@ module tenvara_analog (
     input  logic vc_sel0,
     input  logic pwcl_en,
     input  logic bias_en,
+    input  logic reach3,
+    input  logic reach2,
+    input  logic reach1,
+    input  logic reach0,
     output logic pwcl_hi,
     output logic pwcl_lo
 );
@@ -49,7 +53,7 @@ module tenvara_analog (
     logic pre;
 
     // bias
-    bias xbias (.vdd, .vss, .en(bias_en), .i_cp, .i_ring, .i_cs, .i_pcp, .i_amp);
+    bias xbias (.vdd, .vss, .en(bias_en), .i_cp, .i_ring, .i_cs, .i_pcp, .i_amp, .reach3, .reach2, .reach1, .reach0);
 
     // frequency loop
     pfd xpfd (.vdd, .vss, .\ref (ref_clk), .fb(fdiv), .up, .dn, .en(cp_en));

@@ -24,6 +24,7 @@ module tenvara_top (
     logic [4:0] band;
     logic [5:0] icp;
     logic [4:0] n;
+    logic [3:0] reach;
 
     tenvara_ctrl ctrl (
         .ref_clk(ref_clk),
@@ -43,6 +44,7 @@ module tenvara_top (
         .band(band),
         .icp(icp),
         .n(n),
+        .reach(reach),
         .lock(lock)
     );
 
@@ -74,6 +76,10 @@ module tenvara_top (
         .vc_sel0(vc_sel[0]),
         .pwcl_en(pwcl_en),
         .bias_en(bias_en),
+        .reach3(reach[3]),
+        .reach2(reach[2]),
+        .reach1(reach[1]),
+        .reach0(reach[0]),
         .pwcl_hi(pwcl_hi),
         .pwcl_lo(pwcl_lo)
     );

@@ -16,6 +16,7 @@ module tenvara_ctrl (
     output logic [4:0] band,
     output logic [5:0] icp,
     output logic [4:0] n,
+    output logic [3:0] reach,
     output logic       lock
 );
 
@@ -45,7 +46,7 @@ module tenvara_ctrl (
     localparam int CODE_MAX = 63;
     localparam int N_MIN = 8;
     localparam int N_MAX = 16;
-    localparam int REACH = 6 * TRIM_WINDOW;
+    localparam int BAND_REACH = 6 * TRIM_WINDOW;
 
     localparam logic [7:0] IDENTIFIER = 8'h54;
 
@@ -155,7 +156,7 @@ module tenvara_ctrl (
     assign difference_fail = difference < DIFFERENCE_MIN || difference > DIFFERENCE_MAX;
     assign reach_low = 16'sd7 * $signed({4'b0, trim_low}) - $signed({4'b0, trim_high});
     assign reach_high = 16'sd7 * $signed({4'b0, trim_high}) - $signed({4'b0, trim_low});
-    assign reach_fail = (band == 5'd0 && reach_low > REACH) || (band == 5'd31 && reach_high < REACH);
+    assign reach_fail = (band == 5'd0 && reach_low > BAND_REACH) || (band == 5'd31 && reach_high < BAND_REACH);
 
     // pump code, round(TRIM_K / difference) as floor((2 TRIM_K + difference) / (2 difference))
     logic        divider_start;
@@ -187,7 +188,9 @@ module tenvara_ctrl (
     logic reserved_bits;
     logic restart;
 
-    assign reserved_bits = |wdata[7:3];
+    // ctrl's reach field (7:4) is read only and ignored on a write, so that a read-modify-write of ctrl is
+    // accepted at every N
+    assign reserved_bits = wdata[3];
 
     always_comb begin
         write_ctrl = 1'b0;
@@ -245,6 +248,7 @@ module tenvara_ctrl (
             band <= 5'd16;
             icp_code <= 6'd29;
             n <= 5'd16;
+            reach <= 4'(16 - N_MIN);
             lock <= 1'b0;
             lol <= 1'b0;
             cal_done <= 1'b0;
@@ -272,6 +276,7 @@ module tenvara_ctrl (
 
                 PRESET: begin
                     n <= ndiv;
+                    reach <= 4'(ndiv - N_MIN);
                     cp_en <= 1'b0;
                     vc_sel <= VC_MID;
                     if (settle_done) begin
@@ -611,7 +616,7 @@ module tenvara_ctrl (
             rdata <= '0;
         end else begin
             case (addr)
-                ADDR_CTRL: rdata <= {6'b0, icp_override, band_override};
+                ADDR_CTRL: rdata <= {reach, 2'b0, icp_override, band_override};
                 ADDR_NDIV: rdata <= {3'b0, ndiv};
                 ADDR_BAND: rdata <= {3'b0, band};
                 ADDR_ICP: rdata <= {2'b0, icp_code};

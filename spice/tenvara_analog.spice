@@ -1,13 +1,13 @@
 * tenvara analog top
 
 .subckt tenvara_analog vdd vss ref_clk clk_out fdiv load_div2 n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo
++ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en reach3 reach2 reach1 reach0 pwcl_hi pwcl_lo
 *.PININFO vdd:B vss:B ref_clk:I clk_out:O fdiv:O load_div2:O n4:I n3:I n2:I n1:I n0:I band4:I band3:I band2:I
 *.PININFO band1:I band0:I icp5:I icp4:I icp3:I icp2:I icp1:I icp0:I cp_en:I vc_sel1:I vc_sel0:I pwcl_en:I
-*.PININFO bias_en:I pwcl_hi:O pwcl_lo:O
+*.PININFO bias_en:I reach3:I reach2:I reach1:I reach0:I pwcl_hi:O pwcl_lo:O
 
 * bias
-xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp bias
+xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias
 
 * frequency loop
 xpfd vdd vss ref_clk fdiv up dn cp_en pfd

@@ -128,3 +128,40 @@ def test_model_assertion_fails_the_run(tmp_path, name, value, message):
     assert "model assertions failed" in done.stderr
     logs = "".join(path.read_text() for path in tmp_path.glob("lock_n*.log"))
     assert message in logs
+
+
+@pytest.mark.parametrize("value", ["10", "30"])
+def test_split_tail_off_its_charge_fails_the_run(tmp_path, value):
+    done = run_cli(edited(tmp_path, lambda line: f"bias_i_cs_ua {value}" if line.startswith("bias_i_cs_ua ") else line),
+                   tmp_path)
+    assert done.returncode == 1
+    assert "model assertions failed" in done.stderr
+    assert "pwcl_core: ib_cs" in (tmp_path / "lock_n8.log").read_text()
+
+
+def top_with(tmp_path, monkeypatch, old, new):
+    """The model sources with tenvara_top.sv replaced by a copy in which old is replaced by new."""
+    top = tmp_path / "tenvara_top.sv"
+    text = (ROOT / "model/tenvara_top.sv").read_text()
+    assert text.count(old) == 1
+    top.write_text(text.replace(old, new))
+    sources = lock.model_sources()
+    monkeypatch.setattr(lock, "model_sources", lambda: [top if path.name == top.name else path for path in sources])
+
+
+def test_reach_bits_reversed_fail_at_n16(tmp_path, monkeypatch):
+    # code 8 arrives as 1, so i_cs is 22.5 uA at 1 GHz
+    top_with(tmp_path, monkeypatch, ".reach3(reach[3]),\n        .reach2(reach[2]),\n        .reach1(reach[1]),\n"
+             "        .reach0(reach[0]),", ".reach3(reach[0]),\n        .reach2(reach[1]),\n        .reach1(reach[2]),\n"
+             "        .reach0(reach[3]),")
+    with pytest.raises(lock.NoLock) as caught:
+        lock.lock_time_us(TYPICAL, tmp_path)
+    assert caught.value.divider == 16
+    assert "pwcl_core: ib_cs 22.50 uA" in caught.value.log.read_text()
+
+
+def test_reach_pin_left_open_fails(tmp_path, monkeypatch):
+    top_with(tmp_path, monkeypatch, ".reach3(reach[3]),", ".reach3(),")
+    with pytest.raises(lock.NoLock) as caught:
+        lock.lock_time_us(TYPICAL, tmp_path)
+    assert "bias: reach code z000 unknown while enabled" in caught.value.log.read_text()

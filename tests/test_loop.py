@@ -1,4 +1,5 @@
 import json
+import math
 import re
 
 import numpy as np
@@ -171,3 +172,22 @@ def test_decks_connect_every_pin_of_the_top(deck):
     product = list(pins.spice_directions(pins.ANALOG_SPICE, "tenvara_analog"))
     assert ["vss" if net == "0" else net for net in nets] == product
     assert re.search(r"(?m)^x\w+ \w+ load_div2 vdd_ref 0 sg13g2_inv_1$", text)
+
+
+@pytest.mark.parametrize("stage", sorted(loop.STAGES))
+def test_assembled_top_passes_the_reach_code_to_bias(stage):
+    top = loop.assemble(loop.STAGES[stage], loop.nominal(16, 1.2))
+    assert re.search(r"(?m)^xbias vdd vss bias_en i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0 bias$", top)
+
+
+@pytest.mark.parametrize("n, code", [(8, 0), (9, 1), (12, 4), (15, 7), (16, 8)])
+def test_loop_deck_drives_the_reach_code_from_n(n, code):
+    text = spice.bench("loop.sp", {"n": n})
+    bits = ""
+    for bit in (3, 2, 1, 0):
+        found = re.findall(rf"(?m)^vreach{bit} reach{bit} 0 \{{(.*)\}}$", text)
+        assert len(found) == 1
+        volts = eval(found[0], {"__builtins__": {}, "floor": math.floor, "n": n, "vdd": 1.2})
+        assert volts in (0.0, pytest.approx(1.2))
+        bits += "1" if volts > 0.6 else "0"
+    assert int(bits, 2) == code

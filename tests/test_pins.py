@@ -96,6 +96,17 @@ def test_spice_pins_follow_continuations_and_pininfo(tmp_path):
     assert found["fdiv"] == "O" and found["band0"] == "I"
 
 
+def test_reach_code_runs_from_the_controller_to_both_analog_tops():
+    names = ["reach3", "reach2", "reach1", "reach0"]
+    ctrl = pins.sv_directions(pins.CONTROLLER, "tenvara_ctrl")
+    analog = pins.sv_directions(pins.ANALOG_MODEL, "tenvara_analog")
+    spice = pins.spice_directions(pins.ANALOG_SPICE, "tenvara_analog")
+    assert [ctrl[name] for name in names] == ["O"] * 4
+    assert [analog[name] for name in names] == ["I"] * 4
+    assert [spice[name] for name in names] == ["I"] * 4
+    assert [pin for pin in spice if pin.startswith("reach")] == names
+
+
 # pin removed from one of the three
 
 def test_pin_removed_from_controller_fails(real):
@@ -222,3 +233,9 @@ def test_product_top_without_a_pin_fails(tmp_path):
     mutate(top, "    output logic       lock\n", "")
     mutate(top, "output logic       clk_out,", "output logic       clk_out")
     assert pins.product_problems(top=top) == [f"lock: external pin missing from tenvara_top in {top}"]
+
+
+def test_reach_bit_removed_from_spice_fails(real):
+    mutate(real["netlist"], "reach1 reach0 pwcl_hi", "reach1 pwcl_hi")
+    mutate(real["netlist"], " reach0:I", "")
+    assert re.search(r"(?m)^reach0: pin of tenvara_analog .* missing from the \.subckt", failure(real))

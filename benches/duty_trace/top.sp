@@ -16,7 +16,7 @@ vref refsrc 0 pulse(0 {vdd} 3n 50p 50p 7.95n 16n)
 xref_a ref_b refsrc vdd_ref 0 sg13g2_inv_2
 xref_b ref_clk ref_b vdd_ref 0 sg13g2_inv_4
 
-* controls: n = 16, band 28, pump code 20 with the pump disabled, no filter preset
+* controls: n = 16 with reach code 8, band 28, pump code 20 with the pump disabled, no filter preset
 vbias_en bias_en 0 {vdd}
 vcp_en cp_en 0 0
 vn4 n4 0 {vdd}
@@ -24,6 +24,10 @@ vn3 n3 0 0
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
+vreach3 reach3 0 {vdd}
+vreach2 reach2 0 0
+vreach1 reach1 0 0
+vreach0 reach0 0 0
 vband4 band4 0 {vdd}
 vband3 band3 0 {vdd}
 vband2 band2 0 {vdd}
@@ -48,7 +52,8 @@ vpwcl_en pwcl_en 0 pwl(0 0 20n 0 20.05n {vdd})
 .endif
 
 xtop vdd 0 ref_clk clk_out fdiv load_div2 n4 n3 n2 n1 n0 band4 band3 band2 band1 band0
-+ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en pwcl_hi pwcl_lo tenvara_analog
++ icp5 icp4 icp3 icp2 icp1 icp0 cp_en vc_sel1 vc_sel0 pwcl_en bias_en reach3 reach2 reach1 reach0 pwcl_hi pwcl_lo
++ tenvara_analog
 
 * the asic's clock net, and the flag, fdiv and load counter clock inputs of the logic
 cload clk_out 0 2p

@@ -19,6 +19,7 @@ module tenvara_ctrl_reset_tb;
     logic [4:0] band;
     logic [5:0] icp;
     logic [4:0] n;
+    logic [3:0] reach;
     logic       lock;
 
     tenvara_ctrl dut (.*);
@@ -26,8 +27,8 @@ module tenvara_ctrl_reset_tb;
     always #8 ref_clk = ~ref_clk;
 
     // every output bit in one vector, so that each unknown bit counts once
-    wire [28:0] outputs = {rdata, bias_en, pwcl_en, cp_en, vc_sel, band, icp, n, lock};
-    logic [28:0] unknown = '0;
+    wire [32:0] outputs = {rdata, bias_en, pwcl_en, cp_en, vc_sel, band, icp, n, reach, lock};
+    logic [32:0] unknown = '0;
 
     task automatic sample();
         for (int index = 0; index < $bits(outputs); index++)

@@ -38,6 +38,7 @@ module tenvara_ctrl_tb;
     logic [4:0] band;
     logic [5:0] icp;
     logic [4:0] n;
+    logic [3:0] reach;
     logic       lock;
 
     tenvara_ctrl dut (.*);
@@ -293,6 +294,7 @@ module tenvara_ctrl_tb;
         logic [7:0] value;
         real target, best, mine, expected_difference;
         check(n === n_expected, $sformatf("divider pins %0d, expected %0d", n, n_expected));
+        check(reach === 4'(n_expected - 8), $sformatf("reach pins %0d at N = %0d", reach, n_expected));
         check(cp_en === 1'b1 && vc_sel === 2'b00, "loop not closed in lock");
 
         target = REF_MHZ * n_expected;
@@ -584,6 +586,15 @@ module tenvara_ctrl_tb;
     int    n_changes = 0;
     always @(n) n_changes++;
 
+    // the reach pins move with the divider pins and hold N - 8 in every cycle
+    string reach_reported = "";
+
+    always @(negedge ref_clk)
+        if (cases > 0 && rst_n === 1'b1 && reach !== 4'(n - 8) && reach_reported != case_name) begin
+            reach_reported = case_name;
+            check(1'b0, $sformatf("reach pins %b with divider pins %0d", reach, n));
+        end
+
     initial begin
         bit reached;
         int taken;
@@ -728,14 +739,17 @@ module tenvara_ctrl_tb;
         check(icp == value, "icp written without its override");
         reg_write(BAND, 8'd3);
         check(band != 3, "band written without its override");
-        reg_write(CTRL, 8'h80);
-        reg_read(CTRL, value);
-        check(value == 0, "reserved ctrl bit accepted");
         reg_read(STATUS, value);
         check(status_bit(value, ERR) && status_bit(value, LOCK), $sformatf("status %b after refused writes", value));
         reg_write(STATUS, 8'h20);
         reg_read(STATUS, value);
         check(!status_bit(value, ERR), "err not cleared by writing one");
+        reg_write(CTRL, 8'h09);
+        reg_read(CTRL, value);
+        check(value === 8'h80, $sformatf("ctrl reads %h after a write with the reserved bit, expected 80", value));
+        reg_read(STATUS, value);
+        check(status_bit(value, ERR) && status_bit(value, LOCK), $sformatf("status %b after ctrl 09", value));
+        reg_write(STATUS, 8'h20);
         reg_read(ID, value);
         check(value == 8'h54, $sformatf("id %h", value));
 
@@ -785,8 +799,8 @@ module tenvara_ctrl_tb;
         check(cp_en === 1'b0 && n === 5'd12, "not in the search at N = 12");
         rst_n = 1'b0;
         cycles(3);
-        check(bias_en === 1'b0 && pwcl_en === 1'b0 && cp_en === 1'b0 && lock === 1'b0 && n === 5'd16,
-              "outputs not at their reset values");
+        check(bias_en === 1'b0 && pwcl_en === 1'b0 && cp_en === 1'b0 && lock === 1'b0 && n === 5'd16 &&
+              reach === 4'd8, "outputs not at their reset values");
         rst_n = 1'b1;
         cycles(4);
         reg_read(NDIV, value);
@@ -956,6 +970,48 @@ module tenvara_ctrl_tb;
         reg_write(NDIV, 8'd16);
         reg_read(STATUS, value);
         check(!status_bit(value, ERR), "ndiv 16 refused");
+
+        // reach code from reset through accepted and refused writes
+        start_case("reach code");
+        use_corner("tt", 1.0);
+        reg_read(CTRL, value);
+        check(reach === 4'd8 && value === 8'h80, $sformatf("reach pins %0d and ctrl %h after reset", reach, value));
+        reg_write(NDIV, 8'd8);
+        cycles(2);
+        check(reach === 4'd8, "reach taken during the bias step");
+        cycles(80);
+        reg_read(CTRL, value);
+        check(reach === 4'd0 && n === 5'd8 && value === 8'h00,
+              $sformatf("reach pins %0d, ctrl %h at the preset step with N = 8", reach, value));
+        foreach (dividers[index]) begin
+            reg_write(NDIV, 8'(dividers[index]));
+            cycles(1);
+            check(n === 5'(dividers[index]) && reach === 4'(dividers[index] - 8),
+                  $sformatf("reach pins %0d one cycle after N = %0d", reach, dividers[index]));
+            reg_read(CTRL, value);
+            check(value === {4'(dividers[index] - 8), 4'b0},
+                  $sformatf("ctrl reads %h at N = %0d", value, dividers[index]));
+        end
+        reg_write(NDIV, 8'd8);
+        wait_status(LOCK, 1'b1, LOCK_LIMIT, reached, taken);
+        check(reached, "no lock at N = 8");
+        if (reached) begin
+            check_locked(8);
+            changes = n_changes;
+            foreach (refused[index]) begin
+                reg_write(NDIV, refused[index]);
+                reg_read(STATUS, value);
+                check(status_bit(value, ERR) && status_bit(value, LOCK),
+                      $sformatf("status %b after ndiv %0d", value, refused[index]));
+                reg_write(STATUS, 8'h20);
+            end
+            reg_write(CTRL, 8'hf0);
+            reg_read(CTRL, value);
+            check(reach === 4'd0 && n === 5'd8 && n_changes == changes && value === 8'h00,
+                  $sformatf("reach pins %0d, ctrl %h after refused writes and ctrl f0", reach, value));
+            reg_read(STATUS, value);
+            check(!status_bit(value, ERR) && status_bit(value, LOCK), $sformatf("status %b after ctrl f0", value));
+        end
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -159,6 +159,8 @@ module tenvara_lock_tb import tenvara_model_pkg::*; ;
         $display("flag_us = %.3f", (flagged_at - released_at) / 1.0e3);
         $display("phase_us = %.3f", (last_wide - released_at) / 1.0e3);
         $display("lock_us = %.3f", (locked_at - released_at) / 1.0e3);
+        $display("reach_charge_min_fc = %.2f", dut.analog.xpwcl.reach_charge_min_fc);
+        $display("reach_charge_max_fc = %.2f", dut.analog.xpwcl.reach_charge_max_fc);
         $finish;
     end
 
