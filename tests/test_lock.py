@@ -151,9 +151,9 @@ def top_with(tmp_path, monkeypatch, old, new):
 
 def test_reach_bits_reversed_fail_at_n16(tmp_path, monkeypatch):
     # code 8 arrives as 1, so i_cs is 22.5 uA at 1 GHz
-    top_with(tmp_path, monkeypatch, ".reach3(reach[3]),\n        .reach2(reach[2]),\n        .reach1(reach[1]),\n"
-             "        .reach0(reach[0]),", ".reach3(reach[0]),\n        .reach2(reach[1]),\n        .reach1(reach[2]),\n"
-             "        .reach0(reach[3]),")
+    wired = "".join(f"        .reach{bit}(reach[{bit}]),\n" for bit in (3, 2, 1, 0))
+    reversed_bits = "".join(f"        .reach{bit}(reach[{3 - bit}]),\n" for bit in (3, 2, 1, 0))
+    top_with(tmp_path, monkeypatch, wired, reversed_bits)
     with pytest.raises(lock.NoLock) as caught:
         lock.lock_time_us(TYPICAL, tmp_path)
     assert caught.value.divider == 16
