@@ -1,4 +1,4 @@
-pwcl reach, the gain stage driven to each rail with the clock at the load
+pwcl reach at 500 and 1000 MHz, the gain stage driven to each rail with the clock at the load
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=1000 din_pct=40 side=1
 .param tper={1e-6/fclk_mhz}
