@@ -215,7 +215,7 @@ inverter} 2040 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 0 0 0 {name=M18 l=1u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 0 0 0 {name=l36 lab=ib_cs}
 C {lab_pin.sym} 2240 0 0 1 {name=l37 lab=vss}
-T {3 uA floor keeps
+T {3 uA floor at code 0 keeps
 the pull-up alive} 2180 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 0 {name=l38 lab=vdd}
@@ -258,11 +258,11 @@ N 2860 -170 2860 -140 {lab=vgn}
 N 2760 -140 3140 -140 {lab=vgn}
 N 2960 -140 2960 -110 {lab=vgn}
 N 3060 -140 3060 -110 {lab=vgn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2620 0 0 1 {name=M19 l=1u w=0.875u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 0 0 1 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2640 0 0 1 {name=l44 lab=ib_cs}
 C {lab_pin.sym} 2600 0 0 0 {name=l45 lab=vss}
-T {3.5 uA floor, the pull-down
-edge is stronger per uA} 2620 60 0 0 0.2 0.2 {}
+T {4 uA floor at code 0, a fifth of the tail;
+3.5 uA let the pulse vanish at sf, 1 GHz} 2620 60 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2600 -100 0 1 {name=l46 lab=db}
 C {sg13g2_pr/cap_cpara.sym} 2520 -150 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2520 -120 0 0 {name=l47 lab=vss}
