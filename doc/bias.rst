@@ -18,9 +18,13 @@ vss        inout      ground
 en         in         high enables every output, low powers the cell down
 i_cp       out        10 uA = 5 Iu into the pump's ``ib``, VDD / (2 R_ref)
 i_ring     out        20 uA into the ring
-i_cs       out        20 uA into the control stage
+i_cs       out        2.5 uA x (8 + code) into the PWCL's split, 20 uA at code 0
 i_pcp      out        20 uA into the PWCL pumps
 i_amp      out        10 uA into the PWCL amplifier
+reach3     in         reach code, MSB, N - 8 from the controller
+reach2     in         reach code
+reach1     in         reach code
+reach0     in         reach code, LSB
 =========  =========  ==========================================================
 
 Beta multiplier
@@ -50,6 +54,40 @@ filter's R are both rppd of 1 um width, so the pump current times the filter res
 a resistor ratio only. i_cp therefore moves with the supply and with the rppd corner by design (-15 % at
 slow, +18 % at fast), and the pump trim removes the remaining gain error of the ring.
 
+Reach legs
+----------
+
+The PWCL's split must move the weak edge of the control stage by a share of the clock period, so its tail
+current follows the clock frequency. Four binary legs add to the 20 uA of i_cs in steps of 2.5 uA, selected
+by the reach code. The controller sets the code to N - 8 together with N, so i_cs is 20 uA at N = 8
+(500 MHz) and 40 uA at N = 16 (1000 MHz), and the tail current times the period stays near 40 uA ns.
+
+Each leg is a PMOS on pb, cut from the same 2 um long mirror as the other outputs. Its switch is a PMOS in
+series on the drain side, driven by a static inverter of the code bit, so the mirror gates see no switching
+and the switch takes its drop from the leg's headroom, not from its gate drive. Each switch is half the
+width of its leg at 0.13 um, and drops about 15 mV. The code is static in lock, so the charge that an
+off leg's drain holds near vdd is let into i_cs only when N changes.
+
+=======  ============  ===========  ============================================
+Code     i_cs (uA)     Error (%)    Bench
+=======  ============  ===========  ============================================
+0        19.95         0.00         bias_reach
+1        22.54         +0.42        bias_reach
+2        24.90         -0.17        bias_reach
+3        27.49         +0.19        bias_reach
+4        29.85         -0.29        bias_reach
+5        32.44         +0.03        bias_reach
+6        34.79         -0.37        bias_reach
+7        37.38         -0.09        bias_reach
+8        39.74         -0.43        bias_reach
+=======  ============  ===========  ============================================
+
+The error is i_cs against the code 0 value times (8 + code) / 8. The figures are from
+``tools/sim benches/bias_reach.sp --corner tt --cells bias`` (schematic), an operating point at each code
+with i_cs in a copy of the split's tail diode. The other corners were not run with this testbench. The 2.5 uA
+leg is half a unit finger, so its ratio rests on the finger width as well as the count, and the odd codes
+run up to 0.42 % high.
+
 Power-down
 ----------
 
@@ -77,9 +115,18 @@ C1                       18 / 18 um         0.5 pF Miller capacitor
 M17                      4 / 0.13 um        divider gate, 0.5 % of the divider
 M7                       0.15 / 10 um       weak start-up pull-up
 M9                       0.3 / 4 um         start-up kick, limits the overshoot
+M26                      16 / 2 um, 4       reach leg of 20 uA, two units
+M30                      8 / 2 um, 2        reach leg of 10 uA, one unit
+M34                      4 / 2 um           reach leg of 5 uA, one unit finger
+M38                      2 / 2 um           reach leg of 2.5 uA, half a unit finger
+M27, M31, M35, M39       8, 4, 2, 1 / 0.13  leg switches, half their leg's width
 =======================  =================  =================================================
 
-Every internal node carries a 2 fF wire load (cap_cpara).
+The inverters of the code bits (M28 and M29, M32 and M33, M36 and M37, M40 and M41) are 0.5 um PMOS and
+0.3 um NMOS at 0.13 um.
+
+Every internal node carries a 2 fF wire load (cap_cpara), and i_cs carries 5 fF for its route along
+the reach legs.
 
 Results
 -------

@@ -18,7 +18,7 @@ Ports
 ==================== ========================================================================
 Cell                 Ports, in order
 ==================== ========================================================================
-bias                 vdd vss en i_cp i_ring i_cs i_pcp i_amp
+bias                 vdd vss en i_cp i_ring i_cs i_pcp i_amp reach3 reach2 reach1 reach0
 pfd                  vdd vss ref fb up dn en
 cp                   vdd vss up dn en icp5 icp4 icp3 icp2 icp1 icp0 ib out
 lf                   vdd vss cp vctrl vc_sel1 vc_sel0
@@ -36,8 +36,9 @@ div2                 vdd vss in out
 mon                  vdd vss clk v1 v2 hi lo
 ==================== ========================================================================
 
-Nominal bias currents at tt are 10 uA for i_cp (5 Iu, proportional to VDD / R_ref), 20 uA for i_ring,
-i_cs and i_pcp, and 10 uA for i_amp. en low turns every output off.
+Nominal bias currents at tt are 10 uA for i_cp (5 Iu, proportional to VDD / R_ref), 20 uA for i_ring
+and i_pcp, and 10 uA for i_amp. i_cs is 2.5 uA times 8 plus the reach code on reach3 to reach0, which the
+controller sets to N - 8, so 20 uA at 500 MHz and 40 uA at 1000 MHz. en low turns every output off.
 
 Analog top
 ----------

@@ -190,11 +190,11 @@ holds it.
        ``pre``.
      - output
      - Limit the reach of the split so that no vc from rail to rail stops the clock at any corner.
-     - Open (pending: tenvara:spec:pwcl_reach, review_A4). The bench pwcl_reach drives the gain stage to
-       either rail at 1 GHz. The clock at the load stops at every corner for 40 % input with vc up and
-       60 % input with vc down (20 of 20 cycles missing). Floors of 3.75 and 5 uA, and of 4.5 and 6.5 uA,
-       did not bring it back and cut the reach at slow and 500 MHz, and a clamp on vc would take the
-       132 mV that the loop needs there. A floor that scales with the clock frequency is not built.
+     - Fixed with B2 below. The bench pwcl_reach drives the gain stage to either rail at 500 and
+       1000 MHz with 40 and 60 % input, and no case misses a cycle at any of the five corners. Before
+       the reach followed the period, the clock at the load stopped at 1 GHz at every corner for 40 %
+       input with vc up and 60 % input with vc down, and fixed floors of 3.75 and 5 uA, and of 4.5 and
+       6.5 uA, did not bring it back.
    * - A5
      - At slow the pump sources carry 16.4 uA against 18.6 uA in the sinks, and the pump gain falls from
        4.25 to 1.46 V per unit of duty.
@@ -262,8 +262,8 @@ holds it.
 Review of the logic, models and corners
 ---------------------------------------
 
-The findings of this review that the work has taken up so far are below. B2 and B5 to B7 come with the
-PWCL's reach, its model per corner and its mismatch.
+The findings of this review that the work has taken up so far are below. B5 to B7 come with the
+PWCL's model per corner and its mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,16 @@ PWCL's reach, its model per corner and its mismatch.
        and with the controller's pulse the clock is back within 1 reference cycle at tt and 2 at slow,
        with 50.26 and 50.37 % at tt and 49.96 and 50.11 % at slow 3 us after the stop (PWCL chapter,
        Recovery from a stopped load clock).
+   * - B2
+     - The split's reach is fixed in time, so the delay that 500 MHz needs swallows the pulse at 1 GHz.
+     - output
+     - Make the reach a share of the period, with the split's tail scaled by a code from N.
+     - Fixed. The bias cell's i_cs is 2.5 uA times (8 + code), with the code N - 8 on four new pins, so
+       the tail and both floors of the split double from 500 to 1000 MHz (bias chapter, Reach legs). The
+       pull-down floor is 0.2 of the tail, because 0.175 let the pulse vanish at sf and 1 GHz with vc up.
+       pwcl_reach misses no cycle at any corner at 500 and 1000 MHz. The narrowest margin towards 50 %
+       is 0.89 % at slow, 1000 MHz and 40 % input (PWCL chapter, Reach of the split). The duty rows at
+       both frequencies are judged again once the stored states are made again.
    * - B3
      - The monitor's outputs reach the pwcl_ok counter on the rising edge of ref_clk, the edge on which
        the monitor moves them.
