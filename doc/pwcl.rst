@@ -24,13 +24,13 @@ voltage. A duty D at the pump input therefore gives
 where R_eff is R in parallel with the output resistance of the sources and sinks. v1 falls by about
 4.4 V per unit of duty at the load, and v2 sits where a 50 % clock puts it.
 
-The gain stage amplifies v2 - v1 onto the control node ``vc``. The split, a differential pair with a
-fixed 20 uA tail, compares vc with ``vref`` and divides the tail between two branches. One branch sets
-the pull-up starving device through a PMOS mirror. The other branch is turned around and sets the
-pull-down starving device through an NMOS mirror. A rise of vc therefore strengthens the pull-up and
+The gain stage amplifies v2 - v1 onto the control node ``vc``. The split, a differential pair whose tail
+follows the clock frequency (20 uA at 500 MHz, 40 uA at 1000 MHz), compares vc with ``vref`` and divides
+the tail between two branches. One branch sets the pull-up starving device through a PMOS mirror. The
+other branch is turned around and sets the pull-down starving device through an NMOS mirror. A rise of vc therefore strengthens the pull-up and
 weakens the pull-down at the same time, so both edges of the stage output move in opposite senses and the
-high time moves by their sum. A small floor current in each branch keeps the weak edge alive when the
-split is driven to one side.
+high time moves by their sum. A floor current in each branch, a fixed share of the tail, keeps the weak
+edge alive when the split is driven to one side.
 
 The loop sign is negative. The stage inverts and the chain has five inverters, so clk_out has the
 polarity of the input. A stronger pull-up lengthens the high time of the stage output and so shortens
@@ -55,7 +55,7 @@ fb        input     clk_out at the load, sensed by cp1
 ref50     input     div2 output, sensed by cp2
 en        input     high enables the PWCL
 pre       input     high precharges v1 and v2 to the tap and resets vc and z to vref
-ib_cs     input     20 uA bias for the split, sunk to vss
+ib_cs     input     bias for the split, 2.5 uA x (8 + code), sunk to vss
 ib_cp     input     20 uA bias for the pumps, sunk to vss
 ib_amp    input     10 uA bias for the gain stage, sunk to vss
 v1        output    cp1 output, for the monitor
@@ -113,8 +113,8 @@ M10           2/4 um                replica of M8, puts vref at the balance poin
 R2, C1        60 kohm, 5 pF         integrator with its zero on the pump pole
 C2            0.2 pF                ripple filter, pole at 13 MHz
 M16, M17      20/0.13 um, 4 fingers split pair near weak inversion
-M15           20 uA                 split tail, 1:1 from ib_cs
-M18, M19      3 and 3.5 uA          floors of the pull-up and pull-down branches
+M15           20 to 40 uA           split tail, 1:1 from ib_cs
+M18, M19      0.75 and 1 um at 1 um  floors of the two branches, 0.15 and 0.2 of ib_cs (3 and 4 uA at code 0)
 M21           1 um, 2 fingers       pull-up reference, wide enough to keep M16 out of triode
 M25           0.3 um, 1 finger      pull-down reference
 M28           40/4 um, 40 fingers   reset leg, twenty copies of M10
@@ -383,26 +383,64 @@ for the cold start and 50.03 % for the re-enable.
 Reach of the split
 ~~~~~~~~~~~~~~~~~~
 
+With the split driven to one side, the weak edge of the control stage is carried by the floor of its
+branch alone, and the delay that this edge adds is the reach of the split. The 500 MHz range needs about
+200 ps of it, and at 1 GHz the same delay leaves a pulse at the load that the chain does not pass. The reach
+is therefore a share of the period. ib_cs, and with it the tail and both floors, is 2.5 uA times
+(8 + code), and the controller sets the code to N - 8 together with N, so the tail current times the period
+stays near 40 uA ns (20 uA at 500 MHz, 40 uA at 1000 MHz, bias chapter, Reach legs). The floors are 0.15
+of ib_cs on the pull-up branch and 0.2 on the pull-down branch.
+
 The sign-off bench ``pwcl_reach`` (``python3 -m tenvara.reach``, ``benches/pwcl_reach.sp``) pulls v1 and
 v2 to opposite rails through 2 kohm, so the gain stage drives vc as far as it can, with z started at the
-same rail. It runs at 1 GHz with 40 and 60 % input and counts the cycles missing at the load over the last
-20 (``missing_cycles``, limit 0). Up means vc driven above vref, which strengthens the pull-up.
+same rail. It runs at 500 and 1000 MHz with 40 and 60 % input and the code that the frequency takes, and
+counts the cycles missing at the load over the last 20 of each case (``missing_cycles``, the worst of the
+eight cases, limit 0). Up means vc driven above vref, which strengthens the pull-up and shortens the high
+time at the load. The table gives the duty at the load.
 
-======== ============= ============= ============= =============
-Corner   40 %, down    40 %, up      60 %, down    60 %, up
-======== ============= ============= ============= =============
-tt       72.84 %       stopped       stopped       16.27 %
-slow     67.38 %       stopped       stopped       18.64 %
-fast     71.49 %       stopped       stopped       20.91 %
-sf       73.46 %       stopped       stopped       17.24 %
-fs       72.18 %       stopped       stopped       16.07 %
-======== ============= ============= ============= =============
+======== ====== ============= ============= ============= ============= ==========
+Corner   MHz    40 %, down    40 %, up      60 %, down    60 %, up      Source
+======== ====== ============= ============= ============= ============= ==========
+tt       500    56.29 %       20.20 %       81.04 %       41.85 %       schematic
+tt       1000   57.56 %       18.91 %       87.22 %       41.77 %       schematic
+slow     500    54.01 %       22.04 %       77.67 %       43.69 %       schematic
+slow     1000   50.89 %       25.39 %       77.77 %       47.86 %       schematic
+fast     500    56.67 %       20.96 %       81.56 %       42.96 %       schematic
+fast     1000   59.04 %       16.27 %       86.09 %       39.10 %       schematic
+sf       500    57.04 %       20.71 %       81.86 %       42.44 %       schematic
+sf       1000   58.00 %       15.01 %       86.51 %       39.31 %       schematic
+fs       500    55.57 %       19.83 %       80.21 %       41.54 %       schematic
+fs       1000   57.25 %       22.74 %       88.57 %       44.82 %       schematic
+======== ====== ============= ============= ============= ============= ==========
 
-Every stopped case misses all 20 cycles. The figures are from ``python3 -m tenvara.reach`` at each corner
-(``build/reach``, schematic). The gain stage drives vc 0.50 to 0.76 V from vref. A clamp on vc does not
-help: the clock stops about 90 mV the wrong way from vref at tt and 1 GHz, while at slow, 500 MHz and
-40 % input the loop settles with vc 132 mV below vref (the stored state of the duty bench), so a clamp
-tight enough for the first case would take the range that the second needs.
+No case misses a cycle, so the row is met at every corner. The gain stage drives vc from 0.50 to 0.60 V
+above vref and from 0.54 to 0.76 V below it. The figures are from
+``python3 -m tenvara.reach --corner C --out build/reach/C`` at each of the five corners (schematic, with the
+load clock's buffer on ref50).
+
+The columns 40 %, down and 60 %, up give the farthest the loop can move the load towards 50 %. Their
+margin is smallest at slow and 1000 MHz, 0.89 % above 50 % for 40 % input and 2.14 % below it for 60 %
+input. The duty testbench at that corner and 40 % input, run from precharge and continued from its own end
+state five times, reaches 49.69 % at the load (input 39.71 %) with z still moving 0.15 mV a run, and
+decreasing by about 0.4 of itself each run. The loop then holds vc 110 mV below vref, against 55 mV in the
+stored state made with the fixed tail, and v1 - v2 rests at 20.4 mV against 8.5 mV. That is beyond the
+monitor's 18.6 mV threshold at slow (monitor chapter), so the monitor would report the duty as high in
+this case although the duty row is met.
+
+The pull-up floor cannot be lowered to give this case more reach. With it at 0.125 of ib_cs (the reach
+testbench with M18 narrowed to 0.625 um in the netlist, run outside the sign-off bench), slow, 1000 MHz and
+40 % input with vc down reaches 55.00 %, but 60 % input with vc down loses 20 of 20 cycles at all five
+corners.
+
+The other PWCL figures were checked at tt with the scaled tail. ``signoff sim signoff/tenvara.toml
+pwcl_offset --corner tt`` gives a pump gain of 4.362 V and an offset of -0.015 %, unchanged, because that
+testbench holds the control stage's input low. The duty testbench at 1000 MHz and 40 % input, run from
+precharge and continued once from its own end state, comes to rest at 50.13 % (input 39.91 %, z moved
+0.043 mV in the second run). At 500 MHz and 60 % input it comes to rest at 50.48 % (input 59.98 %, z moved
+0.022 mV in the second run). The stored states of the sign-off duty bench, made with the fixed tail and
+without the load clock's buffer on ref50, give 50.31 and 50.18 % for the same cases. These runs call
+``settle`` and ``run_once`` of ``tenvara/duty.py`` with no stored state, so the first run starts from
+precharge (``build/duty-pre``, schematic). The stored states were not made again.
 
 Recovery from a stopped load clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -702,24 +740,26 @@ pwcl_step, one piece of 0.4 us at 500 MHz         about 69 s
 Limitations
 -----------
 
-- At 1 GHz the clock at the load stops if the split is driven far the wrong way: more than about 90 mV
-  above vref with 40 % input, or more than about 90 mV below it with 60 % input (``benches/pwcl_open.sp``,
-  tt). The reach bench shows it at every corner with the gain stage at either rail, so the
-  ``pwcl_reach`` row fails. The precharge now resets z as well as vc, so a start no longer begins there,
-  but a jump of the input from 60 % straight to 40 % at 1 GHz could still reach it. Once the clock has
-  stopped, ref50 stops too, and the loop does not bring the clock back within 32 reference cycles. The
-  precharge that tenvara_ctrl pulses on a stopped load count brings it back within two reference cycles of
-  the start of the pulse at tt and slow (Recovery from a stopped load clock).
-  The floors cannot close this alone. The 500 MHz range needs the weak edge to move by about 200 ps,
-  and the same delay at 1 GHz leaves a pulse at the load shorter than the chain passes (see Failures).
-  A floor that scales with the clock frequency would keep the reach a fixed share of the period. It is
-  not built yet.
+- At slow and 1000 MHz the split reaches only 0.89 % beyond 50 % at the load for 40 % input (Reach of the
+  split). The loop holds 49.69 % there with vc about 0.11 V below vref, and v1 - v2 rests near 20 mV,
+  beyond the monitor's threshold, so pwcl_ok is not expected to be set in that case. Neither floor can
+  move to widen the reach without a pulse vanishing at 1 GHz. The gain between v1 - v2 and vc near that
+  vc is the figure to raise, and it has not been measured.
+- The reach holds only with the code at N - 8, as the controller sets it, and no testbench runs a wrong
+  code.
+- The recovery testbench (``make pwcl-recover``) stops the load clock by starting the gain stage at a rail
+  at 1 GHz. With the reach as a share of the period no rail stops the clock in the reach testbench, so that
+  testbench needs another way to stop the clock, and it has not been run since the change. The precharge
+  that tenvara_ctrl pulses on a stopped load count is still the way back from a clock stopped for any other
+  reason.
 - The control node carries a kick of 4 to 6 mV peak to peak that repeats on every clock edge. It comes from
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
   means of vc, is the figure held to 2 mV.
-- The pwcl_amp and pwcl_open testbenches feed the bias pins from ideal current sources. The duty, step
-  and pwcl_offset testbenches take them from the bias cell.
+- The pwcl_amp and pwcl_open testbenches feed the bias pins from ideal current sources, with 20 uA for
+  the split at both frequencies, so their 1000 MHz figures (the plant slope of the loop gain table among
+  them) are from the tail before it followed the period. The duty, step, reach and pwcl_offset
+  testbenches take them from the bias cell.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
 
@@ -786,7 +826,13 @@ Failures
      - The switch M30 sits above M29, where its drop does not change the current.
    * - Raising the floors to 3.75 and 5 uA (the reach deck with the floor widths changed in the netlist, every corner, runs not kept) did not bring the clock back at 1 GHz with the split at a rail, and left slow at 500 MHz and 40 % input with a reach of only 50.71 % at the load. At 4.5 and 6.5 uA the clock at 1 GHz and 60 % input still stopped at every corner.
      - The reach that the 500 MHz range needs is a delay of the weak edge of about 200 ps. At 1 GHz and 60 % input the same delay leaves a pulse at the load that the chain does not pass.
-     - The floors stay at 3 and 3.5 uA. The reach is listed under Limitations and the ``pwcl_reach`` row fails.
+     - The floors stayed at 3 and 3.5 uA, and the reach was made a share of the period (next row).
+   * - With ib_cs at 2.5 uA times (8 + code) and the floors at 0.15 and 0.175 of it (3 and 3.5 uA at code 0), the clock at the load stopped at sf, 1000 MHz and 40 % input with vc up (20 of 20 cycles missing). The other 39 cases of the reach testbench at the five corners ran, the narrowest pulse that passed being 12.18 % at fast in the same case (``python3 -m tenvara.reach`` at every corner, schematic).
+     - With vc up only the pull-down floor carries the falling edge of the stage, and at sf the slow NMOS stretches it until the 1 GHz pulse no longer passes the chain.
+     - The pull-down floor M19 is 1 um wide, 0.2 of ib_cs (4 uA at code 0). The same case gives 15.01 % at sf, every case of the five corners runs, and the reach at slow, 1000 MHz and 60 % input moves from 46.93 to 47.86 %.
+   * - With the tail scaled, the reach at slow, 1000 MHz and 40 % input with vc down fell from 67.38 % to 50.89 %, and the duty testbench in that case rests with v1 - v2 near 20 mV, beyond the monitor's threshold.
+     - The pull-up floor doubles with the tail, so the weak rising edge at slow no longer stretches the high time far enough.
+     - Not fixed. A pull-up floor of 0.125 of ib_cs (M18 at 0.625 um, netlist edit, run outside the sign-off bench) gave 55.00 % in that case, but 60 % input with vc down lost 20 of 20 cycles at all five corners, so M18 stays at 0.75 um.
    * - The step testbench's first stop rule, z moving less than 0.05 mV in a piece, ran six pieces at tt and 1 GHz although the load duty had stopped moving after four.
      - After the loop has recovered, z carries a slow tail that moves the load duty by about 0.1 % in all, and by a few thousandths of a percent a piece at its end (tt, 1 GHz, step up).
      - A case is also at rest once its duty moves less than 0.02 % in a piece while the step of z shrinks by 0.7 or more.
