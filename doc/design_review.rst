@@ -316,8 +316,8 @@ PWCL's model per corner and its mismatch.
        the tail and both floors of the split double from 500 to 1000 MHz (bias chapter, Reach legs). The
        pull-down floor is 0.2 of the tail, because 0.175 let the pulse vanish at sf and 1 GHz with vc up.
        pwcl_reach misses no cycle at any corner at 500 and 1000 MHz. The narrowest margin towards 50 %
-       is 0.89 % at slow, 1000 MHz and 40 % input, where the duty testbench from precharge holds 49.69 %
-       but v1 - v2 rests near 20 mV, beyond the monitor's threshold, so pwcl_ok is at risk there (PWCL
+       is 0.89 % at slow, 1000 MHz and 40 % input, where the duty testbench from precharge comes to rest
+       at 49.69 % with v1 - v2 at 15.6 mV on average, about 3 mV inside the monitor's threshold (PWCL
        chapter, Reach of the split, and Limitations). The duty rows at both frequencies are judged again
        once the stored states are made again.
    * - B3

@@ -421,11 +421,12 @@ load clock's buffer on ref50).
 The columns 40 %, down and 60 %, up give the farthest the loop can move the load towards 50 %. Their
 margin is smallest at slow and 1000 MHz, 0.89 % above 50 % for 40 % input and 2.14 % below it for 60 %
 input. The duty testbench at that corner and 40 % input, run from precharge and continued from its own end
-state five times, reaches 49.69 % at the load (input 39.71 %) with z still moving 0.15 mV a run, and
-decreasing by about 0.4 of itself each run. The loop then holds vc 110 mV below vref, against 55 mV in the
-stored state made with the fixed tail, and v1 - v2 rests at 20.4 mV against 8.5 mV. That is beyond the
-monitor's 18.6 mV threshold at slow (monitor chapter), so the monitor would report the duty as high in
-this case although the duty row is met.
+state until z moved less than 0.05 mV in a run (seven runs), comes to rest at 49.69 % at the load (input
+39.71 %). The loop then holds vc 110 mV below vref, against 55 mV in the stored state made with the fixed
+tail. v1 - v2 averages 15.6 mV over the last 56 ns and swings from 11.2 to 20.3 mV within a cycle of the
+two pumps, against 2.9 mV at tt. A continuation of that run with the monitor's outputs recorded leaves hi
+low at its four decisions in that window. The monitor's threshold at slow is 18.6 mV (monitor chapter),
+so about 3 mV remain before the monitor reports the duty as high in this case.
 
 The pull-up floor cannot be lowered to give this case more reach. With it at 0.125 of ib_cs (the reach
 testbench with M18 narrowed to 0.625 um in the netlist, run outside the sign-off bench), slow, 1000 MHz and
@@ -741,10 +742,9 @@ Limitations
 -----------
 
 - At slow and 1000 MHz the split reaches only 0.89 % beyond 50 % at the load for 40 % input (Reach of the
-  split). The loop holds 49.69 % there with vc about 0.11 V below vref, and v1 - v2 rests near 20 mV,
-  beyond the monitor's threshold, so pwcl_ok is not expected to be set in that case. Neither floor can
-  move to widen the reach without a pulse vanishing at 1 GHz. The gain between v1 - v2 and vc near that
-  vc is the figure to raise, and it has not been measured.
+  split). The loop holds 49.69 % there with vc about 0.11 V below vref, and v1 - v2 averages 15.6 mV,
+  about 3 mV inside the monitor's threshold at slow. Neither floor can move to widen the reach without a
+  pulse vanishing at 1 GHz. The monitor's margin in this case with mismatch has not been run.
 - The reach holds only with the code at N - 8, as the controller sets it, and no testbench runs a wrong
   code.
 - The recovery testbench (``make pwcl-recover``) stops the load clock by starting the gain stage at a rail
@@ -830,7 +830,7 @@ Failures
    * - With ib_cs at 2.5 uA times (8 + code) and the floors at 0.15 and 0.175 of it (3 and 3.5 uA at code 0), the clock at the load stopped at sf, 1000 MHz and 40 % input with vc up (20 of 20 cycles missing). The other 39 cases of the reach testbench at the five corners ran, the narrowest pulse that passed being 12.18 % at fast in the same case (``python3 -m tenvara.reach`` at every corner, schematic).
      - With vc up only the pull-down floor carries the falling edge of the stage, and at sf the slow NMOS stretches it until the 1 GHz pulse no longer passes the chain.
      - The pull-down floor M19 is 1 um wide, 0.2 of ib_cs (4 uA at code 0). The same case gives 15.01 % at sf, every case of the five corners runs, and the reach at slow, 1000 MHz and 60 % input moves from 46.93 to 47.86 %.
-   * - With the tail scaled, the reach at slow, 1000 MHz and 40 % input with vc down fell from 67.38 % to 50.89 %, and the duty testbench in that case rests with v1 - v2 near 20 mV, beyond the monitor's threshold.
+   * - With the tail scaled, the reach at slow, 1000 MHz and 40 % input with vc down fell from 67.38 % to 50.89 %, and the duty testbench in that case rests with v1 - v2 at 15.6 mV on average, about 3 mV inside the monitor's threshold.
      - The pull-up floor doubles with the tail, so the weak rising edge at slow no longer stretches the high time far enough.
      - Not fixed. A pull-up floor of 0.125 of ib_cs (M18 at 0.625 um, netlist edit, run outside the sign-off bench) gave 55.00 % in that case, but 60 % input with vc down lost 20 of 20 cycles at all five corners, so M18 stays at 0.75 um.
    * - The step testbench's first stop rule, z moving less than 0.05 mV in a piece, ran six pieces at tt and 1 GHz although the load duty had stopped moving after four.

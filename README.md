@@ -46,7 +46,7 @@ specification's binding rows.
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
 | PWCL phase margin (stretch) | at least 60 deg | 81.0 deg, from the PWCL chapter's tt figures | `signoff sim ... model --corner tt`, model |
 | PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
-| Clock at the load with the PWCL's gain stage at a rail, 500 and 1000 MHz | no cycle missing | no cycle missing in any case at the five corners, with the split's tail scaled by the reach code (narrowest pulse 15.01 % at sf, 1000 MHz); at slow, 1000 MHz and 40 % input the reach is 50.89 % and v1 - v2 rests near 20 mV, beyond the monitor's threshold | `python3 -m tenvara.reach --corner C` at each corner (schematic) |
+| Clock at the load with the PWCL's gain stage at a rail, 500 and 1000 MHz | no cycle missing | no cycle missing in any case at the five corners, with the split's tail scaled by the reach code (narrowest pulse 15.01 % at sf, 1000 MHz); at slow, 1000 MHz and 40 % input the reach is 50.89 %, and the duty testbench from precharge rests at 49.69 % with v1 - v2 at 15.6 mV, about 3 mV inside the monitor's threshold | `python3 -m tenvara.reach --corner C` at each corner (schematic) |
 | Jitter | | not built yet | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
 
