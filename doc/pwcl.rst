@@ -420,28 +420,37 @@ load clock's buffer on ref50).
 
 The columns 40 %, down and 60 %, up give the farthest the loop can move the load towards 50 %. Their
 margin is smallest at slow and 1000 MHz, 0.89 % above 50 % for 40 % input and 2.14 % below it for 60 %
-input. The duty testbench at that corner and 40 % input, run from precharge and continued from its own end
-state until z moved less than 0.05 mV in a run (seven runs), comes to rest at 49.69 % at the load (input
-39.71 %). The loop then holds vc 110 mV below vref, against 55 mV in the stored state made with the fixed
-tail. v1 - v2 averages 15.6 mV over the last 56 ns and swings from 11.2 to 20.3 mV within a cycle of the
-two pumps, against 2.9 mV at tt. A continuation of that run with the monitor's outputs recorded leaves hi
-low at its four decisions in that window. The monitor's threshold at slow is 18.6 mV (monitor chapter),
-so about 3 mV remain before the monitor reports the duty as high in this case.
+input. The duty testbench was run in that case and in four others from precharge, and continued from its
+own end state until z moved less than 0.05 mV in a run. The table gives the last run. v1 - v2 is its mean
+over the last 56 cycles, and the stored state is the one the sign-off duty bench starts from, made with the
+fixed tail and without the load clock's buffer on ref50.
+
+======== ====== ========= ======== ===== ============= ============ ==========
+Corner   MHz    Input (%) Load (%) Runs  v1 - v2 (mV)  Stored (%)   Source
+======== ====== ========= ======== ===== ============= ============ ==========
+tt       1000   39.91     50.13    2     +2.9          50.31        schematic
+tt       500    59.98     50.48    2     -1.8          50.18        schematic
+slow     1000   39.71     49.69    7     +15.6         50.05        schematic
+slow     1000   59.73     50.15    6     -2.8          50.18        schematic
+slow     500    39.84     50.46    3     +6.5          50.51        schematic
+======== ====== ========= ======== ===== ============= ============ ==========
+
+These runs call ``settle`` and ``run_once`` of ``tenvara/duty.py`` with no stored state, so the first run
+starts from precharge (``build/duty-pre``, outside the sign-off bench). The stored states were not made
+again. At slow, 1000 MHz and 40 % input the loop holds vc 110 mV below vref, against 55 mV in the stored
+state, and v1 - v2 swings from 11.2 to 20.3 mV within a cycle of the two pumps. A continuation of that run
+with the monitor's outputs recorded leaves hi low at its four decisions in the last 56 ns. The monitor's
+threshold at slow is 18.6 mV (monitor chapter), so about 3 mV remain before the monitor reports the duty as
+high in this case.
 
 The pull-up floor cannot be lowered to give this case more reach. With it at 0.125 of ib_cs (the reach
 testbench with M18 narrowed to 0.625 um in the netlist, run outside the sign-off bench), slow, 1000 MHz and
 40 % input with vc down reaches 55.00 %, but 60 % input with vc down loses 20 of 20 cycles at all five
 corners.
 
-The other PWCL figures were checked at tt with the scaled tail. ``signoff sim signoff/tenvara.toml
-pwcl_offset --corner tt`` gives a pump gain of 4.362 V and an offset of -0.015 %, unchanged, because that
-testbench holds the control stage's input low. The duty testbench at 1000 MHz and 40 % input, run from
-precharge and continued once from its own end state, comes to rest at 50.13 % (input 39.91 %, z moved
-0.043 mV in the second run). At 500 MHz and 60 % input it comes to rest at 50.48 % (input 59.98 %, z moved
-0.022 mV in the second run). The stored states of the sign-off duty bench, made with the fixed tail and
-without the load clock's buffer on ref50, give 50.31 and 50.18 % for the same cases. These runs call
-``settle`` and ``run_once`` of ``tenvara/duty.py`` with no stored state, so the first run starts from
-precharge (``build/duty-pre``, schematic). The stored states were not made again.
+``signoff sim signoff/tenvara.toml pwcl_offset --corner tt`` gives a pump gain of 4.362 V and an offset of
+-0.015 % with the scaled tail, unchanged, because that testbench holds the control stage's input low. The
+other corners of pwcl_offset were not run again.
 
 Recovery from a stopped load clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
