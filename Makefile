@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-recover pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-recover pwcl-step pwcl-continuous duty-trace budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -78,10 +78,18 @@ pwcl-recover: netlist
 	  python3 -m tenvara.start --corner $$corner --case $(RECOVER_CASES) --jobs 3 --out build/recover || status=1; \
 	done; exit $$status
 
-# both input steps at 500 and 1000 MHz at one corner, from the stored states
+# both input steps at 500 and 1000 MHz at one corner, from the stored states, the two steps side by side
 pwcl-step: netlist
 	status=0; for fclk in 500 1000; do \
-	  python3 -m tenvara.step --corner $(CORNER) --fclk $$fclk --out build/step/$(CORNER)-$$fclk || status=1; \
+	  python3 -m tenvara.step --corner $(CORNER) --fclk $$fclk --jobs 2 --out build/step/$(CORNER)-$$fclk || status=1; \
+	done; exit $$status
+
+# fast at 500 MHz and 50 % input in one run from precharge, with div2 as its operating point leaves it and
+# started flipped; not in the sign-off run
+pwcl-continuous: netlist
+	status=0; for flip in "" --flip; do \
+	  python3 -m tenvara.duty continuous --corner fast --fclk 500 --din 50 $$flip \
+	    --out build/continuous/fast-500-50$${flip:+-flip} || status=1; \
 	done; exit $$status
 
 # codes calibrated at one end of temperature and supply and run at the other, both ways, tt

@@ -32,8 +32,14 @@ IC_PER_LINE = 8
 # slowest to settle first, so that the samples can start from the nominal states at tt
 CORNERS = ("slow", "tt", "sf", "fs", "fast")
 PRESET_STARTS = 8
-CASES = [(fclk, din) for fclk in (500, 1000) for din in (40, 60)]
+# the 50 % states are the finals of the step bench, which starts from the 40 and 60 % states
+CASES = [(fclk, din) for fclk in (500, 1000) for din in (40, 50, 60)]
 SAMPLES = range(1, 9)
+
+# continuous runs from precharge, recorded over their last part and read every MARK_US
+CONTINUOUS_STOP_US = 3.5
+CONTINUOUS_RECORD_US = 1.5
+MARK_US = 0.5
 
 
 class Case:
@@ -59,12 +65,21 @@ class Case:
 
 def read_presets(path=PRESETS):
     """Settled node voltages by case key; an absent file gives none, a garbled one fails."""
+    return _read_states(path, lambda entry: {str(node): float(value) for node, value in entry["nodes"].items()})
+
+
+def read_rest_duties(path=PRESETS):
+    """Load duty (%) of every stored state that came to rest, by case key; a garbled file fails."""
+    duties = _read_states(path, lambda entry: float(entry["duty_pct"]) if entry["settled"] is True else None)
+    return {key: value for key, value in duties.items() if value is not None and math.isfinite(value)}
+
+
+def _read_states(path, field):
     if not path.exists():
         return {}
     try:
         states = json.loads(path.read_text())["states"]
-        return {key: {str(node): float(value) for node, value in entry["nodes"].items()}
-                for key, entry in states.items()}
+        return {key: field(entry) for key, entry in states.items()}
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise measure.MeasureError(f"{path}: not a table of settled states ({error})") from None
 
@@ -202,9 +217,101 @@ def presets(jobs, out, only=None):
     return 0 if all(figures["settled"] for _, figures in found.values()) and len(found) == len(cases) else 1
 
 
+def deck_text(case, words, lines=()):
+    text = DECK.read_text().rstrip()
+    if not text.endswith("\n.end"):
+        raise measure.MeasureError(f"{DECK} does not end with .end")
+    added = [f".param {word}" for word in words] + list(lines)
+    return text[:-len(".end")] + "".join(f"{line}\n" for line in added) + ".end\n"
+
+
+def div2_start(case, folder):
+    """Level of div2's latch node q at t = 0, as the operating point of the precharged deck leaves it."""
+    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}", "tsettle=0", "tstop=1n"]
+    spice.run(deck_text(case, words), folder, case.header, case.cells)
+    raw = folder / "pwcl_nodes.raw"
+    names, data = measure.read_raw(raw)
+    raw.unlink()
+    if "v(xdiv2.q)" not in names:
+        raise measure.MeasureError(f"{folder}: the record lacks div2's node q")
+    return float(data[0, names.index("v(xdiv2.q)")])
+
+
+def continuous(case, folder, stop_us=CONTINUOUS_STOP_US, flip=False):
+    """One run from precharge to stop_us, with div2 from its operating point or started in the other state.
+
+    Returns the duty at the load and z at every MARK_US of the record, and the figures at its end."""
+    level = case.vdd / 2
+    record_from = stop_us - CONTINUOUS_RECORD_US
+    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}", f"tsettle={record_from:g}u", f"tstop={stop_us:g}u"]
+    q_start = div2_start(case, folder / "op")
+    lines = []
+    if flip:
+        q_start = 0.0 if q_start > level else case.vdd
+        lines.append(f".ic v(xdiv2.q)={q_start:g}")
+    spice.run(deck_text(case, words, lines), folder, case.header, case.cells)
+
+    time, (clock, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
+    state_time, (v1, v2, z, _) = measure.read_wrdata(folder / "pwcl_state.txt")
+    raw = folder / "pwcl_nodes.raw"
+    names, data = measure.read_raw(raw)
+    raw.unlink()
+    for name in ("v(ref50)", "v(ref_clk)"):
+        if name not in names:
+            raise measure.MeasureError(f"{raw}: no {name}")
+
+    raw_time = data[:, 0]
+    phase = ref50_phase(raw_time, data[:, names.index("v(ref_clk)")], data[:, names.index("v(ref50)")], level)
+    start, series = measure.duty_series(time, clock, level)
+    times = np.arange(record_from + MARK_US, stop_us + MARK_US / 2, MARK_US) * 1e-6
+    marks = duty_marks(start, series, 1e-6 / case.fclk, state_time, z, times)
+    edges = measure.crossings(time, clock, level, "rise")
+    figures = {"duty_pct": 100 * measure.duty(time, clock, level, CYCLES),
+               "din_pct": 100 * measure.duty(time, source, level, CYCLES),
+               "z_drift_mv": 1e3 * measure.window_drift(state_time, z, edges, CYCLES, PART)[0],
+               "v1_drift_mv": 1e3 * measure.window_drift(state_time, v1, edges, CYCLES, PART)[0],
+               "v2_drift_mv": 1e3 * measure.window_drift(state_time, v2, edges, CYCLES, PART)[0],
+               "q_start_v": q_start, "ref50_phase_ns": 1e9 * phase}
+    return marks, figures
+
+
+def ref50_phase(time, ref_clk, ref50, level):
+    """Delay of ref50's first rise after the last but one rise of the monitor's clock; a flipped div2 moves it
+    by one load period."""
+    ref_edges = measure.crossings(time, ref_clk, level, "rise")
+    ref50_edges = measure.crossings(time, ref50, level, "rise")
+    if len(ref_edges) < 2:
+        raise measure.MeasureError("fewer than two rises of the monitor's clock")
+    later = ref50_edges[ref50_edges > ref_edges[-2]]
+    if len(later) == 0:
+        raise measure.MeasureError("no rise of ref50 after the monitor's clock")
+    return float(later[0] - ref_edges[-2])
+
+
+def duty_marks(start, series, period, state_time, z, times):
+    """(time, mean duty of the last CYCLES cycles that end by it, z at it) at each of times."""
+    marks = []
+    for mark in times:
+        before = np.flatnonzero(start + period <= mark * (1 + 1e-9))
+        if len(before) < CYCLES:
+            raise measure.MeasureError(f"fewer than {CYCLES} cycles before {mark:g} s")
+        marks.append((float(mark), float(np.mean(series[before[-CYCLES:]])), float(np.interp(mark, state_time, z))))
+    return marks
+
+
+def report_continuous(marks, figures):
+    for mark, duty_at, z_at in marks:
+        print(f"at {1e6 * mark:.2f} us: duty {100 * duty_at:.4f} %, z {1e3 * z_at:.3f} mV")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tenvara.duty")
-    parser.add_argument("what", nargs="?", default="run", choices=("run", "preset"))
+    parser.add_argument("what", nargs="?", default="run", choices=("run", "preset", "continuous"))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK_MHZ", 1000)))
     parser.add_argument("--din", type=float, default=float(os.environ.get("SIGNOFF_DIN_PCT", 40)))
@@ -212,11 +319,15 @@ def main(argv=None):
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", help="case keys to settle, such as slow-500-60 or tt-1000-40-s3")
+    parser.add_argument("--stop-us", type=float, default=CONTINUOUS_STOP_US, help="end of a continuous run")
+    parser.add_argument("--flip", action="store_true", help="start div2 in the state opposite its operating point")
     args = parser.parse_args(argv)
     try:
         if args.what == "preset":
             return presets(args.jobs, Path(args.out or spice.ROOT / "build/duty/preset"), args.only)
         case = Case(args.corner, args.fclk, args.din, args.seed or None, args.out)
+        if args.what == "continuous":
+            return report_continuous(*continuous(case, case.folder, args.stop_us, args.flip))
         figures, _, settled = settle(case, read_presets())
         return report(figures, settled)
     except (spice.SimulationError, measure.MeasureError, OSError) as error:

@@ -4,7 +4,9 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -12,7 +14,8 @@ from tenvara import duty, measure, spice
 
 DECK = spice.ROOT / "benches/pwcl_step.sp"
 
-# each step starts from the stored state at one input and runs at FINAL_PCT
+# each step starts from the stored state at one input, runs at FINAL_PCT and is judged against the stored
+# state at FINAL_PCT, so both steps share one final that neither of them sets
 STEPS = {"up": 40, "down": 60}
 FINAL_PCT = 50
 STEP = 0.10
@@ -23,15 +26,12 @@ PIECE = 0.4e-6
 PIECES = 16
 CYCLES = 50
 
-# the final duty is known once its 50-cycle mean moves less than this from one piece to the next
+# a step has ended once its 50-cycle mean moves less than this from one piece to the next
 FINAL_TOLERANCE = 0.0002
 MOTION_RATIO = 0.7
 
 # the duty can hold still for a piece while z still moves by several mV (sf, 500 MHz)
 Z_STEP_MAX = 1e-3
-
-# both steps end at the same input, from opposite sides, so their finals must agree
-FINAL_AGREEMENT = 0.001
 
 
 class Case(duty.Case):
@@ -39,6 +39,9 @@ class Case(duty.Case):
         super().__init__(corner, fclk, STEPS[direction], folder=folder)
         self.direction = direction
         self.folder = Path(folder or spice.ROOT / "build/step" / f"{self.corner}-{fclk:g}") / direction
+
+    def final_key(self):
+        return f"{self.corner}-{self.fclk:g}-{FINAL_PCT:g}"
 
 
 def piece_deck(case, nodes):
@@ -85,14 +88,14 @@ def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):
     return abs(z_steps[-1]) <= min(MOTION_RATIO * abs(z_steps[-2]), Z_STEP_MAX)
 
 
-def settle(case, nodes, pieces=PIECES):
-    """Run pieces until the case is at rest, then judge the step against the duty of the last piece.
+def settle(case, nodes, final_pct, pieces=PIECES):
+    """Run pieces until the case is at rest, then judge the step against the stored final duty.
 
-    The final duty is the mean of the last CYCLES cycles of the piece at rest, so it is measured and not taken
-    from the input. A case that is not at rest after the last piece is not judged.
+    The end of the step, the mean of the last CYCLES cycles of the piece at rest, is reported beside the final
+    but does not judge it. A case that is not at rest after the last piece is not judged.
     """
     starts, series, levels, z_steps = [], [], [], []
-    used = os.times()
+    began = monotonic()
     for piece in range(1, pieces + 1):
         start, cycle_duty, din, z_step, nodes = run_piece(case, nodes, case.folder / f"piece{piece}", (piece - 1) * PIECE)
         starts.append(start)
@@ -101,52 +104,60 @@ def settle(case, nodes, pieces=PIECES):
         z_steps.append(z_step)
         if at_rest(levels, z_steps):
             break
-    done = os.times()
     figures = {"pieces": piece, "din_pct": 100 * din, "z_step_mv": 1e3 * z_step,
                "level_step_pct": 100 * (levels[-1] - levels[-2]) if piece > 1 else math.inf,
-               "cpu_s": done.children_user + done.children_system - used.children_user - used.children_system}
+               "wall_s": monotonic() - began}
     if not at_rest(levels, z_steps):
         figures["settled"] = False
         return figures, None
     start, cycle_duty = np.concatenate(starts), np.concatenate(series)
-    final = levels[-1]
+    final = final_pct / 100
     response = measure.step_response(start, cycle_duty, 0.0, final, STEP, BAND)
-    figures |= {"final_pct": 100 * final, "peak_pct": 100 * float(np.max(np.abs(cycle_duty - final))),
+    figures |= {"end_pct": 100 * levels[-1], "peak_pct": 100 * float(np.max(np.abs(cycle_duty - final))),
                 "settled": response["settle"] is not None}
     case.folder.mkdir(parents=True, exist_ok=True)
     np.savetxt(case.folder / "duty.txt", np.column_stack([start, cycle_duty]), fmt="%.9e",
-               header=f"cycle start (s) and duty at the load, final {final:.6f}")
+               header=f"cycle start (s) and duty at the load, final {final:.6f}, end {levels[-1]:.6f}")
     return figures, response
 
 
-def run(corner, fclk, folder=None, table=None):
+def run(corner, fclk, folder=None, table=None, finals=None, jobs=1):
+    """Both steps of one corner and frequency; the states and the final are checked before any piece runs."""
     table = duty.read_presets() if table is None else table
-    results, responses = {}, {}
-    for direction, din in STEPS.items():
-        case = Case(corner, fclk, direction, folder)
-        nodes = duty.preset_for(table, case)
-        if nodes is None:
+    finals = duty.read_rest_duties() if finals is None else finals
+    cases = {direction: Case(corner, fclk, direction, folder) for direction in STEPS}
+    starts = {}
+    for direction, case in cases.items():
+        starts[direction] = duty.preset_for(table, case)
+        if starts[direction] is None:
             raise measure.MeasureError(f"benches/pwcl_preset.json holds no state for {case.key()}; run make pwcl-preset")
-        figures, response = settle(case, nodes)
-        results[direction] = figures
-        if response is not None:
-            responses[direction] = response
+    final_key = cases["up"].final_key()
+    if final_key not in finals:
+        raise measure.MeasureError(f"benches/pwcl_preset.json holds no state at rest for {final_key}, the final of "
+                                   "both steps; run make pwcl-preset")
+    final_pct = finals[final_key]
+
+    with ThreadPoolExecutor(jobs) as pool:
+        done = {direction: pool.submit(settle, case, starts[direction], final_pct) for direction, case in cases.items()}
+        outcomes = {direction: future.result() for direction, future in done.items()}
+    results = {direction: figures | {"final_pct": final_pct} for direction, (figures, _) in outcomes.items()}
+    responses = {direction: response for direction, (_, response) in outcomes.items() if response is not None}
     return results, responses
 
 
 def report(results, responses):
-    """Print the figures of both steps and the worst.
+    """Print the figures of both steps, the gap between their ends and the worst.
 
-    A step that was not judged or did not settle fails, and so do two steps whose final duties disagree.
+    A step that was not judged or did not settle fails. The gap is a figure and fails nothing by itself.
     """
     status = 0
     for direction, figures in results.items():
         response = responses.get(direction)
-        lines = [(f"pieces_{direction}", figures["pieces"]), (f"cpu_{direction}_s", figures["cpu_s"]),
+        lines = [(f"pieces_{direction}", figures["pieces"]), (f"wall_{direction}_s", figures["wall_s"]),
                  (f"din_{direction}_pct", figures["din_pct"]), (f"z_step_{direction}_mv", figures["z_step_mv"]),
                  (f"level_step_{direction}_pct", figures["level_step_pct"])]
         if response is not None:
-            lines += [(f"final_{direction}_pct", figures["final_pct"]), (f"peak_{direction}_pct", figures["peak_pct"]),
+            lines += [(f"end_{direction}_pct", figures["end_pct"]), (f"peak_{direction}_pct", figures["peak_pct"]),
                       (f"overshoot_{direction}_pct", 100 * response["overshoot"])]
             if response["settle"] is not None:
                 lines.append((f"settle_{direction}_us", 1e6 * response["settle"]))
@@ -154,17 +165,18 @@ def report(results, responses):
             print(f"{name} = {value:.6g}")
         if response is None:
             print(f"step {direction}: z still moved {figures['z_step_mv']:.3f} mV in the last of {figures['pieces']} "
-                  f"pieces and the duty moved {figures['level_step_pct']:.4f} %, so the final duty is not known")
+                  f"pieces and the duty moved {figures['level_step_pct']:.4f} %, so the step has not ended")
             status = 1
         elif response["settle"] is None:
-            print(f"step {direction}: the last cycle lies outside the band")
+            print(f"step {direction}: the last cycle lies outside the band around the final duty")
             status = 1
-    if status == 0:
-        gap = abs(results["up"]["final_pct"] - results["down"]["final_pct"])
-        print(f"final_gap_pct = {gap:.6g}")
-        if gap > 100 * FINAL_AGREEMENT:
-            print(f"steps: the two final duties lie {gap:.3f} % apart, so the final duty is not known")
-            status = 1
+    finals = {figures["final_pct"] for figures in results.values()}
+    if len(finals) != 1:
+        raise measure.MeasureError("the steps were judged against different finals")
+    print(f"final_pct = {finals.pop():.6g}")
+    if all(direction in responses for direction in results):
+        gap = abs(results["up"]["end_pct"] - results["down"]["end_pct"])
+        print(f"step_gap_pct = {gap:.6g}")
     if status == 0:
         settle_s, overshoot, slowest, largest = measure.worst_step(responses)
         print(f"settle_us = {1e6 * settle_s:.6g}")
@@ -178,9 +190,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK_MHZ", 1000)))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="2 runs the two steps side by side")
     args = parser.parse_args(argv)
     try:
-        return report(*run(args.corner, args.fclk, args.out))
+        return report(*run(args.corner, args.fclk, args.out, jobs=args.jobs))
     except (spice.SimulationError, measure.MeasureError, OSError) as error:
         print(f"step: {error}")
         return 1

@@ -88,3 +88,38 @@ def test_report_fails_a_case_that_is_not_at_rest(capsys):
     assert "duty_pct = 50.2" in capsys.readouterr().out.splitlines()
     with pytest.raises(MeasureError, match="z_step_mv"):
         duty.report(figures | {"z_step_mv": float("inf")}, False)
+
+
+def test_ref50_phase_moves_by_one_load_period_when_div2_flips():
+    time = np.arange(0, 64e-9, 1e-12)
+    ref_clk = np.where((time - 3e-9) % 16e-9 < 8e-9, 1.2, 0.0) * (time >= 3e-9)
+    # the last but one rise of the monitor's clock is at 35 ns
+    for delay, phase in ((0.7e-9, 1.7e-9), (2.7e-9, 3.7e-9)):
+        ref50 = np.where((time - delay) % 4e-9 < 2e-9, 1.2, 0.0) * (time >= delay)
+        assert duty.ref50_phase(time, ref_clk, ref50, 0.6) == pytest.approx(phase, abs=2e-12)
+    with pytest.raises(MeasureError, match="ref50"):
+        duty.ref50_phase(time, ref_clk, np.zeros_like(time), 0.6)
+
+
+def test_duty_marks_average_the_cycles_that_end_by_each_mark():
+    start = np.arange(0, 400) * 2e-9
+    series = np.where(start < 0.4e-6, 0.52, 0.50)
+    state_time = np.linspace(0, 0.8e-6, 801)
+    z = 0.6 + 0.01 * state_time / 0.8e-6
+    marks = duty.duty_marks(start, series, 2e-9, state_time, z, [0.4e-6, 0.5e-6, 0.8e-6])
+    assert [round(duty_at, 6) for _, duty_at, _ in marks] == [0.52, 0.50, 0.50]
+    assert marks[0][2] == pytest.approx(0.605)
+    marks = duty.duty_marks(start, series, 2e-9, state_time, z, [0.45e-6])
+    assert marks[0][1] == pytest.approx((25 * 0.52 + 25 * 0.50) / 50)
+    with pytest.raises(MeasureError, match="fewer than 50"):
+        duty.duty_marks(start, series, 2e-9, state_time, z, [0.05e-6])
+
+
+def test_report_continuous_prints_each_mark_and_refuses_a_missing_figure(capsys):
+    marks = [(2.5e-6, 0.5012, 0.6031), (3.0e-6, 0.4998, 0.6029)]
+    figures = {"duty_pct": 49.98, "q_start_v": 1.2, "ref50_phase_ns": 1.7}
+    assert duty.report_continuous(marks, figures) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "at 2.50 us: duty 50.1200 %, z 603.100 mV" in lines and "ref50_phase_ns = 1.7" in lines
+    with pytest.raises(MeasureError, match="duty_pct"):
+        duty.report_continuous(marks, figures | {"duty_pct": float("nan")})

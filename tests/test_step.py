@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -55,17 +56,31 @@ def pieces(monkeypatch, z_steps, response=lambda t: 0.1 * np.exp(-t / 0.2e-6), f
 
 def test_settle_stops_once_z_holds_still(case, monkeypatch):
     pieces(monkeypatch, [30.0, 5.0, 0.03, 5.0], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
-    figures, response = step.settle(case, {"xcore.xamp.z": 0.6})
+    figures, response = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0)
     assert figures["pieces"] == 3 and figures["settled"]
-    assert figures["final_pct"] == pytest.approx(50.0, abs=1e-3)
+    assert figures["end_pct"] == pytest.approx(50.0, abs=1e-3)
     assert response["settle"] == pytest.approx(0.1e-6 * math.log(10), abs=2e-9)
 
 
 def test_settle_stops_once_the_duty_holds_still_and_z_slows(case, monkeypatch):
     pieces(monkeypatch, [30.0, 10.0, 3.0, 0.9, 0.3], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
-    figures, response = step.settle(case, {"xcore.xamp.z": 0.6})
+    figures, response = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0)
     assert figures["pieces"] == 4 and figures["settled"]
     assert response["settle"] == pytest.approx(0.1e-6 * math.log(10), abs=2e-9)
+
+
+def test_settle_judges_against_the_stored_final_and_not_the_end(case, monkeypatch):
+    # the step ends at 50 %; against a final of 50.2 % the band is left when 0.1 exp(-t / tau) falls to 0.012
+    pieces(monkeypatch, [30.0, 5.0, 0.03], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
+    figures, response = step.settle(case, {"xcore.xamp.z": 0.6}, 50.2)
+    assert figures["end_pct"] == pytest.approx(50.0, abs=1e-3)
+    assert response["settle"] == pytest.approx(0.1e-6 * math.log(0.1 / 0.012), abs=2e-9)
+    assert figures["peak_pct"] == pytest.approx(9.8, abs=0.05)
+
+    # an end 1.5 % off the stored final never enters the band
+    pieces(monkeypatch, [30.0, 5.0, 0.03], response=lambda t: 0.1 * np.exp(-t / 0.1e-6))
+    figures, response = step.settle(case, {"xcore.xamp.z": 0.6}, 51.5)
+    assert response["settle"] is None and not figures["settled"]
 
 
 def test_at_rest_needs_a_still_duty_and_a_dying_motion():
@@ -81,39 +96,92 @@ def test_at_rest_needs_a_still_duty_and_a_dying_motion():
     assert not step.at_rest([0.5, 0.50001], [12e-3, 8e-3])
 
 
+def ended(final=50.0, end=50.0, **more):
+    return {"pieces": 3, "wall_s": 120.0, "din_pct": 50.0, "z_step_mv": 0.01, "level_step_pct": 0.001,
+            "final_pct": final, "end_pct": end, "peak_pct": 9.0} | more
+
+
 def test_a_case_still_moving_after_the_last_piece_is_not_judged(case, monkeypatch, capsys):
     pieces(monkeypatch, [30.0] + [0.2] * (step.PIECES - 1), response=lambda t: 0.1 * np.exp(-t / 0.1e-6) + 1e-6 * t / step.PIECE)
-    figures, response = step.settle(case, {"xcore.xamp.z": 0.6})
+    figures, response = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0)
     assert response is None and figures["pieces"] == step.PIECES and not figures["settled"]
-    settled = {"pieces": 2, "cpu_s": 1.0, "din_pct": 50.0, "z_step_mv": 0.01, "level_step_pct": 0.001,
-               "final_pct": 50.0, "peak_pct": 10.0}
-    assert step.report({"up": settled, "down": figures},
+    assert step.report({"up": ended(), "down": figures | {"final_pct": 50.0}},
                        {"up": {"settle": 0.4e-6, "overshoot": 0.0}}) == 1
     out = capsys.readouterr().out
-    assert "settle_us" not in out.replace("settle_up_us", "") and "not known" in out
+    assert "settle_us" not in out.replace("settle_up_us", "") and "has not ended" in out
+    assert "step_gap_pct" not in out
 
 
-def test_report_prints_the_worst_of_both_steps(capsys):
-    figures = {"pieces": 3, "cpu_s": 120.0, "din_pct": 50.0, "z_step_mv": 0.01, "level_step_pct": 0.001,
-               "final_pct": 50.1, "peak_pct": 9.0}
-    responses = {"up": {"settle": 0.3e-6, "overshoot": 0.04}, "down": {"settle": 0.5e-6, "overshoot": 0.02}}
-    assert step.report({"up": figures, "down": figures}, responses) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "settle_us = 0.5" in lines and "overshoot_pct = 4" in lines
+def test_report_prints_the_worst_of_both_steps_in_either_order(capsys):
+    slow_small = {"settle": 0.5e-6, "overshoot": 0.02}
+    fast_large = {"settle": 0.3e-6, "overshoot": 0.04}
+    for responses, worst in (({"up": slow_small, "down": fast_large}, "worst: settling up, overshoot down"),
+                             ({"up": fast_large, "down": slow_small}, "worst: settling down, overshoot up")):
+        assert step.report({"up": ended(), "down": ended()}, responses) == 0
+        lines = capsys.readouterr().out.splitlines()
+        assert "settle_us = 0.5" in lines and "overshoot_pct = 4" in lines and worst in lines
 
 
-def test_a_missing_state_fails(case, monkeypatch):
-    with pytest.raises(MeasureError, match="no state for tt-1000-40"):
-        step.run("tt", 1000, case.folder, table={})
-
-
-def test_steps_whose_finals_disagree_fail(capsys):
-    figures = {"pieces": 10, "cpu_s": 700.0, "din_pct": 49.8, "z_step_mv": 0.3, "level_step_pct": 0.015, "peak_pct": 11.0}
-    responses = {"up": {"settle": 2.0e-6, "overshoot": 0.01}, "down": {"settle": 1.5e-6, "overshoot": 0.01}}
-    results = {"up": figures | {"final_pct": 50.44}, "down": figures | {"final_pct": 50.13}}
-    assert step.report(results, responses) == 1
-    out = capsys.readouterr().out
-    assert "final_gap_pct = 0.31" in out and "settle_us =" not in out and "not known" in out
-    results = {"up": figures | {"final_pct": 50.13}, "down": figures | {"final_pct": 50.20}}
+def test_report_prints_the_gap_between_the_ends(capsys):
+    # the two ends of slow at 500 MHz before the stored final, judged against a final between them
+    results = {"up": ended(50.55, 50.62), "down": ended(50.55, 50.46)}
+    responses = {"up": {"settle": 0.44e-6, "overshoot": 0.049}, "down": {"settle": 0.52e-6, "overshoot": 0.058}}
     assert step.report(results, responses) == 0
-    assert "settle_us = 2" in capsys.readouterr().out.splitlines()
+    lines = capsys.readouterr().out.splitlines()
+    assert "final_pct = 50.55" in lines and "step_gap_pct = 0.16" in lines
+    assert "settle_us = 0.52" in lines and "overshoot_pct = 5.8" in lines
+    results = {"up": ended(50.55, 50.46), "down": ended(50.55, 50.62)}
+    assert step.report(results, responses) == 0
+    assert "step_gap_pct = 0.16" in capsys.readouterr().out.splitlines()
+
+
+def test_a_step_outside_the_band_at_its_end_fails(capsys):
+    responses = {"up": {"settle": None, "overshoot": 0.0}, "down": {"settle": 0.3e-6, "overshoot": 0.01}}
+    assert step.report({"up": ended(50.0, 51.5), "down": ended()}, responses) == 1
+    out = capsys.readouterr().out
+    assert "outside the band" in out and "settle_us =" not in out
+
+
+def test_steps_judged_against_different_finals_are_refused():
+    responses = {"up": {"settle": 0.3e-6, "overshoot": 0.01}, "down": {"settle": 0.3e-6, "overshoot": 0.01}}
+    with pytest.raises(MeasureError, match="different finals"):
+        step.report({"up": ended(50.0), "down": ended(50.1)}, responses)
+
+
+def test_a_missing_state_fails(case):
+    with pytest.raises(MeasureError, match="no state for tt-1000-40"):
+        step.run("tt", 1000, case.folder, table={}, finals={"tt-1000-50": 50.0})
+
+
+def test_a_missing_final_fails_before_any_piece(case, monkeypatch):
+    monkeypatch.setattr(step, "run_piece", lambda *args: pytest.fail("a piece ran without a final"))
+    table = {"tt-1000-40": {"xcore.xamp.z": 0.6}, "tt-1000-60": {"xcore.xamp.z": 0.6}}
+    with pytest.raises(MeasureError, match="no state at rest for tt-1000-50"):
+        step.run("tt", 1000, case.folder, table=table, finals={"tt-500-50": 50.0})
+
+
+def test_a_final_not_at_rest_or_garbled_is_not_read(tmp_path):
+    path = tmp_path / "presets.json"
+    entry = {"duty_pct": 50.2, "starts": 3, "settled": True, "z_step_mv": 0.01, "nodes": {"v1": 0.5}}
+    states = {"tt-1000-50": entry, "slow-500-50": entry | {"settled": False}}
+    path.write_text(json.dumps({"states": states}))
+    assert duty.read_rest_duties(path) == {"tt-1000-50": 50.2}
+    path.write_text(json.dumps({"states": {"tt-1000-50": {"nodes": {}}}}))
+    with pytest.raises(MeasureError, match="not a table"):
+        duty.read_rest_duties(path)
+    path.write_text("{")
+    with pytest.raises(MeasureError, match="not a table"):
+        duty.read_rest_duties(path)
+    assert duty.read_rest_duties(tmp_path / "absent.json") == {}
+
+
+def test_run_judges_both_steps_against_the_stored_final(case, monkeypatch):
+    def settle(case, nodes, final_pct):
+        return {"pieces": 2, "start_z": nodes["xcore.xamp.z"], "final_seen": final_pct}, {"settle": 0.1e-6, "overshoot": 0.0}
+
+    monkeypatch.setattr(step, "settle", settle)
+    table = {"tt-1000-40": {"xcore.xamp.z": 0.55}, "tt-1000-60": {"xcore.xamp.z": 0.65}}
+    results, responses = step.run("tt", 1000, case.folder, table=table, finals={"tt-1000-50": 50.3}, jobs=2)
+    assert results["up"]["start_z"] == 0.55 and results["down"]["start_z"] == 0.65
+    assert all(figures["final_seen"] == 50.3 and figures["final_pct"] == 50.3 for figures in results.values())
+    assert set(responses) == {"up", "down"}
