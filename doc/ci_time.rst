@@ -50,6 +50,21 @@ The step bench was added after that run. Its run at slow and 1 GHz, about 34 min
 command with both steps, is longer than the loop bench's wall time at a corner, so it will set the wall
 time of the whole unless the two steps run side by side.
 
+With both steps judged against the stored state at 50 % input, the step bench at tt and 1 GHz ran five
+pieces in each step, 549 and 534 s of wall time, 18.1 minutes for the case with one step after the other
+(``python3 -m tenvara.step --corner tt --fclk 1000``). At fast and 500 MHz it ran four pieces in each step,
+300 and 341 s, 10.7 minutes for the case. Each step starts from a state at rest, so its pieces cover only the
+recovery and the tail of z. Both runs shared the machine with other runs, so the times are upper bounds. The
+option ``--jobs 2`` runs the two steps side by side and roughly halves the wall time of a case, but the
+sign-off command runs them one after the other, because the sign-off run counts one core a bench. The
+other corners were not timed again.
+
+The preset now settles 46 cases, ten of them at 50 % input. The case at tt, 1 GHz and 50 % input, which had
+no stored state, took one run from precharge (8.4 minutes of wall time) and one from its own end state
+(1.9 minutes), and the case at fast and 500 MHz took 8.1 and 1.7 minutes. The first preset with the 50 %
+cases therefore makes ten runs from precharge, about 80 minutes of wall time on one core at these rates,
+which later presets save by starting from the stored states.
+
 The loop bench is still the largest part. Its settling run now takes a 100 ps step, because its ring and
 divider are behavioural, which took it from 12.5 to 7.2 minutes at tt. Its ring runs take the loop's 20 ps
 step, which took the presets from 2.5 minutes to half a minute. The two ten-cycle runs share one edge run
