@@ -623,9 +623,11 @@ fast     500    down   4      50.558  50.498    0.243         4.70          341 
 
 The bench prints ``settle_us = 0.332``, ``overshoot_pct = 3.24`` and ``step_gap_pct = 0.0047`` at tt and
 1 GHz, and ``settle_us = 0.243``, ``overshoot_pct = 4.70`` and ``step_gap_pct = 0.090`` at fast and 500 MHz.
-Both cases meet the limits. At fast and 500 MHz the step down ends 0.06 % above the stored final, at the duty
-of the flipped run of the next section, and the step up 0.03 % below it. Whether div2 changed its phase in
-the step down was not checked.
+Both cases meet the limits. At fast and 500 MHz the step down ends 0.06 % above the stored final, close to
+the duty of the flipped run of the next section, and the step up 0.03 % below it. div2 kept the phase of
+the stored states in both steps (q high and ref50 low at the start of every piece), so the step down did
+not reach the flipped rest point. Its z still moved 0.42 mV in its last piece, which the rest rule allows
+while the duty moves less than 0.02 % a piece.
 
 The other corners, and tt at 500 MHz and fast at 1 GHz, were not run with the stored final, because the
 stored states of the design with the reach code are made once all of its parts are in. Slow at 500 MHz, the
