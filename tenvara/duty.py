@@ -217,7 +217,7 @@ def presets(jobs, out, only=None):
     return 0 if all(figures["settled"] for _, figures in found.values()) and len(found) == len(cases) else 1
 
 
-def deck_text(case, words, lines=()):
+def deck_text(words, lines=()):
     text = DECK.read_text().rstrip()
     if not text.endswith("\n.end"):
         raise measure.MeasureError(f"{DECK} does not end with .end")
@@ -228,7 +228,7 @@ def deck_text(case, words, lines=()):
 def div2_start(case, folder):
     """Level of div2's latch node q at t = 0, as the operating point of the precharged deck leaves it."""
     words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}", "tsettle=0", "tstop=1n"]
-    spice.run(deck_text(case, words), folder, case.header, case.cells)
+    spice.run(deck_text(words), folder, case.header, case.cells)
     raw = folder / "pwcl_nodes.raw"
     names, data = measure.read_raw(raw)
     raw.unlink()
@@ -249,7 +249,7 @@ def continuous(case, folder, stop_us=CONTINUOUS_STOP_US, flip=False):
     if flip:
         q_start = 0.0 if q_start > level else case.vdd
         lines.append(f".ic v(xdiv2.q)={q_start:g}")
-    spice.run(deck_text(case, words, lines), folder, case.header, case.cells)
+    spice.run(deck_text(words, lines), folder, case.header, case.cells)
 
     time, (clock, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
     state_time, (v1, v2, z, _) = measure.read_wrdata(folder / "pwcl_state.txt")
