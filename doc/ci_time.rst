@@ -54,9 +54,10 @@ With both steps judged against the stored state at 50 % input, the step bench at
 pieces in each step, 549 and 534 s of wall time, 18.1 minutes for the case with one step after the other
 (``python3 -m tenvara.step --corner tt --fclk 1000``). At fast and 500 MHz it ran four pieces in each step,
 300 and 341 s, 10.7 minutes for the case. At slow and 500 MHz, with ``--jobs 2``, it ran six pieces in each
-step, 362 and 359 s side by side, 6.0 minutes for the case, against 24 minutes of CPU time before. Each step starts from a state at rest, so its pieces cover only the
-recovery and the tail of z. Both runs shared the machine with other runs, so the times are upper bounds. The
-option ``--jobs 2`` runs the two steps side by side and roughly halves the wall time of a case, but the
+step, 362 and 359 s side by side, 6.0 minutes for the case and 12.0 minutes for its two steps together,
+against 24 minutes of CPU time when each step was judged against its own end. Each step starts from a state
+at rest, so its pieces cover only the recovery and the tail of z. The runs shared the machine with other
+runs, so the times are upper bounds. The option ``--jobs 2`` runs the two steps side by side and roughly halves the wall time of a case, but the
 sign-off command runs them one after the other, because the sign-off run counts one core a bench. The
 other cases were not timed again.
 
