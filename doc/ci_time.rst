@@ -55,7 +55,8 @@ pieces in each step, 549 and 534 s of wall time, 18.1 minutes for the case with 
 (``python3 -m tenvara.step --corner tt --fclk 1000``). At fast and 500 MHz it ran four pieces in each step,
 300 and 341 s, 10.7 minutes for the case. At slow and 500 MHz, with ``--jobs 2``, it ran six pieces in each
 step, 362 and 359 s side by side, 6.0 minutes for the case and 12.0 minutes for its two steps together,
-against 24 minutes of CPU time when each step was judged against its own end. Each step starts from a state
+against 24 minutes of CPU time when each step was judged against its own end. At tt and 500 MHz, side by
+side, the steps took five and six pieces, 389 and 485 s. Each step starts from a state
 at rest, so its pieces cover only the recovery and the tail of z. The runs shared the machine with other
 runs, so the times are upper bounds. The option ``--jobs 2`` runs the two steps side by side and roughly halves the wall time of a case, but the
 sign-off command runs them one after the other, because the sign-off run counts one core a bench. The

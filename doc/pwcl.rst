@@ -607,17 +607,19 @@ rest after 16 pieces, or when the last cycle of a step lies outside the 1 % band
 of both steps, the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The
 limits are 3 us and 30 % of the step. With ``--jobs 2`` the two steps run side by side.
 
-The table gives the runs ``python3 -m tenvara.step --corner C --fclk F`` at tt and 1 GHz and at fast and slow
-at 500 MHz (schematic), on the design with the reach code and the load clock's buffer on ref50. Each started
+The table gives the runs ``python3 -m tenvara.step --corner C --fclk F`` at tt and 1 GHz and at tt, fast and
+slow at 500 MHz (schematic), on the design with the reach code and the load clock's buffer on ref50. Each started
 from states at 40, 50 and 60 % input made for it by ``python3 -m tenvara.duty preset --only`` with the three
 case keys. Wall is the time of each step on a machine shared with other runs, one step after the other except
-at slow, where ``--jobs 2`` ran them side by side.
+at slow and at tt and 500 MHz, where ``--jobs 2`` ran them side by side.
 
 ======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
 Corner   MHz    Step   Pieces End (%) Final (%) Settling (us) Overshoot (%) Wall (s) Source
 ======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
 tt       1000   up     5      50.319  50.322    0.285         3.08          549      schematic
 tt       1000   down   5      50.324  50.322    0.332         3.24          534      schematic
+tt       500    up     5      50.196  50.199    0.241         4.41          389      schematic
+tt       500    down   6      50.197  50.199    0.263         5.27          485      schematic
 fast     500    up     4      50.469  50.498    0.205         4.05          300      schematic
 fast     500    down   4      50.558  50.498    0.243         4.70          341      schematic
 slow     500    up     6      50.584  50.578    0.437         0.41          362      schematic
@@ -625,8 +627,9 @@ slow     500    down   6      50.577  50.578    0.547         0.56          359 
 ======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
 
 The bench prints ``settle_us = 0.332``, ``overshoot_pct = 3.24`` and ``step_gap_pct = 0.0047`` at tt and
-1 GHz, ``settle_us = 0.243``, ``overshoot_pct = 4.70`` and ``step_gap_pct = 0.090`` at fast and 500 MHz, and
-``settle_us = 0.547``, ``overshoot_pct = 0.56`` and ``step_gap_pct = 0.0063`` at slow and 500 MHz. The three
+1 GHz, ``settle_us = 0.243``, ``overshoot_pct = 4.70`` and ``step_gap_pct = 0.090`` at fast and 500 MHz,
+``settle_us = 0.547``, ``overshoot_pct = 0.56`` and ``step_gap_pct = 0.0063`` at slow and 500 MHz, and
+``settle_us = 0.263``, ``overshoot_pct = 5.27`` and ``step_gap_pct = 0.0013`` at tt and 500 MHz. The four
 cases meet the limits. At slow and 500 MHz, the case that failed on the agreement of the ends, both ends now
 lie within 0.006 % of the stored final of 50.58 %, which is above the rests at 40 and 60 % input (50.47 and
 50.36 %). At fast and 500 MHz the step down ends 0.06 % above the stored final, close to
@@ -635,7 +638,7 @@ the stored states in both steps (q high and ref50 low at the start of every piec
 not reach the flipped rest point. Its z still moved 0.42 mV in its last piece, which the rest rule allows
 while the duty moves less than 0.02 % a piece.
 
-The other corners, and tt at 500 MHz and fast and slow at 1 GHz, were not run with the stored final, because
+The corners sf and fs, and fast and slow at 1 GHz, were not run with the stored final, because
 the stored states of the design with the reach code are made once all of its parts are in.
 
 Two rest points
