@@ -34,5 +34,12 @@ let power_mw = -1000 * supply * vdd_cs
 let rise_ps = rise_s * 1e12
 let fall_ps = fall_s * 1e12
 print power_mw rise_ps fall_ps
+
+* five inverters, so each input edge launches the opposite edge at the load
+let half = vdd_cs / 2
+meas tran in_rise_s trig v(in) val=half rise=20 targ v(clk_out) val=half fall=20
+meas tran in_fall_s trig v(in) val=half fall=20 targ v(clk_out) val=half rise=20
+let chain_delay_ps = (in_rise_s + in_fall_s) / 2 * 1e12
+print chain_delay_ps
 .endc
 .end

@@ -1,7 +1,20 @@
 pwcl gain stage dc gain, offset and gain above the zero
+.param fclk_mhz=1000
+.param reach={floor(fclk_mhz/62.5+0.5)-8}
+
 vdd vdd 0 {vdd}
-ics vdd ib_cs 20u
-iamp vdd ib_amp 10u
+
+* bias, with the pump and ring outputs in their consumers' diodes and ib_cp in the pump reference's
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code, N - 8 at the clock frequency
+vreach3 reach3 0 {vdd * (floor(reach / 8 + 1e-6) - 2 * floor(reach / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor(reach / 4 + 1e-6) - 2 * floor(reach / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor(reach / 2 + 1e-6) - 2 * floor(reach / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(reach / 1 + 1e-6) - 2 * floor(reach / 2 + 1e-6))}
+xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
+xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_ib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=6u l=4u ng=3
+
 ven en 0 {vdd}
 venb enb 0 0
 vpre pre 0 0

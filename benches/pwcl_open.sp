@@ -2,6 +2,7 @@ pwcl open loop, load duty against the split input
 .include $ROOT/spice/pwcl_core.spice
 .param fclk_mhz=500 din_pct=40 dvc_mv=0
 .param tper={1e-6/fclk_mhz}
+.param reach={floor(fclk_mhz/62.5+0.5)-8}
 
 vdd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} 0 40p 40p {din_pct/100*tper-40p} {tper})
@@ -10,9 +11,15 @@ xs1p s1 src vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 xs2n in s1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xs2p in s1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-ics vdd ib_cs 20u
-icp vdd ib_cp 20u
-iamp vdd ib_amp 10u
+* bias, with the pump and ring outputs in their consumers' diodes
+xbias vdd 0 vdd i_cp i_ring ib_cs ib_cp ib_amp reach3 reach2 reach1 reach0 bias
+* reach code, N - 8 at the clock frequency
+vreach3 reach3 0 {vdd * (floor(reach / 8 + 1e-6) - 2 * floor(reach / 16 + 1e-6))}
+vreach2 reach2 0 {vdd * (floor(reach / 4 + 1e-6) - 2 * floor(reach / 8 + 1e-6))}
+vreach1 reach1 0 {vdd * (floor(reach / 2 + 1e-6) - 2 * floor(reach / 4 + 1e-6))}
+vreach0 reach0 0 {vdd * (floor(reach / 1 + 1e-6) - 2 * floor(reach / 2 + 1e-6))}
+xload_cp i_cp i_cp 0 0 sg13_lv_nmos w=5u l=1u ng=5
+xload_ring i_ring i_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2
 ven en 0 {vdd}
 vpre pre 0 0
 
@@ -23,6 +30,10 @@ xchain vdd 0 out clk_out chain
 cload clk_out 0 2p
 xdiv2 vdd 0 clk_out ref50 div2
 
+* load_div2 to the controller's load counter, as in the top
+xload_div2 load_div2 ref50 vdd 0 sg13g2_buf_2
+xw_load_div2 load_div2 0 cparasitic c=50f
+
 .save v(clk_out)
 .csparam vdd_cs={vdd}
 .csparam tper_cs={tper}
@@ -30,7 +41,7 @@ xdiv2 vdd 0 clk_out ref50 div2
 .tran {tper/50} {10n+25*tper}
 
 .control
-foreach step -150 -100 -75 -50 -25 0 25 50 75 100 150
+foreach step -250 -225 -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200 225 250
   alterparam dvc_mv = $step
   reset
   run

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .model import CODE_MAX, CODE_MIN, Band
+from . import measure, spice
+from .model import CODE_MAX, CODE_MIN, PWCL_FREQUENCIES, PWCL_POINTS, Band, Pwcl
 
 SEARCH_POINTS = (0.3, 0.5, 0.7)
 FINE_POINTS = (0.35, 0.4, 0.6, 0.65)
@@ -154,3 +154,69 @@ def filter_values(path, hold_ohm, leak=None):
     if leak is not None:
         leak.append(float(conductance))
     return float(r), float(c1), float(c2)
+
+
+# PWCL
+
+SWEEP_LINE = re.compile(r"(?m)^dvc_mv = (\S+) (?:duty_pct = (\S+)|(no clock at the load))\s*$")
+DIVIDER_CHECK_N = 8
+
+
+def pwcl_slope(log_text):
+    """dD/dvc in per V at the load's 50 % crossing of an open-loop sweep, from the two steps either side of it.
+
+    The load duty must fall as vc rises, and the sweep must cross 50 % exactly once among the steps that
+    leave a clock at the load."""
+    announced = len(re.findall(r"(?m)^dvc_mv = ", log_text))
+    rows = SWEEP_LINE.findall(log_text)
+    if not rows or len(rows) != announced:
+        raise FitError(f"open-loop sweep: {len(rows)} readable steps of {announced}")
+    try:
+        points = sorted((float(step) * 1e-3, float(duty) / 100) for step, duty, stopped in rows if not stopped)
+    except ValueError:
+        raise FitError("open-loop sweep: a step or duty is not a number") from None
+    crossings = [(low, high) for low, high in zip(points, points[1:]) if (low[1] - 0.5) * (high[1] - 0.5) <= 0
+                 and low[1] != high[1]]
+    if len(crossings) != 1:
+        raise FitError(f"open-loop sweep crosses 50 % at the load {len(crossings)} times, once needed")
+    (vc_low, duty_low), (vc_high, duty_high) = crossings[0]
+    slope = -(duty_high - duty_low) / (vc_high - vc_low)
+    if slope <= 0:
+        raise FitError(f"load duty rises with vc at 50 % ({-slope:.3f} per V), so the loop sign is positive")
+    return slope
+
+
+def figure(log_text, name, low, high):
+    """One 'name = number' figure of a block run, which must lie between low and high."""
+    found = spice.values(log_text)
+    if name not in found:
+        raise FitError(f"block run printed no {name}")
+    value = found[name]
+    if not low <= value <= high:
+        raise FitError(f"{name} = {value:.4g}, outside {low:g} to {high:g}")
+    return value
+
+
+def stage_delay_s(log_text, fout_hz):
+    if spice.values(log_text).get("stage_ok") != 1:
+        raise FitError(f"pwcl_delay at {fout_hz / 1e6:g} MHz: an edge of the control stage was not found within "
+                       "half a period")
+    return figure(log_text, "stage_delay_ps", 1, 1000) * 1e-12
+
+
+def pwcl_blocks(logs):
+    """The PWCL's fit from its block runs' logs: pwcl_offset, pwcl_amp, chain, pwcl_delay keyed by
+    ("pwcl_delay", fout Hz) and the four open-loop sweeps keyed by (fout Hz, input duty)."""
+    return Pwcl(pump_gain_v=figure(logs["pwcl_offset"], "gain_v", 0.5, 20),
+                gm_s=figure(logs["pwcl_amp"], "gm_us", 0.5, 50) * 1e-6,
+                stage_delays={fout: stage_delay_s(logs["pwcl_delay", fout], fout) for fout in PWCL_FREQUENCIES},
+                chain_delay_s=figure(logs["chain"], "chain_delay_ps", 10, 2000) * 1e-12,
+                slopes={point: pwcl_slope(logs[point]) for point in PWCL_POINTS})
+
+
+def divider_delay_s(log_text):
+    """Input edge to fdiv rising edge, from a run whose fdiv period holds exactly N input cycles."""
+    period = figure(log_text, "div_period", 0, 100)
+    if abs(period - DIVIDER_CHECK_N) > 0.01:
+        raise FitError(f"divider delay run counts {period:.3f} input cycles, {DIVIDER_CHECK_N} expected")
+    return figure(log_text, "div_delay_ps", 1, 2000) * 1e-12

@@ -354,31 +354,92 @@ class PwclCase:
     slope_per_v: float
 
 
-# the PWCL chapter's figures at tt from the schematic, not yet fitted per corner
-PWCL_PUMP_GAIN_V = 4.25
-PWCL_GM_S = 5.7e-6
+@dataclass
+class Pwcl:
+    """The PWCL's blocks at one corner: pump gain (V per unit of duty), gain stage Gm, the control stage's
+    delay (s) by fout in Hz, the chain's delay, and the plant slope dD/dvc (per V) by (fout in Hz, input duty)."""
+    pump_gain_v: float
+    gm_s: float
+    stage_delays: dict
+    chain_delay_s: float
+    slopes: dict
+
+    def cases(self):
+        missing = [f"{fout / 1e6:.0f} MHz at {duty * 100:.0f} %" for fout, duty in PWCL_POINTS
+                   if (fout, duty) not in self.slopes]
+        if missing:
+            raise ModelError(f"PWCL plant slope not fitted at {', '.join(missing)}")
+        missing = [f"{fout / 1e6:.0f} MHz" for fout in PWCL_FREQUENCIES if fout not in self.stage_delays]
+        if missing:
+            raise ModelError(f"PWCL control stage delay not fitted at {', '.join(missing)}")
+        return [PwclCase(fout, duty, self.slopes[(fout, duty)]) for fout, duty in PWCL_POINTS]
+
+
+PWCL_FREQUENCIES = (500e6, 1e9)
+PWCL_POINTS = tuple((fout, duty) for fout in PWCL_FREQUENCIES for duty in (0.40, 0.60))
+PWCL_PUMP_CURRENT_A = 40e-6
+PWCL_PUMP_C_F = 2.5e-12
 PWCL_C1_F = 5e-12
-PWCL_PUMP_POLE_S = 0.30e-6
 PWCL_ZERO_S = 60e3 * 5e-12
 PWCL_C2_POLE_HZ = 13e6
-PWCL_CASES = (PwclCase(500e6, 0.40, 1.14), PwclCase(500e6, 0.60, 1.22),
-              PwclCase(1e9, 0.40, 2.30), PwclCase(1e9, 0.60, 2.26))
 
 
-def pwcl_loop_gain(s, case, pump_gain_v=PWCL_PUMP_GAIN_V, gm_s=PWCL_GM_S, c1_f=PWCL_C1_F,
-                   pump_pole_s=PWCL_PUMP_POLE_S, zero_s=PWCL_ZERO_S, c2_pole_hz=PWCL_C2_POLE_HZ):
-    """L(s) = Kp S Gm / (s C1) with the pump pole, the zero, the C2 pole and one sampling delay."""
-    # cp2 sees the 50 % reference at fout / 2, so the delay is taken as one period of fout / 2
-    delay_s = 2 / case.fout_hz
-    integrator = pump_gain_v * case.slope_per_v * gm_s / (s * c1_f)
+def pwcl_timing(case, pwcl):
+    """(pump pole, loop delay) in s, once the fit is checked."""
+    if case.fout_hz not in pwcl.stage_delays:
+        raise ModelError(f"PWCL control stage delay not fitted at {case.fout_hz / 1e6:.0f} MHz")
+    stage_delay_s = pwcl.stage_delays[case.fout_hz]
+    values = (pwcl.pump_gain_v, pwcl.gm_s, case.slope_per_v, stage_delay_s, pwcl.chain_delay_s)
+    if not all(math.isfinite(value) for value in values) or min(values[:3]) <= 0 or min(values[3:]) < 0:
+        raise ModelError(f"PWCL fit out of range: gain {values[0]:.3g} V, Gm {values[1]:.3g} S, "
+                         f"slope {values[2]:.3g} per V, delays {values[3]:.3g} and {values[4]:.3g} s")
+
+    # the pump pole is R_eff C with R_eff = Kp / (Ip + In), both pump currents being 20 uA
+    pump_pole_s = pwcl.pump_gain_v / PWCL_PUMP_CURRENT_A * PWCL_PUMP_C_F
+
+    # cp2 sees the 50 % reference at fout / 2, so the sampling delay is taken as one period of fout / 2
+    return pump_pole_s, stage_delay_s + pwcl.chain_delay_s + 2 / case.fout_hz
+
+
+def pwcl_loop_gain(s, case, pwcl, zero_s=PWCL_ZERO_S, c2_pole_hz=PWCL_C2_POLE_HZ):
+    """L(s) = Kp S Gm / (s C1) with the pump pole, the zero, the C2 pole and the loop's delay."""
+    pump_pole_s, delay_s = pwcl_timing(case, pwcl)
+    integrator = pwcl.pump_gain_v * case.slope_per_v * pwcl.gm_s / (s * PWCL_C1_F)
     return (integrator * (1 + s * zero_s) / (1 + s * pump_pole_s) / (1 + s / (2 * math.pi * c2_pole_hz))
             * np.exp(-s * delay_s))
 
 
-def pwcl_margins():
-    """(case, crossover Hz, phase margin in degrees) for every PWCL case."""
+def pwcl_margins(pwcl):
+    """(case, crossover Hz, phase margin in degrees) for every PWCL case of one corner's fit."""
     found = []
-    for case in PWCL_CASES:
-        gain = lambda s, case=case: pwcl_loop_gain(s, case)
+    for case in pwcl.cases():
+        gain = lambda s, case=case: pwcl_loop_gain(s, case, pwcl)
         found.append((case, crossover_hz(gain), phase_margin_deg(gain)))
     return found
+
+
+def pwcl_settling_s(case, pwcl, band=0.1, step_s=0.1e-9, horizon_s=10e-6, zero_s=PWCL_ZERO_S,
+                    c2_pole_hz=PWCL_C2_POLE_HZ):
+    """Time after a step of the input duty until the load's error stays within band of the step, from the
+    closed loop 1 / (1 + L) stepped in time (forward Euler, the delay as a shift of whole steps)."""
+    pump_pole_s, delay_s = pwcl_timing(case, pwcl)
+    delay_steps = round(delay_s / step_s)
+    integrator_gain = pwcl.gm_s / PWCL_C1_F
+    c2_rate = 2 * math.pi * c2_pole_hz
+
+    # the error at the load, its delayed copy driving the pump, the pump's lag, the integrator and C2's pole
+    steps = int(horizon_s / step_s)
+    error = np.empty(steps)
+    pump = integral = filtered = 0.0
+    for k in range(steps):
+        error[k] = 1.0 - case.slope_per_v * filtered
+        sensed = error[k - delay_steps] if k >= delay_steps else 0.0
+        pump_rate = (pwcl.pump_gain_v * sensed - pump) / pump_pole_s
+        control = integrator_gain * (integral + zero_s * pump)
+        integral += step_s * pump
+        filtered += step_s * c2_rate * (control - filtered)
+        pump += step_s * pump_rate
+    outside = np.flatnonzero(np.abs(error) > band)
+    if not len(outside) or outside[-1] == steps - 1:
+        raise ModelError(f"PWCL at {case.fout_hz / 1e6:.0f} MHz does not settle within {horizon_s * 1e6:g} us")
+    return (outside[-1] + 1) * step_s

@@ -6,6 +6,7 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,11 +14,20 @@ import numpy as np
 from . import fit, lock, model, model_params, spice
 from .loop import Setup
 
+
+@dataclass
+class BlockFit:
+    bands: dict
+    pump: fit.Pump
+    filter_values: tuple
+    leak_s: float
+    pwcl: model.Pwcl
+    divider_delay_s: float
+
 BENCHES = spice.ROOT / "benches"
 PARALLEL_RUNS = 2
 RING_GROUPS = ((0, 7), (8, 15), (16, 23), (24, 31))
 FILTER_HOLD_OHM = 10e6
-PWCL_CORNER = "tt"
 CELLS = ("bias", "cp", "lf", "ring")
 
 
@@ -46,6 +56,21 @@ def start(setup, pool):
     jobs["cp_charge"] = pool.submit(run, setup, "cp_charge", deck("fit_cp_charge.sp"), "charge_fit_done")
     jobs["cp"] = pool.submit(run, setup, "cp", deck("fit_cp.sp"), "cp_fit_done")
     jobs["lf"] = pool.submit(run, setup, "lf", deck("fit_lf.sp", hold=f"{FILTER_HOLD_OHM:g}"), "lf_fit_done")
+    return jobs
+
+
+def start_blocks(setup, pool):
+    """Submit the PWCL, chain and divider runs; their jobs by name, the control stage's by ("pwcl_delay", fout Hz)
+    and the open-loop sweeps by (fout Hz, input duty)."""
+    jobs = {name: pool.submit(setup.run, name, spice.bench(f"{name}.sp"))
+            for name in ("pwcl_offset", "pwcl_amp", "chain", "div_delay")}
+    for fout in model.PWCL_FREQUENCIES:
+        jobs["pwcl_delay", fout] = pool.submit(setup.run, f"pwcl_delay_{fout / 1e6:g}",
+                                               spice.bench("pwcl_delay.sp", {"fclk_mhz": f"{fout / 1e6:g}"}))
+    for fout, duty in model.PWCL_POINTS:
+        parameters = {"fclk_mhz": f"{fout / 1e6:g}", "din_pct": f"{duty * 100:g}"}
+        jobs[fout, duty] = pool.submit(setup.run, f"pwcl_open_{fout / 1e6:g}_{duty * 100:g}",
+                                       spice.bench("pwcl_open.sp", parameters))
     return jobs
 
 
@@ -87,22 +112,30 @@ def finish(setup, jobs):
     return pump, filter_values, leak[0]
 
 
+def blocks(jobs):
+    """(PWCL fit, divider delay in s) once their runs have ended."""
+    logs = {name: job.result() for name, job in jobs.items() if name != "div_delay"}
+    return fit.pwcl_blocks(logs), fit.divider_delay_s(jobs["div_delay"].result())
+
+
 def simulate(setup):
     """Every block run of the model; the ring's fine points follow once the search bands are known."""
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         jobs = start(setup, pool)
+        block_jobs = start_blocks(setup, pool)
         bands = search_bands(setup, jobs)
         refine(setup, pool, bands, chosen_bands(bands))
-        return (bands, *finish(setup, jobs))
+        return BlockFit(bands, *finish(setup, jobs), *blocks(block_jobs))
 
 
-def report(setup, bands, pump, filter_values, leak_s):
+def report(setup, result):
     """Print the fit and the per-N table as plain lines, then the figures; False if a figure is missing."""
+    bands, pump, filter_values, pwcl = result.bands, result.pump, result.filter_values, result.pwcl
     r_ohm, c1_f, c2_f = filter_values
     print(f"model fitted to schematic block runs at {setup.corner}, vdd {setup.vdd:g} V, "
           f"temperature {os.environ.get('SIGNOFF_TEMP', 'of the corner')}")
     print(f"filter from ac: R {r_ohm / 1e3:.3f} kohm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF, "
-          f"leak {leak_s * 1e9:.1f} nS (not in the loop model)")
+          f"leak {result.leak_s * 1e9:.1f} nS (not in the loop model)")
     print(f"pump: {pump(29) * 1e6:.2f} uA at code 29, incremental over dc {pump.ratio:.4f}")
     print("ring, MHz at 0.3, 0.5 and 0.7 VDD:")
     for code, band in sorted(bands.items()):
@@ -125,11 +158,15 @@ def report(setup, bands, pump, filter_values, leak_s):
               f"{100 * bands[cal.band].curve_error():11.3f}  {point.crossover_hz / 1e6:6.3f}  "
               f"{point.phase_margin_deg:6.1f}  {point.bandwidth_hz / 1e6:6.3f}  {point.peaking_db:7.3f}")
 
-    print("PWCL, from the PWCL chapter's figures at tt (schematic):")
-    margins = model.pwcl_margins()
+    print(f"PWCL fitted at {setup.corner}: pump gain {pwcl.pump_gain_v:.3f} V, Gm {pwcl.gm_s * 1e6:.3f} uS, "
+          f"chain {pwcl.chain_delay_s * 1e12:.1f} ps, control stage at a 1:1 split " +
+          ", ".join(f"{delay * 1e12:.1f} ps at {fout / 1e6:g} MHz" for fout, delay in sorted(pwcl.stage_delays.items())))
+    print(f"divider fitted at {setup.corner}: {result.divider_delay_s * 1e12:.1f} ps from the input edge to fdiv")
+    margins = model.pwcl_margins(pwcl)
     for case, crossing, margin in margins:
         print(f"  {case.fout_hz / 1e6:5.0f} MHz  {case.input_duty * 100:3.0f} % input  "
-              f"crossover {crossing / 1e6:.3f} MHz  phase margin {margin:.1f} deg")
+              f"slope {case.slope_per_v:.3f} per V  crossover {crossing / 1e6:.3f} MHz  phase margin {margin:.1f} deg  "
+              f"10 % step settled to 1 % in {model.pwcl_settling_s(case, pwcl) * 1e6:.3f} us")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu: {usage.ru_utime + usage.ru_stime:.1f} s")
@@ -138,11 +175,6 @@ def report(setup, bands, pump, filter_values, leak_s):
         print(f"error: {len(failures)} of {len(model.N_VALUES)} values of N have no loop figures")
         return False
     found = figures(results, [margin for _, _, margin in margins])
-
-    # the PWCL constants are tt figures, so its margin is printed at tt alone rather than stand for another corner
-    if setup.corner != PWCL_CORNER:
-        print(f"pwcl_pm_deg is not printed at {setup.corner}: the PWCL model is not fitted there")
-        del found["pwcl_pm_deg"]
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     return True
@@ -158,8 +190,9 @@ def figures(results, pwcl_margins_deg):
             "pwcl_pm_deg": min(pwcl_margins_deg)}
 
 
-def fitted_parameters(bands, pump, filter_values, vdd):
+def fitted_parameters(result, vdd):
     """The fitted keys of the real-number models' parameter file, in their units."""
+    bands, pump, filter_values, pwcl = result.bands, result.pump, result.filter_values, result.pwcl
     values = {"vdd": vdd}
     for code, band in bands.items():
         for point in fit.SEARCH_POINTS:
@@ -173,13 +206,19 @@ def fitted_parameters(bands, pump, filter_values, vdd):
 
     r_ohm, c1_f, c2_f = filter_values
     values |= {"lf_r_ohm": r_ohm, "lf_c1_pf": c1_f * 1e12, "lf_c2_pf": c2_f * 1e12}
+
+    values |= {"div_delay_ps": result.divider_delay_s * 1e12, "pwcl_delay_ps": pwcl.stage_delays[model_params.PWCL_DELAY_MHZ * 1e6] * 1e12,
+               "pwcl_gain_v": pwcl.pump_gain_v, "pwcl_gm_us": pwcl.gm_s * 1e6,
+               "chain_delay_ps": pwcl.chain_delay_s * 1e12}
+    for (fout, duty), slope in pwcl.slopes.items():
+        values[model_params.slope_key(fout, duty)] = slope
     return values
 
 
-def lock_time(setup, bands, pump, filter_values):
+def lock_time(setup, result):
     """Write the corner's parameter file, run the cold start at each N and print the lock times."""
     path = setup.folder / "model_params.txt"
-    fitted = fitted_parameters(bands, pump, filter_values, setup.vdd)
+    fitted = fitted_parameters(result, setup.vdd)
     path.write_text(model_params.corner_lines(setup.corner, fitted))
     try:
         worst, times = lock.lock_time_us(path, setup.folder / "lock")
@@ -200,9 +239,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setup = Setup(args.corner, args.out or Path("build/model") / args.corner)
-        bands, pump, filter_values, leak_s = simulate(setup)
-        reported = report(setup, bands, pump, filter_values, leak_s)
-        lock_time(setup, bands, pump, filter_values)
+        result = simulate(setup)
+        reported = report(setup, result)
+        lock_time(setup, result)
         return 0 if reported else 1
     except (spice.SimulationError, fit.FitError, model.ModelError, lock.LockError, ValueError) as error:
         print(f"error: {error}")

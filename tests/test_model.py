@@ -123,12 +123,161 @@ def test_bandwidth_without_crossing_fails():
         model.bandwidth_hz(lambda s: np.ones_like(s))
 
 
+# PWCL
+
+SLOPES = {(500e6, 0.40): 1.1, (500e6, 0.60): 1.2, (1e9, 0.40): 2.3, (1e9, 0.60): 2.2}
+STAGE_DELAYS = {500e6: 115e-12, 1e9: 74e-12}
+
+
 def test_pwcl_margin_of_an_integrator_with_delay():
-    case = model.PwclCase(1e9, 0.5, 2.0)
-    crossing = model.crossover_hz(lambda s: model.pwcl_loop_gain(s, case, zero_s=0, pump_pole_s=0, c2_pole_hz=1e15))
-    assert crossing == pytest.approx(4.25 * 2.0 * 5.7e-6 / (2 * math.pi * 5e-12), rel=1e-3)
-    margin = model.phase_margin_deg(lambda s: model.pwcl_loop_gain(s, case, zero_s=0, pump_pole_s=0, c2_pole_hz=1e15))
-    assert margin == pytest.approx(90 - 360 * crossing * 2e-9, abs=0.05)
+    # 4.8 V over the pump's 40 uA into 2.5 pF puts the pump pole on the 0.30 us zero, so with C2's pole out
+    # of the way the loop is Kp S Gm / (s C1) delayed by the stage, the chain and two periods of fout
+    pwcl = model.Pwcl(4.8, 5e-6, {500e6: 9e-9, 1e9: 5e-9}, 15e-9, {})
+    for fout, delay in ((1e9, 22e-9), (500e6, 28e-9)):
+        case = model.PwclCase(fout, 0.5, 2.0)
+        gain = lambda s: model.pwcl_loop_gain(s, case, pwcl, c2_pole_hz=1e15)
+        crossing = model.crossover_hz(gain)
+        assert crossing == pytest.approx(4.8 * 2.0 * 5e-6 / (2 * math.pi * 5e-12), rel=1e-3)
+        assert model.phase_margin_deg(gain) == pytest.approx(90 - 360 * crossing * delay, abs=0.05)
+
+
+def test_pwcl_margins_take_each_case_slope_and_the_corner_delays():
+    pwcl = model.Pwcl(4.8, 5e-6, {500e6: 5e-9, 1e9: 5e-9}, 15e-9, SLOPES)
+    found = model.pwcl_margins(pwcl)
+    assert [(case.fout_hz, case.input_duty) for case, _, _ in found] == list(model.PWCL_POINTS)
+    for case, crossing, margin in found:
+        alone = lambda s, case=case: model.pwcl_loop_gain(s, case, pwcl)
+        assert crossing == pytest.approx(model.crossover_hz(alone))
+        assert margin == pytest.approx(model.phase_margin_deg(alone))
+    assert found[2][1] == pytest.approx(2.3 / 1.1 * found[0][1], rel=0.02)
+
+    # the fitted tt blocks, whose least margin is 86.05 deg at 500 MHz and 60 % input
+    slopes = {(500e6, 0.40): 1.139, (500e6, 0.60): 1.219, (1e9, 0.40): 1.036, (1e9, 0.60): 1.220}
+    tt = model.Pwcl(4.362, 5.730e-6, {500e6: 114.8e-12, 1e9: 73.9e-12}, 288.7e-12, slopes)
+    assert min(margin for _, _, margin in model.pwcl_margins(tt)) == pytest.approx(86.05, abs=0.05)
+
+
+def delayed_integrator_error(rate, delay, time):
+    """e' = -rate e(t - delay) with e = 1 until one delay after the step, by the method of steps."""
+    shifted = time - delay
+    if shifted <= 0:
+        return 1.0
+    pieces = math.floor(shifted / delay) + 1
+    return sum((-rate) ** k * (shifted - (k - 1) * delay) ** k / math.factorial(k) for k in range(pieces + 1))
+
+
+def test_pwcl_settling_of_an_integrator():
+    # e(t) = exp(-2 pi fc t) reaches 0.1 at ln(10) / (2 pi fc)
+    pwcl = model.Pwcl(4.8, 5e-6, {1e12: 0.0}, 0.0, {})
+    case = model.PwclCase(1e12, 0.5, 2.0)
+    crossing = 4.8 * 2.0 * 5e-6 / (2 * math.pi * 5e-12)
+    settling = model.pwcl_settling_s(case, pwcl, step_s=0.01e-9, horizon_s=1e-6, c2_pole_hz=1e9)
+    assert settling == pytest.approx(math.log(10) / (2 * math.pi * crossing), rel=0.005)
+
+
+def test_pwcl_settling_of_an_integrator_with_delay():
+    # 10 ns of stage and 20 ns of chain, the sampling delay at 1 THz being negligible
+    pwcl = model.Pwcl(4.8, 5e-6, {1e12: 10e-9}, 20e-9 - 2e-12, {})
+    case = model.PwclCase(1e12, 0.5, 2.0)
+    rate = 4.8 * 2.0 * 5e-6 / 5e-12
+    grid = np.arange(0, 1e-6, 0.01e-9)
+    error = np.array([delayed_integrator_error(rate, 30e-9, time) for time in grid])
+    expected = grid[np.flatnonzero(np.abs(error) > 0.1)[-1] + 1]
+    settling = model.pwcl_settling_s(case, pwcl, step_s=0.01e-9, horizon_s=1e-6, c2_pole_hz=1e9)
+    assert settling == pytest.approx(expected, rel=0.005)
+
+
+def test_pwcl_settling_beyond_the_horizon_fails():
+    with pytest.raises(ModelError, match="does not settle"):
+        model.pwcl_settling_s(model.PwclCase(1e9, 0.4, 0.01), model.Pwcl(4.36, 5.74e-6, STAGE_DELAYS, 289e-12, {}),
+                              horizon_s=1e-6)
+
+
+def test_pwcl_margins_without_a_slope_fail():
+    slopes = dict(SLOPES)
+    del slopes[1e9, 0.60]
+    with pytest.raises(ModelError, match="1000 MHz at 60 %"):
+        model.pwcl_margins(model.Pwcl(4.36, 5.74e-6, STAGE_DELAYS, 289e-12, slopes))
+
+
+def test_pwcl_margins_without_a_stage_delay_fail():
+    with pytest.raises(ModelError, match="stage delay not fitted at 500 MHz"):
+        model.pwcl_margins(model.Pwcl(4.36, 5.74e-6, {1e9: 74e-12}, 289e-12, SLOPES))
+
+
+@pytest.mark.parametrize("field, value", [("pump_gain_v", 0.0), ("gm_s", float("nan")), ("chain_delay_s", -1e-12)])
+def test_pwcl_margins_refuse_a_fit_out_of_range(field, value):
+    pwcl = model.Pwcl(4.36, 5.74e-6, dict(STAGE_DELAYS), 289e-12, SLOPES)
+    setattr(pwcl, field, value)
+    with pytest.raises(ModelError):
+        model.pwcl_margins(pwcl)
+
+
+SWEEP = """\
+dvc_mv = -150 duty_pct = 67.8963
+dvc_mv = -100 duty_pct = 58.9564
+dvc_mv = -75 duty_pct = 53.1315
+dvc_mv = -50 duty_pct = 47.3653
+dvc_mv = -25 duty_pct = 41.5201
+dvc_mv = 0 duty_pct = 36.433
+dvc_mv = 100 no clock at the load
+"""
+
+
+def test_pwcl_slope_from_the_steps_either_side_of_50_percent():
+    assert fit.pwcl_slope(SWEEP) == pytest.approx((0.531315 - 0.473653) / 0.025)
+
+
+def test_pwcl_slope_with_the_duty_rising_fails():
+    rising = SWEEP.replace("dvc_mv = -", "dvc_mv = ")
+    with pytest.raises(FitError, match="positive"):
+        fit.pwcl_slope(rising)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SWEEP.replace("duty_pct = 36.433", "duty_pct = 51.0"),
+    SWEEP.replace("duty_pct = 41.5201", "duty_pct = 41.5x"),
+    SWEEP.replace("53.1315", "49.0").replace("58.9564", "48.0").replace("67.8963", "47.0"),
+])
+def test_pwcl_slope_of_a_garbled_or_uncrossed_sweep_fails(text):
+    with pytest.raises(FitError):
+        fit.pwcl_slope(text)
+
+
+def block_logs():
+    logs = {"pwcl_offset": "gain_v = 4.36\noffset_pct = -0.01\n", "pwcl_amp": "gain_dc = 28.6\ngm_us = 5.74\n",
+            ("pwcl_delay", 500e6): "stage_delay_ps = 115\nstage_ok = 1\n",
+            ("pwcl_delay", 1e9): "stage_delay_ps = 74\nstage_ok = 1\n", "chain": "chain_delay_ps = 2.887e+02\n"}
+    for (fout, duty), slope in SLOPES.items():
+        logs[fout, duty] = f"dvc_mv = -25 duty_pct = {50 + slope * 1.25}\ndvc_mv = 0 duty_pct = {50 - slope * 1.25}\n"
+    return logs
+
+
+def test_pwcl_blocks_read_each_run():
+    pwcl = fit.pwcl_blocks(block_logs())
+    assert pwcl.pump_gain_v == pytest.approx(4.36)
+    assert pwcl.gm_s == pytest.approx(5.74e-6)
+    assert pwcl.stage_delays == pytest.approx(STAGE_DELAYS)
+    assert pwcl.chain_delay_s == pytest.approx(288.7e-12)
+    assert pwcl.slopes == pytest.approx(SLOPES)
+
+
+@pytest.mark.parametrize("name, text", [("pwcl_offset", "offset_pct = -0.01\n"), ("chain", "chain_delay_ps = 2.9e-10\n"),
+                                        (("pwcl_delay", 1e9), "stage_delay_ps = 74\nstage_ok = 0\n"),
+                                        (("pwcl_delay", 500e6), "stage_ok = 1\n")])
+def test_pwcl_blocks_with_a_missing_or_wrong_figure_fail(name, text):
+    logs = block_logs() | {name: text}
+    with pytest.raises(FitError):
+        fit.pwcl_blocks(logs)
+
+
+def test_divider_delay_needs_a_whole_count():
+    assert fit.divider_delay_s("div_delay_ps = 431.9\ndiv_period = 8.0\n") == pytest.approx(431.9e-12)
+    with pytest.raises(FitError, match="8 expected"):
+        fit.divider_delay_s("div_delay_ps = 431.9\ndiv_period = 9.0\n")
+    with pytest.raises(FitError):
+        fit.divider_delay_s("div_period = 8.0\n")
 
 
 class Point:
@@ -368,17 +517,17 @@ def test_drift_reports_cal_fail_at_the_calibrating_end():
 # parameter file of a corner
 
 def known_fit():
-    """Bands, pump and filter with distinct known values, up and down unequal."""
+    """Bands, pump, filter and PWCL with distinct known values, up and down unequal."""
     bands = {code: model.Band(code, {0.3: (300 + code) * 1e6, 0.5: (500 + code) * 1e6, 0.7: (700 + code) * 1e6})
              for code in range(32)}
     codes = np.arange(8, 64)
     pump = fit.Pump(codes, codes * 2e-6, codes * 1e-6)
-    return bands, pump, (6000.0, 80e-12, 2.5e-12)
+    pwcl = model.Pwcl(3.61, 5.14e-6, {500e6: 172e-12, 1e9: 131e-12}, 355e-12, SLOPES)
+    return model_bench.BlockFit(bands, pump, (6000.0, 80e-12, 2.5e-12), 0.0, pwcl, 512e-12)
 
 
 def test_corner_file_carries_the_fitted_values(tmp_path):
-    bands, pump, filter_values = known_fit()
-    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.08)
+    fitted = model_bench.fitted_parameters(known_fit(), 1.08)
     path = tmp_path / "params.txt"
     path.write_text(model_params.corner_lines("slow", fitted))
     values = lock.read_parameters(path)
@@ -393,6 +542,13 @@ def test_corner_file_carries_the_fitted_values(tmp_path):
     assert values["f_b3_30"] == pytest.approx(303.0)
     assert values["f_b3_50"] == pytest.approx(503.0)
     assert values["f_b31_70"] == pytest.approx(731.0)
+    assert values["div_delay_ps"] == pytest.approx(512.0)
+    assert values["pwcl_delay_ps"] == pytest.approx(131.0)
+    assert values["chain_delay_ps"] == pytest.approx(355.0)
+    assert values["pwcl_gain_v"] == pytest.approx(3.61)
+    assert values["pwcl_gm_us"] == pytest.approx(5.14)
+    assert values["pwcl_slope_500_40"] == pytest.approx(1.1)
+    assert values["pwcl_slope_1000_60"] == pytest.approx(2.2)
 
     # every key the bench does not fit keeps its typical value
     for name, value in model_params.typical().items():
@@ -401,26 +557,25 @@ def test_corner_file_carries_the_fitted_values(tmp_path):
 
 
 def test_corner_file_scales_the_pump_to_its_incremental_current():
-    bands, _, filter_values = known_fit()
+    result = known_fit()
     codes = np.arange(8, 64)
-    pump = fit.Pump(codes, codes * 2e-6, codes * 1e-6, 0.9 * 29 * 1.5e-6)
-    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.2)
+    result.pump = fit.Pump(codes, codes * 2e-6, codes * 1e-6, 0.9 * 29 * 1.5e-6)
+    fitted = model_bench.fitted_parameters(result, 1.2)
     assert fitted["cp_up_unit_ua"] == pytest.approx(1.8)
     assert fitted["cp_dn_unit_ua"] == pytest.approx(0.9)
 
 
-@pytest.mark.parametrize("name", ["lf_c2_pf", "f_b17_70", "vdd"])
+@pytest.mark.parametrize("name", ["lf_c2_pf", "f_b17_70", "vdd", "div_delay_ps", "pwcl_delay_ps", "chain_delay_ps",
+                                  "pwcl_gain_v", "pwcl_gm_us", "pwcl_slope_1000_60"])
 def test_corner_file_needs_every_fitted_key(name):
-    bands, pump, filter_values = known_fit()
-    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.2)
+    fitted = model_bench.fitted_parameters(known_fit(), 1.2)
     del fitted[name]
     with pytest.raises(ValueError, match=name):
         model_params.corner_lines("tt", fitted)
 
 
 def test_corner_file_refuses_a_key_it_does_not_fit():
-    bands, pump, filter_values = known_fit()
-    fitted = model_bench.fitted_parameters(bands, pump, filter_values, 1.2) | {"pfd_reset_ps": 150.0}
+    fitted = model_bench.fitted_parameters(known_fit(), 1.2) | {"pfd_reset_ps": 150.0}
     with pytest.raises(ValueError, match="pfd_reset_ps"):
         model_params.corner_lines("tt", fitted)
 
@@ -434,7 +589,7 @@ def test_bench_fails_when_the_lock_run_cannot_run(tmp_path, monkeypatch, capsys)
         assert "lf_r_ohm 6000" in Path(params).read_text()
         raise lock.LockError("model sources missing")
 
-    monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
+    monkeypatch.setattr(model_bench, "simulate", lambda setup: known_fit())
     monkeypatch.setattr(model_bench, "report", lambda *arguments: True)
     monkeypatch.setattr(lock, "lock_time_us", broken)
     assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
@@ -445,7 +600,7 @@ def test_bench_keeps_the_loop_figures_when_the_loop_does_not_lock(tmp_path, monk
     def no_lock(params, folder):
         raise lock.NoLock("N = 8: FATAL: cal_fail set", 8, Path(folder) / "lock_n8.log")
 
-    monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
+    monkeypatch.setattr(model_bench, "simulate", lambda setup: known_fit())
     monkeypatch.setattr(model_bench, "report", lambda *arguments: print("bw_min_mhz = 1.9") or True)
     monkeypatch.setattr(lock, "lock_time_us", no_lock)
     assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
@@ -457,7 +612,7 @@ def test_bench_keeps_the_loop_figures_when_the_loop_does_not_lock(tmp_path, monk
 
 
 def test_bench_prints_the_worst_lock_time(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(model_bench, "simulate", lambda setup: (*known_fit(), 0.0))
+    monkeypatch.setattr(model_bench, "simulate", lambda setup: known_fit())
     monkeypatch.setattr(model_bench, "report", lambda *arguments: True)
     monkeypatch.setattr(lock, "lock_time_us", lambda params, folder: (24.5, {8: 21.0, 16: 24.5}))
     assert model_bench.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
