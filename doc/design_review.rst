@@ -324,6 +324,18 @@ PWCL's reach, its model per corner and its mismatch.
      - ndiv takes 8 to 16, and other values are refused and flagged.
      - Fixed. The control testbench's case 36 writes 7, 17 and 31 and case 26 writes 7, 17, 31, 32, 255
        and 0; each sets err and leaves N and the divider pins at 16 (control chapter, Registers).
+   * - B5
+     - The PWCL's linear model ran at typical values at every corner, with the control stage, chain and
+       divider delays assumed and the phase margin row judged from tt figures.
+     - phase margin
+     - Fit every key of the PWCL model from block runs at the corner of the run.
+     - Fixed. The loop model testbench fits the pump gain, Gm, the plant slope of each case, the control
+       stage's delay at 500 MHz and 1 GHz, the chain's delay and the divider's delay at each corner, from
+       block testbenches fed by the bias cell with the reach code of their clock, and writes them into the
+       corner's parameter file. ``pwcl_pm_deg`` is 86.05 deg at tt and 93.06 deg at slow (loop model
+       chapter, section PWCL). Fast, sf and fs have not been run with the fit. With the fitted delays the
+       real-number cold start at slow no longer locks at N = 16 (loop model chapter, Lock time), so
+       lock_time fails there (pending).
    * - B8
      - The ring's range misses at slow and cold (978.7 MHz at the top) and at fast, hot and 1.14 V
        (523.0 MHz at the bottom), ring_band_drift misses at fast, and the bandwidth drifts about 2.4

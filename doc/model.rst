@@ -2,7 +2,7 @@ Loop model
 ==========
 
 The loop model is the linear phase-domain model of the charge-pump loop. Its parameters are fitted at
-one corner to schematic runs of the ring, the pump and the filter, and the band and pump code for each N
+one corner to schematic runs of the ring, the pump, the filter and the PWCL's blocks, and the band and pump code for each N
 are found by the sequencer's own rules from those runs. The model testbench (``tenvara/model_bench.py``,
 bench ``model`` of the sign-off configuration, ``make model``) prints the bandwidth and peaking rows over
 N = 8 to 16, the phase margin of the PWCL and the lock time of the real-number loop on the fitted values.
@@ -79,18 +79,97 @@ N times 62.5 MHz inside 0.3 to 0.7 VDD, and Kvco is the curve's slope there divi
 PWCL
 ----
 
-The PWCL's loop gain uses the figures of the pulse width control loop chapter, section "Loop gain and
-crossover", measured at tt on the schematic:
+The PWCL's loop gain is
 
 .. math::
 
    L(s) = \frac{K_p S G_m}{s C_1} \cdot \frac{1 + s \tau_z}{(1 + s \tau_p)(1 + s / \omega_{C2})}
-   \, e^{-2 s / f_{out}}
+   \, e^{-s T_d}, \qquad T_d = t_{stage} + t_{chain} + 2 / f_{out}
 
-with Kp = 4.25 V, Gm = 5.7 uS, C1 = 5 pF, tau_z = tau_p = 0.30 us, the C2 pole at 13 MHz and the plant
-slope S of each of the four cases (500 MHz and 1 GHz, 40 and 60 % input). The delay is one period of
-fout / 2, the reference of cp2. These constants are not fitted per corner, so ``pwcl_pm_deg`` is printed
-at tt alone, and the stretch row has no figure at the other corners.
+with Kp the pump gain, S the plant slope dD/dvc at the load and Gm the gain stage's transconductance. The
+block figures are fitted at the corner of the run from these schematic testbenches:
+
+============== ============================================== ==============================================
+Testbench      Runs                                           Gives
+============== ============================================== ==============================================
+pwcl_offset.sp loop open, exact clocks at 1 GHz, fb at 50 and Kp, the fall of v1 per unit of duty
+               52 %
+pwcl_amp.sp    dc sweep and ac of the gain stage              Gm, the gain at 1 MHz over the 60 kohm of R2
+pwcl_open.sp   loop open, vc from 250 mV below to 250 mV      S, from the two steps either side of 50 % at
+               above vref in 21 steps, at 500 MHz and 1 GHz   the load
+               with 40 and 60 % input
+pwcl_delay.sp  loop open with vc at vref, 500 MHz and 1 GHz   t_stage, input to stage output at VDD/2, the
+                                                              mean of both edges
+chain.sp       1 GHz into 2 pF                                t_chain, chain input to load at VDD/2, the
+                                                              mean of both edges
+div_delay.sp   N = 8, 500 MHz input                           divider delay, for the real-number model
+============== ============================================== ==============================================
+
+Every PWCL testbench takes its bias currents from the bias cell with the reach code of its clock (0 at
+500 MHz, 8 at 1 GHz), so the split's tail is 20 uA at 500 MHz and 40 uA at 1 GHz as in the product, and
+t_stage is fitted at each frequency. The other constants are component values of the schematic: C1 = 5 pF,
+tau_z = 60 kohm times 5 pF, tau_p = Kp / 40 uA times the 2.5 pF at v1, and the C2 pole at 13 MHz. The
+delay 2 / fout is one period of fout / 2, the reference of cp2. A sweep that does not cross 50 % exactly
+once, a load duty that rises with vc, or a stage edge not found within half a period ends the bench with
+an error.
+
+The bench prints the crossover and phase margin of the four cases and ``pwcl_pm_deg``, the least margin.
+For each case it also steps the closed loop 1 / (1 + L) in time (0.1 ns steps, the delay as a whole number
+of steps) and prints the time after a 10 % step of the input duty until the error at the load stays
+within 1 % of duty.
+
+Run ``signoff sim signoff/tenvara.toml model --corner C`` at tt and slow (model fitted to schematic block
+runs):
+
+======  =========  =========  ===============  ===============  ==========  ============
+Corner  Kp (V)     Gm (uS)    t_stage 500 MHz  t_stage 1 GHz    t_chain     Divider
+======  =========  =========  ===============  ===============  ==========  ============
+tt      4.362      5.730      114.8 ps         73.9 ps          288.7 ps    431.9 ps
+slow    3.614      5.332      116.5 ps         87.5 ps          401.4 ps    614.1 ps
+======  =========  =========  ===============  ===============  ==========  ============
+
+======  =========  ===========  ===========  =============  ==================  =============
+Corner  MHz        Input (%)    S (1/V)      Crossover      Phase margin (deg)  Settling (us)
+======  =========  ===========  ===========  =============  ==================  =============
+tt      500        40           1.139        0.971 MHz      86.6                0.379
+tt      500        60           1.219        1.041 MHz      86.1                0.351
+tt      1000       40           1.168        0.996 MHz      87.1                0.372
+tt      1000       60           1.220        1.043 MHz      86.8                0.354
+slow    500        40           0.652        0.441 MHz      95.0                0.961
+slow    500        60           0.876        0.620 MHz      94.4                0.707
+slow    1000       40           0.248        0.155 MHz      93.1                2.482
+slow    1000       60           0.873        0.618 MHz      94.8                0.712
+======  =========  ===========  ===========  =============  ==================  =============
+
+``pwcl_pm_deg`` is 86.05 deg at tt and 93.06 deg at slow, against at least 60 deg. The fast, sf and fs
+corners have not been run with the PWCL fit. The margin rises at slow because every case crosses lower
+while the delays grow by less than 40 %. The slow case at 1 GHz and 40 % input stands out. Its load duty
+reaches 50 % only about 215 mV below vref, where the split is close to its floor and the duty moves by
+0.25 % per 10 mV (50.6 % at 250 mV below vref, the end of the sweep), so its crossover is a quarter of the
+others and its settling 2.5 us.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For one exponential, settling to a tenth of the step takes 2.30 time constants. The step testbench of the
+PWCL chapter (section Settling) gives the transistor figures. At 500 MHz its tail is the 20 uA of reach code
+0, as in the model's runs, but those runs predate the load clock's buffer on ref50.
+
+======  =====  ====  ==========================  ==========================  ============
+Corner  MHz    Step  Model, settling (tau)       Step bench, settling (tau)  Model / bench
+======  =====  ====  ==========================  ==========================  ============
+tt      500    up    0.379 us (0.165 us)         0.387 us (0.168 us)         0.98
+tt      500    down  0.351 us (0.152 us)         0.389 us (0.169 us)         0.90
+slow    500    up    0.961 us (0.417 us)         1.975 us (0.858 us)         0.49
+slow    500    down  0.707 us (0.307 us)         1.541 us (0.669 us)         0.46
+======  =====  ====  ==========================  ==========================  ============
+
+The model's case at 40 % input is set against the step up, which starts from the state at 40 %, and the
+case at 60 % against the step down. At tt the model is within 10 % of the transistors. At slow it settles
+twice as fast as they do. The linear model has no path for the common mode of v1 and v2, which settles over
+microseconds at slow (finding A5 of the design review), and at slow and 500 MHz the step bench's two final
+duties lie 0.31 % apart, so its settling times there are not judged either. The model is therefore used for
+the phase margin and not for the settling rows, which the step testbench judges.
 
 Figures
 -------
@@ -125,19 +204,21 @@ schematic block runs):
 ======  ===============  ==================  ========  =================  ==============  ================  =========
 Corner  Least bandwidth  Greatest bandwidth  Peaking   PWCL phase margin  Kvco at N = 16  ngspice CPU time  Wall time
 ======  ===============  ==================  ========  =================  ==============  ================  =========
-tt      1.884 MHz        1.989 MHz           1.050 dB  81.0 deg           470 MHz/V       114 s             60 s
-slow    2.056 MHz        2.183 MHz           0.872 dB  not printed        277 MHz/V       119 s             62 s
+tt      1.897 MHz        1.988 MHz           1.046 dB  86.1 deg           449 MHz/V       1083 s            9.5 min
+slow    2.019 MHz        2.161 MHz           0.883 dB  93.1 deg           268 MHz/V       992 s             9.5 min
 fast    1.830 MHz        1.947 MHz           1.253 dB  not printed        598 MHz/V       133 s             68 s
 sf      1.868 MHz        1.997 MHz           1.057 dB  not printed        496 MHz/V       125 s             64 s
 fs      1.939 MHz        2.059 MHz           1.030 dB  not printed        472 MHz/V       111 s             58 s
 ======  ===============  ==================  ========  =================  ==============  ================  =========
 
-Every row is met at the five corners, against 1.5 to 2.5 MHz and at most 1.5 dB. Kvco at N = 16 spans
-277 to 598 MHz/V over the corners, and the trim holds the bandwidth within 1.83 to 2.18 MHz because each
-corner is calibrated on its own ring. The slow corner's filter fit shows 56 nS of leak at 125 C, which
+The tt and slow rows are from runs with the PWCL fit and the widened band bank. The fast, sf and fs rows
+predate both. Every row is met at the five corners, against 1.5 to 2.5 MHz and at most 1.5 dB. Kvco at
+N = 16 spans 268 to 598 MHz/V over the corners, and the trim holds the bandwidth within 1.83 to 2.16 MHz
+because each corner is calibrated on its own ring. The slow corner's filter fit shows 56 nS of leak at 125 C, which
 is left out of the loop.
 
-The bench runs seven decks and one more for each band that some N chooses (nine at fs), two at once.
+The bench runs eighteen decks and one more for each band that some N chooses (nine at tt and slow), two at
+once. The PWCL's four open-loop sweeps take most of the added time.
 The CPU time is that of the ngspice runs, as the bench prints it, and the wall time that of
 ``signoff sim`` on a shared machine.
 
@@ -161,11 +242,16 @@ f_b<k>_30, _50, _70            band k at 0.3, 0.5 and 0.7 VDD, from the search r
 cp_up_unit_ua, cp_dn_unit_ua   dc up and down current at code 29 over 29, scaled by the ratio of
                                the incremental current to the dc current
 lf_r_ohm, lf_c1_pf, lf_c2_pf   R, C1 and C2 of the filter fit
+div_delay_ps                   divider delay of div_delay.sp
+pwcl_delay_ps                  t_stage at 1 GHz
+pwcl_gain_v, pwcl_gm_us        Kp and Gm
+pwcl_slope_<MHz>_<input %>     S of each PWCL case, such as pwcl_slope_1000_40
+chain_delay_ps                 t_chain
 =============================  ===============================================================
 
 The real-number pump is linear in the code, so its unit current is taken at code 29, as in the typical
-file. The bias, PFD, filter tap and preset, divider, PWCL, buffer chain, div2 and monitor keys and the
-ring's duty keep their typical values.
+file. The real-number control stage has one delay, so it takes t_stage at 1 GHz. The bias, PFD, filter
+tap and preset, divider range, div2 and monitor keys and the ring's duty keep their typical values.
 
 Run ``python3 -m tenvara.lock --params FILE`` on the parameter file that ``signoff sim signoff/tenvara.toml
 model --corner C`` fitted at each corner in the fresh-clone sign-off run of commit 0bebf10 (real-number loop

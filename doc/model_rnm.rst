@@ -116,10 +116,15 @@ f_b<k>_50           MHz      band k at 0.5 VDD                                 t
 f_b<k>_70           MHz      band k at 0.7 VDD                                 table    ring, see below
 ring_duty_pct       %        duty of the ring output                           46.2     ring, duty_pct
 div_fmax_mhz        MHz      highest input frequency of the divider            1500     divider, count bench input
-div_delay_ps        ps       ring edge to fdiv edge                            150      assumed
-pwcl_delay_ps       ps       control stage delay                               100      assumed
-pwcl_gain_v         V        fall of v1 per unit of duty at the load           4.25     PWCL
-chain_delay_ps      ps       buffer chain delay                                300      assumed
+div_delay_ps        ps       ring edge to fdiv edge                            431.9    loop model, div_delay at N = 8
+pwcl_delay_ps       ps       control stage delay                               73.9     loop model, pwcl_delay at 1 GHz
+pwcl_gain_v         V        fall of v1 per unit of duty at the load           4.362    loop model, pwcl_offset
+pwcl_gm_us          uS       gain stage Gm, for the linear PWCL model only     5.73     loop model, pwcl_amp
+pwcl_slope_500_40   1/V      dD/dvc at 500 MHz, 40 % input, linear model only  1.139    loop model, pwcl_open
+pwcl_slope_500_60   1/V      dD/dvc at 500 MHz, 60 % input, linear model only  1.219    loop model, pwcl_open
+pwcl_slope_1000_40  1/V      dD/dvc at 1 GHz, 40 % input, linear model only    1.168    loop model, pwcl_open
+pwcl_slope_1000_60  1/V      dD/dvc at 1 GHz, 60 % input, linear model only    1.220    loop model, pwcl_open
+chain_delay_ps      ps       buffer chain delay                                288.7    loop model, chain
 div2_delay_ps       ps       clk_out to ref50                                  129      div2, rise delay
 mon_threshold_mv    mV       half width of the monitor window                  20       monitor
 ==================  =======  ================================================  =======  ================================
@@ -127,8 +132,8 @@ mon_threshold_mv    mV       half width of the monitor window                  2
 The band keys carry the names that the ring testbench prints, so its figures can be copied in at any corner.
 The typical band table is built from the ring chapter's f_min_mhz (372), f_max_mhz (1275), kvco_per_v (0.454)
 and the mean curvature of kvco_ratio_low and kvco_ratio_high, with 1 / f linear in the code as a capacitor
-bank gives. Band 28 comes to 987 MHz at 0.5 VDD and band 29 to 1037 MHz. No bench measures the divider, PWCL
-and chain delays yet. They shift clk_out against ref_clk and hardly enter the lock time.
+bank gives. Band 28 comes to 987 MHz at 0.5 VDD and band 29 to 1037 MHz. The divider, control stage and chain delays
+and the PWCL's gains are the loop model testbench's fit at tt (the loop model chapter, section PWCL).
 
 Cold start
 ----------

@@ -164,44 +164,55 @@ difference between the two currents moves v1 and v2 by half of it times R, about
 Loop gain and crossover
 -----------------------
 
-The loop is broken at the control node vc. The figures below are measured at tt on the schematic.
+The loop is broken at the control node vc. The figures below are from the loop model testbench at tt, which
+fits them to schematic block runs fed from the bias cell with the reach code of each clock frequency (loop
+model chapter, section PWCL).
 
-=================================== ================= ======================================
-Quantity                            Value             Where from
-=================================== ================= ======================================
-pump gain, dv1 / dD                 4.36 V            pwcl_offset, ``gain_v``, bias cell
-pump pole, R_eff C                  0.27 us           R_eff = 4.36 V / 40 uA = 109 kohm
-gain stage dc gain                  28.6              pwcl_amp
-gain stage Gm                       5.7 uS            pwcl_amp
-dominant pole                       6 kHz             Rout 5 Mohm with 5 pF
-zero                                0.53 MHz          60 kohm with 5 pF
-plant slope dD/dvc, 500 MHz         1.1 to 1.2 per V  pwcl_open, 40 and 60 % input
-plant slope dD/dvc, 1 GHz           2.3 per V         pwcl_open, 40 and 60 % input
-=================================== ================= ======================================
+=================================== =================== ===================================
+Quantity                            Value               Where from
+=================================== =================== ===================================
+pump gain Kp, dv1 / dD              4.36 V              pwcl_offset, ``gain_v``
+pump pole, R_eff C                  0.27 us             R_eff = 4.36 V / 40 uA = 109 kohm
+gain stage dc gain                  28.6                pwcl_amp
+gain stage Gm                       5.73 uS             pwcl_amp
+dominant pole                       6 kHz               Rout 5 Mohm with 5 pF
+zero                                0.53 MHz            60 kohm with 5 pF
+plant slope S, dD/dvc, 500 MHz      1.14 to 1.22 per V  pwcl_open, 40 and 60 % input
+plant slope S, dD/dvc, 1 GHz        1.17 to 1.22 per V  pwcl_open, 40 and 60 % input
+control stage delay, 500 MHz        115 ps              pwcl_delay, 1:1 split
+control stage delay, 1 GHz          74 ps               pwcl_delay, 1:1 split
+chain delay                         289 ps              chain
+=================================== =================== ===================================
 
 Above the dominant pole and with the zero on the pump pole, the loop gain is an integrator,
 
     L(s) = Kp S Gm / (s C1)
 
-with Kp the pump gain and S the plant slope. Its crossover is Kp S Gm / (2 pi C1). The table below was
-worked out with the earlier pump gain of 4.25 V, so with 4.36 V every dc gain and crossover is 3 % higher.
+with a delay of the control stage, the chain and one period of fout / 2, the reference of cp2. Its crossover
+is Kp S Gm / (2 pi C1).
 
-======================== =========== =========== ============ ==============================
-Case                     S (1/V)     dc gain     crossover    Phase margin (estimate)
-======================== =========== =========== ============ ==============================
-500 MHz, 40 % (low)      1.14        139         0.88 MHz     85 deg
-500 MHz, 60 %            1.22        148         0.94 MHz     85 deg
-1 GHz, 40 %              2.30        280         1.77 MHz     81 deg
-1 GHz, 60 % (high)       2.26        275         1.74 MHz     81 deg
-======================== =========== =========== ============ ==============================
+======================== =========== ============ ============== =============
+Case                     S (1/V)     crossover    Phase margin   Settling
+======================== =========== ============ ============== =============
+500 MHz, 40 %            1.139       0.97 MHz     86.6 deg       0.38 us
+500 MHz, 60 %            1.219       1.04 MHz     86.1 deg       0.35 us
+1 GHz, 40 %              1.168       1.00 MHz     87.1 deg       0.37 us
+1 GHz, 60 %              1.220       1.04 MHz     86.8 deg       0.35 us
+======================== =========== ============ ============== =============
 
-The low case crosses well above the 0.25 MHz the design needs, and the high case is only twice as fast,
-because the duty of the stage is close to linear in vc over the whole range once the split reaches its
-floors. The settling testbench agrees: a single pole at these crossovers settles 10 % to within 1 % in
-0.41 us at 500 MHz and 0.21 us at 1 GHz, against 0.42 and 0.24 us measured. The phase margin is
-that of an integrator less the C2 pole at 13 MHz and about one clock period of sampling delay, so the
-pump current does not need to scale with N. The zero and the pump pole are both at 0.30 us, so no slow
-doublet is left.
+Settling is the model's time from a 10 % step of the input duty to within 1 % of duty. Because the split's
+tail scales with the clock frequency, the slope and the crossover are about the same at both ends of the
+range, well above the 0.25 MHz the design needs. The phase margin is that of an integrator less the C2 pole
+at 13 MHz and the loop's delay, so the pump current does not need to scale with N. The zero and the pump
+pole are both near 0.3 us, so no slow doublet is left. At slow every case crosses lower, down to 0.16 MHz at
+1 GHz and 40 % input, where the load reaches 50 % only with vc about 215 mV below vref and the split close to
+its floor. The margin there is 93 deg, and the least over the four cases is 86 deg at tt and 93 deg at slow.
+
+Held against the step testbench (section Settling) at 500 MHz, the model settles within 10 % of the
+transistors at tt (0.38 and 0.35 us against 0.39 and 0.39 us) and about twice as fast at slow (0.96 and
+0.71 us against 1.98 and 1.54 us), where the common mode of v1 and v2 settles over microseconds and the
+linear model has no path for it. The comparison is in the loop model chapter (section Model against
+transistors).
 
 Start-up, precharge and disable
 -------------------------------
@@ -718,8 +729,6 @@ Limitations
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
   means of vc, is the figure held to 2 mV.
-- The pwcl_amp and pwcl_open testbenches feed the bias pins from ideal current sources. The duty, step
-  and pwcl_offset testbenches take them from the bias cell.
 - The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
   have not been run.
 

@@ -24,6 +24,7 @@ class BlockFit:
     pwcl: model.Pwcl
     divider_delay_s: float
 
+
 BENCHES = spice.ROOT / "benches"
 PARALLEL_RUNS = 2
 RING_GROUPS = ((0, 7), (8, 15), (16, 23), (24, 31))

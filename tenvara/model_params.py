@@ -21,7 +21,7 @@ PWCL_DELAY_MHZ = 1000
 PWCL_GAIN_V = 4.362
 PWCL_GM_US = 5.730
 CHAIN_DELAY_PS = 288.7
-PWCL_SLOPES = {(500e6, 0.40): 1.139, (500e6, 0.60): 1.219, (1e9, 0.40): 1.036, (1e9, 0.60): 1.220}
+PWCL_SLOPES = {(500e6, 0.40): 1.139, (500e6, 0.60): 1.219, (1e9, 0.40): 1.168, (1e9, 0.60): 1.220}
 
 HEADER = """\
 # Typical parameters of the real-number models (tt, 1.2 V, 27 C).

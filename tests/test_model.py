@@ -152,7 +152,7 @@ def test_pwcl_margins_take_each_case_slope_and_the_corner_delays():
     assert found[2][1] == pytest.approx(2.3 / 1.1 * found[0][1], rel=0.02)
 
     # the fitted tt blocks, whose least margin is 86.05 deg at 500 MHz and 60 % input
-    slopes = {(500e6, 0.40): 1.139, (500e6, 0.60): 1.219, (1e9, 0.40): 1.036, (1e9, 0.60): 1.220}
+    slopes = {(500e6, 0.40): 1.139, (500e6, 0.60): 1.219, (1e9, 0.40): 1.168, (1e9, 0.60): 1.220}
     tt = model.Pwcl(4.362, 5.730e-6, {500e6: 114.8e-12, 1e9: 73.9e-12}, 288.7e-12, slopes)
     assert min(margin for _, _, margin in model.pwcl_margins(tt)) == pytest.approx(86.05, abs=0.05)
 

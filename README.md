@@ -44,7 +44,7 @@ specification's binding rows.
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.835 (fast) to 2.161 (slow) MHz with the widened band bank (tt 1.897 to 1.988 MHz), met at tt, slow and fast; sf and fs met before the band bank change (1.83 to 2.18 MHz over the five corners) | `make model` at tt, slow and fast, model fitted to schematic block runs (the loop model chapter); the sign-off run prints every corner |
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.251 dB (fast), 0.883 dB (slow) and 1.046 dB (tt) with the widened band bank | `make model` at tt, slow and fast, model fitted to schematic block runs; the sign-off run prints every corner |
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
-| PWCL phase margin (stretch) | at least 60 deg | 81.0 deg, from the PWCL chapter's tt figures | `signoff sim ... model --corner tt`, model |
+| PWCL phase margin (stretch) | at least 60 deg | 86.05 deg (tt), 93.06 deg (slow), each from its own corner's block fits at 500 and 1000 MHz with 40 and 60 % input; fast, sf and fs not run | `signoff sim ... model --corner tt` and `--corner slow`, model fitted to schematic block runs |
 | PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
 | Clock at the load with the PWCL's gain stage at a rail, 1 GHz | no cycle missing | 20 of 20 cycles missing at every corner for 40 % input with vc up and 60 % input with vc down, missed (pending) | `signoff sim ... pwcl_reach` (schematic) |
 | Jitter | | not built yet | pending |
