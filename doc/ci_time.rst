@@ -22,12 +22,14 @@ loop         5 corners                      31.1 min (fast) to about 180    loop
                                             43.1 min (slow),   min          a time, and ``signoff sim ... loop`` at
                                             21.8 to 35.5 min                slow and fast
                                             wall
-model        5 corners                      111 to 133 s       10 min       ``signoff sim ... model`` at each corner,
-                                                                            loop model chapter
+model        5 corners                      992 s (slow) and   about 90 min ``signoff sim ... model`` at tt and slow
+                                            1083 s (tt), two                with the PWCL fit, loop model chapter
+                                            runs at once, 9.5
+                                            min wall
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
 reset        1                              under 1 s          1 s          as above
-faults       ring_band_order: ring at 5     as the benches     about 26 min the bench times above
-             corners; lf_r_half: model at
+faults       ring_band_order: ring at 5     as the benches     about 105    the bench times above
+             corners; lf_r_half: model at                      min
              5 corners; ctrl_count_rising:
              logic once
 ============ ============================== ================== ============ ===========================================

@@ -282,6 +282,16 @@ logic now runs the pump at half its code for the first 64 cycles of the loop (co
 Rules). With it the same start keeps vctrl inside the window, and N = 16 locks at 21.400 us, since the
 phase error settles without the slip.
 
+The runs of the table used the typical file's divider delay of 150 ps, which no bench measured then. With
+the fitted delays, the model testbench locks at tt (22.552 us at N = 8 and 16) and does not lock at slow,
+where N = 16 ends with five assertions of the filter model (vctrl 0.319 to 0.337 V, below the window) and
+``lock_us`` is not printed, so the lock_time row fails at slow. ``python3 -m tenvara.lock`` on copies of the
+slow file traces it to the divider delay alone. With 150 or 200 ps it locks at 22.552 us, and with 250,
+300, 431.9, 500, 550, 600 (fitted 614.1), 650 and 700 ps N = 16 fails the same way, while the stage and
+chain delays at their typical values change nothing. The soft close therefore does not cover every phase
+at which the loop can close at slow and N = 16. The fast, sf and fs corners have not been run with the
+fitted delays.
+
 Bandwidth drift
 ---------------
 
