@@ -611,6 +611,27 @@ def test_bench_keeps_the_loop_figures_when_the_loop_does_not_lock(tmp_path, monk
     assert not any(line.startswith("lock_us") for line in lines)
 
 
+class RecordingPool:
+    def __init__(self):
+        self.runs = {}
+
+    def submit(self, function, folder, deck):
+        self.runs[folder] = deck
+        return folder
+
+
+def test_block_runs_set_each_clock_and_input_duty():
+    pool = RecordingPool()
+    jobs = model_bench.start_blocks(type("Setup", (), {"run": None})(), pool)
+    assert jobs["pwcl_delay", 500e6] == "pwcl_delay_500" and jobs["pwcl_delay", 1e9] == "pwcl_delay_1000"
+    assert jobs[1e9, 0.40] == "pwcl_open_1000_40" and jobs[500e6, 0.60] == "pwcl_open_500_60"
+    assert ".param fclk_mhz=500\n" in pool.runs["pwcl_delay_500"]
+    assert ".param fclk_mhz=1000\n" in pool.runs["pwcl_delay_1000"]
+    assert ".param fclk_mhz=1000\n.param din_pct=40\n" in pool.runs["pwcl_open_1000_40"]
+    assert ".param fclk_mhz=500\n.param din_pct=60\n" in pool.runs["pwcl_open_500_60"]
+    assert {"pwcl_offset", "pwcl_amp", "chain", "div_delay"} <= set(jobs)
+
+
 def test_bench_prints_the_worst_lock_time(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(model_bench, "simulate", lambda setup: known_fit())
     monkeypatch.setattr(model_bench, "report", lambda *arguments: True)
