@@ -152,24 +152,33 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 For one exponential, settling to a tenth of the step takes 2.30 time constants. The step testbench of the
-PWCL chapter (section Settling) gives the transistor figures. At 500 MHz its tail is the 20 uA of reach code
-0, as in the model's runs, but those runs predate the load clock's buffer on ref50.
+PWCL chapter (section Settling) gives the transistor figures. At 500 MHz they are that chapter's runs, whose
+tail is the 20 uA of reach code 0 as in the model's runs, but which predate the load clock's buffer on
+ref50. At tt and 1 GHz, states settled afresh at 40 and 60 % input with reach code 8 and the buffer
+(``python3 -m tenvara.duty preset --only tt-1000-40 tt-1000-60``, 50.134 and 50.395 % after 6 and 5 runs)
+were stepped by ``tenvara.step`` at tt and 1000 MHz, its two steps run side by side. Both ended at rest
+after five pieces, at 50.319 and 50.324 %, with 3.06 and 3.22 % overshoot and 540 and 555 s of CPU time.
+The states were not kept, and the stored states of the step testbench at 1 GHz are those of the 20 uA tail.
 
 ======  =====  ====  ==========================  ==========================  ============
 Corner  MHz    Step  Model, settling (tau)       Step bench, settling (tau)  Model / bench
 ======  =====  ====  ==========================  ==========================  ============
 tt      500    up    0.379 us (0.165 us)         0.387 us (0.168 us)         0.98
 tt      500    down  0.351 us (0.152 us)         0.389 us (0.169 us)         0.90
+tt      1000   up    0.372 us (0.162 us)         0.285 us (0.124 us)         1.31
+tt      1000   down  0.354 us (0.154 us)         0.332 us (0.144 us)         1.07
 slow    500    up    0.961 us (0.417 us)         1.975 us (0.858 us)         0.49
 slow    500    down  0.707 us (0.307 us)         1.541 us (0.669 us)         0.46
 ======  =====  ====  ==========================  ==========================  ============
 
-The model's case at 40 % input is set against the step up, which starts from the state at 40 %, and the
-case at 60 % against the step down. At tt the model is within 10 % of the transistors. At slow it settles
-twice as fast as they do. The linear model has no path for the common mode of v1 and v2, which settles over
-microseconds at slow (finding A5 of the design review), and at slow and 500 MHz the step bench's two final
-duties lie 0.31 % apart, so its settling times there are not judged either. The model is therefore used for
-the phase margin and not for the settling rows, which the step testbench judges.
+The model's case at 40 % input is set against the step up, which starts from the state at 40 %, and the case
+at 60 % against the step down. At tt the model is within 10 % of the transistors at 500 MHz, and at 1 GHz it
+is 7 % slower on the step down and 31 % slower on the step up. At slow it settles twice as fast as they do.
+The slow corner at 1 GHz was not stepped with the 40 uA tail. The linear model has no path for the common
+mode of v1 and v2, which settles over microseconds at slow (finding A5 of the design review), and at slow
+and 500 MHz the step testbench does not judge its own figures, because its two final duties lie 0.31 %
+apart. The model is therefore used for the phase margin and not for the settling rows, which the step
+testbench judges.
 
 Figures
 -------

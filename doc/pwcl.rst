@@ -208,10 +208,11 @@ pole are both near 0.3 us, so no slow doublet is left. At slow every case crosse
 1 GHz and 40 % input, where the load reaches 50 % only with vc about 215 mV below vref and the split close to
 its floor. The margin there is 93 deg, and the least over the four cases is 86 deg at tt and 93 deg at slow.
 
-Held against the step testbench (section Settling) at 500 MHz, the model settles within 10 % of the
-transistors at tt (0.38 and 0.35 us against 0.39 and 0.39 us) and about twice as fast at slow (0.96 and
-0.71 us against 1.98 and 1.54 us), where the common mode of v1 and v2 settles over microseconds and the
-linear model has no path for it. The comparison is in the loop model chapter (section Model against
+Held against the step testbench (section Settling), the model settles within 10 % of the transistors at
+tt and 500 MHz (0.38 and 0.35 us against 0.39 and 0.39 us) and up to 31 % slower at tt and 1 GHz (0.37 and
+0.35 us against 0.29 and 0.33 us, from fresh states with the 40 uA tail). At slow and 500 MHz it settles
+about twice as fast (0.96 and 0.71 us against 1.98 and 1.54 us), because the common mode of v1 and v2
+settles over microseconds there and the linear model has no path for it. The comparison is in the loop model chapter (section Model against
 transistors).
 
 Start-up, precharge and disable
