@@ -22,10 +22,10 @@ loop         5 corners                      31.1 min (fast) to about 180    loop
                                             43.1 min (slow),   min          a time, and ``signoff sim ... loop`` at
                                             21.8 to 35.5 min                slow and fast
                                             wall
-model        5 corners                      992 s (slow) and   about 90 min ``signoff sim ... model`` at tt and slow
-                                            1083 s (tt), two                with the PWCL fit, loop model chapter
-                                            runs at once, 9.5
-                                            min wall
+model        5 corners                      992 s (slow) to    about 90 min ``signoff sim ... model`` at tt, slow and
+                                            1171 s (fast), two              fast with the PWCL fit, loop model
+                                            runs at once, 9.5               chapter
+                                            to 11 min wall
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
 reset        1                              under 1 s          1 s          as above
 faults       ring_band_order: ring at 5     as the benches     about 105    the bench times above
