@@ -201,13 +201,14 @@ Case                     S (1/V)     crossover    Phase margin   Settling
 ======================== =========== ============ ============== =============
 
 Settling is the model's time from a 10 % step of the input duty to within 1 % of duty. Because the split's
-tail scales with the clock frequency, the slope and the crossover are about the same at both ends of the
-range, well above the 0.25 MHz the design needs. The phase margin is that of an integrator less the C2 pole
-at 13 MHz and the loop's delay, so the pump current does not need to scale with N. The zero and the pump
-pole are both near 0.3 us, so no slow doublet is left. At slow every case crosses lower, down to 0.16 MHz at
-1 GHz and 40 % input, where the load reaches 50 % only with vc about 215 mV below vref and the split close
-to its floor. The margin there is 93 deg, and the least over the four cases is 86 deg at tt, 93 deg at slow
-and 88 deg at fast.
+tail scales with the clock frequency, the slope and the crossover at tt are about the same at both ends of
+the range, well above the 0.25 MHz the design needs. The phase margin is that of an integrator less the C2
+pole at 13 MHz and the loop's delay, so the pump current does not need to scale with N. The zero and the
+pump pole are both near 0.3 us, so no slow doublet is left. At slow every case crosses lower. At 1 GHz and
+40 % input the load reaches 50 % only with vc about 215 mV below vref and the split close to its floor, and
+the crossover falls to 0.16 MHz, below the 0.25 MHz the design needs, with 2.5 us of settling in the model
+against the 3 us limit. The margin there is 93 deg, and the least over the four cases is 86 deg at tt, 93
+deg at slow and 88 deg at fast.
 
 Held against the step testbench (section Settling), the model settles within 10 % of the transistors at
 tt and 500 MHz (0.38 and 0.35 us against 0.39 and 0.39 us) and up to 31 % slower at tt and 1 GHz (0.37 and
