@@ -152,7 +152,7 @@ sf and fs corners have not been run with the PWCL fit. The margin rises at slow 
 while the delays grow by less than 40 %. The slow case at 1 GHz and 40 % input stands out. Its load duty
 reaches 50 % only about 215 mV below vref, where the split is close to its floor and the duty moves by
 0.25 % per 10 mV (50.6 % at 250 mV below vref, the end of the sweep), so its crossover is a quarter of the
-others and its settling 2.5 us.
+others, below the 0.25 MHz of the PWCL chapter, and its settling 2.5 us.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
