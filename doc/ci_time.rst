@@ -22,9 +22,9 @@ loop         5 corners                      31.1 min (fast) to about 180    loop
                                             43.1 min (slow),   min          a time, and ``signoff sim ... loop`` at
                                             21.8 to 35.5 min                slow and fast
                                             wall
-model        5 corners                      992 s (slow) to    about 90 min ``signoff sim ... model`` at tt, slow and
-                                            1171 s (fast), two              fast with the PWCL fit, loop model
-                                            runs at once, 9.5               chapter
+model        5 corners                      992 s (slow) to    about 90 min ``signoff sim ... model`` at tt, slow,
+                                            1171 s (fast), two              fast and sf with the PWCL fit, loop
+                                            runs at once, 9.5               model chapter
                                             to 11 min wall
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
 reset        1                              under 1 s          1 s          as above

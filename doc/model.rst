@@ -119,8 +119,8 @@ For each case it also steps the closed loop 1 / (1 + L) in time (0.1 ns steps, t
 of steps) and prints the time after a 10 % step of the input duty until the error at the load stays
 within 1 % of duty.
 
-Run ``signoff sim signoff/tenvara.toml model --corner C`` at tt, slow and fast (model fitted to schematic
-block runs):
+Run ``signoff sim signoff/tenvara.toml model --corner C`` at tt, slow, fast and sf (model fitted to
+schematic block runs):
 
 ======  =========  =========  ===============  ===============  ==========  ============
 Corner  Kp (V)     Gm (uS)    t_stage 500 MHz  t_stage 1 GHz    t_chain     Divider
@@ -128,6 +128,7 @@ Corner  Kp (V)     Gm (uS)    t_stage 500 MHz  t_stage 1 GHz    t_chain     Divi
 tt      4.362      5.730      114.8 ps         73.9 ps          288.7 ps    431.9 ps
 slow    3.614      5.332      116.5 ps         87.5 ps          401.4 ps    614.1 ps
 fast    3.692      6.283      112.9 ps         69.3 ps          209.7 ps    314.2 ps
+sf      4.471      5.730      114.8 ps         73.3 ps          283.2 ps    433.6 ps
 ======  =========  =========  ===============  ===============  ==========  ============
 
 ======  =========  ===========  ===========  =============  ==================  =============
@@ -145,10 +146,14 @@ fast    500        40           1.164        1.043 MHz      90.3                
 fast    500        60           1.321        1.196 MHz      88.9                0.353
 fast    1000       40           1.441        1.315 MHz      88.9                0.319
 fast    1000       60           1.542        1.412 MHz      88.1                0.293
+sf      500        40           1.176        1.010 MHz      85.7                0.356
+sf      500        60           1.222        1.050 MHz      85.4                0.341
+sf      1000       40           1.207        1.037 MHz      86.2                0.349
+sf      1000       60           1.321        1.136 MHz      85.6                0.316
 ======  =========  ===========  ===========  =============  ==================  =============
 
-``pwcl_pm_deg`` is 86.05 deg at tt, 93.06 deg at slow and 88.08 deg at fast, against at least 60 deg. The
-sf and fs corners have not been run with the PWCL fit. The margin rises at slow because every case crosses lower
+``pwcl_pm_deg`` is 86.05 deg at tt, 93.06 deg at slow, 88.08 deg at fast and 85.39 deg at sf, against at
+least 60 deg. The fs corner has not been run with the PWCL fit. The margin rises at slow because every case crosses lower
 while the delays grow by less than 40 %. The slow case at 1 GHz and 40 % input stands out. Its load duty
 reaches 50 % only about 215 mV below vref, where the split is close to its floor and the duty moves by
 0.25 % per 10 mV (50.6 % at 250 mV below vref, the end of the sweep), so its crossover is a quarter of the
@@ -222,17 +227,17 @@ Corner  Least bandwidth  Greatest bandwidth  Peaking   PWCL phase margin  Kvco a
 tt      1.897 MHz        1.988 MHz           1.046 dB  86.1 deg           449 MHz/V       1083 s            9.5 min
 slow    2.019 MHz        2.161 MHz           0.883 dB  93.1 deg           268 MHz/V       992 s             9.5 min
 fast    1.835 MHz        1.948 MHz           1.251 dB  88.1 deg           604 MHz/V       1171 s            11 min
-sf      1.868 MHz        1.997 MHz           1.057 dB  not printed        496 MHz/V       125 s             64 s
+sf      1.871 MHz        2.002 MHz           1.056 dB  85.4 deg           496 MHz/V       1170 s            10 min
 fs      1.939 MHz        2.059 MHz           1.030 dB  not printed        472 MHz/V       111 s             58 s
 ======  ===============  ==================  ========  =================  ==============  ================  =========
 
-The tt, slow and fast rows are from runs with the PWCL fit and the widened band bank. The sf and fs rows
-predate both. Every row is met at the five corners, against 1.5 to 2.5 MHz and at most 1.5 dB. Kvco at
+The tt, slow, fast and sf rows are from runs with the PWCL fit and the widened band bank. The fs row
+predates both. Every row is met at the five corners, against 1.5 to 2.5 MHz and at most 1.5 dB. Kvco at
 N = 16 spans 268 to 604 MHz/V over the corners, and the trim holds the bandwidth within 1.83 to 2.16 MHz
 because each corner is calibrated on its own ring. The slow corner's filter fit shows 56 nS of leak at 125 C, which
 is left out of the loop.
 
-The bench runs eighteen decks and one more for each band that some N chooses (nine at tt, slow and fast),
+The bench runs eighteen decks and one more for each band that some N chooses (nine at tt, slow, fast and sf),
 two at once. The PWCL's four open-loop sweeps take most of the added time.
 The CPU time is that of the ngspice runs, as the bench prints it, and the wall time that of
 ``signoff sim`` on a shared machine.
@@ -299,14 +304,13 @@ phase error settles without the slip.
 
 The runs of the table used the typical file's divider delay of 150 ps, which no bench measured then. With
 the fitted delays, the model testbench locks at tt (22.552 us at N = 8 and 16) and at fast (23.704 us at
-N = 8, 22.552 us at N = 16, divider delay 314.2 ps) and does not lock at slow,
+N = 8, 22.552 us at N = 16, divider delay 314.2 ps) and sf (22.552 us, 433.6 ps) and does not lock at slow,
 where N = 16 ends with five assertions of the filter model (vctrl 0.319 to 0.337 V, below the window) and
 ``lock_us`` is not printed, so the lock_time row fails at slow. ``python3 -m tenvara.lock`` on copies of the
 slow file traces it to the divider delay alone. With 150 or 200 ps it locks at 22.552 us, and with 250,
 300, 431.9, 500, 550, 600 (fitted 614.1), 650 and 700 ps N = 16 fails the same way, while the stage and
 chain delays at their typical values change nothing. The soft close therefore does not cover every phase
-at which the loop can close at slow and N = 16. The sf and fs corners have not been run with the fitted
-delays.
+at which the loop can close at slow and N = 16. The fs corner has not been run with the fitted delays.
 
 Bandwidth drift
 ---------------
