@@ -208,7 +208,7 @@ pump pole are both near 0.3 us, so no slow doublet is left. At slow every case c
 40 % input the load reaches 50 % only with vc about 215 mV below vref and the split close to its floor, and
 the crossover falls to 0.16 MHz, below the 0.25 MHz the design needs, with 2.5 us of settling in the model
 against the 3 us limit. The margin there is 93 deg, and the least over the four cases is 86 deg at tt, 93
-deg at slow and 88 deg at fast.
+deg at slow, 88 deg at fast and 85 deg at sf.
 
 Held against the step testbench (section Settling), the model settles within 10 % of the transistors at
 tt and 500 MHz (0.38 and 0.35 us against 0.39 and 0.39 us) and up to 31 % slower at tt and 1 GHz (0.37 and
