@@ -333,7 +333,7 @@ PWCL's reach, its model per corner and its mismatch.
        stage's delay at 500 MHz and 1 GHz, the chain's delay and the divider's delay at each corner, from
        block testbenches fed by the bias cell with the reach code of their clock, and writes them into the
        corner's parameter file. ``pwcl_pm_deg`` is 86.05 deg at tt, 93.06 deg at slow, 88.08 deg at
-       fast and 85.39 deg at sf (loop model chapter, section PWCL). Fs has not been run with the fit. With the fitted delays the
+       fast, 85.39 deg at sf and 87.17 deg at fs (loop model chapter, section PWCL). With the fitted delays the
        real-number cold start at slow no longer locks at N = 16 (loop model chapter, Lock time), so
        lock_time fails there (pending).
    * - B8

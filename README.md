@@ -39,12 +39,12 @@ specification's binding rows.
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input; sample 2 over the limit, missed (pending) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.88 mW (ten-cycle run at tt with the widened band bank) | `make loop`; `signoff sim ... loop --corner tt` |
 | PWCL settling and overshoot | 3 us, 30 % | met at tt, sf and fs at 500 and 1000 MHz and at slow and fast at 1000 MHz before the pump change (at most 1.355 us and 3.82 %); at slow and 500 MHz the two steps end 0.157 % apart, so the final is not known and the case fails (pending) | `signoff sim ... pwcl_step` at each corner; `python3 -m tenvara.step --corner slow --fclk 500` (schematic) |
-| Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs), 23.704 us (fast, N = 8), with the pump at half its code for the first 64 cycles of the loop, on the assumed divider delay of 150 ps; with the fitted delays 22.552 us at tt and sf and 23.704 us at fast, and no lock at slow and N = 16 (divider delay 614.1 ps), missed (pending); fs not run with them | `python3 -m tenvara.lock` on the parameters that `signoff sim ... model` fitted at each corner (run of 0bebf10), real-number loop on schematic block fits (the loop model chapter); the sign-off run prints its own |
+| Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs), 23.704 us (fast, N = 8), with the pump at half its code for the first 64 cycles of the loop, on the assumed divider delay of 150 ps; with the fitted delays 22.552 us at tt, sf and fs and 23.704 us at fast, and no lock at slow and N = 16 (divider delay 614.1 ps), missed (pending) | `python3 -m tenvara.lock` on the parameters that `signoff sim ... model` fitted at each corner (run of 0bebf10), real-number loop on schematic block fits (the loop model chapter); the sign-off run prints its own |
 | Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it; run again at tt and fs with the PFD's clear and the load clock's buffer: 10.75 and 19.51 % (loop chapter) | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.835 (fast) to 2.161 (slow) MHz with the widened band bank (tt 1.897 to 1.988 MHz), met at tt, slow and fast; sf and fs met before the band bank change (1.83 to 2.18 MHz over the five corners) | `make model` at tt, slow and fast, model fitted to schematic block runs (the loop model chapter); the sign-off run prints every corner |
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.251 dB (fast), 0.883 dB (slow) and 1.046 dB (tt) with the widened band bank | `make model` at tt, slow and fast, model fitted to schematic block runs; the sign-off run prints every corner |
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
-| PWCL phase margin (stretch) | at least 60 deg | 86.05 deg (tt), 93.06 deg (slow), 88.08 deg (fast), 85.39 deg (sf), each from its own corner's block fits at 500 and 1000 MHz with 40 and 60 % input; fs not run | `signoff sim ... model --corner C` at tt, slow, fast and sf, model fitted to schematic block runs |
+| PWCL phase margin (stretch) | at least 60 deg | 86.05 deg (tt), 93.06 deg (slow), 88.08 deg (fast), 85.39 deg (sf), 87.17 deg (fs), each from its own corner's block fits at 500 and 1000 MHz with 40 and 60 % input | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs |
 | PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
 | Clock at the load with the PWCL's gain stage at a rail, 1 GHz | no cycle missing | 20 of 20 cycles missing at every corner for 40 % input with vc up and 60 % input with vc down, missed (pending) | `signoff sim ... pwcl_reach` (schematic) |
 | Jitter | | not built yet | pending |
