@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-start pwcl-recover pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-mismatch pwcl-start pwcl-recover pwcl-step duty-trace budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -61,6 +61,11 @@ model: netlist
 # settled states of the duty testbench for the sign-off run, after any change to the PWCL's cells
 pwcl-preset: netlist
 	python3 -m tenvara.duty preset --jobs $(JOBS) --out build/duty/preset
+
+# pump offset of the whole mismatch sample and of one block at a time, tt, 1 GHz, loop open
+MISMATCH_SEEDS ?= 1-8
+pwcl-mismatch: netlist
+	python3 -m tenvara.mismatch offset --seed $(MISMATCH_SEEDS) --jobs $(JOBS) --out build/mismatch/offset
 
 # duty at the load in runs from the duty testbench towards the whole loop, tt, 1000 MHz; not in the sign-off run
 duty-trace: netlist

@@ -77,6 +77,7 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make pwcl-step CORNER=tt` | both 10 % input steps of the PWCL at 500 and 1000 MHz at one corner, from the stored states; prints settling time and overshoot |
 | `make pwcl-start CORNER=tt` | the PWCL started with z at a rail, from a supply ramped from 0 V and after a long disable, at 1 GHz |
 | `make pwcl-recover` | the load clock stopped by the gain stage at a rail, at 1 GHz, tt and slow: whether the stop holds, and the restart by tenvara_ctrl's pulse on pwcl_en, with the duty at 3 us |
+| `make pwcl-mismatch` | the pump offset (pwcl_offset) at tt and 1000 MHz for mismatch samples 1 to 8, with the whole sample and with one block of the PWCL at a time; `python3 -m tenvara.mismatch duty` does the same for the duty at the load |
 | `make duty-trace` | the chain of runs from the duty testbench towards the whole loop at tt and 1000 MHz (the PWCL chapter, Duty in the whole loop) |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
