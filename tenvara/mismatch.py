@@ -299,7 +299,8 @@ def main(argv=None):
 
     def one(run):
         block, seed = run
-        folder = out / f"{args.what}-{block}-s{seed}"
+        label = re.sub(r"\W+", "_", block)
+        folder = out / f"{args.what}-{label}-s{seed}"
         try:
             if args.what == "offset":
                 figures = run_offset(block, seed, folder)
