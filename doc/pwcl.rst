@@ -132,8 +132,8 @@ Device        Size                  Reason
 M1 to M4      0.5 and 0.7 um        two sense inverters, threshold at VDD/2
 M5            32/4 um, 16 fingers   20 uA source, wide so that it stays saturated at slow
 M8            6/4 um, 3 fingers     20 uA sink, three fingers for headroom at slow
-M6, M7        1 um                  steer the source to out or to the dump node
-M9, M10       0.5 um                steer the sink to out or to the dump node
+M6, M7        2/0.26 um             steer the source to out or dump, four times the area to match
+M9, M10       1/0.26 um             steer the sink to out or dump, four times the area to match
 M11 to M15    5 uA                  unity-gain follower that holds the dump node at out, M11 a quarter of M8
 R1            170 kohm rppd         sets most of R_eff, 4.36 V per unit of duty at tt
 C1            2.5 pF                R C about 0.3 us
@@ -330,10 +330,9 @@ The eight mismatch samples at tt and 1000 MHz, run on in the same way from their
 six runs each, came to rest at 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input. Sample
 2 lies over the 52 % limit at both inputs. Before the pump change of A5 and div2's new inverter the same
 samples gave 48.48 to 50.63 % at 40 % input (after the z reset) and 49.74 to 50.99 % at 60 % input (before
-it). The spread has widened from about 2.2 to 3.2 %. The cause is not traced. The likely carrier is the
-balance of the pump sources against the sinks, which M7 of pwcl_ref sets 3 % narrow, so that a mismatch
-of a few percent between them moves the common mode of v1 and v2 towards the edge of the sources'
-headroom in one pump and not in the other. The row duty_mismatch stays open with these figures.
+it). The spread has widened from about 2.2 to 3.2 %. The offset of sample 2 is carried by the pumps,
+mostly by the steering switches of cp1 (see Mismatch). The row duty_mismatch stays open with these figures
+until the states are made again.
 
 At slow and 500 MHz the PWCL comes to rest more slowly than at tt. At 40 % input, in the last runs of
 the eight that led to the stored state, each run of 0.512 us left about 40 % of the change of z of the run
@@ -669,6 +668,10 @@ fs       -0.18        4.19         pwcl_offset  schematic
 Before the pump reference was widened, the same testbench gave +0.01 % and 4.24 V at tt and -0.35 % and
 1.16 V at slow.
 
+The table is from before the larger steering switches (see Mismatch). With them, tt gives +0.05 % and
+3.41 V and slow gives -0.49 % and 2.63 V, below the 3.27 V of the gain row. The other corners were not
+run again.
+
 Gain stage
 ~~~~~~~~~~
 
@@ -683,6 +686,129 @@ slow     22.3       5.14       0.32         pwcl_amp   schematic
 fast     35.1       6.38       0.28         pwcl_amp   schematic
 ======== ========== ========== ============ ========== ==========
 
+
+Mismatch
+~~~~~~~~
+
+A mismatch sample takes the kit's ``_mismatch`` model sections with ``.option seed=N``.
+``python3 -m tenvara.mismatch`` runs the duty or the pump offset testbench with the mismatch of one block
+only. It works on copies in the run folder. The kit's mismatch models are copied with each draw scaled by
+the instance's ``mm_ok``, which is 0 unless set, and ``mm_ok=1`` is put on the devices of the chosen
+block. A block is a cell (every instance of it) or an instance of pwcl_core (xcp1, xcp2), which gets its
+own copy of its cell, and a list of devices may follow a colon (``xcp2:xm6,xm7``). Every device still
+takes its draw, so a block has the values it has in the whole sample. With every block switched on, the
+copy gives the figure of the kit's own sections to all ten digits (pwcl_offset, sample 2, +0.2706 %).
+``make pwcl-mismatch`` runs the pump offset for samples 1 to 8, whole and block by block.
+
+The kit draws its values in the order of the instances. A sample number therefore names other devices in
+another testbench, and a change that adds devices ahead of the core draws a new sample under the old
+number. Sample 2 of pwcl_offset is not sample 2 of the duty testbench, and since the reach code was added
+to the bias cell, sample 2 of the duty testbench is a new draw that sits below 50 %. The stored states of
+the mismatch samples were made before that change.
+
+The duty runs below are at tt, 1000 MHz and 40 % input, from the schematic with the bias cell and the
+monitor. Each starts from the nominal stored state and runs once (0.4 us). The offset of a block is its
+load duty less that of the run without mismatch from the same state. One run leaves the offset within
+about 0.05 % of its value after four (cp2 of sample 2: -0.89 % after one run, -0.87 % after four).
+The stored nominal state is from before the reach code, so these runs are not at rest, and their duty
+is not the figure that the sign-off run would judge.
+
+Sample 2 as it was judged, through the same functions of the tool with ``benches/pwcl_duty.sp``,
+``cells/bias.sch`` and ``cells/pwcl_pump.sch`` of the version before the reach code:
+
+================================ ========= ========== ==========
+Mismatch in                      Load (%)  Offset (%) Source
+================================ ========= ========== ==========
+none                             50.31     --         schematic
+every block (the whole sample)   52.55     +2.24      schematic
+cp1                              51.85     +1.54      schematic
+cp2                              50.50     +0.19      schematic
+cp1, M6, M7, M9 and M10          51.15     +0.84      schematic
+================================ ========= ========== ==========
+
+The whole sample settled at 52.32 % in the run that wrote the states. Most of its offset comes from cp1,
+which senses the load, and about half of that from the steering switches of cp1.
+
+Sample 2 of the present duty testbench, block by block (``python3 -m tenvara.mismatch duty --seed 2
+--starts 1``):
+
+================================ ========= ========== ==========
+Mismatch in                      Load (%)  Offset (%) Source
+================================ ========= ========== ==========
+none                             50.25     --         schematic
+every block (the whole sample)   48.59     -1.66      schematic
+cp1 (pwcl_pump, xcp1)            49.53     -0.72      schematic
+cp2 (pwcl_pump, xcp2)            49.36     -0.89      schematic
+pwcl_amp                         50.15     -0.10      schematic
+pwcl_ref                         50.22     -0.03      schematic
+pwcl_stage                       50.23     -0.02      schematic
+div2                             50.25     0.00       schematic
+chain                            50.16     -0.09      schematic
+bias                             50.28     +0.03      schematic
+mon                              50.24     -0.01      schematic
+================================ ========= ========== ==========
+
+The blocks add up to -1.82 %, against -1.66 % for the whole sample. The pumps carry the offset, and div2,
+the chain and the gain stage are each below 0.1 %. cp2 of the same
+sample, by group of devices:
+
+================================ ========== ==========
+Mismatch in                      Offset (%) Source
+================================ ========== ==========
+M1 to M4, sense inverters        -0.14      schematic
+M5, source                       -0.10      schematic
+M8, sink                         -0.15      schematic
+M6, M7, M9, M10, switches        -0.51      schematic
+M11 to M15, follower             -0.01      schematic
+R1, C1, C2                       -0.01      schematic
+================================ ========== ==========
+
+The carrier is the set of steering switches. The source is steered between out and the dump node, and pc
+sits one source-gate voltage of the conducting switch above the node it feeds. A threshold difference
+between M6 and M7 steps pc by that difference on every edge, and the charge of pc, mostly the drain of
+the 32 um source, moves between out and the dump node. The current is proportional to the clock rate,
+so it does not cancel between cp1 at fout and cp2 at fout/2. M9 and M10 do the same on nc. At
+1/0.13 um and 0.5/0.13 um the kit gives the switches a threshold sigma of 6.1 and 15.3 mV. They are now
+2/0.26 um and 1/0.26 um, four times the area at the same W/L, which halves it. The pwcl_ref
+balance (M7) cannot carry an offset, because it moves the sources of both pumps alike.
+
+Spread over samples 1 to 8 of the duty testbench, one run each, offsets from the run without mismatch
+(50.25 % before and 49.85 % after the change):
+
+============================ ============== ============== ==========
+Mismatch in                  Sigma before   Sigma after    Source
+============================ ============== ============== ==========
+cp1                          0.56 %         0.31 %         schematic
+cp2                          0.46 %         not run        schematic
+cp1 and cp2, sum per sample  0.86 %         not run        schematic
+============================ ============== ============== ==========
+
+The spread of cp1 fell to 0.55 times its value, a little more than the halving of the switches' share
+would give. The runs of cp2 over the samples after the change were stopped to make room for the
+corner checks below, so the sigma of both pumps together after the change is not measured. With cp2
+falling by the same factor it would be near 0.5 %, at the target and not clearly below it.
+
+After the change, sample 2 of the present duty testbench gives 49.06 % against 49.85 % without mismatch
+(-0.80 %, against -1.66 % before), with cp1 at -0.17 % and cp2 at -0.62 %. In pwcl_offset, sample 2 gives
++0.28 % with a gain of 3.43 V (+0.27 % and 4.34 V before), so the switches carry little of that draw.
+The nominal rows at tt still stand (``signoff sim signoff/tenvara.toml pwcl_offset --corner tt``),
+with an offset of +0.05 % (limit 0.5 %) and a pump gain of 3.41 V (3.27 to 5.45 V). The gain has fallen
+from 4.36 V, and at slow the row misses. The cause of the fall is not traced. The attempts are below. The first
+row is the Pump offset table, the second is from ``signoff sim signoff/tenvara.toml pwcl_offset``, and
+the others are the same deck run through the mismatch tool's cell copy without mismatch.
+
+============================================= ============= ============= ============= ===============
+Switches M6, M7 and M9, M10                   Gain tt (V)   Offset tt (%) Gain slow (V) Offset slow (%)
+============================================= ============= ============= ============= ===============
+1/0.13 and 0.5/0.13 um (before)               4.36          -0.01         3.61          -0.19
+2/0.26 and 1/0.26 um (kept)                   3.41          +0.05         2.63          -0.49
+4/0.13 and 2/0.13 um, two fingers             2.95          +0.25         3.48          +0.55
+2/0.26 and 1/0.26 um, M1 to M4 four times W   3.37          +0.05         2.81          -0.20
+============================================= ============= ============= ============= ===============
+
+The wider switches at 0.13 um lose more gain at tt, and four times wider sense inverters do not bring
+it back, so the slower edges of ck and ckb are not the cause. The change is kept for its matching. The
+row pwcl_pump_gain at slow and the spread of cp2 remain open, and the other corners were not run.
 
 Simulation time
 ~~~~~~~~~~~~~~~
@@ -720,8 +846,9 @@ Limitations
   means of vc, is the figure held to 2 mV.
 - The pwcl_amp and pwcl_open testbenches feed the bias pins from ideal current sources. The duty, step
   and pwcl_offset testbenches take them from the bias cell.
-- The mismatch run and the crossings of the corner table (slow and cold, fast and hot at low supply)
-  have not been run.
+- The mismatch samples of the sign-off run have not been run since the larger steering switches, and
+  the pump gain at slow misses its row with them (see Mismatch). The crossings of the corner table
+  (slow and cold, fast and hot at low supply) have not been run.
 
 Failures
 --------
