@@ -79,40 +79,38 @@ N 990 -170 990 -130 {lab=pc}
 C {lab_pin.sym} 990 -70 0 1 {name=l9 lab=vss}
 T {wire estimate} 1000 -50 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -100 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -100 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 840 -100 0 0 {name=l11 lab=ckb}
 T {source to dump
 while clk is high} 700 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 -100 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 1200 -100 0 0 {name=l13 lab=ck}
 T {source to out
-while clk is low, 2/0.26 um,
-four times the area of 1/0.13,
-because pc steps by the
-vth difference of M6 and
-M7 on every edge} 1340 -130 0 0 0.2 0.2 {}
+while clk is low. pc steps by
+the vth difference of M6 and
+M7 on every edge; four times
+the area costs a quarter of
+the pump gain at slow} 1340 -130 0 0 0.2 0.2 {}
 N 880 -70 880 0 {lab=dump}
 N 880 0 880 70 {lab=dump}
 N 800 0 880 0 {lab=dump}
 C {lab_pin.sym} 800 0 0 0 {name=l14 lab=dump}
 N 1240 -70 1240 0 {lab=out}
 N 1240 0 1240 70 {lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 0 {name=M10 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 100 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 840 100 0 0 {name=l16 lab=ckb}
 T {sink to dump
 while clk is low} 700 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=M9 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 100 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1200 100 0 0 {name=l18 lab=ck}
 T {sink to out
-while clk is high, 1/0.26 um,
-four times the area of 0.5/0.13,
-because nc steps by the
-vth difference of M9 and
-M10 on every edge} 1340 90 0 0 0.2 0.2 {}
+while clk is high. nc steps
+by the vth difference of M9
+and M10, as pc does} 1340 90 0 0 0.2 0.2 {}
 N 880 130 880 170 {lab=nc}
 N 1240 130 1240 170 {lab=nc}
 N 880 170 1240 170 {lab=nc}
