@@ -132,8 +132,8 @@ Device        Size                  Reason
 M1 to M4      0.5 and 0.7 um        two sense inverters, threshold at VDD/2
 M5            32/4 um, 16 fingers   20 uA source, wide so that it stays saturated at slow
 M8            6/4 um, 3 fingers     20 uA sink, three fingers for headroom at slow
-M6, M7        2/0.26 um             steer the source to out or dump, four times the area to match
-M9, M10       1/0.26 um             steer the sink to out or dump, four times the area to match
+M6, M7        1/0.13 um             steer the source to out or dump, short for fast edges (see Mismatch)
+M9, M10       0.5/0.13 um           steer the sink to out or dump, short for fast edges (see Mismatch)
 M11 to M15    5 uA                  unity-gain follower that holds the dump node at out, M11 a quarter of M8
 R1            170 kohm rppd         sets most of R_eff, 4.36 V per unit of duty at tt
 C1            2.5 pF                R C about 0.3 us
@@ -808,9 +808,8 @@ fs       -0.18        4.19         pwcl_offset  schematic
 Before the pump reference was widened, the same testbench gave +0.01 % and 4.24 V at tt and -0.35 % and
 1.16 V at slow.
 
-The table is from before the larger steering switches (see Mismatch). With them, tt gives +0.05 % and
-3.41 V and slow gives -0.49 % and 2.63 V, below the 3.27 V of the gain row. The other corners were not
-run again.
+Larger steering switches, tried for matching, lower the gain below its row (see Mismatch), so the table
+stands for the switches as drawn.
 
 Gain stage
 ~~~~~~~~~~
@@ -908,30 +907,30 @@ sits one source-gate voltage of the conducting switch above the node it feeds. A
 between M6 and M7 steps pc by that difference on every edge, and the charge of pc, mostly the drain of
 the 32 um source, moves between out and the dump node. The current is proportional to the clock rate,
 so it does not cancel between cp1 at fout and cp2 at fout/2. M9 and M10 do the same on nc. At
-1/0.13 um and 0.5/0.13 um the kit gives the switches a threshold sigma of 6.1 and 15.3 mV. They are now
-2/0.26 um and 1/0.26 um, four times the area at the same W/L, which halves it. The pwcl_ref
+1/0.13 um and 0.5/0.13 um the kit gives the switches a threshold sigma of 6.1 and 15.3 mV. Four times
+the area at the same W/L (2/0.26 um and 1/0.26 um) halves it, but costs the pump gain (below). The pwcl_ref
 balance (M7) cannot carry an offset, because it moves the sources of both pumps alike.
 
 Spread over samples 1 to 8 of the duty testbench, one run each, offsets from the run without mismatch
-(50.25 % before and 49.85 % after the change):
+(50.25 % with the switches as drawn and 49.85 % with the larger ones), sigma of the offset:
 
 ============================ ============== ============== ==========
-Mismatch in                  Sigma before   Sigma after    Source
+Mismatch in                  1/0.13 um      2/0.26 um      Source
 ============================ ============== ============== ==========
 cp1                          0.56 %         0.31 %         schematic
 cp2                          0.46 %         not run        schematic
 cp1 and cp2, sum per sample  0.86 %         not run        schematic
 ============================ ============== ============== ==========
 
-The spread of cp1 fell to 0.55 times its value, a little more than the halving of the switches' share
-would give. The runs of cp2 over the samples after the change were stopped to make room for the
-corner checks below, so the sigma of both pumps together after the change is not measured. With cp2
+With the larger switches the spread of cp1 fell to 0.55 times its value, a little more than the halving
+of the switches' share would give. The runs of cp2 with them were stopped to make room for the corner
+checks below, so the sigma of both pumps together with them is not measured. With cp2
 falling by the same factor it would be near 0.5 %, at the target and not clearly below it.
 
-After the change, sample 2 of the present duty testbench gives 49.06 % against 49.85 % without mismatch
+With the larger switches, sample 2 of the present duty testbench gives 49.06 % against 49.85 % without mismatch
 (-0.80 %, against -1.66 % before), with cp1 at -0.17 % and cp2 at -0.62 %. In pwcl_offset, sample 2 gives
 +0.28 % with a gain of 3.43 V (+0.27 % and 4.34 V before), so the switches carry little of that draw.
-The nominal rows at tt still stand (``signoff sim signoff/tenvara.toml pwcl_offset --corner tt``),
+With them the nominal rows at tt stand (``signoff sim signoff/tenvara.toml pwcl_offset --corner tt``),
 with an offset of +0.05 % (limit 0.5 %) and a pump gain of 3.41 V (3.27 to 5.45 V). The gain has fallen
 from 4.36 V, and at slow the row misses. The cause of the fall is not traced. The attempts are below. The first
 row is the Pump offset table, the second is from ``signoff sim signoff/tenvara.toml pwcl_offset``, and
@@ -941,14 +940,16 @@ the others are the same deck run through the mismatch tool's cell copy without m
 Switches M6, M7 and M9, M10                   Gain tt (V)   Offset tt (%) Gain slow (V) Offset slow (%)
 ============================================= ============= ============= ============= ===============
 1/0.13 and 0.5/0.13 um (before)               4.36          -0.01         3.61          -0.19
-2/0.26 and 1/0.26 um (kept)                   3.41          +0.05         2.63          -0.49
+2/0.26 and 1/0.26 um                          3.41          +0.05         2.63          -0.49
 4/0.13 and 2/0.13 um, two fingers             2.95          +0.25         3.48          +0.55
 2/0.26 and 1/0.26 um, M1 to M4 four times W   3.37          +0.05         2.81          -0.20
 ============================================= ============= ============= ============= ===============
 
 The wider switches at 0.13 um lose more gain at tt, and four times wider sense inverters do not bring
-it back, so the slower edges of ck and ckb are not the cause. The change is kept for its matching. The
-row pwcl_pump_gain at slow and the spread of cp2 remain open, and the other corners were not run.
+it back, so the slower edges of ck and ckb are not the cause. Each of the three sizes misses the gain row
+(3.27 to 5.45 V) at tt or at slow, so the switches stay at 1/0.13 and 0.5/0.13 um, and the spread of the
+offset stays near the 0.86 % of the two pumps together, against an aim of 0.5 %. The duty_mismatch row is
+judged on the eight samples of the duty testbench from the stored states (Settled operating points).
 
 Simulation time
 ~~~~~~~~~~~~~~~
