@@ -918,14 +918,13 @@ Spread over samples 1 to 8 of the duty testbench, one run each, offsets from the
 Mismatch in                  1/0.13 um      2/0.26 um      Source
 ============================ ============== ============== ==========
 cp1                          0.56 %         0.31 %         schematic
-cp2                          0.46 %         not run        schematic
-cp1 and cp2, sum per sample  0.86 %         not run        schematic
+cp2                          0.46 %         0.35 %         schematic
+cp1 and cp2, sum per sample  0.86 %         0.58 %         schematic
 ============================ ============== ============== ==========
 
-With the larger switches the spread of cp1 fell to 0.55 times its value, a little more than the halving
-of the switches' share would give. The runs of cp2 with them were stopped to make room for the corner
-checks below, so the sigma of both pumps together with them is not measured. With cp2
-falling by the same factor it would be near 0.5 %, at the target and not clearly below it.
+With the larger switches the spread of cp1 fell to 0.55 times its value and that of cp2 to 0.76 times.
+The sum of both pumps comes to 0.58 %, so even they miss the aim of 0.5 %. The sense inverters and the
+source and sink of cp2 carry the rest.
 
 With the larger switches, sample 2 of the present duty testbench gives 49.06 % against 49.85 % without mismatch
 (-0.80 %, against -1.66 % before), with cp1 at -0.17 % and cp2 at -0.62 %. In pwcl_offset, sample 2 gives
