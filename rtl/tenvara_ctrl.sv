@@ -111,6 +111,8 @@ module tenvara_ctrl (
     logic [3:0]  relock_windows;
     logic [1:0]  stopped_cycles;
     logic [6:0]  precharge_left;
+    logic        pump_on;
+    logic        pump_late;
 
     // registers
     logic       band_override;
@@ -243,7 +245,7 @@ module tenvara_ctrl (
             precharge_left <= '0;
             bias_en <= 1'b0;
             pwcl_en <= 1'b0;
-            cp_en <= 1'b0;
+            pump_on <= 1'b0;
             vc_sel <= VC_LOOP;
             band <= 5'd16;
             icp_code <= 6'd29;
@@ -277,7 +279,7 @@ module tenvara_ctrl (
                 PRESET: begin
                     n <= ndiv;
                     reach <= 4'(ndiv - N_MIN);
-                    cp_en <= 1'b0;
+                    pump_on <= 1'b0;
                     vc_sel <= VC_MID;
                     if (settle_done) begin
                         if (!band_override) begin
@@ -435,11 +437,11 @@ module tenvara_ctrl (
                 end
 
                 ACQUIRE: begin
-                    cp_en <= 1'b0;
+                    pump_on <= 1'b0;
                     vc_sel <= VC_MID;
                     if (settle_done) begin
                         state <= CLOSE;
-                        cp_en <= 1'b1;
+                        pump_on <= 1'b1;
                         vc_sel <= VC_LOOP;
                         timer <= 9'(ACQUIRE_LOOP - 1);
                     end
@@ -499,7 +501,7 @@ module tenvara_ctrl (
                 end
 
                 FAIL: begin
-                    cp_en <= 1'b0;
+                    pump_on <= 1'b0;
                     vc_sel <= VC_MID;
                 end
 
@@ -543,13 +545,27 @@ module tenvara_ctrl (
                     stopped_cycles <= '0;
                     precharge_left <= '0;
                     pwcl_en <= 1'b0;
-                    cp_en <= 1'b0;
+                    pump_on <= 1'b0;
                     vc_sel <= VC_MID;
                     timer <= 9'(PRESET_CYCLES - 1);
                 end
             end
         end
     end
+
+    // pump enable rising on the falling edge
+    // The phase detector pairs the first reference and fdiv edges after cp_en rises. Raising it half a cycle
+    // from every reference edge makes that first pair the nearest one, so the first pump pulse is at most half
+    // a reference cycle long and has the sign of the phase error. cp_en still falls on the rising edge, with
+    // the step that stops the pump, and since the two flops never change together it cannot glitch.
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            pump_late <= 1'b0;
+        else
+            pump_late <= pump_on;
+    end
+
+    assign cp_en = pump_on && pump_late;
 
     // monitor outputs on the falling edge
     // The monitor decides on the rising edge of ref_clk and a latch near its threshold can resolve late, so
@@ -596,11 +612,13 @@ module tenvara_ctrl (
     // soft close
     // The loop closes on a phase error of up to half a reference cycle. The pump runs at half its code,
     // never under the lowest code, for the first cycles of the loop, so that the proportional step of that
-    // error keeps vctrl inside the tuning window where the trim has set a large code (slow ring).
+    // error keeps vctrl inside the tuning window where the trim has set a large code (slow ring). The pins
+    // take the half code on the edge that enters the loop, before cp_en rises.
     logic       half_pump;
     logic [5:0] half_code;
 
-    assign half_pump = state == CLOSE && timer > 9'(ACQUIRE_LOOP - SOFT_CLOSE - 1);
+    assign half_pump = (state == ACQUIRE && settle_done) ||
+                       (state == CLOSE && timer > 9'(ACQUIRE_LOOP - SOFT_CLOSE - 1));
     assign half_code = icp_code < 6'(2 * CODE_MIN) ? 6'(CODE_MIN) : icp_code >> 1;
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin

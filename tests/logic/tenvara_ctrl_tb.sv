@@ -64,6 +64,7 @@ module tenvara_ctrl_tb;
     logic [6:0] dither = 7'h5a;
     real    dither_ns = 0.4;
     real    dither_delay = 0.0;
+    real    fdiv_shift = 0.0;
 
     function automatic real ring_mhz(input logic [4:0] code, input real voltage);
         real frequency;
@@ -142,7 +143,7 @@ module tenvara_ctrl_tb;
     end
 
     always @(fdiv_raw)
-        fdiv <= #(dither_delay) fdiv_raw;
+        fdiv <= #(dither_delay + fdiv_shift) fdiv_raw;
 
     // filter presets settle with preset_tau; in the loop the pump charges C1 and R adds a proportional term
     always @(posedge ref_clk) begin
@@ -280,6 +281,7 @@ module tenvara_ctrl_tb;
         ring_dead = 1'b0;
         preset_tau = 150.0;
         dither_ns = 0.4;
+        fdiv_shift = 0.0;
         v_int = 0.0;
         v_prop = 0.0;
         update_vctrl();
@@ -418,6 +420,51 @@ module tenvara_ctrl_tb;
         end
     endtask
 
+    // the loop closed with fdiv a set time after the reference edge, on a ring at exactly 16 times the
+    // reference, so the phase holds through the acquire preset
+    task automatic close_case(input real phase);
+        realtime reference, ref_edge, fdiv_edge;
+        real first_pulse, nearest;
+        bit reached;
+        int taken;
+        start_case($sformatf("close with fdiv %.1f ns after ref_clk", phase));
+        use_corner("slow", 1.0);
+        corner_table(SLOW_FMIN, SLOW_FMAX, 1000.0 / table_mhz[21]);
+        dither_ns = 0.0;
+        reg_write(CTRL, 8'h03);
+        reg_write(BAND, 8'd21);
+        reg_write(ICP, 8'd36);
+
+        // shift fdiv onto the phase
+        wait (pwcl_en === 1'b1);
+        @(posedge ref_clk);
+        reference = $realtime;
+        @(posedge fdiv);
+        fdiv_shift = phase - ($realtime - reference);
+        while (fdiv_shift < 0.0)
+            fdiv_shift += REF_PERIOD;
+
+        // first edge of each input of the phase detector after cp_en rises
+        wait (cp_en === 1'b1);
+        fork
+            begin
+                @(posedge ref_clk);
+                ref_edge = $realtime;
+            end
+            begin
+                @(posedge fdiv);
+                fdiv_edge = $realtime;
+            end
+        join
+        first_pulse = fdiv_edge - ref_edge;
+        nearest = phase > REF_PERIOD / 2.0 ? phase - REF_PERIOD : phase;
+        check(absolute(first_pulse - nearest) < 0.1,
+              $sformatf("first pump pulse %.2f ns (up when positive), nearest edges %.2f ns apart", first_pulse,
+                        nearest));
+        wait_status(LOCK, 1'b1, 1000, reached, taken);
+        check(reached, "no lock");
+    endtask
+
     // sequence followed cycle by cycle
     // Status is read with addr held at the status register, so rdata lags the pins by one cycle and its
     // events are moved back by one.
@@ -503,7 +550,9 @@ module tenvara_ctrl_tb;
         check(watch_cal_done == watch_low, $sformatf("pwcl_en rose in cycle %0d, cal_done in cycle %0d", watch_low,
                                                      watch_cal_done));
         check(!watch_closed_early, "loop not at the acquire preset when pwcl_en rose");
-        check(watch_to_close == 32, $sformatf("cp_en rose %0d cycles after pwcl_en", watch_to_close));
+        // cp_en rises on the falling edge 32.5 cycles after pwcl_en, and these samples, taken on that edge, see
+        // it one cycle later
+        check(watch_to_close == 33, $sformatf("cp_en rose %0d cycles after pwcl_en", watch_to_close));
         check(!watch_ok_early, "pwcl_ok high during the precharge");
         check(watch_to_ok == 32, $sformatf("pwcl_ok set %0d cycles after pwcl_en", watch_to_ok));
         check(!watch_fell_again, "pwcl_en fell again before lock");
@@ -1012,6 +1061,12 @@ module tenvara_ctrl_tb;
             reg_read(STATUS, value);
             check(!status_bit(value, ERR) && status_bit(value, LOCK), $sformatf("status %b after ctrl f0", value));
         end
+
+        // close with fdiv just after, near half a cycle from and just before the reference edge
+        close_case(0.5);
+        close_case(7.5);
+        close_case(8.5);
+        close_case(15.5);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
