@@ -26,7 +26,7 @@ we         input      1      write strobe, sampled on the rising edge of ref_clk
 rdata      output     8      read data, registered, valid one cycle after addr
 bias_en    output     1      bias cell enable, also the PWCL enable
 pwcl_en    output     1      PWCL released, low holds it precharged (the analog top makes pre as !pwcl_en)
-cp_en      output     1      pump enable
+cp_en      output     1      pump enable, rises on the falling edge of ref_clk and falls on the rising edge
 vc_sel     output     2      filter preset select (00 released, 01 0.5 VDD, 10 0.35 VDD, 11 0.65 VDD)
 band       output     5      ring band code
 icp        output     6      pump current code
@@ -87,8 +87,8 @@ pump trim       vc_sel = 10, 19 cycles to settle and 256 counted (c_lo), then vc
 pump code       kcount = c_hi - c_lo, checks, then icp = round(821 / kcount) by an          13      0.208 us
                 11-step division, saturated to 8 to 63. cal_done rises
 acquire         pwcl_en rises with cal_done. vc_sel = 01 with cp_en low for 32 cycles,      188     3.008 us
-                then vc_sel = 00 with cp_en high for 156, the first 64 of them at half
-                the pump code (soft close)
+                then vc_sel = 00, cp_en high half a cycle later, and the loop closed for
+                156 cycles, the first 64 of them at half the pump code (soft close)
 lock flag       windows of 32 cycles. lock rises after four in a row with exactly 32        128     2.048 us
                 fdiv edges
 ==============  ==========================================================================  ======  ========
@@ -115,7 +115,7 @@ Rules
   PWCL's pre as pwcl_en inverted, so pwcl_en low resets the integrator z and v1 and v2 to the tap. pwcl_en
   is low from reset and from every restart through the preset step, the band search, the nearest band, the
   trim and the pump code, and rises on the edge that enters the acquire step, together with cal_done and
-  32 cycles before cp_en. The search and the trim step the ring up to band 31 (about 1.15 GHz at tt and
+  32.5 cycles before cp_en. The search and the trim step the ring up to band 31 (about 1.15 GHz at tt and
   1.58 GHz at fast), and none of these frequencies reaches a live PWCL.
 - In lock, every window of 32 cycles must hold exactly 32 fdiv edges. A window off by one count drops lock
   and sets the sticky lol bit. The loop takes lock again after four good windows in a row. When lock has
@@ -132,11 +132,21 @@ Rules
   band at 0.5 VDD, possibly above 1 GHz or not at all, where the PWCL was never verified. While it is held
   in its precharge the PWCL cannot run into a rail, and pwcl_ok stays low, which shows in status that the
   duty is not held. The next restart then starts the PWCL from the tap.
-- The loop closes on whatever phase error fdiv has at that moment, up to half a reference cycle. For the
-  first 64 cycles of the loop the icp pins carry half the trimmed code (but at least 8), and then the code
-  itself. The proportional step of the first error is Icp R times its share of the cycle, and at slow,
-  where the trim sets the largest code (Icp R about 0.55 V), the whole code would drive vctrl below the
-  tuning window. The icp register always reads the trimmed code.
+- cp_en rises on the falling edge of ref_clk, half a cycle after the rising edge that enters the loop and
+  releases vc_sel, and falls on the rising edge with every step that stops the pump. The phase detector is
+  cleared while cp_en is low and pairs the first reference edge and the first fdiv edge after cp_en rises.
+  With the rise half a cycle from every reference edge, that pair is the nearest one, so the first pump
+  pulse lasts at most half a reference cycle and has the sign of the phase error. A rise on the rising edge
+  misses the reference edge it is registered on, and an fdiv edge just after that edge was then paired with
+  the next reference edge, almost a cycle later, which drove vctrl the wrong way and out of the tuning
+  window at slow (loop model chapter, Lock time). cp_en is the AND of the sequencer's pump flop and a copy
+  of it taken on the falling edge, so it cannot glitch, since the two flops never change on the same edge.
+- The loop closes on whatever phase error fdiv has at that moment, up to half a reference cycle. From the
+  edge that enters the loop and for its first 64 cycles the icp pins carry half the trimmed code (but at
+  least 8), and then the code itself, so the pump never runs at the whole code before the soft close ends.
+  The proportional step of the first error is Icp R times its share of the cycle, and at slow, where the
+  trim sets the largest code (Icp R about 0.55 V), the whole code would drive vctrl below the tuning window.
+  The icp register always reads the trimmed code.
 - pwcl_hi and pwcl_lo pass through one flop each on the falling edge of ref_clk before they reach the clean
   counter. The monitor decides on the rising edge and moves its outputs just after it, and near its
   threshold its latch can resolve late, so the falling edge leaves half a reference period (8 ns) for the
@@ -184,8 +194,9 @@ In every case the reach pins must equal the divider pins minus 8 in every cycle 
 The precharge checks follow the pins and the status register in every cycle from a restart (or from
 reset) until lock. pwcl_en must stay low for at least 1000 cycles, through at least five band steps and 550
 trim cycles (vc_sel = 10 or 11), and rise in the same cycle as cal_done with cp_en low and vc_sel = 01.
-cp_en must rise 32 cycles later, pwcl_ok must stay low while pwcl_en is low and rise exactly 32 cycles after
-it, pwcl_en must not fall again, and lock must follow.
+cp_en must rise 32.5 cycles later (the falling-edge samples see it in the 33rd), pwcl_ok must stay low
+while pwcl_en is low and rise exactly 32 cycles after it, pwcl_en must not fall again, and lock must
+follow.
 
 ===  ==========================================  ==================================================================
 #    Case                                        Checks
@@ -259,6 +270,14 @@ it, pwcl_en must not fall again, and lock must follow.
                                                  cycle later and ctrl (N - 8) x 16; lock checks at N = 8; ndiv 7,
                                                  17, 31, 32, 255 and 0 refused in lock and ctrl 0xf0 accepted
                                                  without err, reach 0, ctrl 0x00 and the divider pins unmoved
+38   close with fdiv 0.5 ns after ref_clk        slow, band 21 at exactly 1000 MHz at 0.5 VDD by override, icp 36,
+                                                 no dither, fdiv shifted in the acquire step to the given time
+                                                 after the reference edge; the first reference and fdiv edges
+                                                 after cp_en rises lie within 0.1 ns of the nearest pair (0.5 ns,
+                                                 an up pulse); lock within 1000 cycles
+39   close with fdiv 7.5 ns after ref_clk        as case 38, first pulse 7.5 ns up
+40   close with fdiv 8.5 ns after ref_clk        as case 38, first pulse 7.5 ns down
+41   close with fdiv 15.5 ns after ref_clk       as case 38, first pulse 0.5 ns down
 ===  ==========================================  ==================================================================
 
 The testbench prints ``failures`` (each failed check, with a ``FAIL`` line naming its case) and ``cases``.
@@ -287,18 +306,22 @@ Results
 ``python3 tools/logic all --check`` runs the testbench and the reset test in Icarus 13 and exits 1 unless
 every figure but ``cases`` is 0. The sign-off command benches ``logic`` and ``reset`` run the same two.
 The figures below were run on the RTL of this chapter, once as it stands and once with each fault applied
-to a copy. The testbench without a fault took 6.4 s and ended at 1.007 ms of simulated time.
+to a copy. The testbench without a fault took 6.4 s and ended at 1.034 ms of simulated time.
 
 ==============  ==========  ==============  ================  ====================================================
 Figure          RTL         Count fault     Monitor fault     Note
 ==============  ==========  ==============  ================  ====================================================
-failures        0           32              2                 with the count fault, 20 cases fail, among them all
+failures        0           35              2                 with the count fault, 20 cases fail, among them all
                                                               nine lock cases; with the monitor fault case 35
                                                               fails (pwcl_ok low for 0 cycles after a decision
                                                               of 1 on pwcl_hi and on pwcl_lo)
-cases           37          37              37
+cases           41          41              41
 x_outputs       0           0               0
 ==============  ==========  ==============  ================  ====================================================
+
+With cp_en rising on the rising edge, as before, the RTL fails cases 38 and 39 of this testbench (first
+pulses of 15.50 and 8.50 ns down, against the nearest pairs of 0.5 and 7.5 ns up), and the precharge checks
+of cases 30 to 33, which then saw cp_en in the 32nd sample.
 
 The cold start with the real-number models of the analog top is described in the real-number model
 chapter. On the RTL of this chapter it locks in 22.552 us at N = 8 and 16 from the typical parameters

@@ -275,43 +275,75 @@ file. The real-number control stage has one delay, so it takes t_stage at 1 GHz.
 tap and preset, divider range, div2 and monitor keys and the ring's duty keep their typical values.
 
 Run ``python3 -m tenvara.lock --params FILE`` on the parameter file that ``signoff sim signoff/tenvara.toml
-model --corner C`` fitted at each corner in the fresh-clone sign-off run of commit 0bebf10 (real-number loop
-on parameters fitted to schematic block runs), with the soft close of the control logic:
+model --corner C`` fitted at each corner, with the divider delay fitted from div_delay.sp (real-number loop on
+parameters fitted to schematic block runs, model), with cp_en rising on the falling edge of ref_clk and the
+soft close of the control logic:
 
-======  ===================  ==========================  ========  ========
-Corner  N = 8                N = 16                      lock_us   Limit
-======  ===================  ==========================  ========  ========
-tt      22.552 us            22.552 us                   22.552    30 us
-slow    22.552 us            21.400 us                   22.552    30 us
-fast    23.704 us            22.552 us                   23.704    30 us
-sf      22.552 us            22.552 us                   22.552    30 us
-fs      22.552 us            22.552 us                   22.552    30 us
-======  ===================  ==========================  ========  ========
+======  ============  ==========  ==========  ========  ========
+Corner  div_delay_ps  N = 8       N = 16      lock_us   Limit
+======  ============  ==========  ==========  ========  ========
+tt      431.9         22.552 us   22.552 us   22.552    30 us
+slow    614.1         22.552 us   22.552 us   22.552    30 us
+fast    314.2         23.704 us   22.552 us   23.704    30 us
+sf      433.6         22.552 us   22.552 us   22.552    30 us
+fs      431.6         22.552 us   22.552 us   22.552    30 us
+======  ============  ==========  ==========  ========  ========
 
 Every lock time is set by the fixed steps of the sequence. At fast, N = 8 ends its search at band 0, which
 is then counted first and adds 72 reference cycles (1.152 us). The sign-off run makes its own fit at each
 corner and prints its own figures.
 
-Before the soft close, slow at N = 16 ended with four assertions of the filter model (vctrl 0.312 to 0.336 V
-against the window's lower edge of 0.342 V at 1.14 V). A copy of the testbench that prints each fdiv edge
-after the loop closes shows the cause. The loop closed at 16.91 us with fdiv 6.9 ns after the reference,
-close to half a cycle, and with band 31 and code 36, the largest pump current of any corner (Icp R about
-0.55 V). The first pump pulses pulled vctrl from 0.576 V to 0.31 V, fdiv slipped one cycle, and the loop came
-back inside the window by 17.03 us. The proportional step of a phase error is Icp R times its share of the
-cycle, so any start with more than about 0.4 cycle of error at this code leaves the window. The control
-logic now runs the pump at half its code for the first 64 cycles of the loop (control logic chapter,
-Rules). With it the same start keeps vctrl inside the window, and N = 16 locks at 21.400 us, since the
-phase error settles without the slip.
+Closing phase
+~~~~~~~~~~~~~
 
-The runs of the table used the typical file's divider delay of 150 ps, which no bench measured then. With
-the fitted delays, the model testbench locks at tt (22.552 us at N = 8 and 16) and at fast (23.704 us at
-N = 8, 22.552 us at N = 16, divider delay 314.2 ps) and sf (22.552 us, 433.6 ps) and does not lock at slow,
-where N = 16 ends with five assertions of the filter model (vctrl 0.319 to 0.337 V, below the window) and
-``lock_us`` is not printed, so the lock_time row fails at slow. ``python3 -m tenvara.lock`` on copies of the
-slow file traces it to the divider delay alone. With 150 or 200 ps it locks at 22.552 us, and with 250,
-300, 431.9, 500, 550, 600 (fitted 614.1), 650 and 700 ps N = 16 fails the same way, while the stage and
-chain delays at their typical values change nothing. The soft close therefore does not cover every phase
-at which the loop can close at slow and N = 16. The fs corner locks at 22.552 us with them.
+The loop closes at whatever phase fdiv has against ref_clk at the end of the acquire preset. The divider
+delay shifts that phase and nothing else, because the search, the trim and the ring's phase do not depend
+on it. Copies of each corner's file with div_delay_ps set from 0 to 15.5 ns in steps of 0.5 ns therefore
+close the loop at 32 phases spread over the whole reference cycle. ``python3 -m tenvara.lock --params`` on
+these copies locks in all 160 runs (five corners, 32 phases, N = 8 and 16 in each run) at the times of the
+table, and so do copies of the slow file with 150 to 700 ps in steps of 50 ps and with 431.9 and 614.1 ps.
+
+A copy of the testbench that samples vctrl every 0.25 ns while the loop is closed, over its first 300
+cycles, gives the extremes over the 32 phases (model, fitted files with the divider delay swept):
+
+======  ==  =============  ==============  ================
+Corner  N   Lowest vctrl   Highest vctrl   Tuning window
+======  ==  =============  ==============  ================
+tt      8   0.538 V        0.682 V         0.360 to 0.840 V
+tt      16  0.536 V        0.721 V         0.360 to 0.840 V
+slow    8   0.465 V        0.695 V         0.342 to 0.798 V
+slow    16  0.451 V        0.713 V         0.342 to 0.798 V
+fast    8   0.563 V        0.698 V         0.378 to 0.882 V
+fast    16  0.580 V        0.665 V         0.378 to 0.882 V
+sf      8   0.535 V        0.673 V         0.360 to 0.840 V
+sf      16  0.529 V        0.674 V         0.360 to 0.840 V
+fs      8   0.528 V        0.696 V         0.360 to 0.840 V
+fs      16  0.526 V        0.688 V         0.360 to 0.840 V
+======  ==  =============  ==============  ================
+
+Each lowest vctrl comes with a first phase error of 0.35 to 0.5 reference cycle with fdiv ahead, near the
+largest first error that the close allows. No run makes a model assertion.
+
+Two changes of the control logic keep vctrl inside the window while the loop closes at slow, where the trim
+sets the largest pump current of any corner (Icp R about 0.55 V). The first was the soft close. Before it,
+on the typical file's divider delay of 150 ps, slow at N = 16 ended with four assertions of the filter
+model (vctrl 0.312 to 0.336 V against the window's lower edge of 0.342 V at 1.14 V), and with it N = 16
+locked at 21.400 us. With the fitted divider delays the soft close was not enough. Slow at N = 16 ended
+with five assertions (vctrl 0.319 to 0.337 V) and no ``lock_us``, so the lock_time row failed at slow, and
+on copies of the slow file N = 16 locked with 150 and 200 ps and failed with every delay from 250 to
+700 ps. A copy of the testbench that prints vctrl and the phase error in each cycle after the close shows
+the cause. The loop closed with fdiv 0.3 ns after a reference edge, on band 30 and code 39. cp_en rose on
+that reference edge, which the phase detector therefore missed, so the detector paired the fdiv edge with
+the next reference edge and ran the pump down for 15.7 ns instead of up for 0.3 ns. The icp pins took the
+half code only one cycle after the close, so that first pulse ran at the whole code. vctrl fell from
+0.576 V to 0.349 V in that cycle and to 0.319 V in the next, and fdiv slipped a cycle. On the same 32
+phases that control logic fails only at slow and N = 16, with 0.5 and 1.0 ns of divider delay. With the
+250 to 700 ps of the finer sweep, this puts the failing closes at fdiv between the reference edge and about
+1 ns after it. At tt, fast, sf and fs it locks at every phase of the sweep.
+
+The second change raises cp_en on the falling edge of ref_clk, which makes the detector's first pair the
+nearest pair, and gives the icp pins the half code on the edge that closes the loop (control logic chapter,
+Rules). The first pump pulse then lasts at most half a reference cycle and has the sign of the phase error.
 
 Bandwidth drift
 ---------------

@@ -174,23 +174,24 @@ runs in about 3 s), with the testbench on tenvara_top.
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
 N      Band  icp  kcount   vctrl     flag_us   phase_us    lock_us   Source   Limit
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
-8      11    20   42       0.586 V   22.552    19.128      22.552    model    30 us
-16     28    19   43       0.584 V   22.552    19.624      22.552    model    30 us
+8      11    20   42       0.586 V   22.552    19.096      22.552    model    30 us
+16     28    19   43       0.584 V   22.552    19.496      22.552    model    30 us
 =====  ====  ===  =======  ========  ========  ==========  ========  =======  =========
 
-In the same runs the reach charge lies between 36.80 and 41.02 fC at N = 8 and between 36.76 and 41.89 fC
+In the same runs the reach charge lies between 36.80 and 40.90 fC at N = 8 and between 36.76 and 40.46 fC
 at N = 16, within 8.1 % of 40 fC. It is lowest in the first cycles of the acquire step, while vctrl falls
 from the trim's 0.65 VDD preset to 0.5 VDD.
 
 The lock time is set by the fixed steps of the sequence, and the phase error has settled within 160 ps
-2.9 to 3.4 us before the flag. With a tenth of the pump current (0.2 uA per unit of code) the phase settles
-at 26.49 us at N = 16, after the flag, and sets the lock time. The tests in ``tests/test_lock.py`` use that
-case as their known answer, together with a band table at 0.3 times the typical frequencies, which ends in
-cal_fail at band 31.
+3.1 to 3.5 us before the flag. With a tenth of the pump current (0.2 uA per unit of code) the phase settles
+at 28.216 us at N = 8 and 27.016 us at N = 16, after the flag, and sets the lock time. The tests in
+``tests/test_lock.py`` use that case as their known answer, together with a band table at 0.3 times the
+typical frequencies, which ends in cal_fail at band 31.
 
-With the rising-edge count fault applied to a copy, the cold start still locks, at 24.09 us for both N. The
-model's fdiv has no jitter, which is the likely reason that the count sampled next to the fdiv edges still
-holds. The logic testbench, whose fdiv wanders 200 ps, catches the fault (see the control logic chapter).
+With the rising-edge count fault applied to a copy, the cold start still locks, at 23.064 us at N = 8 and
+22.552 us at N = 16. The model's fdiv has no jitter, which is the likely reason that the count sampled
+next to the fdiv edges still holds. The logic testbench, whose fdiv wanders 200 ps, catches the fault (see
+the control logic chapter).
 
 Icarus
 ------
@@ -214,6 +215,10 @@ assertions at time 0                pump and ring inputs unknown before the     
 assertion count did not compile     package variable assigned from a module       count kept by a package function
 vctrl under the window at slow      loop closed on a 6.9 ns phase error with      pump at half its code for the first 64
                                     Icp R near 0.55 V                             cycles of the loop (soft close)
+vctrl under the window at slow      cp_en rose on a reference edge, which the     cp_en rises on the falling edge of
+with the fitted divider delay       detector missed, so fdiv 0.3 ns after it      ref_clk, and the icp pins take the half
+                                    was paired with the next reference edge, a    code on the edge that closes the loop
+                                    15.7 ns down pulse at the whole code
 ==================================  ============================================  ==========================================
 
 Not covered
