@@ -262,8 +262,7 @@ holds it.
 Review of the logic, models and corners
 ---------------------------------------
 
-The findings of this review that the work has taken up so far are below. B5 to B7 come with the
-PWCL's model per corner and its mismatch.
+The findings of this review that the work has taken up so far are below.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +306,9 @@ PWCL's model per corner and its mismatch.
        the load clock; the stop holds itself with the loop live for 32 reference cycles at tt and slow,
        and with the controller's pulse the clock is back within 1 reference cycle at tt and 2 at slow,
        with 50.26 and 50.37 % at tt and 49.96 and 50.11 % at slow 3 us after the stop (PWCL chapter,
-       Recovery from a stopped load clock).
+       Recovery from a stopped load clock). Since the split's reach follows the period (B2), no rail of the
+       gain stage stops the load clock any more, so this run has no stop to recover from. It was not run
+       again, and no other way to stop the load clock has been built into it.
    * - B2
      - The split's reach is fixed in time, so the delay that 500 MHz needs swallows the pulse at 1 GHz.
      - output
@@ -346,8 +347,14 @@ PWCL's model per corner and its mismatch.
        block testbenches fed by the bias cell with the reach code of their clock, and writes them into the
        corner's parameter file. ``pwcl_pm_deg`` is 86.05 deg at tt, 93.06 deg at slow, 88.08 deg at
        fast, 85.39 deg at sf and 87.17 deg at fs (loop model chapter, section PWCL). With the fitted delays the
-       real-number cold start at slow no longer locks at N = 16 (loop model chapter, Lock time), so
-       lock_time fails there (pending).
+       real-number cold start at slow first failed to lock at N = 16, because cp_en rose on the reference
+       edge that fdiv had just followed, and the first pump pulse ran almost a whole cycle the wrong way.
+       cp_en now rises on the falling edge of ref_clk, so the first pair the PFD sees is the nearest. The
+       cold start locks at 22.552 us at tt, slow, sf and fs and 23.704 us at fast, and at 32 closing
+       phases at each corner (``python3 -m tenvara.lock --params`` on each corner's fitted file and on
+       copies with the divider delay stepped through the reference cycle, model; loop model chapter,
+       Closing phase). The control testbench's cases 38 to 41 close the loop with fdiv 0.5 to 15.5 ns
+       after the reference edge (``make logic``).
    * - B8
      - The ring's range misses at slow and cold (978.7 MHz at the top) and at fast, hot and 1.14 V
        (523.0 MHz at the bottom), ring_band_drift misses at fast, and the bandwidth drifts about 2.4

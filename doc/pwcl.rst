@@ -470,6 +470,10 @@ other corners of pwcl_offset were not run again.
 Recovery from a stopped load clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The runs of this section are from before the split's tail followed the period. With the reach code no
+rail of the gain stage stops the load clock (Reach of the split), so the testbench's stop no longer
+happens. It was not run again, and the figures below stand for the former split.
+
 ``make pwcl-recover`` (``python3 -m tenvara.start`` with the hold and recover cases,
 ``benches/pwcl_recover.sp``) runs the circuit of the start-up testbench from a steady 1.2 V supply with
 bias_en high, the top's wires between blocks, and load_div2 taken from ref50 through an sg13g2_buf_2 with
