@@ -312,43 +312,59 @@ starts from its own state when the table holds one, and otherwise from the nomin
 case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
 
 The table gives the duty at the load of the last run of each case in the run that wrote the states
-(``make pwcl-preset JOBS=8``, ``python3 -m tenvara.duty preset``, schematic, bias cell, monitor and the top's
-wires in). That run was made after the z reset of A0, the pump change of A5 and div2's new output inverter,
-and started from the states of the run before them. Runs counts the runs made from the stored state, and
-z step is the change of z in the last of them.
+(``make pwcl-preset JOBS=7``, ``python3 -m tenvara.duty preset``, schematic, bias cell with the reach code,
+monitor, the load clock's buffer on ref50 and the top's wires in), on the design of this chapter, started
+from the states of the run before the reach code. Runs counts the runs made from the stored state, and z
+step is the change of z in the last of them. The 50 % cases are the finals of the step testbench. Slow at
+1000 MHz and 40 % input had not come to rest after eight runs (z step -0.105 mV) and was run on from its
+own end with ``python3 -m tenvara.duty preset --only slow-1000-40``, which came to rest in one more run.
+That case is the slowest to settle because the split works near the end of its reach there (Reach of the
+split).
 
 ======== ====== ========= ======== ===== =========== ======= ==========
 Corner   MHz    Input (%) Load (%) Runs  z step (mV) Settled Source
 ======== ====== ========= ======== ===== =========== ======= ==========
-tt       500    39.98     50.11    5     +0.013      yes     schematic
-tt       500    59.99     50.18    5     +0.012      yes     schematic
-tt       1000   39.93     50.31    5     +0.026      yes     schematic
-tt       1000   59.96     50.40    5     -0.019      yes     schematic
-slow     500    39.80     50.51    7     +0.017      yes     schematic
-slow     500    59.86     50.41    6     -0.013      yes     schematic
-slow     1000   39.70     50.05    7     +0.027      yes     schematic
-slow     1000   59.74     50.18    6     -0.010      yes     schematic
-fast     500    40.00     50.23    4     +0.015      yes     schematic
-fast     500    60.00     50.14    4     -0.014      yes     schematic
-fast     1000   39.88     50.29    5     +0.009      yes     schematic
-fast     1000   59.92     50.30    4     -0.029      yes     schematic
-sf       500    40.01     50.21    5     +0.022      yes     schematic
-sf       500    59.99     50.32    4     -0.046      yes     schematic
-sf       1000   39.97     50.47    5     +0.041      yes     schematic
-sf       1000   59.99     50.56    5     -0.014      yes     schematic
-fs       500    39.90     49.96    5     +0.019      yes     schematic
-fs       500    59.91     50.08    5     -0.026      yes     schematic
-fs       1000   39.83     50.08    5     +0.020      yes     schematic
-fs       1000   59.79     50.15    5     -0.030      yes     schematic
+tt       500    40.00     50.03    4     +0.010      yes     schematic
+tt       500    49.97     50.43    2     -0.001      yes     schematic
+tt       500    59.98     50.48    4     +0.018      yes     schematic
+tt       1000   39.91     50.13    5     -0.040      yes     schematic
+tt       1000   49.93     50.34    2     -0.001      yes     schematic
+tt       1000   59.92     50.41    5     +0.023      yes     schematic
+slow     500    39.84     50.46    4     +0.025      yes     schematic
+slow     500    49.83     50.44    2     -0.006      yes     schematic
+slow     500    59.85     50.46    5     +0.037      yes     schematic
+slow     1000   39.71     49.69    8+1   -0.038      yes     schematic
+slow     1000   49.73     50.00    4     -0.025      yes     schematic
+slow     1000   59.73     50.15    8     +0.043      yes     schematic
+fast     500    39.99     50.25    3     +0.008      yes     schematic
+fast     500    49.98     50.51    2     -0.002      yes     schematic
+fast     500    60.00     50.31    3     +0.047      yes     schematic
+fast     1000   39.90     50.36    5     -0.009      yes     schematic
+fast     1000   49.88     50.22    2     +0.003      yes     schematic
+fast     1000   59.99     50.20    5     +0.007      yes     schematic
+sf       500    40.00     50.15    3     +0.038      yes     schematic
+sf       500    49.98     50.41    2     -0.001      yes     schematic
+sf       500    59.99     50.66    4     +0.014      yes     schematic
+sf       1000   39.97     50.34    5     -0.009      yes     schematic
+sf       1000   49.95     50.54    2     +0.015      yes     schematic
+sf       1000   59.97     50.56    5     +0.004      yes     schematic
+fs       500    39.89     50.07    3     -0.018      yes     schematic
+fs       500    49.89     50.02    2     -0.006      yes     schematic
+fs       500    59.91     50.02    4     +0.008      yes     schematic
+fs       1000   39.83     49.84    5     -0.045      yes     schematic
+fs       1000   49.85     49.96    2     -0.024      yes     schematic
+fs       1000   59.85     50.08    5     +0.028      yes     schematic
 ======== ====== ========= ======== ===== =========== ======= ==========
 
-The eight mismatch samples at tt and 1000 MHz, run on in the same way from their stored states in five or
-six runs each, came to rest at 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input. Sample
-2 lies over the 52 % limit at both inputs. Before the pump change of A5 and div2's new inverter the same
-samples gave 48.48 to 50.63 % at 40 % input (after the z reset) and 49.74 to 50.99 % at 60 % input (before
-it). The spread has widened from about 2.2 to 3.2 %. The offset of sample 2 is carried by the pumps,
-mostly by the steering switches of cp1 (see Mismatch). The row duty_mismatch stays open with these figures
-until the states are made again.
+The nominal cases at 40 and 60 % input lie from 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz,
+60 %).
+
+The eight mismatch samples at tt and 1000 MHz, settled in the same run from the nominal state in four to
+six runs each, came to rest at 48.52 to 50.76 % at 40 % input and 48.73 to 51.09 % at 60 % input, so
+duty_mismatch is met. Sample 2 is the lowest at both inputs (48.52 and 48.73 %). The sample numbers name
+new draws since the reach legs were added to the bias cell (see Mismatch), so these are not the samples of
+the earlier table, in which sample 2 lay at 52.32 and 52.30 %. The spread, a sigma of 0.74 and 0.76 % over the
+eight samples at 40 and 60 % input, is carried by the pumps (see Mismatch).
 
 At slow and 500 MHz the PWCL comes to rest more slowly than at tt. At 40 % input, in the last runs of
 the eight that led to the stored state, each run of 0.512 us left about 40 % of the change of z of the run
