@@ -205,8 +205,8 @@ holds it.
        The pump gain is 3.61 V at slow against 4.36 V at tt (83 %) and 3.69 to 4.47 V at fast, sf and
        fs, with the offset within 0.19 % (pwcl_offset, schematic, bias cell). The time constant at slow
        and 500 MHz is about 0.56 us. With this change and div2's new output inverter, the spread of the
-       mismatch samples at tt and 1 GHz widened, and one sample at 40 % input comes to rest at 52.32 %,
-       over the limit (pending: tenvara:spec:duty_mismatch, PWCL chapter).
+       mismatch samples at tt and 1 GHz widened, and one sample at 40 % input came to rest at 52.32 %,
+       over the limit. Its carrier and the states made again are under B7.
    * - A6
      - The whole loop settles at 49.38 % at the load and the duty testbench at 50.07 % with the same
        frequency and input.
@@ -287,8 +287,9 @@ The findings of this review that the work has taken up so far are below.
        wires the controller to the real-number top through those pins alone (``make lock``, 22.552 us at
        N = 8 and 16, model). div2's testbench carries the buffer and its wire: rise minus fall
        clock-to-output -0.4, 2.3, 0.5, -1.3 and 1.5 ps at tt, slow, fast, sf and fs (divide-by-2 chapter,
-       schematic). The PWCL's duty, step, reach and mismatch testbenches load ref50 without the
-       buffer yet (pending: review_B0_ref50_load).
+       schematic). The PWCL's duty, step, reach and duty-trace testbenches load ref50 with the same
+       buffer and wire, and the stored PWCL states were made again with it (``make pwcl-preset``, PWCL
+       chapter, Settled start).
    * - B1
      - Nothing precharges the PWCL after reset, so the search's frequency steps reach a live PWCL, and a
        load clock that stops stays stopped while the frequency loop reports lock.
@@ -319,8 +320,9 @@ The findings of this review that the work has taken up so far are below.
        pwcl_reach misses no cycle at any corner at 500 and 1000 MHz. The narrowest margin towards 50 %
        is 0.89 % at slow, 1000 MHz and 40 % input, where the duty testbench from precharge comes to rest
        at 49.69 % with v1 - v2 at 15.6 mV on average, about 3 mV inside the monitor's threshold (PWCL
-       chapter, Reach of the split, and Limitations). The duty rows at both frequencies are judged again
-       once the stored states are made again.
+       chapter, Reach of the split, and Limitations). The stored states made again with the reach code come
+       to rest at 49.69 to 50.66 % over the five corners at 500 and 1000 MHz with 40 and 60 % input
+       (``make pwcl-preset``, schematic); slow at 1000 MHz and 40 % input needed nine runs.
    * - B3
      - The monitor's outputs reach the pwcl_ok counter on the rising edge of ref_clk, the edge on which
        the monitor moves them.
@@ -355,6 +357,38 @@ The findings of this review that the work has taken up so far are below.
        copies with the divider delay stepped through the reference cycle, model; loop model chapter,
        Closing phase). The control testbench's cases 38 to 41 close the loop with fdiv 0.5 to 15.5 ns
        after the reference edge (``make logic``).
+   * - B6
+     - The step testbench judged each step against its own end, so at slow and 500 MHz two steps that
+       stopped short from either side failed a case that settles, and at fast and 500 MHz a second rest
+       point was possible.
+     - settling
+     - Judge both steps against a state at rest at 50 % input, and settle the fast case once in one
+       continuous run from precharge.
+     - Fixed for the settling rows, open for the second rest point. ``make pwcl-preset`` stores a state
+       at rest at 50 % input for each corner and frequency by the duty testbench's own rule, and
+       ``python3 -m tenvara.step`` judges both steps against it and prints the gap between their ends
+       (step_gap_pct); a step fails if that state is missing or not at rest. From the remade states,
+       every corner at 500 and 1000 MHz settles in 0.25 to 0.864 us with at most 5.43 % overshoot,
+       with the ends at most 0.015 % apart (``python3 -m tenvara.step --corner C --fclk F --jobs 2``
+       at slow, fast and fs, ``signoff sim ... pwcl_step`` at tt and sf, schematic; PWCL chapter,
+       Settling). One
+       continuous run of 3.5 us at fast, 500 MHz and 50 % input rests at 50.500 % with div2 as it starts
+       and at 50.559 % with div2 flipped (``make pwcl-continuous``, schematic), so a second rest point
+       set by div2's phase against the monitor's clock remains, 0.06 % from the first. The duty rows
+       still start from one state a case (pending: review_B6_rest_points).
+   * - B7
+     - One mismatch sample came to rest at 52.3 %, and the listed carrier moves both pumps alike.
+     - duty over mismatch
+     - Find the carrier block by block and give it the area for a sigma of 0.5 % or less.
+     - Carrier found, sigma aim missed. ``python3 -m tenvara.mismatch`` (``make pwcl-mismatch``) runs
+       the duty or pump offset testbench with the mismatch of one block or one pump instance, and
+       reproduces the whole sample to ten digits with every block on. The pumps carry the offset, about
+       half of it in their steering switches, while pwcl_ref, div2, the chain and the gain stage each
+       give less than 0.1 % (PWCL chapter, Mismatch). Four times the switches' area brings the sigma of
+       both pumps from 0.86 to 0.58 %, but each of three sizes tried takes the pump gain below its row
+       at tt or slow, so the switches stay as they were (pending: review_B7_sigma). duty_mismatch is met
+       over the eight samples of the remade states, 48.52 to 51.09 % (``make pwcl-preset``, tt,
+       1000 MHz, schematic).
    * - B8
      - The ring's range misses at slow and cold (978.7 MHz at the top) and at fast, hot and 1.14 V
        (523.0 MHz at the bottom), ring_band_drift misses at fast, and the bandwidth drifts about 2.4

@@ -688,39 +688,40 @@ rest after 16 pieces, or when the last cycle of a step lies outside the 1 % band
 of both steps, the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The
 limits are 3 us and 30 % of the step. With ``--jobs 2`` the two steps run side by side.
 
-The table gives the runs ``python3 -m tenvara.step --corner C --fclk F`` at tt and 1 GHz and at tt, fast and
-slow at 500 MHz (schematic), on the design with the reach code and the load clock's buffer on ref50. Each started
-from states at 40, 50 and 60 % input made for it by ``python3 -m tenvara.duty preset --only`` with the three
-case keys. Wall is the time of each step on a machine shared with other runs, one step after the other except
-at slow and at tt and 500 MHz, where ``--jobs 2`` ran them side by side.
+The table gives every corner at 500 and 1000 MHz from the states of ``make pwcl-preset`` (Settled start),
+on the design of this chapter (schematic): ``signoff sim signoff/tenvara.toml pwcl_step`` at tt and sf,
+one step after the other, and ``python3 -m tenvara.step --corner C --fclk F --jobs 2`` at slow, fast and fs,
+the two steps side by side. Wall is the time of each step on a machine shared with other runs.
 
 ======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
 Corner   MHz    Step   Pieces End (%) Final (%) Settling (us) Overshoot (%) Wall (s) Source
 ======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
-tt       1000   up     5      50.319  50.322    0.285         3.08          549      schematic
-tt       1000   down   5      50.324  50.322    0.332         3.24          534      schematic
-tt       500    up     5      50.196  50.199    0.241         4.41          389      schematic
-tt       500    down   6      50.197  50.199    0.263         5.27          485      schematic
-fast     500    up     4      50.469  50.498    0.205         4.05          300      schematic
-fast     500    down   4      50.558  50.498    0.243         4.70          341      schematic
-slow     500    up     6      50.584  50.578    0.437         0.41          362      schematic
-slow     500    down   6      50.577  50.578    0.547         0.56          359      schematic
+tt       500    up     5      50.431  50.432    0.233         4.84          392      schematic
+tt       500    down   5      50.433  50.432    0.291         2.27          437      schematic
+tt       1000   up     5      50.338  50.341    0.288         2.85          643      schematic
+tt       1000   down   5      50.344  50.341    0.349         3.05          575      schematic
+slow     500    up     6      50.442  50.442    0.477         0.46          383      schematic
+slow     500    down   7      50.440  50.442    0.551         0.90          444      schematic
+slow     1000   up     6      50.001  49.996    0.528         0.05          608      schematic
+slow     1000   down   7      49.991  49.996    0.864         0.00          736      schematic
+fast     500    up     4      50.505  50.509    0.213         3.79          326      schematic
+fast     500    down   5      50.509  50.509    0.253         5.43          413      schematic
+fast     1000   up     5      50.221  50.220    0.236         3.67          582      schematic
+fast     1000   down   5      50.220  50.220    0.261         3.84          606      schematic
+sf       500    up     4      50.404  50.408    0.233         3.05          313      schematic
+sf       500    down   5      50.410  50.408    0.279         3.21          352      schematic
+sf       1000   up     5      50.538  50.540    0.287         4.17          590      schematic
+sf       1000   down   6      50.539  50.540    0.348         3.80          679      schematic
+fs       500    up     5      50.008  50.023    0.269         3.71          362      schematic
+fs       500    down   5      50.023  50.023    0.271         4.47          350      schematic
+fs       1000   up     5      49.959  49.961    0.307         1.91          540      schematic
+fs       1000   down   5      49.964  49.961    0.334         3.13          550      schematic
 ======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
 
-The bench prints ``settle_us = 0.332``, ``overshoot_pct = 3.24`` and ``step_gap_pct = 0.0047`` at tt and
-1 GHz, ``settle_us = 0.243``, ``overshoot_pct = 4.70`` and ``step_gap_pct = 0.090`` at fast and 500 MHz,
-``settle_us = 0.547``, ``overshoot_pct = 0.56`` and ``step_gap_pct = 0.0063`` at slow and 500 MHz, and
-``settle_us = 0.263``, ``overshoot_pct = 5.27`` and ``step_gap_pct = 0.0013`` at tt and 500 MHz. The four
-cases meet the limits. At slow and 500 MHz, the case that failed on the agreement of the ends, both ends now
-lie within 0.006 % of the stored final of 50.58 %, which is above the rests at 40 and 60 % input (50.47 and
-50.36 %). At fast and 500 MHz the step down ends 0.06 % above the stored final, close to
-the duty of the flipped run of the next section, and the step up 0.03 % below it. div2 kept the phase of
-the stored states in both steps (q high and ref50 low at the start of every piece), so the step down did
-not reach the flipped rest point. Its z still moved 0.42 mV in its last piece, which the rest rule allows
-while the duty moves less than 0.02 % a piece.
-
-The corners sf and fs, and fast and slow at 1 GHz, were not run with the stored final, because
-the stored states of the design with the reach code are made once all of its parts are in.
+Every case meets the limits. The longest settling is 0.864 us (slow, 1000 MHz, step down) and the largest
+overshoot 5.43 % (fast, 500 MHz, step down). The ends of the two steps lie at most 0.015 % apart
+(``step_gap_pct`` 0.0006 % at fast and 1000 MHz to 0.0147 % at fs and 500 MHz), and every end lies within
+0.015 % of the stored final. A step needs four to seven pieces of the sixteen allowed.
 
 Two rest points
 ~~~~~~~~~~~~~~~
@@ -749,7 +750,8 @@ both are rest points, and they lie 0.060 % apart. The stored state at 50 % input
 
 A second rest point therefore remains at fast and 500 MHz, set by div2's phase against the monitor's clock
 and 0.06 % from the first. Both lie far inside the 48 to 52 % of the duty rows. The duty rows still start
-from one stored state a case and do not judge the other phase. That change is not built.
+from one stored state a case and do not judge the other phase. That change is not built (pending:
+review_B6_rest_points).
 
 Steps judged against their own ends
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

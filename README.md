@@ -35,10 +35,10 @@ specification's binding rows.
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1114 (slow) to 1688 (fast) MHz; 1043 MHz at slow and cold (crossings) | `signoff`, bench ring |
 | Band overlap | at least 10 % | 47.8 % (slow, bands 29 and 30); 40.0 % at slow with bcs passives (crossings) | `signoff`, bench ring |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.42 to 0.53 VDD at tt; 0.37 to 0.69 VDD at slow, fast, sf and fs, the least margin at fs and 1000 MHz calibrated cold (0.694 VDD) | `signoff sim ... ring_drift` at each corner |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.96 % (fs, 500 MHz, 40 %) to 50.56 % (sf, 1000 MHz, 60 %), all 20 cases of the five corners inside, each run on until z moves less than 0.05 mV in a run | `make pwcl-preset`; `signoff`, bench pwcl, from those states (schematic) |
-| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 49.09 to 52.32 % at 40 % input and 49.13 to 52.30 % at 60 % input; sample 2 over the limit, missed (pending) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz, 60 %), all 20 cases of the five corners inside with the reach code and the load clock's buffer on ref50, each run on until z moves less than 0.05 mV in a run | `make pwcl-preset`; `signoff`, bench pwcl, from those states (schematic) |
+| Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 48.52 to 50.76 % at 40 % input and 48.73 to 51.09 % at 60 % input (sigma 0.74 and 0.76 %, against an aim of 0.5 %, pending: review_B7_sigma) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.88 mW (ten-cycle run at tt with the widened band bank) | `make loop`; `signoff sim ... loop --corner tt` |
-| PWCL settling and overshoot | 3 us, 30 % | against the stored state at rest at 50 % input, with the reach code: 0.332 us and 3.24 % at tt and 1000 MHz (ends 0.005 % apart), 0.243 us and 4.70 % at fast and 500 MHz (ends 0.090 % apart), 0.547 us and 0.56 % at slow and 500 MHz (ends 0.006 % apart), 0.263 us and 5.27 % at tt and 500 MHz (ends 0.001 % apart); the other cases wait for the stored states of the merged design (pending). Each step against its own end, before the pump change: met elsewhere (at most 1.355 us and 3.82 %), while at slow and 500 MHz the two ends lay 0.157 % apart and the case failed | `python3 -m tenvara.step --corner C --fclk F` from states made by `python3 -m tenvara.duty preset --only`; earlier `signoff sim ... pwcl_step` at each corner (schematic) |
+| PWCL settling and overshoot | 3 us, 30 % | at most 0.864 us (slow, 1000 MHz) and 5.43 % (fast, 500 MHz) over the five corners at 500 and 1000 MHz, both steps judged against the stored state at rest at 50 % input, their ends at most 0.015 % apart | `python3 -m tenvara.step --corner C --fclk F --jobs 2` at slow, fast and fs, `signoff sim ... pwcl_step` at tt and sf, from the states of `make pwcl-preset` (schematic) |
 | Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs) and 23.704 us (fast, N = 8) with the fitted divider delays (431.9, 614.1, 314.2, 433.6 and 431.6 ps), with cp_en rising on the falling edge of ref_clk and the pump at half its code for the first 64 cycles of the loop; locked as well at 32 closing phases over the reference cycle at each corner, vctrl at least 0.451 V (slow, N = 16) against the window's 0.342 V | `python3 -m tenvara.lock --params` on the parameters that `signoff sim ... model` fitted at each corner, and on copies with the divider delay swept from 0 to 15.5 ns, real-number loop on schematic block fits (model, the loop model chapter); the sign-off run prints its own |
 | Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it; run again at tt and fs with the PFD's clear and the load clock's buffer: 10.75 and 19.51 % (loop chapter) | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.835 (fast) to 2.161 (slow) MHz with the widened band bank (tt 1.897 to 1.988 MHz), met at tt, slow and fast; sf and fs met before the band bank change (1.83 to 2.18 MHz over the five corners) | `make model` at tt, slow and fast, model fitted to schematic block runs (the loop model chapter); the sign-off run prints every corner |
