@@ -57,6 +57,7 @@ class Case:
             self.cells = spice.netlists(CELLS)
             self.vdd = entry["vdd"]
         self.folder = Path(folder or spice.ROOT / "build/duty" / self.key())
+        self.deck = DECK.read_text()
 
     def key(self, seed=True):
         mark = f"-s{self.seed}" if self.seed and seed else ""
@@ -100,10 +101,15 @@ def ic_lines(nodes):
 PWCL_NODES = ("v1", "v2", "xcore.xamp.z", "xcore.xamp.vc")
 
 
+def repeat_end(time):
+    """The last multiple of REPEAT_S at or before time."""
+    return REPEAT_S * math.floor(time / REPEAT_S * (1 + 1e-12))
+
+
 def end_state(names, data, sources=SOURCES, required=PWCL_NODES):
     """Every circuit node at the last multiple of REPEAT_S in the record, where the sources stand as at t = 0."""
     time = data[:, 0]
-    snap = REPEAT_S * math.floor(time[-1] / REPEAT_S * (1 + 1e-12))
+    snap = repeat_end(time[-1])
     if snap < time[0]:
         raise measure.MeasureError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s holds no multiple of "
                                    f"{REPEAT_S:g} s")
@@ -122,30 +128,31 @@ def end_state(names, data, sources=SOURCES, required=PWCL_NODES):
 
 def run_once(case, nodes, folder):
     """One transient, from the precharge when nodes is None; returns figures and the state at its end."""
-    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}"]
+    parameters = {"fclk_mhz": f"{case.fclk:g}", "din_pct": f"{case.din:g}"}
     extra = []
     if nodes:
-        words += ["preset=1", f"tpreset={TPRESET:g}"]
+        parameters |= {"preset": 1, "tpreset": f"{TPRESET:g}"}
         extra = ic_lines(nodes)
-    text = DECK.read_text().rstrip()
-    if not text.endswith("\n.end"):
-        raise measure.MeasureError(f"{DECK} does not end with .end")
-    text = text[:-len(".end")] + "".join(f".param {word}\n" for word in words) + "".join(f"{line}\n" for line in extra)
-    spice.run(text + ".end\n", folder, case.header, case.cells)
+    spice.run(deck_text(case, parameters, extra), folder, case.header, case.cells)
 
+    raw = folder / "pwcl_nodes.raw"
+    end = end_state(*measure.read_raw(raw))
+    raw.unlink()
+    return record_figures(case, folder)[0], end
+
+
+def record_figures(case, folder):
+    """Duty at the load and at the input over the last CYCLES cycles and the drift of the PWCL's nodes over
+    them, with the load clock and z as recorded."""
     level = case.vdd / 2
     time, (clock, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
     state_time, (v1, v2, z, vc) = measure.read_wrdata(folder / "pwcl_state.txt")
     edges = measure.crossings(time, clock, level, "rise")
-    raw = folder / "pwcl_nodes.raw"
-    end = end_state(*measure.read_raw(raw))
-    raw.unlink()
-
     figures = {"duty_pct": 100 * measure.duty(time, clock, level, CYCLES),
                "din_pct": 100 * measure.duty(time, source, level, CYCLES)}
     for name, value in (("z", z), ("v1", v1), ("v2", v2), ("vc", vc)):
         figures[f"{name}_drift_mv"] = 1e3 * measure.window_drift(state_time, value, edges, CYCLES, PART)[0]
-    return figures, end
+    return figures, (time, clock, state_time, z)
 
 
 def settle(case, table, starts=STARTS):
@@ -217,18 +224,14 @@ def presets(jobs, out, only=None):
     return 0 if all(figures["settled"] for _, figures in found.values()) and len(found) == len(cases) else 1
 
 
-def deck_text(words, lines=()):
-    text = DECK.read_text().rstrip()
-    if not text.endswith("\n.end"):
-        raise measure.MeasureError(f"{DECK} does not end with .end")
-    added = [f".param {word}" for word in words] + list(lines)
-    return text[:-len(".end")] + "".join(f"{line}\n" for line in added) + ".end\n"
+def deck_text(case, parameters, lines=()):
+    return spice.extend(case.deck, parameters, lines, str(DECK))
 
 
 def div2_start(case, folder):
     """Level of div2's latch node q at t = 0, as the operating point of the precharged deck leaves it."""
-    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}", "tsettle=0", "tstop=1n"]
-    spice.run(deck_text(words), folder, case.header, case.cells)
+    parameters = {"fclk_mhz": f"{case.fclk:g}", "din_pct": f"{case.din:g}", "tsettle": 0, "tstop": "1n"}
+    spice.run(deck_text(case, parameters), folder, case.header, case.cells)
     raw = folder / "pwcl_nodes.raw"
     names, data = measure.read_raw(raw)
     raw.unlink()
@@ -243,16 +246,16 @@ def continuous(case, folder, stop_us=CONTINUOUS_STOP_US, flip=False):
     Returns the duty at the load and z at every MARK_US of the record, and the figures at its end."""
     level = case.vdd / 2
     record_from = stop_us - CONTINUOUS_RECORD_US
-    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={case.din:g}", f"tsettle={record_from:g}u", f"tstop={stop_us:g}u"]
+    parameters = {"fclk_mhz": f"{case.fclk:g}", "din_pct": f"{case.din:g}", "tsettle": f"{record_from:g}u",
+                  "tstop": f"{stop_us:g}u"}
     q_start = div2_start(case, folder / "op")
     lines = []
     if flip:
         q_start = 0.0 if q_start > level else case.vdd
         lines.append(f".ic v(xdiv2.q)={q_start:g}")
-    spice.run(deck_text(words, lines), folder, case.header, case.cells)
+    spice.run(deck_text(case, parameters, lines), folder, case.header, case.cells)
 
-    time, (clock, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
-    state_time, (v1, v2, z, _) = measure.read_wrdata(folder / "pwcl_state.txt")
+    figures, (time, clock, state_time, z) = record_figures(case, folder)
     raw = folder / "pwcl_nodes.raw"
     names, data = measure.read_raw(raw)
     raw.unlink()
@@ -265,13 +268,7 @@ def continuous(case, folder, stop_us=CONTINUOUS_STOP_US, flip=False):
     start, series = measure.duty_series(time, clock, level)
     times = np.arange(record_from + MARK_US, stop_us + MARK_US / 2, MARK_US) * 1e-6
     marks = duty_marks(start, series, 1e-6 / case.fclk, state_time, z, times)
-    edges = measure.crossings(time, clock, level, "rise")
-    figures = {"duty_pct": 100 * measure.duty(time, clock, level, CYCLES),
-               "din_pct": 100 * measure.duty(time, source, level, CYCLES),
-               "z_drift_mv": 1e3 * measure.window_drift(state_time, z, edges, CYCLES, PART)[0],
-               "v1_drift_mv": 1e3 * measure.window_drift(state_time, v1, edges, CYCLES, PART)[0],
-               "v2_drift_mv": 1e3 * measure.window_drift(state_time, v2, edges, CYCLES, PART)[0],
-               "q_start_v": q_start, "ref50_phase_ns": 1e9 * phase}
+    figures |= {"q_start_v": q_start, "ref50_phase_ns": 1e9 * phase}
     return marks, figures
 
 

@@ -163,16 +163,14 @@ def run_deck(run, nodes, folder, header, cells, vdd):
     """One transient of a testbench of the chain, from its precharge when nodes is None."""
     deck = DECKS[run]
     words = [f"fclk_mhz={FCLK_MHZ}", f"din_pct={RING_DUTY_PCT}"] if run == "bench" else []
-    text = deck.read_text().rstrip()
-    if not text.endswith("\n.end"):
-        raise measure.MeasureError(f"{deck} does not end with .end")
+    text = deck.read_text()
     extra = []
     if nodes:
         held = source_nodes(text)
         words += ["preset=1", f"tpreset={duty.TPRESET:g}"]
         extra = duty.ic_lines({name: value for name, value in nodes.items() if name not in held})
-    text = text[:-len(".end")] + "".join(f".param {word}\n" for word in words) + "".join(f"{line}\n" for line in extra)
-    spice.run(text + ".end\n", folder, header, cells)
+    parameters = dict(word.split("=", 1) for word in words)
+    spice.run(spice.extend(text, parameters, extra, str(deck)), folder, header, cells)
     raw = folder / "pwcl_nodes.raw"
     names, data, signal = raw_signals(raw)
     found = figures(signal, run, vdd)

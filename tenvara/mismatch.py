@@ -16,7 +16,6 @@ DUTY_BLOCKS = OFFSET_BLOCKS + ("div2", "chain", "mon")
 OFFSET_CELLS = ["pwcl_stage", "pwcl_pump", "pwcl_amp", "pwcl_ref", "bias"]
 CORE = spice.ROOT / "spice/pwcl_core.spice"
 CORE_INCLUDE = ".include $ROOT/spice/pwcl_core.spice\n"
-DUTY_DECK = duty.DECK
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rsil", "rhigh", "rppd", "cap_cmim",
                "cap_rfcmim"}
 EVERY = "all"
@@ -237,11 +236,7 @@ def run_duty(block, seed, din, folder, starts=STARTS):
     """Duty at the load at tt and 1000 MHz, settled by the duty testbench's own rule from the nominal state."""
     entry = spice.corner("tt")
     case = duty.Case("tt", 1000, din, seed, folder)
-    # duty.run_once reads its deck from duty.DECK, so the copy without the core goes there; every run writes the same text
-    deck = Path(folder) / "pwcl_duty.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(without_core(DUTY_DECK.read_text()))
-    duty.DECK = deck
+    case.deck = without_core(case.deck)
     cells = cells_text(duty.CELLS)
     case.header = header(entry, seed, folder, [block])
     case.cells = cells if block == EVERY else confine(cells, [block])

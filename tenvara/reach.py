@@ -41,11 +41,8 @@ def worst(results):
 
 
 def run(fclk, din, side, folder, header, cells, vdd):
-    words = [f"fclk_mhz={fclk:g}", f"din_pct={din:g}", f"side={side:d}"]
-    text = DECK.read_text().rstrip()
-    if not text.endswith("\n.end"):
-        raise measure.MeasureError(f"{DECK} does not end with .end")
-    spice.run(text[:-len(".end")] + "".join(f".param {word}\n" for word in words) + ".end\n", folder, header, cells)
+    deck = spice.bench(DECK.name, {"fclk_mhz": f"{fclk:g}", "din_pct": f"{din:g}", "side": f"{side:d}"})
+    spice.run(deck, folder, header, cells)
     return judge(folder, fclk, vdd)
 
 

@@ -85,10 +85,15 @@ def values(text):
     return found
 
 
-def bench(name, parameters=None, lines=()):
-    """A deck of benches/ with .param lines for the given values, and any further lines, ahead of .end."""
-    text = (ROOT / "benches" / name).read_text().rstrip()
+def extend(text, parameters=None, lines=(), name="the deck"):
+    """Deck text with .param lines for the given values, and any further lines, ahead of .end."""
+    text = text.rstrip()
     if not re.search(r"(?i)\n\.end$", text):
-        raise SimulationError(f"benches/{name} does not end with .end")
+        raise SimulationError(f"{name} does not end with .end")
     added = [f".param {key}={value}" for key, value in (parameters or {}).items()] + list(lines)
     return text[:-len(".end")] + "".join(f"{line}\n" for line in added) + ".end\n"
+
+
+def bench(name, parameters=None, lines=()):
+    """A deck of benches/ with .param lines for the given values, and any further lines, ahead of .end."""
+    return extend((ROOT / "benches" / name).read_text(), parameters, lines, f"benches/{name}")

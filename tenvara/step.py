@@ -45,12 +45,8 @@ class Case(duty.Case):
 
 
 def piece_deck(case, nodes):
-    text = DECK.read_text().rstrip()
-    if not text.endswith("\n.end"):
-        raise measure.MeasureError(f"{DECK} does not end with .end")
-    words = [f"fclk_mhz={case.fclk:g}", f"din_pct={FINAL_PCT:g}", f"tpiece={PIECE:g}"]
-    lines = [f".param {word}" for word in words] + duty.ic_lines(nodes)
-    return text[:-len(".end")] + "".join(f"{line}\n" for line in lines) + ".end\n"
+    parameters = {"fclk_mhz": f"{case.fclk:g}", "din_pct": f"{FINAL_PCT:g}", "tpiece": f"{PIECE:g}"}
+    return spice.bench(DECK.name, parameters, duty.ic_lines(nodes))
 
 
 def run_piece(case, nodes, folder, offset):
@@ -70,7 +66,7 @@ def run_piece(case, nodes, folder, offset):
 
 
 def end_time(time):
-    return duty.REPEAT_S * math.floor(time[-1] / duty.REPEAT_S * (1 + 1e-12))
+    return duty.repeat_end(time[-1])
 
 
 def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):

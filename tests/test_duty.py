@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from tenvara import duty
+from tenvara import duty, spice
 from tenvara.measure import MeasureError
 
 PERIOD = 1e-9
@@ -123,3 +123,18 @@ def test_report_continuous_prints_each_mark_and_refuses_a_missing_figure(capsys)
     assert "at 2.50 us: duty 50.1200 %, z 603.100 mV" in lines and "ref50_phase_ns = 1.7" in lines
     with pytest.raises(MeasureError, match="duty_pct"):
         duty.report_continuous(marks, figures | {"duty_pct": float("nan")})
+
+
+def test_a_case_runs_its_own_deck_text(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "corner", lambda name: {"vdd": 1.2, "process": "tt", "temp": 27})
+    monkeypatch.setattr(spice, "netlists", lambda names: "")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    first, second = duty.Case("tt", 500, 40, folder=tmp_path), duty.Case("tt", 1000, 60, folder=tmp_path)
+    assert first.deck == duty.DECK.read_text()
+    second.deck = "copy\nr1 a 0 1k\n.end\n"
+    text = duty.deck_text(second, {"fclk_mhz": "1000"}, [".ic v(a)=0.5"])
+    assert text == "copy\nr1 a 0 1k\n.param fclk_mhz=1000\n.ic v(a)=0.5\n.end\n"
+    assert duty.deck_text(first, {"din_pct": "40"}).endswith("\n.param din_pct=40\n.end\n")
+    second.deck = "copy\nr1 a 0 1k\n"
+    with pytest.raises(spice.SimulationError):
+        duty.deck_text(second, {})
