@@ -55,18 +55,17 @@ module bias import tenvara_model_pkg::*; (
         check_supply("bias", vdd, vss);
 
     // split tail current follows the code
-    always @(code) begin
+    always @(code)
         set_currents(scale);
+
+    always @(en, code)
         if (en === 1'b1 && $isunknown(code))
             violation($sformatf("bias: reach code %b unknown while enabled", code));
-    end
 
     // a fall of en within the start-up time cancels the start
     always @(en) begin
         starts++;
         set_currents(0.0);
-        if (en === 1'b1 && $isunknown(code))
-            violation($sformatf("bias: reach code %b unknown while enabled", code));
         if (en === 1'b1)
             fork
                 start(starts);
