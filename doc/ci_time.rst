@@ -79,3 +79,9 @@ rest on the ring, so its pieces set the bench's time at every corner. A stored s
 keeps its own, would cut the pieces to one or two and is not built. The new times were taken on a machine
 shared with other runs (load near 11 on 8 cores), so they are upper bounds, and no fresh-clone run of
 the CI command was made with them.
+
+With the reach code, the step bench against the stored 50 % states and the model bench's block fits of the
+PWCL at every corner, the fresh-clone run of the CI command at commit 6037c18 took 5319 s for the
+specification rows alone on an 8-core machine, against 3213 s at 43eabb3. Its faults were stopped before
+they ended, so the whole run was not timed. The model bench now runs 18 block decks at each corner, and
+the loop bench runs at all five corners in the same part of the run, so the two together set its length.
