@@ -147,7 +147,19 @@ N cycles at fast and sf.
 Design notes
 ------------
 
-The cells counted correctly at every corner on their first run. The failures were in the count bench.
+The first count bench ran every N at the ring's top frequency, where the first cell counted right at every
+corner. Run at each N's own frequency and 125 C, the first cell lost one input cycle in output periods
+(``signoff sim signoff/tenvara.toml div_hot``, schematic, before the first cell was changed):
+
+==============================  ==========================  ===============
+Case                            N counted as N - 1          count_errors
+==============================  ==========================  ===============
+tt, 1.2 V, 125 C                9, 11                       2
+fast, 1.14 V, 125 C             9, 11, 13, 15               4
+fast, 1.26 V, 125 C             8, 9, 10, 11, 13, 15        6
+==============================  ==========================  ===============
+
+The other failures were in the count bench.
 
 ==============================================  ============================================  ============================================
 Failure                                         Cause                                         Fix
