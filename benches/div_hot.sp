@@ -1,6 +1,7 @@
 divider count for N = 8 to 16, each at its own input frequency N x 62.5 MHz, with the top's loads
 * one run from the operating point for each N; python3 -m tenvara.divider counts the input cycles
-* in each output period from the files that the runs write
+* in each output period, and takes the levels of the first cell's dynamic q path, from the files that the
+* runs write
 
 .param tin=2n
 
@@ -33,7 +34,7 @@ xw_fdiv fdiv 0 cparasitic c=10f
 xpl fb_load fdiv vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnl fb_load fdiv 0 0 sg13_lv_nmos w=1u l=0.13u
 
-.save v(ck_vco) v(fdiv)
+.save v(ck_vco) v(fdiv) v(xdut.x0.q_x) v(xdut.x0.q_y) v(xdut.x0.q)
 .csparam vdd_cs={vdd}
 
 .control
@@ -61,7 +62,7 @@ while n le 16
   let stop = (6 * n + 4) * period
   tran $&step $&stop
   set case = "$&n"
-  wrdata div_{$case}.txt v(ck_vco) v(fdiv)
+  wrdata div_{$case}.txt v(ck_vco) v(fdiv) v(xdut.x0.q_x) v(xdut.x0.q_y) v(xdut.x0.q)
   destroy all
   let n = n + 1
 end

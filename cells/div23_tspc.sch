@@ -6,30 +6,31 @@ S {}
 E {}
 C {iopin.sym} -400 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 580 0 1 {name=p2 lab=vss}
-C {ipin.sym} -80 80 0 0 {name=p3 lab=in}
+C {ipin.sym} -80 280 0 0 {name=p3 lab=in}
 C {ipin.sym} -80 1260 0 0 {name=p4 lab=p}
-C {ipin.sym} -80 180 0 0 {name=p5 lab=mod_inb}
+C {ipin.sym} -80 80 0 0 {name=p5 lab=mod_inb}
 C {opin.sym} 2300 1000 0 0 {name=p6 lab=out}
 T {next m, a nor of mod_inb and qb in the first stage} -80 -80 0 0 0.3 0.3 {}
 N -400 0 1700 0 {lab=vdd}
 N -400 580 1700 580 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MP11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 0 20 50 {lab=vdd}
-N -20 80 -80 80 {lab=in}
+N -20 80 -80 80 {lab=mod_inb}
 T {1u, top of the three
 high pull-up} 120 55 0 0 0.2 0.2 {}
 N 20 110 20 150 {lab=m_up1}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=m_up1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 180 -80 180 {lab=mod_inb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 180 -80 180 {lab=qb}
+C {lab_pin.sym} -80 180 0 0 {name=l3 lab=qb}
 T {three high stack rises
 in half an input period} 120 155 0 0 0.2 0.2 {}
 N 20 210 20 250 {lab=m_up2}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=m_up2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MP13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 280 -80 280 {lab=qb}
-C {lab_pin.sym} -80 280 0 0 {name=l3 lab=qb}
-T {same stack} 120 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MP11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 280 -80 280 {lab=in}
+T {1u, clock next to m_x, so no inner
+node reaches m_x while in is high} 120 255 0 0 0.2 0.2 {}
 N 50 0 50 280 {lab=vdd}
 N 20 80 50 80 {lab=vdd}
 N 20 180 50 180 {lab=vdd}
@@ -112,39 +113,41 @@ C {lab_pin.sym} -400 760 0 0 {name=l15 lab=vdd}
 N -400 760 2100 760 {lab=vdd}
 C {lab_pin.sym} -400 1340 0 0 {name=l16 lab=vss}
 N -400 1340 2100 1340 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 760 20 810 {lab=vdd}
-N -20 840 -80 840 {lab=in}
-C {lab_pin.sym} -80 840 0 0 {name=l17 lab=in}
+N -20 840 -80 840 {lab=q}
+C {lab_pin.sym} -80 840 0 0 {name=l17 lab=q}
 T {1u, top of the three
 high pull-up} 120 815 0 0 0.2 0.2 {}
 N 20 870 20 910 {lab=q_up1}
+N 20 890 420 890 {lab=q_up1}
 C {lab_pin.sym} 20 890 0 0 {name=l18 lab=q_up1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 940 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 940 -80 940 {lab=q}
-C {lab_pin.sym} -80 940 0 0 {name=l19 lab=q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 940 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 940 -80 940 {lab=m}
+C {lab_pin.sym} -80 940 0 0 {name=l19 lab=m}
 T {three high stack rises
 in half an input period} 120 915 0 0 0.2 0.2 {}
 N 20 970 20 1010 {lab=q_up2}
 N 20 990 420 990 {lab=q_up2}
 C {lab_pin.sym} 20 990 0 0 {name=l20 lab=q_up2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1040 -80 1040 {lab=m}
-C {lab_pin.sym} -80 1040 0 0 {name=l21 lab=m}
-T {same stack} 120 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 1040 -80 1040 {lab=in}
+C {lab_pin.sym} -80 1040 0 0 {name=l21 lab=in}
+T {1u, clock next to q_x, so no inner
+node reaches q_x while in is high} 120 1015 0 0 0.2 0.2 {}
 N 50 760 50 1040 {lab=vdd}
 N 20 840 50 840 {lab=vdd}
 N 20 940 50 940 {lab=vdd}
 N 20 1040 50 1040 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 420 1010 420 990 {lab=q_up2}
-N 380 1040 340 1040 {lab=p}
-C {lab_pin.sym} 340 1040 0 0 {name=l22 lab=p}
-N 420 1040 450 1040 {lab=vdd}
-N 450 1040 450 760 {lab=vdd}
-T {same stack, m or p} 520 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 940 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 420 910 420 890 {lab=q_up1}
+N 420 970 420 990 {lab=q_up2}
+N 380 940 340 940 {lab=p}
+C {lab_pin.sym} 340 940 0 0 {name=l22 lab=p}
+N 420 940 450 940 {lab=vdd}
+N 450 940 450 760 {lab=vdd}
+T {same stack, m or p} 520 915 0 0 0.2 0.2 {}
 N 20 1070 20 1130 {lab=q_x}
-N 420 1070 420 1100 {lab=q_x}
 N 420 1100 420 1130 {lab=q_x}
 N 20 1100 780 1100 {lab=q_x}
 C {lab_pin.sym} 640 1100 0 0 {name=l23 lab=q_x}
@@ -195,6 +198,17 @@ the precharge} 920 1235 0 0 0.2 0.2 {}
 N 820 1160 850 1160 {lab=vss}
 N 820 1260 850 1260 {lab=vss}
 N 850 1160 850 1340 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1260 0 0 {name=MN8 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 1210 620 1230 {lab=q_x}
+C {lab_pin.sym} 620 1210 0 0 {name=l47 lab=q_x}
+N 580 1260 560 1260 {lab=q_y}
+C {lab_pin.sym} 560 1260 0 0 {name=l48 lab=q_y}
+N 620 1290 620 1310 {lab=q_ev}
+C {lab_pin.sym} 620 1310 0 0 {name=l49 lab=q_ev}
+N 620 1260 650 1260 {lab=vss}
+N 650 1260 650 1340 {lab=vss}
+T {0.15u / 0.5u keeper, holds q_x low while q_y stays
+high, W/L a twenty-fifth of MN4 so q_y wins the edge} 440 1355 0 0 0.2 0.2 {}
 N 820 1000 1180 1000 {lab=q_y}
 C {lab_pin.sym} 1080 1000 0 0 {name=l30 lab=q_y}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 840 0 0 {name=MP6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -255,7 +269,7 @@ T {2u / 1u, clocks
 the second cell} 2120 1135 0 0 0.2 0.2 {}
 N 2020 1000 2300 1000 {lab=out}
 C {lab_pin.sym} -100 1700 0 0 {name=l36 lab=vss}
-N -100 1700 1700 1700 {lab=vss}
+N -100 1700 1900 1700 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1620 0 0 {name=C8 model=cparasitic C=0.3f spiceprefix=X}
 T {wire estimate} 20 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1590 0 0 {name=l37 lab=q_up2}
@@ -292,3 +306,7 @@ C {sg13g2_pr/cap_cpara.sym} 1600 1620 0 0 {name=C6 model=cparasitic C=1f spicepr
 T {wire estimate} 1620 1642 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1590 0 0 {name=l45 lab=m}
 N 1600 1650 1600 1700 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1620 0 0 {name=C10 model=cparasitic C=0.3f spiceprefix=X}
+T {wire estimate} 1820 1642 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 1590 0 0 {name=l46 lab=q_up1}
+N 1800 1650 1800 1700 {lab=vss}

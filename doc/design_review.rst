@@ -400,3 +400,9 @@ The findings of this review that the work has taken up so far are below.
        inverters: 477.4 MHz at the bottom at fast, hot and 1.14 V, 1043.3 MHz at the top at slow and
        cold, least overlap 40.0 % (crossings, schematic), and ring_band_drift met at all five corners
        (ring chapter). The bandwidth drift stays open (A1 above, pending: review_A1).
+   * - B9
+     - Hot, the divider lost one input cycle a period below 1.3 GHz, as charge sharing lifted the first
+       cell's floating q_x.
+     - frequency plan
+     - Clock PMOS next to q_x and m_x, weak q_x keeper.
+     - Fixed. Both div_count_hot rows met (divider chapter).

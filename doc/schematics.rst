@@ -26,7 +26,7 @@ pfd             33       0            the clear (MP55, MN53) and R1 at 4.05 um (
 cp              134      0
 lf              63       0
 ring            103      0
-div23_tspc      37       0
+div23_tspc      37       0            clock PMOS next to q_x and m_x, keeper MN8, wire on q_up1 (divider chapter)
 div23           56       0
 div2            15       0            output inverter 1/2 um (division chapter)
 pwcl_stage      7        0
@@ -66,7 +66,8 @@ and the filter with vctrl at the right. The eleven units of C1 are drawn in two 
 2.71 dB of peaking with the fault and 1.05 dB without it, against a limit of 1.5 dB.
 
 ``cells/div23_tspc.sch`` has the m flip-flop in its top row and the q flip-flop with the two buffer inverters
-in the bottom row, each flip-flop as three stages from left to right. ``cells/div23.sch`` has the q path in
+in the bottom row, each flip-flop as three stages from left to right. The q_x keeper stands under the
+first stage's pull-down and joins q_y and q_ev by labels. ``cells/div23.sch`` has the q path in
 its top row (the local clock inverter, the AOI21, the master and the slave latch) and the m path below it (the
 NAND2, both latches and the mod_out inverter). All four latches are drawn alike as a pass gate, a clocked
 keeper column and an inverter. Both divider sheets group the estimated wire loads in a row at the bottom.

@@ -1,4 +1,5 @@
-"""Input cycles in each output period of the divider, from the files that benches/div_hot.sp writes."""
+"""Input cycles in each output period of the divider, and the levels of the first cell's dynamic q path, from
+the files that benches/div_hot.sp writes."""
 
 import argparse
 import os
@@ -13,17 +14,32 @@ from tenvara.measure import MeasureError
 DIVIDES = range(8, 17)
 PERIODS = 3
 
+# wrdata columns of each run
+COLUMNS = ("in", "out", "q_x", "q_y", "q")
+
+
+def output_edges(clock, out, level):
+    """Input rising edges, and the output rising edges after the first of them."""
+    clock_edges = measure.crossings(*clock, level)
+    if len(clock_edges) < 2:
+        raise MeasureError(f"the input has {len(clock_edges)} rising edges")
+    out_edges = measure.crossings(*out, level)
+    return clock_edges, out_edges[out_edges > clock_edges[0]]
+
+
+def first_output_edge(clock, out, level):
+    _, out_edges = output_edges(clock, out, level)
+    if not len(out_edges):
+        raise MeasureError("no output edge after the first input edge")
+    return out_edges[0]
+
 
 def period_counts(clock, out, level, periods=PERIODS):
     """Input cycles in each of the output periods after the first one.
 
     The first output period starts from the operating point, so it is left out.
     """
-    clock_edges = measure.crossings(*clock, level)
-    out_edges = measure.crossings(*out, level)
-    if len(clock_edges) < 2:
-        raise MeasureError(f"the input has {len(clock_edges)} rising edges")
-    out_edges = out_edges[out_edges > clock_edges[0]]
+    clock_edges, out_edges = output_edges(clock, out, level)
     if len(out_edges) < periods + 2:
         raise MeasureError(f"{len(out_edges)} output edges after the first input edge, {periods + 2} needed")
     return measure.cycle_counts(clock_edges, out_edges[1:periods + 2])
@@ -37,18 +53,59 @@ def worst(counts, n):
     return int(counts[np.argmax(np.abs(counts - n))])
 
 
-def figures(folder, vdd, divides=DIVIDES, periods=PERIODS):
-    """n_<N>, the worst count at each N, and count_errors, the number of N with a period that is not N."""
+def phases(clock, level, start, first, then):
+    """(begin, end) of every whole clock phase from start on that begins with a first edge and ends with a then edge."""
+    begins = measure.crossings(*clock, level, first)
+    ends = measure.crossings(*clock, level, then)
+    begins = begins[begins > start]
+    found = [(begin, ends[ends > begin][0]) for begin in begins if np.any(ends > begin)]
+    if not found:
+        raise MeasureError(f"no whole clock phase after {start:.4g} s")
+    return found
+
+
+def dynamic_levels(clock, q_x, q_y, q, vdd, start):
+    """(q_x lift, q_y drop, q drift) in V, the worst over the clock phases from start on.
+
+    A q_x that is low at a rising edge floats while the clock is high, and q_y must then stay high. q floats
+    while the clock is low, and its drift is taken from its level at the falling edge.
+    """
     level = vdd / 2
-    found, errors = {}, 0
+    time = clock[0]
+    if not (np.array_equal(q_x[0], time) and np.array_equal(q_y[0], time) and np.array_equal(q[0], time)):
+        raise MeasureError("the node records do not share the clock's time points")
+    lift, drop, drift = 0.0, 0.0, 0.0
+    for begin, end in phases(clock, level, start, "rise", "fall"):
+        inside = (time > begin) & (time < end)
+        if np.any(inside) and np.interp(begin, time, q_x[1]) < level:
+            lift = max(lift, float(np.max(q_x[1][inside])))
+            drop = max(drop, float(vdd - np.min(q_y[1][inside])))
+    for begin, end in phases(clock, level, start, "fall", "rise"):
+        inside = (time > begin) & (time < end)
+        if np.any(inside):
+            drift = max(drift, float(np.max(np.abs(q[1][inside] - np.interp(begin, time, q[1])))))
+    return lift, drop, drift
+
+
+def figures(folder, vdd, divides=DIVIDES, periods=PERIODS):
+    """n_<N>, the worst count at each N, count_errors, the number of N with a period that is not N, and the
+    worst levels of the dynamic q path over every N."""
+    level = vdd / 2
+    found, errors, levels = {}, 0, []
     for n in divides:
         time, vectors = measure.read_wrdata(Path(folder) / f"div_{n}.txt")
-        if len(vectors) != 2:
-            raise MeasureError(f"div_{n}.txt holds {len(vectors)} vectors, not the input and the output")
-        counts = period_counts((time, vectors[0]), (time, vectors[1]), level, periods)
+        if len(vectors) != len(COLUMNS):
+            raise MeasureError(f"div_{n}.txt holds {len(vectors)} vectors, not {len(COLUMNS)} ({', '.join(COLUMNS)})")
+        waves = {name: (time, vector) for name, vector in zip(COLUMNS, vectors)}
+        counts = period_counts(waves["in"], waves["out"], level, periods)
         found[f"n_{n}"] = worst(counts, n)
         errors += int(np.any(counts != n))
+        settled = first_output_edge(waves["in"], waves["out"], level)
+        levels.append(dynamic_levels(waves["in"], waves["q_x"], waves["q_y"], waves["q"], vdd, settled))
     found["count_errors"] = errors
+    found["qx_lift_mv"] = round(1e3 * max(lift for lift, _, _ in levels), 1)
+    found["qy_drop_mv"] = round(1e3 * max(drop for _, drop, _ in levels), 1)
+    found["q_drift_mv"] = round(1e3 * max(drift for _, _, drift in levels), 1)
     return found
 
 

@@ -32,9 +32,17 @@ def divided(sizes, period=1e-9, first_out=5):
     return clock, out
 
 
-def write_case(folder, n, sizes):
+def write_case(folder, n, sizes, q_x_bump=0.0):
     (time, clock), (_, out) = divided(sizes, period=16e-9 / n)
-    np.savetxt(folder / f"div_{n}.txt", np.column_stack([time, clock, time, out]))
+    q_x = bumped(time, np.zeros_like(time), 16e-9 / n, q_x_bump)
+    held = np.full_like(time, VDD)
+    np.savetxt(folder / f"div_{n}.txt", np.column_stack([time, clock, time, out, time, q_x, time, held, time, held]))
+
+
+def bumped(time, base, period, size, cycle=20, high=True):
+    """base with a triangle of size in the middle of one high (or low) phase of a clock that starts at FIRST."""
+    middle = FIRST + (cycle + (0.25 if high else 0.75)) * period
+    return base + size * np.clip(1 - np.abs(time - middle) / (0.2 * period), 0, None)
 
 
 @pytest.mark.parametrize("n", [8, 9, 16])
@@ -83,6 +91,53 @@ def test_figures_of_a_run_folder(tmp_path):
     found = divider.figures(tmp_path, VDD)
     assert found["count_errors"] == 2
     assert found["n_9"] == 8 and found["n_10"] == 9 and found["n_11"] == 11
+
+
+def phase_clock(period=1e-9, cycles=40):
+    end = FIRST + cycles * period
+    return wave([(FIRST + k * period, FIRST + (k + 0.5) * period) for k in range(cycles)], end)
+
+
+def test_dynamic_levels_known_answer():
+    clock = phase_clock()
+    time = clock[0]
+    q_x = (time, bumped(time, np.zeros_like(time), 1e-9, 0.3, cycle=20))
+    q_y = (time, bumped(time, np.full_like(time, VDD), 1e-9, -0.2, cycle=25))
+    q = (time, bumped(time, np.zeros_like(time), 1e-9, 0.05, cycle=30, high=False))
+    lift, drop, drift = divider.dynamic_levels(clock, q_x, q_y, q, VDD, FIRST + 3e-9)
+    assert lift == pytest.approx(0.3, abs=0.01)
+    assert drop == pytest.approx(0.2, abs=0.01)
+    assert drift == pytest.approx(0.05, abs=0.005)
+
+
+def test_dynamic_levels_take_the_worst_phase_in_either_order():
+    clock = phase_clock()
+    time = clock[0]
+    flat = (time, np.full_like(time, VDD))
+    for first, second in ((0.1, 0.25), (0.25, 0.1)):
+        q_x = bumped(time, bumped(time, np.zeros_like(time), 1e-9, first, cycle=10), 1e-9, second, cycle=30)
+        lift, _, _ = divider.dynamic_levels(clock, (time, q_x), flat, flat, VDD, FIRST + 3e-9)
+        assert lift == pytest.approx(0.25, abs=0.01)
+
+
+def test_a_high_q_x_and_its_falling_q_y_are_not_judged():
+    """q_x high at the edge discharges q_y on purpose."""
+    clock = phase_clock()
+    time = clock[0]
+    edge = FIRST + 20e-9
+    q_x = (time, np.where(time < edge - 0.3e-9, 0.0, VDD))
+    q_y = (time, np.where(time < edge + 0.1e-9, VDD, 0.0))
+    zero = (time, np.zeros_like(time))
+    lift, drop, _ = divider.dynamic_levels(clock, q_x, q_y, zero, VDD, FIRST + 3e-9)
+    assert lift == 0.0 and drop == 0.0
+
+
+def test_figures_report_the_q_x_lift(tmp_path):
+    for n in divider.DIVIDES:
+        write_case(tmp_path, n, [n] * 5, q_x_bump=0.1 if n == 12 else 0.0)
+    found = divider.figures(tmp_path, VDD)
+    assert found["qx_lift_mv"] == pytest.approx(100, abs=5)
+    assert found["qy_drop_mv"] == 0 and found["q_drift_mv"] == 0
 
 
 def test_missing_case_fails(tmp_path):
