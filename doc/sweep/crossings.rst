@@ -5,8 +5,11 @@ Crossings
 ranges that the sign-off corners leave out (``benches/crossings.toml``). Every figure is in
 ``crossings.csv``, written by ``tools/benches`` from that run. The ring's rows were run again after the
 ring's range change, with ``python3 tools/benches --jobs 3 --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs
-benches/ring.sp``, and replace the ring's figures of the first run. No other block's testbench holds the
-ring cell, and their figures, the duty at the load included, are from the first run. All figures are from the schematic. The
+benches/ring.sp``, and replace the ring's figures of the first run. The divider's rows were run again
+after the change of its first cell, with ``python3 tools/benches --jobs 1 --corner
+slow_cold,fast_hot_low,slow_bcs,fast_wcs benches/div.sp``, and replace its figures of the first run. No
+other block's testbench holds the ring cell or the divider, and their figures, the duty at the load
+included, are from the first run. All figures are from the schematic. The
 duty at the load is ``tenvara.measure duty`` on each run's ``pwcl_wave.txt`` (1 GHz, 40 % input).
 
 ============== ======= ==== ===== ============ ============ =========== ============
