@@ -125,11 +125,14 @@ schematic block runs):
 ======  =========  =========  ===============  ===============  ==========  ============
 Corner  Kp (V)     Gm (uS)    t_stage 500 MHz  t_stage 1 GHz    t_chain     Divider
 ======  =========  =========  ===============  ===============  ==========  ============
-tt      4.362      5.730      114.8 ps         73.9 ps          288.7 ps    431.9 ps
-slow    3.614      5.332      116.5 ps         87.5 ps          401.4 ps    614.1 ps
-fast    3.692      6.283      112.9 ps         69.3 ps          209.7 ps    314.2 ps
-sf      4.471      5.730      114.8 ps         73.3 ps          283.2 ps    433.6 ps
+tt      4.362      5.730      114.8 ps         73.9 ps          288.7 ps    444.5 ps
+slow    3.614      5.332      116.5 ps         87.5 ps          401.4 ps    627.0 ps
+fast    3.692      6.283      112.9 ps         69.3 ps          209.7 ps    320.2 ps
+sf      4.471      5.730      114.8 ps         73.3 ps          283.2 ps    446.1 ps
 ======  =========  =========  ===============  ===============  ==========  ============
+
+The divider column comes from ``make model CORNER=C`` after the change of the first divider cell, and
+the other columns from the run named above.
 
 ======  =========  ===========  ===========  =============  ==================  =============
 Corner  MHz        Input (%)    S (1/V)      Crossover      Phase margin (deg)  Settling (us)
@@ -274,19 +277,19 @@ The real-number pump is linear in the code, so its unit current is taken at code
 file. The real-number control stage has one delay, so it takes t_stage at 1 GHz. The bias, PFD, filter
 tap and preset, divider range, div2 and monitor keys and the ring's duty keep their typical values.
 
-Run ``python3 -m tenvara.lock --params FILE`` on the parameter file that ``signoff sim signoff/tenvara.toml
-model --corner C`` fitted at each corner, with the divider delay fitted from div_delay.sp (real-number loop on
+Run ``python3 -m tenvara.lock --params FILE`` on the parameter file that ``make model CORNER=C`` (the model
+bench) fitted at each corner, with the divider delay fitted from div_delay.sp (real-number loop on
 parameters fitted to schematic block runs, model), with cp_en rising on the falling edge of ref_clk and the
 soft close of the control logic:
 
 ======  ============  ==========  ==========  ========  ========
 Corner  div_delay_ps  N = 8       N = 16      lock_us   Limit
 ======  ============  ==========  ==========  ========  ========
-tt      431.9         22.552 us   22.552 us   22.552    30 us
-slow    614.1         22.552 us   22.552 us   22.552    30 us
-fast    314.2         23.704 us   22.552 us   23.704    30 us
-sf      433.6         22.552 us   22.552 us   22.552    30 us
-fs      431.6         22.552 us   22.552 us   22.552    30 us
+tt      444.5         22.552 us   22.552 us   22.552    30 us
+slow    627.0         22.552 us   22.552 us   22.552    30 us
+fast    320.2         23.704 us   22.552 us   23.704    30 us
+sf      446.1         22.552 us   22.552 us   22.552    30 us
+fs      442.8         22.552 us   22.552 us   22.552    30 us
 ======  ============  ==========  ==========  ========  ========
 
 Every lock time is set by the fixed steps of the sequence. At fast, N = 8 ends its search at band 0, which

@@ -120,7 +120,7 @@ f_b<k>_50           MHz      band k at 0.5 VDD                                 t
 f_b<k>_70           MHz      band k at 0.7 VDD                                 table    ring, see below
 ring_duty_pct       %        duty of the ring output                           46.2     ring, duty_pct
 div_fmax_mhz        MHz      highest input frequency of the divider            1500     divider, count bench input
-div_delay_ps        ps       ring edge to fdiv edge                            431.9    loop model, div_delay at N = 8
+div_delay_ps        ps       ring edge to fdiv edge                            444.5    loop model, div_delay at N = 8
 pwcl_delay_ps       ps       control stage delay                               73.9     loop model, pwcl_delay at 1 GHz
 pwcl_gain_v         V        fall of v1 per unit of duty at the load           4.362    loop model, pwcl_offset
 pwcl_gm_us          uS       gain stage Gm, for the linear PWCL model only     5.73     loop model, pwcl_amp

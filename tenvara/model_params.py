@@ -15,7 +15,7 @@ I_UP_29_UA = 56.52
 I_DN_29_UA = 55.94
 
 # block runs of the loop model testbench (schematic, tt)
-DIV_DELAY_PS = 431.9
+DIV_DELAY_PS = 444.5
 PWCL_DELAY_PS = 73.9
 PWCL_DELAY_MHZ = 1000
 PWCL_GAIN_V = 4.362
