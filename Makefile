@@ -20,8 +20,9 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 # every block bench at one corner; the step bench needs a stored state, so it runs through make pwcl-step,
-# and the 3 us start-up and recovery benches run through make pwcl-start and make pwcl-recover
-SHORT_BENCHES := $(filter-out benches/pwcl_step.sp benches/pwcl_start.sp benches/pwcl_recover.sp,$(wildcard benches/*.sp))
+# and the 3 us start-up and recovery benches run through make pwcl-start and make pwcl-recover; div_hot
+# counts only in its sign-off post at the row's 125 C, so it runs through signoff sim
+SHORT_BENCHES := $(filter-out benches/pwcl_step.sp benches/pwcl_start.sp benches/pwcl_recover.sp benches/div_hot.sp,$(wildcard benches/*.sp))
 bench: netlist
 	python3 tools/benches --corner $(CORNER) $(SHORT_BENCHES)
 

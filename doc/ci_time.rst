@@ -26,6 +26,8 @@ model        5 corners                      992 s (slow) to    about 90 min ``si
                                             1171 s (fast), two              fast and sf with the PWCL fit, loop
                                             runs at once, 9.5               model chapter
                                             to 11 min wall
+div_hot      tt at 125 C, fast at 125 C     221 to 238 s       12 min       ``signoff sim ... div_hot``, divider
+             with 1.14 and 1.26 V                                           chapter
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
 reset        1                              under 1 s          1 s          as above
 faults       ring_band_order: ring at 5     as the benches     about 105    the bench times above
