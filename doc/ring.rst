@@ -261,6 +261,9 @@ Range short at two crossings    the next stage's gates and the open switches  un
                                 held band 31 at 978.7 MHz slow and cold, and  from 1.5 to 1 um a unit, inverters from
                                 the bank left band 0 at 523.0 MHz fast and    90 and 36 um to 84 and 34 um
                                 hot, too fast for 500 MHz in the drift case
+Band 0 at 511.0 MHz at fast,    the bank was sized against fast and hot at    open (row range_low_hot)
+125 C and 1.26 V                1.14 V only, and band 0 runs about 7 %
+                                faster at 1.26 V
 ==============================  ============================================  ========================================
 
 Not covered
