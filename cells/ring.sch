@@ -367,8 +367,8 @@ band caps} 100 840 0 0 0.2 0.2 {}
 N 0 1010 1700 1010 {lab=vss}
 C {lab_pin.sym} 0 1010 0 0 {name=l46 lab=vss}
 N 200 740 200 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB10 model=cap_cmim w=4.7u l=4.7u m=1 spiceprefix=X}
-T {one band unit, 33 fF,
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB10 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+T {one band unit, 36 fF,
 sets the step and
 the lowest band} 330 780 0 0 0.2 0.2 {}
 N 200 830 200 890 {lab=s10}
@@ -381,10 +381,10 @@ strap} 395 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 920 0 0 {name=MS10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 920 0 0 {name=l48 lab=bn0}
 N 200 920 200 1010 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 215 965 0 0 0.2 0.2 {}
 N 540 740 540 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 540 800 0 0 {name=CB11 model=cap_cmim w=6.647u l=6.647u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 800 0 0 {name=CB11 model=cap_cmim w=6.93u l=6.93u m=1 spiceprefix=X}
 T {2 band units} 670 780 0 0 0.2 0.2 {}
 N 540 830 540 890 {lab=s11}
 N 540 860 660 860 {lab=s11}
@@ -396,10 +396,10 @@ strap} 735 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=MS11 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 920 0 0 {name=l50 lab=bn1}
 N 540 920 540 1010 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 555 965 0 0 0.2 0.2 {}
 N 880 740 880 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 880 800 0 0 {name=CB12 model=cap_cmim w=9.4u l=9.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 800 0 0 {name=CB12 model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
 T {4 band units} 1010 780 0 0 0.2 0.2 {}
 N 880 830 880 890 {lab=s12}
 N 880 860 1000 860 {lab=s12}
@@ -411,10 +411,10 @@ strap} 1075 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 920 0 0 {name=MS12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 920 0 0 {name=l52 lab=bn2}
 N 880 920 880 1010 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 895 965 0 0 0.2 0.2 {}
 N 1220 740 1220 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 1220 800 0 0 {name=CB13 model=cap_cmim w=13.294u l=13.294u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 800 0 0 {name=CB13 model=cap_cmim w=13.859u l=13.859u m=1 spiceprefix=X}
 T {8 band units} 1350 780 0 0 0.2 0.2 {}
 N 1220 830 1220 890 {lab=s13}
 N 1220 860 1340 860 {lab=s13}
@@ -426,10 +426,10 @@ strap} 1415 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 920 0 0 {name=MS13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 920 0 0 {name=l54 lab=bn3}
 N 1220 920 1220 1010 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 1235 965 0 0 0.2 0.2 {}
 N 1560 740 1560 770 {lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CB14 model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CB14 model=cap_cmim w=19.6u l=19.6u m=1 spiceprefix=X}
 T {16 band units} 1690 780 0 0 0.2 0.2 {}
 N 1560 830 1560 890 {lab=s14}
 N 1560 860 1680 860 {lab=s14}
@@ -441,7 +441,7 @@ strap} 1755 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 920 0 0 {name=MS14 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 920 0 0 {name=l56 lab=bn4}
 N 1560 920 1560 1010 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 1575 965 0 0 0.2 0.2 {}
 
 N 0 1080 1560 1080 {lab=x2}
@@ -453,8 +453,8 @@ band caps} 100 1180 0 0 0.2 0.2 {}
 N 0 1350 1700 1350 {lab=vss}
 C {lab_pin.sym} 0 1350 0 0 {name=l58 lab=vss}
 N 200 1080 200 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 200 1140 0 0 {name=CB20 model=cap_cmim w=4.7u l=4.7u m=1 spiceprefix=X}
-T {one band unit, 33 fF,
+C {sg13g2_pr/cap_cmim.sym} 200 1140 0 0 {name=CB20 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+T {one band unit, 36 fF,
 sets the step and
 the lowest band} 330 1120 0 0 0.2 0.2 {}
 N 200 1170 200 1230 {lab=s20}
@@ -467,10 +467,10 @@ strap} 395 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1260 0 0 {name=MS20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 1260 0 0 {name=l60 lab=bn0}
 N 200 1260 200 1350 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 215 1305 0 0 0.2 0.2 {}
 N 540 1080 540 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 540 1140 0 0 {name=CB21 model=cap_cmim w=6.647u l=6.647u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 1140 0 0 {name=CB21 model=cap_cmim w=6.93u l=6.93u m=1 spiceprefix=X}
 T {2 band units} 670 1120 0 0 0.2 0.2 {}
 N 540 1170 540 1230 {lab=s21}
 N 540 1200 660 1200 {lab=s21}
@@ -482,10 +482,10 @@ strap} 735 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=MS21 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1260 0 0 {name=l62 lab=bn1}
 N 540 1260 540 1350 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 555 1305 0 0 0.2 0.2 {}
 N 880 1080 880 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 880 1140 0 0 {name=CB22 model=cap_cmim w=9.4u l=9.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1140 0 0 {name=CB22 model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
 T {4 band units} 1010 1120 0 0 0.2 0.2 {}
 N 880 1170 880 1230 {lab=s22}
 N 880 1200 1000 1200 {lab=s22}
@@ -497,10 +497,10 @@ strap} 1075 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 1260 0 0 {name=MS22 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 1260 0 0 {name=l64 lab=bn2}
 N 880 1260 880 1350 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 895 1305 0 0 0.2 0.2 {}
 N 1220 1080 1220 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 1220 1140 0 0 {name=CB23 model=cap_cmim w=13.294u l=13.294u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 1140 0 0 {name=CB23 model=cap_cmim w=13.859u l=13.859u m=1 spiceprefix=X}
 T {8 band units} 1350 1120 0 0 0.2 0.2 {}
 N 1220 1170 1220 1230 {lab=s23}
 N 1220 1200 1340 1200 {lab=s23}
@@ -512,10 +512,10 @@ strap} 1415 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1260 0 0 {name=MS23 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1260 0 0 {name=l66 lab=bn3}
 N 1220 1260 1220 1350 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 1235 1305 0 0 0.2 0.2 {}
 N 1560 1080 1560 1110 {lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 1560 1140 0 0 {name=CB24 model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1140 0 0 {name=CB24 model=cap_cmim w=19.6u l=19.6u m=1 spiceprefix=X}
 T {16 band units} 1690 1120 0 0 0.2 0.2 {}
 N 1560 1170 1560 1230 {lab=s24}
 N 1560 1200 1680 1200 {lab=s24}
@@ -527,7 +527,7 @@ strap} 1755 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1260 0 0 {name=MS24 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1260 0 0 {name=l68 lab=bn4}
 N 1560 1260 1560 1350 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 1575 1305 0 0 0.2 0.2 {}
 
 N 0 1420 1560 1420 {lab=x3}
@@ -539,8 +539,8 @@ band caps} 100 1520 0 0 0.2 0.2 {}
 N 0 1690 1700 1690 {lab=vss}
 C {lab_pin.sym} 0 1690 0 0 {name=l70 lab=vss}
 N 200 1420 200 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 200 1480 0 0 {name=CB30 model=cap_cmim w=4.7u l=4.7u m=1 spiceprefix=X}
-T {one band unit, 33 fF,
+C {sg13g2_pr/cap_cmim.sym} 200 1480 0 0 {name=CB30 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+T {one band unit, 36 fF,
 sets the step and
 the lowest band} 330 1460 0 0 0.2 0.2 {}
 N 200 1510 200 1570 {lab=s30}
@@ -553,10 +553,10 @@ strap} 395 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1600 0 0 {name=MS30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 1600 0 0 {name=l72 lab=bn0}
 N 200 1600 200 1690 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 215 1645 0 0 0.2 0.2 {}
 N 540 1420 540 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 540 1480 0 0 {name=CB31 model=cap_cmim w=6.647u l=6.647u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 1480 0 0 {name=CB31 model=cap_cmim w=6.93u l=6.93u m=1 spiceprefix=X}
 T {2 band units} 670 1460 0 0 0.2 0.2 {}
 N 540 1510 540 1570 {lab=s31}
 N 540 1540 660 1540 {lab=s31}
@@ -568,10 +568,10 @@ strap} 735 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=MS31 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1600 0 0 {name=l74 lab=bn1}
 N 540 1600 540 1690 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 555 1645 0 0 0.2 0.2 {}
 N 880 1420 880 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 880 1480 0 0 {name=CB32 model=cap_cmim w=9.4u l=9.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1480 0 0 {name=CB32 model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
 T {4 band units} 1010 1460 0 0 0.2 0.2 {}
 N 880 1510 880 1570 {lab=s32}
 N 880 1540 1000 1540 {lab=s32}
@@ -583,10 +583,10 @@ strap} 1075 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 1600 0 0 {name=MS32 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 1600 0 0 {name=l76 lab=bn2}
 N 880 1600 880 1690 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 895 1645 0 0 0.2 0.2 {}
 N 1220 1420 1220 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1220 1480 0 0 {name=CB33 model=cap_cmim w=13.294u l=13.294u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 1480 0 0 {name=CB33 model=cap_cmim w=13.859u l=13.859u m=1 spiceprefix=X}
 T {8 band units} 1350 1460 0 0 0.2 0.2 {}
 N 1220 1510 1220 1570 {lab=s33}
 N 1220 1540 1340 1540 {lab=s33}
@@ -598,10 +598,10 @@ strap} 1415 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MS33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1600 0 0 {name=l78 lab=bn3}
 N 1220 1600 1220 1690 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 1235 1645 0 0 0.2 0.2 {}
 N 1560 1420 1560 1450 {lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1560 1480 0 0 {name=CB34 model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1480 0 0 {name=CB34 model=cap_cmim w=19.6u l=19.6u m=1 spiceprefix=X}
 T {16 band units} 1690 1460 0 0 0.2 0.2 {}
 N 1560 1510 1560 1570 {lab=s34}
 N 1560 1540 1680 1540 {lab=s34}
@@ -613,5 +613,5 @@ strap} 1755 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1600 0 0 {name=MS34 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1600 0 0 {name=l80 lab=bn4}
 N 1560 1600 1560 1690 {lab=vss}
-T {ron c near 45 ps, small
+T {ron c near 50 ps, small
 junction when open} 1575 1645 0 0 0.2 0.2 {}

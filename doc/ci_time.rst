@@ -13,6 +13,7 @@ Bench        Runs                           CPU time a run     CPU total    Run 
 ring         5 corners                      about 3 min        15 min       ring chapter, sign-off run
 ring_drift   5 corners                      113 to 138 s       11 min       ``signoff sim ... ring_drift`` at slow,
                                                                             fast, sf and fs
+ring_hot     fast at 125 C                  16 s               16 s         ``signoff sim ... ring_hot --corner fast``
 pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
                                             100 s at 1 GHz                  from each start's files
                                             for each start

@@ -400,3 +400,8 @@ The findings of this review that the work has taken up so far are below.
        inverters: 477.4 MHz at the bottom at fast, hot and 1.14 V, 1043.3 MHz at the top at slow and
        cold, least overlap 40.0 % (crossings, schematic), and ring_band_drift met at all five corners
        (ring chapter). The bandwidth drift stays open (A1 above, pending: review_A1).
+   * - B9
+     - Band 0 runs at 511.0 MHz at fast, 125 C and 1.26 V, a point no run covered.
+     - range
+     - Band unit from 4.7 to 4.9 um square.
+     - Fixed. Row range_low_hot gives 484.5 MHz there (ring chapter, schematic).

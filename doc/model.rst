@@ -212,9 +212,8 @@ N   Band  Code  Icp (uA)  vctrl / VDD  Kvco (MHz/V)  Crossover (MHz)  Phase marg
 16  28    20    38.80     0.5051       469.51        1.384            68.6                1.989            1.012
 ==  ====  ====  ========  ===========  ============  ===============  ==================  ===============  ============
 
-The table predates the widened band bank of the ring chapter (section Range at the crossings). With it the
-same command gives 1.897 to 1.988 MHz and at most 1.046 dB at tt, 2.019 to 2.161 MHz and 0.883 dB at slow,
-and 1.835 to 1.948 MHz and 1.251 dB at fast (``make model`` at each corner, schematic block runs).
+The table predates the band bank of the ring chapter (unit 4.9 um square, section Range at the crossings).
+With it the same command gives 1.871 to 2.021 MHz and at most 1.056 dB at tt (the corner table below).
 
 The filter fit gave R = 7.999 kohm, C1 = 90.06 pF, C2 = 3.258 pF and 0.5 nS of leak, and the pump
 56.26 uA at code 29 with an incremental current of 0.963 of the dc current.
@@ -225,20 +224,20 @@ schematic block runs):
 ======  ===============  ==================  ========  =================  ==============  ================  =========
 Corner  Least bandwidth  Greatest bandwidth  Peaking   PWCL phase margin  Kvco at N = 16  ngspice CPU time  Wall time
 ======  ===============  ==================  ========  =================  ==============  ================  =========
-tt      1.897 MHz        1.988 MHz           1.046 dB  86.1 deg           449 MHz/V       1083 s            9.5 min
-slow    2.019 MHz        2.161 MHz           0.883 dB  93.1 deg           268 MHz/V       992 s             9.5 min
-fast    1.835 MHz        1.948 MHz           1.251 dB  88.1 deg           604 MHz/V       1171 s            11 min
-sf      1.871 MHz        2.002 MHz           1.056 dB  85.4 deg           496 MHz/V       1170 s            10 min
-fs      1.939 MHz        2.059 MHz           1.030 dB  not printed        472 MHz/V       111 s             58 s
+tt      1.871 MHz        2.021 MHz           1.056 dB  86.5 deg           488 MHz/V       2041 s            17 min
+slow    1.987 MHz        2.131 MHz           0.892 dB  93.1 deg           267 MHz/V       2124 s            18 min
+fast    1.843 MHz        1.940 MHz           1.247 dB  88.8 deg           585 MHz/V       2049 s            19 min
+sf      1.891 MHz        2.009 MHz           1.048 dB  85.6 deg           492 MHz/V       2379 s            20 min
+fs      1.864 MHz        2.056 MHz           1.058 dB  87.8 deg           440 MHz/V       1925 s            16 min
 ======  ===============  ==================  ========  =================  ==============  ================  =========
 
-The tt, slow, fast and sf rows are from runs with the PWCL fit and the widened band bank. The fs row
-predates both. Every row is met at the five corners, against 1.5 to 2.5 MHz and at most 1.5 dB. Kvco at
-N = 16 spans 268 to 604 MHz/V over the corners, and the trim holds the bandwidth within 1.83 to 2.16 MHz
+Every row is from a run with the PWCL fit and the ring's 4.9 um band unit, and is met at the five corners,
+against 1.5 to 2.5 MHz and at most 1.5 dB. Kvco at N = 16 spans 267 to 585 MHz/V over the corners, and the
+trim holds the bandwidth within 1.84 to 2.14 MHz
 because each corner is calibrated on its own ring. The slow corner's filter fit shows 56 nS of leak at 125 C, which
 is left out of the loop.
 
-The bench runs eighteen decks and one more for each band that some N chooses (nine at tt, slow, fast and sf),
+The bench runs eighteen decks and one more for each band that some N chooses (nine at every corner),
 two at once. The PWCL's four open-loop sweeps take most of the added time.
 The CPU time is that of the ngspice runs, as the bench prints it, and the wall time that of
 ``signoff sim`` on a shared machine.
@@ -284,13 +283,12 @@ Corner  div_delay_ps  N = 8       N = 16      lock_us   Limit
 ======  ============  ==========  ==========  ========  ========
 tt      431.9         22.552 us   22.552 us   22.552    30 us
 slow    614.1         22.552 us   22.552 us   22.552    30 us
-fast    314.2         23.704 us   22.552 us   23.704    30 us
+fast    314.2         22.552 us   22.552 us   22.552    30 us
 sf      433.6         22.552 us   22.552 us   22.552    30 us
 fs      431.6         22.552 us   22.552 us   22.552    30 us
 ======  ============  ==========  ==========  ========  ========
 
-Every lock time is set by the fixed steps of the sequence. At fast, N = 8 ends its search at band 0, which
-is then counted first and adds 72 reference cycles (1.152 us). The sign-off run makes its own fit at each
+Every lock time is set by the fixed steps of the sequence. The sign-off run makes its own fit at each
 corner and prints its own figures.
 
 Closing phase

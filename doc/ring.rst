@@ -46,8 +46,8 @@ total     MPD                                       93 uA
 A lightly starved ring slows by a third from -40 C at 1.26 V to 125 C at 1.14 V, far more than the fine
 range. The ring is therefore starved harder when cold than when hot. The bias cell's ``i_ring`` rises from
 15.7 uA to 27.9 uA between those two ends (tt, from the bias cell netlist), and MX falls over the same
-span, so the mix sets how far the ring is released when hot. MFIX and MX are sized so that the band near
-1 GHz holds its frequency at mid window to within 0.3 % between the two ends. Taken alone, the fixed part
+span, so the mix sets how far the ring is released when hot. MFIX and MX are sized so that the bands near
+1 GHz hold their frequency at mid window to within 0.4 % between the two ends. Taken alone, the fixed part
 saturates the ring when hot, where it then has almost no gain. With MX carrying most of the reference, the
 ring ran 31 % slow when hot. The compensation relies on the temperature coefficient of ``i_ring``. If the
 bias cell changes it, the ratio of MFIX to MX must be set again with the drift testbench.
@@ -73,13 +73,13 @@ CVP and CVN (150 fF each) hold vp and vn against the kick of the starving device
 Bands
 ~~~~~
 
-Each ring node has five cap_cmim capacitors of 1, 2, 4, 8 and 16 units (unit 4.7 um square, about 33 fF),
-each in series with an NMOS switch to vss. The switch width is 1 um per unit, which puts Ron C near 45 ps.
+Each ring node has five cap_cmim capacitors of 1, 2, 4, 8 and 16 units (unit 4.9 um square, about 36 fF),
+each in series with an NMOS switch to vss. The switch width is 1 um per unit, which puts Ron C near 50 ps.
 The band bits are inverted by minimum inverters MBP and MBN, so a high bit opens its switches. An open
 switch leaves its capacitor floating, with the switch junction as the only load. In the highest band every
 switch is open, and these junctions in series with their capacitors stay on the node as fixed load, which
-is why the switches are no wider. The band step near 1 GHz is 4.1 % at fast, 5.3 % at tt and 6.5 % at
-slow (ring testbench at 0.5 VDD, schematic).
+is why the switches are no wider. From the band nearest 1 GHz to the next band up, the step is 5.0 % at
+fast, 6.3 % at tt and 6.6 % at slow (ring testbench at 0.5 VDD, schematic).
 
 Output buffer
 ~~~~~~~~~~~~~
@@ -98,36 +98,37 @@ short straps. The range figures below include them.
 Results
 -------
 
-All figures are from the schematic with the bias cell netlist feeding ``ib``, from the run
-``signoff sim signoff/tenvara.toml ring --corner tt,slow,fast,sf,fs``. The ring testbench measures every
-band at 0.3, 0.5 and 0.7 VDD and prints each as ``f_b<k>_<v>``. Power is the supply current of the ring
-cell, its reference and output buffer included, at the band nearest 1 GHz and 0.5 VDD.
+All figures are from the schematic with the bias cell netlist feeding ``ib``, from the runs
+``signoff sim signoff/tenvara.toml ring --corner C`` at each of the five corners. The ring testbench
+measures every band at 0.3, 0.5 and 0.7 VDD and prints each as ``f_b<k>_<v>``. Power is the supply current
+of the ring cell, its reference and output buffer included, at the band nearest 1 GHz and 0.5 VDD.
 
 =====================  ======  ======  ======  ======  ======  ===========  =========
 Figure                 tt      slow    fast    sf      fs      Testbench    Source
 =====================  ======  ======  ======  ======  ======  ===========  =========
-f_min_mhz              336.5   287.0   429.1   328.5   344.0   ring         schematic
-f_max_mhz              1353    1114    1688    1324    1379    ring         schematic
-overlap_min_pct        70.2    47.8    78.9    71.7    68.9    ring         schematic
-band_1g                27      30      23      28      27      ring         schematic
-kvco_per_v             0.459   0.264   0.576   0.473   0.441   ring         schematic
-kvco_ratio_low         1.027   1.045   1.023   1.008   1.047   ring         schematic
-kvco_ratio_high        0.943   0.927   0.952   0.962   0.923   ring         schematic
-power_mw               2.74    2.10    3.83    2.69    2.78    ring         schematic
-duty_pct               46.3    46.3    45.9    45.5    46.9    ring         schematic
+f_min_mhz              317.6   270.5   405.8   310.1   324.6   ring         schematic
+f_max_mhz              1354    1115    1688    1325    1380    ring         schematic
+overlap_min_pct        68.2    45.0    77.4    69.9    66.8    ring         schematic
+band_1g                28      30      23      28      27      ring         schematic
+kvco_per_v             0.456   0.265   0.581   0.477   0.445   ring         schematic
+kvco_ratio_low         1.027   1.044   1.023   1.008   1.047   ring         schematic
+kvco_ratio_high        0.943   0.928   0.953   0.962   0.923   ring         schematic
+power_mw               2.75    2.10    3.84    2.70    2.79    ring         schematic
+duty_pct               46.2    46.3    46.0    45.5    46.9    ring         schematic
 =====================  ======  ======  ======  ======  ======  ===========  =========
 
 kvco_per_v is the 0.35 to 0.65 VDD secant divided by the frequency at 0.5 VDD, in units of f per volt.
 The kvco ratios are the local gain at 0.4 and 0.6 VDD, from central differences over 0.1 VDD, divided by
 that secant. The least overlap lies between bands 30 and 31 at tt, fast, sf and fs, and between bands 29
-and 30 at slow. At slow, band 31 runs at 1058 MHz at 0.5 VDD and 1114 MHz at 0.7 VDD.
+and 30 at slow. At slow, band 31 runs at 1058.5 MHz at 0.5 VDD and 1114.6 MHz at 0.7 VDD.
 
 The gain is higher than the 0.3 f per volt of the architecture (Blocks), because the wider fine range is
 needed to hold a calibrated band over supply and temperature (see below). The pump trim absorbs it. At
-N = 16 the trim counts c_hi - c_lo come to 23 at slow and 57 at fast, inside the accepted 14 to 114
-(``python3 -m tenvara.model_bench --corner C``, model fitted to schematic block runs). There the loop
-bandwidth spans 2.019 to 2.161 MHz with 0.883 dB of peaking at slow, and 1.835 to 1.948 MHz with 1.251 dB
-at fast. At tt the count was about 42 on the earlier sheet, and tt was not run again.
+N = 16 the trim counts c_hi - c_lo come to 43 at tt, 23 at slow, 56 at fast, 44 at sf and 41 at fs, and
+over N = 8 to 16 they stay within 23 to 60, inside the accepted 14 to 114 (``signoff sim
+signoff/tenvara.toml model --corner C``, model fitted to schematic block runs). The loop bandwidth spans
+1.871 to 2.021 MHz at tt, 1.987 to 2.131 MHz at slow and 1.843 to 1.940 MHz at fast, with at most
+1.247 dB of peaking (fast), and the cold start locks at 22.552 us at N = 8 and 16 at every corner.
 
 Drift of a calibrated band
 --------------------------
@@ -142,10 +143,10 @@ corners. The table below is the tt process.
 ================  ============  ====  =================  ================  =========
 Target            Calibrated    Band  vctrl at -40 C     vctrl at 125 C    In window
 ================  ============  ====  =================  ================  =========
-1000 MHz          -40 C 1.26 V  27    0.512 VDD          0.532 VDD         yes
-1000 MHz          125 C 1.14 V  27    0.512 VDD          0.532 VDD         yes
-500 MHz           -40 C 1.26 V  10    0.497 VDD          0.424 VDD         yes
-500 MHz           125 C 1.14 V  9     0.533 VDD          0.511 VDD         yes
+1000 MHz          -40 C 1.26 V  27    0.535 VDD          0.578 VDD         yes
+1000 MHz          125 C 1.14 V  27    0.535 VDD          0.578 VDD         yes
+500 MHz           -40 C 1.26 V  12    0.481 VDD          0.380 VDD         yes
+500 MHz           125 C 1.14 V  11    0.521 VDD          0.478 VDD         yes
 ================  ============  ====  =================  ================  =========
 
 At the other process corners vctrl is given as a fraction of VDD, calibrated end first.
@@ -153,31 +154,31 @@ At the other process corners vctrl is given as a fraction of VDD, calibrated end
 =======  ========  ============  ====  ================  ================  =========
 Process  Target    Calibrated    Band  vctrl, cal. end   vctrl, other end  In window
 =======  ========  ============  ====  ================  ================  =========
-ss       1000 MHz  -40 C 1.26 V  30    0.515             0.516             yes
-ss       1000 MHz  125 C 1.14 V  30    0.516             0.515             yes
-ss       500 MHz   -40 C 1.26 V  17    0.518             0.423             yes
-ss       500 MHz   125 C 1.14 V  16    0.527             0.563             yes
-ff       1000 MHz  -40 C 1.26 V  23    0.493             0.516             yes
-ff       1000 MHz  125 C 1.14 V  23    0.516             0.493             yes
-ff       500 MHz   -40 C 1.26 V  0     0.484             0.434             yes
-ff       500 MHz   125 C 1.14 V  0     0.434             0.484             yes
-sf       1000 MHz  -40 C 1.26 V  28    0.485             0.386             yes
-sf       1000 MHz  125 C 1.14 V  27    0.572             0.565             yes
-sf       500 MHz   -40 C 1.26 V  11    0.507             0.366             yes
-sf       500 MHz   125 C 1.14 V  9     0.534             0.577             yes
-fs       1000 MHz  -40 C 1.26 V  26    0.537             0.694             yes
-fs       1000 MHz  125 C 1.14 V  27    0.493             0.463             yes
-fs       500 MHz   -40 C 1.26 V  9     0.491             0.487             yes
-fs       500 MHz   125 C 1.14 V  9     0.487             0.491             yes
+ss       1000 MHz  -40 C 1.26 V  30    0.521             0.524             yes
+ss       1000 MHz  125 C 1.14 V  30    0.524             0.521             yes
+ss       500 MHz   -40 C 1.26 V  18    0.520             0.423             yes
+ss       500 MHz   125 C 1.14 V  17    0.540             0.571             yes
+ff       1000 MHz  -40 C 1.26 V  23    0.528             0.599             yes
+ff       1000 MHz  125 C 1.14 V  24    0.428             0.462             yes
+ff       500 MHz   -40 C 1.26 V  2     0.496             0.460             yes
+ff       500 MHz   125 C 1.14 V  1     0.539             0.527             yes
+sf       1000 MHz  -40 C 1.26 V  28    0.501             0.414             yes
+sf       1000 MHz  125 C 1.14 V  28    0.414             0.501             yes
+sf       500 MHz   -40 C 1.26 V  13    0.488             0.315             yes
+sf       500 MHz   125 C 1.14 V  11    0.500             0.565             yes
+fs       1000 MHz  -40 C 1.26 V  27    0.485             0.541             yes
+fs       1000 MHz  125 C 1.14 V  27    0.541             0.485             yes
+fs       500 MHz   -40 C 1.26 V  10    0.518             0.551             yes
+fs       500 MHz   125 C 1.14 V  10    0.551             0.518             yes
 =======  ========  ============  ====  ================  ================  =========
 
-At ff process band 0 runs at 510.2 MHz hot at 0.5 VDD and reaches 500 MHz at 0.434 VDD. The least margin
-is at fs and 1000 MHz calibrated cold, where band 26 is chosen at 0.537 VDD and needs 0.694 VDD when hot,
-0.006 VDD inside the window. There the chosen band sits half a band step (5.4 % at fs) below the target
-and the band runs 2.5 % slower when hot, which together take almost the whole upper half of the window.
+At ff process band 0 runs at 483.8 MHz at 125 C, 1.14 V and 0.5 VDD, below the target, so both 500 MHz
+cases take a higher band. The least margin is at sf and 500 MHz calibrated cold, where band 13 is chosen at
+0.488 VDD and needs 0.315 VDD when hot, 0.015 VDD inside the window, because the low bands run faster when
+hot (below).
 
-Band 27 runs at 991.0 MHz at -40 C and 990.9 MHz at 125 C (tt, 0.5 VDD). The low bands drift up by about
-2.3 % (band 10: 501.4 and 512.9 MHz), because the fixed delay of a stage weighs less where the band
+Band 27 runs at 974.6 MHz at -40 C and 978.0 MHz at 125 C (tt, 0.5 VDD). The low bands drift up by about
+2.5 % (band 12: 508.0 and 520.6 MHz), because the fixed delay of a stage weighs less where the band
 capacitance is large. The drift figures depend on the bias cell, as noted above. On the sheet before the
 range change, with an ideal 20 uA source in place of the bias cell, band 28 ran 18.5 % slower at 125 C than
 at -40 C (1106 and 901 MHz at 0.5 VDD), and every case of the table left the window.
@@ -185,36 +186,59 @@ at -40 C (1106 and 901 MHz at 0.5 VDD), and every case of the table left the win
 Range at the crossings
 ----------------------
 
-The range is set at two crossings of the specification's ranges (Crossings). The highest band is set by the
-fixed load of a ring node, which at slow and cold (ss, wcs passives, 1.14 V, -40 C) is mostly the next
+The range is set at three points of the specification's ranges. The highest band is set at slow and cold
+(ss, wcs passives, 1.14 V, -40 C, the crossing slow_cold), and the lowest band at fast and hot with bcs
+passives. There 1.26 V binds, because band 0 runs about 7 % faster than at 1.14 V (the crossing
+fast_hot_low). The row range_low_hot holds that point. Its testbench ring_hot runs at the fast corner with
+the row's 125 C, feeds vctrl through 500 ohm and the top's 10 fF, loads ``out`` with the PWCL control
+stage, the divider's first cell and the top's 30 fF, and measures band 0 over ten periods at 0.3, 0.5 and
+0.7 VDD.
+
+The highest band is set by the fixed load of a ring node, which at slow and cold is mostly the next
 stage's gates. A charge probe of one node's loads at that crossing, with the devices of the earlier sheet
 instanced alone, gave 333 fF for the next stage's gates, 33 fF for the bank with every switch open and
 953 fF with every switch closed. The bank of that sheet added 66 ps of period per unit at 0.7 VDD there, so
-band 31 at 978.7 MHz stood for about 15.5 units of fixed load, and 1000 MHz needed about 10 fF less. At
-fast, hot and 1.14 V (ff, bcs passives, 125 C) band 0 at 523.0 MHz needed 8 % more bank for 500 MHz, and
-about 15 % more once the fixed load is cut. A wider unit widens the step between the highest bands, where
-the overlap is least, and the least overlap at slow_bcs was expected to fall from 50.5 % to about 32 %.
+band 31 at 978.7 MHz stood for about 15.5 units of fixed load, and 1000 MHz needed about 10 fF less. The
+fixed load was cut with switches of 1 um a unit (about 9 fF less for the open bank) and inverters of 84
+and 34 um (about 20 fF less gate).
 
-The change cuts the fixed load with switches of 1 um a unit (about 9 fF less for the open bank) and
-inverters of 84 and 34 um (about 20 fF less gate), and widens the unit from 4.3 to 4.7 um square, which
-gives 19 % more bank.
+The lowest band is set by the bank. An open switch's junction, not the capacitor, sets the load that the
+bank leaves in the highest band, so a wider unit lowers band 0 and leaves band 31 where it was. It does
+widen the step between the highest bands, where the overlap is least. The unit is 4.9 um square. With the
+top's loads at fast, 1.26 V and 125 C, band 0 runs at 484.5 MHz at 0.3 VDD, 524.5 MHz at 0.5 VDD and
+559.2 MHz at 0.7 VDD, and reaches 500 MHz at 0.377 VDD.
 
-=======  =====================================  ==========  ==========  ========  =========
-Attempt  Change                                 f_min       f_max       Least     Drift at
-                                                                        overlap   fast
-=======  =====================================  ==========  ==========  ========  =========
-before   earlier sheet                          523.0 MHz   978.7 MHz   50.5 %    missed
-1        unit 4.7 um square, switches 1 um a    477.4 MHz   1043.3 MHz  40.0 %    met
-         unit, inverters 84 and 34 um
-=======  =====================================  ==========  ==========  ========  =========
+=======  ===============================  =========  =========  ==========  ========  =========
+Attempt  Change                           f_min      f_min      f_max       Least     Drift
+                                          1.14 V     1.26 V                 overlap
+=======  ===============================  =========  =========  ==========  ========  =========
+before   earlier sheet                    523.0 MHz  not run    978.7 MHz   50.5 %    missed
+1        unit 4.7 um square, switches     477.4 MHz  511.0 MHz  1043.3 MHz  40.0 %    met
+         1 um a unit, inverters 84 and
+         34 um
+2        unit 4.9 um square               452.6 MHz  484.5 MHz  1043.8 MHz  36.4 %    met
+=======  ===============================  =========  =========  ==========  ========  =========
 
-f_min is the lowest band at 0.3 VDD at fast_hot_low and f_max the highest band at 0.7 VDD at slow_cold,
-from ``python3 tools/benches --jobs 3 --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs benches/ring.sp``.
-The least overlap is over the five corners (``signoff sim signoff/tenvara.toml ring``) and the four
-crossings, and lies at slow_bcs both times. The drift is the row ring_band_drift at the fast corner
-(``signoff sim signoff/tenvara.toml ring_drift --corner fast``). The earlier sheet's figures are from
-``make crossings`` and the earlier drift run. All figures are from the schematic. The first attempt met
-every row, so no second one was made.
+f_min at 1.14 V is band 0 at 0.3 VDD at fast_hot_low and f_max band 31 at 0.7 VDD at slow_cold, from
+``python3 tools/benches --jobs 2 --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs benches/ring.sp``
+(``--jobs 3`` for the earlier runs). f_min at 1.26 V is the row range_low_hot
+(``signoff sim signoff/tenvara.toml ring_hot --corner fast``). The least overlap is over the five corners
+(``signoff sim signoff/tenvara.toml ring --corner C``) and the four crossings, and lies at slow_bcs every
+time. The drift is the row ring_band_drift (``signoff sim signoff/tenvara.toml ring_drift --corner C``), at
+the fast corner before and after the first attempt and at all five corners after the second. The earlier
+sheet's figures are from ``make crossings`` and the earlier drift run. All figures are from the schematic.
+The first attempt was sized against fast and hot at 1.14 V only, and missed at 1.26 V. The second meets
+every row of the ring at every corner and crossing and at that point.
+
+The loop model was fitted at the same point from the model testbench's block runs, with the point's models
+(ff, bcs passives, 125 C) and supply given through ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` and
+``SIGNOFF_VDD``. There the PWCL's open-loop sweep crosses 50 % at the load nowhere over +-250 mV (47.9 % at
+most at 1 GHz and 40 % input), so the testbench stops before its parameter file. The file was written from
+the same fits of the ring, pump, filter and divider, with the PWCL keys of the fast corner's fit, which the
+frequency loop does not use. Band 0 fits at 484.3 MHz at 0.3 VDD. N = 8 takes band 0 with trim counts 253
+and 282 and locks at 0.380 VDD, and N = 8 to 16 span 1.959 to 2.061 MHz with at most 1.218 dB of peaking.
+The real-number cold start (``python3 -m tenvara.lock --params`` on that file) locks at 23.704 us at N = 8,
+where band 0 is counted first, and at 22.552 us at N = 16 (model fitted to schematic block runs).
 
 Simulation
 ----------
@@ -223,14 +247,16 @@ A symmetric ring can rest at its metastable point in ngspice. Every deck must st
 ``.ic v(X.x1)=0 v(X.x2)={vdd}`` on the ring instance X. The testbenches measure frequency over four
 periods after two, at ``out``, with a maximum step of 1/50 of the shortest period expected for the band.
 A run lasts 1.5 ns and seven periods of an estimate of the band's lowest frequency, 0.85 of a line from
-250 MHz at band 0 to 940 MHz at band 31. Band 0 at slow and cold runs at 219 MHz at 0.3 VDD, which a line
-from 320 MHz did not cover. On the sheet before the range change, band 28 measured over cycles 10 to 90
+250 MHz at band 0 to 940 MHz at band 31. Band 0 at slow and cold runs at 205.9 MHz at 0.3 VDD, which a
+line from 320 MHz did not cover. The ring_hot testbench measures ten periods after two with a 20 ps step
+in runs of 30 ns. On the sheet before the range change, band 28 measured over cycles 10 to 90
 read 1003.6 MHz against 997.5 MHz, so the short window reads about 0.6 % low.
 
 On that sheet, a 100 ns transient of the ring at band 28 and 1 GHz with a 20 ps step (ring_speed testbench) took 9.1 to
 11.7 s of analysis time, bias cell included, and 6.7 s for the ring fed from an ideal 20 uA source. Both
-runs had 5008 time points. The ring testbench takes about 3 minutes a corner and the drift testbench
-about 3 minutes.
+runs had 5008 time points. On a machine shared with other runs, the ring testbench took 272 to 419 s of
+CPU time a corner, the drift testbench 221 to 282 s and the ring_hot testbench 16 s (``signoff sim`` of
+each, schematic).
 
 Design failures
 ---------------
@@ -261,9 +287,9 @@ Range short at two crossings    the next stage's gates and the open switches  un
                                 held band 31 at 978.7 MHz slow and cold, and  from 1.5 to 1 um a unit, inverters from
                                 the bank left band 0 at 523.0 MHz fast and    90 and 36 um to 84 and 34 um
                                 hot, too fast for 500 MHz in the drift case
-Band 0 at 511.0 MHz at fast,    the bank was sized against fast and hot at    open (row range_low_hot)
-125 C and 1.26 V                1.14 V only, and band 0 runs about 7 %
-                                faster at 1.26 V
+Band 0 at 511.0 MHz at fast,    the bank was sized against fast and hot at    unit from 4.7 to 4.9 um square, which
+125 C and 1.26 V                1.14 V only, and band 0 runs about 7 %        gives 484.5 MHz there (row
+                                faster at 1.26 V                              range_low_hot)
 ==============================  ============================================  ========================================
 
 Not covered

@@ -3,12 +3,12 @@
 VDD = 1.20
 
 # ring chapter, Results (schematic, tt)
-F_MIN_MHZ = 336.5
-F_MAX_MHZ = 1353.0
-KVCO_PER_V = 0.459
+F_MIN_MHZ = 317.6
+F_MAX_MHZ = 1354.1
+KVCO_PER_V = 0.456
 KVCO_RATIO_LOW = 1.027
 KVCO_RATIO_HIGH = 0.943
-DUTY_PCT = 46.3
+DUTY_PCT = 46.2
 
 # charge pump chapter, Results (schematic, tt), incremental currents at code 29
 I_UP_29_UA = 56.52

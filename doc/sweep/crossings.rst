@@ -4,22 +4,24 @@ Crossings
 ``make crossings`` runs each block's shortest testbench once at the four crossings of the specification's
 ranges that the sign-off corners leave out (``benches/crossings.toml``). Every figure is in
 ``crossings.csv``, written by ``tools/benches`` from that run. The ring's rows were run again after the
-ring's range change, with ``python3 tools/benches --jobs 3 --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs
-benches/ring.sp``, and replace the ring's figures of the first run. No other block's testbench holds the
-ring cell, and their figures, the duty at the load included, are from the first run. All figures are from the schematic. The
+ring's band unit became 4.9 um square, with ``python3 tools/benches --jobs 2 --corner
+slow_cold,fast_hot_low,slow_bcs,fast_wcs benches/ring.sp``, and replace the ring's figures of the first
+run. No other block's testbench holds the ring cell, and their figures, the duty at the load included, are from the first run. All figures are from the schematic. The
 duty at the load is ``tenvara.measure duty`` on each run's ``pwcl_wave.txt`` (1 GHz, 40 % input).
 
 ============== ======= ==== ===== ============ ============ =========== ============
 Crossing       Process VDD  Temp  Ring f_min   Ring f_max   Overlap     Duty at load
 ============== ======= ==== ===== ============ ============ =========== ============
-slow_cold      ss wcs  1.14 -40   218.9 MHz    1043.3 MHz   72.4 %      50.41 %
-fast_hot_low   ff bcs  1.14 125   477.4 MHz    1477.7 MHz   53.2 %      49.05 %
-slow_bcs       ss bcs  1.14 125   373.2 MHz    1211.4 MHz   40.0 %      49.58 %
-fast_wcs       ff wcs  1.26 -40   335.3 MHz    1548.2 MHz   75.8 %      50.05 %
+slow_cold      ss wcs  1.14 -40   205.9 MHz    1043.8 MHz   70.5 %      50.41 %
+fast_hot_low   ff bcs  1.14 125   452.6 MHz    1478.3 MHz   50.6 %      49.05 %
+slow_bcs       ss bcs  1.14 125   353.0 MHz    1211.9 MHz   36.4 %      49.58 %
+fast_wcs       ff wcs  1.26 -40   316.0 MHz    1549.1 MHz   74.2 %      50.05 %
 ============== ======= ==== ===== ============ ============ =========== ============
 
 Every one of the 40 runs of the first run completed, and the bias cell and the monitor started at every
 crossing. The ring meets the range and overlap rows at all four crossings. Its highest band reaches
-1043.3 MHz at 0.7 VDD at slow and cold, and its lowest band starts at 477.4 MHz at 0.3 VDD at fast, hot and
-1.14 V. In the first run, before the range change, these were 978.7 and 523.0 MHz and missed both rows (the
-ring chapter, Range at the crossings). The duty at the load stays inside 48 to 52 % at all four.
+1043.8 MHz at 0.7 VDD at slow and cold, and its lowest band starts at 452.6 MHz at 0.3 VDD at fast, hot and
+1.14 V. In the first run, before the range change, these were 978.7 and 523.0 MHz and missed both rows. The
+lowest band is set at fast, hot and 1.26 V, which is no crossing of this run, and is held there by the
+sign-off row range_low_hot (the ring chapter, Range at the crossings). The duty at the load stays inside
+48 to 52 % at all four.
