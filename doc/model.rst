@@ -299,10 +299,12 @@ delay shifts that phase and nothing else, because the search, the trim and the r
 on it. Copies of each corner's file with div_delay_ps set from 0 to 15.5 ns in steps of 0.5 ns therefore
 close the loop at 32 phases spread over the whole reference cycle. ``python3 -m tenvara.lock --params`` on
 these copies locks in all 160 runs (five corners, 32 phases, N = 8 and 16 in each run) at the times of the
-table, and so do copies of the slow file with 150 to 700 ps in steps of 50 ps and with 431.9 and 614.1 ps.
+table (files fitted with the ring's 4.9 um band unit), and so do copies of the slow file with 150 to 700 ps
+in steps of 50 ps and with 431.9 and 614.1 ps.
 
 A copy of the testbench that samples vctrl every 0.25 ns while the loop is closed, over its first 300
-cycles, gives the extremes over the 32 phases (model, fitted files with the divider delay swept):
+cycles, gives the extremes over the 32 phases (model, fitted files with the divider delay swept, from the
+files of the earlier 4.7 um band unit and not run again):
 
 ======  ==  =============  ==============  ================
 Corner  N   Lowest vctrl   Highest vctrl   Tuning window

@@ -128,7 +128,10 @@ N = 16 the trim counts c_hi - c_lo come to 43 at tt, 23 at slow, 56 at fast, 44 
 over N = 8 to 16 they stay within 23 to 60, inside the accepted 14 to 114 (``signoff sim
 signoff/tenvara.toml model --corner C``, model fitted to schematic block runs). The loop bandwidth spans
 1.871 to 2.021 MHz at tt, 1.987 to 2.131 MHz at slow and 1.843 to 1.940 MHz at fast, with at most
-1.247 dB of peaking (fast), and the cold start locks at 22.552 us at N = 8 and 16 at every corner.
+1.247 dB of peaking (fast), and the cold start locks at 22.552 us at N = 8 and 16 at every corner. The
+loop testbench at tt (``signoff sim signoff/tenvara.toml loop --corner tt``, split form, schematic) locks
+at N = 16 on band 28 with code 19, 3.95 ps from the reference and 3.55 ps of edge spread, its ten-cycle
+drift 6.1 % from the model's, its step response 4.91 % from the model's, and 7.888 mW.
 
 Drift of a calibrated band
 --------------------------
@@ -238,7 +241,12 @@ the same fits of the ring, pump, filter and divider, with the PWCL keys of the f
 frequency loop does not use. Band 0 fits at 484.3 MHz at 0.3 VDD. N = 8 takes band 0 with trim counts 253
 and 282 and locks at 0.380 VDD, and N = 8 to 16 span 1.959 to 2.061 MHz with at most 1.218 dB of peaking.
 The real-number cold start (``python3 -m tenvara.lock --params`` on that file) locks at 23.704 us at N = 8,
-where band 0 is counted first, and at 22.552 us at N = 16 (model fitted to schematic block runs).
+where band 0 is counted first, and at 22.552 us at N = 16 (model fitted to schematic block runs). On
+copies of that file with the divider delay set from 0 to 15.5 ns in steps of 0.5 ns, which close the loop
+at 32 phases over the reference cycle (the loop model chapter, Closing phase), N = 16 locks at every phase
+and N = 8 at 30 of them. At 14.0 and 14.5 ns the close at N = 8 takes vctrl to 0.376 and 0.377 V, under the
+window's 0.378 V, and the filter model's assertion ends the run. Band 0 locks 0.10 V above the window's
+lower edge there, less than at any sign-off corner, and this point is not covered by a sign-off row.
 
 Simulation
 ----------

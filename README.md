@@ -30,17 +30,17 @@ specification's binding rows.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Lock, whole loop on transistors, tt, N = 16 | locked | locked: -20.7 ps mean offset, 4.2 ps worst edge deviation, 16 ring cycles in each of the last 64 reference cycles, 49.38 % duty at the load, on the ring before its band bank was widened; not run again since | `make loop`, tt (the loop chapter) |
-| Lock, split form | locked | locked at all five corners with the widened band bank, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: settling run -3.2 (tt), 14.05 (slow), -15.52 (fast), -16.39 (sf) and 8.59 ps (fs) off with at most 4.54 ps of edge spread; drift against the model +8.83 % (tt), +14.54 % (slow), +6.74 % (fast), +13.77 % (sf) and +26.75 % (fs, against 30 %); load duty in the ten-cycle runs 50.07 (slow) to 50.61 % (sf); run again at tt and fs with the PFD's clear and the load clock's buffer: drift +12.91 and +26.60 % (loop chapter) | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
+| Lock, split form | locked | locked at all five corners with the widened band bank, with the PWCL preset on the transistor ring and two ten-cycle runs 100 ps ahead and behind: settling run -3.2 (tt), 14.05 (slow), -15.52 (fast), -16.39 (sf) and 8.59 ps (fs) off with at most 4.54 ps of edge spread; drift against the model +8.83 % (tt), +14.54 % (slow), +6.74 % (fast), +13.77 % (sf) and +26.75 % (fs, against 30 %); load duty in the ten-cycle runs 50.07 (slow) to 50.61 % (sf); run again at tt and fs with the PFD's clear and the load clock's buffer: drift +12.91 and +26.60 % (loop chapter); at tt with the 4.9 um band unit: -3.95 ps off, 3.55 ps of edge spread, drift +6.10 %, load duty 50.44 % | `signoff sim ... loop` at each corner (schematic, model fitted to schematic block runs); the sign-off run prints its own |
 | Output range, lowest band at 0.3 VDD | at most 500 MHz | 270.5 (slow) to 405.8 (fast) MHz; 452.6 MHz at fast, hot and 1.14 V (crossings); 484.5 MHz at fast, 1.26 V and 125 C with the top's loads (row range_low_hot) | `signoff sim ... ring --corner C` at each corner, `python3 tools/benches ... benches/ring.sp` at the crossings, `signoff sim ... ring_hot --corner fast` (schematic) |
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1115 (slow) to 1688 (fast) MHz; 1043.8 MHz at slow and cold (crossings) | `signoff sim ... ring --corner C` at each corner and the crossings run (schematic) |
 | Band overlap | at least 10 % | 45.0 % (slow, bands 29 and 30); 36.4 % at slow with bcs passives (crossings) | `signoff sim ... ring --corner C` at each corner and the crossings run (schematic) |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.38 to 0.58 VDD at tt; 0.31 to 0.60 VDD at slow, fast, sf and fs, the least margin at sf and 500 MHz calibrated cold (0.315 VDD) | `signoff sim ... ring_drift` at each corner (schematic) |
 | Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz, 60 %), all 20 cases of the five corners inside with the reach code and the load clock's buffer on ref50, each run on until z moves less than 0.05 mV in a run | `make pwcl-preset`; `signoff`, bench pwcl, from those states (schematic) |
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 48.52 to 50.76 % at 40 % input and 48.73 to 51.09 % at 60 % input (sigma 0.74 and 0.76 %, against an aim of 0.5 %, pending: review_B7_sigma) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
-| Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.88 mW (ten-cycle run at tt with the widened band bank) | `make loop`; `signoff sim ... loop --corner tt` |
+| Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.888 mW (ten-cycle run at tt with the 4.9 um band unit) | `make loop`; `signoff sim ... loop --corner tt` |
 | PWCL settling and overshoot | 3 us, 30 % | at most 0.864 us (slow, 1000 MHz) and 5.43 % (fast, 500 MHz) over the five corners at 500 and 1000 MHz, both steps judged against the stored state at rest at 50 % input, their ends at most 0.015 % apart | `python3 -m tenvara.step --corner C --fclk F --jobs 2` at slow, fast and fs, `signoff sim ... pwcl_step` at tt and sf, from the states of `make pwcl-preset` (schematic) |
-| Lock time from reset, band search included | at most 30 us | 22.552 us (tt, slow, sf, fs) and 23.704 us (fast, N = 8) with the fitted divider delays (431.9, 614.1, 314.2, 433.6 and 431.6 ps), with cp_en rising on the falling edge of ref_clk and the pump at half its code for the first 64 cycles of the loop; locked as well at 32 closing phases over the reference cycle at each corner, vctrl at least 0.451 V (slow, N = 16) against the window's 0.342 V | `python3 -m tenvara.lock --params` on the parameters that `signoff sim ... model` fitted at each corner, and on copies with the divider delay swept from 0 to 15.5 ns, real-number loop on schematic block fits (model, the loop model chapter); the sign-off run prints its own |
-| Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it; run again at tt and fs with the PFD's clear and the load clock's buffer: 10.75 and 19.51 % (loop chapter) | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
+| Lock time from reset, band search included | at most 30 us | 22.552 us at N = 8 and 16 at all five corners with the 4.9 um band unit and the fitted divider delays (431.9, 614.1, 314.2, 433.6 and 431.6 ps), with cp_en rising on the falling edge of ref_clk and the pump at half its code for the first 64 cycles of the loop; locked as well at 32 closing phases over the reference cycle at each corner; at fast, 1.26 V and 125 C 23.704 us (N = 8, band 0) and 22.552 us (N = 16), where 2 of the 32 closing phases at N = 8 take vctrl 1 to 2 mV under the window and stop on the filter model's assertion (ring chapter, Range at the crossings) | `signoff sim ... model --corner C`, and `python3 -m tenvara.lock --params` on its fitted file and on copies with the divider delay swept from 0 to 15.5 ns, real-number loop on schematic block fits (model, the loop model chapter); the sign-off run prints its own |
+| Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it; run again at tt and fs with the PFD's clear and the load clock's buffer: 10.75 and 19.51 % (loop chapter); 4.91 % at tt with the 4.9 um band unit | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.843 (fast) to 2.131 (slow) MHz over the five corners with the 4.9 um band unit (tt 1.871 to 2.021 MHz); 1.959 to 2.061 MHz at fast, 1.26 V and 125 C | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs (the loop model chapter); the fit at fast, 1.26 V and 125 C as in the ring chapter; the sign-off run prints every corner |
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.247 dB (fast), 0.892 dB (slow), 1.056 dB (tt), 1.048 dB (sf) and 1.058 dB (fs) with the 4.9 um band unit; 1.218 dB at fast, 1.26 V and 125 C | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs; the sign-off run prints every corner |
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
