@@ -40,7 +40,7 @@ specification's binding rows.
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.888 mW (ten-cycle run at tt with the 4.9 um band unit) | `make loop`; `signoff sim ... loop --corner tt` |
 | PWCL settling and overshoot | 3 us, 30 % | at most 0.864 us (slow, 1000 MHz) and 5.43 % (fast, 500 MHz) over the five corners at 500 and 1000 MHz, both steps judged against the stored state at rest at 50 % input, their ends at most 0.015 % apart | `python3 -m tenvara.step --corner C --fclk F --jobs 2` at slow, fast and fs, `signoff sim ... pwcl_step` at tt and sf, from the states of `make pwcl-preset` (schematic) |
 | Divider count, N = 8 to 16 each at N x 62.5 MHz, 125 C | N input cycles in every output period | no count error at tt (1.2 V) and fast (1.14 and 1.26 V), with the top's loads on ck_vco and fdiv; none at slow, 125 C and at fast, -40 C either (divider chapter) | `signoff sim ... div_hot` (schematic) |
-| Lock time from reset, band search included | at most 30 us | 22.552 us at N = 8 and 16 at all five corners with the 4.9 um band unit and the divider delays fitted before the divider's first cell changed (431.9, 614.1, 314.2, 433.6 and 431.6 ps); with the new first cell and the 4.7 um unit the fitted delays are 444.5, 627.0, 320.2, 446.1 and 442.8 ps and the lock times are as before, with cp_en rising on the falling edge of ref_clk and the pump at half its code for the first 64 cycles of the loop; locked as well at 32 closing phases over the reference cycle at each corner; at fast, 1.26 V and 125 C 23.704 us (N = 8, band 0) and 22.552 us (N = 16), where 2 of the 32 closing phases at N = 8 take vctrl 1 to 2 mV under the window and stop on the filter model's assertion (ring chapter, Range at the crossings) | `signoff sim ... model --corner C`, and `python3 -m tenvara.lock --params` on its fitted file and on copies with the divider delay swept from 0 to 15.5 ns, real-number loop on schematic block fits (model, the loop model chapter); the sign-off run prints its own |
+| Lock time from reset, band search included | at most 30 us | 22.552 us at N = 8 and 16 at all five corners with the 4.9 um band unit and the divider delays of the present first cell (444.5, 627.0, 320.2, 446.1 and 442.8 ps), with cp_en rising on the falling edge of ref_clk and the pump at half its code for the first 64 cycles of the loop; locked as well at 32 closing phases over the reference cycle at each corner; at fast, 1.26 V and 125 C 23.704 us (N = 8, band 0) and 22.552 us (N = 16), where 2 of the 32 closing phases at N = 8 take vctrl 1 to 2 mV under the window and stop on the filter model's assertion (ring chapter, Range at the crossings) | `signoff sim ... model --corner C`, and `python3 -m tenvara.lock --params` on its fitted file and on copies with the divider delay swept from 0 to 15.5 ns, real-number loop on schematic block fits (model, the loop model chapter); the sign-off run prints its own |
 | Model against transistors, phase step response | at most 20 % | 6.98 % (tt), 12.11 % (slow), 5.86 % (fast), 12.04 % (sf), 19.61 % (fs, 11.80 % before the band bank change) with the widened band bank; 9.32 % against the whole `make loop` run at tt before it; run again at tt and fs with the PFD's clear and the load clock's buffer: 10.75 and 19.51 % (loop chapter); 4.91 % at tt with the 4.9 um band unit | `signoff sim ... loop` at each corner (schematic against the model fitted at that corner) |
 | Loop bandwidth over N = 8 to 16, after the pump trim | 1.5 to 2.5 MHz | 1.843 (fast) to 2.131 (slow) MHz over the five corners with the 4.9 um band unit (tt 1.871 to 2.021 MHz); 1.959 to 2.061 MHz at fast, 1.26 V and 125 C | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs (the loop model chapter); the fit at fast, 1.26 V and 125 C as in the ring chapter; the sign-off run prints every corner |
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.247 dB (fast), 0.892 dB (slow), 1.056 dB (tt), 1.048 dB (sf) and 1.058 dB (fs) with the 4.9 um band unit; 1.218 dB at fast, 1.26 V and 125 C | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs; the sign-off run prints every corner |
