@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 comma := ,
 
-.PHONY: all netlist bench startup crossings loop logic lock model model-drift pwcl-preset pwcl-mismatch pwcl-start pwcl-recover pwcl-step pwcl-continuous duty-trace budget layout datasheet sweep test test-measure plots clean
+.PHONY: all netlist bench startup crossings loop logic lock model model-drift loop-preset pwcl-preset pwcl-mismatch pwcl-start pwcl-recover pwcl-step pwcl-continuous duty-trace budget layout datasheet sweep test test-measure plots clean
 
 all: netlist
 
@@ -62,6 +62,11 @@ model: netlist
 # settled states of the duty testbench for the sign-off run, after any change to the PWCL's cells
 pwcl-preset: netlist
 	python3 -m tenvara.duty preset --jobs $(JOBS) --out build/duty/preset
+
+# the PWCL at rest on the transistor ring at each corner, from which the loop testbench's preset starts
+# (benches/loop_pwcl_preset.json); remake it after a change of any cell in the loop
+loop-preset: netlist
+	python3 -m tenvara.loop_preset --corner tt,slow,fast,sf,fs --jobs $(JOBS) --out build/loop_preset
 
 # pump offset of the whole mismatch sample and of one block at a time, tt, 1 GHz, loop open
 MISMATCH_SEEDS ?= 1-8

@@ -1,6 +1,7 @@
 """The whole loop on transistors, started from presets that block runs at the same corner give."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -45,6 +46,10 @@ PWCL_PIECES = 8
 PWCL_Z_STEP = 0.2e-3
 PWCL_RATIO = 0.9
 PWCL_STATES = spice.ROOT / "benches/pwcl_preset.json"
+# the PWCL at rest on the transistor ring at each corner, made by python3 -m tenvara.loop_preset; a state is
+# taken only while the circuit, band, pump code and vctrl are those it was made at
+LOOP_STATES = spice.ROOT / "benches/loop_pwcl_preset.json"
+LOOP_STATE_VCTRL = 1e-3
 PWCL_DUTY_CYCLES = 50
 
 
@@ -66,8 +71,10 @@ class Setup:
             self.vdd = float(entry["vdd"])
             self.corner = corner
 
+    store = None
+
     def run(self, name, deck):
-        return spice.run(deck, self.folder / name, self.header, self.cells)
+        return spice.run(deck, self.folder / name, self.header, self.cells, self.store)
 
 
 # ring alone
@@ -380,17 +387,52 @@ def pwcl_start(corner, frequency, duty, names, path=PWCL_STATES):
     return start or None
 
 
-def pwcl_preset(setup, values):
+def circuit_digest(setup, values):
+    """The hash of what the PWCL preset simulates, apart from the corner's models: the loop deck, the top, the
+    files it includes and every subcircuit that they reach, comments left out."""
+    top, _ = deck_nodes(setup, set(), values)
+    texts = [(spice.ROOT / "benches/loop.sp").read_text(), top, *(path.read_text() for path in includes(set()))]
+    return spice.digest(json.dumps(spice.circuit_inputs(texts, setup.cells), sort_keys=True).encode())
+
+
+def stored_state(corner, values, digest, path=LOOP_STATES):
+    """(the PWCL's slow nodes at rest on the ring, None) from the stored states, or (None, why not)."""
+    if not Path(path).exists():
+        return None, f"{Path(path).name} is missing"
+    try:
+        entry = json.loads(Path(path).read_text())["states"].get(f"{corner}-{values['n']}")
+        if entry is None:
+            return None, f"no state for {corner} at N = {values['n']}"
+        if entry["circuit"] != digest:
+            return None, "the stored state was made on another circuit"
+        if (entry["band"], entry["code"]) != (values["band"], values["code"]) \
+                or abs(entry["vctrl"] - values["vctrl"]) > LOOP_STATE_VCTRL:
+            return None, (f"the stored state was made at band {entry['band']}, code {entry['code']}, "
+                          f"vctrl {entry['vctrl']:.4f} V")
+        nodes = {str(node): float(volts) for node, volts in entry["nodes"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error!r})") from None
+    return nodes, "stored state at rest on the ring"
+
+
+def pwcl_preset(setup, values, pieces=PWCL_PIECES, states=LOOP_STATES):
     """The ring's clock, with the pump held off and the filter at the preset vctrl, run piece by piece until z
-    holds still; the PWCL's slow nodes at the end, the load duty and the pieces taken."""
+    holds still, from the stored state where it serves; the PWCL's slow nodes at the end, the load duty, the
+    pieces taken and the start."""
     _, nodes = deck_nodes(setup, set(), values)
     filter_nodes = {node: values["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
     filter_nodes["vctrl"] = values["vctrl"]
     pwcl_nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
-    state = pwcl_start(setup.corner, values["frequency"], values["duty"], pwcl_nodes)
+    state, why = stored_state(setup.corner, values, circuit_digest(setup, values), states)
+    if state is not None and set(state) != set(pwcl_nodes):
+        state, why = None, "the stored state holds other nodes"
+    start = why
+    if state is None:
+        state = pwcl_start(setup.corner, values["frequency"], values["duty"], pwcl_nodes)
+        start = f"{'duty testbench states at 40 and 60 % input' if state else 'precharge'} ({why})"
     level = setup.vdd / 2
     last, ratio = None, None
-    for piece in range(1, PWCL_PIECES + 1):
+    for piece in range(1, pieces + 1):
         precharge = state is None
         record = run_loop(setup, f"pwcl_{piece}", "whole", values, delay=0.0, stop=PWCL_PIECE,
                           start=filter_nodes | (state or {}), precharge=precharge, pump=False)
@@ -400,7 +442,7 @@ def pwcl_preset(setup, values):
         z_step = step["xpwcl.xamp.z"]
         # a piece from precharge does not count, because its z starts at vref
         if not precharge and abs(z_step) <= PWCL_Z_STEP:
-            return end, {"duty": duty, "pieces": piece, "z_step": z_step, "settled": True}
+            return end, {"duty": duty, "pieces": piece, "z_step": z_step, "settled": True, "start": start}
 
         # one slow pole sets the pace, so two plain pieces in a row give its ratio, and every later piece
         # starts at the limit of the geometric series that the last step gives. the ratio is kept once found,
@@ -413,7 +455,7 @@ def pwcl_preset(setup, values):
             state = {node: end[node] + step[node] * ratio / (1 - ratio) for node in pwcl_nodes}
         else:
             state, last = end, (step if piece > 1 and not precharge else None)
-    return end, {"duty": duty, "pieces": PWCL_PIECES, "z_step": z_step, "settled": False}
+    return end, {"duty": duty, "pieces": pieces, "z_step": z_step, "settled": False, "start": start}
 
 
 # ten cycles on transistors
@@ -514,6 +556,7 @@ def report_split(settle, pwcl, runs, comparison, loop):
     print(f"settle_phase_error_ps = {settle['mean_offset'] * 1e12:.2f}")
     print(f"settle_edge_spread_ps = {settle['worst_deviation'] * 1e12:.2f}")
     print(f"settle_count_errors = {settle['count_errors']}")
+    print(f"pwcl preset started from the {pwcl['start']}")
     print(f"pwcl_preset_duty_pct = {pwcl['duty'] * 100:.3f}")
     print(f"pwcl_preset_pieces = {pwcl['pieces']}")
     print(f"pwcl_preset_z_step_mv = {pwcl['z_step'] * 1e3:.4f}")

@@ -30,6 +30,8 @@ PARALLEL_RUNS = 2
 RING_GROUPS = ((0, 7), (8, 15), (16, 23), (24, 31))
 FILTER_HOLD_OHM = 10e6
 CELLS = ("bias", "cp", "lf", "ring")
+# block runs already made with the same inputs, at this corner or by an earlier run of this bench
+STORE = spice.ROOT / "build/cache/spice"
 
 
 def deck(name, **parameters):
@@ -240,9 +242,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setup = Setup(args.corner, args.out or Path("build/model") / args.corner)
+        setup.store = spice.RunStore(STORE)
         result = simulate(setup)
         reported = report(setup, result)
         lock_time(setup, result)
+        print(setup.store.summary())
         return 0 if reported else 1
     except (spice.SimulationError, fit.FitError, model.ModelError, lock.LockError, ValueError) as error:
         print(f"error: {error}")

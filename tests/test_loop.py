@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -117,9 +118,11 @@ def test_pwcl_preset_settles_by_the_geometric_limit(monkeypatch, tau, pieces):
     monkeypatch.setattr(loop, "deck_nodes", lambda *args: ("", nodes))
     monkeypatch.setattr(loop, "pwcl_start", lambda *args: {"v1": 0.5, "v2": 0.5, "xpwcl.xamp.z": 0.50})
     monkeypatch.setattr(loop, "run_loop", system.run)
+    monkeypatch.setattr(loop, "circuit_digest", lambda *args: "circuit")
     setup = type("Setup", (), {"corner": "tt", "vdd": 1.2})()
-    state, found = loop.pwcl_preset(setup, {"vctrl": 0.6, "frequency": 1e9, "duty": 0.5})
+    state, found = loop.pwcl_preset(setup, VALUES, states=Path("/nonexistent/loop_pwcl_preset.json"))
     assert found["settled"] and found["pieces"] == pieces
+    assert found["start"].startswith("duty testbench states") and "is missing" in found["start"]
     assert abs(state["xpwcl.xamp.z"] - 0.52) < loop.PWCL_Z_STEP
     assert abs(found["duty"] - 0.5) < 0.01
 
@@ -129,9 +132,66 @@ def test_pwcl_preset_that_does_not_settle_says_so(monkeypatch):
     monkeypatch.setattr(loop, "deck_nodes", lambda *args: ("", ["xpwcl.xamp.z", "v1", "v2"]))
     monkeypatch.setattr(loop, "pwcl_start", lambda *args: {"v1": 0.4, "v2": 0.4, "xpwcl.xamp.z": 0.40})
     monkeypatch.setattr(loop, "run_loop", system.run)
+    monkeypatch.setattr(loop, "circuit_digest", lambda *args: "circuit")
     setup = type("Setup", (), {"corner": "tt", "vdd": 1.2})()
-    _, found = loop.pwcl_preset(setup, {"vctrl": 0.6, "frequency": 1e9, "duty": 0.5})
+    _, found = loop.pwcl_preset(setup, VALUES, states=Path("/nonexistent/loop_pwcl_preset.json"))
     assert not found["settled"] and found["pieces"] == loop.PWCL_PIECES
+
+
+VALUES = {"n": 16, "band": 28, "code": 19, "vctrl": 0.6, "frequency": 1e9, "duty": 0.5}
+STORED_NODES = {"v1": 0.52, "v2": 0.52, "xpwcl.xamp.z": 0.52}
+
+
+def stored(tmp_path, **changes):
+    entry = {"band": 28, "code": 19, "vctrl": 0.6004, "circuit": "circuit", "nodes": STORED_NODES} | changes
+    path = tmp_path / "loop_pwcl_preset.json"
+    path.write_text(json.dumps({"about": "test", "states": {"tt-16": entry}}))
+    return path
+
+
+def preset_from(monkeypatch, path, nodes=("v1", "v2", "xpwcl.xamp.z")):
+    """The preset on a PWCL at rest at 0.52 V, with the duty testbench's state at 0.50 V."""
+    system = Settling(0.3e-6, 0.52, 0.50)
+    monkeypatch.setattr(loop, "deck_nodes", lambda *args: ("", list(nodes)))
+    monkeypatch.setattr(loop, "pwcl_start", lambda *args: {"v1": 0.5, "v2": 0.5, "xpwcl.xamp.z": 0.50})
+    monkeypatch.setattr(loop, "run_loop", system.run)
+    monkeypatch.setattr(loop, "circuit_digest", lambda *args: "circuit")
+    setup = type("Setup", (), {"corner": "tt", "vdd": 1.2})()
+    _, found = loop.pwcl_preset(setup, VALUES, states=path)
+    return system.starts, found
+
+
+def test_pwcl_preset_takes_the_stored_state_and_ends_in_one_piece(tmp_path, monkeypatch):
+    starts, found = preset_from(monkeypatch, stored(tmp_path))
+    assert starts == [0.52] and found["pieces"] == 1 and found["settled"]
+    assert found["start"] == "stored state at rest on the ring"
+
+
+@pytest.mark.parametrize("changes, why", [({"circuit": "other"}, "another circuit"), ({"band": 27}, "band 27"),
+                                          ({"code": 20}, "code 20"), ({"vctrl": 0.6015}, "vctrl 0.6015")])
+def test_pwcl_preset_leaves_a_state_of_another_circuit_or_operating_point(tmp_path, monkeypatch, changes, why):
+    starts, found = preset_from(monkeypatch, stored(tmp_path, **changes))
+    assert starts[0] == 0.50 and found["pieces"] > 1 and why in found["start"]
+
+
+def test_pwcl_preset_leaves_a_state_of_other_nodes(tmp_path, monkeypatch):
+    starts, found = preset_from(monkeypatch, stored(tmp_path, nodes=STORED_NODES | {"xpwcl.xamp.old": 0.3}))
+    assert starts[0] == 0.50 and "other nodes" in found["start"]
+
+
+def test_stored_state_of_another_corner_or_n_is_not_taken(tmp_path):
+    path = stored(tmp_path)
+    assert loop.stored_state("tt", VALUES, "circuit", path) == (STORED_NODES, "stored state at rest on the ring")
+    assert loop.stored_state("tt", VALUES | {"n": 8}, "circuit", path) == (None, "no state for tt at N = 8")
+    assert loop.stored_state("fast", VALUES, "circuit", path) == (None, "no state for fast at N = 16")
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"states": {"tt-16": {"band": 28}}}', '{"states": []}'])
+def test_stored_state_from_a_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "loop_pwcl_preset.json"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        loop.stored_state("tt", VALUES, "circuit", path)
 
 
 def nets_of(top, name):
