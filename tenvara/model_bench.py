@@ -23,6 +23,8 @@ class BlockFit:
     leak_s: float
     pwcl: model.Pwcl
     divider_delay_s: float
+    # v1 - v2 of the pump run with exact 50 % clocks, as duty at the load; the pump offset row's figure
+    pump_offset_pct: float = float("nan")
 
 
 BENCHES = spice.ROOT / "benches"
@@ -118,7 +120,8 @@ def finish(setup, jobs):
 def blocks(jobs):
     """(PWCL fit, divider delay in s) once their runs have ended."""
     logs = {name: job.result() for name, job in jobs.items() if name != "div_delay"}
-    return fit.pwcl_blocks(logs), fit.divider_delay_s(jobs["div_delay"].result())
+    return (fit.pwcl_blocks(logs), fit.divider_delay_s(jobs["div_delay"].result()),
+            fit.figure(logs["pwcl_offset"], "offset_pct", -50, 50))
 
 
 def simulate(setup):
@@ -165,6 +168,9 @@ def report(setup, result):
           f"chain {pwcl.chain_delay_s * 1e12:.1f} ps, control stage at a 1:1 split " +
           ", ".join(f"{delay * 1e12:.1f} ps at {fout / 1e6:g} MHz" for fout, delay in sorted(pwcl.stage_delays.items())))
     print(f"divider fitted at {setup.corner}: {result.divider_delay_s * 1e12:.1f} ps from the input edge to fdiv")
+    # the pump rows' figures, from the block run benches/pwcl_offset.sp (loop open, exact 50 % clocks)
+    print(f"pump_gain_v = {pwcl.pump_gain_v:.6g}")
+    print(f"pump_offset_pct = {result.pump_offset_pct:.6g}")
     margins = model.pwcl_margins(pwcl)
     for case, crossing, margin in margins:
         print(f"  {case.fout_hz / 1e6:5.0f} MHz  {case.input_duty * 100:3.0f} % input  "

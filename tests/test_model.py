@@ -523,7 +523,7 @@ def known_fit():
     codes = np.arange(8, 64)
     pump = fit.Pump(codes, codes * 2e-6, codes * 1e-6)
     pwcl = model.Pwcl(3.61, 5.14e-6, {500e6: 172e-12, 1e9: 131e-12}, 355e-12, SLOPES)
-    return model_bench.BlockFit(bands, pump, (6000.0, 80e-12, 2.5e-12), 0.0, pwcl, 512e-12)
+    return model_bench.BlockFit(bands, pump, (6000.0, 80e-12, 2.5e-12), 0.0, pwcl, 512e-12, -0.07)
 
 
 def test_corner_file_carries_the_fitted_values(tmp_path):
@@ -685,3 +685,29 @@ def test_phase_step_follows_the_pump_current():
 def test_phase_step_out_of_reach_fails(first, cycles, loop):
     with pytest.raises(ModelError):
         model.phase_step(loop, 1e9, first, cycles)
+
+
+class Done:
+    def __init__(self, text):
+        self.text = text
+
+    def result(self):
+        return self.text
+
+
+def divider_log():
+    return f"div_period = {fit.DIVIDER_CHECK_N}\ndiv_delay_ps = 445\n"
+
+
+def test_blocks_give_the_pump_rows_figures_from_the_pump_run():
+    jobs = {name: Done(text) for name, text in block_logs().items()} | {"div_delay": Done(divider_log())}
+    pwcl, delay, offset = model_bench.blocks(jobs)
+    assert pwcl.pump_gain_v == pytest.approx(4.36) and offset == pytest.approx(-0.01)
+    assert delay == pytest.approx(445e-12)
+
+
+def test_blocks_without_the_pump_offset_fail():
+    logs = block_logs() | {"pwcl_offset": "gain_v = 4.36\n"}
+    jobs = {name: Done(text) for name, text in logs.items()} | {"div_delay": Done(divider_log())}
+    with pytest.raises(FitError):
+        model_bench.blocks(jobs)
