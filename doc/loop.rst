@@ -61,10 +61,16 @@ the 30 minutes at which the specification allows a split. The sign-off run there
 2. The PWCL preset, side by side with the settling run. The whole analog top runs on transistors with the
    pump held off and the filter at the preset vctrl, so the PWCL closes on the transistor ring at its lock
    frequency with every load of the top. The run is made in pieces of 0.25 us, each started from the
-   PWCL's capacitor voltages at the end of the last. The first piece starts from the duty testbench's
-   settled states (``benches/pwcl_preset.json``) for 40 and 60 % input at the same corner and frequency,
-   taken at the ring's duty. Where that file has no state, the first piece starts from precharge and does
-   not count. One slow pole sets the pace, so the ratio of the steps of z in two plain pieces in a row is
+   PWCL's capacitor voltages at the end of the last. The first piece starts from the PWCL's state at rest
+   on the ring at the same corner (``benches/loop_pwcl_preset.json``, made by ``make loop-preset``, which
+   runs this same preset in plain pieces, each from the end of the last, until z moves by 0.1 mV or less in
+   one piece), but only while the hash of the circuit that the preset
+   simulates (the loop deck, the top, its included files and every subcircuit they reach), the band, the
+   pump code and the preset vctrl (within 1 mV) are those the state was made at; the testbench prints which
+   start it took and why. Otherwise the first piece starts from the duty testbench's settled states
+   (``benches/pwcl_preset.json``) for 40 and 60 % input at the same corner and frequency, taken at the
+   ring's duty. Where that file has no state either, the first piece starts from precharge and does not
+   count. One slow pole sets the pace, so the ratio of the steps of z in two plain pieces in a row is
    kept, and every later piece starts at the limit of the geometric series that the last step gives. The
    first piece from a stored state stays out of the ratio, because z waits about 20 ns before it moves.
    The PWCL is settled when z moves by 0.2 mV or less within one piece. It must settle within 8 pieces

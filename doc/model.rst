@@ -70,6 +70,15 @@ fitted to the admittance seen at cp, less the 10 Mohm that holds cp for the oper
 Gauss-Newton on the relative error. The fit must meet every point within 1 %. The leak is printed and is
 left out of the loop.
 
+Each block run of the model testbench is kept in ``build/cache/spice`` under the SHA-256 hash of what it
+reads: the deck, the corner's header, each project file that the deck names, every subcircuit that the deck
+reaches (comments left out), the netlist's lines outside subcircuits, the simulator's start file and its
+version. A later run with the same hash takes the stored files in place of running ngspice, after each file
+has been checked against the hash kept beside it; a missing or damaged entry is run again. A fresh clone
+has no store, so the sign-off run simulates every block run once; a planted fault of the loop filter
+changes only the runs that reach the filter (``fit_lf.sp`` and ``fit_cp_charge.sp``), and takes the others.
+The bench's last line says how many runs it simulated and which it took.
+
 For each N the band is the one the sequencer's search picks from counts of 64 reference cycles at
 0.5 VDD, and the pump code is ``round(821 / (c_hi - c_lo))`` from the counts of 256 cycles at 0.35 and
 0.65 VDD, saturated to 8 to 63 (the control chapter, section "Sequence"). A difference of counts outside 14
@@ -113,6 +122,10 @@ chapter). The
 delay 2 / fout is one period of fout / 2, the reference of cp2. A sweep that does not cross 50 % exactly
 once, a load duty that rises with vc, or a stage edge not found within half a period ends the bench with
 an error.
+
+The bench also prints ``pump_gain_v`` and ``pump_offset_pct`` of its pwcl_offset run, the figures of the
+specification rows for the PWCL pumps' gain and offset, which the sign-off run takes from here rather than
+run the same deck a second time at each corner.
 
 The bench prints the crossover and phase margin of the four cases and ``pwcl_pm_deg``, the least margin.
 For each case it also steps the closed loop 1 / (1 + L) in time (0.1 ns steps, the delay as a whole number

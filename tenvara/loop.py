@@ -415,17 +415,22 @@ def stored_state(corner, values, digest, path=LOOP_STATES):
     return nodes, "stored state at rest on the ring"
 
 
-def pwcl_preset(setup, values, pieces=PWCL_PIECES, states=LOOP_STATES):
+def pwcl_preset(setup, values, pieces=PWCL_PIECES, states=LOOP_STATES, given=None, extrapolate=True,
+                z_limit=PWCL_Z_STEP):
     """The ring's clock, with the pump held off and the filter at the preset vctrl, run piece by piece until z
-    holds still, from the stored state where it serves; the PWCL's slow nodes at the end, the load duty, the
-    pieces taken and the start."""
+    holds still, from the given state (with the words that say where it came from), else from the stored
+    state where it serves; the PWCL's slow nodes at the end, the load duty, the pieces taken and the start.
+    Without extrapolate every piece starts from the end of the last."""
     _, nodes = deck_nodes(setup, set(), values)
     filter_nodes = {node: values["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
     filter_nodes["vctrl"] = values["vctrl"]
     pwcl_nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
-    state, why = stored_state(setup.corner, values, circuit_digest(setup, values), states)
+    if given is not None:
+        state, why = given
+    else:
+        state, why = stored_state(setup.corner, values, circuit_digest(setup, values), states)
     if state is not None and set(state) != set(pwcl_nodes):
-        state, why = None, "the stored state holds other nodes"
+        state, why = None, f"{why}, which holds other nodes"
     start = why
     if state is None:
         state = pwcl_start(setup.corner, values["frequency"], values["duty"], pwcl_nodes)
@@ -441,13 +446,16 @@ def pwcl_preset(setup, values, pieces=PWCL_PIECES, states=LOOP_STATES):
         step = {node: end[node] - record[node][1][0] for node in pwcl_nodes}
         z_step = step["xpwcl.xamp.z"]
         # a piece from precharge does not count, because its z starts at vref
-        if not precharge and abs(z_step) <= PWCL_Z_STEP:
+        if not precharge and abs(z_step) <= z_limit:
             return end, {"duty": duty, "pieces": piece, "z_step": z_step, "settled": True, "start": start}
 
         # one slow pole sets the pace, so two plain pieces in a row give its ratio, and every later piece
         # starts at the limit of the geometric series that the last step gives. the ratio is kept once found,
         # because the small steps near rest read it badly. the first piece from a stored state is left out,
         # because z waits about 20 ns before it moves.
+        if not extrapolate:
+            state = end
+            continue
         if ratio is None and last:
             found = z_step / last["xpwcl.xamp.z"]
             ratio = found if 0 < found < PWCL_RATIO else None

@@ -46,7 +46,7 @@ specification's binding rows.
 | Loop peaking over N = 8 to 16 | at most 1.5 dB | 1.247 dB (fast), 0.892 dB (slow), 1.056 dB (tt), 1.048 dB (sf) and 1.058 dB (fs) with the 4.9 um band unit; 1.218 dB at fast, 1.26 V and 125 C | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs; the sign-off run prints every corner |
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
 | PWCL phase margin (stretch) | at least 60 deg | 86.05 deg (tt), 93.06 deg (slow), 88.08 deg (fast), 85.39 deg (sf), 87.17 deg (fs), each from its own corner's block fits at 500 and 1000 MHz with 40 and 60 % input | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs |
-| PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
+| PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `benches/pwcl_offset.sp` at each corner, run then as its own bench; the sign-off run takes it from the model bench's block run (`signoff sim ... model`, schematic, bias cell) |
 | Clock at the load with the PWCL's gain stage at a rail, 500 and 1000 MHz | no cycle missing | no cycle missing in any case at the five corners, with the split's tail scaled by the reach code (narrowest pulse 15.01 % at sf, 1000 MHz); at slow, 1000 MHz and 40 % input the reach is 50.89 %, and the duty testbench from precharge rests at 49.69 % with v1 - v2 at 15.6 mV, about 3 mV inside the monitor's threshold | `python3 -m tenvara.reach --corner C` at each corner (schematic) |
 | Jitter | | not built yet | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
@@ -75,6 +75,7 @@ curves from the ring testbench at tt (`signoff sim signoff/tenvara.toml ring --c
 | `make startup` | the PFD, divider, load divider and monitor started from a supply ramp, judged on their first edges, the PFD at the five corners and the others at tt, slow and fast |
 | `make lock` | tenvara_ctrl with the real-number models of the analog top from reset at N = 8 and 16, typical parameters; prints the lock time |
 | `make pwcl-preset` | settles every duty case and mismatch sample of the sign-off run, and the 50 % input case that the step bench takes as its final, and writes their states to `benches/pwcl_preset.json`, which the duty and step benches start from; rerun after any change to the PWCL's cells |
+| `make loop-preset` | runs the loop testbench's PWCL preset on the transistor ring until it settles at each corner, and writes the states to `benches/loop_pwcl_preset.json`, from which the loop testbench starts while its circuit and operating point are unchanged; rerun after any change to a cell of the loop |
 | `make pwcl-step CORNER=tt` | both 10 % input steps of the PWCL at 500 and 1000 MHz at one corner, side by side, from the stored states and against the stored final; prints settling time, overshoot and the gap between the two ends |
 | `make pwcl-continuous` | the duty testbench at fast, 500 MHz and 50 % input in one run from precharge, with div2 as its operating point leaves it and flipped; prints the duty every 0.5 us |
 | `make pwcl-start CORNER=tt` | the PWCL started with z at a rail, from a supply ramped from 0 V and after a long disable, at 1 GHz |
