@@ -215,7 +215,10 @@ def digest(data):
 
 
 class RunStore:
-    """A folder of finished runs, each under the hash of its inputs, with the hash of each file it wrote."""
+    """A folder of finished runs, each under the hash of its inputs, with the hash of each file it wrote.
+
+    Only for decks that read nothing but their own text, the project files they name through $ROOT, the
+    header and the cells: a file written into the run's folder ahead of the run is not part of the key."""
 
     WRITTEN_BY_RUN = ("header.spice", "cells.spice", "deck.sp", ".spiceinit", "taken_from_store.txt")
 
@@ -260,6 +263,7 @@ class RunStore:
         """Store the run's files (not its inputs, which are in the key) under a temporary name, then rename it."""
         temporary = self.folder / f".{entry.name}.{os.getpid()}"
         shutil.rmtree(temporary, ignore_errors=True)
+        (temporary / "files").mkdir(parents=True)
         manifest = {}
         for path in sorted(folder.rglob("*")):
             name = str(path.relative_to(folder))
