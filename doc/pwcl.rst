@@ -301,7 +301,8 @@ on from its stored state, up to eight runs of 0.456 us at 1 GHz or 0.512 us at 5
 to ``benches/pwcl_preset.json``, a generated file. The kit's internal model nodes are left to the operating
 point.
 The file also holds a state at 50 % input for each corner and frequency, which the step testbench takes as
-the final of its steps (Settling), so the preset settles 46 cases in all.
+the final of its steps (Settling), and a state at fast, 1000 MHz and 60 % input at 125 C, so the preset
+settles 47 cases in all.
 
 The sign-off bench ``pwcl`` (``python3 -m tenvara.duty``) starts the deck from the case's state through
 ``.ic`` lines with ``pre`` low, runs 0.4 us, and measures the last 50 cycles. It runs on from its own end
@@ -1092,3 +1093,6 @@ Failures
    * - After the pump change of A5 the two steps at slow and 500 MHz ended 0.157 % apart, so neither end could serve as the final.
      - Each step was judged against its own end, and the slow tail of the loop leaves the two sides further apart than the agreement of 0.1 % allows.
      - Both steps are judged against the stored state at 50 % input, settled by the duty testbench's rule, and the gap between the two ends is printed as ``step_gap_pct``.
+   * - At fast with 125 C in place of -40 C (ff, bcs passives, 1.26 V), 60 % input at 1000 MHz came to rest at 52.385 % at the load with vc 0.40 V above vref and v1 - v2 at -103 mV, against the limit of 52 % (``signoff sim signoff/tenvara.toml pwcl_hot --corner fast``, row duty_hot, from the state of ``python3 -m tenvara.duty preset --only fast-1000-60-t125`` after 16 runs, schematic). The sign-off corners run fast only at -40 C.
+     - The reach of the split with vc up falls to 52.32 % at the load in this case (the reach testbench with the top's wires at 125 C, outside the sign-off bench), because M16 pulls the tail down to vgp and M17 conducts.
+     - Not fixed.

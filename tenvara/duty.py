@@ -35,6 +35,8 @@ PRESET_STARTS = 8
 # the 50 % states are the finals of the step bench, which starts from the 40 and 60 % states
 CASES = [(fclk, din) for fclk in (500, 1000) for din in (40, 50, 60)]
 SAMPLES = range(1, 9)
+# cases at a temperature other than their corner's, as corner, fclk, din and temp
+HOT_CASES = [("fast", 1000, 60, 125)]
 
 # continuous runs from precharge, recorded over their last part and read every MARK_US
 CONTINUOUS_STOP_US = 3.5
@@ -43,25 +45,29 @@ MARK_US = 0.5
 
 
 class Case:
-    def __init__(self, corner, fclk, din, seed=None, folder=None):
+    def __init__(self, corner, fclk, din, seed=None, folder=None, temp=None):
         self.fclk, self.din, self.seed = fclk, din, seed
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.cells = f".include {spice.STDCELLS}\n" + Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
         else:
             entry = spice.corner(corner)
             self.corner = corner
-            self.header = spice.header(entry, seed)
+            self.temp = entry["temp"] if temp is None else temp
+            self.header = spice.header(entry | {"temp": self.temp}, seed)
             self.cells = spice.netlists(CELLS)
             self.vdd = entry["vdd"]
         self.folder = Path(folder or spice.ROOT / "build/duty" / self.key())
         self.deck = DECK.read_text()
 
     def key(self, seed=True):
+        """corner-fclk-din, with -tT for a temperature other than the corner's and -sN for a mismatch sample."""
+        heat = f"-t{self.temp:g}" if self.temp != spice.corner(self.corner)["temp"] else ""
         mark = f"-s{self.seed}" if self.seed and seed else ""
-        return f"{self.corner}-{self.fclk:g}-{self.din:g}{mark}"
+        return f"{self.corner}-{self.fclk:g}-{self.din:g}{heat}{mark}"
 
 
 def read_presets(path=PRESETS):
@@ -215,9 +221,11 @@ def presets(jobs, out, only=None):
 
     nominal = [Case(corner, fclk, din, folder=out / f"{corner}-{fclk}-{din}") for corner in CORNERS
                for fclk, din in CASES]
+    hot = [Case(corner, fclk, din, folder=out / f"{corner}-{fclk}-{din}-t{temp}", temp=temp)
+           for corner, fclk, din, temp in HOT_CASES]
     samples = [Case("tt", 1000, din, seed, folder=out / f"tt-1000-{din}-s{seed}") for din in (40, 60)
                for seed in SAMPLES]
-    cases = [case for case in nominal + samples if only is None or case.key() in only]
+    cases = [case for case in nominal + hot + samples if only is None or case.key() in only]
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(one, cases))
     write_presets(found)
@@ -313,6 +321,7 @@ def main(argv=None):
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK_MHZ", 1000)))
     parser.add_argument("--din", type=float, default=float(os.environ.get("SIGNOFF_DIN_PCT", 40)))
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", help="case keys to settle, such as slow-500-60 or tt-1000-40-s3")
@@ -322,7 +331,7 @@ def main(argv=None):
     try:
         if args.what == "preset":
             return presets(args.jobs, Path(args.out or spice.ROOT / "build/duty/preset"), args.only)
-        case = Case(args.corner, args.fclk, args.din, args.seed or None, args.out)
+        case = Case(args.corner, args.fclk, args.din, args.seed or None, args.out, args.temp)
         if args.what == "continuous":
             return report_continuous(*continuous(case, case.folder, args.stop_us, args.flip))
         figures, _, settled = settle(case, read_presets())

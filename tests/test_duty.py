@@ -138,3 +138,35 @@ def test_a_case_runs_its_own_deck_text(tmp_path, monkeypatch):
     second.deck = "copy\nr1 a 0 1k\n"
     with pytest.raises(spice.SimulationError):
         duty.deck_text(second, {})
+
+
+def test_a_case_away_from_its_corners_temperature_has_its_own_state(tmp_path, monkeypatch):
+    corners = {"fast": {"vdd": 1.26, "process": "ff", "temp": -40}, "tt": {"vdd": 1.2, "process": "tt", "temp": 27}}
+    monkeypatch.setattr(spice, "corner", corners.__getitem__)
+    monkeypatch.setattr(spice, "netlists", lambda names: "")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    hot = duty.Case("fast", 1000, 60, folder=tmp_path, temp=125)
+    assert hot.key() == "fast-1000-60-t125" and ".temp 125\n" in hot.header
+    assert duty.Case("fast", 1000, 60, folder=tmp_path, temp=-40).key() == "fast-1000-60"
+    assert duty.Case("fast", 1000, 60, folder=tmp_path).key() == "fast-1000-60"
+    sample = duty.Case("tt", 1000, 40, 3, tmp_path, temp=125)
+    assert sample.key() == "tt-1000-40-t125-s3" and sample.key(seed=False) == "tt-1000-40-t125"
+    table = {"fast-1000-60": {"v1": 0.5}, "fast-1000-60-t125": {"v1": 0.7}}
+    assert duty.preset_for(table, hot)["v1"] == 0.7
+    assert duty.preset_for(table, duty.Case("fast", 1000, 60, folder=tmp_path))["v1"] == 0.5
+    assert duty.preset_for(table, duty.Case("fast", 1000, 60, folder=tmp_path, temp=27)) is None
+
+
+def test_a_signoff_run_takes_its_temperature_from_the_sign_off_tool(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "corner", lambda name: {"vdd": 1.26, "process": "ff", "temp": -40})
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 125\n")
+    netlist.write_text("")
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("CORNER", "fast"), ("VDD", "1.26"), ("TEMP", "125")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert duty.Case("tt", 1000, 60, folder=tmp_path).key() == "fast-1000-60-t125"
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert duty.Case("tt", 1000, 60, folder=tmp_path).key() == "fast-1000-60"
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(KeyError):
+        duty.Case("tt", 1000, 60, folder=tmp_path)
