@@ -13,6 +13,7 @@ Bench        Runs                           CPU time a run     CPU total    Run 
 ring         5 corners                      about 3 min        15 min       ring chapter, sign-off run
 ring_drift   5 corners                      113 to 138 s       11 min       ``signoff sim ... ring_drift`` at slow,
                                                                             fast, sf and fs
+ring_hot     fast at 125 C                  16 s               16 s         ``signoff sim ... ring_hot --corner fast``
 pwcl         20 cases and 16 samples        70 s at 500 MHz,   about 55 min ``python3 -m tenvara.duty preset``, timed
                                             100 s at 1 GHz                  from each start's files
                                             for each start
@@ -26,6 +27,8 @@ model        5 corners                      992 s (slow) to    about 90 min ``si
                                             1171 s (fast), two              fast and sf with the PWCL fit, loop
                                             runs at once, 9.5               model chapter
                                             to 11 min wall
+div_hot      tt at 125 C, fast at 125 C     221 to 238 s       12 min       ``signoff sim ... div_hot``, divider
+             with 1.14 and 1.26 V                                           chapter
 logic        1                              5 s                5 s          ``python3 tools/logic all --check``
 reset        1                              under 1 s          1 s          as above
 faults       ring_band_order: ring at 5     as the benches     about 105    the bench times above

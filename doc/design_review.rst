@@ -396,7 +396,34 @@ The findings of this review that the work has taken up so far are below.
      - range, band hold, bandwidth after trim
      - Widen the band step against the 55 % overlap, and hold the ring's gain over temperature and
        supply.
-     - Range and band hold fixed. The band unit is 4.7 um square with lighter switches and stage
-       inverters: 477.4 MHz at the bottom at fast, hot and 1.14 V, 1043.3 MHz at the top at slow and
-       cold, least overlap 40.0 % (crossings, schematic), and ring_band_drift met at all five corners
+     - Range and band hold fixed. The band unit is 4.9 um square (C2 below) with lighter switches and
+       stage inverters: 452.6 MHz at the bottom at fast, hot and 1.14 V, 1043.8 MHz at the top at slow
+       and cold, least overlap 36.4 % (crossings, schematic), and ring_band_drift met at all five corners
        (ring chapter). The bandwidth drift stays open (A1 above, pending: review_A1).
+
+Faults at the extremes of temperature and supply
+------------------------------------------------
+
+These faults appeared at combinations of process, supply and temperature that neither the sign-off corners
+nor the crossings held. Each now has its own row in the sign-off run at the point where it was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - C1
+     - Hot, the divider lost one input cycle a period below 1.3 GHz, as charge sharing lifted the first
+       cell's floating q_x.
+     - frequency plan
+     - Clock PMOS next to q_x and m_x, weak q_x keeper.
+     - Fixed. Both div_count_hot rows met (divider chapter).
+   * - C2
+     - Band 0 runs at 511.0 MHz at fast, 125 C and 1.26 V, a point no run covered.
+     - range
+     - Band unit from 4.7 to 4.9 um square.
+     - Fixed. Row range_low_hot gives 484.5 MHz there (ring chapter, schematic).
