@@ -22,8 +22,8 @@ C {ipin.sym} 60 160 0 0 {name=p9 lab=ib_amp}
 C {ipin.sym} 1820 160 0 0 {name=p10 lab=ib_cs}
 C {opin.sym} 1820 -60 0 1 {name=p11 lab=vgp}
 C {opin.sym} 3140 -140 0 0 {name=p12 lab=vgn}
-N 0 -400 3700 -400 {lab=vdd}
-N 0 400 3700 400 {lab=vss}
+N 0 -400 3140 -400 {lab=vdd}
+N 0 400 3140 400 {lab=vss}
 
 N 60 160 120 160 {lab=ib_amp}
 N 120 160 120 240 {lab=ib_amp}
@@ -170,8 +170,7 @@ N 1900 -60 1900 -30 {lab=vgp}
 N 1980 -60 1980 -30 {lab=vgp}
 N 2140 30 2140 400 {lab=vss}
 N 2240 30 2240 400 {lab=vss}
-N 2340 -60 2340 -190 {lab=vgp}
-N 2340 120 2340 80 {lab=dp}
+N 2340 120 2340 -190 {lab=vgp}
 N 2340 180 2340 220 {lab=tail}
 N 2500 180 2500 220 {lab=tail}
 N 2340 220 2560 220 {lab=tail}
@@ -205,7 +204,6 @@ C {lab_pin.sym} 2500 150 0 0 {name=l32 lab=vss}
 T {M16, M17: wide split pair
 near weak inversion} 2360 40 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2460 220 0 0 {name=l33 lab=tail}
-C {lab_pin.sym} 2340 80 0 1 {name=l88 lab=dp}
 C {sg13g2_pr/cap_cpara.sym} 2560 280 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
 T {local wiring} 2580 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -219,13 +217,12 @@ C {lab_pin.sym} 2200 0 0 0 {name=l36 lab=ib_cs}
 C {lab_pin.sym} 2240 0 0 1 {name=l37 lab=vss}
 T {3 uA floor at code 0 keeps
 the pull-up alive} 2180 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=C4 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 0 {name=l38 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 1980 0 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1980 30 0 1 {name=l39 lab=vss}
 T {C4 holds vgp against the starver kick,
-4.5 um square in place of the drain of
-M16, C12 is the wire to the stage} 1780 -150 0 0 0.2 0.2 {}
+C12 is the wire to the stage} 1780 -130 0 0 0.2 0.2 {}
 
 N 2340 -400 2340 -350 {lab=vdd}
 N 2340 -290 2340 -250 {lab=sp}
@@ -240,7 +237,8 @@ rail switch} 2400 -370 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2340 -270 0 1 {name=l42 lab=sp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -220 0 0 {name=M21 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -220 0 1 {name=l43 lab=vdd}
-T {two of the twenty starver fingers} 2300 -470 0 0 0.2 0.2 {}
+T {two of the twenty starver fingers,
+wide enough to keep M16 out of triode} 2300 -470 0 0 0.2 0.2 {}
 
 N 2600 -400 2600 -330 {lab=vdd}
 N 2600 -270 2600 -30 {lab=db}
@@ -331,45 +329,3 @@ M30 sits above M29, so it takes nothing
 from the copy's current} 1200 240 0 0 0.2 0.2 {}
 T {M31, M32: about 2 kohm,
 small against 1/gm of M28} 1200 110 0 0 0.2 0.2 {}
-
-N 3300 -400 3300 -330 {lab=vdd}
-N 3480 -400 3480 -330 {lab=vdd}
-N 3300 -270 3300 -180 {lab=dp}
-N 3340 -300 3440 -300 {lab=dp}
-N 3380 -300 3380 -240 {lab=dp}
-N 3300 -240 3380 -240 {lab=dp}
-N 3220 -180 3300 -180 {lab=dp}
-N 3480 -270 3480 120 {lab=dn}
-N 3400 30 3480 30 {lab=dn}
-N 3520 150 3600 150 {lab=dn}
-N 3560 150 3560 90 {lab=dn}
-N 3480 90 3560 90 {lab=dn}
-N 3480 180 3480 400 {lab=vss}
-N 3640 180 3640 400 {lab=vss}
-N 3640 120 3640 60 {lab=vgp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -300 0 1 {name=M33 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3300 -300 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -300 0 0 {name=M34 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -300 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 3300 -180 0 1 {name=l82 lab=dp}
-C {lab_wire.sym} 3480 -100 0 1 {name=l89 lab=dn}
-C {sg13g2_pr/cap_cpara.sym} 3220 -150 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3220 -120 0 0 {name=l86 lab=vss}
-T {M33, M34: turn the first branch
-around as M23, M24 do the second, so
-the drain of M16 sits a PMOS diode
-below vdd. With vgp as its drain the
-tail followed vgp down at 125 C and
-M17 conducted with vc up} 3540 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 150 0 1 {name=M35 l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 150 0 0 {name=l83 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 150 0 0 {name=M36 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3640 150 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 3640 60 0 1 {name=l85 lab=vgp}
-C {sg13g2_pr/cap_cpara.sym} 3400 60 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3400 90 0 0 {name=l87 lab=vss}
-T {M36 four of the ten fingers of M35:
-0.4 of the first branch into vgp. With
-all of it and M17 off, the pulse at
-slow, 1 GHz, 40 % input and vc up
-did not pass the chain} 3540 220 0 0 0.2 0.2 {}
