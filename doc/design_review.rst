@@ -427,3 +427,8 @@ nor the crossings held. Each now has its own row in the sign-off run at the poin
      - range
      - Band unit from 4.7 to 4.9 um square.
      - Fixed. Row range_low_hot gives 484.5 MHz there (ring chapter, schematic).
+   * - C3
+     - At fast, 125 C and 1.26 V the load rests at 52.385 %, as the split's off side conducts.
+     - duty
+     - Three attempts at the split, each reverted.
+     - Open. Row duty_hot missed (PWCL chapter, pending: tenvara:spec:duty_hot).

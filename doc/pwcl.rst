@@ -290,6 +290,11 @@ fs       1000   60.22     49.97    0.05       pwcl      schematic
 At 1 GHz and 60 % input (tt) the kick on vc that repeats every edge is 5.9 mV peak to peak, and the
 fout/2 ripple is 0.03 mV against the 2 mV allowed.
 
+The sign-off bench ``pwcl_hot`` runs the duty testbench at fast with 125 C in place of the corner's -40 C
+(ff, bcs passives, 1.26 V), 60 % input at 1000 MHz, from its own stored state, for the row duty_hot. It
+gives 52.385 % at the load, above the 52 % limit (``signoff sim signoff/tenvara.toml pwcl_hot --corner
+fast``, schematic). The cause and the three attempts are under Failures.
+
 Settled start
 ~~~~~~~~~~~~~
 
@@ -449,6 +454,13 @@ No case misses a cycle, so the row is met at every corner. The gain stage drives
 above vref and from 0.54 to 0.76 V below it. The figures are from
 ``python3 -m tenvara.reach --corner C --out build/reach/C`` at each of the five corners (schematic, with the
 load clock's buffer on ref50).
+
+The reach testbench carries none of the top's wires. With the wires of the duty testbench added (30 fF on
+ck_vco, 10 fF on the control stage output and on ref50), the gain stage at its upper rail stops the clock
+at 1000 MHz and 40 % input: 20 of 20 cycles are missing at the load at sf, with vc 526 mV above vref, and at
+fast (-40 C), with vc 503 mV above it (the reach deck with the three wires added, one case each, outside
+the sign-off bench, schematic). The sign-off row does not see this, because its testbench has no wires, and
+the reach with the wires has not been run at the other corners (pending: review_reach_wires).
 
 The columns 40 %, down and 60 %, up give the farthest the loop can move the load towards 50 %. Their
 margin is smallest at slow and 1000 MHz, 0.89 % above 50 % for 40 % input and 2.14 % below it for 60 %
@@ -995,6 +1007,10 @@ Limitations
   split). The loop holds 49.69 % there with vc about 0.11 V below vref, and v1 - v2 averages 15.6 mV,
   about 3 mV inside the monitor's threshold at slow. Neither floor can move to widen the reach without a
   pulse vanishing at 1 GHz. The monitor's margin in this case with mismatch has not been run.
+- With the top's wires on ck_vco, the control stage output and ref50, the gain stage at its upper rail
+  stops the clock at 1000 MHz and 40 % input at sf and at fast (Reach of the split).
+- At fast with 125 C and 1.26 V the load rests at 52.385 % for 60 % input at 1000 MHz (row duty_hot,
+  Failures).
 - The reach holds only with the code at N - 8, as the controller sets it, and no testbench runs a wrong
   code.
 - The recovery testbench (``make pwcl-recover``) stops the load clock by starting the gain stage at a rail
@@ -1094,5 +1110,5 @@ Failures
      - Each step was judged against its own end, and the slow tail of the loop leaves the two sides further apart than the agreement of 0.1 % allows.
      - Both steps are judged against the stored state at 50 % input, settled by the duty testbench's rule, and the gap between the two ends is printed as ``step_gap_pct``.
    * - At fast with 125 C in place of -40 C (ff, bcs passives, 1.26 V), 60 % input at 1000 MHz came to rest at 52.385 % at the load with vc 0.40 V above vref and v1 - v2 at -103 mV, against the limit of 52 % (``signoff sim signoff/tenvara.toml pwcl_hot --corner fast``, row duty_hot, from the state of ``python3 -m tenvara.duty preset --only fast-1000-60-t125`` after 16 runs, schematic). The sign-off corners run fast only at -40 C.
-     - The reach of the split with vc up falls to 52.32 % at the load in this case (the reach testbench with the top's wires at 125 C, outside the sign-off bench), because M16 pulls the tail down to vgp and M17 conducts.
-     - Not fixed.
+     - ib_cs is about 60 uA there, and with vc up the pull-up reference pulls vgp, the drain of M16, down to 0.44 V. M16 goes into triode, the tail follows vgp, and M17 carries 9.5 uA into the pull-down reference, so the reach with vc up is 52.32 % at the load (the reach testbench with the top's wires at 125 C, outside the sign-off bench).
+     - Not fixed after three attempts, each reverted. (1) M20 at 3.2 um in place of 0.8 um held vgp at 0.50 V and gave 50.26 % after four runs from precharge, not at rest, but stopped the clock at 1000 MHz and 60 % input with vc down at all five corners (reach testbench). (2) The whole first branch into vgp through a PMOS diode and an NMOS mirror gave a reach of 43.42 % with vc up, but stopped the clock at slow, 1000 MHz and 40 % input with vc up. (3) The first branch turned around by a PMOS diode and mirror (4/0.5 um, two fingers), 0.4 of it sunk from vgp by an NMOS mirror (10 and 4 um at 0.5 um), and C4 at 4.5 um square: no cycle missing in the reach testbench at any corner, and the case rested at 50.154 % (``signoff sim signoff/tenvara.toml pwcl_hot --corner fast -j 1``, from 17 runs of the preset). The mismatch samples at tt, 1000 MHz and 40 % input, settled again on that split (``python3 -m tenvara.duty preset --only tt-1000-40-s1 ...``, four to six runs each, schematic), rested at 48.61 to 51.37 %, a sigma of 0.87 % over the eight samples against 0.74 % on the split as drawn, so it was not kept.

@@ -35,7 +35,7 @@ specification's binding rows.
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1115 (slow) to 1688 (fast) MHz; 1043.8 MHz at slow and cold (crossings) | `signoff sim ... ring --corner C` at each corner and the crossings run (schematic) |
 | Band overlap | at least 10 % | 45.0 % (slow, bands 29 and 30); 36.4 % at slow with bcs passives (crossings) | `signoff sim ... ring --corner C` at each corner and the crossings run (schematic) |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.38 to 0.58 VDD at tt; 0.31 to 0.60 VDD at slow, fast, sf and fs, the least margin at sf and 500 MHz calibrated cold (0.315 VDD) | `signoff sim ... ring_drift` at each corner (schematic) |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz, 60 %), all 20 cases of the five corners inside with the reach code and the load clock's buffer on ref50, each run on until z moves less than 0.05 mV in a run | `make pwcl-preset`; `signoff`, bench pwcl, from those states (schematic) |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz, 60 %), all 20 cases of the five corners inside with the reach code and the load clock's buffer on ref50, each run on until z moves less than 0.05 mV in a run; 52.385 % at fast, 1.26 V and 125 C, 60 % input, 1000 MHz (row duty_hot, missed after three recorded attempts, pending) | `make pwcl-preset`; `signoff`, bench pwcl, from those states; `signoff sim ... pwcl_hot --corner fast` (schematic) |
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 48.52 to 50.76 % at 40 % input and 48.73 to 51.09 % at 60 % input (sigma 0.74 and 0.76 %, against an aim of 0.5 %, pending: review_B7_sigma) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.888 mW (ten-cycle run at tt with the 4.9 um band unit) | `make loop`; `signoff sim ... loop --corner tt` |
 | PWCL settling and overshoot | 3 us, 30 % | at most 0.864 us (slow, 1000 MHz) and 5.43 % (fast, 500 MHz) over the five corners at 500 and 1000 MHz, both steps judged against the stored state at rest at 50 % input, their ends at most 0.015 % apart | `python3 -m tenvara.step --corner C --fclk F --jobs 2` at slow, fast and fs, `signoff sim ... pwcl_step` at tt and sf, from the states of `make pwcl-preset` (schematic) |
@@ -47,7 +47,7 @@ specification's binding rows.
 | Bandwidth calibrated at one end of temperature and supply and run at the other | 1.5 to 2.5 MHz | 0.836 to 0.883 MHz cold to hot, 4.83 to 5.10 MHz hot to cold, missed after three recorded attempts (the loop model chapter, Bandwidth drift) | `make model-drift`, tt, model fitted to schematic block runs; pending (review_A1) |
 | PWCL phase margin (stretch) | at least 60 deg | 86.05 deg (tt), 93.06 deg (slow), 88.08 deg (fast), 85.39 deg (sf), 87.17 deg (fs), each from its own corner's block fits at 500 and 1000 MHz with 40 and 60 % input | `signoff sim ... model --corner C` at each corner, model fitted to schematic block runs |
 | PWCL pump gain, within 25 % of tt | 3.27 to 5.45 V | 3.61 (slow) to 4.47 (sf) V, offset within 0.19 % | `signoff sim ... pwcl_offset` at each corner (schematic, bias cell) |
-| Clock at the load with the PWCL's gain stage at a rail, 500 and 1000 MHz | no cycle missing | no cycle missing in any case at the five corners, with the split's tail scaled by the reach code (narrowest pulse 15.01 % at sf, 1000 MHz); at slow, 1000 MHz and 40 % input the reach is 50.89 %, and the duty testbench from precharge rests at 49.69 % with v1 - v2 at 15.6 mV, about 3 mV inside the monitor's threshold | `python3 -m tenvara.reach --corner C` at each corner (schematic) |
+| Clock at the load with the PWCL's gain stage at a rail, 500 and 1000 MHz | no cycle missing | no cycle missing in any case at the five corners, with the split's tail scaled by the reach code (narrowest pulse 15.01 % at sf, 1000 MHz); at slow, 1000 MHz and 40 % input the reach is 50.89 %, and the duty testbench from precharge rests at 49.69 % with v1 - v2 at 15.6 mV, about 3 mV inside the monitor's threshold; with the top's wires added, the upper rail stops the clock at 1000 MHz and 40 % input at sf and fast (pending: review_reach_wires) | `python3 -m tenvara.reach --corner C` at each corner (schematic) |
 | Jitter | | not built yet | pending |
 | Reference spur | at most -32 dBc | not built yet | pending |
 
