@@ -1022,7 +1022,9 @@ Limitations
   the starving devices through their mirrors and the split pair, and it is the same in every cycle, so
   it does not alternate the duty from cycle to cycle. The fout/2 ripple, the spread of the one-period
   means of vc, is the figure held to 2 mV.
-- The crossings of the corner table (slow and cold, fast and hot at low supply) have not been run.
+- At the crossings at 125 C and 1.14 V (fast_hot_low and slow_bcs) the load rests at 46.77 and 43.87 % for
+  40 % input at 1 GHz, at the end of the loop's reach (crossings, one run of the duty testbench from
+  precharge each, schematic). slow_cold and fast_wcs give 50.51 and 50.32 %.
 
 Failures
 --------
