@@ -828,7 +828,10 @@ Pump offset
 the pump gain, which the same testbench measures by moving the duty of fb to 52 %. A positive offset moves
 the load duty up by that amount. The sign-off rows hold the offset within 0.5 % and the gain within 25 % of
 its value at tt (3.27 to 5.45 V). The figures are from ``signoff sim signoff/tenvara.toml pwcl_offset``
-at each corner.
+at each corner, when the deck was its own bench. The model bench runs the same deck at each corner for
+its PWCL fit, so the sign-off run now reads both rows from the model bench's ``pump_gain_v`` and
+``pump_offset_pct`` (``signoff sim signoff/tenvara.toml model --corner C``), and the deck no longer runs
+a second time.
 
 ======== ============ ============ ============ ==========
 Corner   Offset (%)   Gain (V)     Bench        Source
