@@ -88,3 +88,27 @@ PWCL at every corner, the fresh-clone run of the CI command at commit 6037c18 to
 specification rows alone on an 8-core machine, against 3213 s at 43eabb3. Its faults were stopped before
 they ended, so the whole run was not timed. The model bench now runs 18 block decks at each corner, and
 the loop bench runs at all five corners in the same part of the run, so the two together set its length.
+
+After the divider's and the ring's hot rows (div_hot, ring_hot) and the PWCL's hot duty case (pwcl_hot)
+joined the sign-off run, the CI machine stopped the CI command at its limit of 7200 s while the
+specification rows still ran; the run before them had taken 7129 s. Three cuts followed, none of which
+leaves out a row, a corner or a sample:
+
+1. Stored loop states. The loop bench's PWCL preset on the transistor ring took 5 pieces at tt and 8 at
+   slow, 3 to 4 minutes each on one core, beside a settling run of 7 to 13 minutes. ``make loop-preset``
+   now keeps the preset's end state at each corner in ``benches/loop_pwcl_preset.json``, made in pieces
+   until z moves by 0.1 mV or less in one piece, and the bench starts from it while the hash of its circuit,
+   the band, the pump code and the preset vctrl are those it was made at (loop chapter). A state made
+   outside the sign-off tool was taken at tt from the sign-off tool's header and cells (band 28, code 19,
+   vctrl 0.5445 V, the same hash), so the first piece from it is the one that the bench judges.
+2. Stored block runs of the model bench. The planted fault lf_r_half runs the model bench at the five
+   corners in a copy of the project, which holds the build folder of the run before it. The bench now takes
+   each block run whose inputs are unchanged from ``build/cache/spice`` (loop model chapter). At tt, in a
+   copy with the fault planted, ``signoff sim signoff/tenvara.toml model --corner tt`` simulated 2 runs
+   (the filter and the pump's charge run), took the other 24 from the store, and ended in 39 s of wall time
+   against 20.1 minutes (39.2 minutes of CPU time) for the same command without a store; peaking still
+   read 2.73 dB, against 1.06 dB without the fault.
+3. One run of the pump deck a corner. ``benches/pwcl_offset.sp`` ran at every corner both as its own
+   bench and as the model bench's block run for the PWCL fit, 580 s of one core each time at tt. The pump
+   rows now read the model bench's ``pump_gain_v`` and ``pump_offset_pct``, which it prints from its own
+   run (4.3619 V and -0.0145 % at tt, as the separate bench gave).
