@@ -24,7 +24,7 @@ class BlockFit:
     pwcl: model.Pwcl
     divider_delay_s: float
     # v1 - v2 of the pump run with exact 50 % clocks, as duty at the load; the pump offset row's figure
-    pump_offset_pct: float = float("nan")
+    pump_offset_pct: float
 
 
 BENCHES = spice.ROOT / "benches"
@@ -118,7 +118,7 @@ def finish(setup, jobs):
 
 
 def blocks(jobs):
-    """(PWCL fit, divider delay in s) once their runs have ended."""
+    """(PWCL fit, divider delay in s, pump offset in %) once their runs have ended."""
     logs = {name: job.result() for name, job in jobs.items() if name != "div_delay"}
     return (fit.pwcl_blocks(logs), fit.divider_delay_s(jobs["div_delay"].result()),
             fit.figure(logs["pwcl_offset"], "offset_pct", -50, 50))
