@@ -112,3 +112,14 @@ leaves out a row, a corner or a sample:
    bench and as the model bench's block run for the PWCL fit, 580 s of one core each time at tt. The pump
    rows now read the model bench's ``pump_gain_v`` and ``pump_offset_pct``, which it prints from its own
    run (4.3619 V and -0.0145 % at tt, as the separate bench gave).
+
+A fresh-clone run of the CI command with these cuts (commit 8d16b64, 8 cores, no other work on the
+machine) was started at 05:31:46 UTC and was still in the specification rows 76 minutes later, so it is not
+timed here. What it showed by then: the netlists and the 483 tests took about 2 minutes; the 36 duty runs
+took 188 to 328 s each with eight at once, all at rest in one run; the step bench's cases took 22 to 30
+minutes at 500 MHz and 44 minutes at tt and 1000 MHz, and those at slow, fast and sf at 1000 MHz were
+still running after 50 minutes; the model bench's first corner started after 52 minutes and the loop bench
+had not started. On this machine the step bench alone holds about 400 minutes of one core, four tenths of
+the whole, and its cases at 1000 MHz, with both steps one after the other in one run, set the time before
+the loop bench can start. The times per run are about twice those in the table above, which were taken
+one run at a time.
