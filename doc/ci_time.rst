@@ -123,3 +123,5 @@ had not started. On this machine the step bench alone holds about 400 minutes of
 the whole, and its cases at 1000 MHz, with both steps one after the other in one run, set the time before
 the loop bench can start. The times per run are about twice those in the table above, which were taken
 one run at a time.
+By 81 minutes the loop bench had started at all five corners, and at tt, slow, fast and sf its PWCL
+preset had ended after one piece from the stored states; at fs it was still in its first piece.
