@@ -387,6 +387,11 @@ def pwcl_start(corner, frequency, duty, names, path=PWCL_STATES):
     return start or None
 
 
+def is_pwcl_node(node):
+    """A slow node of the PWCL, by its name in the top: those the preset carries from piece to piece."""
+    return node.startswith("xpwcl.") or node in ("v1", "v2")
+
+
 def circuit_digest(setup, values):
     """The hash of what the PWCL preset simulates, apart from the corner's models: the loop deck, the top, the
     files it includes and every subcircuit that they reach, comments left out."""
@@ -424,7 +429,7 @@ def pwcl_preset(setup, values, pieces=PWCL_PIECES, states=LOOP_STATES, given=Non
     _, nodes = deck_nodes(setup, set(), values)
     filter_nodes = {node: values["vctrl"] for node in nodes if node.startswith("xlf.") or node == "cp_out"}
     filter_nodes["vctrl"] = values["vctrl"]
-    pwcl_nodes = [node for node in nodes if node.startswith("xpwcl.") or node in ("v1", "v2")]
+    pwcl_nodes = [node for node in nodes if is_pwcl_node(node)]
     if given is not None:
         state, why = given
     else:

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import fit, measure, model, spice
-from .loop import LOOP_STATES, PWCL_Z_STEP, Record, Setup, circuit_digest, preset, pwcl_preset
+from .loop import LOOP_STATES, PWCL_Z_STEP, Record, Setup, circuit_digest, is_pwcl_node, preset, pwcl_preset
 
 N = 16
 PIECES = 24
@@ -34,9 +34,9 @@ def resumed(folder):
     best = None
     for raw in sorted(Path(folder).glob("pwcl_*/loop.raw")):
         record = Record(raw)
-        names = [name[len("v(xtop."):-1] for name in record.columns
-                 if name.startswith("v(xtop.xpwcl.") or name in ("v(xtop.v1)", "v(xtop.v2)")]
-        time, z = record["xpwcl.xamp.z"]
+        names = [name for name in (column[len("v(xtop."):-1] for column in record.columns
+                                   if column.startswith("v(xtop.")) if is_pwcl_node(name)]
+        z = record["xpwcl.xamp.z"][1]
         step = float(z[-1] - z[0])
         if best is None or abs(step) < abs(best[0]):
             best = (step, raw.parent.name, {name: float(record[name][1][-1]) for name in names})
