@@ -40,8 +40,13 @@ xw_load_div2 load_div2 0 cparasitic c=50f
 .csparam tstop_cs={10n+25*tper}
 .tran {tper/50} {10n+25*tper}
 
+* steps of 25 mV from vc = vref toward the 50 % crossing at the load, ending at the first step past it, at a
+* step with no clock, or at 250 mV either side; the load duty falls as vc rises
 .control
-foreach step -250 -225 -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200 225 250
+set step = 0
+set dir = 0
+set walk = 1
+while $walk
   alterparam dvc_mv = $step
   reset
   run
@@ -64,8 +69,24 @@ foreach step -250 -225 -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 1
   let duty_pct = 100 * (high / tp - floor(high / tp))
   if abs(rises - 20) lt 0.5
     echo "dvc_mv = $step duty_pct = $&duty_pct"
+    let above = duty_pct ge 50
+    if $dir eq 0
+      let toward = 2 * above - 1
+      set dir = "$&toward"
+    else
+      if $&above ne $side
+        set walk = 0
+      end
+    end
+    set side = "$&above"
   else
     echo "dvc_mv = $step no clock at the load"
+    set walk = 0
+  end
+  let next = $step + 25 * $dir
+  set step = "$&next"
+  if abs($step) gt 250
+    set walk = 0
   end
   destroy all
 end

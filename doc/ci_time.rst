@@ -125,3 +125,21 @@ the loop bench can start. The times per run are about twice those in the table a
 one run at a time.
 By 81 minutes the loop bench had started at all five corners, and at tt, slow, fast and sf its PWCL
 preset had ended after one piece from the stored states; at fs it was still in its first piece.
+
+The CI machine's run of commit 2476c21, which adds documentation and one node rule to it, stopped at its limit of 7200 s after the specification rows had been
+printed, and the model bench at fast had not ended within its 30 minutes (the sign-off tool's default). Two
+more cuts followed, again with no row, corner or sample left out:
+
+1. The step bench ends a step once what is left of it cannot take the load duty more than half the band
+   from the final while the PWCL's slow nodes close in on the stored state at rest (PWCL chapter,
+   Settling). On the pieces of the run above it would have ended the 20 steps after 52 pieces against 105.
+   ``python3 -m tenvara.step --corner tt --fclk 1000 --jobs 2`` ended the step up after 2 pieces and the
+   step down after 3, against 5 and 5, with the same settling times (0.288 and 0.349 us) and an overshoot of
+   4.72 % (the reach of the step up, against 2.85 % seen), in 474 and 669 s of wall time side by side.
+2. The PWCL's open-loop sweeps of the model bench walk from vref toward the load's 50 % crossing and end
+   at the first step past it (loop model chapter), 5 or 6 steps a sweep at tt against 21.
+   ``signoff sim signoff/tenvara.toml model --corner tt`` simulated the four sweeps in 67 to 77 s each with
+   the other 22 runs taken from the store, and gave the same phase margin (86.54 deg).
+
+The model bench's time-out is now 60 minutes. Its pump run, two runs of 1.5 us, stays as it is, because
+v1 - v2 still moves by 0.3 mV between the windows from 0.9 to 1.2 us and from 1.2 to 1.5 us at tt.

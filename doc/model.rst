@@ -104,9 +104,10 @@ Testbench      Runs                                           Gives
 pwcl_offset.sp loop open, exact clocks at 1 GHz, fb at 50 and Kp, the fall of v1 per unit of duty
                52 %
 pwcl_amp.sp    dc sweep and ac of the gain stage              Gm, the gain at 1 MHz over the 60 kohm of R2
-pwcl_open.sp   loop open, vc from 250 mV below to 250 mV      S, from the two steps either side of 50 % at
-               above vref in 21 steps, at 500 MHz and 1 GHz   the load
-               with 40 and 60 % input
+pwcl_open.sp   loop open, vc in steps of 25 mV from vref      S, from the two steps either side of 50 % at
+               toward the load's 50 % crossing, at most 250   the load
+               mV either side, at 500 MHz and 1 GHz with 40
+               and 60 % input
 pwcl_delay.sp  loop open with vc at vref, 500 MHz and 1 GHz   t_stage, input to stage output at VDD/2, the
                                                               mean of both edges
 chain.sp       1 GHz into 2 pF                                t_chain, chain input to load at VDD/2, the
@@ -119,9 +120,14 @@ Every PWCL testbench takes its bias currents from the bias cell with the reach c
 t_stage is fitted at each frequency. The other constants come from the schematic's components: C1 = 5 pF,
 tau_z = 60 kohm times 5 pF, tau_p = Kp / 40 uA times the 2.5 pF at v1, and the C2 pole at 13 MHz (PWCL
 chapter). The
-delay 2 / fout is one period of fout / 2, the reference of cp2. A sweep that does not cross 50 % exactly
-once, a load duty that rises with vc, or a stage edge not found within half a period ends the bench with
-an error.
+delay 2 / fout is one period of fout / 2, the reference of cp2. The open-loop sweep starts at vref and
+walks in the direction that brings the load duty toward 50 %, because the duty falls as vc rises, and ends
+at the first step past 50 %. It runs the same steps as a full sweep from -250 to 250 mV up to that point,
+so the two steps either side of the crossing and S are the same (tt, ``signoff sim ... model``: 38.9567,
+41.7852 and 44.7426 % at 0, -25 and -50 mV at 500 MHz and 40 % input, as in the full sweep), and it takes
+6 steps at tt and 10 at slow, 1 GHz and 40 % input, against 21. It does not show the duty beyond the
+crossing. A sweep that does not cross 50 % exactly once, a load duty that rises with vc, or a stage edge
+not found within half a period ends the bench with an error.
 
 The bench also prints ``pump_gain_v`` and ``pump_offset_pct`` of its pwcl_offset run, the figures of the
 specification rows for the PWCL pumps' gain and offset, which the sign-off run takes from here rather than
@@ -254,7 +260,8 @@ because each corner is calibrated on its own ring. The slow corner's filter fit 
 is left out of the loop.
 
 The bench runs eighteen decks and one more for each band that some N chooses (nine at every corner),
-two at once. The PWCL's four open-loop sweeps take most of the added time.
+two at once. The PWCL's pump run (two runs of 1.5 us at 1 GHz, about 860 s of one core at tt on a loaded
+machine) and its four open-loop sweeps take most of the added time.
 The CPU time is that of the ngspice runs, as the bench prints it, and the wall time that of
 ``signoff sim`` on a shared machine.
 

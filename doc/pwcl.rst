@@ -689,15 +689,31 @@ the load duty by about 0.1 % over a microsecond (tt, 1 GHz, step up: z moved 15.
 second to fourth pieces while the mean duty moved 0.045, 0.075 and 0.018 %). With the step of z shrinking by
 0.7 a piece, at most 2.3 times the last change of the duty, 0.05 %, is left to come.
 
+A step has also ended once what is left of it cannot take the load duty more than 0.5 %, half the band,
+from the final. At the end of each piece the bench reads the largest distance of v1, v2, z and vc from the
+stored state at rest at 50 % input (below). While that distance shrinks by a ratio r of at most 0.7 a piece,
+the mean duty of the last 50 cycles can still move by at most r / (1 - r) times its last change, and the
+cycles scatter about that mean by the ripple of the same 50 cycles. The sum of the mean's distance from the
+final, the ripple and that tail is printed as ``reach_up_pct`` and ``reach_down_pct``, and the distance of
+the last piece as ``rest_distance_up_mv`` and ``rest_distance_down_mv``. The cycles after the last piece
+are not seen, so the overshoot of a step ended this way is the larger of the overshoot seen and the reach
+as a share of the step. The bench prints which rule ended each step.
+
+The second rule was tried on the pieces of the fresh-clone sign-off run of commit 8d16b64, in which every
+step of the ten cases ran on to rest (schematic). Applied afterwards to those pieces, it would have ended
+the steps after two to four pieces, 52 in all against 105, with a reach of 0.15 to 0.47 %. The largest
+distance of any later cycle from the final was 0.05 to 0.29 %, within the reach in 19 steps and 0.001 %
+over it in one (sf, 1000 MHz, step up, reach 0.168 %), against the band of 1 %.
+
 Both steps are judged against one final duty, the load duty of the stored state at 50 % input of the same
 corner and frequency. ``make pwcl-preset`` settles that state by the duty testbench's own rule (z moves less
 than 0.05 mV in a run) and stores it with the 40 and 60 % states, so neither step sets its own final.
 Settling and overshoot are measured against it as the measurements chapter defines them (section PWCL
-steps). The end of each step, the mean of the last 50 cycles of the piece at rest, is printed as
+steps). The end of each step, the mean of the last 50 cycles of its last piece, is printed as
 ``end_up_pct`` and ``end_down_pct``, and the difference between the two as ``step_gap_pct``. The gap is a
 figure and fails nothing by itself, because a step that ends more than 1 % from the final leaves the band and
-fails on settling. A case fails when the table holds no state at rest at 50 % input, when a step is not at
-rest after 16 pieces, or when the last cycle of a step lies outside the 1 % band. The bench prints the figures
+fails on settling. A case fails when the table holds no state at rest at 50 % input, when a step has not
+ended after 16 pieces, or when the last cycle of a step lies outside the 1 % band. The bench prints the figures
 of both steps, the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The
 limits are 3 us and 30 % of the step. With ``--jobs 2`` the two steps run side by side.
 

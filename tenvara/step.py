@@ -33,6 +33,9 @@ MOTION_RATIO = 0.7
 # the duty can hold still for a piece while z still moves by several mV (sf, 500 MHz)
 Z_STEP_MAX = 1e-3
 
+# a step has also ended once the rest of it cannot take the duty further than this from the final
+REACH_LIMIT = BAND / 2
+
 
 class Case(duty.Case):
     def __init__(self, corner, fclk, direction, folder=None):
@@ -50,7 +53,8 @@ def piece_deck(case, nodes):
 
 
 def run_piece(case, nodes, folder, offset):
-    """One piece from nodes; returns its cycle duty, input duty, the change of z and the state at its end."""
+    """One piece from nodes; returns its cycle starts and duty, input duty, the change of z and the state at its
+    end."""
     spice.run(piece_deck(case, nodes), folder, case.header, case.cells)
     level = case.vdd / 2
     time, (load, source) = measure.read_wrdata(folder / "pwcl_wave.txt")
@@ -84,33 +88,71 @@ def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):
     return abs(z_steps[-1]) <= min(MOTION_RATIO * abs(z_steps[-2]), Z_STEP_MAX)
 
 
-def settle(case, nodes, final_pct, pieces=PIECES):
-    """Run pieces until the case is at rest, then judge the step against the stored final duty.
+def reach(levels, ripples, distances, final):
+    """How far from final the duty can still go, or None while the state does not close in on the rest state.
 
-    The end of the step, the mean of the last CYCLES cycles of the piece at rest, is reported beside the final
-    but does not judge it. A case that is not at rest after the last piece is not judged.
+    distances are those of the PWCL's slow nodes from the stored state at rest at the final input, at the end
+    of each piece. While they shrink by a ratio r per piece, the level can still move by at most r / (1 - r)
+    times its last change, and the cycles scatter about it by the last piece's ripple.
     """
-    starts, series, levels, z_steps = [], [], [], []
+    if len(levels) < 2 or not distances[-2] > 0:
+        return None
+    ratio = distances[-1] / distances[-2]
+    if ratio > MOTION_RATIO:
+        return None
+    return abs(levels[-1] - final) + ripples[-1] + ratio / (1 - ratio) * abs(levels[-1] - levels[-2])
+
+
+def distance(nodes, rest):
+    return max(abs(nodes[node] - rest[node]) for node in duty.PWCL_NODES)
+
+
+def settle(case, nodes, final_pct, rest=None, pieces=PIECES):
+    """Run pieces until the step has ended, then judge it against the stored final duty.
+
+    A step has ended once the case is at rest, or once the rest of it cannot take the duty more than
+    REACH_LIMIT from the final while its slow nodes close in on rest, the stored state at the final input.
+    The end of the step, the mean of the last CYCLES cycles, is reported beside the final but does not judge
+    it. A step that has not ended after the last piece is not judged.
+    """
+    final = final_pct / 100
+    starts, series, levels, ripples, z_steps, distances = [], [], [], [], [], []
+    ended_by, left = None, None
     began = monotonic()
     for piece in range(1, pieces + 1):
         start, cycle_duty, din, z_step, nodes = run_piece(case, nodes, case.folder / f"piece{piece}", (piece - 1) * PIECE)
         starts.append(start)
         series.append(cycle_duty)
         levels.append(float(np.mean(cycle_duty[-CYCLES:])))
+        ripples.append(float(np.max(np.abs(cycle_duty[-CYCLES:] - levels[-1]))))
         z_steps.append(z_step)
+        if rest is not None:
+            distances.append(distance(nodes, rest))
+            left = reach(levels, ripples, distances, final)
         if at_rest(levels, z_steps):
+            ended_by = "rest"
+        elif left is not None and left <= REACH_LIMIT:
+            ended_by = "reach"
+        if ended_by:
             break
     figures = {"pieces": piece, "din_pct": 100 * din, "z_step_mv": 1e3 * z_step,
                "level_step_pct": 100 * (levels[-1] - levels[-2]) if piece > 1 else math.inf,
                "wall_s": monotonic() - began}
-    if not at_rest(levels, z_steps):
+    if left is not None:
+        figures["reach_pct"] = 100 * left
+    if rest is not None:
+        figures["rest_distance_mv"] = 1e3 * distances[-1]
+    if ended_by is None:
         figures["settled"] = False
         return figures, None
     start, cycle_duty = np.concatenate(starts), np.concatenate(series)
-    final = final_pct / 100
     response = measure.step_response(start, cycle_duty, 0.0, final, STEP, BAND)
+
+    # the overshoot still to come is at most what is left of the step
+    if ended_by == "reach":
+        response["overshoot"] = max(response["overshoot"], left / STEP)
     figures |= {"end_pct": 100 * levels[-1], "peak_pct": 100 * float(np.max(np.abs(cycle_duty - final))),
-                "settled": response["settle"] is not None}
+                "settled": response["settle"] is not None, "ended_by": ended_by}
     case.folder.mkdir(parents=True, exist_ok=True)
     np.savetxt(case.folder / "duty.txt", np.column_stack([start, cycle_duty]), fmt="%.9e",
                header=f"cycle start (s) and duty at the load, final {final:.6f}, end {levels[-1]:.6f}")
@@ -132,13 +174,18 @@ def run(corner, fclk, folder=None, table=None, finals=None, jobs=1):
         raise measure.MeasureError(f"benches/pwcl_preset.json holds no state at rest for {final_key}, the final of "
                                    "both steps; run make pwcl-preset")
     final_pct = finals[final_key]
+    rest = {node: table[final_key][node] for node in duty.PWCL_NODES} if final_key in table else None
 
     with ThreadPoolExecutor(jobs) as pool:
-        done = {direction: pool.submit(settle, case, starts[direction], final_pct) for direction, case in cases.items()}
+        done = {direction: pool.submit(settle, case, starts[direction], final_pct, rest)
+                for direction, case in cases.items()}
         outcomes = {direction: future.result() for direction, future in done.items()}
     results = {direction: figures | {"final_pct": final_pct} for direction, (figures, _) in outcomes.items()}
     responses = {direction: response for direction, (_, response) in outcomes.items() if response is not None}
     return results, responses
+
+
+ENDINGS = {"rest": "at rest", "reach": f"with the rest of it within {100 * REACH_LIMIT:g} % of the final"}
 
 
 def report(results, responses):
@@ -152,6 +199,8 @@ def report(results, responses):
         lines = [(f"pieces_{direction}", figures["pieces"]), (f"wall_{direction}_s", figures["wall_s"]),
                  (f"din_{direction}_pct", figures["din_pct"]), (f"z_step_{direction}_mv", figures["z_step_mv"]),
                  (f"level_step_{direction}_pct", figures["level_step_pct"])]
+        lines += [(f"{name}_{direction}_{unit}", figures[f"{name}_{unit}"])
+                  for name, unit in (("reach", "pct"), ("rest_distance", "mv")) if f"{name}_{unit}" in figures]
         if response is not None:
             lines += [(f"end_{direction}_pct", figures["end_pct"]), (f"peak_{direction}_pct", figures["peak_pct"]),
                       (f"overshoot_{direction}_pct", 100 * response["overshoot"])]
@@ -166,6 +215,8 @@ def report(results, responses):
         elif response["settle"] is None:
             print(f"step {direction}: the last cycle lies outside the band around the final duty")
             status = 1
+        elif "ended_by" in figures:
+            print(f"step {direction} ended {ENDINGS[figures['ended_by']]}")
     finals = {figures["final_pct"] for figures in results.values()}
     if len(finals) != 1:
         raise measure.MeasureError("the steps were judged against different finals")

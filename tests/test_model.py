@@ -245,6 +245,45 @@ def test_pwcl_slope_of_a_garbled_or_uncrossed_sweep_fails(text):
         fit.pwcl_slope(text)
 
 
+def walk(tmp_path, duty_at_vref, percent_per_mv=0.1):
+    """The open-loop deck's own control block on a stand-in load clock whose duty falls linearly with dvc_mv."""
+    text = (spice.ROOT / "benches/pwcl_open.sp").read_text()
+    control = text[text.index(".control"):text.index(".endc")]
+    deck = f"""open-loop walk on a stand-in clock
+.param dvc_mv=0 vdd=1.2 tper=1n
+.param high={{(({duty_at_vref}) - ({percent_per_mv}) * dvc_mv) / 100 * tper - 20p}}
+vclk clk_out 0 pulse(0 {{vdd}} 0.3n 20p 20p {{high}} {{tper}})
+rclk clk_out 0 1k
+.csparam vdd_cs={{vdd}}
+.csparam tper_cs={{tper}}
+.csparam tstop_cs={{10n+25*tper}}
+.tran 20p {{10n+25*tper}}
+{control}.endc
+.end
+"""
+    (tmp_path / "walk.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "walk.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+@pytest.mark.parametrize("duty_at_vref, steps", [(38, [0, -25, -50, -75, -100, -125]),
+                                                 (62, [0, 25, 50, 75, 100, 125])])
+def test_open_loop_walk_ends_at_the_first_step_past_50_percent(tmp_path, duty_at_vref, steps):
+    log = walk(tmp_path, duty_at_vref)
+    rows = fit.SWEEP_LINE.findall(log)
+    assert [int(float(step)) for step, _, _ in rows] == steps
+    assert float(rows[0][1]) == pytest.approx(duty_at_vref, abs=0.05)
+    assert fit.pwcl_slope(log) == pytest.approx(1.0, rel=0.02)
+
+
+def test_open_loop_walk_stops_at_250_mv_without_a_crossing(tmp_path):
+    log = walk(tmp_path, 20)
+    assert [int(float(step)) for step, _, _ in fit.SWEEP_LINE.findall(log)] == list(range(0, -275, -25))
+    with pytest.raises(FitError, match="0 times"):
+        fit.pwcl_slope(log)
+
+
 def block_logs():
     logs = {"pwcl_offset": "gain_v = 4.36\noffset_pct = -0.01\n", "pwcl_amp": "gain_dc = 28.6\ngm_us = 5.74\n",
             ("pwcl_delay", 500e6): "stage_delay_ps = 115\nstage_ok = 1\n",

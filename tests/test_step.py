@@ -176,12 +176,85 @@ def test_a_final_not_at_rest_or_garbled_is_not_read(tmp_path):
 
 
 def test_run_judges_both_steps_against_the_stored_final(case, monkeypatch):
-    def settle(case, nodes, final_pct):
-        return {"pieces": 2, "start_z": nodes["xcore.xamp.z"], "final_seen": final_pct}, {"settle": 0.1e-6, "overshoot": 0.0}
+    def settle(case, nodes, final_pct, rest):
+        return ({"pieces": 2, "start_z": nodes["xcore.xamp.z"], "final_seen": final_pct, "rest": rest},
+                {"settle": 0.1e-6, "overshoot": 0.0})
 
     monkeypatch.setattr(step, "settle", settle)
-    table = {"tt-1000-40": {"xcore.xamp.z": 0.55}, "tt-1000-60": {"xcore.xamp.z": 0.65}}
+    rest = {"v1": 0.61, "v2": 0.62, "xcore.xamp.z": 0.6, "xcore.xamp.vc": 0.59}
+    table = {"tt-1000-40": {"xcore.xamp.z": 0.55}, "tt-1000-60": {"xcore.xamp.z": 0.65},
+             "tt-1000-50": rest | {"xcore.xamp.w": 1.0}}
     results, responses = step.run("tt", 1000, case.folder, table=table, finals={"tt-1000-50": 50.3}, jobs=2)
     assert results["up"]["start_z"] == 0.55 and results["down"]["start_z"] == 0.65
     assert all(figures["final_seen"] == 50.3 and figures["final_pct"] == 50.3 for figures in results.values())
+    assert all(figures["rest"] == rest for figures in results.values())
     assert set(responses) == {"up", "down"}
+
+
+def test_reach_adds_the_offset_the_ripple_and_the_tail_still_to_come():
+    # ratio 0.25, so a third of the last change of 1.5 % is still to come
+    assert step.reach([0.52, 0.505], [0.004, 0.002], [0.04, 0.01], 0.5) == pytest.approx(0.005 + 0.002 + 0.005)
+    assert step.reach([0.48, 0.495], [0.004, 0.002], [0.04, 0.01], 0.5) == pytest.approx(0.005 + 0.002 + 0.005)
+    # ratio 0.5 leaves the whole last change to come
+    assert step.reach([0.52, 0.505], [0.004, 0.002], [0.04, 0.02], 0.5) == pytest.approx(0.005 + 0.002 + 0.015)
+    assert step.reach([0.52, 0.505], [0.004, 0.002], [0.04, 0.02], 0.51) == pytest.approx(0.005 + 0.002 + 0.015)
+
+
+def test_reach_needs_a_state_closing_in_on_rest():
+    assert step.reach([0.505], [0.002], [0.01], 0.5) is None
+    assert step.reach([0.52, 0.505], [0.004, 0.002], [0.01, 0.04], 0.5) is None
+    assert step.reach([0.52, 0.505], [0.004, 0.002], [0.01, 0.008], 0.5) is None
+    assert step.reach([0.52, 0.505], [0.004, 0.002], [0.0, 0.0], 0.5) is None
+
+
+REST = {"v1": 0.60, "v2": 0.62, "xcore.xamp.z": 0.64, "xcore.xamp.vc": 0.64}
+
+
+def closing_pieces(monkeypatch, offsets_mv, z_steps, response, final=0.5):
+    """As pieces, with the slow nodes offsets_mv from REST at the end of each piece."""
+    moves, offsets = iter(z_steps), iter(offsets_mv)
+
+    def run_piece(case, nodes, folder, offset):
+        start = offset + np.arange(0, step.PIECE, 1e-9)
+        away = next(offsets) * 1e-3
+        end = {node: value + away for node, value in REST.items()}
+        end["xcore.xamp.z"] = nodes["xcore.xamp.z"] + next(moves) * 1e-3
+        return start, final + response(start), 0.5, end["xcore.xamp.z"] - nodes["xcore.xamp.z"], end
+
+    monkeypatch.setattr(step, "run_piece", run_piece)
+
+
+def test_settle_ends_once_the_rest_of_the_step_stays_in_half_the_band(case, monkeypatch):
+    # the last 50 cycles of each piece sit near 0.1 exp(-t / 0.2 us): 0.0150, 0.0020 and 0.0003 at the ends of
+    # the pieces; the slow nodes close in by a ratio 0.25, so a third of the last change is still to come, which
+    # leaves 0.0068 after the second piece and 0.0010 after the third
+    response = lambda t: 0.1 * np.exp(-t / 0.2e-6)
+    closing_pieces(monkeypatch, [40.0, 10.0, 2.5, 0.6], [30.0, 8.0, 2.0, 0.5], response)
+    figures, judged = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0, REST)
+    assert figures["pieces"] == 3 and figures["ended_by"] == "reach" and figures["settled"]
+    last = [response(piece * step.PIECE - np.arange(1, step.CYCLES + 1) * 1e-9) for piece in (2, 3)]
+    left = np.mean(last[1]) + np.max(np.abs(last[1] - np.mean(last[1]))) + (np.mean(last[0]) - np.mean(last[1])) / 3
+    assert left == pytest.approx(0.0010, abs=1e-4)
+    assert figures["reach_pct"] == pytest.approx(100 * left, rel=1e-6)
+    assert judged["settle"] == pytest.approx(0.2e-6 * math.log(10), abs=2e-9)
+    assert judged["overshoot"] == pytest.approx(figures["reach_pct"] / 100 / step.STEP)
+
+    # without the rest state only rest ends it
+    closing_pieces(monkeypatch, [40.0, 10.0, 2.5, 0.6, 0.15], [30.0, 8.0, 2.0, 0.5, 0.03], response)
+    figures, judged = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0)
+    assert figures["pieces"] == 5 and figures["ended_by"] == "rest" and "reach_pct" not in figures
+
+
+def test_settle_goes_on_while_the_slow_nodes_move_away_from_rest(case, monkeypatch):
+    response = lambda t: 0.1 * np.exp(-t / 0.2e-6)
+    closing_pieces(monkeypatch, [10.0, 12.0, 14.0, 15.0, 15.5], [30.0, 8.0, 2.0, 0.5, 0.03], response)
+    figures, judged = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0, REST)
+    assert figures["pieces"] == 5 and figures["ended_by"] == "rest"
+
+
+def test_settle_goes_on_while_the_rest_of_the_step_can_leave_half_the_band(case, monkeypatch):
+    # a level 0.6 % off the final is outside half the band however still the state
+    response = lambda t: 0.1 * np.exp(-t / 0.2e-6) + 0.006
+    closing_pieces(monkeypatch, [40.0, 10.0, 2.5, 0.6, 0.15], [30.0, 8.0, 2.0, 0.5, 0.03], response)
+    figures, judged = step.settle(case, {"xcore.xamp.z": 0.6}, 50.0, REST)
+    assert figures["pieces"] == 5 and figures["ended_by"] == "rest"
