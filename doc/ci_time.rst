@@ -143,3 +143,19 @@ more cuts followed, again with no row, corner or sample left out:
 
 The model bench's time-out is now 60 minutes. Its pump run, two runs of 1.5 us, stays as it is, because
 v1 - v2 still moves by 0.3 mV between the windows from 0.9 to 1.2 us and from 1.2 to 1.5 us at tt.
+
+The fresh-clone run of commit 5e6bd85, with these two cuts, printed the specification rows after 6235 s on
+the 8-core machine, while other runs shared it for about 20 minutes: every row met but those on the pending
+list. The step cases took 2 to 4 pieces a step, and the longest, slow at 1000 MHz, 2163 s of wall time. The
+loop bench started after 60 minutes and took 23 to 27 minutes a corner, 21 of them in its settling run.
+Two more cuts followed:
+
+3. The settling run of the loop bench keeps the behavioural ring's clock digital (loop chapter, Two forms).
+   Its analog edges at fout had set the run's time step although nothing but the divider took them. At tt,
+   ``signoff sim signoff/tenvara.toml loop --corner tt`` ran the settling run in 48648 time points and
+   286 s of wall time, against 136101 points and 1262 s in the run above, and the corner in 914 s. It
+   stayed locked with the same figures within a few percent (settling offset -3.64 ps, step error 5.78 %,
+   drift error 7.19 %, against -3.95 ps, 5.97 % and 7.43 %).
+4. The duty bench's run from a stored state is 0.2 us and 56 cycles, half as long as before, and a state
+   is at rest once z moves less than 0.025 mV in a run, half the bound before (PWCL chapter,
+   Settled start). Three cases gave the duty of the longer run within 0.001 %.

@@ -55,9 +55,14 @@ the 30 minutes at which the specification allows a split. The sign-off run there
 1. The settling run, with the pump, the PFD, the filter and the bias on transistors and the oscillator and
    feedback divider as one behavioural block (``ringdiv_model``). The block is fitted at the same corner
    to the ring runs above: its frequency at the start voltage, its gain over 0.35 to 0.65 VDD, and the duty
-   of the ring's output. It runs for 3.2 us from the 1 ns phase error and is judged on edges and counts
+   of the ring's output. It runs for 3.2 us from the 1 ns phase error and is judged on the fdiv edges
    over its last 64 reference cycles. The PWCL is left out of this run, because it does not act on the
-   frequency loop and would double the run's time.
+   frequency loop and would double the run's time. With the PWCL out, nothing but the divider takes the
+   ring's clock, so the block keeps it digital and drives fdiv alone, and ck_vco is tied low through
+   1 Mohm. Its analog edges at fout had set the time step: a 0.4 us slice at tt took 17199 time points
+   and 607 s with them and 6292 points and 245 s without (two runs side by side on a loaded machine). The
+   block's divider divides by N by construction, so this run counts no ring cycles, and the ten-cycle runs
+   count them on transistors.
 2. The PWCL preset, side by side with the settling run. The whole analog top runs on transistors with the
    pump held off and the filter at the preset vctrl, so the PWCL closes on the transistor ring at its lock
    frequency with every load of the top. The run is made in pieces of 0.25 us, each started from the

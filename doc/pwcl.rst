@@ -302,7 +302,7 @@ The sign-off run does not repeat the 2 to 2.5 us of settling from precharge for 
 Every source of ``benches/pwcl_duty.sp`` repeats after 16 ns, so the node voltages at a multiple of 16 ns
 are a state from which a new run at t = 0 continues the old one in the same phase of the clock, the
 reference and the monitor's clock. ``python3 -m tenvara.duty preset`` (``make pwcl-preset``) runs each case
-on from its stored state, up to eight runs of 0.456 us at 1 GHz or 0.512 us at 500 MHz, and writes every circuit node at the last such time
+on from its stored state, up to eight runs of 0.256 us at 1 GHz or 0.312 us at 500 MHz, and writes every circuit node at the last such time
 to ``benches/pwcl_preset.json``, a generated file. The kit's internal model nodes are left to the operating
 point.
 The file also holds a state at 50 % input for each corner and frequency, which the step testbench takes as
@@ -310,12 +310,19 @@ the final of its steps (Settling), and a state at fast, 1000 MHz and 60 % input 
 settles 47 cases in all.
 
 The sign-off bench ``pwcl`` (``python3 -m tenvara.duty``) starts the deck from the case's state through
-``.ic`` lines with ``pre`` low, runs 0.4 us, and measures the last 50 cycles. It runs on from its own end
-state, up to three runs, until z moves less than 0.05 mV in one run, and prints ``settled`` with the duty,
+``.ic`` lines with ``pre`` low, runs 0.2 us and 56 cycles more, and measures the last 50 cycles. It runs on
+from its own end state, up to three runs, until z moves less than 0.025 mV in one run, and prints
+``settled`` with the duty,
 the change of z in the last run and the drift of z, v1 and v2 over the judged cycles. A case that has not
 come to rest after three runs fails, so its duty is not judged. A mismatch sample
 starts from its own state when the table holds one, and otherwise from the nominal state of the same
-case. A run takes 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s from precharge.
+case. A run of 0.4 us and 56 cycles took 70 s of CPU time at 500 MHz and 100 s at 1 GHz, against 380 to 520 s
+from precharge. The run was then halved, with the bound on z halved with it, so that z may move at the same
+rate as before. Three cases run from their stored states by ``python3 -m tenvara.duty`` with the half run
+(tt at 1000 MHz and 40 % input, slow at 1000 MHz and 40 %, fast at 500 MHz and 60 %, schematic) came to rest
+in one run at 50.130, 49.688 and 50.313 %, against 50.130, 49.688 and 50.313 % with the full run in the
+fresh-clone sign-off run of commit 5e6bd85, and z moved -0.005, -0.010 and -0.001 mV against -0.006, -0.014
+and -0.002 mV.
 
 The table gives the duty at the load of the last run of each case in the run that wrote the states
 (``make pwcl-preset JOBS=7``, ``python3 -m tenvara.duty preset``, schematic, bias cell with the reach code,
@@ -589,8 +596,9 @@ The whole transistor loop at tt settles at 49.38 % at the load (see the loop cha
 testbench gives 50.25 % with the ring's own duty of 46.3 % at its input, and 50.08 % at 40 %. A chain of runs
 at tt and 1000 MHz goes from the one to the other one change at a time (``make duty-trace``, which runs
 ``python3 -m tenvara.duty_trace``). Every run starts from the state at the end of the run before it and then
-runs on from its own end state in runs of 0.4 us, as the sign-off bench does, until z moves less than 0.05 mV
-in one run. Only that last run is read. The decks are in ``benches/duty_trace``, so neither ``make bench`` nor
+runs on from its own end state in runs as long as the sign-off bench's, until z moves less than the sign-off
+bench's bound in one run. Only that last run is read. Its runs were made with runs of 0.4 us and a bound of
+0.05 mV. The decks are in ``benches/duty_trace``, so neither ``make bench`` nor
 the sign-off run picks them up.
 
 Every run of this section was made on the ring before its band bank was widened (ring chapter, Range at
@@ -707,7 +715,7 @@ over it in one (sf, 1000 MHz, step up, reach 0.168 %), against the band of 1 %.
 
 Both steps are judged against one final duty, the load duty of the stored state at 50 % input of the same
 corner and frequency. ``make pwcl-preset`` settles that state by the duty testbench's own rule (z moves less
-than 0.05 mV in a run) and stores it with the 40 and 60 % states, so neither step sets its own final.
+than 0.025 mV in a run) and stores it with the 40 and 60 % states, so neither step sets its own final.
 Settling and overshoot are measured against it as the measurements chapter defines them (section PWCL
 steps). The end of each step, the mean of the last 50 cycles of its last piece, is printed as
 ``end_up_pct`` and ``end_down_pct``, and the difference between the two as ``step_gap_pct``. The gap is a
@@ -717,40 +725,44 @@ ended after 16 pieces, or when the last cycle of a step lies outside the 1 % ban
 of both steps, the worst settling time as ``settle_us`` and the worst overshoot as ``overshoot_pct``. The
 limits are 3 us and 30 % of the step. With ``--jobs 2`` the two steps run side by side.
 
-The table gives every corner at 500 and 1000 MHz from the states of ``make pwcl-preset`` (Settled start),
-on the design of this chapter (schematic): ``signoff sim signoff/tenvara.toml pwcl_step`` at tt and sf,
-one step after the other, and ``python3 -m tenvara.step --corner C --fclk F --jobs 2`` at slow, fast and fs,
-the two steps side by side. Wall is the time of each step on a machine shared with other runs.
+The table gives every corner at 500 and 1000 MHz from the bench ``pwcl_step`` of the fresh-clone sign-off
+run of commit 5e6bd85, from the states of ``make pwcl-preset`` (Settled start), on the design of this chapter
+(schematic), one step after the other. Every step ended with the rest of it within half the band of the
+final, none at rest. Reach is the figure of that rule, and Wall the time of each step on the machine that
+ran the whole sign-off run.
 
-======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
-Corner   MHz    Step   Pieces End (%) Final (%) Settling (us) Overshoot (%) Wall (s) Source
-======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
-tt       500    up     5      50.431  50.432    0.233         4.84          392      schematic
-tt       500    down   5      50.433  50.432    0.291         2.27          437      schematic
-tt       1000   up     5      50.338  50.341    0.288         2.85          643      schematic
-tt       1000   down   5      50.344  50.341    0.349         3.05          575      schematic
-slow     500    up     6      50.442  50.442    0.477         0.46          383      schematic
-slow     500    down   7      50.440  50.442    0.551         0.90          444      schematic
-slow     1000   up     6      50.001  49.996    0.528         0.05          608      schematic
-slow     1000   down   7      49.991  49.996    0.864         0.00          736      schematic
-fast     500    up     4      50.505  50.509    0.213         3.79          326      schematic
-fast     500    down   5      50.509  50.509    0.253         5.43          413      schematic
-fast     1000   up     5      50.221  50.220    0.236         3.67          582      schematic
-fast     1000   down   5      50.220  50.220    0.261         3.84          606      schematic
-sf       500    up     4      50.404  50.408    0.233         3.05          313      schematic
-sf       500    down   5      50.410  50.408    0.279         3.21          352      schematic
-sf       1000   up     5      50.538  50.540    0.287         4.17          590      schematic
-sf       1000   down   6      50.539  50.540    0.348         3.80          679      schematic
-fs       500    up     5      50.008  50.023    0.269         3.71          362      schematic
-fs       500    down   5      50.023  50.023    0.271         4.47          350      schematic
-fs       1000   up     5      49.959  49.961    0.307         1.91          540      schematic
-fs       1000   down   5      49.964  49.961    0.334         3.13          550      schematic
-======== ====== ====== ====== ======= ========= ============= ============= ======== ==========
+======== ====== ====== ====== ======= ========= ============= ============= ========= ========
+Corner   MHz    Step   Pieces End (%) Final (%) Settling (us) Overshoot (%) Reach (%) Wall (s)
+======== ====== ====== ====== ======= ========= ============= ============= ========= ========
+tt       500    up     3      50.345  50.432    0.233         4.84          0.236     554
+tt       500    down   2      50.542  50.432    0.291         4.07          0.407     349
+tt       1000   up     2      50.108  50.341    0.288         4.72          0.472     572
+tt       1000   down   3      50.419  50.341    0.349         3.05          0.173     996
+slow     500    up     3      50.478  50.442    0.477         2.40          0.240     491
+slow     500    down   3      50.504  50.442    0.551         2.98          0.298     490
+slow     1000   up     3      50.108  49.996    0.528         3.30          0.330     742
+slow     1000   down   4      49.895  49.996    0.864         2.94          0.294     1420
+fast     500    up     2      50.368  50.509    0.213         3.79          0.272     397
+fast     500    down   2      50.752  50.509    0.253         5.43          0.410     392
+fast     1000   up     2      49.973  50.220    0.236         3.67          0.303     599
+fast     1000   down   2      50.446  50.220    0.261         3.84          0.323     699
+sf       500    up     2      50.325  50.408    0.233         3.05          0.151     334
+sf       500    down   2      50.563  50.408    0.279         4.49          0.449     360
+sf       1000   up     3      50.476  50.540    0.287         4.17          0.168     904
+sf       1000   down   3      50.684  50.540    0.348         3.80          0.226     1140
+fs       500    up     3      49.885  50.023    0.269         3.71          0.282     676
+fs       500    down   3      50.071  50.023    0.271         4.47          0.216     768
+fs       1000   up     2      49.792  49.961    0.307         4.56          0.456     686
+fs       1000   down   3      50.044  49.961    0.334         3.13          0.153     1276
+======== ====== ====== ====== ======= ========= ============= ============= ========= ========
 
 Every case meets the limits. The longest settling is 0.864 us (slow, 1000 MHz, step down) and the largest
-overshoot 5.43 % (fast, 500 MHz, step down). The ends of the two steps lie at most 0.015 % apart
-(``step_gap_pct`` 0.0006 % at fast and 1000 MHz to 0.0147 % at fs and 500 MHz), and every end lies within
-0.015 % of the stored final. A step needs four to seven pieces of the sixteen allowed.
+overshoot 5.43 % (fast, 500 MHz, step down). The overshoot of the steps up at tt and 1000 MHz (4.72 %) and at
+fs and 1000 MHz (4.56 %) is their reach, larger than the overshoot seen. A step needs two to four pieces of
+the sixteen allowed. The ends lie up to 0.25 % from the final, because each is read from a piece that is
+still moving. When the same steps ran on to rest (the same run form at commit 8d16b64, four to seven
+pieces), every settling time was the same, the ends of the two steps of a case lay at most 0.015 % apart,
+and every end lay within 0.015 % of the stored final.
 
 Two rest points
 ~~~~~~~~~~~~~~~
@@ -900,7 +912,8 @@ to the bias cell, sample 2 of the duty testbench is a new draw that sits below 5
 the mismatch samples were made before that change.
 
 The duty runs below are at tt, 1000 MHz and 40 % input, from the schematic with the bias cell and the
-monitor. Each starts from the nominal stored state and runs once (0.4 us). The offset of a block is its
+monitor. Each starts from the nominal stored state and runs once (0.4 us, the duty testbench's run when
+these were made). The offset of a block is its
 load duty less that of the run without mismatch from the same state. One run leaves the offset within
 about 0.05 % of its value after four (cp2 of sample 2: -0.89 % after one run, -0.87 % after four).
 The stored nominal state is from before the reach code, so these runs are not at rest, and their duty

@@ -9,11 +9,12 @@ bpump vdd out i = {iu} * (32*v(icp5) + 16*v(icp4) + 8*v(icp3) + 4*v(icp2) + 2*v(
 + * (v(up) - v(dn)) / {vdd} * v(en) / {vdd}
 .ends cp_model
 
-* oscillator and divider in one, so that no bridge quantises the divider's input edges
-.subckt ringdiv_model vdd vss vctrl ck_vco fdiv params: fcentre=1g vcentre=0.6 kvco=320meg ndiv=16 phase=0 duty=0.5
+* oscillator and divider in one, so that no bridge quantises the divider's input edges. the clock stays
+* digital: with the pwcl left out nothing else takes it, and its analog edges at fout would set the time step
+.subckt ringdiv_model vdd vss vctrl fdiv params: fcentre=1g vcentre=0.6 kvco=320meg ndiv=16 phase=0 duty=0.5
 aosc vctrl clk_d oscillator
 adivide clk_d fdiv_d divider
-aout [clk_d fdiv_d] [ck_vco fdiv] drive
+aout [fdiv_d] [fdiv] drive
 .model oscillator d_osc(cntl_array=[-1 2] freq_array=[{fcentre - kvco * (vcentre + 1)} {fcentre + kvco * (2 - vcentre)}]
 + duty_cycle={duty} init_phase={phase} rise_delay=1p fall_delay=1p)
 .model divider d_fdiv(div_factor={ndiv} high_cycles={ndiv / 2} i_count={ndiv - 4} rise_delay=1p fall_delay=1p)

@@ -18,10 +18,12 @@ CELLS = ["pwcl_stage", "pwcl_pump", "pwcl_amp", "pwcl_ref", "chain", "div2", "mo
 CYCLES = 50
 PART = 8
 
-# z carries the integrator; at slow and 500 MHz 0.05 mV of z is worth about 0.003 % of duty at the load
-DRIFT_MV = 0.05
+# a run from a state settles for TPRESET before its last 56 cycles, and the state is at rest once z, which
+# carries the integrator, moves less than DRIFT_MV over the run; at slow and 500 MHz 0.05 mV of z is worth
+# about 0.003 % of duty at the load
+TPRESET = 0.2e-6
+DRIFT_MV = 0.025
 STARTS = 3
-TPRESET = 0.4e-6
 
 # every source of the testbench repeats after this time, so a state taken at a multiple of it continues a
 # run from t = 0 in the same phase of the clock, the reference and the monitor's clock

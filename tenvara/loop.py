@@ -175,8 +175,11 @@ def assemble(models, ring):
         text = re.sub(r"(?m)^(xlf .*) lf$", r"\1 lf_model", text)
     fitted = "fcentre={frequency:.6e} vcentre={vctrl:.6e} kvco={kvco:.6e} duty={duty:.4f}".format(**ring)
     if "ring" in models and "div" in models:
+        if "pwcl" not in models:
+            raise ValueError("the behavioural ring and divider give no clock, which the PWCL needs")
         text = re.sub(r"(?m)^xring .*\n", "", text)
-        text = re.sub(r"(?m)^xdiv .*$", f"xringdiv vdd vss vctrl ck_vco fdiv ringdiv_model {fitted} ndiv={ring['n']}", text)
+        text = re.sub(r"(?m)^xdiv .*$", f"xringdiv vdd vss vctrl fdiv ringdiv_model {fitted} ndiv={ring['n']}\n"
+                      "rck_vco ck_vco vss 1meg", text)
     elif "ring" in models:
         text = re.sub(r"(?m)^(xring .*) ring$", rf"\1 ring_model {fitted}", text)
     if "pwcl" in models:
@@ -329,16 +332,19 @@ def reference_delays(setup, stage, values, errors, start=None):
 def run_stage(setup, stage, values, stop, step=STEP):
     [(delay, aimed)] = reference_delays(setup, stage, values, [PHASE_ERROR])
     record = run_loop(setup, stage, stage, values, delay=delay, stop=stop, step=step)
-    verdict = judge(setup, record, values, with_duty=stage == "whole")
+    verdict = judge(setup, record, values, with_duty=stage == "whole", counted=not {"ring", "div"} <= STAGES[stage])
     verdict["aimed"] = aimed
     verdict["record"] = record
     return verdict
 
 
-def judge(setup, record, values, with_duty):
+def judge(setup, record, values, with_duty, counted=True):
+    """Lock over the last reference cycles. Where the ring and divider are one behavioural block (counted
+    False), the clock stays inside it and ring cycles are not counted, since its divider divides by N by
+    construction."""
     level = setup.vdd / 2
-    verdict = measure.lock_verdict(record["ref"], record["fdiv"], record["clock"], values["n"], level,
-                                   load=record["load"] if with_duty else None)
+    verdict = measure.lock_verdict(record["ref"], record["fdiv"], record["clock"] if counted else None, values["n"],
+                                   level, load=record["load"] if with_duty else None)
     window = measure.crossings(*record["ref"], level, "rise")[-(CYCLES_JUDGED + 1):]
     verdict["power"] = -measure.average(*record["supply"], window[0], window[-1]) * setup.vdd
     return verdict
@@ -568,7 +574,10 @@ def report_split(settle, pwcl, runs, comparison, loop):
           f"R {loop.r_ohm / 1e3:.3f} kohm, C1 {loop.c1_f * 1e12:.2f} pF, C2 {loop.c2_f * 1e12:.3f} pF")
     print(f"settle_phase_error_ps = {settle['mean_offset'] * 1e12:.2f}")
     print(f"settle_edge_spread_ps = {settle['worst_deviation'] * 1e12:.2f}")
-    print(f"settle_count_errors = {settle['count_errors']}")
+    if settle["count_errors"] is None:
+        print("settle run: ring cycles not counted, the behavioural block divides by N by construction")
+    else:
+        print(f"settle_count_errors = {settle['count_errors']}")
     print(f"pwcl preset started from the {pwcl['start']}")
     print(f"pwcl_preset_duty_pct = {pwcl['duty'] * 100:.3f}")
     print(f"pwcl_preset_pieces = {pwcl['pieces']}")
@@ -635,7 +644,10 @@ def main(argv=None):
         return 1
     print(f"phase_error_ps = {verdict['mean_offset'] * 1e12:.2f}")
     print(f"edge_spread_ps = {verdict['worst_deviation'] * 1e12:.2f}")
-    print(f"count_errors = {verdict['count_errors']}")
+    if verdict["count_errors"] is None:
+        print("ring cycles not counted, the behavioural block divides by N by construction")
+    else:
+        print(f"count_errors = {verdict['count_errors']}")
     if verdict["duty"] is not None:
         print(f"duty_pct = {verdict['duty'] * 100:.3f}")
     print(f"power_mw = {verdict['power'] * 1e3:.3f}")

@@ -306,12 +306,12 @@ def lock_verdict(ref, fdiv, clock, n, level, load=None, cycles=64, tolerance=20e
                  duty_low=0.48, duty_high=0.52):
     """Judge lock over the last reference cycles; ref, fdiv, clock and load are (time, value) pairs.
 
-    The duty condition is left out when load is None, and duty is then None in the result.
+    The duty condition is left out when load is None, and duty is then None in the result. Ring cycles are
+    not counted when clock is None, and count_errors is then None.
     """
     ref_edges = crossings(*ref, level, "rise")
     fdiv_edges = crossings(*fdiv, level, "rise")
-    clock_edges = crossings(*clock, level, "rise")
-    end = min(ref[0][-1], fdiv[0][-1], clock[0][-1])
+    end = min(ref[0][-1], fdiv[0][-1], *([] if clock is None else [clock[0][-1]]))
 
     # window of whole reference cycles
     if len(ref_edges) < 2:
@@ -337,17 +337,20 @@ def lock_verdict(ref, fdiv, clock, n, level, load=None, cycles=64, tolerance=20e
     # ring cycles per reference cycle
     # a ring edge that lands on a ref edge would fall in either cycle by a picosecond, and a locked loop
     # could read N - 1 then N + 1. the windows keep their length and move to the middle of a ring cycle.
-    shift = midway_shift(clock_edges, window[0])
-    counts = cycle_counts(clock_edges, window + shift)
+    count_errors = None
+    if clock is not None:
+        clock_edges = crossings(*clock, level, "rise")
+        shift = midway_shift(clock_edges, window[0])
+        count_errors = int(np.sum(cycle_counts(clock_edges, window + shift) != n))
 
     result = {
         "worst_deviation": worst,
         "mean_offset": mean,
-        "count_errors": int(np.sum(counts != n)),
+        "count_errors": count_errors,
         "unmatched_edges": int(np.sum(matches != 1)),
         "duty": None,
     }
-    locked = (worst <= tolerance and abs(mean) < max_offset and result["count_errors"] == 0
+    locked = (worst <= tolerance and abs(mean) < max_offset and count_errors in (0, None)
               and result["unmatched_edges"] == 0)
     if load is not None:
         start, series = duty_series(*load, level)

@@ -32,6 +32,7 @@ MOTION_RATIO = 0.7
 
 # the duty can hold still for a piece while z still moves by several mV (sf, 500 MHz)
 Z_STEP_MAX = 1e-3
+DRIFT_MV = 0.05
 
 # a step has also ended once the rest of it cannot take the duty further than this from the final
 REACH_LIMIT = BAND / 2
@@ -73,7 +74,7 @@ def end_time(time):
     return duty.repeat_end(time[-1])
 
 
-def at_rest(levels, z_steps, drift_mv=duty.DRIFT_MV, tolerance=FINAL_TOLERANCE):
+def at_rest(levels, z_steps, drift_mv=DRIFT_MV, tolerance=FINAL_TOLERANCE):
     """True once the duty at the load has stopped moving and z holds still or its motion dies away.
 
     z can take a few more pieces to come to rest than the duty, whose share of that slow motion is a few

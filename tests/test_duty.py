@@ -170,3 +170,29 @@ def test_a_signoff_run_takes_its_temperature_from_the_sign_off_tool(tmp_path, mo
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(KeyError):
         duty.Case("tt", 1000, 60, folder=tmp_path)
+
+
+def test_settle_runs_on_until_z_moves_less_than_the_drift_in_one_run(tmp_path, monkeypatch):
+    # z moves 0.03 mV, then 0.02 mV: the first is over the 0.025 mV of a 0.2 us run, the second under it
+    steps = iter([0.03e-3, 0.02e-3, 0.0])
+    starts = []
+
+    def run_once(case, nodes, folder):
+        starts.append(folder.name)
+        end = dict(nodes) | {"xcore.xamp.z": nodes["xcore.xamp.z"] + next(steps)}
+        return {"duty_pct": 50.1}, end
+
+    monkeypatch.setattr(duty, "run_once", run_once)
+    monkeypatch.setattr(spice, "corner", lambda name: {"vdd": 1.2, "process": "tt", "temp": 27})
+    monkeypatch.setattr(spice, "netlists", lambda names: "")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    case = duty.Case("tt", 1000, 40, folder=tmp_path)
+    figures, end, settled = duty.settle(case, {"tt-1000-40": {"xcore.xamp.z": 0.6}})
+    assert settled and figures["starts"] == 2 and starts == ["start1", "start2"]
+    assert figures["z_step_mv"] == pytest.approx(0.02)
+    assert duty.DRIFT_MV == pytest.approx(0.025) and duty.TPRESET == pytest.approx(0.2e-6)
+
+    # one that keeps moving is not at rest after the last start
+    steps = iter([0.03e-3] * duty.STARTS)
+    figures, end, settled = duty.settle(case, {"tt-1000-40": {"xcore.xamp.z": 0.6}})
+    assert not settled and figures["starts"] == duty.STARTS

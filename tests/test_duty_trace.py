@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tenvara import duty_trace
+from tenvara import duty, duty_trace
 from tenvara.measure import MeasureError
 
 VDD = 1.2
@@ -63,8 +63,8 @@ def test_figures_fail_without_a_node():
 def test_run_step_reads_the_change_over_one_run():
     time = np.arange(0, 1e-6, 1e-11)
     ramp = 0.5 + 1e3 * time + 1e-3 * np.sin(2 * np.pi * time / 16e-9)
-    assert duty_trace.run_step(time, ramp) == pytest.approx(0.4e-3, rel=1e-3)
-    assert duty_trace.run_step(time, ramp[::-1]) == pytest.approx(-0.4e-3, rel=1e-3)
+    assert duty_trace.run_step(time, ramp) == pytest.approx(1e3 * duty.TPRESET, rel=1e-3)
+    assert duty_trace.run_step(time, ramp[::-1]) == pytest.approx(-1e3 * duty.TPRESET, rel=1e-3)
 
 
 def test_top_names_and_carried_state():

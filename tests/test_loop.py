@@ -219,6 +219,15 @@ def test_assembled_top_has_the_product_pins_and_a_connected_load_clock(stage):
     assert counts.get("ref50", 0) != 1
 
 
+def test_settling_top_keeps_the_clock_inside_the_behavioural_block():
+    top = loop.assemble(loop.STAGES["settle"], loop.nominal(16, 1.2))
+    assert re.search(r"(?m)^xringdiv vdd vss vctrl fdiv ringdiv_model .* ndiv=16$", top)
+    assert "rck_vco ck_vco vss 1meg" in top
+    assert not re.search(r"(?m)^x(ring|div|pwcl) ", top)
+    with pytest.raises(ValueError, match="PWCL"):
+        loop.assemble({"ring", "div"}, loop.nominal(16, 1.2))
+
+
 def test_pwcl_stage_ties_load_div2_like_clk_out():
     top = loop.assemble(loop.STAGES["ring"], loop.nominal(16, 1.2))
     assert "rload_div2 load_div2 vss 1meg" in top

@@ -325,6 +325,18 @@ def test_lock_without_duty():
     assert result["locked"] and result["duty"] is None
 
 
+def test_lock_without_a_clock_counts_no_ring_cycles():
+    ref, fdiv, ring, load = loop_signals()
+    result = measure.lock_verdict(ref, fdiv, None, 16, LEVEL, load=load)
+    assert result["locked"] and result["count_errors"] is None
+    assert result["mean_offset"] == measure.lock_verdict(ref, fdiv, ring, 16, LEVEL, load=load)["mean_offset"]
+
+    # fdiv still judges lock on its own
+    time, value = fdiv
+    late = measure.lock_verdict(ref, (time + 200e-12, value), None, 16, LEVEL, load=load)
+    assert not late["locked"] and late["count_errors"] is None
+
+
 def test_missing_fdiv_edge_breaks_lock():
     ref, fdiv, ring, load = loop_signals()
     time, value = fdiv
