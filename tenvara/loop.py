@@ -165,6 +165,11 @@ STAGES = {
     "settle": {"ring", "div", "pwcl"},
 }
 
+def one_block(models):
+    """True where the ring and the divider are one behavioural block, whose clock stays inside it."""
+    return {"ring", "div"} <= set(models)
+
+
 def assemble(models, ring):
     """The analog top as tenvara_loop, with the named blocks replaced by their behavioural stand-ins."""
     text = (spice.ROOT / "spice/tenvara_analog.spice").read_text()
@@ -174,7 +179,7 @@ def assemble(models, ring):
     if "lf" in models:
         text = re.sub(r"(?m)^(xlf .*) lf$", r"\1 lf_model", text)
     fitted = "fcentre={frequency:.6e} vcentre={vctrl:.6e} kvco={kvco:.6e} duty={duty:.4f}".format(**ring)
-    if "ring" in models and "div" in models:
+    if one_block(models):
         if "pwcl" not in models:
             raise ValueError("the behavioural ring and divider give no clock, which the PWCL needs")
         text = re.sub(r"(?m)^xring .*\n", "", text)
@@ -332,7 +337,7 @@ def reference_delays(setup, stage, values, errors, start=None):
 def run_stage(setup, stage, values, stop, step=STEP):
     [(delay, aimed)] = reference_delays(setup, stage, values, [PHASE_ERROR])
     record = run_loop(setup, stage, stage, values, delay=delay, stop=stop, step=step)
-    verdict = judge(setup, record, values, with_duty=stage == "whole", counted=not {"ring", "div"} <= STAGES[stage])
+    verdict = judge(setup, record, values, with_duty=stage == "whole", counted=not one_block(STAGES[stage]))
     verdict["aimed"] = aimed
     verdict["record"] = record
     return verdict

@@ -32,6 +32,8 @@ MOTION_RATIO = 0.7
 
 # the duty can hold still for a piece while z still moves by several mV (sf, 500 MHz)
 Z_STEP_MAX = 1e-3
+
+# z held still over a piece
 DRIFT_MV = 0.05
 
 # a step has also ended once the rest of it cannot take the duty further than this from the final
@@ -175,7 +177,7 @@ def run(corner, fclk, folder=None, table=None, finals=None, jobs=1):
         raise measure.MeasureError(f"benches/pwcl_preset.json holds no state at rest for {final_key}, the final of "
                                    "both steps; run make pwcl-preset")
     final_pct = finals[final_key]
-    rest = {node: table[final_key][node] for node in duty.PWCL_NODES} if final_key in table else None
+    rest = {node: table[final_key][node] for node in duty.PWCL_NODES}
 
     with ThreadPoolExecutor(jobs) as pool:
         done = {direction: pool.submit(settle, case, starts[direction], final_pct, rest)
