@@ -23,7 +23,7 @@ First review
      - duty row
      - The amplifier splits a fixed current between the pull-up and the mirrored pull-down starving
        devices, so both edges move in opposite senses.
-     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges was made (doc/sweep): the duty at the load holds at slow_cold and fast_wcs, and misses at the two crossings at 125 C and 1.14 V for 40 % input at 1000 MHz, 46.77 % (fast_hot_low) and 43.87 % (slow_bcs) (pending: review_crossings_duty). The ring missed its range rows at two until its band bank was widened (ring chapter, Range at the crossings), and now meets them at all four.
+     - Done. The split is in pwcl_amp and pwcl_stage. The duty row at 40 and 60 % input at 500 and 1000 MHz runs at every corner in the sign-off configuration (bench pwcl). The run at the crossings of the ranges was made (doc/sweep): the duty at the load holds at slow_cold and fast_wcs, and misses at the two at 125 C and 1.14 V for 40 % input at 1000 MHz (pending: review_crossings_duty). The ring missed its range rows at two until its band bank was widened (ring chapter, Range at the crossings), and now meets them at all four.
    * - R2
      - Overshoot taken from the start of a step reads about 100 % for any loop, because the load duty
        jumps with the input before the loop acts.

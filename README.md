@@ -35,7 +35,7 @@ specification's binding rows.
 | Output range, highest band at 0.7 VDD | at least 1000 MHz | 1115 (slow) to 1688 (fast) MHz; 1043.8 MHz at slow and cold (crossings) | `signoff sim ... ring --corner C` at each corner and the crossings run (schematic) |
 | Band overlap | at least 10 % | 45.0 % (slow, bands 29 and 30); 36.4 % at slow with bcs passives (crossings) | `signoff sim ... ring --corner C` at each corner and the crossings run (schematic) |
 | Band held over temperature and supply | inside 0.3 to 0.7 VDD | 0.38 to 0.58 VDD at tt; 0.31 to 0.60 VDD at slow, fast, sf and fs, the least margin at sf and 500 MHz calibrated cold (0.315 VDD) | `signoff sim ... ring_drift` at each corner (schematic) |
-| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz, 60 %), all 20 cases of the five corners inside with the reach code and the load clock's buffer on ref50, each run on from its stored state until z is at rest (PWCL chapter); 52.385 % at fast, 1.26 V and 125 C, 60 % input, 1000 MHz (row duty_hot, missed after three recorded attempts, pending); failing at 125 C and 1.14 V for 40 % input at 1000 MHz: 46.77 % at fast (fast_hot_low) and 43.87 % at slow with bcs passives (slow_bcs) (crossings, pending: review_crossings_duty) | `make pwcl-preset`; `signoff`, bench pwcl, from those states; `signoff sim ... pwcl_hot --corner fast`; `python3 tools/benches --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs benches/pwcl_duty.sp` and `python3 -m tenvara.measure duty` on each run's wave, one run from precharge each (crossings) (schematic) |
+| Duty at the 2 pF load, 40 and 60 % input, 500 and 1000 MHz | 48 to 52 % | 49.69 % (slow, 1000 MHz, 40 %) to 50.66 % (sf, 500 MHz, 60 %), all 20 cases of the five corners inside with the reach code and the load clock's buffer on ref50, each run on from its stored state until z is at rest (PWCL chapter); 52.385 % at fast, 1.26 V and 125 C, 60 % input, 1000 MHz (row duty_hot, missed after three recorded attempts, pending); failing at 125 C and 1.14 V for 40 % input at 1000 MHz: 46.77 % at fast (fast_hot_low) and 43.87 % at slow with bcs passives (slow_bcs; crossings, pending: review_crossings_duty) | `make pwcl-preset`; `signoff`, bench pwcl, from those states; `signoff sim ... pwcl_hot --corner fast`; `python3 tools/benches ... benches/pwcl_duty.sp` at the crossings, one run from precharge each, read by `python3 -m tenvara.measure duty` (schematic) |
 | Duty, eight mismatch samples, 1000 MHz | 48 to 52 % | 48.52 to 50.76 % at 40 % input and 48.73 to 51.09 % at 60 % input (sigma 0.74 and 0.76 %, against an aim of 0.5 %, pending: review_B7_sigma) | `make pwcl-preset`; `signoff`, bench pwcl, tt (schematic) |
 | Power at 1 GHz, tt, chain and load included | at most 25 mW | 7.81 mW (whole run, before the band bank change), 7.888 mW (ten-cycle run at tt with the 4.9 um band unit) | `make loop`; `signoff sim ... loop --corner tt` |
 | PWCL settling and overshoot | 3 us, 30 % | at most 0.864 us (slow, 1000 MHz) and 5.43 % (fast, 500 MHz) over the five corners at 500 and 1000 MHz, both steps judged against the stored state at rest at 50 % input, their ends at most 0.015 % apart | `python3 -m tenvara.step --corner C --fclk F --jobs 2` at slow, fast and fs, `signoff sim ... pwcl_step` at tt and sf, from the states of `make pwcl-preset` (schematic) |
